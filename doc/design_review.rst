@@ -1,0 +1,71 @@
+Design review
+=============
+
+Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Driver resistance read as tau g/(C_in ln 2) is one value for every Z0. For sg13g2_inv_8 it is 50% to 81% above the launched-step resistance into 25 to 150 ohm, and no value that ignores Z0 comes within 9.3%.
+     - high
+     - The driver is read as a saturated current source with a small output conductance, so the resistance falls with Z0. S2 sets how the form is fitted for each cell.
+     - Drivers bench, not built yet (pending row ``unbuilt:driver_resistance``).
+   * - 2
+     - A row asking for g of sg13g2_inv_8 within 10% of 1 fails on correct physics, because shared diffusion gives the cell 6.5 times the input capacitance of sg13g2_inv_1 rather than 8. An accuracy row cannot be pending, so CI would fail.
+     - high
+     - Row removed. The g of every cell is a recorded figure.
+     - Drivers bench, not built yet (pending rows ``unbuilt:logical_effort:*``).
+   * - 3
+     - At G' = 0 a shunt resistor of 3/(G'l) is infinite, and ngspice stops on "unknown parameter" yet can exit 0. An ``alter`` undone by a later ``reset`` makes a run measure one configuration under another's name.
+     - high
+     - Shunts are ``G`` elements of G'l/3, which accept zero. Every parameter is set with ``alterparam`` and one ``reset`` per configuration, and any ngspice error line fails the run whatever its exit status.
+     - tests/spice_runner.rs reads element values back after ``reset`` for two configurations in both orders, and fails a run that prints "unknown parameter" and exits 0. The ladder bench holds its G' = 0 points against R_t/(Z0 + R'l + R_t), as does the unit test ``no_conductance_is_a_divider`` in src/ladder.rs.
+   * - 4
+     - With the three lumped shunts in the deck, the DC check compares the V_max formula with its own circuit. For 4 S/m over 20 mm of TopMetal1 spread over 160 segments, the formula reads 76% above ngspice, and 135 of 300 DC points differ by more than 1%.
+     - high
+     - The link keeps the paper's three shunts, which the formula describes, and the user guide states the shunt count ("Eye model", Inserted conductance). The DC gate checks the implementation of eq. 6 to 8. A distributed-shunt study lists where the formula and the eye move.
+     - The ladder bench checks eq. 6 to 8 on the three-shunt circuit, and the planted fault ``vmax_without_g`` must fail ``spec:vmax_dc``. The unit test ``shunt_count_matters_only_with_conductance`` holds the effect of the count. The distributed-shunt study is not built yet (pending row ``unbuilt:distributed_shunt``).
+   * - 5
+     - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
+     - medium
+     - Output step T/50, one eye session per cross-section in parallel, a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
+     - CI timing on 2 cores, given in the closing note of each landing. The ladder part is timed. The other benches are not built yet.
+   * - 6
+     - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
+     - high
+     - Each cell gets only lengths that it can legally drive at every corner, and the paths bench fails on any max_capacitance or max_transition violation.
+     - Paths bench, not built yet (pending row ``unbuilt:paths``).
+   * - 7
+     - A sample of every tenth configuration reaches only two (length, rate) pairs and misses the long, fast links where the errors are. A jitter 12 times too large moves the time opening by only 15%.
+     - medium
+     - A stratified CI sample over every cross-section, length and rate, plus the region set. Medians within the ISI branch and each region, and the jitter error in picoseconds, are recorded figures.
+     - Eye bench, not built yet (pending row ``unbuilt:eye_sweep``).
+   * - 8
+     - On 20 mm of 2 um TopMetal2 at 20 Gb/s, the runs of PRBS7 are too short for the line to settle, so ngspice reads the eye too open against eq. 1.
+     - medium
+     - The stimulus adds isolated bits after 40-bit runs, longer than three times 2 t_tof + R'C'l^2/2 for every configuration.
+     - Eye bench on the 20 mm configurations, not built yet (pending row ``unbuilt:eye_sweep``).
+   * - 9
+     - A link with V_max below 1% of the swing agrees with ngspice, yet an eye below 1% of the swing counted as closed in ngspice only, so the link was listed with an infinite error.
+     - medium
+     - An eye is closed below 1% of its own V_max in height or 1% of T in time, by the same rule for the model and ngspice.
+     - Unit tests ``closure_rule_just_past_its_limits`` and ``closure_follows_own_settled_level`` in src/eye.rs.
+   * - S1
+     - The driver accuracy rows cannot fail if a cell that misses is dropped from them, because the rows then judge only the cells that pass.
+     - high
+     - The drivers bench may leave out only the cells named in the committed pending list. Any other cell that misses or prints no figure fails the row.
+     - Drivers bench, not built yet (pending rows ``unbuilt:logical_effort:*``, whose reasons state the rule).
+   * - S2
+     - The form R(Z0) = k - (1 - e) Z0 with e fitted on sg13g2_inv_1 does not carry over to the other named cells, for example sg13g2_mux2_1, whose output stage is driven by an internal edge.
+     - high
+     - One factor between k and the launched-step resistance is fitted per cell from one run at Z0 = 25 ohm, and every cell is judged at the other Z0 values, which the fit does not see.
+     - Drivers bench, not built yet (pending row ``unbuilt:driver_resistance``).
+
+The parts that are not built yet stand in signoff/pending, which CI prints on every run.

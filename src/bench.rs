@@ -1,0 +1,257 @@
+// Benches run for sign-off
+
+use std::fmt::Write as _;
+use std::path::Path;
+
+use crate::cases::{Configuration, CrossSection, Sweep};
+use crate::cli::Failure;
+use crate::ladder;
+use crate::line::{self, Line};
+use crate::report;
+use crate::spice;
+
+/// Line sections of the link, between and around the three shunts.
+pub const SECTIONS: usize = 4;
+
+/// Segments per section so that one segment's delay is at most a tenth of the fastest edge.
+pub fn segments_per_section(line: &Line, longest: f64, fastest_rise: f64) -> usize {
+    let section_delay = line.time_of_flight(longest / SECTIONS as f64);
+    let segments = (section_delay / (fastest_rise / 10.0) - 1e-9).ceil();
+    segments.max(1.0) as usize
+}
+
+/// A DC point with its model and ngspice levels.
+#[derive(Debug, Clone)]
+pub struct DcPoint {
+    pub configuration: Configuration,
+    pub model: f64,
+    pub ngspice: f64,
+}
+
+impl DcPoint {
+    pub fn error_pct(&self) -> f64 {
+        (self.model - self.ngspice).abs() / self.ngspice.abs() * 100.0
+    }
+}
+
+/// Point whose error is greatest; a NaN error or an empty list fails.
+pub fn worst(points: &[DcPoint]) -> Result<&DcPoint, String> {
+    let mut worst: Option<&DcPoint> = None;
+    for point in points {
+        let error = point.error_pct();
+        if !error.is_finite() {
+            return Err(format!(
+                "no finite error for {}",
+                point.configuration.label()
+            ));
+        }
+        if worst.is_none_or(|w| error > w.error_pct()) {
+            worst = Some(point);
+        }
+    }
+    worst.ok_or_else(|| "no DC point to judge".to_string())
+}
+
+fn cross_section_tag(cross: &CrossSection) -> String {
+    format!("{}_{}um", cross.layer, cross.width_um).replace('.', "p")
+}
+
+/// Relative mismatch allowed between an element value read back from ngspice and its own.
+const READ_BACK_TOLERANCE: f64 = 1e-9;
+
+/// DC ladder bench: every DC point of the grid in ngspice against the V_max formula.
+pub fn ladder(cases: &Path, lef: &Path, jobs: usize, build: &Path) -> Result<(), Failure> {
+    let sweep = Sweep::read(cases)?;
+    let points = sweep.dc_points();
+    let grid = sweep.grid();
+
+    // one session per cross-section
+    let mut specs = Vec::new();
+    let mut sessions = Vec::new();
+    for cross in &sweep.cross_section {
+        let layer = line::read_layer(lef, &cross.layer)?;
+        let base = Line::from_layer(&layer, cross.width_um, sweep.inductance(), 0.0)?;
+        let own: Vec<&Configuration> = grid.iter().filter(|c| &c.cross_section == cross).collect();
+        let longest = own.iter().map(|c| c.length).fold(0.0, f64::max);
+        let fastest = own
+            .iter()
+            .map(|c| c.rise_time)
+            .fold(f64::INFINITY, f64::min);
+        let section = spice::CrossSection {
+            rp: base.r,
+            cp: base.c,
+            lp: base.l,
+            z0: base.z0(),
+            nseg: segments_per_section(&base, longest, fastest),
+        };
+        let members: Vec<(usize, &Configuration)> = points
+            .iter()
+            .enumerate()
+            .filter(|(_, p)| &p.cross_section == cross)
+            .collect();
+        let rows: Vec<spice::LadderConfiguration> = members
+            .iter()
+            .map(|(id, p)| spice::LadderConfiguration {
+                id: *id,
+                gp: p.conductance,
+                rt: p.termination,
+                len: p.length,
+            })
+            .collect();
+
+        // start from an empty folder so that no earlier output is read
+        let dir = build.join("runs/ladder").join(cross_section_tag(cross));
+        if dir.exists() {
+            std::fs::remove_dir_all(&dir)
+                .map_err(|e| Failure::Run(format!("can't clear {}: {e}", dir.display())))?;
+        }
+        let spec = spice::ladder_spec(dir, &section, &rows)
+            .map_err(|e| Failure::Input(format!("ladder deck for {}: {e}", cross.layer)))?;
+        println!(
+            "ladder: {} {} um, {} DC points, {} segments per section",
+            cross.layer,
+            cross.width_um,
+            members.len(),
+            section.nseg
+        );
+        specs.push(spec);
+        sessions.push((base, section, members));
+    }
+
+    // simulate
+    let outputs = spice::run_all(specs, jobs).map_err(|e| Failure::Run(e.to_string()))?;
+
+    // compare with the formula
+    let mut compared = Vec::new();
+    for ((base, section, members), output) in sessions.iter().zip(&outputs) {
+        for (id, point) in members {
+            let [vfar, gshunt, rterm, rsegment] = spice::ladder_names(*id);
+            let read = |name: &str| {
+                output.values.get(name).copied().ok_or_else(|| {
+                    Failure::Run(format!("{name} is missing from {}", output.log.display()))
+                })
+            };
+
+            // the elements must hold this configuration's own values
+            let expected = [
+                (&gshunt, point.conductance * point.length / 3.0),
+                (&rterm, point.termination),
+                (
+                    &rsegment,
+                    base.r * point.length / (SECTIONS * section.nseg) as f64,
+                ),
+            ];
+            for (name, want) in expected {
+                let got = read(name)?;
+                if (got - want).abs() > READ_BACK_TOLERANCE * want.abs().max(1e-30) {
+                    return Err(Failure::Run(format!(
+                        "{name} reads {got:e} in {}, but {} wants {want:e}",
+                        output.log.display(),
+                        point.label()
+                    )));
+                }
+            }
+
+            let line = base.with_conductance(point.conductance)?;
+            let model = ladder::vmax(&line, point.length, point.termination, line.z0());
+            compared.push(DcPoint {
+                configuration: (*point).clone(),
+                model,
+                ngspice: read(&vfar)?,
+            });
+        }
+    }
+
+    // write every point, then the figure
+    let mut csv = String::from(
+        "layer,width_um,g_s_per_m,rt_ohm,length_mm,vmax_model,vmax_ngspice,error_pct\n",
+    );
+    for point in &compared {
+        let c = &point.configuration;
+        let _ = writeln!(
+            csv,
+            "{},{},{},{},{},{:.9e},{:.9e},{:.6}",
+            c.cross_section.layer,
+            c.cross_section.width_um,
+            c.conductance,
+            c.termination,
+            c.length * 1e3,
+            point.model,
+            point.ngspice,
+            point.error_pct()
+        );
+    }
+    let csv_path = build.join("ladder/dc_points.csv");
+    report::write_atomic(&csv_path, &csv)
+        .map_err(|e| Failure::Run(format!("can't write {}: {e}", csv_path.display())))?;
+    let worst = worst(&compared).map_err(Failure::Run)?;
+    println!(
+        "ladder: {} DC points written to {}",
+        compared.len(),
+        csv_path.display()
+    );
+    println!("ladder: worst at {}", worst.configuration.label());
+    println!("dc_points = {}", compared.len());
+    println!("vmax_dc_error_pct = {:.6}", worst.error_pct());
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(model: f64, ngspice: f64) -> DcPoint {
+        let configuration = Configuration {
+            cross_section: CrossSection {
+                layer: "TopMetal2".into(),
+                width_um: 2.0,
+            },
+            conductance: 1.0,
+            termination: 100.0,
+            length: 6e-3,
+            bit_time: 100e-12,
+            rise_time: 20e-12,
+        };
+        DcPoint {
+            configuration,
+            model,
+            ngspice,
+        }
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        let small = point(0.1001, 0.1);
+        let large = point(0.103, 0.1);
+        let forward = [small.clone(), large.clone()];
+        let backward = [large, small];
+        assert!((worst(&forward).unwrap().error_pct() - 3.0).abs() < 1e-9);
+        assert!((worst(&backward).unwrap().error_pct() - 3.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn worst_counts_low_and_high_alike() {
+        let low = point(0.097, 0.1);
+        let high = point(0.102, 0.1);
+        assert!((worst(&[high.clone(), low.clone()]).unwrap().model - 0.097).abs() < 1e-15);
+        assert!((worst(&[low, high]).unwrap().model - 0.097).abs() < 1e-15);
+    }
+
+    #[test]
+    fn worst_of_nothing_or_nan_fails() {
+        assert!(worst(&[]).is_err());
+        assert!(worst(&[point(0.1, 0.1), point(f64::NAN, 0.1)]).is_err());
+        assert!(worst(&[point(0.1, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn segments_follow_the_fastest_edge() {
+        // TopMetal1 at 1.64 um: 20 mm at 20 Gb/s wants about 40 segments per section
+        let line = Line::new(12_804.9, 0.5e-6, 0.0, 110.85e-12).unwrap();
+        let segments = segments_per_section(&line, 20e-3, 10e-12);
+        assert!((37..=40).contains(&segments), "{segments}");
+        let delay = line.time_of_flight(5e-3) / segments as f64;
+        assert!(delay <= 1e-12);
+        assert!(line.time_of_flight(5e-3) / (segments - 1) as f64 > 1e-12);
+    }
+}

@@ -1,0 +1,262 @@
+// Command line
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::bench;
+use crate::eye::{self, AttenuationFrequency, Link};
+use crate::line::{self, Line};
+
+const USAGE: &str = "\
+usage: wulex eye [options]        closed-form eye of one link (default: 2 um TopMetal2, 6 mm)
+       wulex bench ladder [options]  DC points of the ladder in ngspice against V_max
+       wulex help
+
+eye options:
+  --layer NAME          top-metal layer of the kit's technology LEF (TopMetal2)
+  --width UM            line width in um (2)
+  --length MM           line length in mm (6)
+  --inductance NH_MM    L' in nH/mm (0.5)
+  --conductance S_M     inserted shunt conductance G' in S/m (1)
+  --termination OHM     termination R_t in ohm (100)
+  --rate GBPS           bit rate in Gb/s (10)
+  --rise SHARE          input edge t_r as a share of the bit time (0.2)
+  --swing V             source swing V_s in volts (1)
+  --at edge|nyquist|limit  attenuation at 0.34/t_r, at half the bit rate, or its limit (edge)
+  --lef PATH            technology LEF (default: the kit's, below $PDK_ROOT)
+  --kit NAME            process kit (ihp-sg13g2)
+
+bench options:
+  --cases PATH          eye sweep case file (tests/cases/eye_sweep.toml)
+  --jobs N              ngspice processes at once (the core count)
+  --lef PATH, --kit NAME   as for eye
+";
+
+/// Run the program and return its exit status.
+pub fn run(args: &[String]) -> i32 {
+    let result = match args.first().map(String::as_str) {
+        None | Some("help") | Some("--help") | Some("-h") => {
+            print!("{USAGE}");
+            return 0;
+        }
+        Some("eye") => Options::parse(&args[1..], EYE_OPTIONS).and_then(|o| eye_command(&o)),
+        Some("bench") => match args.get(1).map(String::as_str) {
+            Some("ladder") => {
+                Options::parse(&args[2..], BENCH_OPTIONS).and_then(|o| ladder_command(&o))
+            }
+            Some(other) => Err(Failure::Usage(format!("unknown bench '{other}'"))),
+            None => Err(Failure::Usage("bench needs a name (ladder)".into())),
+        },
+        Some(other) => Err(Failure::Usage(format!("unknown command '{other}'"))),
+    };
+    match result {
+        Ok(()) => 0,
+        Err(Failure::Usage(message)) => {
+            eprintln!("wulex: {message}\n\n{USAGE}");
+            2
+        }
+        Err(Failure::Input(message)) => {
+            eprintln!("wulex: {message}");
+            2
+        }
+        Err(Failure::Run(message)) => {
+            eprintln!("wulex: {message}");
+            1
+        }
+    }
+}
+
+#[derive(Debug)]
+pub enum Failure {
+    /// Unknown command or option
+    Usage(String),
+    /// A value or file that can't be used
+    Input(String),
+    /// A simulation or measurement that failed
+    Run(String),
+}
+
+impl From<line::LineError> for Failure {
+    fn from(error: line::LineError) -> Self {
+        Failure::Input(error.0)
+    }
+}
+
+const EYE_OPTIONS: &[&str] = &[
+    "layer",
+    "width",
+    "length",
+    "inductance",
+    "conductance",
+    "termination",
+    "rate",
+    "rise",
+    "swing",
+    "at",
+    "lef",
+    "kit",
+];
+const BENCH_OPTIONS: &[&str] = &["cases", "jobs", "lef", "kit"];
+
+/// Options given as --name value pairs.
+pub struct Options {
+    values: BTreeMap<String, String>,
+}
+
+impl Options {
+    pub fn parse(args: &[String], known: &[&str]) -> Result<Options, Failure> {
+        let mut values = BTreeMap::new();
+        let mut rest = args.iter();
+        while let Some(arg) = rest.next() {
+            let name = arg
+                .strip_prefix("--")
+                .filter(|name| known.contains(name))
+                .ok_or_else(|| Failure::Usage(format!("unknown option '{arg}'")))?;
+            let value = rest
+                .next()
+                .ok_or_else(|| Failure::Usage(format!("option --{name} needs a value")))?;
+            if values.insert(name.to_string(), value.clone()).is_some() {
+                return Err(Failure::Usage(format!("option --{name} is given twice")));
+            }
+        }
+        Ok(Options { values })
+    }
+
+    pub fn text(&self, name: &str, default: &str) -> String {
+        self.values
+            .get(name)
+            .cloned()
+            .unwrap_or_else(|| default.to_string())
+    }
+
+    pub fn number(&self, name: &str, default: f64) -> Result<f64, Failure> {
+        match self.values.get(name) {
+            None => Ok(default),
+            Some(text) => match text.parse::<f64>() {
+                Ok(value) if value.is_finite() => Ok(value),
+                _ => Err(Failure::Input(format!(
+                    "--{name} wants a number, got '{text}'"
+                ))),
+            },
+        }
+    }
+
+    /// Technology LEF from --lef, or the kit's below $PDK_ROOT.
+    pub fn lef(&self) -> Result<PathBuf, Failure> {
+        if let Some(path) = self.values.get("lef") {
+            return Ok(PathBuf::from(path));
+        }
+        let root = std::env::var("PDK_ROOT").ok();
+        Ok(line::tech_lef_path(
+            &self.text("kit", line::KIT),
+            root.as_deref(),
+        )?)
+    }
+}
+
+fn eye_command(options: &Options) -> Result<(), Failure> {
+    let layer_name = options.text("layer", "TopMetal2");
+    let width = options.number("width", 2.0)?;
+    let length_mm = options.number("length", 6.0)?;
+    let inductance = options.number("inductance", 0.5)?;
+    let conductance = options.number("conductance", 1.0)?;
+    let termination = options.number("termination", 100.0)?;
+    let rate = options.number("rate", 10.0)?;
+    let rise_share = options.number("rise", 0.2)?;
+    let swing = options.number("swing", 1.0)?;
+    let at = AttenuationFrequency::parse(&options.text("at", "edge"))?;
+    if rate <= 0.0 {
+        return Err(Failure::Input(format!(
+            "--rate must be positive, got {rate}"
+        )));
+    }
+    if swing <= 0.0 {
+        return Err(Failure::Input(format!(
+            "--swing must be positive, got {swing}"
+        )));
+    }
+
+    // line and link
+    let layer = line::read_layer(&options.lef()?, &layer_name)?;
+    let line = Line::from_layer(&layer, width, inductance * 1e-6, conductance)?;
+    let bit_time = 1e-9 / rate;
+    let link = Link::new(
+        line,
+        length_mm * 1e-3,
+        termination,
+        bit_time,
+        rise_share * bit_time,
+    )?;
+    let eye = eye::evaluate(&link, at);
+
+    print!("{}", eye_report(&layer_name, width, &link, &eye, swing));
+    Ok(())
+}
+
+/// The eye's figures as name = value lines, voltages scaled to the swing.
+pub fn eye_report(layer: &str, width: f64, link: &Link, eye: &eye::Eye, swing: f64) -> String {
+    let line = &link.line;
+    let frequency = match eye.frequency {
+        Some(f) => format!("{:.4}", f / 1e9),
+        None => "limit".to_string(),
+    };
+    let rows: Vec<(&str, String)> = vec![
+        ("layer", layer.to_string()),
+        ("width_um", format!("{width}")),
+        ("length_mm", format!("{}", link.length * 1e3)),
+        ("r_ohm_per_mm", format!("{:.4}", line.r * 1e-3)),
+        ("c_ff_per_mm", format!("{:.4}", line.c * 1e12)),
+        ("l_nh_per_mm", format!("{:.4}", line.l * 1e6)),
+        ("g_s_per_m", format!("{}", line.g)),
+        ("termination_ohm", format!("{}", link.termination)),
+        ("bit_time_ps", format!("{:.4}", link.bit_time * 1e12)),
+        ("rise_time_ps", format!("{:.4}", link.rise_time * 1e12)),
+        ("swing_v", format!("{swing}")),
+        ("z0_ohm", format!("{:.4}", eye.z0)),
+        (
+            "time_of_flight_ps",
+            format!("{:.4}", eye.time_of_flight * 1e12),
+        ),
+        ("attenuation_frequency_ghz", frequency),
+        ("alpha_np_per_m", format!("{:.4}", eye.alpha)),
+        ("n", format!("{:.6}", eye.n)),
+        ("v_r_v", format!("{:.6}", eye.v_rise * swing)),
+        ("v_max_v", format!("{:.6}", eye.v_max * swing)),
+        ("v_t_v", format!("{:.6}", eye.v_t * swing)),
+        ("isi_branch", format!("{}", eye.isi_branch)),
+        ("eye_height_v", format!("{:.6}", eye.height * swing)),
+        ("jitter_region", format!("{}", eye.region.number())),
+        ("jitter_ps", format!("{:.4}", eye.jitter * 1e12)),
+        ("time_opening_ps", format!("{:.4}", eye.opening * 1e12)),
+        (
+            "time_opening_ui",
+            format!("{:.6}", eye.opening_share(link.bit_time)),
+        ),
+        (
+            "eye_area_v",
+            format!("{:.6}", eye.area(link.bit_time) * swing),
+        ),
+        ("closed", format!("{}", eye.closed)),
+    ];
+    rows.iter()
+        .map(|(name, value)| format!("{name} = {value}\n"))
+        .collect()
+}
+
+fn ladder_command(options: &Options) -> Result<(), Failure> {
+    let cases = PathBuf::from(options.text("cases", "tests/cases/eye_sweep.toml"));
+    let jobs = match options.values.get("jobs") {
+        None => std::thread::available_parallelism()
+            .map(|n| n.get())
+            .unwrap_or(1),
+        Some(text) => match text.parse::<usize>() {
+            Ok(n) if n > 0 => n,
+            _ => {
+                return Err(Failure::Input(format!(
+                    "--jobs wants a count, got '{text}'"
+                )))
+            }
+        },
+    };
+    bench::ladder(&cases, &options.lef()?, jobs, Path::new("build"))
+}

@@ -1,0 +1,80 @@
+// Worker pool for ngspice runs
+
+use std::collections::HashSet;
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::mpsc;
+use std::thread;
+
+use super::runner::{run_with, Failure, RunError, RunOutput, RunSpec};
+
+/// Runs every spec with `ngspice`, `jobs` at a time, and returns the outputs in spec order.
+pub fn run_all(specs: Vec<RunSpec>, jobs: usize) -> Result<Vec<RunOutput>, RunError> {
+    run_all_with("ngspice", specs, jobs)
+}
+
+/// Runs every spec with `program`, `jobs` at a time (at least one), and returns the outputs in
+/// spec order.
+///
+/// After the first failure no further job is started, and the jobs already running are allowed
+/// to finish. The error returned is that of the earliest failed job in spec order. Two specs
+/// with the same folder fail the batch before anything runs.
+pub fn run_all_with(
+    program: &str,
+    specs: Vec<RunSpec>,
+    jobs: usize,
+) -> Result<Vec<RunOutput>, RunError> {
+    let mut folders = HashSet::new();
+    for spec in &specs {
+        if !folders.insert(&spec.dir) {
+            return Err(RunError {
+                dir: spec.dir.clone(),
+                failure: Failure::SharedFolder,
+            });
+        }
+    }
+
+    // hand out jobs by index
+    let next = AtomicUsize::new(0);
+    let failed = AtomicBool::new(false);
+    let (sender, receiver) = mpsc::channel();
+    thread::scope(|scope| {
+        for _ in 0..jobs.clamp(1, specs.len().max(1)) {
+            let sender = sender.clone();
+            let (next, failed, specs) = (&next, &failed, &specs);
+            scope.spawn(move || {
+                while !failed.load(Ordering::SeqCst) {
+                    let index = next.fetch_add(1, Ordering::SeqCst);
+                    let Some(spec) = specs.get(index) else { break };
+                    let result = run_with(program, spec);
+                    if result.is_err() {
+                        failed.store(true, Ordering::SeqCst);
+                    }
+                    sender
+                        .send((index, result))
+                        .expect("the collector outlives every worker");
+                }
+            });
+        }
+    });
+    drop(sender);
+
+    // gather in spec order
+    let mut slots: Vec<Option<Result<RunOutput, RunError>>> = specs.iter().map(|_| None).collect();
+    for (index, result) in receiver {
+        slots[index] = Some(result);
+    }
+    let mut outputs = Vec::with_capacity(specs.len());
+    for slot in slots.iter_mut() {
+        match slot.take() {
+            Some(Ok(output)) => outputs.push(output),
+            Some(Err(error)) => return Err(error),
+            None => {}
+        }
+    }
+    assert_eq!(
+        outputs.len(),
+        specs.len(),
+        "a job was not run although none failed"
+    );
+    Ok(outputs)
+}

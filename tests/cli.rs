@@ -1,0 +1,117 @@
+// Command-line behaviour of wulex eye
+
+use std::process::Command;
+
+fn wulex(args: &[&str]) -> (i32, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_wulex"))
+        .args(args)
+        .output()
+        .expect("wulex starts");
+    (
+        output.status.code().unwrap_or(-1),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+fn value(report: &str, name: &str) -> f64 {
+    let prefix = format!("{name} = ");
+    let line = report
+        .lines()
+        .find(|line| line.starts_with(&prefix))
+        .unwrap_or_else(|| panic!("{name} is missing from:\n{report}"));
+    line[prefix.len()..]
+        .parse()
+        .unwrap_or_else(|_| panic!("{name} is not a number: {line}"))
+}
+
+#[test]
+fn default_link_runs() {
+    println!("cli: wulex eye on the default link");
+    let (status, out, err) = wulex(&["eye"]);
+    assert_eq!(status, 0, "{err}");
+
+    // 2 um TopMetal2: R' = 0.0145/2 um, C' = 3.23e-6 * 2 + 2 * 4.18e-5 pF/um
+    assert!((value(&out, "r_ohm_per_mm") - 7.25).abs() < 1e-9);
+    assert!((value(&out, "c_ff_per_mm") - 90.06).abs() < 1e-6);
+
+    // Z0 = sqrt(0.5 nH / 90.06 fF), t_tof = 6 mm * sqrt(0.5 nH/mm * 90.06 fF/mm)
+    assert!((value(&out, "z0_ohm") - 74.5108).abs() < 1e-3);
+    assert!((value(&out, "time_of_flight_ps") - 40.2626).abs() < 1e-3);
+    for name in [
+        "v_r_v",
+        "v_max_v",
+        "v_t_v",
+        "eye_height_v",
+        "jitter_region",
+        "jitter_ps",
+        "time_opening_ps",
+        "eye_area_v",
+    ] {
+        value(&out, name);
+    }
+}
+
+#[test]
+fn swing_scales_voltages_only() {
+    println!("cli: swing of 1.2 V against 1 V");
+    let (_, unit, _) = wulex(&["eye"]);
+    let (status, scaled, err) = wulex(&["eye", "--swing", "1.2"]);
+    assert_eq!(status, 0, "{err}");
+    assert!((value(&scaled, "eye_height_v") / value(&unit, "eye_height_v") - 1.2).abs() < 1e-5);
+    assert_eq!(value(&scaled, "jitter_ps"), value(&unit, "jitter_ps"));
+}
+
+#[test]
+fn bad_input_fails_with_a_message() {
+    let cases: &[(&[&str], &str)] = &[
+        (&["--length", "-6"], "length"),
+        (&["--length", "0"], "length"),
+        (&["--width", "0"], "width"),
+        (&["--width", "-2"], "width"),
+        (&["--inductance", "0"], "L'"),
+        (&["--termination", "0"], "R_t"),
+        (&["--termination", "-50"], "R_t"),
+        (&["--conductance", "-0.5"], "G'"),
+        (&["--rise", "1"], "t_r"),
+        (&["--rise", "1.5"], "t_r"),
+        (&["--layer", "nokit_metal"], "nokit_metal"),
+        (&["--lef", "tests/cases/no_such.lef"], "no_such.lef"),
+        (&["--kit", "nokit"], "nokit"),
+        (&["--speed", "10"], "--speed"),
+        (&["--length"], "--length"),
+        (&["--length", "six"], "six"),
+        (&["--at", "dc"], "dc"),
+        (&["--rate", "0"], "--rate"),
+        (&["--swing", "0"], "--swing"),
+        (&["--length", "6", "--length", "3"], "twice"),
+    ];
+    for (args, word) in cases {
+        println!("cli: wulex eye {}", args.join(" "));
+        let mut full = vec!["eye"];
+        full.extend_from_slice(args);
+        let (status, out, err) = wulex(&full);
+        assert_ne!(status, 0, "{args:?} passed:\n{out}");
+        assert!(err.contains(word), "{args:?}: '{word}' is not in: {err}");
+    }
+}
+
+#[test]
+fn attenuation_frequency_choices() {
+    // the high-frequency limit attenuates most, then the edge, then half the bit rate
+    let mut alphas = Vec::new();
+    for at in ["nyquist", "edge", "limit"] {
+        println!("cli: wulex eye --at {at}");
+        let (status, out, err) = wulex(&["eye", "--at", at]);
+        assert_eq!(status, 0, "{err}");
+        alphas.push(value(&out, "alpha_np_per_m"));
+    }
+    assert!(alphas[0] < alphas[1] && alphas[1] < alphas[2], "{alphas:?}");
+}
+
+#[test]
+fn unknown_command_fails() {
+    let (status, _, err) = wulex(&["plot"]);
+    assert_eq!(status, 2);
+    assert!(err.contains("plot"));
+}

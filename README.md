@@ -1,0 +1,60 @@
+# Wulex
+
+Wulex predicts how a long on-chip link on IHP SG13G2 top metal behaves before tape-out. A link is a driver, a resistively terminated line with inserted shunt conductance, and a receiver. Wulex evaluates the closed-form eye model of such a link (eye height, jitter and time opening) from the kit's own wire data, and checks the model against ngspice.
+
+Later parts fit logical effort for the driver cells, predict ring-oscillator frequency and driver resistance from that fit, and time each link in OpenSTA with the kit's Liberty. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
+
+## What you need
+
+| tool | use |
+|---|---|
+| Rust, installed with rustup | builds the crate and runs the tests |
+| ngspice 45 | runs every simulation |
+| the IHP SG13G2 kit below `$PDK_ROOT` | technology LEF for the line constants |
+| `signoff`, installed on the machine | the project's sign-off command, which runs the benches and judges their figures |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+## Getting started
+
+You evaluate the eye of the embedded default link (6 mm of 2 um TopMetal2) with:
+
+```
+cargo run --release -- eye
+```
+
+You run the tests with:
+
+```
+cargo test --release
+```
+
+Both need `$PDK_ROOT`, and the tests also need ngspice on the path.
+
+The ladder bench checks the V_max formula against ngspice at every DC point of the eye sweep grid. Run it from the repository root.
+
+```
+cargo run --release -- bench ladder --jobs 2
+```
+
+The full sign-off runs every bench that is built, the planted faults and the spec rows.
+
+```
+signoff run signoff/wulex.toml
+```
+
+## Layout
+
+| path | holds |
+|---|---|
+| src/ | the crate and the `wulex` program |
+| decks/ | SPICE deck templates |
+| signoff/ | the sign-off configuration `wulex.toml` and the list of open items `pending` |
+| tests/cases/ | test inputs that the project writes, such as the eye sweep |
+| tests/fixtures/ | test files taken from elsewhere |
+| tests/faults/ | planted-fault patches, each opening with a line that says it is a deliberate test bug |
+| doc/ | the user guide, the design review and short reports of runs in doc/results/ |
+
+## Documents
+
+The eye model, the options and printed figures of `wulex eye` and the DC check are described in doc/eye_model.md. The findings of the design review and the test or run that covers each are in doc/design_review.rst.

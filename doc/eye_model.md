@@ -1,0 +1,140 @@
+# Eye model
+
+Wulex predicts the eye of a long top-metal link with the closed-form model of "Analytical Eye-diagram Model for On-chip Distortionless Transmission Lines and Its Application to Design Space Exploration" (Sections II.A to II.C). A link is a driver, a uniform RLGC line of length l and a termination R_t to ground at the far end. The driver is an ideal source of swing V_s behind a series resistance equal to the line's Z0 = sqrt(L'/C'), as in Fig. 1 of the paper. The circuit is linear, so every voltage is computed for V_s = 1 and then scaled by the swing that you give.
+
+## Line constants
+
+R' and C' come from the kit's technology LEF for the layer and width that you choose. L' is a stated input and is never derived. G' is the shunt conductance that you insert.
+
+| quantity | unit | source |
+|---|---|---|
+| R' | ohm/m | `RESISTANCE RPERSQ` of the layer divided by the width |
+| C' | F/m | `CAPACITANCE CPERSQDIST` times the width plus twice `EDGECAPACITANCE` |
+| L' | H/m | `--inductance`, stated by you |
+| G' | S/m | `--conductance`, stated by you |
+
+C' describes an isolated line over substrate. Coupling to neighbouring wires is not modelled, so a link routed next to other signals will see more capacitance than Wulex assumes. The kit's wire data is typical only, and the same line constants are used at every corner.
+
+| cross-section | R' (ohm/mm) | C' (fF/mm) | Z0 at L' = 0.5 nH/mm (ohm) |
+|---|---|---|---|
+| TopMetal2, 2 um | 7.25 | 90.06 | 74.5 |
+| TopMetal1, 1.64 um | 12.80 | 110.85 | 67.2 |
+
+## Inserted conductance
+
+The conductance is inserted as three lumped shunts of G'l/3 at l/4, l/2 and 3l/4, as in Figs. 3 and 6 of the paper. This is the circuit that the V_max formula describes exactly, and it is the shunt count that the model assumes. If your layout spreads the conductance along the line, V_max moves, and the paper's statement that it hardly changes does not hold at high G'. For 4 S/m over 20 mm of 1.64 um TopMetal1 into 400 ohm, the three-shunt ladder gives V_max = 15.2 mV per volt, while the same conductance split into 160 equal shunts gives 8.7 mV per volt. The three-shunt figure is therefore about 75% high for that link. With G' = 0 the shunt count has no effect.
+
+## Model steps
+
+| step | expression | paper |
+|---|---|---|
+| time of flight | t_tof = l sqrt(L'C') | II.A |
+| attenuation | alpha = Re sqrt((R' + jwL')(G' + jwC')) at f_a | eq. 3 |
+| attenuation parameter | n = exp(-alpha l) | eq. 2 |
+| rise voltage | V_r = (n/2) 2Z_n/(Z_n + 1) with Z_n = R_t/Z0 | eq. 5 |
+| settled voltage | V_max, the DC level of the three-shunt ladder | eq. 6 to 8, Fig. 3 |
+| voltage at T | V_T = V_r + (V_max - V_r)(T - t_r)/(2 t_tof), held at V_max | eq. 9 |
+| eye height | max(2V_T - V_max, 0) when T - t_r < 2 t_tof, otherwise V_max | eq. 1 |
+| jitter | one of three regions, see below | eq. 10 |
+| time opening | max(T - jitter, 0) | II.C, Fig. 10 |
+| eye area | eye height times the time opening normalised by T | III |
+
+The attenuation is taken from the full RLGC expression. By default f_a is 0.34/t_r, the significant frequency of an input edge named in "Interconnect RL Extraction at a Single Representative Frequency" (Conventional methods), where t_r is the 0 to 100% edge. With `--at nyquist` the attenuation is taken at half the bit rate, and with `--at limit` it is the high-frequency limit R'/(2 Z0) + G' Z0/2. The paper's G-free form (eq. 4) is kept only for comparison. The unit tests hold the two forms to 1e-9 relative at G' = 0, and at the distortionless condition R'C' = G'L' the full form must equal sqrt(R'G') at each frequency tried while the G-free form must not.
+
+V_max is the DC solution of the ladder of Fig. 3. The source drives the line through Z0, the line is four series resistances of R'l/4 with a shunt conductance of G'l/3 at each of the three joints, and the far end is loaded by R_t. Wulex solves the ladder in conductance form from the load towards the source, so G' = 0 needs no special case and gives R_t/(Z0 + R'l + R_t).
+
+The PWL waveform of Fig. 2 reaches V_max at 2 t_tof and stays there. V_T is therefore held at V_max once T - t_r reaches 2 t_tof, and it is never above V_max. The cap matters for a link whose V_r comes out above V_max.
+
+The jitter region is decided by the conditions printed below eq. 10.
+
+| region | condition | jitter |
+|---|---|---|
+| 1 | V_r >= V_max/2 | (V_max - V_T)/V_r t_r |
+| 2 | V_r < V_max/2 and V_max - V_T + V_r >= V_max/2 | (V_max - 2V_r)/(V_max - V_r) t_tof + (V_max - 2V_T + 2V_r)/(2V_r) t_r |
+| 3 | otherwise | (V_max - V_T)/(V_max - V_r) 2 t_tof |
+
+A tie goes to the lower-numbered region. When T - t_r is at least 2 t_tof, V_T equals V_max and the jitter is zero in every region.
+
+## Reading eq. 6 to 8
+
+The printed eq. 6 to 8 divide by "Gl/3" where the shunt resistance 3/(G'l) belongs. They also print "R_l" where eq. 7 means Rl and eq. 8 means R_t. Taken literally, the printed terms add quantities of different units. Read with these three substitutions, the printed form equals the ladder that Wulex solves. At the unit tests' worked point (Z0 = 50 ohm, R'l = 40 ohm, G'l = 0.03 S, R_t = 100 ohm) both give V_max = 100/468.76 per volt.
+
+## Running wulex eye
+
+You evaluate one link with `wulex eye`. Without options it evaluates the default link below, reading the kit's technology LEF from `$PDK_ROOT`.
+
+```
+cargo run --release -- eye --layer TopMetal1 --width 1.64 --length 20 --conductance 0.5 --termination 200 --rate 2.5
+```
+
+| option | meaning | unit | default |
+|---|---|---|---|
+| `--layer` | top-metal layer of the technology LEF | | TopMetal2 |
+| `--width` | line width, at least the layer's minimum | um | 2 |
+| `--length` | line length l | mm | 6 |
+| `--inductance` | L' | nH/mm | 0.5 |
+| `--conductance` | inserted shunt conductance G' | S/m | 1 |
+| `--termination` | termination R_t | ohm | 100 |
+| `--rate` | bit rate 1/T | Gb/s | 10 |
+| `--rise` | input edge t_r (0 to 100%) as a share of T, below 1 | | 0.2 |
+| `--swing` | source swing V_s | V | 1 |
+| `--at` | attenuation frequency: `edge` (0.34/t_r), `nyquist` or `limit` | | edge |
+| `--lef` | technology LEF to read instead of the kit's | | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` |
+| `--kit` | process kit | | ihp-sg13g2 |
+
+Each option may be given once. An unknown option, a value that is not a number or a value out of range (for example a width below the layer minimum or t_r not shorter than T) stops the program with a message and exit status 2.
+
+The program prints one `name = value` line per figure. It first repeats the link (`layer`, `width_um`, `length_mm`, `r_ohm_per_mm`, `c_ff_per_mm`, `l_nh_per_mm`, `g_s_per_m`, `termination_ohm`, `bit_time_ps`, `rise_time_ps`, `swing_v`) and then gives the model's figures. Voltages are scaled to the swing.
+
+| name | figure | unit |
+|---|---|---|
+| `z0_ohm` | Z0 = sqrt(L'/C') | ohm |
+| `time_of_flight_ps` | t_tof | ps |
+| `attenuation_frequency_ghz` | f_a, or `limit` | GHz |
+| `alpha_np_per_m` | attenuation constant alpha | Np/m |
+| `n` | attenuation parameter exp(-alpha l) | |
+| `v_r_v` | rise voltage V_r | V |
+| `v_max_v` | settled voltage V_max | V |
+| `v_t_v` | voltage at T, V_T | V |
+| `isi_branch` | `true` when T - t_r < 2 t_tof | |
+| `eye_height_v` | eye height of eq. 1 | V |
+| `jitter_region` | region of eq. 10 (1, 2 or 3) | |
+| `jitter_ps` | jitter of eq. 10 | ps |
+| `time_opening_ps` | time opening | ps |
+| `time_opening_ui` | time opening normalised by T (1 - jitter/T) | UI |
+| `eye_area_v` | eye height times `time_opening_ui` | V |
+| `closed` | `true` when the closure rule calls the eye closed | |
+
+## Closed eyes
+
+An eye whose height is below 1% of its own V_max, or whose time opening is below 1% of T, counts as closed. The same rule applies to the model and to ngspice. A link that is closed in both agrees, and a link that is closed in only one of them counts as an infinite error. The rule follows the link's own V_max because a heavily loaded link can have a settled level below 1% of the swing and still show an open eye.
+
+## DC check in ngspice
+
+The ladder bench checks V_max against ngspice. You run it from the repository root with `wulex bench ladder`.
+
+```
+cargo run --release -- bench ladder --jobs 2
+```
+
+The bench builds the circuit of Fig. 3 with each quarter of the line as a ladder of series R-L segments with shunt C. The three shunts are voltage-controlled current sources of G'l/3, which accept zero, where a resistor of 3/(G'l) would be infinite. One ngspice session per cross-section runs an `op` for every DC point of the main grid of the eye sweep case file, which is every combination of cross-section, G', R_t and length (the bit rate has no effect on DC). Each point sets G', R_t and length with `alterparam` followed by one `reset`, and a run that prints an ngspice error line fails whatever its exit status.
+
+| option | meaning | default |
+|---|---|---|
+| `--cases` | eye sweep case file | tests/cases/eye_sweep.toml |
+| `--jobs` | ngspice processes at once | the core count |
+| `--lef`, `--kit` | as for `wulex eye` | |
+
+The worst deviation of any DC point from the V_max formula must be at most 1%, which is the specification's limit. The bench prints it as `vmax_dc_error_pct`, `signoff` judges it in the spec row `vmax_dc`, and doc/results holds the report of the run. The check confirms the implementation of eq. 6 to 8 on the three-shunt circuit. It does not show that three shunts describe a line with its conductance spread along it. The planted fault `vmax_without_g` drops G' from the V_max formula and must fail this row.
+
+The eye bench, which will compare eye height and time opening with ngspice over the sweep, is not built yet. It stands in signoff/pending as `unbuilt:eye_sweep`.
+
+## Limits of the model
+
+Terminated and shunt-inserted links are covered by the eye model alone, because SPEF cannot carry a resistor to ground. Timing of links in OpenSTA is a later part and is not built yet.
+
+Frequency-dependent R and L are not modelled. A later part will extract them at one representative frequency per segment for branching nets, following "Interconnect RL Extraction at a Single Representative Frequency".
+
+The driver is an ideal source matched to Z0. A real cell's output resistance differs from Z0 and is not part of the eye model.
+
+The case file adds a region set to the main grid, because the model puts most of the main grid in Region 1. Its candidates are links of 1.64 um TopMetal1 at G' of at most 0.5 S/m, taken in the file's order by length, bit rate, R_t and G'. The model decides each candidate's jitter region with f_a = 0.34/t_r, and a candidate in Region 2 or Region 3 is kept while that region holds fewer than `per_region` configurations (20). Only candidates with T - t_r < 2 t_tof count, because a settled bit gives zero jitter in every region. The set fails to build when the candidates cannot fill both Region 2 and Region 3. Note that the set is chosen by the model's own rule, so a change to the model can change which configurations it holds.
