@@ -73,6 +73,20 @@ impl Configuration {
     }
 }
 
+impl Configuration {
+    /// Label of a DC point, which has no bit rate.
+    pub fn dc_label(&self) -> String {
+        format!(
+            "{} {} um, G' {} S/m, R_t {} ohm, {} mm",
+            self.cross_section.layer,
+            self.cross_section.width_um,
+            self.conductance,
+            self.termination,
+            round(self.length * 1e3),
+        )
+    }
+}
+
 fn round(value: f64) -> f64 {
     (value * 1e9).round() / 1e9
 }

@@ -1,7 +1,7 @@
 // Command line
 
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 use crate::bench;
 use crate::eye::{self, AttenuationFrequency, Link};
@@ -30,6 +30,8 @@ bench options:
   --cases PATH          eye sweep case file (tests/cases/eye_sweep.toml)
   --jobs N              ngspice processes at once (the core count)
   --lef PATH, --kit NAME   as for eye
+  --build DIR           folder of run folders and results (build)
+  --report PATH         also write the run's short report here (always in build/ladder/report.md)
 ";
 
 /// Run the program and return its exit status.
@@ -96,7 +98,7 @@ const EYE_OPTIONS: &[&str] = &[
     "lef",
     "kit",
 ];
-const BENCH_OPTIONS: &[&str] = &["cases", "jobs", "lef", "kit"];
+const BENCH_OPTIONS: &[&str] = &["cases", "jobs", "lef", "kit", "report", "build"];
 
 /// Options given as --name value pairs.
 pub struct Options {
@@ -120,6 +122,16 @@ impl Options {
             }
         }
         Ok(Options { values })
+    }
+
+    /// The options as given, for a report.
+    pub fn given(&self) -> String {
+        let pairs: Vec<String> = self
+            .values
+            .iter()
+            .map(|(name, value)| format!("--{name} {value}"))
+            .collect();
+        pairs.join(" ")
     }
 
     pub fn text(&self, name: &str, default: &str) -> String {
@@ -258,5 +270,17 @@ fn ladder_command(options: &Options) -> Result<(), Failure> {
             }
         },
     };
-    bench::ladder(&cases, &options.lef()?, jobs, Path::new("build"))
+    let report = options.values.get("report").map(PathBuf::from);
+    let command = format!("wulex bench ladder {}", options.given())
+        .trim_end()
+        .to_string();
+    let build = PathBuf::from(options.text("build", "build"));
+    bench::ladder(
+        &cases,
+        &options.lef()?,
+        jobs,
+        &build,
+        report.as_ref(),
+        &command,
+    )
 }
