@@ -26,7 +26,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - At G' = 0 a shunt resistor of 3/(G'l) is infinite, and ngspice stops on "unknown parameter" yet can exit 0. An ``alter`` undone by a later ``reset`` makes a run measure one configuration under another's name.
      - high
      - Shunts are ``G`` elements of G'l/3, which accept zero. Every parameter is set with ``alterparam`` and one ``reset`` per configuration, and any ngspice error line fails the run whatever its exit status.
-     - tests/spice_runner.rs reads element values back after ``reset`` for two configurations in both orders, and fails a run that prints "unknown parameter" and exits 0. The ladder bench holds its G' = 0 points against R_t/(Z0 + R'l + R_t), as does the unit test ``no_conductance_is_a_divider`` in src/ladder.rs.
+     - tests/spice_runner.rs reads element values back after ``reset`` for two configurations in both orders, and fails a run that prints "unknown parameter" and exits 0. The ladder bench prints its worst G' = 0 point against R_t/(Z0 + R'l + R_t) as ``zero_conductance_error_pct`` (recorded in the spec row ``vmax_zero_g``) and checks the shunt, termination and segment values that ngspice reads back after each ``reset``. The unit test ``no_conductance_is_a_divider`` in src/ladder.rs holds the formula to the divider.
    * - 4
      - With the three lumped shunts in the deck, the DC check compares the V_max formula with its own circuit. For 4 S/m over 20 mm of TopMetal1 spread over 160 segments, the formula reads 76% above ngspice, and 135 of 300 DC points differ by more than 1%.
      - high

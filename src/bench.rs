@@ -222,10 +222,10 @@ pub fn ladder(
 
     println!("dc_points = {}", compared.len());
     println!(
-        "zero_conductance_error_pct = {:.6}",
+        "zero_conductance_error_pct = {:.3e}",
         worst_divider.error_pct()
     );
-    println!("vmax_dc_error_pct = {:.6}", worst.error_pct());
+    println!("vmax_dc_error_pct = {:.3e}", worst.error_pct());
     Ok(())
 }
 

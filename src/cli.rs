@@ -6,10 +6,12 @@ use std::path::PathBuf;
 use crate::bench;
 use crate::eye::{self, AttenuationFrequency, Link};
 use crate::line::{self, Line};
+use crate::pending;
 
 const USAGE: &str = "\
-usage: wulex eye [options]        closed-form eye of one link (default: 2 um TopMetal2, 6 mm)
+usage: wulex eye [options]           closed-form eye of one link (default: 2 um TopMetal2, 6 mm)
        wulex bench ladder [options]  DC points of the ladder in ngspice against V_max
+       wulex pending [options]       open items, refusing any unmet accuracy figure
        wulex help
 
 eye options:
@@ -25,6 +27,10 @@ eye options:
   --at edge|nyquist|limit  attenuation at 0.34/t_r, at half the bit rate, or its limit (edge)
   --lef PATH            technology LEF (default: the kit's, below $PDK_ROOT)
   --kit NAME            process kit (ihp-sg13g2)
+
+pending options:
+  --list PATH           open-item list (signoff/pending)
+  --config PATH         sign-off configuration (signoff/wulex.toml)
 
 bench options:
   --cases PATH          eye sweep case file (tests/cases/eye_sweep.toml)
@@ -42,6 +48,9 @@ pub fn run(args: &[String]) -> i32 {
             return 0;
         }
         Some("eye") => Options::parse(&args[1..], EYE_OPTIONS).and_then(|o| eye_command(&o)),
+        Some("pending") => {
+            Options::parse(&args[1..], PENDING_OPTIONS).and_then(|o| pending_command(&o))
+        }
         Some("bench") => match args.get(1).map(String::as_str) {
             Some("ladder") => {
                 Options::parse(&args[2..], BENCH_OPTIONS).and_then(|o| ladder_command(&o))
@@ -98,6 +107,7 @@ const EYE_OPTIONS: &[&str] = &[
     "lef",
     "kit",
 ];
+const PENDING_OPTIONS: &[&str] = &["list", "config"];
 const BENCH_OPTIONS: &[&str] = &["cases", "jobs", "lef", "kit", "report", "build"];
 
 /// Options given as --name value pairs.
@@ -283,4 +293,18 @@ fn ladder_command(options: &Options) -> Result<(), Failure> {
         report.as_ref(),
         &command,
     )
+}
+
+fn pending_command(options: &Options) -> Result<(), Failure> {
+    let list = PathBuf::from(options.text("list", "signoff/pending"));
+    let config = PathBuf::from(options.text("config", "signoff/wulex.toml"));
+    let rows = pending::check(&list, &config).map_err(Failure::Run)?;
+    for row in &rows {
+        println!("{:<40} {}", row.key, row.reason);
+    }
+    println!(
+        "pending: {} open items, none of them an accuracy figure",
+        rows.len()
+    );
+    Ok(())
 }

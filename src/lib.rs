@@ -4,5 +4,6 @@ pub mod cli;
 pub mod eye;
 pub mod ladder;
 pub mod line;
+pub mod pending;
 pub mod report;
 pub mod spice;

@@ -115,3 +115,56 @@ fn unknown_command_fails() {
     assert_eq!(status, 2);
     assert!(err.contains("plot"));
 }
+
+#[test]
+fn pending_list_refuses_an_unmet_accuracy_figure() {
+    println!("cli: wulex pending on the committed list");
+    let (status, out, err) = wulex(&["pending"]);
+    assert_eq!(status, 0, "{err}");
+    assert!(out.contains("unbuilt:eye_sweep"), "{out}");
+
+    println!("cli: wulex pending with wulex:spec:vmax_dc added");
+    let list = std::env::temp_dir().join(format!("wulex_pending_{}", std::process::id()));
+    let committed = std::fs::read_to_string("signoff/pending").unwrap();
+    std::fs::write(
+        &list,
+        format!("{committed}wulex:spec:vmax_dc  measured 1.5% at 20 mm\n"),
+    )
+    .unwrap();
+    let (status, _, err) = wulex(&["pending", "--list", list.to_str().unwrap()]);
+    std::fs::remove_file(&list).unwrap();
+    assert_eq!(status, 1);
+    assert!(err.contains("wulex:spec:vmax_dc"), "{err}");
+}
+
+#[test]
+fn default_link_against_a_hand_calculation() {
+    println!("cli: default link against figures worked out step by step");
+    let (status, out, err) = wulex(&["eye"]);
+    assert_eq!(status, 0, "{err}");
+    let near = |name: &str, expected: f64, relative: f64| {
+        let got = value(&out, name);
+        assert!(
+            (got - expected).abs() <= relative * expected.abs(),
+            "{name}: {got} against {expected}"
+        );
+    };
+
+    // alpha close to its limit R'/(2 Z0) + G' Z0/2 = 48.65 + 37.26 Np/m at 17 GHz
+    near("alpha_np_per_m", 85.91, 2e-3);
+
+    // n = exp(-85.9 * 0.006) = 0.5973, V_r = n Z_n/(Z_n + 1) with Z_n = 100/74.51
+    near("v_r_v", 0.3423, 1e-3);
+
+    // ladder with 1 A in R_t: V3 = 110.875, V2 = 124.16, V1 = 140.15, source current 1.7504 A,
+    // so V_src = 140.15 + 85.386 * 1.7504 = 289.61 and V_max = 100/289.61
+    near("v_max_v", 0.34530, 1e-4);
+
+    // T - t_r = 80 ps against 2 t_tof = 80.53 ps, so V_T sits just below V_max
+    near("v_t_v", 0.34528, 1e-4);
+    near("eye_height_v", 0.34526, 1e-4);
+
+    // region 1: (V_max - V_T)/V_r * 20 ps
+    assert_eq!(value(&out, "jitter_region"), 1.0);
+    near("jitter_ps", 0.00116, 0.05);
+}

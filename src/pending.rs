@@ -1,0 +1,237 @@
+// Open-item list guard
+
+use serde::Deserialize;
+use std::path::Path;
+
+/// Spec rows that are accuracy gates, which are never open items.
+pub const ACCURACY_ROWS: &[&str] = &[
+    "vmax_dc",
+    "height_median",
+    "opening_median",
+    "kit_median",
+    "ring_frequency",
+    "resistance",
+    "path_worst",
+];
+
+/// Key prefix of a part, cell or fault that is not built yet.
+pub const UNBUILT: &str = "unbuilt:";
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub line: usize,
+    pub key: String,
+    pub reason: String,
+}
+
+#[derive(Debug, Deserialize)]
+struct Configuration {
+    name: Option<String>,
+    #[serde(default)]
+    spec: Vec<SpecRow>,
+}
+
+#[derive(Debug, Deserialize)]
+struct SpecRow {
+    name: String,
+    figure: String,
+}
+
+/// Rows of a pending list; a key without a reason fails.
+pub fn parse(text: &str) -> Result<Vec<Row>, String> {
+    let mut rows = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let (key, reason) = match line.split_once(char::is_whitespace) {
+            Some((key, reason)) if !reason.trim().is_empty() => (key, reason.trim()),
+            _ => {
+                return Err(format!(
+                    "line {}: '{line}' has a key but no reason",
+                    index + 1
+                ))
+            }
+        };
+        rows.push(Row {
+            line: index + 1,
+            key: key.to_string(),
+            reason: reason.to_string(),
+        });
+    }
+    Ok(rows)
+}
+
+/// Accuracy row that a key names, matched on whole parts of the key.
+fn accuracy_word(key: &str) -> Option<&'static str> {
+    let parts: Vec<&str> = key.split([':', '/', '.']).collect();
+    ACCURACY_ROWS.iter().copied().find(|word| {
+        parts.iter().any(|part| {
+            *part == *word
+                || part
+                    .split('_')
+                    .collect::<Vec<_>>()
+                    .windows(word.split('_').count())
+                    .any(|window| window.join("_") == *word)
+        })
+    })
+}
+
+/// Rows that stand for an unmet accuracy figure, each with the reason for refusing it.
+///
+/// An unbuilt row may name an accuracy figure only while the configuration has no spec row
+/// for it, and a row of the configuration's own name may not cover its spec rows.
+pub fn refused(rows: &[Row], config_text: &str, config_name: &str) -> Result<Vec<String>, String> {
+    let config: Configuration =
+        toml::from_str(config_text).map_err(|e| format!("sign-off configuration: {e}"))?;
+    let name = config.name.unwrap_or_else(|| config_name.to_string());
+    let judged = |word: &str| {
+        config.spec.iter().any(|row| {
+            accuracy_word(&row.name) == Some(word) || accuracy_word(&row.figure) == Some(word)
+        })
+    };
+
+    let mut refused = Vec::new();
+    for row in rows {
+        let mut parts = row.key.splitn(3, ':');
+        let owner = parts.next().unwrap_or("");
+        let check = parts.next().unwrap_or("");
+        let item = parts.next().unwrap_or("");
+        let own = owner == name || owner.contains('*');
+        let word = accuracy_word(&row.key);
+
+        let why = if row.key.starts_with(UNBUILT) {
+            word.filter(|w| judged(w))
+                .map(|w| format!("a spec row judges {w}, so it is built"))
+        } else if own && check == "spec" && (item.is_empty() || item.contains('*')) {
+            Some("it covers every spec row, accuracy rows too".to_string())
+        } else {
+            word.map(|w| format!("{w} is an accuracy figure"))
+        };
+        if let Some(why) = why {
+            refused.push(format!("line {}: {} ({why})", row.line, row.key));
+        }
+    }
+    Ok(refused)
+}
+
+/// Check a pending list against its configuration; the error lists every refused row.
+pub fn check(list: &Path, config: &Path) -> Result<Vec<Row>, String> {
+    let read = |path: &Path| {
+        std::fs::read_to_string(path).map_err(|e| format!("can't read {}: {e}", path.display()))
+    };
+    let rows = parse(&read(list)?).map_err(|e| format!("{}: {e}", list.display()))?;
+    let stem = config.file_stem().and_then(|s| s.to_str()).unwrap_or("");
+    let refused = refused(&rows, &read(config)?, stem)?;
+    if refused.is_empty() {
+        Ok(rows)
+    } else {
+        Err(format!(
+            "{} lists accuracy figures as open, which is not accepted:\n  {}",
+            list.display(),
+            refused.join("\n  ")
+        ))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CONFIG: &str = r#"
+kind = "models"
+[[spec]]
+name = "vmax_dc"
+figure = "ladder.vmax_dc_error_pct"
+max = 1
+"#;
+
+    fn rows(text: &str) -> Vec<Row> {
+        parse(text).unwrap()
+    }
+
+    fn refused_keys(text: &str) -> Vec<String> {
+        refused(&rows(text), CONFIG, "wulex").unwrap()
+    }
+
+    #[test]
+    fn unbuilt_parts_stand() {
+        let text = "# open items\n\nunbuilt:eye_sweep:height_median  no eye bench yet\nunbuilt:driver_resistance  no drivers bench yet\n";
+        assert!(refused_keys(text).is_empty());
+    }
+
+    #[test]
+    fn unbuilt_row_of_a_judged_figure_is_refused() {
+        let refused = refused_keys("unbuilt:vmax_dc  the ladder is not built\n");
+        assert_eq!(refused.len(), 1, "{refused:?}");
+    }
+
+    #[test]
+    fn unmet_accuracy_rows_are_refused() {
+        for key in [
+            "wulex:spec:vmax_dc",
+            "wulex:spec:height_median",
+            "other:kit_median",
+            "wulex:spec:ring_frequency",
+        ] {
+            let refused = refused_keys(&format!("{key}  measured 1.5%\n"));
+            assert_eq!(refused.len(), 1, "{key}: {refused:?}");
+        }
+    }
+
+    #[test]
+    fn wildcards_over_spec_rows_are_refused() {
+        assert_eq!(refused_keys("wulex:spec  everything open\n").len(), 1);
+        assert_eq!(refused_keys("wulex:spec:*  everything open\n").len(), 1);
+        assert_eq!(refused_keys("*:spec:*  everything open\n").len(), 1);
+    }
+
+    #[test]
+    fn other_rows_stand() {
+        let text = "wulex:liberty:sg13g2_nor3_1/typ/present  left out, 17% off\nleft_out:drivers:sg13g2_nor3_1  17% below\nwulex:spec:eye_area  a recorded figure\n";
+        assert!(refused_keys(text).is_empty());
+    }
+
+    #[test]
+    fn names_match_whole_parts_only() {
+        assert_eq!(
+            accuracy_word("unbuilt:driver_resistance"),
+            Some("resistance")
+        );
+        assert_eq!(accuracy_word("unbuilt:resistances"), None);
+        assert_eq!(accuracy_word("wulex:spec:vmax_dc_extra"), Some("vmax_dc"));
+        assert_eq!(accuracy_word("wulex:spec:vmax"), None);
+    }
+
+    #[test]
+    fn figure_names_match() {
+        assert_eq!(accuracy_word("ladder.vmax_dc_error_pct"), Some("vmax_dc"));
+        assert_eq!(accuracy_word("ladder.dc_points"), None);
+    }
+
+    #[test]
+    fn key_without_reason_fails() {
+        assert!(parse("unbuilt:eye_sweep\n").is_err());
+        assert!(parse("unbuilt:eye_sweep   \n").is_err());
+    }
+
+    #[test]
+    fn garbled_configuration_fails() {
+        assert!(refused(&rows("unbuilt:x  reason\n"), "kind = [", "wulex").is_err());
+    }
+
+    #[test]
+    fn missing_files_fail() {
+        assert!(check(
+            Path::new("signoff/no_such_pending"),
+            Path::new("signoff/wulex.toml")
+        )
+        .is_err());
+        assert!(check(
+            Path::new("signoff/pending"),
+            Path::new("signoff/no_such.toml")
+        )
+        .is_err());
+    }
+}

@@ -26,7 +26,7 @@ cargo run --release -- eye
 You run the tests with:
 
 ```
-cargo test --release
+cargo test --release --locked
 ```
 
 Both need `$PDK_ROOT`, and the tests also need ngspice on the path.
@@ -42,6 +42,8 @@ The full sign-off runs every bench that is built, the planted faults and the spe
 ```
 signoff run signoff/wulex.toml
 ```
+
+`wulex pending` prints the open items of signoff/pending and fails when one of them is an unmet accuracy figure, which is never an open item.
 
 ## Layout
 

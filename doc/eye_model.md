@@ -124,8 +124,10 @@ The bench builds the circuit of Fig. 3 with each quarter of the line as a ladder
 | `--cases` | eye sweep case file | tests/cases/eye_sweep.toml |
 | `--jobs` | ngspice processes at once | the core count |
 | `--lef`, `--kit` | as for `wulex eye` | |
+| `--build` | folder of run folders and results | build |
+| `--report` | second place for the run's short report | |
 
-The worst deviation of any DC point from the V_max formula must be at most 1%, which is the specification's limit. The bench prints it as `vmax_dc_error_pct`, `signoff` judges it in the spec row `vmax_dc`, and doc/results holds the report of the run. The check confirms the implementation of eq. 6 to 8 on the three-shunt circuit. It does not show that three shunts describe a line with its conductance spread along it. The planted fault `vmax_without_g` drops G' from the V_max formula and must fail this row.
+The worst deviation of any DC point from the V_max formula must be at most 1%, which is the specification's limit. The bench prints it as `vmax_dc_error_pct`, and `signoff` judges it in the spec row `vmax_dc`. The bench also prints `dc_points`, which must be 300 for the whole grid, and `zero_conductance_error_pct`, the worst G' = 0 point against R_t/(Z0 + R'l + R_t), which `signoff` records beside it. Each run writes its short report to build/ladder/report.md and every point to build/ladder/dc_points.csv, and `--report PATH` writes the report to a second place as well. doc/results/ladder_dc.md is the report of the run named in its first lines. The check confirms the implementation of eq. 6 to 8 on the three-shunt circuit. It does not show that three shunts describe a line with its conductance spread along it. The planted fault `vmax_without_g` drops G' from the V_max formula and must fail this row.
 
 The eye bench, which will compare eye height and time opening with ngspice over the sweep, is not built yet. It stands in signoff/pending as `unbuilt:eye_sweep`.
 
