@@ -6,6 +6,7 @@ use std::path::Path;
 /// Spec rows that are accuracy gates, which are never open items.
 pub const ACCURACY_ROWS: &[&str] = &[
     "vmax_dc",
+    "dc_points",
     "height_median",
     "opening_median",
     "kit_median",
@@ -207,7 +208,8 @@ max = 1
     #[test]
     fn figure_names_match() {
         assert_eq!(accuracy_word("ladder.vmax_dc_error_pct"), Some("vmax_dc"));
-        assert_eq!(accuracy_word("ladder.dc_points"), None);
+        assert_eq!(accuracy_word("ladder.dc_points"), Some("dc_points"));
+        assert_eq!(accuracy_word("ladder.zero_conductance_error_pct"), None);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 # Eye sweep of the closed-form model against ngspice
 #
-# Fixed before any result was seen. The grid spans the test chip's range of top-metal
+# Fixed before any ngspice eye result was seen. The grid spans the test chip's range of top-metal
 # links, and the region set adds long TopMetal1 links at low rates, where the jitter of
 # eq. 10 leaves Region 1.
 
