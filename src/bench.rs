@@ -1,7 +1,7 @@
 // Benches run for sign-off
 
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use crate::cases::{Configuration, CrossSection, Sweep};
 use crate::cli::Failure;
@@ -65,7 +65,7 @@ pub fn ladder(
     lef: &Path,
     jobs: usize,
     build: &Path,
-    report_copy: Option<&PathBuf>,
+    report_copy: Option<&Path>,
     command: &str,
 ) -> Result<(), Failure> {
     let sweep = Sweep::read(cases)?;
@@ -215,7 +215,10 @@ pub fn ladder(
 
     // short report of the run
     let text = ladder_report(&compared, worst, worst_divider, &outputs, command);
-    for path in [build.join("ladder/report.md")].iter().chain(report_copy) {
+    for path in [build.join("ladder/report.md").as_path()]
+        .into_iter()
+        .chain(report_copy)
+    {
         report::write_atomic(path, &text)
             .map_err(|e| Failure::Run(format!("can't write {}: {e}", path.display())))?;
     }

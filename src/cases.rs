@@ -59,21 +59,6 @@ pub struct Configuration {
 }
 
 impl Configuration {
-    /// Label by cross-section, G', R_t, length and bit rate.
-    pub fn label(&self) -> String {
-        format!(
-            "{} {} um, G' {} S/m, R_t {} ohm, {} mm, {} Gb/s",
-            self.cross_section.layer,
-            self.cross_section.width_um,
-            self.conductance,
-            self.termination,
-            round(self.length * 1e3),
-            round(1e-9 / self.bit_time),
-        )
-    }
-}
-
-impl Configuration {
     /// Label of a DC point, which has no bit rate.
     pub fn dc_label(&self) -> String {
         format!(
@@ -84,6 +69,11 @@ impl Configuration {
             self.termination,
             round(self.length * 1e3),
         )
+    }
+
+    /// Label by cross-section, G', R_t, length and bit rate.
+    pub fn label(&self) -> String {
+        format!("{}, {} Gb/s", self.dc_label(), round(1e-9 / self.bit_time))
     }
 }
 

@@ -134,7 +134,7 @@ impl Options {
         Ok(Options { values })
     }
 
-    /// The options as given, for a report.
+    /// The options in name order, for a report.
     pub fn given(&self) -> String {
         let pairs: Vec<String> = self
             .values
@@ -290,7 +290,7 @@ fn ladder_command(options: &Options) -> Result<(), Failure> {
         &options.lef()?,
         jobs,
         &build,
-        report.as_ref(),
+        report.as_deref(),
         &command,
     )
 }

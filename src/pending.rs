@@ -64,19 +64,16 @@ pub fn parse(text: &str) -> Result<Vec<Row>, String> {
     Ok(rows)
 }
 
-/// Accuracy row that a key names, matched on whole parts of the key.
+/// Accuracy row that a key names, matched on whole words of the key.
 fn accuracy_word(key: &str) -> Option<&'static str> {
-    let parts: Vec<&str> = key.split([':', '/', '.']).collect();
-    ACCURACY_ROWS.iter().copied().find(|word| {
-        parts.iter().any(|part| {
-            *part == *word
-                || part
-                    .split('_')
-                    .collect::<Vec<_>>()
-                    .windows(word.split('_').count())
-                    .any(|window| window.join("_") == *word)
-        })
-    })
+    let parts: Vec<String> = key
+        .split([':', '/', '.'])
+        .map(|part| format!("_{part}_"))
+        .collect();
+    ACCURACY_ROWS
+        .iter()
+        .copied()
+        .find(|word| parts.iter().any(|part| part.contains(&format!("_{word}_"))))
 }
 
 /// Rows that stand for an unmet accuracy figure, each with the reason for refusing it.
