@@ -26,7 +26,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - At G' = 0 a shunt resistor of 3/(G'l) is infinite, and ngspice stops on "unknown parameter" yet can exit 0. An ``alter`` undone by a later ``reset`` makes a run measure one configuration under another's name.
      - high
      - Shunts are ``G`` elements of G'l/3, which accept zero. Every parameter is set with ``alterparam`` and one ``reset`` per configuration, and any ngspice error line fails the run whatever its exit status.
-     - tests/spice_runner.rs reads element values back after ``reset`` for two configurations in both orders, and fails a run that prints "unknown parameter" and exits 0. The ladder bench prints its worst G' = 0 point against R_t/(Z0 + R'l + R_t) as ``zero_conductance_error_pct`` (recorded in the spec row ``vmax_zero_g``) and checks the shunt, termination and segment values that ngspice reads back after each ``reset``. The unit test ``no_conductance_is_a_divider`` in src/ladder.rs holds the formula to the divider.
+     - tests/spice_runner.rs reads element values back after ``reset`` for two configurations in both orders, and fails a run that prints "unknown parameter" and exits 0. The ladder bench prints its worst G' = 0 point against R_t/(Z0 + R'l + R_t) as ``zero_conductance_error_pct`` (recorded in the spec row ``vmax_zero_g``) and checks the shunt, termination and segment values that ngspice reads back after each ``reset``. The unit test ``no_conductance_is_a_divider`` in src/ladder.rs holds the formula to the divider. The eye bench reads back the shunt, termination, first segment and time of the first source edge after each ``reset``, and tests/eye_bench.rs runs two eye configurations in both orders and gets the same eye for each.
    * - 4
      - With the three lumped shunts in the deck, the DC check compares the V_max formula with its own circuit. For 4 S/m over 20 mm of TopMetal1 spread over 160 segments, the formula reads 76% above ngspice, and 135 of 300 DC points differ by more than 1%.
      - high
@@ -46,17 +46,17 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - A sample of every tenth configuration reaches only two (length, rate) pairs and misses the long, fast links where the errors are. A jitter 12 times too large moves the time opening by only 15%.
      - medium
      - A stratified CI sample over every cross-section, length and rate, plus the region set. Medians within the ISI branch and each region, and the jitter error in picoseconds, are recorded figures.
-     - Eye bench, not built yet (pending row ``unbuilt:eye_sweep``).
+     - The eye bench's CI sample takes two (G', R_t) pairs for every cross-section, length and rate, plus the region set (unit test ``stratified_sample_reaches_every_length_and_rate``). Its recorded spec rows hold the branch and region medians and the median jitter error in picoseconds, and doc/results/eye_sweep.md gives them for the run named there.
    * - 8
      - On 20 mm of 2 um TopMetal2 at 20 Gb/s, the runs of PRBS7 are too short for the line to settle, so ngspice reads the eye too open against eq. 1.
      - medium
      - The stimulus adds isolated bits after 40-bit runs, longer than three times 2 t_tof + R'C'l^2/2 for every configuration.
-     - Eye bench on the 20 mm configurations, not built yet (pending row ``unbuilt:eye_sweep``).
+     - The unit test ``pattern_layout`` holds the pattern, and ``isolation_runs_outlast_the_settling_time`` in tests/eye_bench.rs checks the 40-bit runs against every configuration of the grid and of the region-set candidates. ``height_matches_the_isolated_pulses`` holds the measured height of 20 mm of TopMetal1 at 20 Gb/s to its isolated-pulse samples. The eye bench runs the 20 mm configurations of the sample (doc/results/eye_sweep.md).
    * - 9
      - A link with V_max below 1% of the swing agrees with ngspice, yet an eye below 1% of the swing counted as closed in ngspice only, so the link was listed with an infinite error.
      - medium
      - An eye is closed below 1% of its own V_max in height or 1% of T in time, by the same rule for the model and ngspice.
-     - Unit tests ``closure_rule_just_past_its_limits`` and ``closure_follows_own_settled_level`` in src/eye.rs.
+     - Unit tests ``closure_rule_just_past_its_limits`` and ``closure_follows_own_settled_level`` in src/eye.rs. The eye bench applies the same rule to each ngspice eye with the run's own V_max, and the unit test ``one_sided_closure_is_an_infinite_error`` in src/bench/eye.rs holds the error of a one-sided closure.
    * - S1
      - The driver accuracy rows cannot fail if a cell that misses is dropped from them, because the rows then judge only the cells that pass.
      - high

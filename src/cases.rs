@@ -67,15 +67,28 @@ impl Configuration {
             self.cross_section.width_um,
             self.conductance,
             self.termination,
-            round(self.length * 1e3),
+            self.length_mm(),
         )
     }
 
     /// Label by cross-section, G', R_t, length and bit rate.
     pub fn label(&self) -> String {
-        format!("{}, {} Gb/s", self.dc_label(), round(1e-9 / self.bit_time))
+        format!("{}, {} Gb/s", self.dc_label(), self.rate_gbps())
+    }
+
+    /// Length in mm, rounded to drop the conversion's last digits.
+    pub fn length_mm(&self) -> f64 {
+        round(self.length * 1e3)
+    }
+
+    /// Bit rate in Gb/s, rounded alike.
+    pub fn rate_gbps(&self) -> f64 {
+        round(1e-9 / self.bit_time)
     }
 }
+
+/// (G', R_t) pairs of the CI sample for each cross-section, length and bit rate.
+pub const PAIRS_PER_STRATUM: usize = 2;
 
 fn round(value: f64) -> f64 {
     (value * 1e9).round() / 1e9
@@ -210,6 +223,41 @@ impl Sweep {
         points
     }
 
+    /// Stratified CI sample: two (G', R_t) pairs for each cross-section, length and bit rate.
+    ///
+    /// The pairs rotate through the G' and R_t lists together, pair j taking G'[j mod n_G] and
+    /// R_t[j mod n_R], so every length and rate is reached and the pairs cycle over the lists.
+    pub fn stratified(&self) -> Vec<Configuration> {
+        let grid = &self.grid;
+        let mut sample = Vec::new();
+        let mut pair = 0;
+        for cross in &self.cross_section {
+            for &mm in &grid.length_mm {
+                for &gbps in &grid.rate_gbps {
+                    for _ in 0..PAIRS_PER_STRATUM {
+                        let g = grid.conductance_s_per_m[pair % grid.conductance_s_per_m.len()];
+                        let rt = grid.termination_ohm[pair % grid.termination_ohm.len()];
+                        sample.push(self.configuration(cross, g, rt, mm, gbps));
+                        pair += 1;
+                    }
+                }
+            }
+        }
+        sample
+    }
+
+    /// CI sample of the eye bench: the stratified sample, then every region-set configuration
+    /// that it does not hold already.
+    pub fn ci_sample(&self, region_layer: &Layer) -> Result<Vec<Configuration>, LineError> {
+        let mut sample = self.stratified();
+        for configuration in self.region_set(region_layer)? {
+            if !sample.contains(&configuration) {
+                sample.push(configuration);
+            }
+        }
+        Ok(sample)
+    }
+
     /// Region set: candidates in file order, kept while Region 2 or 3 still lacks configurations.
     ///
     /// Only candidates with T - t_r < 2 t_tof count, because a settled bit puts V_T at V_max and
@@ -285,6 +333,47 @@ mod tests {
         let sweep = Sweep::parse(CASES).unwrap();
         assert_eq!(sweep.grid().len(), 1200);
         assert_eq!(sweep.dc_points().len(), 300);
+    }
+
+    #[test]
+    fn stratified_sample_reaches_every_length_and_rate() {
+        let sweep = Sweep::parse(CASES).unwrap();
+        let sample = sweep.stratified();
+        assert_eq!(sample.len(), 2 * 5 * 4 * PAIRS_PER_STRATUM);
+        for cross in &sweep.cross_section {
+            for &mm in &sweep.grid.length_mm {
+                for &gbps in &sweep.grid.rate_gbps {
+                    let count = sample
+                        .iter()
+                        .filter(|c| {
+                            &c.cross_section == cross
+                                && c.length_mm() == mm
+                                && c.rate_gbps() == gbps
+                        })
+                        .count();
+                    assert_eq!(
+                        count, PAIRS_PER_STRATUM,
+                        "{} {mm} mm {gbps} Gb/s",
+                        cross.layer
+                    );
+                }
+            }
+        }
+
+        // the rotation reaches every G' and every R_t, and every pair of them
+        for &g in &sweep.grid.conductance_s_per_m {
+            assert!(sample.iter().any(|c| c.conductance == g), "G' {g}");
+        }
+        for &rt in &sweep.grid.termination_ohm {
+            assert!(sample.iter().any(|c| c.termination == rt), "R_t {rt}");
+        }
+        let pairs: std::collections::HashSet<(u64, u64)> = sample
+            .iter()
+            .map(|c| (c.conductance.to_bits(), c.termination.to_bits()))
+            .collect();
+        assert_eq!(pairs.len(), 30);
+        assert_eq!((sample[0].conductance, sample[0].termination), (0.0, 50.0));
+        assert_eq!((sample[7].conductance, sample[7].termination), (0.5, 100.0));
     }
 
     #[test]

@@ -11,6 +11,7 @@ use crate::pending;
 const USAGE: &str = "\
 usage: wulex eye [options]           closed-form eye of one link (default: 2 um TopMetal2, 6 mm)
        wulex bench ladder [options]  DC points of the ladder in ngspice against V_max
+       wulex bench eye [options]     eye of the CI sample in ngspice against the model
        wulex pending [options]       open items, refusing any unmet accuracy figure
        wulex help
 
@@ -37,7 +38,7 @@ bench options:
   --jobs N              ngspice processes at once (the core count)
   --lef PATH, --kit NAME   as for eye
   --build DIR           folder of run folders and results (build)
-  --report PATH         also write the run's short report here (always in build/ladder/report.md)
+  --report PATH         also write the run's short report here (always in build/BENCH/report.md)
 ";
 
 /// Run the program and return its exit status.
@@ -52,11 +53,11 @@ pub fn run(args: &[String]) -> i32 {
             Options::parse(&args[1..], PENDING_OPTIONS).and_then(|o| pending_command(&o))
         }
         Some("bench") => match args.get(1).map(String::as_str) {
-            Some("ladder") => {
-                Options::parse(&args[2..], BENCH_OPTIONS).and_then(|o| ladder_command(&o))
+            Some(name @ ("ladder" | "eye")) => {
+                Options::parse(&args[2..], BENCH_OPTIONS).and_then(|o| bench_command(name, &o))
             }
             Some(other) => Err(Failure::Usage(format!("unknown bench '{other}'"))),
-            None => Err(Failure::Usage("bench needs a name (ladder)".into())),
+            None => Err(Failure::Usage("bench needs a name (ladder or eye)".into())),
         },
         Some(other) => Err(Failure::Usage(format!("unknown command '{other}'"))),
     };
@@ -265,7 +266,7 @@ pub fn eye_report(layer: &str, width: f64, link: &Link, eye: &eye::Eye, swing: f
         .collect()
 }
 
-fn ladder_command(options: &Options) -> Result<(), Failure> {
+fn bench_command(name: &str, options: &Options) -> Result<(), Failure> {
     let cases = PathBuf::from(options.text("cases", "tests/cases/eye_sweep.toml"));
     let jobs = match options.values.get("jobs") {
         None => std::thread::available_parallelism()
@@ -281,11 +282,15 @@ fn ladder_command(options: &Options) -> Result<(), Failure> {
         },
     };
     let report = options.values.get("report").map(PathBuf::from);
-    let command = format!("wulex bench ladder {}", options.given())
+    let command = format!("wulex bench {name} {}", options.given())
         .trim_end()
         .to_string();
     let build = PathBuf::from(options.text("build", "build"));
-    bench::ladder(
+    let run = match name {
+        "eye" => bench::eye,
+        _ => bench::ladder,
+    };
+    run(
         &cases,
         &options.lef()?,
         jobs,

@@ -352,27 +352,27 @@ mod tests {
 
         // region 1: (0.8 - 0.7)/0.6 * 10 ps
         assert_eq!(region(0.6, 0.8, 0.7), Region::One);
-        assert!(close(
-            jitter(0.6, 0.8, 0.7, rise, tof),
-            10.0 / 6.0 * PS,
-            1e-12
-        ));
+        let one = jitter(0.6, 0.8, 0.7, rise, tof);
+        assert!(
+            close(one, 10.0 / 6.0 * PS, 1e-12),
+            "hand-worked point of Region 1: {one:e} s"
+        );
 
         // region 2: 0.2/0.5 * 20 ps + 0.2/0.6 * 10 ps
         assert_eq!(region(0.3, 0.8, 0.6), Region::Two);
-        assert!(close(
-            jitter(0.3, 0.8, 0.6, rise, tof),
-            (8.0 + 10.0 / 3.0) * PS,
-            1e-12
-        ));
+        let two = jitter(0.3, 0.8, 0.6, rise, tof);
+        assert!(
+            close(two, (8.0 + 10.0 / 3.0) * PS, 1e-12),
+            "hand-worked point of Region 2: {two:e} s"
+        );
 
         // region 3: 0.1/0.6 * 40 ps
         assert_eq!(region(0.2, 0.8, 0.7), Region::Three);
-        assert!(close(
-            jitter(0.2, 0.8, 0.7, rise, tof),
-            40.0 / 6.0 * PS,
-            1e-12
-        ));
+        let three = jitter(0.2, 0.8, 0.7, rise, tof);
+        assert!(
+            close(three, 40.0 / 6.0 * PS, 1e-12),
+            "hand-worked point of Region 3: {three:e} s"
+        );
     }
 
     #[test]

@@ -4,6 +4,8 @@ pub mod cli;
 pub mod eye;
 pub mod ladder;
 pub mod line;
+pub mod measure;
 pub mod pending;
 pub mod report;
 pub mod spice;
+pub mod stimulus;

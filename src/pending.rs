@@ -3,6 +3,9 @@
 use serde::Deserialize;
 use std::path::Path;
 
+/// Deepest chain of included files, which also stops an include cycle.
+const INCLUDE_DEPTH: usize = 8;
+
 /// Spec rows that are accuracy gates, which are never open items.
 pub const ACCURACY_ROWS: &[&str] = &[
     "vmax_dc",
@@ -28,8 +31,16 @@ pub struct Row {
 #[derive(Debug, Deserialize)]
 struct Configuration {
     name: Option<String>,
+    include: Option<Include>,
     #[serde(default)]
     spec: Vec<SpecRow>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(untagged)]
+enum Include {
+    One(String),
+    Many(Vec<String>),
 }
 
 #[derive(Debug, Deserialize)]
@@ -76,16 +87,53 @@ fn accuracy_word(key: &str) -> Option<&'static str> {
         .find(|word| parts.iter().any(|part| part.contains(&format!("_{word}_"))))
 }
 
+/// Name and spec rows of a configuration and of every file that it includes.
+///
+/// Included paths are taken from the project's root, as `signoff` takes them.
+fn read_configuration(
+    text: &str,
+    root: &Path,
+    depth: usize,
+) -> Result<(Option<String>, Vec<SpecRow>), String> {
+    let config: Configuration =
+        toml::from_str(text).map_err(|e| format!("sign-off configuration: {e}"))?;
+    let mut spec = config.spec;
+    let includes = match config.include {
+        None => Vec::new(),
+        Some(Include::One(path)) => vec![path],
+        Some(Include::Many(paths)) => paths,
+    };
+    for include in includes {
+        if depth >= INCLUDE_DEPTH {
+            return Err(format!(
+                "{include}: included more than {INCLUDE_DEPTH} files deep, which suggests a cycle"
+            ));
+        }
+        let path = root.join(&include);
+        let text = std::fs::read_to_string(&path)
+            .map_err(|e| format!("can't read the included {}: {e}", path.display()))?;
+        let (_, rows) =
+            read_configuration(&text, root, depth + 1).map_err(|e| format!("{include}: {e}"))?;
+        spec.extend(rows);
+    }
+    Ok((config.name, spec))
+}
+
 /// Rows that stand for an unmet accuracy figure, each with the reason for refusing it.
 ///
-/// An unbuilt row may name an accuracy figure only while the configuration has no spec row
-/// for it, and a row of the configuration's own name may not cover its spec rows.
-pub fn refused(rows: &[Row], config_text: &str, config_name: &str) -> Result<Vec<String>, String> {
-    let config: Configuration =
-        toml::from_str(config_text).map_err(|e| format!("sign-off configuration: {e}"))?;
-    let name = config.name.unwrap_or_else(|| config_name.to_string());
+/// An unbuilt row may name an accuracy figure only while the configuration, with the files
+/// that it includes from `root`, has no spec row for it, and a row of the configuration's own
+/// name may not cover its spec rows.
+pub fn refused(
+    rows: &[Row],
+    config_text: &str,
+    config_name: &str,
+    root: &Path,
+) -> Result<Vec<String>, String> {
+    let (name, spec) = read_configuration(config_text, root, 0)?;
+    let name = name.unwrap_or_else(|| config_name.to_string());
     let judged = |word: &str| {
-        config.spec.iter().any(|row| {
+        spec.iter().any(|row| {
             accuracy_word(&row.name) == Some(word) || accuracy_word(&row.figure) == Some(word)
         })
     };
@@ -121,7 +169,7 @@ pub fn check(list: &Path, config: &Path) -> Result<Vec<Row>, String> {
     };
     let rows = parse(&read(list)?).map_err(|e| format!("{}: {e}", list.display()))?;
     let stem = config.file_stem().and_then(|s| s.to_str()).unwrap_or("");
-    let refused = refused(&rows, &read(config)?, stem)?;
+    let refused = refused(&rows, &read(config)?, stem, Path::new("."))?;
     if refused.is_empty() {
         Ok(rows)
     } else {
@@ -150,7 +198,7 @@ max = 1
     }
 
     fn refused_keys(text: &str) -> Vec<String> {
-        refused(&rows(text), CONFIG, "wulex").unwrap()
+        refused(&rows(text), CONFIG, "wulex", Path::new(".")).unwrap()
     }
 
     #[test]
@@ -217,7 +265,13 @@ max = 1
 
     #[test]
     fn garbled_configuration_fails() {
-        assert!(refused(&rows("unbuilt:x  reason\n"), "kind = [", "wulex").is_err());
+        assert!(refused(
+            &rows("unbuilt:x  reason\n"),
+            "kind = [",
+            "wulex",
+            Path::new(".")
+        )
+        .is_err());
     }
 
     #[test]
@@ -232,5 +286,64 @@ max = 1
             Path::new("signoff/no_such.toml")
         )
         .is_err());
+    }
+
+    fn include_folder(name: &str) -> std::path::PathBuf {
+        let dir = std::env::temp_dir().join(format!("wulex_pending_{name}_{}", std::process::id()));
+        std::fs::create_dir_all(dir.join("signoff")).unwrap();
+        dir
+    }
+
+    #[test]
+    fn accuracy_rows_of_an_included_file_are_judged() {
+        let root = include_folder("included");
+        std::fs::write(root.join("signoff/locked.toml"), CONFIG).unwrap();
+        let config = "include = \"signoff/locked.toml\"\n";
+        let refused = refused(
+            &rows("unbuilt:vmax_dc  the ladder is not built\nunbuilt:paths  no paths bench\n"),
+            config,
+            "wulex",
+            &root,
+        )
+        .unwrap();
+        assert_eq!(refused.len(), 1, "{refused:?}");
+        assert!(refused[0].contains("vmax_dc"), "{refused:?}");
+
+        // a list of includes reads alike
+        let config = "include = [\"signoff/locked.toml\"]\n";
+        let refused = self::refused(&rows("unbuilt:vmax_dc  x\n"), config, "wulex", &root).unwrap();
+        assert_eq!(refused.len(), 1);
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn missing_or_cyclic_include_fails() {
+        let root = include_folder("cycle");
+        let missing = "include = \"signoff/no_such.limits.toml\"\n";
+        let error = refused(&rows("unbuilt:x  reason\n"), missing, "wulex", &root).unwrap_err();
+        assert!(error.contains("no_such.limits.toml"), "{error}");
+
+        std::fs::write(
+            root.join("signoff/a.toml"),
+            "include = \"signoff/a.toml\"\n",
+        )
+        .unwrap();
+        let cycle = "include = \"signoff/a.toml\"\n";
+        let error = refused(&rows("unbuilt:x  reason\n"), cycle, "wulex", &root).unwrap_err();
+        assert!(error.contains("deep"), "{error}");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn committed_configuration_reads_its_lock() {
+        let text = std::fs::read_to_string("signoff/wulex.toml").unwrap();
+        let refused = refused(
+            &rows("unbuilt:dc_points  not simulated\n"),
+            &text,
+            "wulex",
+            Path::new("."),
+        )
+        .unwrap();
+        assert_eq!(refused.len(), 1, "{refused:?}");
     }
 }

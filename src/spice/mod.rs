@@ -1,5 +1,6 @@
 // SPICE templates, runner and worker pool
 
+mod eye;
 mod pool;
 mod runner;
 mod template;
@@ -8,6 +9,7 @@ use std::collections::HashSet;
 use std::fmt::Write;
 use std::path::PathBuf;
 
+pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, EYE_DATA_PREFIX};
 pub use pool::{run_all, run_all_with};
 pub use runner::{
     find_error_line, parse_values, run, run_with, Failure, RunError, RunOutput, RunSpec, DECK_FILE,
@@ -70,23 +72,6 @@ pub fn ladder_deck(
 ) -> Result<String, TemplateError> {
     check_ladder(section, configurations)?;
 
-    // chain of segments in one section
-    let node = |index: usize| match index {
-        0 => "a".to_string(),
-        last if last == section.nseg => "b".to_string(),
-        inner => format!("s{inner}"),
-    };
-    let mut segments = String::new();
-    for index in 1..=section.nseg {
-        writeln!(
-            segments,
-            "X{index} {} {} segment",
-            node(index - 1),
-            node(index)
-        )
-        .unwrap();
-    }
-
     // one block per configuration
     // A plain `alter` is not used here, because `reset` restores the deck's values and undoes it.
     // Each block destroys its plot after printing. Kept plots make a session of 150 blocks five
@@ -107,18 +92,41 @@ pub fn ladder_deck(
         writeln!(blocks, "destroy all").unwrap();
     }
 
-    render(
-        LADDER_TEMPLATE,
-        &[
-            ("rp", format!("{:e}", section.rp)),
-            ("lp", format!("{:e}", section.lp)),
-            ("cp", format!("{:e}", section.cp)),
-            ("z0", format!("{:e}", section.z0)),
-            ("nseg", section.nseg.to_string()),
-            ("segments", segments.trim_end().to_string()),
-            ("configurations", blocks.trim_end().to_string()),
-        ],
-    )
+    let mut values = section_values(section);
+    values.push(("configurations", blocks.trim_end().to_string()));
+    render(LADDER_TEMPLATE, &values)
+}
+
+/// Template values of a cross-section: per-length constants, source and segment chain.
+fn section_values(section: &CrossSection) -> Vec<(&'static str, String)> {
+    vec![
+        ("rp", format!("{:e}", section.rp)),
+        ("lp", format!("{:e}", section.lp)),
+        ("cp", format!("{:e}", section.cp)),
+        ("z0", format!("{:e}", section.z0)),
+        ("nseg", section.nseg.to_string()),
+        ("segments", section_chain(section.nseg)),
+    ]
+}
+
+/// Chain of `nseg` segment instances from node a to node b of one section.
+fn section_chain(nseg: usize) -> String {
+    let node = |index: usize| match index {
+        0 => "a".to_string(),
+        last if last == nseg => "b".to_string(),
+        inner => format!("s{inner}"),
+    };
+    let mut segments = String::new();
+    for index in 1..=nseg {
+        writeln!(
+            segments,
+            "X{index} {} {} segment",
+            node(index - 1),
+            node(index)
+        )
+        .unwrap();
+    }
+    segments.trim_end().to_string()
 }
 
 /// Builds the run of one ladder session in `dir`, requiring every name of `ladder_names`.
@@ -143,15 +151,30 @@ fn check_ladder(
     section: &CrossSection,
     configurations: &[LadderConfiguration],
 ) -> Result<(), TemplateError> {
-    let positive = |name: &str, value: f64| {
-        if value.is_finite() && value > 0.0 {
-            Ok(())
-        } else {
-            Err(TemplateError::BadValue(format!(
-                "{name} = {value} must be finite and above zero"
-            )))
-        }
-    };
+    check_section(section)?;
+    check_ids(configurations.iter().map(|c| c.id))?;
+    for configuration in configurations {
+        check_point(
+            configuration.id,
+            configuration.gp,
+            configuration.rt,
+            configuration.len,
+        )?;
+    }
+    Ok(())
+}
+
+fn positive(name: &str, value: f64) -> Result<(), TemplateError> {
+    if value.is_finite() && value > 0.0 {
+        Ok(())
+    } else {
+        Err(TemplateError::BadValue(format!(
+            "{name} = {value} must be finite and above zero"
+        )))
+    }
+}
+
+fn check_section(section: &CrossSection) -> Result<(), TemplateError> {
     positive("rp", section.rp)?;
     positive("cp", section.cp)?;
     positive("lp", section.lp)?;
@@ -161,25 +184,30 @@ fn check_ladder(
             "nseg must be at least 1".to_string(),
         ));
     }
+    Ok(())
+}
 
-    let mut ids = HashSet::new();
-    for configuration in configurations {
-        let id = configuration.id;
-        if !ids.insert(id) {
+fn check_ids(ids: impl Iterator<Item = usize>) -> Result<(), TemplateError> {
+    let mut seen = HashSet::new();
+    for id in ids {
+        if !seen.insert(id) {
             return Err(TemplateError::BadValue(format!(
                 "configuration id {id} is repeated"
             )));
         }
-        if !(configuration.gp.is_finite() && configuration.gp >= 0.0) {
-            return Err(TemplateError::BadValue(format!(
-                "gp = {} of configuration {id} must be finite and not negative",
-                configuration.gp
-            )));
-        }
-        positive(&format!("rt of configuration {id}"), configuration.rt)?;
-        positive(&format!("len of configuration {id}"), configuration.len)?;
     }
     Ok(())
+}
+
+// Check the values that every configuration of the line sets.
+fn check_point(id: usize, gp: f64, rt: f64, len: f64) -> Result<(), TemplateError> {
+    if !(gp.is_finite() && gp >= 0.0) {
+        return Err(TemplateError::BadValue(format!(
+            "gp = {gp} of configuration {id} must be finite and not negative"
+        )));
+    }
+    positive(&format!("rt of configuration {id}"), rt)?;
+    positive(&format!("len of configuration {id}"), len)
 }
 
 #[cfg(test)]

@@ -1,0 +1,145 @@
+// Eye bench against real ngspice
+
+use std::path::PathBuf;
+
+use wulex::bench::{self, max_delay};
+use wulex::cases::{Configuration, CrossSection, Sweep};
+use wulex::line::{self, Line};
+use wulex::measure::Waveform;
+use wulex::spice::eye_names;
+use wulex::stimulus;
+
+fn folder(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
+        .join("eye_bench")
+        .join(name)
+}
+
+fn sweep() -> Sweep {
+    Sweep::read(std::path::Path::new("tests/cases/eye_sweep.toml")).unwrap()
+}
+
+fn lef() -> PathBuf {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kits' folder");
+    line::tech_lef_path(line::KIT, Some(&root)).unwrap()
+}
+
+fn configuration(layer: &str, width_um: f64, g: f64, rt: f64, mm: f64, gbps: f64) -> Configuration {
+    let bit_time = 1e-9 / gbps;
+    Configuration {
+        cross_section: CrossSection {
+            layer: layer.into(),
+            width_um,
+        },
+        conductance: g,
+        termination: rt,
+        length: mm * 1e-3,
+        bit_time,
+        rise_time: 0.2 * bit_time,
+    }
+}
+
+#[test]
+fn height_matches_the_isolated_pulses() {
+    println!("eye bench: height of one link against its isolated-pulse samples");
+    let sweep = sweep();
+    let link = configuration("TopMetal1", 1.64, 0.5, 400.0, 20.0, 20.0);
+    let dir = folder("isolated_pulses");
+    let runs = bench::simulate(&sweep, &lef(), std::slice::from_ref(&link), 1, &dir).unwrap();
+    let run = &runs[0];
+    assert!(run.model.isi_branch);
+
+    // peak of the isolated 1 and trough of the isolated 0 within the delays searched
+    let wave =
+        Waveform::read_wrdata(&dir.join("TopMetal1_1p64um").join(eye_names(0).data)).unwrap();
+    let layer = line::read_layer(&lef(), "TopMetal1").unwrap();
+    let base = Line::from_layer(&layer, 1.64, sweep.inductance(), 0.0).unwrap();
+    let span = max_delay(link.bit_time, base.time_of_flight(link.length));
+    let (one, zero) = stimulus::isolated_bits();
+    let window = |bit: usize| {
+        let start = bit as f64 * link.bit_time;
+        wave.time()
+            .iter()
+            .zip(wave.value())
+            .filter(move |(&t, _)| t >= start && t <= start + span)
+            .map(|(_, &v)| v)
+    };
+    let peak = window(one).fold(f64::NEG_INFINITY, f64::max);
+    let trough = window(zero).fold(f64::INFINITY, f64::min);
+    let hand = peak - trough;
+    println!(
+        "  V_max {:.5}, isolated 1 peak {peak:.5}, isolated 0 trough {trough:.5}, measured height {:.5}",
+        run.ngspice.v_max, run.ngspice.height
+    );
+
+    // the line is linear, so the isolated 0 mirrors the isolated 1 about V_max
+    assert!(((2.0 * peak - run.ngspice.v_max) - hand).abs() < 0.01 * hand);
+
+    // the isolated bits set this link's eye
+    assert!(hand > 0.1 * run.ngspice.v_max && hand < 0.9 * run.ngspice.v_max);
+    assert!(
+        (run.ngspice.height - hand).abs() < 0.01 * hand,
+        "measured {} against {hand} from the isolated pulses",
+        run.ngspice.height
+    );
+}
+
+#[test]
+fn configurations_read_back_in_both_orders() {
+    println!("eye bench: two configurations in both orders");
+    let sweep = sweep();
+    let short = configuration("TopMetal2", 2.0, 0.0, 50.0, 3.0, 20.0);
+    let long = configuration("TopMetal2", 2.0, 4.0, 400.0, 10.0, 10.0);
+    let forward = bench::simulate(
+        &sweep,
+        &lef(),
+        &[short.clone(), long.clone()],
+        1,
+        &folder("forward"),
+    )
+    .unwrap();
+    let backward = bench::simulate(&sweep, &lef(), &[long, short], 1, &folder("backward")).unwrap();
+
+    // each configuration measures alike in either place of the session
+    for (a, b) in [(&forward[0], &backward[1]), (&forward[1], &backward[0])] {
+        assert_eq!(a.configuration, b.configuration);
+        assert_eq!(a.nseg, b.nseg);
+        assert!((a.ngspice.v_max - b.ngspice.v_max).abs() < 1e-9 * a.ngspice.v_max);
+        assert!((a.ngspice.height - b.ngspice.height).abs() < 1e-6 * a.ngspice.height);
+        assert!((a.ngspice.opening - b.ngspice.opening).abs() < 1e-6 * a.ngspice.opening);
+    }
+    assert!((forward[0].ngspice.v_max - forward[1].ngspice.v_max).abs() > 0.01);
+}
+
+#[test]
+fn isolation_runs_outlast_the_settling_time() {
+    println!("eye bench: 40-bit runs against 3 (2 t_tof + R'C'l^2/2)");
+    let sweep = sweep();
+    let mut candidates = sweep.grid();
+    let set = &sweep.region_set;
+    for &g in &set.conductance_s_per_m {
+        for &rt in &set.termination_ohm {
+            for &mm in &set.length_mm {
+                for &gbps in &set.rate_gbps {
+                    let cross = &set.cross_section;
+                    candidates.push(configuration(&cross.layer, cross.width_um, g, rt, mm, gbps));
+                }
+            }
+        }
+    }
+    let mut closest = f64::INFINITY;
+    for c in &candidates {
+        let layer = line::read_layer(&lef(), &c.cross_section.layer).unwrap();
+        let line =
+            Line::from_layer(&layer, c.cross_section.width_um, sweep.inductance(), 0.0).unwrap();
+        let settling =
+            2.0 * line.time_of_flight(c.length) + line.r * line.c * c.length.powi(2) / 2.0;
+        let run = stimulus::ISOLATION_BITS as f64 * c.bit_time;
+        closest = closest.min(run / (3.0 * settling));
+        assert!(run > 3.0 * settling, "{}", c.label());
+    }
+    println!(
+        "  {} configurations, least margin {closest:.3}",
+        candidates.len()
+    );
+}

@@ -37,6 +37,12 @@ The ladder bench checks the V_max formula against ngspice at every DC point of t
 cargo run --release -- bench ladder --jobs 2
 ```
 
+The eye bench simulates a fixed sample of the eye sweep with a PRBS7 pattern and compares the measured eye height and time opening with the model. It lists every configuration whose error exceeds 20% in build/eye/misses.csv.
+
+```
+cargo run --release -- bench eye --jobs 2
+```
+
 The full sign-off runs every bench that is built, the planted faults and the spec rows.
 
 ```
@@ -51,7 +57,7 @@ signoff run signoff/wulex.toml
 |---|---|
 | src/ | the crate and the `wulex` program |
 | decks/ | SPICE deck templates |
-| signoff/ | the sign-off configuration `wulex.toml` and the list of open items `pending` |
+| signoff/ | the sign-off configuration `wulex.toml`, the locked limits `wulex.limits.toml` that it includes, and the list of open items `pending` |
 | tests/cases/ | test inputs that the project writes, such as the eye sweep |
 | tests/fixtures/ | test files taken from elsewhere |
 | tests/faults/ | planted-fault patches, each opening with a line that says it is a deliberate test bug |
@@ -59,4 +65,4 @@ signoff run signoff/wulex.toml
 
 ## Documents
 
-The eye model, the options and printed figures of `wulex eye` and the DC check are described in doc/eye_model.md. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
+The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.

@@ -129,7 +129,37 @@ The bench builds the circuit of Fig. 3 with each quarter of the line as a ladder
 
 The worst deviation of any DC point from the V_max formula must be at most 1%, which is the specification's limit. The bench prints it as `vmax_dc_error_pct`, and `signoff` judges it in the spec row `vmax_dc`. The bench also prints `dc_points`, which must be 300 for the whole grid, and `zero_conductance_error_pct`, the worst G' = 0 point against R_t/(Z0 + R'l + R_t), which `signoff` records beside it. Each run writes its short report to build/ladder/report.md and every point to build/ladder/dc_points.csv, and `--report PATH` writes the report to a second place as well. doc/results/ladder_dc.md is the report of the run named in its first lines. The check confirms the implementation of eq. 6 to 8 on the three-shunt circuit. It does not show that three shunts describe a line with its conductance spread along it. The planted fault `vmax_without_g` drops G' from the V_max formula and must fail this row.
 
-The eye bench, which will compare eye height and time opening with ngspice over the sweep, is not built yet. It stands in signoff/pending as `unbuilt:eye_sweep`.
+## Eye check in ngspice
+
+The eye bench plays the model back in ngspice on a fixed sample of the sweep. You run it from the repository root with `wulex bench eye`, which takes the same options as the ladder bench.
+
+```
+cargo run --release -- bench eye --jobs 2
+```
+
+The circuit is the one of the DC check, driven by a bit pattern through Z0. One ngspice session per cross-section runs every configuration of the sample that belongs to it. Each configuration sets G', R_t, length and the bit time with `alterparam` followed by one `reset`, runs `op` for the ladder's own V_max and a transient with an output step of T/50, and writes the far-end voltage to its own file with `wrdata`. The element values, the shunt and the time of the first edge of the source are read back after every `reset` and must equal the configuration's own. The segments of a session are set so that one segment's delay is at most t_r/10 for its most demanding configuration.
+
+The pattern is 32 warm-up zeros, one period of PRBS7 (x^7 + x^6 + 1, seed 0x7F), then 0^40 1 0^40 and 1^40 0 1^40. Each edge is linear over t_r = 0.2 T, from 0 to 100%. PRBS7 alone has runs of at most seven bits, which leave a long lossy line unsettled, so its simulated eye would read too open against eq. 1. The isolated bits after 40-bit runs give the eye that eq. 1 describes. Every bit after the warm-up is measured.
+
+| figure | measurement |
+|---|---|
+| eye height | For each sampling delay D from 0 to 2 t_tof + 4T in steps of T/200, bit k is sampled at kT + D, and the lowest sample of a 1 minus the highest sample of a 0 is taken. The eye height is the largest of these, or 0 when none is positive. |
+| jitter | Every crossing of half the ngspice V_max is located by linear interpolation and reduced modulo T. The jitter is T minus the widest gap between crossing phases on the circle. |
+| time opening | T minus the jitter |
+
+The error of a figure is |model - ngspice| / ngspice, with the closure rule above applied to both sides. The sample is two (G', R_t) pairs for each of the 40 combinations of cross-section, length and bit rate, taken by a rotation through the G' and R_t lists, plus the region set. The bench prints these figures, and `signoff` judges the first three.
+
+| name | figure | bound |
+|---|---|---|
+| `height_median_error_pct` | median eye-height error over the sample (%) | at most 20 |
+| `opening_median_error_pct` | median time-opening error over the sample (%) | at most 20 |
+| `configurations` | configurations simulated and measured | at least 120 |
+| `branch_*`, `region1_*` to `region3_*` | count and median errors within T - t_r < 2 t_tof and within each jitter region, by the model's rules | recorded, target 20% |
+| `jitter_median_error_ps` | median of \|model jitter - ngspice jitter\| (ps) | recorded |
+
+The branch and region figures are recorded because half of the grid settles within a bit and agrees by construction, and because the time opening hides a jitter error of several times when the jitter is small. Every configuration goes to build/eye/configurations.csv. Each one whose height or opening error exceeds 20% is a miss and goes to build/eye/misses.csv and to the report build/eye/report.md, by cross-section, G', R_t, length and bit rate. doc/results/eye_sweep.md is the report of the run named in its first lines.
+
+The ngspice reference is not yet shown to be converged. Its output step also sets ngspice's largest time step, and no run has yet refined the step and the segments together until the figures settle. This stands in signoff/pending as `unbuilt:eye_reference_convergence`.
 
 ## Limits of the model
 
