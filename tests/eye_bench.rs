@@ -6,7 +6,7 @@ use wulex::bench::{self, max_delay};
 use wulex::cases::{Configuration, CrossSection, Sweep};
 use wulex::line::{self, Line};
 use wulex::measure::Waveform;
-use wulex::spice::eye_names;
+use wulex::spice::{self, eye_names, RunSpec, DECK_FILE};
 use wulex::stimulus;
 
 fn folder(name: &str) -> PathBuf {
@@ -82,6 +82,65 @@ fn height_matches_the_isolated_pulses() {
         "measured {} against {hand} from the isolated pulses",
         run.ngspice.height
     );
+}
+
+#[test]
+fn jitter_matches_crossings_from_ngspice_measures() {
+    println!("eye bench: jitter of one link against ngspice's own crossing measures");
+    let sweep = sweep();
+    let link = configuration("TopMetal1", 1.64, 0.5, 400.0, 20.0, 20.0);
+    let dir = folder("crossings");
+    let runs = bench::simulate(&sweep, &lef(), std::slice::from_ref(&link), 1, &dir).unwrap();
+    let run = &runs[0];
+
+    // same deck, with one `meas` for each crossing of V_max/2 in place of the waveform file
+    let session = dir.join("TopMetal1_1p64um");
+    let deck = std::fs::read_to_string(session.join(DECK_FILE)).unwrap();
+    let level = run.ngspice.v_max / 2.0;
+    let count = run.ngspice.crossings;
+    let mut measures = String::new();
+    for n in 1..=count {
+        measures.push_str(&format!(
+            "meas tran tc{n} when v(far)={level:e} cross={n}\n"
+        ));
+    }
+    measures.push_str(&format!(
+        "meas tran tclast when v(far)={level:e} cross=LAST"
+    ));
+    let wrdata = format!("wrdata {} v(far)", eye_names(0).data);
+    assert!(deck.contains(&wrdata));
+    let mut required: Vec<String> = (1..=count).map(|n| format!("tc{n}")).collect();
+    required.push("tclast".to_string());
+    let spec = RunSpec {
+        dir: folder("crossings_measured"),
+        deck: deck.replace(&wrdata, &measures),
+        required,
+    };
+    let output = spice::run(&spec).unwrap();
+
+    // the last crossing is the count-th, so ngspice sees no crossing that Wulex missed
+    let crossings: Vec<f64> = (1..=count)
+        .map(|n| output.values[&format!("tc{n}")])
+        .collect();
+    assert_eq!(output.values["tclast"], crossings[count - 1]);
+
+    // jitter: T less the widest gap between phases, wrap-around included
+    let bit = link.bit_time;
+    let mut phases: Vec<f64> = crossings.iter().map(|t| t.rem_euclid(bit)).collect();
+    phases.sort_by(f64::total_cmp);
+    let mut widest = bit - (phases[phases.len() - 1] - phases[0]);
+    for pair in phases.windows(2) {
+        widest = widest.max(pair[1] - pair[0]);
+    }
+    let jitter = bit - widest;
+    println!(
+        "  {count} crossings, jitter {:.3} ps from ngspice's measures, {:.3} ps from Wulex",
+        jitter * 1e12,
+        run.ngspice.jitter * 1e12
+    );
+    assert!(jitter > 0.05 * bit);
+    assert!((run.ngspice.jitter - jitter).abs() < 0.05e-12);
+    assert!((run.ngspice.opening - (bit - jitter)).abs() < 0.05e-12);
 }
 
 #[test]
