@@ -2,7 +2,7 @@
 
 use std::path::PathBuf;
 
-use wulex::bench::{self, max_delay};
+use wulex::bench::{self, max_delay, EyeRun};
 use wulex::cases::{Configuration, CrossSection, Sweep};
 use wulex::line::{self, Line};
 use wulex::measure::Waveform;
@@ -39,19 +39,24 @@ fn configuration(layer: &str, width_um: f64, g: f64, rt: f64, mm: f64, gbps: f64
     }
 }
 
+/// Simulates the hand-checked link, 20 mm of 1.64 um TopMetal1 at 20 Gb/s, in its own folder,
+/// and returns it with its run and session folder.
+fn checked_link(name: &str) -> (Sweep, Configuration, EyeRun, PathBuf) {
+    let sweep = sweep();
+    let link = configuration("TopMetal1", 1.64, 0.5, 400.0, 20.0, 20.0);
+    let dir = folder(name);
+    let mut runs = bench::simulate(&sweep, &lef(), std::slice::from_ref(&link), 1, &dir).unwrap();
+    (sweep, link, runs.remove(0), dir.join("TopMetal1_1p64um"))
+}
+
 #[test]
 fn height_matches_the_isolated_pulses() {
     println!("eye bench: height of one link against its isolated-pulse samples");
-    let sweep = sweep();
-    let link = configuration("TopMetal1", 1.64, 0.5, 400.0, 20.0, 20.0);
-    let dir = folder("isolated_pulses");
-    let runs = bench::simulate(&sweep, &lef(), std::slice::from_ref(&link), 1, &dir).unwrap();
-    let run = &runs[0];
+    let (sweep, link, run, session) = checked_link("isolated_pulses");
     assert!(run.model.isi_branch);
 
     // peak of the isolated 1 and trough of the isolated 0 within the delays searched
-    let wave =
-        Waveform::read_wrdata(&dir.join("TopMetal1_1p64um").join(eye_names(0).data)).unwrap();
+    let wave = Waveform::read_wrdata(&session.join(eye_names(0).data)).unwrap();
     let layer = line::read_layer(&lef(), "TopMetal1").unwrap();
     let base = Line::from_layer(&layer, 1.64, sweep.inductance(), 0.0).unwrap();
     let span = max_delay(link.bit_time, base.time_of_flight(link.length));
@@ -87,14 +92,9 @@ fn height_matches_the_isolated_pulses() {
 #[test]
 fn jitter_matches_crossings_from_ngspice_measures() {
     println!("eye bench: jitter of one link against ngspice's own crossing measures");
-    let sweep = sweep();
-    let link = configuration("TopMetal1", 1.64, 0.5, 400.0, 20.0, 20.0);
-    let dir = folder("crossings");
-    let runs = bench::simulate(&sweep, &lef(), std::slice::from_ref(&link), 1, &dir).unwrap();
-    let run = &runs[0];
+    let (_, link, run, session) = checked_link("crossings");
 
     // same deck, with one `meas` for each crossing of V_max/2 in place of the waveform file
-    let session = dir.join("TopMetal1_1p64um");
     let deck = std::fs::read_to_string(session.join(DECK_FILE)).unwrap();
     let level = run.ngspice.v_max / 2.0;
     let count = run.ngspice.crossings;

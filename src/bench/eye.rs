@@ -19,8 +19,10 @@ use crate::stimulus::{self, WARM_UP_BITS};
 /// Error above which a configuration is listed as a miss (%).
 pub const MISS_PCT: f64 = 20.0;
 
-/// Output step and sampling-delay step of the eye, as fractions of the bit time.
+/// Output steps of the transient in one bit time.
 const OUTPUT_STEPS_PER_BIT: f64 = 50.0;
+
+/// Sampling-delay steps of the eye height in one bit time.
 const DELAY_STEPS_PER_BIT: f64 = 200.0;
 
 /// Bits past 2 t_tof over which the sampling delay is searched.
