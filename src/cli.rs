@@ -53,9 +53,10 @@ pub fn run(args: &[String]) -> i32 {
             Options::parse(&args[1..], PENDING_OPTIONS).and_then(|o| pending_command(&o))
         }
         Some("bench") => match args.get(1).map(String::as_str) {
-            Some(name @ ("ladder" | "eye")) => {
-                Options::parse(&args[2..], BENCH_OPTIONS).and_then(|o| bench_command(name, &o))
-            }
+            Some("ladder") => Options::parse(&args[2..], BENCH_OPTIONS)
+                .and_then(|o| bench_command("ladder", bench::ladder, &o)),
+            Some("eye") => Options::parse(&args[2..], BENCH_OPTIONS)
+                .and_then(|o| bench_command("eye", bench::eye, &o)),
             Some(other) => Err(Failure::Usage(format!("unknown bench '{other}'"))),
             None => Err(Failure::Usage("bench needs a name (ladder or eye)".into())),
         },
@@ -266,7 +267,17 @@ pub fn eye_report(layer: &str, width: f64, link: &Link, eye: &eye::Eye, swing: f
         .collect()
 }
 
-fn bench_command(name: &str, options: &Options) -> Result<(), Failure> {
+/// A bench: case file, technology LEF, jobs, build folder, report copy and the command line.
+type Bench = fn(
+    &std::path::Path,
+    &std::path::Path,
+    usize,
+    &std::path::Path,
+    Option<&std::path::Path>,
+    &str,
+) -> Result<(), Failure>;
+
+fn bench_command(name: &str, run: Bench, options: &Options) -> Result<(), Failure> {
     let cases = PathBuf::from(options.text("cases", "tests/cases/eye_sweep.toml"));
     let jobs = match options.values.get("jobs") {
         None => std::thread::available_parallelism()
@@ -286,10 +297,6 @@ fn bench_command(name: &str, options: &Options) -> Result<(), Failure> {
         .trim_end()
         .to_string();
     let build = PathBuf::from(options.text("build", "build"));
-    let run = match name {
-        "eye" => bench::eye,
-        _ => bench::ladder,
-    };
     run(
         &cases,
         &options.lef()?,
