@@ -3,7 +3,7 @@
 use serde::Deserialize;
 use std::path::Path;
 
-use crate::eye::{self, AttenuationFrequency, Link, Region};
+use crate::eye::{self, AttenuationFrequency, Link, Region, ShuntForm};
 use crate::line::{Layer, Line, LineError};
 
 #[derive(Debug, Clone, Deserialize)]
@@ -74,6 +74,19 @@ impl Configuration {
     /// Label by cross-section, G', R_t, length and bit rate.
     pub fn label(&self) -> String {
         format!("{}, {} Gb/s", self.dc_label(), self.rate_gbps())
+    }
+
+    /// Label without spaces, for keys and file names.
+    pub fn key(&self) -> String {
+        format!(
+            "{}_{}um_g{}_rt{}_{}mm_{}gbps",
+            self.cross_section.layer,
+            self.cross_section.width_um,
+            self.conductance,
+            self.termination,
+            self.length_mm(),
+            self.rate_gbps()
+        )
     }
 
     /// Length in mm, rounded to drop the conversion's last digits.
@@ -291,7 +304,7 @@ impl Sweep {
                             candidate.bit_time,
                             candidate.rise_time,
                         )?;
-                        let eye = eye::evaluate(&link, AttenuationFrequency::Edge);
+                        let eye = eye::evaluate(&link, AttenuationFrequency::Edge, ShuntForm::Published);
                         if !eye.isi_branch {
                             continue;
                         }

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use crate::bench;
-use crate::eye::{self, AttenuationFrequency, Link};
+use crate::eye::{self, AttenuationFrequency, Link, ShuntForm};
 use crate::line::{self, Line};
 use crate::pending;
 
@@ -12,6 +12,9 @@ const USAGE: &str = "\
 usage: wulex eye [options]           closed-form eye of one link (default: 2 um TopMetal2, 6 mm)
        wulex bench ladder [options]  DC points of the ladder in ngspice against V_max
        wulex bench eye [options]     eye of the CI sample in ngspice against the model
+       wulex study convergence [options]  refine the eye reference until it settles, and write
+                                     the converged eye of the CI sample (--reference)
+       wulex study distributed [options]  the grid with G' spread over every segment
        wulex pending [options]       open items, refusing any unmet accuracy figure
        wulex help
 
@@ -26,6 +29,8 @@ eye options:
   --rise SHARE          input edge t_r as a share of the bit time (0.2)
   --swing V             source swing V_s in volts (1)
   --at edge|nyquist|limit  attenuation at 0.34/t_r, at half the bit rate, or its limit (edge)
+  --shunts published|lumped  G' spread along the line in V_r as published, or the
+                        transmission past the three lumped shunts (published)
   --lef PATH            technology LEF (default: the kit's, below $PDK_ROOT)
   --kit NAME            process kit (ihp-sg13g2)
 
@@ -39,6 +44,9 @@ bench options:
   --lef PATH, --kit NAME   as for eye
   --build DIR           folder of run folders and results (build)
   --report PATH         also write the run's short report here (always in build/BENCH/report.md)
+  --reference PATH      converged eye of the CI sample (tests/cases/eye_reference.csv)
+  --list PATH           open-item list, for the configurations listed by reference error
+                        (signoff/pending)
 ";
 
 /// Run the program and return its exit status.
@@ -52,6 +60,16 @@ pub fn run(args: &[String]) -> i32 {
         Some("pending") => {
             Options::parse(&args[1..], PENDING_OPTIONS).and_then(|o| pending_command(&o))
         }
+        Some("study") => match args.get(1).map(String::as_str) {
+            Some("convergence") => Options::parse(&args[2..], BENCH_OPTIONS)
+                .and_then(|o| study_command("convergence", bench::study::convergence, &o)),
+            Some("distributed") => Options::parse(&args[2..], BENCH_OPTIONS)
+                .and_then(|o| study_command("distributed", bench::study::distributed, &o)),
+            Some(other) => Err(Failure::Usage(format!("unknown study '{other}'"))),
+            None => Err(Failure::Usage(
+                "study needs a name (convergence or distributed)".into(),
+            )),
+        },
         Some("bench") => match args.get(1).map(String::as_str) {
             Some("ladder") => Options::parse(&args[2..], BENCH_OPTIONS)
                 .and_then(|o| bench_command("ladder", bench::ladder, &o)),
@@ -106,11 +124,21 @@ const EYE_OPTIONS: &[&str] = &[
     "rise",
     "swing",
     "at",
+    "shunts",
     "lef",
     "kit",
 ];
 const PENDING_OPTIONS: &[&str] = &["list", "config"];
-const BENCH_OPTIONS: &[&str] = &["cases", "jobs", "lef", "kit", "report", "build"];
+const BENCH_OPTIONS: &[&str] = &[
+    "cases",
+    "jobs",
+    "lef",
+    "kit",
+    "report",
+    "build",
+    "reference",
+    "list",
+];
 
 /// Options given as --name value pairs.
 pub struct Options {
@@ -189,6 +217,7 @@ fn eye_command(options: &Options) -> Result<(), Failure> {
     let rise_share = options.number("rise", 0.2)?;
     let swing = options.number("swing", 1.0)?;
     let at = AttenuationFrequency::parse(&options.text("at", "edge"))?;
+    let form = ShuntForm::parse(&options.text("shunts", "published"))?;
     if rate <= 0.0 {
         return Err(Failure::Input(format!(
             "--rate must be positive, got {rate}"
@@ -211,14 +240,21 @@ fn eye_command(options: &Options) -> Result<(), Failure> {
         bit_time,
         rise_share * bit_time,
     )?;
-    let eye = eye::evaluate(&link, at);
+    let eye = eye::evaluate(&link, at, form);
 
-    print!("{}", eye_report(&layer_name, width, &link, &eye, swing));
+    print!("{}", eye_report(&layer_name, width, &link, form, &eye, swing));
     Ok(())
 }
 
 /// The eye's figures as name = value lines, voltages scaled to the swing.
-pub fn eye_report(layer: &str, width: f64, link: &Link, eye: &eye::Eye, swing: f64) -> String {
+pub fn eye_report(
+    layer: &str,
+    width: f64,
+    link: &Link,
+    form: ShuntForm,
+    eye: &eye::Eye,
+    swing: f64,
+) -> String {
     let line = &link.line;
     let frequency = match eye.frequency {
         Some(f) => format!("{:.4}", f / 1e9),
@@ -241,6 +277,7 @@ pub fn eye_report(layer: &str, width: f64, link: &Link, eye: &eye::Eye, swing: f
             "time_of_flight_ps",
             format!("{:.4}", eye.time_of_flight * 1e12),
         ),
+        ("shunt_form", form.name().to_string()),
         ("attenuation_frequency_ghz", frequency),
         ("alpha_np_per_m", format!("{:.4}", eye.alpha)),
         ("n", format!("{:.6}", eye.n)),
@@ -267,18 +304,25 @@ pub fn eye_report(layer: &str, width: f64, link: &Link, eye: &eye::Eye, swing: f
         .collect()
 }
 
-/// A bench: case file, technology LEF, jobs, build folder, report copy and the command line.
-type Bench = fn(
-    &std::path::Path,
-    &std::path::Path,
-    usize,
-    &std::path::Path,
-    Option<&std::path::Path>,
-    &str,
-) -> Result<(), Failure>;
+/// A bench, run on its inputs.
+type Bench = fn(&bench::BenchInputs) -> Result<(), Failure>;
 
 fn bench_command(name: &str, run: Bench, options: &Options) -> Result<(), Failure> {
-    let cases = PathBuf::from(options.text("cases", "tests/cases/eye_sweep.toml"));
+    let command = format!("wulex bench {name} {}", options.given())
+        .trim_end()
+        .to_string();
+    run(&bench_inputs(options, command)?)
+}
+
+fn study_command(name: &str, run: Bench, options: &Options) -> Result<(), Failure> {
+    let command = format!("wulex study {name} {}", options.given())
+        .trim_end()
+        .to_string();
+    run(&bench_inputs(options, command)?)
+}
+
+/// Inputs of a bench or study from its options.
+pub fn bench_inputs(options: &Options, command: String) -> Result<bench::BenchInputs, Failure> {
     let jobs = match options.values.get("jobs") {
         None => std::thread::available_parallelism()
             .map(|n| n.get())
@@ -292,19 +336,16 @@ fn bench_command(name: &str, run: Bench, options: &Options) -> Result<(), Failur
             }
         },
     };
-    let report = options.values.get("report").map(PathBuf::from);
-    let command = format!("wulex bench {name} {}", options.given())
-        .trim_end()
-        .to_string();
-    let build = PathBuf::from(options.text("build", "build"));
-    run(
-        &cases,
-        &options.lef()?,
+    Ok(bench::BenchInputs {
+        cases: PathBuf::from(options.text("cases", "tests/cases/eye_sweep.toml")),
+        lef: options.lef()?,
         jobs,
-        &build,
-        report.as_deref(),
-        &command,
-    )
+        build: PathBuf::from(options.text("build", "build")),
+        report: options.values.get("report").map(PathBuf::from),
+        command,
+        reference: PathBuf::from(options.text("reference", "tests/cases/eye_reference.csv")),
+        pending: PathBuf::from(options.text("list", "signoff/pending")),
+    })
 }
 
 fn pending_command(options: &Options) -> Result<(), Failure> {

@@ -36,6 +36,47 @@ impl AttenuationFrequency {
     }
 }
 
+/// Form of the rise voltage's loss along the line.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ShuntForm {
+    /// G' spread along the line in the attenuation constant, as published
+    Published,
+    /// Attenuation with G' = 0 times the wavefront's transmission past each lumped shunt
+    Lumped,
+}
+
+impl ShuntForm {
+    pub const ALL: [ShuntForm; 2] = [ShuntForm::Published, ShuntForm::Lumped];
+
+    pub fn parse(text: &str) -> Result<Self, LineError> {
+        match text {
+            "published" => Ok(Self::Published),
+            "lumped" => Ok(Self::Lumped),
+            _ => Err(LineError(format!(
+                "shunt form '{text}' is not one of published, lumped"
+            ))),
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            Self::Published => "published",
+            Self::Lumped => "lumped",
+        }
+    }
+}
+
+/// Share of a wavefront that passes one shunt of conductance `shunt` on a line of impedance z0.
+pub fn shunt_transmission(shunt: f64, z0: f64) -> f64 {
+    2.0 / (2.0 + shunt * z0)
+}
+
+/// Share of the first wavefront that passes the paper's three shunts of G'l/3 each.
+pub fn lumped_transmission(line: &Line, length: f64) -> f64 {
+    let shunt = line.g * length / ladder::PAPER_SHUNTS as f64;
+    shunt_transmission(shunt, line.z0()).powi(ladder::PAPER_SHUNTS as i32)
+}
+
 /// Attenuation constant Re sqrt((R' + jwL')(G' + jwC')) in Np/m.
 pub fn attenuation(line: &Line, omega: f64) -> f64 {
     let real = line.r * line.g - omega * omega * line.l * line.c;
@@ -237,18 +278,28 @@ impl Eye {
 }
 
 /// Evaluate the closed-form eye of a link driven through Z0.
-pub fn evaluate(link: &Link, at: AttenuationFrequency) -> Eye {
+///
+/// In the lumped form `alpha` is the attenuation with G' = 0, and `n` also holds the three
+/// shunts' transmission.
+pub fn evaluate(link: &Link, at: AttenuationFrequency, form: ShuntForm) -> Eye {
     let line = &link.line;
     let z0 = line.z0();
     let tof = line.time_of_flight(link.length);
 
     // attenuation and rise voltage
     let frequency = at.hertz(link.bit_time, link.rise_time);
-    let alpha = match frequency {
-        Some(f) => attenuation(line, 2.0 * std::f64::consts::PI * f),
-        None => attenuation_limit(line),
+    let lossy = match form {
+        ShuntForm::Published => *line,
+        ShuntForm::Lumped => Line { g: 0.0, ..*line },
     };
-    let n = (-alpha * link.length).exp();
+    let alpha = match frequency {
+        Some(f) => attenuation(&lossy, 2.0 * std::f64::consts::PI * f),
+        None => attenuation_limit(&lossy),
+    };
+    let n = match form {
+        ShuntForm::Published => (-alpha * link.length).exp(),
+        ShuntForm::Lumped => (-alpha * link.length).exp() * lumped_transmission(line, link.length),
+    };
     let v_rise = rise_voltage(n, link.termination, z0);
 
     // settled level and level at T
@@ -481,10 +532,57 @@ mod tests {
     }
 
     #[test]
+    fn lumped_form_without_conductance_is_the_published_one() {
+        let line = topmetal2(0.0);
+        let link = Link::new(line, 20e-3, 200.0, 50.0 * PS, 10.0 * PS).unwrap();
+        for at in [AttenuationFrequency::Edge, AttenuationFrequency::Limit] {
+            let published = evaluate(&link, at, ShuntForm::Published);
+            let lumped = evaluate(&link, at, ShuntForm::Lumped);
+            assert_eq!(published, lumped);
+        }
+    }
+
+    #[test]
+    fn shunt_transmission_at_its_ends() {
+        assert_eq!(shunt_transmission(0.0, 74.5), 1.0);
+        assert!(close(shunt_transmission(2.0 / 74.5, 74.5), 0.5, 1e-15));
+
+        // three shunts of G_s Z0 = 2 pass one eighth
+        let line = topmetal2(0.0);
+        let length = 6e-3;
+        let conductance = 3.0 * 2.0 / (line.z0() * length);
+        let shunted = line.with_conductance(conductance).unwrap();
+        assert!(close(lumped_transmission(&shunted, length), 0.125, 1e-12));
+    }
+
+    #[test]
+    fn lumped_form_loses_less_than_the_published_one() {
+        // 20 mm of TopMetal2 at G' = 3 S/m: the spread shunts lose exp(-G' Z0 l/2)
+        let line = topmetal2(3.0);
+        let link = Link::new(line, 20e-3, 200.0, 100.0 * PS, 20.0 * PS).unwrap();
+        let published = evaluate(&link, AttenuationFrequency::Limit, ShuntForm::Published);
+        let lumped = evaluate(&link, AttenuationFrequency::Limit, ShuntForm::Lumped);
+        let z0 = line.z0();
+        let spread = (-3.0 * z0 * 20e-3 / 2.0).exp();
+        let shunts = (2.0 / (2.0 + 3.0 * 20e-3 * z0 / 3.0)).powi(3);
+        assert!(close(lumped.n / published.n, shunts / spread, 1e-12));
+        assert!(lumped.v_rise > 1.4 * published.v_rise);
+        assert_eq!(lumped.v_max, published.v_max);
+    }
+
+    #[test]
+    fn shunt_forms_by_name() {
+        assert_eq!(ShuntForm::parse("lumped").unwrap(), ShuntForm::Lumped);
+        assert_eq!(ShuntForm::parse("published").unwrap(), ShuntForm::Published);
+        assert!(ShuntForm::parse("spread").is_err());
+        assert!(ShuntForm::parse("").is_err());
+    }
+
+    #[test]
     fn lossless_matched_line_has_a_clean_eye() {
         let line = Line::new(1e-9, 0.5e-6, 0.0, 90e-12).unwrap();
         let link = Link::new(line, 6e-3, line.z0(), 100.0 * PS, 20.0 * PS).unwrap();
-        let eye = evaluate(&link, AttenuationFrequency::Edge);
+        let eye = evaluate(&link, AttenuationFrequency::Edge, ShuntForm::Published);
         assert!(close(eye.v_rise, 0.5, 1e-6));
         assert!(close(eye.v_max, 0.5, 1e-6));
         assert!(close(eye.height, 0.5, 1e-6));

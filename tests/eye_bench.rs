@@ -2,11 +2,11 @@
 
 use std::path::PathBuf;
 
-use wulex::bench::{self, max_delay, EyeRun};
+use wulex::bench::{self, max_delay, EyeRun, Refinement};
 use wulex::cases::{Configuration, CrossSection, Sweep};
 use wulex::line::{self, Line};
 use wulex::measure::Waveform;
-use wulex::spice::{self, eye_names, RunSpec, DECK_FILE};
+use wulex::spice::{self, eye_names, RunSpec, Shunts, DECK_FILE};
 use wulex::stimulus;
 
 fn folder(name: &str) -> PathBuf {
@@ -39,21 +39,36 @@ fn configuration(layer: &str, width_um: f64, g: f64, rt: f64, mm: f64, gbps: f64
     }
 }
 
+/// Simulates configurations on the three-shunt line at the CI setting, one job.
+fn simulate(sweep: &Sweep, configurations: &[Configuration], dir: &std::path::Path) -> Vec<EyeRun> {
+    let simulation = bench::simulate(
+        sweep,
+        &lef(),
+        configurations,
+        Shunts::Three,
+        Refinement::CI,
+        1,
+        dir,
+    )
+    .unwrap();
+    bench::eye_runs(sweep, &lef(), &simulation.runs).unwrap()
+}
+
 /// Simulates the hand-checked link, 20 mm of 1.64 um TopMetal1 at 20 Gb/s, in its own folder,
 /// and returns it with its run and session folder.
 fn checked_link(name: &str) -> (Sweep, Configuration, EyeRun, PathBuf) {
     let sweep = sweep();
     let link = configuration("TopMetal1", 1.64, 0.5, 400.0, 20.0, 20.0);
     let dir = folder(name);
-    let mut runs = bench::simulate(&sweep, &lef(), std::slice::from_ref(&link), 1, &dir).unwrap();
-    (sweep, link, runs.remove(0), dir.join("TopMetal1_1p64um"))
+    let mut runs = simulate(&sweep, std::slice::from_ref(&link), &dir);
+    (sweep, link, runs.remove(0), dir.join("session_000"))
 }
 
 #[test]
 fn height_matches_the_isolated_pulses() {
     println!("eye bench: height of one link against its isolated-pulse samples");
     let (sweep, link, run, session) = checked_link("isolated_pulses");
-    assert!(run.model.isi_branch);
+    assert!(run.published.isi_branch);
 
     // peak of the isolated 1 and trough of the isolated 0 within the delays searched
     let wave = Waveform::read_wrdata(&session.join(eye_names(0).data)).unwrap();
@@ -145,29 +160,28 @@ fn jitter_matches_crossings_from_ngspice_measures() {
 
 #[test]
 fn configurations_read_back_in_both_orders() {
-    println!("eye bench: two configurations in both orders");
+    println!("eye bench: two configurations of one segment count, each after the other");
     let sweep = sweep();
     let short = configuration("TopMetal2", 2.0, 0.0, 50.0, 3.0, 20.0);
-    let long = configuration("TopMetal2", 2.0, 4.0, 400.0, 10.0, 10.0);
-    let forward = bench::simulate(
-        &sweep,
-        &lef(),
-        &[short.clone(), long.clone()],
-        1,
-        &folder("forward"),
-    )
-    .unwrap();
-    let backward = bench::simulate(&sweep, &lef(), &[long, short], 1, &folder("backward")).unwrap();
+    let long = configuration("TopMetal2", 2.0, 4.0, 400.0, 6.0, 10.0);
 
-    // each configuration measures alike in either place of the session
-    for (a, b) in [(&forward[0], &backward[1]), (&forward[1], &backward[0])] {
-        assert_eq!(a.configuration, b.configuration);
-        assert_eq!(a.nseg, b.nseg);
-        assert!((a.ngspice.v_max - b.ngspice.v_max).abs() < 1e-9 * a.ngspice.v_max);
-        assert!((a.ngspice.height - b.ngspice.height).abs() < 1e-6 * a.ngspice.height);
-        assert!((a.ngspice.opening - b.ngspice.opening).abs() < 1e-6 * a.ngspice.opening);
+    // eight runs of near-equal cost make sessions of two or more on one job
+    let pairs: Vec<Configuration> = (0..4).flat_map(|_| [short.clone(), long.clone()]).collect();
+    let runs = simulate(&sweep, &pairs, &folder("orders"));
+    assert!(runs.iter().all(|r| r.nseg == runs[0].nseg));
+    let shared = runs[1..].iter().any(|r| r.log == runs[0].log)
+        || runs.windows(2).any(|w| w[0].log == w[1].log);
+    assert!(shared, "no session holds two configurations");
+
+    // each configuration measures alike wherever it stands
+    for (index, run) in runs.iter().enumerate() {
+        let first = &runs[index % 2];
+        assert_eq!(run.configuration, first.configuration);
+        assert!((run.ngspice.v_max - first.ngspice.v_max).abs() < 1e-9 * first.ngspice.v_max);
+        assert!((run.ngspice.height - first.ngspice.height).abs() < 1e-6 * first.ngspice.height);
+        assert!((run.ngspice.opening - first.ngspice.opening).abs() < 1e-6 * first.ngspice.opening);
     }
-    assert!((forward[0].ngspice.v_max - forward[1].ngspice.v_max).abs() > 0.01);
+    assert!((runs[0].ngspice.v_max - runs[1].ngspice.v_max).abs() > 0.01);
 }
 
 #[test]

@@ -3,7 +3,7 @@
 use std::path::PathBuf;
 
 use wulex::cases::Sweep;
-use wulex::eye::{self, AttenuationFrequency, Link, Region};
+use wulex::eye::{self, AttenuationFrequency, Link, Region, ShuntForm};
 use wulex::line::{self, Line};
 
 fn kit_lef() -> PathBuf {
@@ -51,7 +51,7 @@ fn region_set_fills_both_regions_on_the_ramp() {
             configuration.rise_time,
         )
         .unwrap();
-        let eye = eye::evaluate(&link, AttenuationFrequency::Edge);
+        let eye = eye::evaluate(&link, AttenuationFrequency::Edge, ShuntForm::Published);
         assert!(eye.isi_branch, "{}", configuration.label());
         assert!(eye.jitter > 0.0, "{}", configuration.label());
         match eye.region {

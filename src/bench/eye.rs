@@ -1,19 +1,22 @@
 // Eye bench
 
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
+use std::time::Instant;
 
+use super::reference::{self, ReferenceCheck};
 use super::{
     clear_folder, cross_section_tag, printed, read_back, segments_per_section, write_result,
-    SECTIONS,
+    BenchInputs, SECTIONS,
 };
 use crate::cases::{Configuration, Sweep};
 use crate::cli::Failure;
-use crate::eye::{self, AttenuationFrequency, Eye, Link, Region};
+use crate::eye::{self, AttenuationFrequency, Eye, Link, Region, ShuntForm};
 use crate::line::{self, Line};
 use crate::measure::{self, Waveform};
 use crate::report;
-use crate::spice;
+use crate::spice::{self, Shunts};
 use crate::stimulus::{self, WARM_UP_BITS};
 
 /// Error above which a configuration is listed as a miss (%).
@@ -27,6 +30,41 @@ const DELAY_STEPS_PER_BIT: f64 = 200.0;
 
 /// Bits past 2 t_tof over which the sampling delay is searched.
 const DELAY_SPAN_BITS: f64 = 4.0;
+
+/// Sessions planned for each job, so that the pool can even out the jobs' loads.
+const SESSIONS_PER_JOB: usize = 4;
+
+/// Setting of the ngspice reference.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Refinement {
+    /// Multiple of the segments that make one segment's delay a tenth of t_r
+    pub segment_factor: usize,
+    /// Maximum time steps in one bit time
+    pub steps_per_bit: usize,
+}
+
+impl Refinement {
+    /// Setting of the CI reference
+    pub const CI: Refinement = Refinement {
+        segment_factor: 1,
+        steps_per_bit: 100,
+    };
+
+    /// Segments doubled and maximum step halved.
+    pub fn doubled(&self) -> Refinement {
+        Refinement {
+            segment_factor: 2 * self.segment_factor,
+            steps_per_bit: 2 * self.steps_per_bit,
+        }
+    }
+
+    pub fn label(&self) -> String {
+        format!(
+            "{}x segments, maximum step T/{}",
+            self.segment_factor, self.steps_per_bit
+        )
+    }
+}
 
 /// Eye figures measured on one ngspice waveform, per volt of swing.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -44,11 +82,34 @@ pub struct Measured {
     pub closed: bool,
 }
 
-/// Eye of one configuration from the model and from ngspice.
+/// One configuration's ngspice eye.
+#[derive(Debug, Clone)]
+pub struct Simulated {
+    pub configuration: Configuration,
+    pub ngspice: Measured,
+    /// Segments per section of its session
+    pub nseg: usize,
+    /// ngspice log of its session
+    pub log: PathBuf,
+}
+
+/// Every configuration's ngspice eye, in the order given, with the cost of the runs.
+#[derive(Debug, Clone)]
+pub struct Simulation {
+    pub runs: Vec<Simulated>,
+    pub sessions: usize,
+    /// ngspice run time summed over the sessions (s)
+    pub session_seconds: f64,
+    /// Time from the first session's start to the last one's end (s)
+    pub wall_seconds: f64,
+}
+
+/// Eye of one configuration from both model forms and from ngspice.
 #[derive(Debug, Clone)]
 pub struct EyeRun {
     pub configuration: Configuration,
-    pub model: Eye,
+    pub published: Eye,
+    pub lumped: Eye,
     pub ngspice: Measured,
     /// Segments per section of its session
     pub nseg: usize,
@@ -57,37 +118,46 @@ pub struct EyeRun {
 }
 
 impl EyeRun {
-    pub fn height_error_pct(&self) -> f64 {
+    pub fn model(&self, form: ShuntForm) -> &Eye {
+        match form {
+            ShuntForm::Published => &self.published,
+            ShuntForm::Lumped => &self.lumped,
+        }
+    }
+
+    pub fn height_error_pct(&self, form: ShuntForm) -> f64 {
+        let model = self.model(form);
         100.0
             * eye::figure_error(
-                self.model.height,
-                self.model.closed,
+                model.height,
+                model.closed,
                 self.ngspice.height,
                 self.ngspice.closed,
             )
     }
 
-    pub fn opening_error_pct(&self) -> f64 {
+    pub fn opening_error_pct(&self, form: ShuntForm) -> f64 {
+        let model = self.model(form);
         100.0
             * eye::figure_error(
-                self.model.opening,
-                self.model.closed,
+                model.opening,
+                model.closed,
                 self.ngspice.opening,
                 self.ngspice.closed,
             )
     }
 
-    pub fn jitter_error_ps(&self) -> f64 {
-        (self.model.jitter - self.ngspice.jitter).abs() * 1e12
+    pub fn jitter_error_ps(&self, form: ShuntForm) -> f64 {
+        (self.model(form).jitter - self.ngspice.jitter).abs() * 1e12
     }
 
     /// Figures whose error exceeds `MISS_PCT`, by name.
-    pub fn misses(&self) -> Vec<&'static str> {
+    pub fn misses(&self, form: ShuntForm) -> Vec<&'static str> {
         let mut figures = Vec::new();
-        if self.height_error_pct() > MISS_PCT {
+        if self.height_error_pct(form) > MISS_PCT {
             figures.push("height");
         }
-        if self.opening_error_pct() > MISS_PCT {
+        if self.opening_error_pct(form) > MISS_PCT {
             figures.push("opening");
         }
         figures
@@ -153,15 +223,68 @@ pub fn measure_configuration(
     })
 }
 
-/// Simulates each configuration in ngspice, one session per cross-section below `dir`, and
-/// measures its eye beside the model's.
+/// Sessions of configurations, each of one group, the costliest first.
+///
+/// `groups` holds each configuration's session group (configurations of one group share a
+/// deck) and `costs` its cost. A group is cut into sessions of at most a share
+/// 1/(SESSIONS_PER_JOB jobs) of the whole cost, or one configuration where that is costlier.
+pub fn plan_sessions<G: PartialEq>(groups: &[G], costs: &[f64], jobs: usize) -> Vec<Vec<usize>> {
+    assert_eq!(groups.len(), costs.len(), "one cost for each configuration");
+    let total: f64 = costs.iter().sum();
+    let cap = total / (SESSIONS_PER_JOB * jobs.max(1)) as f64;
+
+    // fill sessions group by group, in order of first appearance
+    let mut sessions: Vec<(Vec<usize>, f64)> = Vec::new();
+    let mut done = vec![false; groups.len()];
+    for first in 0..groups.len() {
+        if done[first] {
+            continue;
+        }
+        let mut current: (Vec<usize>, f64) = (Vec::new(), 0.0);
+        for index in first..groups.len() {
+            if groups[index] != groups[first] {
+                continue;
+            }
+            done[index] = true;
+            // allow for rounding, so that equal shares fill a session exactly
+            if !current.0.is_empty() && current.1 + costs[index] > cap * (1.0 + 1e-9) {
+                sessions.push(std::mem::take(&mut current));
+            }
+            current.0.push(index);
+            current.1 += costs[index];
+        }
+        sessions.push(current);
+    }
+
+    // hand out the costliest first
+    sessions.sort_by(|a, b| b.1.total_cmp(&a.1));
+    sessions.into_iter().map(|(members, _)| members).collect()
+}
+
+/// One planned ngspice session.
+struct Session {
+    base: Line,
+    nseg: usize,
+    members: Vec<usize>,
+    rows: Vec<spice::EyeConfiguration>,
+}
+
+/// Simulates each configuration in ngspice and measures its eye.
+///
+/// Configurations of one cross-section and segment count share a deck. The sessions are cut by
+/// the job count and run `jobs` at a time, each in its own folder below `dir`.
 pub fn simulate(
     sweep: &Sweep,
     lef: &Path,
     configurations: &[Configuration],
+    shunts: Shunts,
+    refinement: Refinement,
     jobs: usize,
     dir: &Path,
-) -> Result<Vec<EyeRun>, Failure> {
+) -> Result<Simulation, Failure> {
+    if configurations.is_empty() {
+        return Err(Failure::Input("no configuration to simulate".to_string()));
+    }
     let bits = stimulus::eye_pattern();
     let corners = stimulus::pwl_corners(&bits);
     let first_edge = bits
@@ -169,27 +292,38 @@ pub fn simulate(
         .position(|&bit| bit)
         .ok_or_else(|| Failure::Input("the eye pattern holds no 1".to_string()))?;
 
-    // one session per cross-section
+    // line, segments and cost of each configuration
+    let mut bases: BTreeMap<String, Line> = BTreeMap::new();
+    let mut groups = Vec::new();
+    let mut costs = Vec::new();
+    for c in configurations {
+        let cross = &c.cross_section;
+        if !sweep.cross_section.contains(cross) {
+            return Err(Failure::Input(format!(
+                "{} is not a cross-section of the case file",
+                c.label()
+            )));
+        }
+        let tag = cross_section_tag(cross);
+        if !bases.contains_key(&tag) {
+            let layer = line::read_layer(lef, &cross.layer)?;
+            let base = Line::from_layer(&layer, cross.width_um, sweep.inductance(), 0.0)?;
+            bases.insert(tag.clone(), base);
+        }
+        let base = &bases[&tag];
+        let nseg = refinement.segment_factor * segments_per_section(base, c.length, c.rise_time);
+        let steps = stop_time(bits.len(), c.bit_time, base.time_of_flight(c.length)) / c.bit_time
+            * refinement.steps_per_bit as f64;
+        groups.push((tag, nseg));
+        costs.push(steps * nseg as f64);
+    }
+
+    // decks of the planned sessions
     let mut specs = Vec::new();
     let mut sessions = Vec::new();
-    for cross in &sweep.cross_section {
-        let members: Vec<(usize, &Configuration)> = configurations
-            .iter()
-            .enumerate()
-            .filter(|(_, c)| &c.cross_section == cross)
-            .collect();
-        if members.is_empty() {
-            continue;
-        }
-        let layer = line::read_layer(lef, &cross.layer)?;
-        let base = Line::from_layer(&layer, cross.width_um, sweep.inductance(), 0.0)?;
-
-        // segments for the session's most demanding configuration
-        let nseg = members
-            .iter()
-            .map(|(_, c)| segments_per_section(&base, c.length, c.rise_time))
-            .max()
-            .unwrap_or(1);
+    for (number, members) in plan_sessions(&groups, &costs, jobs).into_iter().enumerate() {
+        let (tag, nseg) = groups[members[0]].clone();
+        let base = bases[&tag];
         let section = spice::CrossSection {
             rp: base.r,
             cp: base.c,
@@ -199,56 +333,68 @@ pub fn simulate(
         };
         let rows: Vec<spice::EyeConfiguration> = members
             .iter()
-            .map(|(id, c)| {
-                let tof = base.time_of_flight(c.length);
+            .map(|&id| {
+                let c = &configurations[id];
                 spice::EyeConfiguration {
-                    id: *id,
+                    id,
                     gp: c.conductance,
                     rt: c.termination,
                     len: c.length,
                     tbit: c.bit_time,
                     tstep: c.bit_time / OUTPUT_STEPS_PER_BIT,
-                    tstop: stop_time(bits.len(), c.bit_time, tof),
+                    tmax: c.bit_time / refinement.steps_per_bit as f64,
+                    tstop: stop_time(bits.len(), c.bit_time, base.time_of_flight(c.length)),
                 }
             })
             .collect();
-
-        let session_dir = dir.join(cross_section_tag(cross));
+        let session_dir = dir.join(format!("session_{number:03}"));
         clear_folder(&session_dir)?;
-        let spec = spice::eye_spec(session_dir, &section, sweep.rise_share, &corners, &rows)
-            .map_err(|e| Failure::Input(format!("eye deck for {}: {e}", cross.layer)))?;
-        println!(
-            "eye: {} {} um, {} configurations, {} segments per section",
-            cross.layer,
-            cross.width_um,
-            members.len(),
-            nseg
-        );
+        let spec = spice::eye_spec(
+            session_dir,
+            &section,
+            shunts,
+            sweep.rise_share,
+            &corners,
+            &rows,
+        )
+        .map_err(|e| Failure::Input(format!("eye deck of {tag}: {e}")))?;
         specs.push(spec);
-        sessions.push((base, section, members, rows));
+        sessions.push(Session {
+            base,
+            nseg,
+            members,
+            rows,
+        });
     }
-    if specs.is_empty() {
-        return Err(Failure::Input(
-            "no configuration belongs to a cross-section of the case file".to_string(),
-        ));
-    }
+    println!(
+        "eye: {} configurations in {} sessions, {} jobs, {}",
+        configurations.len(),
+        sessions.len(),
+        jobs,
+        refinement.label()
+    );
 
     // simulate
     let dirs: Vec<PathBuf> = specs.iter().map(|s| s.dir.clone()).collect();
+    let start = Instant::now();
     let outputs = spice::run_all(specs, jobs).map_err(|e| Failure::Run(e.to_string()))?;
+    let wall_seconds = start.elapsed().as_secs_f64();
 
-    // measure each configuration beside the model
-    let mut runs = Vec::new();
-    for (((base, section, members, rows), output), dir) in sessions.iter().zip(&outputs).zip(&dirs)
-    {
-        for ((id, c), row) in members.iter().zip(rows) {
-            let names = spice::eye_names(*id);
+    // measure each configuration
+    let mut measured: Vec<Option<Simulated>> = configurations.iter().map(|_| None).collect();
+    for ((session, output), dir) in sessions.iter().zip(&outputs).zip(&dirs) {
+        for (&id, row) in session.members.iter().zip(&session.rows) {
+            let c = &configurations[id];
+            let names = spice::eye_names(id);
             let expected = [
-                (&names.gshunt, c.conductance * c.length / 3.0),
+                (
+                    &names.gshunt,
+                    shunts.probed_conductance(c.conductance, c.length, session.nseg),
+                ),
                 (&names.rterm, c.termination),
                 (
                     &names.rsegment,
-                    base.r * c.length / (SECTIONS * section.nseg) as f64,
+                    session.base.r * c.length / (SECTIONS * session.nseg) as f64,
                 ),
                 (&names.tedge, first_edge as f64 * c.bit_time),
             ];
@@ -257,21 +403,51 @@ pub fn simulate(
             let data = dir.join(&names.data);
             let wave = Waveform::read_wrdata(&data).map_err(|e| Failure::Run(e.to_string()))?;
             let v_max = printed(output, &names.vmax)?;
-            let tof = base.time_of_flight(c.length);
+            let tof = session.base.time_of_flight(c.length);
             let ngspice = measure_configuration(&wave, &bits, v_max, c.bit_time, tof, row.tstop)
                 .map_err(|e| Failure::Run(format!("{}: {e}", data.display())))?;
-
-            let line = base.with_conductance(c.conductance)?;
-            let link = Link::new(line, c.length, c.termination, c.bit_time, c.rise_time)?;
-            let model = eye::evaluate(&link, AttenuationFrequency::Edge);
-            runs.push(EyeRun {
-                configuration: (*c).clone(),
-                model,
+            measured[id] = Some(Simulated {
+                configuration: c.clone(),
                 ngspice,
-                nseg: section.nseg,
+                nseg: session.nseg,
                 log: output.log.clone(),
             });
         }
+    }
+    let runs = measured
+        .into_iter()
+        .map(|run| run.expect("every configuration belongs to one session"))
+        .collect();
+    Ok(Simulation {
+        runs,
+        sessions: outputs.len(),
+        session_seconds: outputs.iter().map(|o| o.elapsed.as_secs_f64()).sum(),
+        wall_seconds,
+    })
+}
+
+/// Both model forms beside each ngspice eye.
+pub fn eye_runs(sweep: &Sweep, lef: &Path, simulated: &[Simulated]) -> Result<Vec<EyeRun>, Failure> {
+    let mut bases: BTreeMap<String, Line> = BTreeMap::new();
+    let mut runs = Vec::new();
+    for run in simulated {
+        let c = &run.configuration;
+        let tag = cross_section_tag(&c.cross_section);
+        if !bases.contains_key(&tag) {
+            let layer = line::read_layer(lef, &c.cross_section.layer)?;
+            let base = Line::from_layer(&layer, c.cross_section.width_um, sweep.inductance(), 0.0)?;
+            bases.insert(tag.clone(), base);
+        }
+        let line = bases[&tag].with_conductance(c.conductance)?;
+        let link = Link::new(line, c.length, c.termination, c.bit_time, c.rise_time)?;
+        runs.push(EyeRun {
+            configuration: c.clone(),
+            published: eye::evaluate(&link, AttenuationFrequency::Edge, ShuntForm::Published),
+            lumped: eye::evaluate(&link, AttenuationFrequency::Edge, ShuntForm::Lumped),
+            ngspice: run.ngspice,
+            nseg: run.nseg,
+            log: run.log.clone(),
+        });
     }
     Ok(runs)
 }
@@ -287,11 +463,12 @@ pub struct GroupFigures {
 /// Medians of a group; an empty group fails, because its median can't be taken.
 pub fn group_figures<'a>(
     name: &str,
+    form: ShuntForm,
     runs: impl Iterator<Item = &'a EyeRun>,
 ) -> Result<GroupFigures, Failure> {
     let runs: Vec<&EyeRun> = runs.collect();
-    let heights: Vec<f64> = runs.iter().map(|r| r.height_error_pct()).collect();
-    let openings: Vec<f64> = runs.iter().map(|r| r.opening_error_pct()).collect();
+    let heights: Vec<f64> = runs.iter().map(|r| r.height_error_pct(form)).collect();
+    let openings: Vec<f64> = runs.iter().map(|r| r.opening_error_pct(form)).collect();
     let median =
         |values: &[f64]| measure::median(values).map_err(|e| Failure::Run(format!("{name}: {e}")));
     Ok(GroupFigures {
@@ -301,28 +478,34 @@ pub fn group_figures<'a>(
     })
 }
 
-/// Figures of the eye bench, by group.
+/// Figures of one model form, by group.
 #[derive(Debug, Clone, PartialEq)]
 pub struct EyeFigures {
+    pub form: ShuntForm,
     pub all: GroupFigures,
     pub branch: GroupFigures,
     pub regions: [GroupFigures; 3],
     pub jitter_median_ps: f64,
 }
 
-pub fn eye_figures(runs: &[EyeRun]) -> Result<EyeFigures, Failure> {
+/// Figures of one model form. Both forms are grouped by the published form's regions, so that
+/// they are compared on the same configurations.
+pub fn eye_figures(runs: &[EyeRun], form: ShuntForm) -> Result<EyeFigures, Failure> {
     let region = |wanted: Region| {
         group_figures(
             &format!("Region {}", wanted.number()),
-            runs.iter().filter(move |r| r.model.region == wanted),
+            form,
+            runs.iter().filter(move |r| r.published.region == wanted),
         )
     };
-    let jitters: Vec<f64> = runs.iter().map(EyeRun::jitter_error_ps).collect();
+    let jitters: Vec<f64> = runs.iter().map(|r| r.jitter_error_ps(form)).collect();
     Ok(EyeFigures {
-        all: group_figures("the sample", runs.iter())?,
+        form,
+        all: group_figures("the sample", form, runs.iter())?,
         branch: group_figures(
             "the branch T - t_r < 2 t_tof",
-            runs.iter().filter(|r| r.model.isi_branch),
+            form,
+            runs.iter().filter(|r| r.published.isi_branch),
         )?,
         regions: [
             region(Region::One)?,
@@ -334,16 +517,10 @@ pub fn eye_figures(runs: &[EyeRun]) -> Result<EyeFigures, Failure> {
     })
 }
 
-/// Eye bench: the CI sample in ngspice against the closed-form eye.
-pub fn eye(
-    cases: &Path,
-    lef: &Path,
-    jobs: usize,
-    build: &Path,
-    report_copy: Option<&Path>,
-    command: &str,
-) -> Result<(), Failure> {
-    let sweep = Sweep::read(cases)?;
+/// Eye bench: the CI sample in ngspice against both forms of the closed-form eye.
+pub fn eye(inputs: &BenchInputs) -> Result<(), Failure> {
+    let lef = inputs.lef.as_path();
+    let sweep = Sweep::read(&inputs.cases)?;
     let region_layer = line::read_layer(lef, &sweep.region_set.cross_section.layer)?;
     let sample = sweep.ci_sample(&region_layer)?;
     println!(
@@ -353,56 +530,64 @@ pub fn eye(
         sample.len() - sweep.stratified().len()
     );
 
-    let runs = simulate(&sweep, lef, &sample, jobs, &build.join("runs/eye"))?;
-    let figures = eye_figures(&runs)?;
+    // converged figures and the configurations listed as open
+    let converged = reference::read(&inputs.reference)?;
+    let listed = reference::listed(&inputs.pending)?;
 
-    // every configuration, then the misses
-    let all_path = build.join("eye/configurations.csv");
-    let misses_path = build.join("eye/misses.csv");
-    let misses: Vec<EyeRun> = runs
-        .iter()
-        .filter(|r| !r.misses().is_empty())
-        .cloned()
-        .collect();
-    for (path, rows) in [(&all_path, &runs[..]), (&misses_path, &misses[..])] {
-        write_result(path, &csv(rows))?;
-    }
+    let simulation = simulate(
+        &sweep,
+        lef,
+        &sample,
+        Shunts::Three,
+        Refinement::CI,
+        inputs.jobs,
+        &inputs.build.join("runs/eye"),
+    )?;
+    let runs = eye_runs(&sweep, lef, &simulation.runs)?;
+    let published = eye_figures(&runs, ShuntForm::Published)?;
+    let lumped = eye_figures(&runs, ShuntForm::Lumped)?;
+    let check = ReferenceCheck::new(&simulation.runs, &converged, &listed)?;
+
+    // every configuration, then the misses of each form
+    let all_path = inputs.build.join("eye/configurations.csv");
+    let misses_path = inputs.build.join("eye/misses.csv");
+    let reference_path = inputs.build.join("eye/reference_errors.csv");
+    write_result(&all_path, &csv(&runs))?;
+    write_result(&misses_path, &misses_csv(&runs))?;
+    write_result(&reference_path, &check.csv())?;
+    let miss_count = |form| runs.iter().filter(|r| !r.misses(form).is_empty()).count();
     println!(
-        "eye: {} configurations written to {}, {} misses to {}",
+        "eye: {} configurations written to {}, misses ({} published, {} lumped) to {}",
         runs.len(),
         all_path.display(),
-        misses.len(),
+        miss_count(ShuntForm::Published),
+        miss_count(ShuntForm::Lumped),
         misses_path.display()
     );
 
     // short report of the run
-    let text = eye_report(&runs, &figures, &misses, command);
-    for path in [build.join("eye/report.md").as_path()]
+    let text = eye_report(&runs, [&published, &lumped], &check, &simulation, inputs);
+    for path in [inputs.build.join("eye/report.md").as_path()]
         .into_iter()
-        .chain(report_copy)
+        .chain(inputs.report.as_deref())
     {
         write_result(path, &text)?;
     }
 
-    print!("{}", figure_lines(&figures));
+    print!("{}", figure_lines(&published, ""));
+    print!("{}", figure_lines(&lumped, "lumped_"));
+    print!("{}", check.figure_lines());
     Ok(())
 }
 
-/// The figures as `name = value` lines for `signoff`.
-pub fn figure_lines(figures: &EyeFigures) -> String {
+/// The figures as `name = value` lines for `signoff`, each name after `prefix`.
+pub fn figure_lines(figures: &EyeFigures, prefix: &str) -> String {
     let mut text = String::new();
-    let mut group = |prefix: &str, group: &GroupFigures| {
-        let _ = writeln!(text, "{prefix}configurations = {}", group.count);
-        let _ = writeln!(
-            text,
-            "{prefix}height_median_error_pct = {:.4}",
-            group.height_pct
-        );
-        let _ = writeln!(
-            text,
-            "{prefix}opening_median_error_pct = {:.4}",
-            group.opening_pct
-        );
+    let mut group = |group_name: &str, group: &GroupFigures| {
+        let name = format!("{prefix}{group_name}");
+        let _ = writeln!(text, "{name}configurations = {}", group.count);
+        let _ = writeln!(text, "{name}height_median_error_pct = {:.4}", group.height_pct);
+        let _ = writeln!(text, "{name}opening_median_error_pct = {:.4}", group.opening_pct);
     };
     group("", &figures.all);
     group("branch_", &figures.branch);
@@ -411,131 +596,203 @@ pub fn figure_lines(figures: &EyeFigures) -> String {
     }
     let _ = writeln!(
         text,
-        "jitter_median_error_ps = {:.4}",
+        "{prefix}jitter_median_error_ps = {:.4}",
         figures.jitter_median_ps
     );
     text
+}
+
+/// Columns that name a configuration, for the CSV files.
+pub const CONFIGURATION_COLUMNS: &str = "layer,width_um,g_s_per_m,rt_ohm,length_mm,rate_gbps";
+
+/// A configuration's columns of the CSV files.
+pub fn configuration_cells(c: &Configuration) -> String {
+    format!(
+        "{},{},{},{},{},{}",
+        c.cross_section.layer,
+        c.cross_section.width_um,
+        c.conductance,
+        c.termination,
+        c.length_mm(),
+        c.rate_gbps()
+    )
 }
 
 fn csv(runs: &[EyeRun]) -> String {
-    let mut text = String::from(
-        "layer,width_um,g_s_per_m,rt_ohm,length_mm,rate_gbps,isi_branch,region,\
-         vmax_model,vmax_ngspice,height_model,height_ngspice,height_error_pct,\
-         opening_model_ps,opening_ngspice_ps,opening_error_pct,\
-         jitter_model_ps,jitter_ngspice_ps,jitter_error_ps,closed_model,closed_ngspice,misses\n",
+    let mut text = format!(
+        "{CONFIGURATION_COLUMNS},isi_branch,region,region_lumped,\
+         vmax_model,vmax_ngspice,height_ngspice,opening_ngspice_ps,jitter_ngspice_ps,closed_ngspice,\
+         height_published,height_published_error_pct,opening_published_ps,opening_published_error_pct,\
+         jitter_published_ps,closed_published,\
+         height_lumped,height_lumped_error_pct,opening_lumped_ps,opening_lumped_error_pct,\
+         jitter_lumped_ps,closed_lumped\n"
     );
     for run in runs {
-        let c = &run.configuration;
-        let _ = writeln!(
+        let _ = write!(
             text,
-            "{},{},{},{},{},{},{},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{},{},{}",
-            c.cross_section.layer,
-            c.cross_section.width_um,
-            c.conductance,
-            c.termination,
-            c.length_mm(),
-            c.rate_gbps(),
-            run.model.isi_branch,
-            run.model.region.number(),
-            run.model.v_max,
+            "{},{},{},{},{:.6e},{:.6e},{:.6e},{:.4},{:.4},{}",
+            configuration_cells(&run.configuration),
+            run.published.isi_branch,
+            run.published.region.number(),
+            run.lumped.region.number(),
+            run.published.v_max,
             run.ngspice.v_max,
-            run.model.height,
             run.ngspice.height,
-            run.height_error_pct(),
-            run.model.opening * 1e12,
             run.ngspice.opening * 1e12,
-            run.opening_error_pct(),
-            run.model.jitter * 1e12,
             run.ngspice.jitter * 1e12,
-            run.jitter_error_ps(),
-            run.model.closed,
             run.ngspice.closed,
-            run.misses().join(" ")
         );
+        for form in ShuntForm::ALL {
+            let model = run.model(form);
+            let _ = write!(
+                text,
+                ",{:.6e},{:.4},{:.4},{:.4},{:.4},{}",
+                model.height,
+                run.height_error_pct(form),
+                model.opening * 1e12,
+                run.opening_error_pct(form),
+                model.jitter * 1e12,
+                model.closed
+            );
+        }
+        text.push('\n');
     }
     text
 }
 
-fn eye_report(runs: &[EyeRun], figures: &EyeFigures, misses: &[EyeRun], command: &str) -> String {
-    let mut text = String::from("# Eye sweep\n\n");
-    let _ = writeln!(text, "{}", report::run_line("eye", command));
-    let _ = writeln!(
-        text,
-        "The CI sample of the eye sweep case file was simulated with the PRBS7 pattern and its \
-         isolated bits, and each configuration's eye height and time opening were measured and \
-         compared with the closed-form model (attenuation at 0.34/t_r). The specification's \
-         limit is a median error of 20% for each figure. Groups by branch and region follow the \
-         model's own rules.\n"
+/// Rows of each configuration and model form whose error exceeds `MISS_PCT`.
+fn misses_csv(runs: &[EyeRun]) -> String {
+    let mut text = format!(
+        "{CONFIGURATION_COLUMNS},form,region,height_model,height_ngspice,height_error_pct,\
+         opening_model_ps,opening_ngspice_ps,opening_error_pct,misses\n"
     );
-    text.push_str(
-        "| group | configurations | median height error (%) | median opening error (%) |\n\
-         |---|---|---|---|\n",
-    );
-    let mut row = |name: &str, group: &GroupFigures| {
-        let _ = writeln!(
-            text,
-            "| {name} | {} | {:.2} | {:.2} |",
-            group.count, group.height_pct, group.opening_pct
-        );
-    };
-    row("whole sample", &figures.all);
-    row("T - t_r < 2 t_tof", &figures.branch);
-    for (index, region) in figures.regions.iter().enumerate() {
-        row(&format!("Region {}", index + 1), region);
-    }
-    let _ = writeln!(
-        text,
-        "\nThe median jitter error is {:.3} ps.\n",
-        figures.jitter_median_ps
-    );
-
-    // sessions
-    let mut sessions: Vec<(String, usize, String)> = Vec::new();
-    for run in runs {
-        let cross = &run.configuration.cross_section;
-        let name = format!("{} {} um", cross.layer, cross.width_um);
-        if !sessions.iter().any(|(n, _, _)| *n == name) {
-            sessions.push((name, run.nseg, run.log.display().to_string()));
+    for form in ShuntForm::ALL {
+        for run in runs.iter().filter(|r| !r.misses(form).is_empty()) {
+            let model = run.model(form);
+            let _ = writeln!(
+                text,
+                "{},{},{},{:.6e},{:.6e},{:.4},{:.4},{:.4},{:.4},{}",
+                configuration_cells(&run.configuration),
+                form.name(),
+                run.published.region.number(),
+                model.height,
+                run.ngspice.height,
+                run.height_error_pct(form),
+                model.opening * 1e12,
+                run.ngspice.opening * 1e12,
+                run.opening_error_pct(form),
+                run.misses(form).join(" ")
+            );
         }
     }
-    text.push_str("| session | segments per section | log |\n|---|---|---|\n");
-    for (name, nseg, log) in &sessions {
-        let _ = writeln!(text, "| {name} | {nseg} | {log} |");
+    text
+}
+
+fn eye_report(
+    runs: &[EyeRun],
+    figures: [&EyeFigures; 2],
+    check: &ReferenceCheck,
+    simulation: &Simulation,
+    inputs: &BenchInputs,
+) -> String {
+    let [published, lumped] = figures;
+    let mut text = String::from("# Eye sweep\n\n");
+    let _ = writeln!(text, "{}", report::run_line("eye", &inputs.command));
+    let _ = writeln!(
+        text,
+        "The CI sample of the eye sweep case file was simulated in ngspice with the PRBS7 pattern \
+         and its isolated bits, on the three-shunt line at {}. Each configuration's eye height \
+         and time opening were measured and compared with both forms of the closed-form model, \
+         with the attenuation at 0.34/t_r. The published form spreads G' along the line in the \
+         rise voltage, and the lumped form counts the transmission past the three shunts. The \
+         specification's limit is a median error of 20% for each figure, and it is judged on \
+         the published form. Both forms are grouped by the published form's branch and regions.\n",
+        Refinement::CI.label()
+    );
+    text.push_str(
+        "| group | configurations | published height (%) | published opening (%) | \
+         lumped height (%) | lumped opening (%) |\n|---|---|---|---|---|---|\n",
+    );
+    let groups = |f: &EyeFigures| {
+        let mut rows = vec![("whole sample", f.all), ("T - t_r < 2 t_tof", f.branch)];
+        for (name, region) in ["Region 1", "Region 2", "Region 3"].into_iter().zip(f.regions) {
+            rows.push((name, region));
+        }
+        rows
+    };
+    for ((name, one), (_, two)) in groups(published).into_iter().zip(groups(lumped)) {
+        let _ = writeln!(
+            text,
+            "| {name} | {} | {:.2} | {:.2} | {:.2} | {:.2} |",
+            one.count, one.height_pct, one.opening_pct, two.height_pct, two.opening_pct
+        );
     }
+    let _ = writeln!(
+        text,
+        "\nThe median jitter error is {:.3} ps for the published form and {:.3} ps for the lumped \
+         form.\n",
+        published.jitter_median_ps, lumped.jitter_median_ps
+    );
+
+    // cost and reference
+    let _ = writeln!(
+        text,
+        "The {} configurations ran in {} ngspice sessions, {} at a time, in {:.1} s \
+         ({:.1} s of session time).\n",
+        runs.len(),
+        simulation.sessions,
+        inputs.jobs,
+        simulation.wall_seconds,
+        simulation.session_seconds
+    );
+    text.push_str(&check.report_section());
 
     // misses
+    let misses: Vec<(ShuntForm, &EyeRun)> = ShuntForm::ALL
+        .into_iter()
+        .flat_map(|form| {
+            runs.iter()
+                .filter(move |r| !r.misses(form).is_empty())
+                .map(move |r| (form, r))
+        })
+        .collect();
+    let count = |form| misses.iter().filter(|(f, _)| *f == form).count();
     let _ = writeln!(
         text,
         "\n## Misses\n\n{} of {} configurations have an error above {MISS_PCT}% in height or \
-         opening. An infinite error means that the eye is closed in one of the two only.\n",
-        misses.len(),
-        runs.len()
+         opening with the published form, and {} with the lumped form. An infinite error means \
+         that the eye is closed in one of the two only.\n",
+        count(ShuntForm::Published),
+        runs.len(),
+        count(ShuntForm::Lumped)
     );
     if !misses.is_empty() {
         text.push_str(
-            "| cross-section | G' (S/m) | R_t (ohm) | length (mm) | rate (Gb/s) | region | \
+            "| form | cross-section | G' (S/m) | R_t (ohm) | length (mm) | rate (Gb/s) | region | \
              height model | height ngspice | height error (%) | opening model (ps) | \
              opening ngspice (ps) | opening error (%) |\n\
-             |---|---|---|---|---|---|---|---|---|---|---|---|\n",
+             |---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
         );
-        for run in misses {
+        for (form, run) in misses {
             let c = &run.configuration;
+            let model = run.model(form);
             let _ = writeln!(
                 text,
-                "| {} {} um | {} | {} | {} | {} | {} | {:.4} | {:.4} | {:.1} | {:.2} | {:.2} | {:.1} |",
+                "| {} | {} {} um | {} | {} | {} | {} | {} | {:.4} | {:.4} | {:.1} | {:.2} | {:.2} | {:.1} |",
+                form.name(),
                 c.cross_section.layer,
                 c.cross_section.width_um,
                 c.conductance,
                 c.termination,
                 c.length_mm(),
                 c.rate_gbps(),
-                run.model.region.number(),
-                run.model.height,
+                run.published.region.number(),
+                model.height,
                 run.ngspice.height,
-                run.height_error_pct(),
-                run.model.opening * 1e12,
+                run.height_error_pct(form),
+                model.opening * 1e12,
                 run.ngspice.opening * 1e12,
-                run.opening_error_pct()
+                run.opening_error_pct(form)
             );
         }
     }
@@ -617,7 +874,7 @@ mod tests {
             bit_time: T,
             rise_time: 0.2 * T,
         };
-        let model = Eye {
+        let published = Eye {
             z0: 74.5,
             time_of_flight: 40e-12,
             frequency: Some(17e9),
@@ -644,33 +901,53 @@ mod tests {
         };
         EyeRun {
             configuration,
-            model,
+            published,
+            lumped: Eye {
+                v_rise: 0.32,
+                height: 0.2,
+                opening: 80e-12,
+                jitter: 25e-12,
+                ..published
+            },
             ngspice,
             nseg: 10,
             log: PathBuf::from("ngspice.log"),
         }
     }
 
+    const PUBLISHED: ShuntForm = ShuntForm::Published;
+
     #[test]
     fn misses_just_past_the_limit() {
-        assert!(run(19.999, 0.0, Region::One).misses().is_empty());
-        assert_eq!(run(20.001, 0.0, Region::One).misses(), ["height"]);
-        assert_eq!(run(0.0, -20.001, Region::One).misses(), ["opening"]);
+        assert!(run(19.999, 0.0, Region::One).misses(PUBLISHED).is_empty());
+        assert_eq!(run(20.001, 0.0, Region::One).misses(PUBLISHED), ["height"]);
+        assert_eq!(run(0.0, -20.001, Region::One).misses(PUBLISHED), ["opening"]);
         assert_eq!(
-            run(-20.001, 20.001, Region::One).misses(),
+            run(-20.001, 20.001, Region::One).misses(PUBLISHED),
             ["height", "opening"]
         );
-        assert!((run(0.0, 0.0, Region::One).jitter_error_ps() - 10.0).abs() < 1e-9);
+        assert!((run(0.0, 0.0, Region::One).jitter_error_ps(PUBLISHED) - 10.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn each_form_is_judged_on_its_own_model() {
+        let run = run(30.0, 0.0, Region::Two);
+        assert_eq!(run.misses(PUBLISHED), ["height"]);
+        assert!(run.misses(ShuntForm::Lumped).is_empty());
+        assert!((run.jitter_error_ps(ShuntForm::Lumped) - 5.0).abs() < 1e-9);
+        let lines = misses_csv(&[run]);
+        assert_eq!(lines.lines().count(), 2, "{lines}");
+        assert!(lines.contains(",published,2,"), "{lines}");
     }
 
     #[test]
     fn one_sided_closure_is_an_infinite_error() {
         let mut closed = run(0.0, 0.0, Region::Two);
         closed.ngspice.closed = true;
-        assert_eq!(closed.height_error_pct(), f64::INFINITY);
-        assert_eq!(closed.misses(), ["height", "opening"]);
-        closed.model.closed = true;
-        assert_eq!(closed.height_error_pct(), 0.0);
+        assert_eq!(closed.height_error_pct(PUBLISHED), f64::INFINITY);
+        assert_eq!(closed.misses(PUBLISHED), ["height", "opening"]);
+        closed.published.closed = true;
+        assert_eq!(closed.height_error_pct(PUBLISHED), 0.0);
     }
 
     #[test]
@@ -681,7 +958,7 @@ mod tests {
             run(-9.0, 2.0, Region::Three),
             run(30.0, 4.0, Region::Two),
         ];
-        let figures = eye_figures(&runs).unwrap();
+        let figures = eye_figures(&runs, PUBLISHED).unwrap();
         assert_eq!(figures.all.count, 4);
         assert!((figures.all.height_pct - 7.0).abs() < 1e-9);
         assert!((figures.all.opening_pct - 2.5).abs() < 1e-9);
@@ -691,20 +968,53 @@ mod tests {
         assert!((figures.regions[1].height_pct - 17.5).abs() < 1e-9);
         assert!((figures.jitter_median_ps - 10.0).abs() < 1e-9);
 
-        let lines = figure_lines(&figures);
+        let lines = figure_lines(&figures, "");
         assert!(
             lines.contains("\nheight_median_error_pct = 7.0000\n"),
             "{lines}"
         );
         assert!(lines.contains("\nregion2_configurations = 2\n"), "{lines}");
         assert!(lines.ends_with("jitter_median_error_ps = 10.0000\n"));
+
+        // the lumped form is grouped by the published form's regions
+        let lumped = eye_figures(&runs, ShuntForm::Lumped).unwrap();
+        assert_eq!(lumped.regions[1].count, 2);
+        assert_eq!(lumped.all.height_pct, 0.0);
+        let lines = figure_lines(&lumped, "lumped_");
+        assert!(lines.starts_with("lumped_configurations = 4\n"), "{lines}");
+        assert!(lines.ends_with("lumped_jitter_median_error_ps = 5.0000\n"));
+    }
+
+    #[test]
+    fn sessions_follow_the_job_count() {
+        // two groups: four cheap configurations and two costly ones
+        let groups = ["a", "a", "b", "a", "b", "a"];
+        let costs = [1.0, 1.0, 10.0, 1.0, 10.0, 1.0];
+        let sessions = plan_sessions(&groups, &costs, 1);
+        assert_eq!(sessions, vec![vec![2], vec![4], vec![0, 1, 3, 5]]);
+
+        // more jobs cut the groups finer, and every configuration is in exactly one session
+        let sessions = plan_sessions(&groups, &costs, 2);
+        assert_eq!(sessions[..2], [vec![2], vec![4]]);
+        let mut all: Vec<usize> = sessions.concat();
+        all.sort();
+        assert_eq!(all, [0, 1, 2, 3, 4, 5]);
+        assert!(sessions[2..].iter().all(|s| s.iter().all(|&i| groups[i] == "a")));
+        assert!(sessions.len() > 3);
+    }
+
+    #[test]
+    fn refinement_doubles_both() {
+        let next = Refinement::CI.doubled();
+        assert_eq!(next.segment_factor, 2 * Refinement::CI.segment_factor);
+        assert_eq!(next.steps_per_bit, 2 * Refinement::CI.steps_per_bit);
     }
 
     #[test]
     fn empty_region_fails() {
         let runs = [run(1.0, 3.0, Region::One), run(5.0, 1.0, Region::Two)];
-        let error = eye_figures(&runs).unwrap_err();
+        let error = eye_figures(&runs, PUBLISHED).unwrap_err();
         assert!(matches!(&error, Failure::Run(message) if message.contains("Region 3")));
-        assert!(eye_figures(&[]).is_err());
+        assert!(eye_figures(&[], PUBLISHED).is_err());
     }
 }

@@ -1,11 +1,10 @@
 // Ladder DC bench
 
 use std::fmt::Write as _;
-use std::path::Path;
 
 use super::{
     clear_folder, cross_section_tag, printed, read_back, segments_per_section, write_result,
-    SECTIONS,
+    BenchInputs, SECTIONS,
 };
 use crate::cases::{Configuration, Sweep};
 use crate::cli::Failure;
@@ -47,15 +46,9 @@ pub fn worst(points: &[DcPoint]) -> Result<&DcPoint, String> {
 }
 
 /// DC ladder bench: every DC point of the grid in ngspice against the V_max formula.
-pub fn ladder(
-    cases: &Path,
-    lef: &Path,
-    jobs: usize,
-    build: &Path,
-    report_copy: Option<&Path>,
-    command: &str,
-) -> Result<(), Failure> {
-    let sweep = Sweep::read(cases)?;
+pub fn ladder(inputs: &BenchInputs) -> Result<(), Failure> {
+    let (lef, jobs, build) = (inputs.lef.as_path(), inputs.jobs, inputs.build.as_path());
+    let sweep = Sweep::read(&inputs.cases)?;
     let points = sweep.dc_points();
     let grid = sweep.grid();
 
@@ -181,10 +174,10 @@ pub fn ladder(
     println!("ladder: worst at {}", worst.configuration.dc_label());
 
     // short report of the run
-    let text = ladder_report(&compared, worst, worst_divider, &outputs, command);
+    let text = ladder_report(&compared, worst, worst_divider, &outputs, &inputs.command);
     for path in [build.join("ladder/report.md").as_path()]
         .into_iter()
-        .chain(report_copy)
+        .chain(inputs.report.as_deref())
     {
         write_result(path, &text)?;
     }

@@ -2,8 +2,10 @@
 
 mod eye;
 mod ladder;
+pub mod reference;
+pub mod study;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::cases::CrossSection;
 use crate::cli::Failure;
@@ -11,10 +13,32 @@ use crate::line::Line;
 use crate::spice::RunOutput;
 
 pub use eye::{
-    eye, eye_figures, figure_lines, max_delay, measure_configuration, simulate, stop_time,
-    EyeFigures, EyeRun, GroupFigures, Measured, MISS_PCT,
+    configuration_cells, eye, eye_figures, eye_runs, figure_lines, max_delay,
+    measure_configuration, plan_sessions, simulate, stop_time, EyeFigures, EyeRun, GroupFigures,
+    Measured, Refinement, Simulated, Simulation, CONFIGURATION_COLUMNS, MISS_PCT,
 };
 pub use ladder::{ladder, worst, DcPoint};
+
+/// What a bench reads and where it writes.
+#[derive(Debug, Clone)]
+pub struct BenchInputs {
+    /// Eye sweep case file
+    pub cases: PathBuf,
+    /// Technology LEF of the kit
+    pub lef: PathBuf,
+    /// ngspice processes at once
+    pub jobs: usize,
+    /// Folder of run folders and results
+    pub build: PathBuf,
+    /// Second place for the short report
+    pub report: Option<PathBuf>,
+    /// Command line, for the report
+    pub command: String,
+    /// Converged figures of the eye bench's CI sample
+    pub reference: PathBuf,
+    /// Open-item list
+    pub pending: PathBuf,
+}
 
 /// Line sections of the link, between and around the three shunts.
 pub const SECTIONS: usize = 4;
@@ -95,6 +119,7 @@ mod tests {
         let output = |value: f64| RunOutput {
             values: BTreeMap::from([(name.clone(), value)]),
             log: PathBuf::from("ngspice.log"),
+            elapsed: std::time::Duration::ZERO,
         };
         assert!(read_back(&output(100.0 * (1.0 + 0.5e-9)), &[(&name, 100.0)], "x").is_ok());
         assert!(read_back(&output(100.0 * (1.0 + 2e-9)), &[(&name, 100.0)], "x").is_err());

@@ -11,6 +11,49 @@ const EYE_TEMPLATE: &str = include_str!("../../decks/eye_sweep.sp");
 /// File name prefix of the far-end waveform that `wrdata` writes for each configuration.
 pub const EYE_DATA_PREFIX: &str = "eye_";
 
+/// Where the deck places the shunt conductance G'l.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Shunts {
+    /// Three shunts of G'l/3 at l/4, l/2 and 3l/4, the circuit of the V_max formula
+    Three,
+    /// G'l/(4 nseg) at the far node of every segment
+    Spread,
+}
+
+impl Shunts {
+    fn segment_line(&self) -> &'static str {
+        match self {
+            Shunts::Three => "",
+            Shunts::Spread => "G1 b 0 b 0 {gp*len/(4*nseg)}",
+        }
+    }
+
+    fn line_shunts(&self) -> &'static str {
+        match self {
+            Shunts::Three => {
+                "G1 j1 0 j1 0 {gp*len/3}\nG2 j2 0 j2 0 {gp*len/3}\nG3 j3 0 j3 0 {gp*len/3}"
+            }
+            Shunts::Spread => "",
+        }
+    }
+
+    /// Instance whose gain the deck reads back after `reset`.
+    fn probe(&self) -> &'static str {
+        match self {
+            Shunts::Three => "@g1[gain]",
+            Shunts::Spread => "@g.x1.x1.g1[gain]",
+        }
+    }
+
+    /// Conductance of the probed instance.
+    pub fn probed_conductance(&self, gp: f64, len: f64, nseg: usize) -> f64 {
+        match self {
+            Shunts::Three => gp * len / 3.0,
+            Shunts::Spread => gp * len / (4 * nseg) as f64,
+        }
+    }
+}
+
 /// One configuration of the eye bench, in SI units.
 #[derive(Debug, Clone, PartialEq)]
 pub struct EyeConfiguration {
@@ -25,6 +68,8 @@ pub struct EyeConfiguration {
     pub tbit: f64,
     /// output step of the transient in s
     pub tstep: f64,
+    /// maximum time step of the transient in s
+    pub tmax: f64,
     /// end of the transient in s
     pub tstop: f64,
 }
@@ -34,7 +79,7 @@ pub struct EyeConfiguration {
 /// | name | value |
 /// |---|---|
 /// | `vmax` | far-end DC voltage for a 1 V source, from `op` |
-/// | `gshunt` | gain of the shunt at l/4, read back after `reset` (G'l/3) |
+/// | `gshunt` | gain of the shunt at l/4 (G'l/3), or of the first segment's shunt when spread, read back after `reset` |
 /// | `rterm` | resistance of R_t, read back after `reset` |
 /// | `rsegment` | resistance of the first segment, read back after `reset` (R'l/(4 nseg)) |
 /// | `tedge` | start of the first edge of the source, read back after `reset` |
@@ -66,6 +111,7 @@ pub fn eye_names(id: usize) -> EyeNames {
 /// far-end voltage goes to its own `wrdata` file.
 pub fn eye_deck(
     section: &CrossSection,
+    shunts: Shunts,
     rise: f64,
     stimulus: &str,
     configurations: &[EyeConfiguration],
@@ -81,6 +127,7 @@ pub fn eye_deck(
         check_point(c.id, c.gp, c.rt, c.len)?;
         positive(&format!("tbit of configuration {}", c.id), c.tbit)?;
         positive(&format!("tstep of configuration {}", c.id), c.tstep)?;
+        positive(&format!("tmax of configuration {}", c.id), c.tmax)?;
         if !(c.tstop.is_finite() && c.tstop > c.tstep) {
             return Err(TemplateError::BadValue(format!(
                 "tstop = {} of configuration {} must be finite and above tstep",
@@ -103,7 +150,7 @@ pub fn eye_deck(
         writeln!(blocks, "reset").unwrap();
         writeln!(blocks, "op").unwrap();
         writeln!(blocks, "let {} = v(far)", names.vmax).unwrap();
-        writeln!(blocks, "let {} = @g1[gain]", names.gshunt).unwrap();
+        writeln!(blocks, "let {} = {}", names.gshunt, shunts.probe()).unwrap();
         writeln!(blocks, "let {} = @rt[resistance]", names.rterm).unwrap();
         writeln!(blocks, "let {} = @r.x1.x1.r1[resistance]", names.rsegment).unwrap();
         writeln!(blocks, "let corners = @v1[pwl]").unwrap();
@@ -115,13 +162,15 @@ pub fn eye_deck(
         )
         .unwrap();
         writeln!(blocks, "destroy all").unwrap();
-        writeln!(blocks, "tran {:e} {:e}", c.tstep, c.tstop).unwrap();
+        writeln!(blocks, "tran {:e} {:e} 0 {:e}", c.tstep, c.tstop, c.tmax).unwrap();
         writeln!(blocks, "wrdata {} v(far)", names.data).unwrap();
         writeln!(blocks, "destroy all").unwrap();
     }
 
     let mut values = section_values(section);
     values.extend([
+        ("segment_shunt", shunts.segment_line().to_string()),
+        ("line_shunts", shunts.line_shunts().to_string()),
         ("rise", format!("{rise:e}")),
         ("stimulus", stimulus.to_string()),
         ("configurations", blocks.trim_end().to_string()),
@@ -133,11 +182,12 @@ pub fn eye_deck(
 pub fn eye_spec(
     dir: PathBuf,
     section: &CrossSection,
+    shunts: Shunts,
     rise: f64,
     stimulus: &str,
     configurations: &[EyeConfiguration],
 ) -> Result<RunSpec, TemplateError> {
-    let deck = eye_deck(section, rise, stimulus, configurations)?;
+    let deck = eye_deck(section, shunts, rise, stimulus, configurations)?;
     let required = configurations
         .iter()
         .flat_map(|c| {
@@ -180,6 +230,7 @@ mod tests {
             len: 6e-3,
             tbit: 100e-12,
             tstep: 2e-12,
+            tmax: 0.5e-12,
             tstop: 40e-9,
         }
     }
@@ -189,6 +240,7 @@ mod tests {
         let configurations = [configuration(5), configuration(2)];
         let deck = eye_deck(
             &top_metal2(),
+            Shunts::Three,
             0.2,
             "0 0 {1*tbit} 0 {(1+rise)*tbit} 1",
             &configurations,
@@ -204,8 +256,21 @@ mod tests {
         assert!(first < second);
         assert_eq!(deck.matches("\nreset\n").count(), 2);
         assert_eq!(deck.matches("\nalterparam tbit=1e-10\n").count(), 2);
-        assert!(deck.contains("\ntran 2e-12 4e-8\n"));
+        assert!(deck.contains("\ntran 2e-12 4e-8 0 5e-13\n"));
         assert!(!deck.contains("\nalter "));
+        assert!(deck.contains("\nG3 j3 0 j3 0 {gp*len/3}\n"));
+        assert!(deck.contains("let gshunt_5 = @g1[gain]\n"));
+        assert!(!deck.contains("{gp*len/(4*nseg)}"));
+    }
+
+    #[test]
+    fn spread_deck_has_a_shunt_in_every_segment() {
+        let deck = eye_deck(&top_metal2(), Shunts::Spread, 0.2, "0 0", &[configuration(1)]).unwrap();
+        assert!(deck.contains("C1 b 0 {cp*len/(4*nseg)}\nG1 b 0 b 0 {gp*len/(4*nseg)}\n.ends"));
+        assert!(!deck.contains("{gp*len/3}"));
+        assert!(deck.contains("let gshunt_1 = @g.x1.x1.g1[gain]\n"));
+        assert_eq!(Shunts::Spread.probed_conductance(2.0, 6e-3, 3), 2.0 * 6e-3 / 12.0);
+        assert_eq!(Shunts::Three.probed_conductance(2.0, 6e-3, 3), 2.0 * 6e-3 / 3.0);
     }
 
     #[test]
@@ -232,6 +297,13 @@ mod tests {
             (
                 0.2,
                 vec![EyeConfiguration {
+                    tmax: 0.0,
+                    ..good.clone()
+                }],
+            ),
+            (
+                0.2,
+                vec![EyeConfiguration {
                     tstop: 1e-12,
                     ..good.clone()
                 }],
@@ -252,7 +324,7 @@ mod tests {
             ),
         ];
         for (rise, configurations) in cases {
-            let result = eye_deck(&top_metal2(), rise, "0 0", &configurations);
+            let result = eye_deck(&top_metal2(), Shunts::Three, rise, "0 0", &configurations);
             assert!(
                 matches!(result, Err(TemplateError::BadValue(_))),
                 "{rise} {configurations:?} gave {result:?}"
@@ -265,6 +337,7 @@ mod tests {
         let spec = eye_spec(
             PathBuf::from("run"),
             &top_metal2(),
+            Shunts::Three,
             0.2,
             "0 0",
             &[configuration(3)],

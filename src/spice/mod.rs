@@ -9,7 +9,7 @@ use std::collections::HashSet;
 use std::fmt::Write;
 use std::path::PathBuf;
 
-pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, EYE_DATA_PREFIX};
+pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, Shunts, EYE_DATA_PREFIX};
 pub use pool::{run_all, run_all_with};
 pub use runner::{
     find_error_line, parse_values, run, run_with, Failure, RunError, RunOutput, RunSpec, DECK_FILE,

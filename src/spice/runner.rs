@@ -6,6 +6,7 @@ use std::fs::{self, File};
 use std::io;
 use std::path::PathBuf;
 use std::process::{Command, Stdio};
+use std::time::{Duration, Instant};
 
 /// File name of the rendered deck in a run folder.
 pub const DECK_FILE: &str = "deck.sp";
@@ -43,11 +44,12 @@ pub struct RunSpec {
     pub required: Vec<String>,
 }
 
-/// Every `name = value` line that the session printed, and the path of its log.
+/// Every `name = value` line that the session printed, the path of its log and its run time.
 #[derive(Debug, Clone)]
 pub struct RunOutput {
     pub values: BTreeMap<String, f64>,
     pub log: PathBuf,
+    pub elapsed: Duration,
 }
 
 /// A failed run and the folder it ran in.
@@ -147,6 +149,7 @@ pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
     let error_file = log_file.try_clone().map_err(|e| fail(Failure::Folder(e)))?;
 
     // run ngspice
+    let start = Instant::now();
     let status = Command::new(program)
         .arg("-b")
         .arg(DECK_FILE)
@@ -185,7 +188,11 @@ pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
     if !missing.is_empty() {
         return Err(fail(Failure::Missing(missing)));
     }
-    Ok(RunOutput { values, log })
+    Ok(RunOutput {
+        values,
+        log,
+        elapsed: start.elapsed(),
+    })
 }
 
 /// Finds the first line, counted from 1, that holds one of `ERROR_PATTERNS`.
