@@ -6,6 +6,7 @@ use std::path::PathBuf;
 use crate::bench;
 use crate::eye::{self, AttenuationFrequency, Link, ShuntForm};
 use crate::line::{self, Line};
+use crate::optimum;
 use crate::pending;
 
 const USAGE: &str = "\
@@ -15,6 +16,7 @@ usage: wulex eye [options]           closed-form eye of one link (default: 2 um 
        wulex study convergence [options]  refine the eye reference until it settles, and write
                                      the converged eye of the CI sample (--reference)
        wulex study distributed [options]  the grid with G' spread over every segment
+       wulex optimum [options]       eye-area optimum over a grid of G' and R_t
        wulex pending [options]       open items, refusing any unmet accuracy figure
        wulex help
 
@@ -33,6 +35,13 @@ eye options:
                         transmission past the three lumped shunts (published)
   --lef PATH            technology LEF (default: the kit's, below $PDK_ROOT)
   --kit NAME            process kit (ihp-sg13g2)
+
+optimum options:
+  --layer, --width, --length, --inductance, --rate, --rise, --at, --shunts, --lef, --kit
+                        the link, as for eye
+  --conductances START:STOP:STEP  G' grid in S/m (0:4:0.25)
+  --terminations START:STOP:STEP  R_t grid in ohm (25:400:25)
+  --svg FILE            also write a contour map of the eye area as SVG
 
 pending options:
   --list PATH           open-item list (signoff/pending)
@@ -57,6 +66,8 @@ pub fn run(args: &[String]) -> i32 {
             return 0;
         }
         Some("eye") => Options::parse(&args[1..], EYE_OPTIONS).and_then(|o| eye_command(&o)),
+        Some("optimum") => Options::parse(&args[1..], optimum::OPTIMUM_OPTIONS)
+            .and_then(|o| optimum::optimum_command(&o)),
         Some("pending") => {
             Options::parse(&args[1..], PENDING_OPTIONS).and_then(|o| pending_command(&o))
         }

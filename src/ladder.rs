@@ -22,6 +22,21 @@ pub fn vmax_with_shunts(
     source_resistance: f64,
     shunts: usize,
 ) -> f64 {
+    let (ratio, admittance) = solve(line, length, termination, shunts);
+    ratio / (1.0 + source_resistance * admittance)
+}
+
+/// DC current of the source per volt of swing for the paper's three-shunt ladder (A/V).
+///
+/// This is the static current of a driven 1. At G' = 0 it is V_max/R_t, and with shunts it
+/// is larger, because the shunts draw current that never reaches R_t.
+pub fn source_current(line: &Line, length: f64, termination: f64, source_resistance: f64) -> f64 {
+    let (_, admittance) = solve(line, length, termination, PAPER_SHUNTS);
+    admittance / (1.0 + source_resistance * admittance)
+}
+
+/// Far-end voltage per volt at the line input, and the input admittance of the line.
+fn solve(line: &Line, length: f64, termination: f64, shunts: usize) -> (f64, f64) {
     let sections = shunts + 1;
     let series = line.r * length / sections as f64;
     let shunt = if shunts == 0 {
@@ -40,9 +55,7 @@ pub fn vmax_with_shunts(
             admittance += shunt;
         }
     }
-
-    // divide at the source resistance
-    ratio / (1.0 + source_resistance * admittance)
+    (ratio, admittance)
 }
 
 #[cfg(test)]
@@ -79,6 +92,44 @@ mod tests {
             (printed - expected).abs() < 1e-12,
             "{printed} against {expected}"
         );
+    }
+
+    #[test]
+    fn source_current_at_the_hand_worked_point() {
+        // Same ladder and walk as above. 5.061 A flows for V_src = 468.76 V, so the source
+        // draws 5.061/468.76 = 0.01079656967 A per volt.
+        let length = 1e-3;
+        let current = source_current(&line(40.0 / length, 0.03 / length), length, 100.0, 50.0);
+        let expected = 0.010_796_569_67;
+        assert!(
+            (current / expected - 1.0).abs() < 1e-6,
+            "{current} against {expected}"
+        );
+        assert!(((5.061 / 468.76) / expected - 1.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn source_current_without_conductance_is_vmax_over_termination() {
+        for &rt in &[25.0, 100.0, 1000.0] {
+            for &length in &[3e-3, 20e-3] {
+                let zero = line(12_800.0, 0.0);
+                let current = source_current(&zero, length, rt, 67.2);
+                let expected = vmax(&zero, length, rt, 67.2) / rt;
+                assert!(
+                    (current / expected - 1.0).abs() < 1e-12,
+                    "{rt} ohm, {length} m: {current} against {expected}"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn shunts_draw_current_past_the_termination() {
+        let length = 20e-3;
+        let lossy = line(12_800.0, 2.0);
+        let current = source_current(&lossy, length, 200.0, 67.2);
+        let delivered = vmax(&lossy, length, 200.0, 67.2) / 200.0;
+        assert!(current > 2.0 * delivered, "{current} against {delivered}");
     }
 
     #[test]

@@ -5,6 +5,7 @@ pub mod eye;
 pub mod ladder;
 pub mod line;
 pub mod measure;
+pub mod optimum;
 pub mod pending;
 pub mod report;
 pub mod spice;

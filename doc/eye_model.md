@@ -170,3 +170,50 @@ Frequency-dependent R and L are not modelled. A later part will extract them at 
 The driver is an ideal source matched to Z0. A real cell's output resistance differs from Z0 and is not part of the eye model.
 
 The case file adds a region set to the main grid, because the model puts most of the main grid in Region 1. Its candidates are links of 1.64 um TopMetal1 at G' of at most 0.5 S/m, taken in the file's order by length, bit rate, R_t and G'. The model decides each candidate's jitter region with f_a = 0.34/t_r, and a candidate in Region 2 or Region 3 is kept while that region holds fewer than `per_region` configurations (20). Only candidates with T - t_r < 2 t_tof count, because a settled bit gives zero jitter in every region. The set fails to build when the candidates cannot fill both Region 2 and Region 3. Note that the set is chosen by the model's own rule, so a change to the model can change which configurations it holds.
+
+## Design space
+
+You explore the design space of the paper's Section III with `wulex optimum`. It evaluates the eye model at every point of a grid of inserted conductance G' and termination R_t for one link. It then prints where the eye area is largest and where the eye area per static current is largest.
+
+```
+cargo run --release -- optimum --layer TopMetal1 --width 1.64 --length 20 --svg build/optimum.svg
+```
+
+The command takes the link options of `wulex eye` except `--conductance`, `--termination` and `--swing`. The grid replaces the first two. The swing scales the eye area and the static current alike, so it cannot move an optimum.
+
+| option | meaning | unit | default |
+|---|---|---|---|
+| `--conductances` | G' grid as START:STOP:STEP, both ends included | S/m | 0:4:0.25 |
+| `--terminations` | R_t grid as START:STOP:STEP, both ends included | ohm | 25:400:25 |
+| `--svg` | also write a contour map of the eye area to this file | | no map |
+
+A range must have a positive step and a start no higher than its stop, and it holds at most 1000 values. The grid must hold at least two points. The command fails with exit status 2 on a bad grid, and also when every eye of the grid is closed, in which case the message names the link.
+
+The eye area is the eye height times the time opening divided by T, per volt of swing, as in the model steps above. An eye that the closure rule calls closed counts as area 0, so that an optimum never lands on a closed eye. The static current is the DC current that the source draws while it drives a 1, per volt of swing. Wulex takes it from the same solution of the three-shunt ladder that gives V_max, with Z0 as the source resistance. The shunts draw current that never reaches R_t, so the static current equals V_max/R_t only at G' = 0. The second figure is the eye area divided by the static current, in V per mA.
+
+| printed name | meaning |
+|---|---|
+| `open_eyes` | number of grid points whose eye is open |
+| `eye_area_g_s_per_m`, `eye_area_termination_ohm` | G' and R_t of the largest eye area |
+| `eye_area_v` | the largest eye area, in V per volt of swing |
+| `eye_area_static_current_ma` | static current at that point, in mA per volt of swing |
+| `eye_area_place` | `interior`, `edge` or `corner` |
+| `eye_area_sides` | the sides of the grid that the optimum lies on (`g_min`, `g_max`, `r_t_min`, `r_t_max`), or `none` |
+| `per_current_v_per_ma` | the largest eye area per static current |
+| `per_current_*` | the other figures of that optimum, named as for the eye area |
+
+An optimum on an edge or in a corner is only the best point of the grid, and the true optimum may lie beyond it. Widen the range on the side that the `_sides` line names and run again. An axis with a single value puts every point on both of its sides. When two points share the largest figure, the first one in grid order wins, where the grid runs through every R_t for the lowest G' first.
+
+The map shows the eye area over G' (across) and R_t (up) in ten bands of equal height, from white for no eye to dark blue for the largest area, with a contour line at each band boundary and a colour key at the right. A red circle marks the eye-area optimum and a magenta circle the optimum per static current. The map needs at least two values on each axis.
+
+The table below comes from `wulex optimum --layer TopMetal1 --width 1.64 --length 20` with the rate and shunt form of each row, and from `wulex optimum --shunts published` for the default link, all on the default grid.
+
+| link | shunts | G' (S/m) | R_t (ohm) | eye area (V) | place | G' per current (S/m) | R_t per current (ohm) | V per mA | place |
+|---|---|---|---|---|---|---|---|---|---|
+| 20 mm TopMetal1, 10 Gb/s | published | 0.75 | 200 | 0.040769 | interior | 0.25 | 75 | 0.009884 | interior |
+| 20 mm TopMetal1, 10 Gb/s | lumped | 1 | 400 | 0.047192 | edge | 0.5 | 125 | 0.010057 | interior |
+| 20 mm TopMetal1, 20 Gb/s | published | 1 | 150 | 0.030990 | interior | 0.5 | 75 | 0.006747 | interior |
+| 20 mm TopMetal1, 20 Gb/s | lumped | 1.5 | 400 | 0.040045 | edge | 1 | 175 | 0.007644 | interior |
+| 6 mm TopMetal2, 10 Gb/s | published | 0 | 400 | 0.770103 | corner | 0 | 400 | 0.398922 | corner |
+
+With lumped shunts the eye area keeps rising slowly with R_t, by less than 2% from 400 ohm to 1000 ohm at 10 Gb/s, so its optimum stays on the `r_t_max` side for any grid that ends at 1000 ohm or below. The default link very nearly settles within one bit, so inserted conductance only lowers its eye and a higher R_t only raises V_max.
