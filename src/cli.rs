@@ -16,6 +16,7 @@ usage: wulex eye [options]           closed-form eye of one link (default: 2 um 
        wulex study convergence [options]  refine the eye reference until it settles, and write
                                      the converged eye of the CI sample (--reference)
        wulex study distributed [options]  the grid with G' spread over every segment
+       wulex study optimum [options]  the optima of wulex optimum and their neighbours in ngspice
        wulex optimum [options]       eye-area optimum over a grid of G' and R_t
        wulex pending [options]       open items, refusing any unmet accuracy figure
        wulex help
@@ -76,9 +77,11 @@ pub fn run(args: &[String]) -> i32 {
                 .and_then(|o| study_command("convergence", bench::study::convergence, &o)),
             Some("distributed") => Options::parse(&args[2..], BENCH_OPTIONS)
                 .and_then(|o| study_command("distributed", bench::study::distributed, &o)),
+            Some("optimum") => Options::parse(&args[2..], BENCH_OPTIONS)
+                .and_then(|o| study_command("optimum", bench::study::optimum_check, &o)),
             Some(other) => Err(Failure::Usage(format!("unknown study '{other}'"))),
             None => Err(Failure::Usage(
-                "study needs a name (convergence or distributed)".into(),
+                "study needs a name (convergence, distributed or optimum)".into(),
             )),
         },
         Some("bench") => match args.get(1).map(String::as_str) {

@@ -87,6 +87,8 @@ pub struct Measured {
 pub struct Simulated {
     pub configuration: Configuration,
     pub ngspice: Measured,
+    /// DC current of the source for a driven 1, from `op` (A per volt of swing)
+    pub source_current: f64,
     /// Segments per section of its session
     pub nseg: usize,
     /// ngspice log of its session
@@ -409,6 +411,7 @@ pub fn simulate(
             measured[id] = Some(Simulated {
                 configuration: c.clone(),
                 ngspice,
+                source_current: printed(output, &names.isource)?,
                 nseg: session.nseg,
                 log: output.log.clone(),
             });

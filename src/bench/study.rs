@@ -3,8 +3,8 @@
 use std::fmt::Write as _;
 
 use super::eye::{
-    configuration_cells, eye_runs, simulate, EyeRun, Measured, Refinement, Simulation,
-    CONFIGURATION_COLUMNS,
+    configuration_cells, eye_runs, simulate, EyeRun, Measured, Refinement, Simulated,
+    Simulation, CONFIGURATION_COLUMNS,
 };
 use super::reference::{self, ReferenceCheck, REFERENCE_PCT};
 use super::{write_result, BenchInputs};
@@ -12,6 +12,7 @@ use crate::cases::{Configuration, Sweep};
 use crate::cli::Failure;
 use crate::eye::{self, ShuntForm};
 use crate::line;
+use crate::optimum;
 use crate::report;
 use crate::spice::Shunts;
 
@@ -68,173 +69,215 @@ pub fn hardest_links(sweep: &Sweep) -> Vec<Configuration> {
 
 /// Cost of one simulated setting, for the report.
 struct Cost {
-    name: String,
+    setting: Refinement,
     configurations: usize,
     simulation: Simulation,
 }
 
-/// Convergence study: refines the hardest links until they settle, runs the CI sample at the
-/// converged setting and at the CI setting, and writes the converged figures.
-pub fn convergence(inputs: &BenchInputs) -> Result<(), Failure> {
-    let lef = inputs.lef.as_path();
-    let sweep = Sweep::read(&inputs.cases)?;
-    let links = hardest_links(&sweep);
-    let runs_dir = inputs.build.join("runs/convergence");
-    println!("convergence: {} links", links.len());
+/// Series of one configuration, one run per setting from the CI setting on.
+struct Series {
+    configuration: Configuration,
+    runs: Vec<Simulated>,
+    settled: Option<usize>,
+}
 
-    // refine the open links until each has settled
-    let mut series: Vec<Vec<Measured>> = links.iter().map(|_| Vec::new()).collect();
-    let mut settled: Vec<Option<usize>> = links.iter().map(|_| None).collect();
+impl Series {
+    fn new(configuration: Configuration) -> Series {
+        Series {
+            configuration,
+            runs: Vec::new(),
+            settled: None,
+        }
+    }
+
+    fn measured(&self) -> Vec<Measured> {
+        self.runs.iter().map(|r| r.ngspice).collect()
+    }
+
+    /// The run kept as converged.
+    fn kept(&self) -> Option<&Simulated> {
+        self.settled.map(|level| &self.runs[level])
+    }
+
+    /// Why the series did not settle, for a failure.
+    fn unsettled(&self) -> Option<String> {
+        converged_level(&self.measured())
+            .err()
+            .map(|why| format!("{}: {why}", self.configuration.label()))
+    }
+}
+
+/// Refines each open series until it settles, at most `MAX_DOUBLINGS` times past the CI
+/// setting, and returns the settings run and the cost of each.
+fn refine(
+    sweep: &Sweep,
+    lef: &std::path::Path,
+    series: &mut [Series],
+    jobs: usize,
+    dir: &std::path::Path,
+) -> Result<(Vec<Refinement>, Vec<Cost>), Failure> {
     let mut costs = Vec::new();
     let mut setting = Refinement::CI;
     let mut settings = Vec::new();
     for level in 0..=MAX_DOUBLINGS {
-        let open: Vec<usize> = (0..links.len()).filter(|&i| settled[i].is_none()).collect();
+        let open: Vec<usize> = (0..series.len())
+            .filter(|&i| series[i].settled.is_none())
+            .collect();
         if open.is_empty() {
             break;
         }
-        let configurations: Vec<Configuration> = open.iter().map(|&i| links[i].clone()).collect();
+        let configurations: Vec<Configuration> = open
+            .iter()
+            .map(|&i| series[i].configuration.clone())
+            .collect();
         let simulation = simulate(
-            &sweep,
+            sweep,
             lef,
             &configurations,
             Shunts::Three,
             setting,
-            inputs.jobs,
-            &runs_dir.join(format!("links_{level}")),
+            jobs,
+            &dir.join(format!("level_{level}")),
         )?;
         for (&index, run) in open.iter().zip(&simulation.runs) {
-            series[index].push(run.ngspice);
-            settled[index] = converged_level(&series[index]).ok();
+            let one = &mut series[index];
+            one.runs.push(run.clone());
+            one.settled = converged_level(&one.measured()).ok();
         }
         println!(
-            "convergence: {} at {:.0} s, {} of {} links settled",
+            "refine: {} in {:.0} s, {} of {} settled",
             setting.label(),
             simulation.wall_seconds,
-            settled.iter().filter(|s| s.is_some()).count(),
-            links.len()
+            series.iter().filter(|s| s.settled.is_some()).count(),
+            series.len()
         );
         costs.push(Cost {
-            name: format!("study links, {}", setting.label()),
+            setting,
             configurations: configurations.len(),
             simulation,
         });
         settings.push(setting);
         setting = setting.doubled();
     }
+    Ok((settings, costs))
+}
 
-    // fail on a link that never settled
-    let unsettled: Vec<String> = links
-        .iter()
-        .zip(&series)
-        .zip(&settled)
-        .filter(|(_, s)| s.is_none())
-        .map(|((link, series), _)| {
-            format!("{}: {}", link.label(), converged_level(series).unwrap_err())
-        })
-        .collect();
+/// Convergence study: refines each configuration of the study links and of the CI sample until
+/// its eye settles, and writes the kept run of each CI configuration as the converged reference.
+pub fn convergence(inputs: &BenchInputs) -> Result<(), Failure> {
+    let lef = inputs.lef.as_path();
+    let sweep = Sweep::read(&inputs.cases)?;
+    let links = hardest_links(&sweep);
+    let region_layer = line::read_layer(lef, &sweep.region_set.cross_section.layer)?;
+    let sample = sweep.ci_sample(&region_layer)?;
+    let runs_dir = inputs.build.join("runs/convergence");
+
+    // the CI sample, then the study links that it does not hold
+    let mut series: Vec<Series> = Vec::new();
+    for c in sample.iter().chain(&links) {
+        if !series.iter().any(|s| &s.configuration == c) {
+            series.push(Series::new(c.clone()));
+        }
+    }
+    println!(
+        "convergence: {} configurations, {} of the CI sample and {} study links",
+        series.len(),
+        sample.len(),
+        links.len()
+    );
+
+    let (settings, costs) = refine(&sweep, lef, &mut series, inputs.jobs, &runs_dir)?;
+
+    // report before judging, so that an unsettled study still shows its series
+    let text = convergence_report(&series, &links, &settings, &costs, inputs);
+    write_result(&inputs.build.join("convergence/report.md"), &text)?;
+    let unsettled: Vec<String> = series.iter().filter_map(Series::unsettled).collect();
     if !unsettled.is_empty() {
         return Err(Failure::Run(format!(
-            "{} links did not settle within {MAX_DOUBLINGS} doublings:\n  {}",
+            "{} configurations did not settle within {MAX_DOUBLINGS} doublings (see {}):\n  {}",
             unsettled.len(),
+            inputs.build.join("convergence/report.md").display(),
             unsettled.join("\n  ")
         )));
     }
-    let level = settled.iter().flatten().copied().max().expect("links settled");
-    let converged = settings[level];
 
-    // CI sample at both settings
-    let region_layer = line::read_layer(lef, &sweep.region_set.cross_section.layer)?;
-    let sample = sweep.ci_sample(&region_layer)?;
-    let mut sample_runs = Vec::new();
-    for (name, refinement) in [("ci", Refinement::CI), ("converged", converged)] {
-        let simulation = simulate(
-            &sweep,
-            lef,
-            &sample,
-            Shunts::Three,
-            refinement,
-            inputs.jobs,
-            &runs_dir.join(format!("sample_{name}")),
-        )?;
-        println!(
-            "convergence: CI sample at {} in {:.0} s",
-            refinement.label(),
-            simulation.wall_seconds
-        );
-        sample_runs.push(simulation.runs.clone());
-        costs.push(Cost {
-            name: format!("CI sample, {}", refinement.label()),
-            configurations: sample.len(),
-            simulation,
-        });
-    }
-
-    // converged figures and the CI reference's error against them
-    let converged_text = reference::write_text(&converged.label(), &inputs.command, &sample_runs[1]);
+    // converged reference of the CI sample, and the CI setting's error against it
+    let kept: Vec<(Refinement, &Simulated)> = series[..sample.len()]
+        .iter()
+        .map(|s| {
+            let level = s.settled.expect("every configuration settled");
+            (settings[level], &s.runs[level])
+        })
+        .collect();
+    let converged_text = reference::write_text(&inputs.command, &kept);
     write_result(&inputs.reference, &converged_text)?;
     let written = reference::parse(&converged_text).map_err(Failure::Run)?;
-    let check = ReferenceCheck::new(&sample_runs[0], &written, &[])?;
+    let ci_runs: Vec<Simulated> = series[..sample.len()]
+        .iter()
+        .map(|s| s.runs[0].clone())
+        .collect();
+    let check = ReferenceCheck::new(&ci_runs, &written, &[])?;
     write_result(&inputs.build.join("convergence/reference_errors.csv"), &check.csv())?;
 
-    // short report
-    let text = convergence_report(&links, &series, &settled, &settings, &costs, &check, inputs);
+    // short report with the check
+    let mut text = text;
+    text.push_str("\n## CI reference\n\n");
+    text.push_str(&check.report_section());
+    let past = check.past_limit().count();
+    let _ = writeln!(
+        text,
+        "\n{past} of {} configurations are past {REFERENCE_PCT}%. Each of them stands in the \
+         open-item list by name with its error until the CI reference is refined.",
+        check.errors.len()
+    );
     for path in [inputs.build.join("convergence/report.md").as_path()]
         .into_iter()
         .chain(inputs.report.as_deref())
     {
         write_result(path, &text)?;
     }
-    let past = check.past_limit().count();
     println!(
-        "converged_setting = {}\nreference_error_max_pct = {:.4}\nreference_past_limit = {past}",
-        converged.label(),
+        "reference_error_max_pct = {:.4}\nreference_past_limit = {past}",
         check.worst().worst_pct()
     );
     Ok(())
 }
 
 fn convergence_report(
+    series: &[Series],
     links: &[Configuration],
-    series: &[Vec<Measured>],
-    settled: &[Option<usize>],
     settings: &[Refinement],
     costs: &[Cost],
-    check: &ReferenceCheck,
     inputs: &BenchInputs,
 ) -> String {
-    let level = settled.iter().flatten().copied().max().unwrap_or(0);
     let mut text = String::from("# Eye reference convergence\n\n");
     let _ = writeln!(text, "{}", report::run_line("study convergence", &inputs.command));
     let _ = writeln!(
         text,
-        "Each of the {} study links (every G' and R_t on each cross-section's longest, fastest \
-         link) was simulated on the three-shunt line at the CI setting ({}) and then with the \
-         segments doubled and the maximum step halved together, until its eye height and time \
-         opening moved by under {CONVERGED_PCT}% from the setting before. A link stops at the \
-         first setting that moves by under {CONVERGED_PCT}%, and that run is kept. The output \
-         step stays at T/50 in every run, and the eye height is sampled in steps of T/200.\n",
+        "Each configuration of the eye bench's CI sample, and each of the {} study links (every \
+         G' and R_t on each cross-section's longest, fastest link), was simulated on the \
+         three-shunt line at the CI setting ({}) and then with the segments doubled and the \
+         maximum step halved together. A configuration stops at the first setting whose eye \
+         height and time opening moved by under {CONVERGED_PCT}% from the setting before, and \
+         that run is kept as its converged reference. The output step stays at T/50 in every \
+         run, and the eye height is sampled in steps of T/200. At most {MAX_DOUBLINGS} doublings \
+         are tried.\n",
         links.len(),
         Refinement::CI.label()
     );
-    let _ = writeln!(
-        text,
-        "Every link settled. The last to settle did so at {}, which is the converged setting. \
-         The CI sample was then simulated at the converged setting and at the CI setting.\n",
-        settings[level].label()
-    );
 
-    // cost of each setting
+    // settled configurations and cost of each setting
     text.push_str(
-        "| run | configurations | sessions | wall time (s) | session time (s) | session time per configuration (s) |\n\
-         |---|---|---|---|---|---|\n",
+        "| setting | configurations run | settled here | sessions | wall time (s) | session time (s) | session time per configuration (s) |\n\
+         |---|---|---|---|---|---|---|\n",
     );
-    for cost in costs {
+    for (level, cost) in costs.iter().enumerate() {
         let s = &cost.simulation;
+        let settled = series.iter().filter(|one| one.settled == Some(level)).count();
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {:.1} | {:.1} | {:.2} |",
-            cost.name,
+            "| {} | {} | {settled} | {} | {:.1} | {:.1} | {:.2} |",
+            cost.setting.label(),
             cost.configurations,
             s.sessions,
             s.wall_seconds,
@@ -242,37 +285,44 @@ fn convergence_report(
             s.session_seconds / cost.configurations as f64
         );
     }
-    let _ = writeln!(text, "\nThe runs used {} ngspice jobs at a time.\n", inputs.jobs);
-
-    // the CI reference against the converged one
-    text.push_str("## CI reference\n\n");
-    text.push_str(&check.report_section());
-    let listed = check.past_limit().count();
+    let unsettled = series.iter().filter(|s| s.settled.is_none()).count();
     let _ = writeln!(
         text,
-        "\n{listed} of {} configurations are past {REFERENCE_PCT}%. Each of them stands in the \
-         open-item list by name with its error until the CI reference is refined.\n",
-        check.errors.len()
+        "\nThe runs used {} ngspice jobs at a time. {unsettled} configurations did not settle.\n",
+        inputs.jobs
     );
 
-    // each study link
-    text.push_str("## Study links\n\nThe moves are the larger of the height and opening moves from the setting before.\n\n");
-    text.push_str("| link | settled at | height at each setting | opening at each setting (ps) | moves (%) |\n|---|---|---|---|---|\n");
-    for ((link, series), settled) in links.iter().zip(series).zip(settled) {
-        let heights: Vec<String> = series.iter().map(|m| format!("{:.4}", m.height)).collect();
-        let openings: Vec<String> = series
+    // each study link, and every configuration that needed more than one doubling
+    text.push_str(
+        "## Series\n\nEvery study link is listed, and every configuration of the CI sample that \
+         needed more than one doubling. The moves are the larger of the height and opening moves \
+         from the setting before.\n\n\
+         | configuration | settled at | height at each setting | opening at each setting (ps) | moves (%) |\n\
+         |---|---|---|---|---|\n",
+    );
+    for one in series {
+        let study = links.contains(&one.configuration);
+        if !study && one.settled.is_some_and(|level| level <= 1) {
+            continue;
+        }
+        let measured = one.measured();
+        let heights: Vec<String> = measured.iter().map(|m| format!("{:.4}", m.height)).collect();
+        let openings: Vec<String> = measured
             .iter()
             .map(|m| format!("{:.2}", m.opening * 1e12))
             .collect();
-        let moves: Vec<String> = series
+        let moves: Vec<String> = measured
             .windows(2)
             .map(|pair| format!("{:.2}", moved_pct(&pair[0], &pair[1])))
             .collect();
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} |",
-            link.label(),
-            settled.map(|l| settings[l].label()).unwrap_or_default(),
+            "| {}{} | {} | {} | {} | {} |",
+            one.configuration.label(),
+            if study { " (study link)" } else { "" },
+            one.settled
+                .map(|level| settings[level].label())
+                .unwrap_or_else(|| "not settled".to_string()),
             heights.join(" / "),
             openings.join(" / "),
             moves.join(" / ")
@@ -611,6 +661,242 @@ fn distributed_report(
     text
 }
 
+/// Links of the optimum check: 20 mm of 1.64 um TopMetal1 at 10 and 20 Gb/s.
+pub const OPTIMUM_LINKS: [(&str, f64, f64, f64); 2] =
+    [("TopMetal1", 1.64, 20.0, 10.0), ("TopMetal1", 1.64, 20.0, 20.0)];
+
+/// One model optimum and the grid points simulated around it.
+struct OptimumCheck {
+    link: String,
+    form: ShuntForm,
+    figure: &'static str,
+    optimum: optimum::Optimum,
+    /// The optimum first, then its in-grid neighbours
+    points: Vec<(optimum::Point, Configuration, f64)>,
+}
+
+/// ngspice figure of a point: eye area, or eye area per static current (V/mA).
+fn ngspice_figure(figure: &str, run: &Simulated) -> f64 {
+    let measured = &run.ngspice;
+    let area = if measured.closed {
+        0.0
+    } else {
+        measured.height * measured.opening / run.configuration.bit_time
+    };
+    match figure {
+        "eye area" => area,
+        _ => area / (run.source_current * 1e3),
+    }
+}
+
+/// Index of the greatest value; the first of equal ones.
+pub fn greatest(values: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (index, &value) in values.iter().enumerate() {
+        if best.is_none_or(|b| value > values[b]) {
+            best = Some(index);
+        }
+    }
+    best
+}
+
+/// Optimum check: the model's optima of eye area and of area per static current on the check
+/// links, for both forms, each simulated in ngspice with its in-grid neighbours at converged
+/// settings.
+pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
+    let lef = inputs.lef.as_path();
+    let sweep = Sweep::read(&inputs.cases)?;
+    let fail = |e: optimum::OptimumError| Failure::Input(e.0);
+    let grid = optimum::Grid::new(
+        optimum::parse_range(optimum::DEFAULT_CONDUCTANCES, "conductances").map_err(fail)?,
+        optimum::parse_range(optimum::DEFAULT_TERMINATIONS, "terminations").map_err(fail)?,
+    )
+    .map_err(fail)?;
+
+    // model optima and their neighbours
+    let mut checks = Vec::new();
+    let mut series: Vec<Series> = Vec::new();
+    for (layer_name, width, mm, gbps) in OPTIMUM_LINKS {
+        let layer = line::read_layer(lef, layer_name)?;
+        let base_line = crate::line::Line::from_layer(&layer, width, sweep.inductance(), 0.0)?;
+        let bit_time = 1e-9 / gbps;
+        let base = crate::eye::Link::new(
+            base_line,
+            mm * 1e-3,
+            grid.terminations()[0],
+            bit_time,
+            sweep.rise_share * bit_time,
+        )?;
+        let name = format!("{mm} mm of {width} um {layer_name} at {gbps} Gb/s");
+        for form in ShuntForm::ALL {
+            let survey = optimum::survey(&grid, &base, crate::eye::AttenuationFrequency::Edge, form);
+            let design = optimum::optima(&survey, &name).map_err(fail)?;
+            for (figure, best) in [("eye area", design.area), ("area per static current", design.per_current)] {
+                let mut points = Vec::new();
+                for point in std::iter::once(best.point).chain(grid.neighbours(best.point)) {
+                    let configuration = Configuration {
+                        cross_section: crate::cases::CrossSection {
+                            layer: layer_name.to_string(),
+                            width_um: width,
+                        },
+                        conductance: grid.conductance(point),
+                        termination: grid.termination(point),
+                        length: base.length,
+                        bit_time,
+                        rise_time: base.rise_time,
+                    };
+                    let sample = survey.samples[grid.index(point)];
+                    let model = match figure {
+                        "eye area" => sample.area,
+                        _ => sample.area_per_current(),
+                    };
+                    if !series.iter().any(|s| s.configuration == configuration) {
+                        series.push(Series::new(configuration.clone()));
+                    }
+                    points.push((point, configuration, model));
+                }
+                checks.push(OptimumCheck {
+                    link: name.clone(),
+                    form,
+                    figure,
+                    optimum: best,
+                    points,
+                });
+            }
+        }
+    }
+    println!(
+        "optimum: {} checks over {} distinct points",
+        checks.len(),
+        series.len()
+    );
+
+    // converged ngspice eye of every point
+    let (_, costs) = refine(&sweep, lef, &mut series, inputs.jobs, &inputs.build.join("runs/optimum"))?;
+    let unsettled: Vec<String> = series.iter().filter_map(Series::unsettled).collect();
+    if !unsettled.is_empty() {
+        return Err(Failure::Run(format!(
+            "{} points did not settle within {MAX_DOUBLINGS} doublings:\n  {}",
+            unsettled.len(),
+            unsettled.join("\n  ")
+        )));
+    }
+    let kept = |c: &Configuration| {
+        series
+            .iter()
+            .find(|s| &s.configuration == c)
+            .and_then(Series::kept)
+            .expect("every point settled")
+    };
+
+    // static current of the model against ngspice at every point
+    let mut current_error = 0.0f64;
+    for one in &series {
+        let run = one.kept().expect("every point settled");
+        let c = &run.configuration;
+        let layer = line::read_layer(lef, &c.cross_section.layer)?;
+        let line = crate::line::Line::from_layer(&layer, c.cross_section.width_um, sweep.inductance(), c.conductance)?;
+        let model = crate::ladder::source_current(&line, c.length, c.termination, line.z0());
+        current_error = current_error.max(100.0 * (model - run.source_current).abs() / run.source_current);
+    }
+
+    // the report
+    let mut text = String::from("# Eye-area optimum\n\n");
+    let _ = writeln!(text, "{}", report::run_line("study optimum", &inputs.command));
+    let _ = writeln!(
+        text,
+        "`wulex optimum` evaluated the model over G' of {} S/m and R_t of {} ohm for each check \
+         link and form. The optimum of each figure and its neighbours inside the grid were \
+         simulated on the three-shunt line, each at its own converged setting (segments doubled \
+         and maximum step halved from {} until height and opening moved by under \
+         {CONVERGED_PCT}%). The ngspice figure is the measured eye height times the time \
+         opening over T, and for the second figure it is divided by the source's DC current \
+         from the same run's `op`.\n",
+        optimum::DEFAULT_CONDUCTANCES,
+        optimum::DEFAULT_TERMINATIONS,
+        Refinement::CI.label()
+    );
+    text.push_str(
+        "| link | form | figure | model optimum G' (S/m), R_t (ohm) | place | ngspice best of the points | same point |\n\
+         |---|---|---|---|---|---|---|\n",
+    );
+    let mut same = 0;
+    for check in &checks {
+        let values: Vec<f64> = check
+            .points
+            .iter()
+            .map(|(_, c, _)| ngspice_figure(check.figure, kept(c)))
+            .collect();
+        let best = greatest(&values).expect("an optimum has at least itself");
+        same += usize::from(best == 0);
+        let (_, best_c, _) = &check.points[best];
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {}, {} | {} | {}, {} | {} |",
+            check.link,
+            check.form.name(),
+            check.figure,
+            check.optimum.conductance,
+            check.optimum.termination,
+            check.optimum.place.name(),
+            best_c.conductance,
+            best_c.termination,
+            if best == 0 { "yes" } else { "no" }
+        );
+    }
+    let _ = writeln!(
+        text,
+        "\nngspice puts the best of the simulated points at the model's optimum in {same} of {} checks. \
+         The largest difference between the model's static current and the source current of \
+         ngspice's `op` is {current_error:.2e}%.\n",
+        checks.len()
+    );
+
+    // every point
+    text.push_str("## Points\n\nArea in volts per volt of swing, area per static current in V/mA. The optimum is the first row of each check.\n\n");
+    text.push_str("| link | form | figure | G' (S/m) | R_t (ohm) | model | ngspice | converged setting |\n|---|---|---|---|---|---|---|---|\n");
+    for check in &checks {
+        for (_, c, model) in &check.points {
+            let one = series.iter().find(|s| &s.configuration == c).expect("point simulated");
+            let level = one.settled.expect("every point settled");
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {:.5} | {:.5} | {} |",
+                check.link,
+                check.form.name(),
+                check.figure,
+                c.conductance,
+                c.termination,
+                model,
+                ngspice_figure(check.figure, kept(c)),
+                costs[level].setting.label()
+            );
+        }
+    }
+    text.push('\n');
+    for cost in &costs {
+        let _ = writeln!(
+            text,
+            "The runs at {} took {:.0} s on {} jobs for {} points.",
+            cost.setting.label(),
+            cost.simulation.wall_seconds,
+            inputs.jobs,
+            cost.configurations
+        );
+    }
+    for path in [inputs.build.join("optimum/report.md").as_path()]
+        .into_iter()
+        .chain(inputs.report.as_deref())
+    {
+        write_result(path, &text)?;
+    }
+    println!(
+        "checks = {}\nsame_point = {same}\nstatic_current_error_max_pct = {current_error:.4e}",
+        checks.len()
+    );
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -649,6 +935,14 @@ mod tests {
         assert!(error.contains("no setting moved by under 1%"), "{error}");
         assert!(converged_level(&series[..1]).is_err());
         assert!(converged_level(&[]).is_err());
+    }
+
+    #[test]
+    fn greatest_in_both_orders_and_the_first_of_a_tie() {
+        assert_eq!(greatest(&[0.2, 0.3]), Some(1));
+        assert_eq!(greatest(&[0.3, 0.2]), Some(0));
+        assert_eq!(greatest(&[0.3, 0.1, 0.3]), Some(0));
+        assert_eq!(greatest(&[]), None);
     }
 
     #[test]

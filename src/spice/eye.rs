@@ -79,6 +79,7 @@ pub struct EyeConfiguration {
 /// | name | value |
 /// |---|---|
 /// | `vmax` | far-end DC voltage for a 1 V source, from `op` |
+/// | `isource` | DC current that the 1 V source delivers, from `op` |
 /// | `gshunt` | gain of the shunt at l/4 (G'l/3), or of the first segment's shunt when spread, read back after `reset` |
 /// | `rterm` | resistance of R_t, read back after `reset` |
 /// | `rsegment` | resistance of the first segment, read back after `reset` (R'l/(4 nseg)) |
@@ -86,6 +87,7 @@ pub struct EyeConfiguration {
 #[derive(Debug, Clone, PartialEq)]
 pub struct EyeNames {
     pub vmax: String,
+    pub isource: String,
     pub gshunt: String,
     pub rterm: String,
     pub rsegment: String,
@@ -96,6 +98,7 @@ pub struct EyeNames {
 pub fn eye_names(id: usize) -> EyeNames {
     EyeNames {
         vmax: format!("vmax_{id}"),
+        isource: format!("isource_{id}"),
         gshunt: format!("gshunt_{id}"),
         rterm: format!("rterm_{id}"),
         rsegment: format!("rsegment_{id}"),
@@ -150,6 +153,7 @@ pub fn eye_deck(
         writeln!(blocks, "reset").unwrap();
         writeln!(blocks, "op").unwrap();
         writeln!(blocks, "let {} = v(far)", names.vmax).unwrap();
+        writeln!(blocks, "let {} = -v1#branch", names.isource).unwrap();
         writeln!(blocks, "let {} = {}", names.gshunt, shunts.probe()).unwrap();
         writeln!(blocks, "let {} = @rt[resistance]", names.rterm).unwrap();
         writeln!(blocks, "let {} = @r.x1.x1.r1[resistance]", names.rsegment).unwrap();
@@ -157,8 +161,13 @@ pub fn eye_deck(
         writeln!(blocks, "let {} = corners[2]", names.tedge).unwrap();
         writeln!(
             blocks,
-            "print {} {} {} {} {}",
-            names.vmax, names.gshunt, names.rterm, names.rsegment, names.tedge
+            "print {} {} {} {} {} {}",
+            names.vmax,
+            names.isource,
+            names.gshunt,
+            names.rterm,
+            names.rsegment,
+            names.tedge
         )
         .unwrap();
         writeln!(blocks, "destroy all").unwrap();
@@ -194,6 +203,7 @@ pub fn eye_spec(
             let names = eye_names(c.id);
             [
                 names.vmax,
+                names.isource,
                 names.gshunt,
                 names.rterm,
                 names.rsegment,
@@ -345,7 +355,14 @@ mod tests {
         .unwrap();
         assert_eq!(
             spec.required,
-            ["vmax_3", "gshunt_3", "rterm_3", "rsegment_3", "tedge_3"]
+            [
+                "vmax_3",
+                "isource_3",
+                "gshunt_3",
+                "rterm_3",
+                "rsegment_3",
+                "tedge_3"
+            ]
         );
     }
 }
