@@ -82,3 +82,25 @@ fn unknown_bench_fails() {
     assert_eq!(status, 2);
     assert!(err.contains("unknown bench 'nokit'"), "{err}");
 }
+
+#[test]
+fn missing_or_garbled_reference_fails() {
+    println!("eye bench: converged reference that is missing or garbled");
+    let build = build_folder("eye", "reference");
+    let garbled = build.join("garbled.csv");
+    std::fs::create_dir_all(&build).unwrap();
+    std::fs::write(&garbled, "key,segment_factor,steps_per_bit,v_max,height,opening_s,closed\nx,1,100,0.2\n").unwrap();
+    for (reference, says) in [
+        ("tests/cases/no_such_reference.csv", "no_such_reference.csv"),
+        (garbled.to_str().unwrap(), "seven cells wanted"),
+    ] {
+        let (status, out, err) = bench(
+            "eye",
+            &["--reference", reference, "--build", build.to_str().unwrap()],
+            None,
+        );
+        assert_eq!(status, 2, "{out}\n{err}");
+        assert!(err.contains(says), "{err}");
+        assert!(!out.contains("height_median_error_pct"), "{out}");
+    }
+}
