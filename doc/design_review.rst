@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2.
+Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the eye-model study found five faults, listed as E1 to E5.
 
 .. list-table::
    :header-rows: 1
@@ -67,5 +67,30 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - high
      - One factor between k and the launched-step resistance is fitted per cell from one run at Z0 = 25 ohm, and every cell is judged at the other Z0 values, which the fit does not see.
      - Drivers bench, not built yet (pending row ``unbuilt:driver_resistance``).
+   * - E1
+     - Convergence shown only at G' >= 3 S/m, where the eye is 99% of V_max, says nothing about the links that move. At G' = 0.5 S/m and R_t = 400 ohm on 20 mm of TopMetal1 at 20 Gb/s, T/50 to T/200 moves the opening from 0.856 to 0.771 of T, while doubling the segments moves it 0.4%, because without a maximum step ngspice steps at the output step.
+     - high
+     - The transient has a maximum step apart from its output step. The segments are doubled and the step halved together, on every G' and R_t of each cross-section's longest, fastest link.
+     - The convergence study (doc/results/eye_convergence.md, run named there) refines each study link and each CI configuration until its height and opening move by under 1%. The unit tests ``series_settles_at_the_known_doubling`` and ``series_that_never_settles_fails`` in src/bench/study.rs hold the rule.
+   * - E2
+     - A converged reference costs about 24 times the CI run, so the TopMetal1 session alone would take about 32 minutes, and the session split by cross-section idles one core for half the run.
+     - high
+     - The converged reference is a study. The CI reference's error against it is measured at every CI configuration and held within 2%, a tenth of the 20% gate. CI sessions are cut by job count.
+     - The eye bench reads tests/cases/eye_reference.csv and prints ``reference_error_max_pct``, judged by the spec row ``reference_error_max`` over the configurations that the open-item list does not name. Unit tests in src/bench/reference.rs hold the check just past 2%, in both orders and with missing or garbled input. ``sessions_follow_the_job_count`` in src/bench/eye.rs holds the session plan.
+   * - E3
+     - The default link's best eye area is in the grid corner at G' = 0 and the largest R_t, so two of four neighbours do not exist and no trade-off is tested.
+     - medium
+     - Edge and corner optima are reported as such and only in-grid neighbours are simulated. The trade-off is checked on 20 mm of 1.64 um TopMetal1 at 10 and 20 Gb/s.
+     - Unit tests of src/optimum.rs (peaks in both orders, edge and corner, empty and one-point grids), and the optimum study (doc/results/optimum.md, run named there).
+   * - E4
+     - Eye area per static current with V_max/R_t ignores the current of the shunts. On the default link the source draws 6.04 mA per volt at G' = 1 S/m against V_max/R_t of 3.45 mA, and the figure reads almost the same for every G'.
+     - medium
+     - The static current is the source's DC current from the ladder solution.
+     - Unit tests of ``source_current`` in src/ladder.rs at G' = 0 and at the hand-worked point, and the optimum study, which compares it with the source current of ngspice's ``op`` at every simulated point.
+   * - E5
+     - A 5% check of the lumped V_r against "the first arrival" has no read time. At t_tof + t_r the lumped V_r is 4.6% to 6.5% above ngspice on five G' = 3 S/m links, and a later read moves the level by 4%.
+     - low
+     - The read is the far-end voltage at t_tof + t_r of one edge with the link's t_r, from a converged run, on a named link, within 15%.
+     - ``lumped_rise_voltage_against_the_first_level`` in tests/lumped_rise.rs (20 mm of 1.64 um TopMetal1, G' = 3 S/m, R_t = 200 ohm, t_r = 20 ps), which also fails the published form, and the planted fault ``lumped_shunts_spread``.
 
 The parts that are not built yet stand in signoff/pending, which CI prints on every run.

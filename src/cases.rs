@@ -304,7 +304,8 @@ impl Sweep {
                             candidate.bit_time,
                             candidate.rise_time,
                         )?;
-                        let eye = eye::evaluate(&link, AttenuationFrequency::Edge, ShuntForm::Published);
+                        let eye =
+                            eye::evaluate(&link, AttenuationFrequency::Edge, ShuntForm::Published);
                         if !eye.isi_branch {
                             continue;
                         }

@@ -74,11 +74,11 @@ pub fn run(args: &[String]) -> i32 {
         }
         Some("study") => match args.get(1).map(String::as_str) {
             Some("convergence") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| study_command("convergence", bench::study::convergence, &o)),
+                .and_then(|o| bench_command("study convergence", bench::study::convergence, &o)),
             Some("distributed") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| study_command("distributed", bench::study::distributed, &o)),
+                .and_then(|o| bench_command("study distributed", bench::study::distributed, &o)),
             Some("optimum") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| study_command("optimum", bench::study::optimum_check, &o)),
+                .and_then(|o| bench_command("study optimum", bench::study::optimum_check, &o)),
             Some(other) => Err(Failure::Usage(format!("unknown study '{other}'"))),
             None => Err(Failure::Usage(
                 "study needs a name (convergence, distributed or optimum)".into(),
@@ -86,9 +86,9 @@ pub fn run(args: &[String]) -> i32 {
         },
         Some("bench") => match args.get(1).map(String::as_str) {
             Some("ladder") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| bench_command("ladder", bench::ladder, &o)),
+                .and_then(|o| bench_command("bench ladder", bench::ladder, &o)),
             Some("eye") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| bench_command("eye", bench::eye, &o)),
+                .and_then(|o| bench_command("bench eye", bench::eye, &o)),
             Some(other) => Err(Failure::Usage(format!("unknown bench '{other}'"))),
             None => Err(Failure::Usage("bench needs a name (ladder or eye)".into())),
         },
@@ -256,7 +256,10 @@ fn eye_command(options: &Options) -> Result<(), Failure> {
     )?;
     let eye = eye::evaluate(&link, at, form);
 
-    print!("{}", eye_report(&layer_name, width, &link, form, &eye, swing));
+    print!(
+        "{}",
+        eye_report(&layer_name, width, &link, form, &eye, swing)
+    );
     Ok(())
 }
 
@@ -321,18 +324,12 @@ pub fn eye_report(
 /// A bench, run on its inputs.
 type Bench = fn(&bench::BenchInputs) -> Result<(), Failure>;
 
-fn bench_command(name: &str, run: Bench, options: &Options) -> Result<(), Failure> {
-    let command = format!("wulex bench {name} {}", options.given())
+/// Runs a bench or study, `command` naming it for its report (for example "bench eye").
+fn bench_command(command: &str, run: Bench, options: &Options) -> Result<(), Failure> {
+    let line = format!("wulex {command} {}", options.given())
         .trim_end()
         .to_string();
-    run(&bench_inputs(options, command)?)
-}
-
-fn study_command(name: &str, run: Bench, options: &Options) -> Result<(), Failure> {
-    let command = format!("wulex study {name} {}", options.given())
-        .trim_end()
-        .to_string();
-    run(&bench_inputs(options, command)?)
+    run(&bench_inputs(options, line)?)
 }
 
 /// Inputs of a bench or study from its options.

@@ -89,7 +89,11 @@ fn missing_or_garbled_reference_fails() {
     let build = build_folder("eye", "reference");
     let garbled = build.join("garbled.csv");
     std::fs::create_dir_all(&build).unwrap();
-    std::fs::write(&garbled, "key,segment_factor,steps_per_bit,v_max,height,opening_s,closed\nx,1,100,0.2\n").unwrap();
+    std::fs::write(
+        &garbled,
+        "key,segment_factor,steps_per_bit,v_max,height,opening_s,closed\nx,1,100,0.2\n",
+    )
+    .unwrap();
     for (reference, says) in [
         ("tests/cases/no_such_reference.csv", "no_such_reference.csv"),
         (garbled.to_str().unwrap(), "seven cells wanted"),

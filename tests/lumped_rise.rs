@@ -51,8 +51,15 @@ fn converged_first_level(link: &Link, name: &str) -> (f64, Vec<f64>) {
         let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
             .join("lumped_rise")
             .join(format!("{name}_{doubling}"));
-        let spec = spice::eye_spec(dir.clone(), &section, Shunts::Three, rise, &corners, &[configuration])
-            .unwrap();
+        let spec = spice::eye_spec(
+            dir.clone(),
+            &section,
+            Shunts::Three,
+            rise,
+            &corners,
+            &[configuration],
+        )
+        .unwrap();
         spice::run(&spec).unwrap();
         let wave = Waveform::read_wrdata(&dir.join(eye_names(0).data)).unwrap();
         let level = wave.at(read_at).unwrap();
@@ -99,5 +106,9 @@ fn lumped_rise_voltage_against_the_first_level() {
         "lumped V_r is {:+.1}% off the far-end level at t_tof + t_r",
         error(lumped)
     );
-    assert!(error(published) < -15.0, "published V_r is {:+.1}%", error(published));
+    assert!(
+        error(published) < -15.0,
+        "published V_r is {:+.1}%",
+        error(published)
+    );
 }

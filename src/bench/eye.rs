@@ -430,7 +430,11 @@ pub fn simulate(
 }
 
 /// Both model forms beside each ngspice eye.
-pub fn eye_runs(sweep: &Sweep, lef: &Path, simulated: &[Simulated]) -> Result<Vec<EyeRun>, Failure> {
+pub fn eye_runs(
+    sweep: &Sweep,
+    lef: &Path,
+    simulated: &[Simulated],
+) -> Result<Vec<EyeRun>, Failure> {
     let mut bases: BTreeMap<String, Line> = BTreeMap::new();
     let mut runs = Vec::new();
     for run in simulated {
@@ -589,8 +593,16 @@ pub fn figure_lines(figures: &EyeFigures, prefix: &str) -> String {
     let mut group = |group_name: &str, group: &GroupFigures| {
         let name = format!("{prefix}{group_name}");
         let _ = writeln!(text, "{name}configurations = {}", group.count);
-        let _ = writeln!(text, "{name}height_median_error_pct = {:.4}", group.height_pct);
-        let _ = writeln!(text, "{name}opening_median_error_pct = {:.4}", group.opening_pct);
+        let _ = writeln!(
+            text,
+            "{name}height_median_error_pct = {:.4}",
+            group.height_pct
+        );
+        let _ = writeln!(
+            text,
+            "{name}opening_median_error_pct = {:.4}",
+            group.opening_pct
+        );
     };
     group("", &figures.all);
     group("branch_", &figures.branch);
@@ -718,7 +730,10 @@ fn eye_report(
     );
     let groups = |f: &EyeFigures| {
         let mut rows = vec![("whole sample", f.all), ("T - t_r < 2 t_tof", f.branch)];
-        for (name, region) in ["Region 1", "Region 2", "Region 3"].into_iter().zip(f.regions) {
+        for (name, region) in ["Region 1", "Region 2", "Region 3"]
+            .into_iter()
+            .zip(f.regions)
+        {
             rows.push((name, region));
         }
         rows
@@ -924,7 +939,10 @@ mod tests {
     fn misses_just_past_the_limit() {
         assert!(run(19.999, 0.0, Region::One).misses(PUBLISHED).is_empty());
         assert_eq!(run(20.001, 0.0, Region::One).misses(PUBLISHED), ["height"]);
-        assert_eq!(run(0.0, -20.001, Region::One).misses(PUBLISHED), ["opening"]);
+        assert_eq!(
+            run(0.0, -20.001, Region::One).misses(PUBLISHED),
+            ["opening"]
+        );
         assert_eq!(
             run(-20.001, 20.001, Region::One).misses(PUBLISHED),
             ["height", "opening"]
@@ -1002,7 +1020,9 @@ mod tests {
         let mut all: Vec<usize> = sessions.concat();
         all.sort();
         assert_eq!(all, [0, 1, 2, 3, 4, 5]);
-        assert!(sessions[2..].iter().all(|s| s.iter().all(|&i| groups[i] == "a")));
+        assert!(sessions[2..]
+            .iter()
+            .all(|s| s.iter().all(|&i| groups[i] == "a")));
         assert!(sessions.len() > 3);
     }
 

@@ -198,7 +198,8 @@ impl ReferenceCheck {
         }
         if errors.iter().all(|e| e.listed) {
             return Err(Failure::Input(
-                "every configuration is listed as open, so no reference error is judged".to_string(),
+                "every configuration is listed as open, so no reference error is judged"
+                    .to_string(),
             ));
         }
         Ok(ReferenceCheck { errors })
@@ -376,7 +377,10 @@ mod tests {
         let converged = converged(&reference);
 
         // 1.99% in height at 10 mm, 2.01% in opening at 20 mm
-        let ci = [run(10.0, 0.1 * 1.0199, 40e-12), run(20.0, 0.05, 30e-12 * 0.9799)];
+        let ci = [
+            run(10.0, 0.1 * 1.0199, 40e-12),
+            run(20.0, 0.05, 30e-12 * 0.9799),
+        ];
         let check = ReferenceCheck::new(&ci, &converged, &[]).unwrap();
         assert!((check.errors[0].height_pct - 1.99).abs() < 1e-9);
         let past: Vec<&str> = check.past_limit().map(|e| e.key.as_str()).collect();
@@ -387,13 +391,17 @@ mod tests {
         let swapped = [ci[1].clone(), ci[0].clone()];
         let check = ReferenceCheck::new(&swapped, &converged, &[]).unwrap();
         assert_eq!(check.worst().key, ci[1].configuration.key());
-        assert!(check.figure_lines().starts_with("reference_error_max_pct = 2.0100\n"));
+        assert!(check
+            .figure_lines()
+            .starts_with("reference_error_max_pct = 2.0100\n"));
 
         // a listed configuration is left out of the worst
         let listed = [ci[1].configuration.key()];
         let check = ReferenceCheck::new(&ci, &converged, &listed).unwrap();
         assert_eq!(check.worst().key, ci[0].configuration.key());
-        assert!(check.figure_lines().contains("reference_configurations = 1\nreference_listed = 1\n"));
+        assert!(check
+            .figure_lines()
+            .contains("reference_configurations = 1\nreference_listed = 1\n"));
     }
 
     #[test]
@@ -418,7 +426,10 @@ mod tests {
             "# open\nunbuilt:spef  not written yet\neye_reference:TopMetal1_1.64um_g0_rt200_20mm_20gbps  2.4% in opening\n",
         )
         .unwrap();
-        assert_eq!(listed(&list).unwrap(), ["TopMetal1_1.64um_g0_rt200_20mm_20gbps"]);
+        assert_eq!(
+            listed(&list).unwrap(),
+            ["TopMetal1_1.64um_g0_rt200_20mm_20gbps"]
+        );
         std::fs::write(&list, "eye_reference:x\n").unwrap();
         assert!(listed(&list).is_err());
         assert!(listed(&dir.join("absent")).is_err());

@@ -3,8 +3,8 @@
 use std::fmt::Write as _;
 
 use super::eye::{
-    configuration_cells, eye_runs, simulate, EyeRun, Measured, Refinement, Simulated,
-    Simulation, CONFIGURATION_COLUMNS,
+    configuration_cells, eye_runs, simulate, EyeRun, Measured, Refinement, Simulated, Simulation,
+    CONFIGURATION_COLUMNS,
 };
 use super::reference::{self, ReferenceCheck, REFERENCE_PCT};
 use super::{write_result, BenchInputs};
@@ -217,7 +217,10 @@ pub fn convergence(inputs: &BenchInputs) -> Result<(), Failure> {
         .map(|s| s.runs[0].clone())
         .collect();
     let check = ReferenceCheck::new(&ci_runs, &written, &[])?;
-    write_result(&inputs.build.join("convergence/reference_errors.csv"), &check.csv())?;
+    write_result(
+        &inputs.build.join("convergence/reference_errors.csv"),
+        &check.csv(),
+    )?;
 
     // short report with the check
     let mut text = text;
@@ -251,7 +254,11 @@ fn convergence_report(
     inputs: &BenchInputs,
 ) -> String {
     let mut text = String::from("# Eye reference convergence\n\n");
-    let _ = writeln!(text, "{}", report::run_line("study convergence", &inputs.command));
+    let _ = writeln!(
+        text,
+        "{}",
+        report::run_line("study convergence", &inputs.command)
+    );
     let _ = writeln!(
         text,
         "Each configuration of the eye bench's CI sample, and each of the {} study links (every \
@@ -273,7 +280,10 @@ fn convergence_report(
     );
     for (level, cost) in costs.iter().enumerate() {
         let s = &cost.simulation;
-        let settled = series.iter().filter(|one| one.settled == Some(level)).count();
+        let settled = series
+            .iter()
+            .filter(|one| one.settled == Some(level))
+            .count();
         let _ = writeln!(
             text,
             "| {} | {} | {settled} | {} | {:.1} | {:.1} | {:.2} |",
@@ -306,7 +316,10 @@ fn convergence_report(
             continue;
         }
         let measured = one.measured();
-        let heights: Vec<String> = measured.iter().map(|m| format!("{:.4}", m.height)).collect();
+        let heights: Vec<String> = measured
+            .iter()
+            .map(|m| format!("{:.4}", m.height))
+            .collect();
         let openings: Vec<String> = measured
             .iter()
             .map(|m| format!("{:.2}", m.opening * 1e12))
@@ -461,19 +474,35 @@ impl DistributedSummary {
         let mut misses = Vec::new();
         for form in ShuntForm::ALL {
             for (circuit, pick) in [
-                ("three", (|p: &CircuitPair| &p.three) as fn(&CircuitPair) -> &EyeRun),
+                (
+                    "three",
+                    (|p: &CircuitPair| &p.three) as fn(&CircuitPair) -> &EyeRun,
+                ),
                 ("spread", |p: &CircuitPair| &p.spread),
             ] {
                 medians.push((
                     form,
                     circuit,
-                    median(pairs.iter().map(|p| pick(p).height_error_pct(form)).collect()),
-                    median(pairs.iter().map(|p| pick(p).opening_error_pct(form)).collect()),
+                    median(
+                        pairs
+                            .iter()
+                            .map(|p| pick(p).height_error_pct(form))
+                            .collect(),
+                    ),
+                    median(
+                        pairs
+                            .iter()
+                            .map(|p| pick(p).opening_error_pct(form))
+                            .collect(),
+                    ),
                 ));
                 misses.push((
                     form,
                     circuit,
-                    pairs.iter().filter(|p| !pick(p).misses(form).is_empty()).count(),
+                    pairs
+                        .iter()
+                        .filter(|p| !pick(p).misses(form).is_empty())
+                        .count(),
                 ));
             }
         }
@@ -556,7 +585,11 @@ fn distributed_report(
 ) -> String {
     let summary = DistributedSummary::new(pairs);
     let mut text = String::from("# Distributed shunts\n\n");
-    let _ = writeln!(text, "{}", report::run_line("study distributed", &inputs.command));
+    let _ = writeln!(
+        text,
+        "{}",
+        report::run_line("study distributed", &inputs.command)
+    );
     let _ = writeln!(
         text,
         "Every configuration of the eye sweep grid with G' > 0 ({}) was simulated twice at the \
@@ -573,10 +606,7 @@ fn distributed_report(
          | V_max moved by more than {VMAX_MOVE_PCT}% | {} |\n\
          | largest V_max move (%) | {:.2} |\n\
          | height or opening moved by more than {EYE_MOVE_PCT}% | {} |\n",
-        summary.configurations,
-        summary.vmax_moved,
-        summary.vmax_move_max_pct,
-        summary.eye_moved
+        summary.configurations, summary.vmax_moved, summary.vmax_move_max_pct, summary.eye_moved
     );
     text.push_str(
         "| model form | circuit | median height error (%) | median opening error (%) | misses |\n\
@@ -602,16 +632,26 @@ fn distributed_report(
 
     // where V_max moves, by G' and length
     text.push_str("\n## V_max move by G' and length\n\nLargest move over R_t, both cross-sections and the four rates (%).\n\n");
-    let mut conductances: Vec<f64> = pairs.iter().map(|p| p.three.configuration.conductance).collect();
+    let mut conductances: Vec<f64> = pairs
+        .iter()
+        .map(|p| p.three.configuration.conductance)
+        .collect();
     conductances.sort_by(f64::total_cmp);
     conductances.dedup();
-    let mut lengths: Vec<f64> = pairs.iter().map(|p| p.three.configuration.length_mm()).collect();
+    let mut lengths: Vec<f64> = pairs
+        .iter()
+        .map(|p| p.three.configuration.length_mm())
+        .collect();
     lengths.sort_by(f64::total_cmp);
     lengths.dedup();
     let _ = writeln!(
         text,
         "| G' (S/m) | {} |\n|---|{}",
-        lengths.iter().map(|l| format!("{l} mm")).collect::<Vec<_>>().join(" | "),
+        lengths
+            .iter()
+            .map(|l| format!("{l} mm"))
+            .collect::<Vec<_>>()
+            .join(" | "),
         "---|".repeat(lengths.len())
     );
     for g in &conductances {
@@ -620,7 +660,10 @@ fn distributed_report(
             .map(|l| {
                 let worst = pairs
                     .iter()
-                    .filter(|p| p.three.configuration.conductance == *g && p.three.configuration.length_mm() == *l)
+                    .filter(|p| {
+                        p.three.configuration.conductance == *g
+                            && p.three.configuration.length_mm() == *l
+                    })
                     .map(CircuitPair::vmax_move_pct)
                     .fold(0.0, f64::max);
                 format!("{worst:.1}")
@@ -662,8 +705,10 @@ fn distributed_report(
 }
 
 /// Links of the optimum check: 20 mm of 1.64 um TopMetal1 at 10 and 20 Gb/s.
-pub const OPTIMUM_LINKS: [(&str, f64, f64, f64); 2] =
-    [("TopMetal1", 1.64, 20.0, 10.0), ("TopMetal1", 1.64, 20.0, 20.0)];
+pub const OPTIMUM_LINKS: [(&str, f64, f64, f64); 2] = [
+    ("TopMetal1", 1.64, 20.0, 10.0),
+    ("TopMetal1", 1.64, 20.0, 20.0),
+];
 
 /// One model optimum and the grid points simulated around it.
 struct OptimumCheck {
@@ -729,9 +774,13 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
         )?;
         let name = format!("{mm} mm of {width} um {layer_name} at {gbps} Gb/s");
         for form in ShuntForm::ALL {
-            let survey = optimum::survey(&grid, &base, crate::eye::AttenuationFrequency::Edge, form);
+            let survey =
+                optimum::survey(&grid, &base, crate::eye::AttenuationFrequency::Edge, form);
             let design = optimum::optima(&survey, &name).map_err(fail)?;
-            for (figure, best) in [("eye area", design.area), ("area per static current", design.per_current)] {
+            for (figure, best) in [
+                ("eye area", design.area),
+                ("area per static current", design.per_current),
+            ] {
                 let mut points = Vec::new();
                 for point in std::iter::once(best.point).chain(grid.neighbours(best.point)) {
                     let configuration = Configuration {
@@ -772,7 +821,13 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
     );
 
     // converged ngspice eye of every point
-    let (_, costs) = refine(&sweep, lef, &mut series, inputs.jobs, &inputs.build.join("runs/optimum"))?;
+    let (_, costs) = refine(
+        &sweep,
+        lef,
+        &mut series,
+        inputs.jobs,
+        &inputs.build.join("runs/optimum"),
+    )?;
     let unsettled: Vec<String> = series.iter().filter_map(Series::unsettled).collect();
     if !unsettled.is_empty() {
         return Err(Failure::Run(format!(
@@ -795,14 +850,24 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
         let run = one.kept().expect("every point settled");
         let c = &run.configuration;
         let layer = line::read_layer(lef, &c.cross_section.layer)?;
-        let line = crate::line::Line::from_layer(&layer, c.cross_section.width_um, sweep.inductance(), c.conductance)?;
+        let line = crate::line::Line::from_layer(
+            &layer,
+            c.cross_section.width_um,
+            sweep.inductance(),
+            c.conductance,
+        )?;
         let model = crate::ladder::source_current(&line, c.length, c.termination, line.z0());
-        current_error = current_error.max(100.0 * (model - run.source_current).abs() / run.source_current);
+        current_error =
+            current_error.max(100.0 * (model - run.source_current).abs() / run.source_current);
     }
 
     // the report
     let mut text = String::from("# Eye-area optimum\n\n");
-    let _ = writeln!(text, "{}", report::run_line("study optimum", &inputs.command));
+    let _ = writeln!(
+        text,
+        "{}",
+        report::run_line("study optimum", &inputs.command)
+    );
     let _ = writeln!(
         text,
         "`wulex optimum` evaluated the model over G' of {} S/m and R_t of {} ohm for each check \
@@ -857,7 +922,10 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
     text.push_str("| link | form | figure | G' (S/m) | R_t (ohm) | model | ngspice | converged setting |\n|---|---|---|---|---|---|---|---|\n");
     for check in &checks {
         for (_, c, model) in &check.points {
-            let one = series.iter().find(|s| &s.configuration == c).expect("point simulated");
+            let one = series
+                .iter()
+                .find(|s| &s.configuration == c)
+                .expect("point simulated");
             let level = one.settled.expect("every point settled");
             let _ = writeln!(
                 text,

@@ -162,12 +162,7 @@ pub fn eye_deck(
         writeln!(
             blocks,
             "print {} {} {} {} {} {}",
-            names.vmax,
-            names.isource,
-            names.gshunt,
-            names.rterm,
-            names.rsegment,
-            names.tedge
+            names.vmax, names.isource, names.gshunt, names.rterm, names.rsegment, names.tedge
         )
         .unwrap();
         writeln!(blocks, "destroy all").unwrap();
@@ -275,12 +270,25 @@ mod tests {
 
     #[test]
     fn spread_deck_has_a_shunt_in_every_segment() {
-        let deck = eye_deck(&top_metal2(), Shunts::Spread, 0.2, "0 0", &[configuration(1)]).unwrap();
+        let deck = eye_deck(
+            &top_metal2(),
+            Shunts::Spread,
+            0.2,
+            "0 0",
+            &[configuration(1)],
+        )
+        .unwrap();
         assert!(deck.contains("C1 b 0 {cp*len/(4*nseg)}\nG1 b 0 b 0 {gp*len/(4*nseg)}\n.ends"));
         assert!(!deck.contains("{gp*len/3}"));
         assert!(deck.contains("let gshunt_1 = @g.x1.x1.g1[gain]\n"));
-        assert_eq!(Shunts::Spread.probed_conductance(2.0, 6e-3, 3), 2.0 * 6e-3 / 12.0);
-        assert_eq!(Shunts::Three.probed_conductance(2.0, 6e-3, 3), 2.0 * 6e-3 / 3.0);
+        assert_eq!(
+            Shunts::Spread.probed_conductance(2.0, 6e-3, 3),
+            2.0 * 6e-3 / 12.0
+        );
+        assert_eq!(
+            Shunts::Three.probed_conductance(2.0, 6e-3, 3),
+            2.0 * 6e-3 / 3.0
+        );
     }
 
     #[test]

@@ -37,11 +37,21 @@ The ladder bench checks the V_max formula against ngspice at every DC point of t
 cargo run --release -- bench ladder --jobs 2
 ```
 
-The eye bench simulates a fixed sample of the eye sweep with a PRBS7 pattern and compares the measured eye height and time opening with the model. It lists every configuration whose error exceeds 20% in build/eye/misses.csv.
+The eye bench simulates a fixed sample of the eye sweep with a PRBS7 pattern and compares the measured eye height and time opening with both forms of the model, the published one and the one with lumped shunts in the rise voltage. It lists every configuration and form whose error exceeds 20% in build/eye/misses.csv, and it checks its own ngspice reference against the converged reference in tests/cases/eye_reference.csv.
 
 ```
 cargo run --release -- bench eye --jobs 2
 ```
+
+Three studies are run by hand, not in CI, and each writes its report with `--report`. The convergence study refines each configuration's ngspice run until it settles and rewrites tests/cases/eye_reference.csv. The distributed-shunt study spreads G' over every segment of the grid's links, and the optimum study simulates the optima of `wulex optimum` with their neighbours.
+
+```
+cargo run --release -- study convergence --report doc/results/eye_convergence.md
+cargo run --release -- study distributed --report doc/results/distributed_shunt.md
+cargo run --release -- study optimum --report doc/results/optimum.md
+```
+
+`wulex optimum` searches the eye area over a grid of G' and R_t for one link and can draw it as an SVG contour map with `--svg FILE`.
 
 The full sign-off runs every bench that is built, the planted faults and the spec rows.
 

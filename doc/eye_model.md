@@ -59,6 +59,30 @@ A tie goes to the lower-numbered region. When T - t_r is at least 2 t_tof, V_T e
 
 The printed eq. 6 to 8 divide by "Gl/3" where the shunt resistance 3/(G'l) belongs. They also print "R_l" where eq. 7 means Rl and eq. 8 means R_t. Taken literally, the printed terms add quantities of different units. Read with these three substitutions, the printed form equals the ladder that Wulex solves. At the unit tests' worked point (Z0 = 50 ohm, R'l = 40 ohm, G'l = 0.03 S, R_t = 100 ohm) both give V_max = 100/468.76 per volt.
 
+## Rise voltage with lumped shunts
+
+The attenuation of eq. 3 spreads G' along the line, so the first wavefront loses exp(-G' Z0 l/2) to the shunts. The circuit that the model describes, and that V_max follows, has three lumped shunts of G_s = G'l/3 instead. A wavefront that meets one lumped shunt passes 2/(2 + G_s Z0) of its amplitude, which is much more than the spread form passes on a long line with high G'. The published V_r then reads low, and so does the eye in the branch T - t_r < 2 t_tof of eq. 1.
+
+`wulex eye --shunts lumped` takes n as the attenuation with G' = 0 (the full RLGC expression at the same frequency) times the transmission of the three shunts.
+
+n = exp(-alpha(G' = 0) l) (2/(2 + G'l Z0/3))^3
+
+Every other step is unchanged, and V_max still comes from the three-shunt ladder. The published form stays the default. With G' = 0 the two forms are identical, and a shunt with G_s Z0 = 2 passes one half of the wavefront.
+
+The worked link is 20 mm of 1.64 um TopMetal1 with G' = 3 S/m and R_t = 200 ohm at 10 Gb/s (t_r = 20 ps, Z0 = 67.2 ohm). Each lumped shunt of 0.02 S has G_s Z0 = 1.344 and passes 0.598 of the wavefront.
+
+| figure | published | lumped |
+|---|---|---|
+| alpha (Np/m) | 196.07 | 94.66 (G' = 0) |
+| n | 0.0198 | 0.1506 x 0.214 = 0.0322 |
+| V_r (V) | 0.0148 | 0.0241 |
+| V_max (V) | 0.0210 | 0.0210 |
+| V_T (V) | 0.0165 | 0.0210 |
+| eye height (V) | 0.0120 | 0.0210 |
+| jitter (ps) | 6.06 | 0 |
+
+ngspice reads the far end of this link at 0.0233 V per volt of swing at t_tof + t_r after a single 20 ps edge, once the segments and the maximum step have been doubled together until the level moved by under 1% (152 segments per section at T/800, in the test `lumped_rise_voltage_against_the_first_level` of tests/lumped_rise.rs). The lumped V_r is 3.8% above it and the published V_r is 36% below it. The test holds the lumped form within 15% and fails when the published form comes within 15%, and the planted fault `lumped_shunts_spread`, which puts the spread loss back into the lumped form, must fail it.
+
 ## Running wulex eye
 
 You evaluate one link with `wulex eye`. Without options it evaluates the default link below, reading the kit's technology LEF from `$PDK_ROOT`.
@@ -79,6 +103,7 @@ cargo run --release -- eye --layer TopMetal1 --width 1.64 --length 20 --conducta
 | `--rise` | input edge t_r (0 to 100%) as a share of T, below 1 | | 0.2 |
 | `--swing` | source swing V_s | V | 1 |
 | `--at` | attenuation frequency: `edge` (0.34/t_r), `nyquist` or `limit` | | edge |
+| `--shunts` | rise-voltage form: `published` (G' spread along the line) or `lumped` (three lumped shunts) | | published |
 | `--lef` | technology LEF to read instead of the kit's | | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` |
 | `--kit` | process kit | | ihp-sg13g2 |
 
@@ -90,6 +115,7 @@ The program prints one `name = value` line per figure. It first repeats the link
 |---|---|---|
 | `z0_ohm` | Z0 = sqrt(L'/C') | ohm |
 | `time_of_flight_ps` | t_tof | ps |
+| `shunt_form` | `published` or `lumped` | |
 | `attenuation_frequency_ghz` | f_a, or `limit` | GHz |
 | `alpha_np_per_m` | attenuation constant alpha | Np/m |
 | `n` | attenuation parameter exp(-alpha l) | |
@@ -137,7 +163,7 @@ The eye bench plays the model back in ngspice on a fixed sample of the sweep. Yo
 cargo run --release -- bench eye --jobs 2
 ```
 
-The circuit is the one of the DC check, driven by a bit pattern through Z0. One ngspice session per cross-section runs every configuration of the sample that belongs to it. Each configuration sets G', R_t, length and the bit time with `alterparam` followed by one `reset`, runs `op` for the ladder's own V_max and a transient with an output step of T/50, and writes the far-end voltage to its own file with `wrdata`. The element values, the shunt and the time of the first edge of the source are read back after every `reset` and must equal the configuration's own. The segments of a session are set so that one segment's delay is at most t_r/10 for its most demanding configuration.
+The circuit is the one of the DC check, driven by a bit pattern through Z0. Each configuration gets the segments that make one segment's delay at most t_r/10, and configurations of one cross-section and segment count share a deck. The sessions are cut by the job count, so that each holds at most a quarter of one job's share of the estimated cost (segments times time steps), and the pool hands them out costliest first. In each session, a configuration sets G', R_t, length and the bit time with `alterparam` followed by one `reset`, runs `op` for the ladder's own V_max and the source's DC current, and runs a transient with an output step of T/50 and a maximum time step of T/100. Without a maximum step ngspice steps at the output step, which moved one opening by 11% between T/50 and T/200. The far-end voltage goes to the configuration's own file with `wrdata`, and the deck saves no other node. The element values, the shunt and the time of the first edge of the source are read back after every `reset` and must equal the configuration's own.
 
 The pattern is 32 warm-up zeros, one period of PRBS7 (x^7 + x^6 + 1, seed 0x7F), then 0^40 1 0^40 and 1^40 0 1^40. Each edge is linear over t_r = 0.2 T, from 0 to 100%. PRBS7 alone has runs of at most seven bits, which leave a long lossy line unsettled, so its simulated eye would read too open against eq. 1. The isolated bits after 40-bit runs give the eye that eq. 1 describes. Every bit after the warm-up is measured.
 
@@ -147,7 +173,7 @@ The pattern is 32 warm-up zeros, one period of PRBS7 (x^7 + x^6 + 1, seed 0x7F),
 | jitter | Every crossing of half the ngspice V_max is located by linear interpolation and reduced modulo T. The jitter is T minus the widest gap between crossing phases on the circle. |
 | time opening | T minus the jitter |
 
-The error of a figure is |model - ngspice| / ngspice, with the closure rule above applied to both sides. The sample is two (G', R_t) pairs for each of the 40 combinations of cross-section, length and bit rate, taken by a rotation through the G' and R_t lists, plus the region set. The bench prints these figures, and `signoff` judges the first three.
+The error of a figure is |model - ngspice| / ngspice, with the closure rule above applied to both sides. The sample is two (G', R_t) pairs for each of the 40 combinations of cross-section, length and bit rate, taken by a rotation through the G' and R_t lists, plus the region set. Both forms of the rise voltage are compared with the same ngspice runs, and both are grouped by the published form's branch and regions. The bench prints these figures, and `signoff` judges the first three and `reference_error_max_pct`.
 
 | name | figure | bound |
 |---|---|---|
@@ -156,10 +182,21 @@ The error of a figure is |model - ngspice| / ngspice, with the closure rule abov
 | `configurations` | configurations simulated and measured | at least 120 |
 | `branch_*`, `region1_*` to `region3_*` | count and median errors within T - t_r < 2 t_tof and within each jitter region, by the model's rules | recorded, target 20% |
 | `jitter_median_error_ps` | median of \|model jitter - ngspice jitter\| (ps) | recorded |
+| `lumped_*` | the same figures for the lumped form | recorded, target 20% (2 ps for the jitter) |
+| `reference_error_max_pct` | worst height or opening error of the CI reference against the converged reference, over the configurations that signoff/pending does not name | at most 2 |
+| `reference_configurations`, `reference_listed` | configurations judged and configurations named in signoff/pending | |
 
-The branch and region figures are recorded because half of the grid settles within a bit and agrees by construction, and because the time opening hides a jitter error of several times when the jitter is small. Every configuration goes to build/eye/configurations.csv. Each one whose height or opening error exceeds 20% is a miss and goes to build/eye/misses.csv and to the report build/eye/report.md, by cross-section, G', R_t, length and bit rate. doc/results/eye_sweep.md is the report of the run named in its first lines.
+The branch and region figures are recorded because half of the grid settles within a bit and agrees by construction, and because the time opening hides a jitter error of several times when the jitter is small. Every configuration goes to build/eye/configurations.csv. Each configuration and model form whose height or opening error exceeds 20% is a miss and goes to build/eye/misses.csv and to the report build/eye/report.md, by cross-section, G', R_t, length, bit rate and form. doc/results/eye_sweep.md is the report of the run named in its first lines.
 
-The ngspice reference is not yet shown to be converged. Its output step also sets ngspice's largest time step, and no run has yet refined the step and the segments together until the figures settle. This stands in signoff/pending as `unbuilt:eye_reference_convergence`.
+## Reference convergence
+
+The CI reference (segments for t_r/10 and a maximum step of T/100) is checked against a converged reference on every run of the eye bench. `wulex study convergence` simulates each configuration of the CI sample, and every G' and R_t on each cross-section's longest, fastest link, at the CI setting and then with the segments doubled and the maximum step halved together. A configuration stops at the first setting whose height and time opening moved by under 1% from the setting before, and that run is kept. The study fails when a configuration has not settled after four doublings.
+
+```
+cargo run --release -- study convergence --jobs 7 --report doc/results/eye_convergence.md
+```
+
+The study writes the kept run of each CI configuration to tests/cases/eye_reference.csv with its setting, and the eye bench compares its own run of each configuration with it. The CI reference must be within 2% of the converged one in height and opening at each configuration, a tenth of the 20% gate, so that a reference error cannot decide a miss. A configuration past 2% stands in signoff/pending by name (`eye_reference:` and the configuration's key) with its error, and the bench leaves out only the configurations named there. Any other configuration past 2% fails the spec row `reference_error_max`. doc/results/eye_convergence.md gives the series of each configuration that needed more than one doubling and the cost of each setting, for the run named in it.
 
 ## Limits of the model
 
