@@ -34,8 +34,6 @@ Rt far 0 {rt}
 .control
 set num_threads=1
 set numdgt=12
-* Keep only the far end and the source current, because a fine run of every node fills memory.
-save far v1#branch
 $[configurations]
 .endc
 .end

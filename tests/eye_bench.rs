@@ -46,7 +46,7 @@ fn simulate(sweep: &Sweep, configurations: &[Configuration], dir: &std::path::Pa
         &lef(),
         configurations,
         Shunts::Three,
-        Refinement::CI,
+        &vec![Refinement::CI; configurations.len()],
         1,
         dir,
     )

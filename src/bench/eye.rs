@@ -271,21 +271,29 @@ struct Session {
     rows: Vec<spice::EyeConfiguration>,
 }
 
-/// Simulates each configuration in ngspice and measures its eye.
+/// Simulates each configuration in ngspice at its own setting and measures its eye.
 ///
-/// Configurations of one cross-section and segment count share a deck. The sessions are cut by
-/// the job count and run `jobs` at a time, each in its own folder below `dir`.
+/// Configurations of one cross-section, segment count and maximum step share a deck. The
+/// sessions are cut by the job count and run `jobs` at a time, each in its own folder below
+/// `dir`.
 pub fn simulate(
     sweep: &Sweep,
     lef: &Path,
     configurations: &[Configuration],
     shunts: Shunts,
-    refinement: Refinement,
+    settings: &[Refinement],
     jobs: usize,
     dir: &Path,
 ) -> Result<Simulation, Failure> {
     if configurations.is_empty() {
         return Err(Failure::Input("no configuration to simulate".to_string()));
+    }
+    if settings.len() != configurations.len() {
+        return Err(Failure::Input(format!(
+            "{} settings for {} configurations",
+            settings.len(),
+            configurations.len()
+        )));
     }
     let bits = stimulus::eye_pattern();
     let corners = stimulus::pwl_corners(&bits);
@@ -298,7 +306,7 @@ pub fn simulate(
     let mut bases: BTreeMap<String, Line> = BTreeMap::new();
     let mut groups = Vec::new();
     let mut costs = Vec::new();
-    for c in configurations {
+    for (c, refinement) in configurations.iter().zip(settings) {
         let cross = &c.cross_section;
         if !sweep.cross_section.contains(cross) {
             return Err(Failure::Input(format!(
@@ -316,7 +324,7 @@ pub fn simulate(
         let nseg = refinement.segment_factor * segments_per_section(base, c.length, c.rise_time);
         let steps = stop_time(bits.len(), c.bit_time, base.time_of_flight(c.length)) / c.bit_time
             * refinement.steps_per_bit as f64;
-        groups.push((tag, nseg));
+        groups.push((tag, nseg, refinement.steps_per_bit));
         costs.push(steps * nseg as f64);
     }
 
@@ -324,7 +332,7 @@ pub fn simulate(
     let mut specs = Vec::new();
     let mut sessions = Vec::new();
     for (number, members) in plan_sessions(&groups, &costs, jobs).into_iter().enumerate() {
-        let (tag, nseg) = groups[members[0]].clone();
+        let (tag, nseg, steps_per_bit) = groups[members[0]].clone();
         let base = bases[&tag];
         let section = spice::CrossSection {
             rp: base.r,
@@ -344,7 +352,7 @@ pub fn simulate(
                     len: c.length,
                     tbit: c.bit_time,
                     tstep: c.bit_time / OUTPUT_STEPS_PER_BIT,
-                    tmax: c.bit_time / refinement.steps_per_bit as f64,
+                    tmax: c.bit_time / steps_per_bit as f64,
                     tstop: stop_time(bits.len(), c.bit_time, base.time_of_flight(c.length)),
                 }
             })
@@ -368,12 +376,15 @@ pub fn simulate(
             rows,
         });
     }
+    let mut labels: Vec<String> = settings.iter().map(Refinement::label).collect();
+    labels.sort();
+    labels.dedup();
     println!(
         "eye: {} configurations in {} sessions, {} jobs, {}",
         configurations.len(),
         sessions.len(),
         jobs,
-        refinement.label()
+        labels.join("; ")
     );
 
     // simulate
@@ -546,7 +557,7 @@ pub fn eye(inputs: &BenchInputs) -> Result<(), Failure> {
         lef,
         &sample,
         Shunts::Three,
-        Refinement::CI,
+        &vec![Refinement::CI; sample.len()],
         inputs.jobs,
         &inputs.build.join("runs/eye"),
     )?;

@@ -135,7 +135,7 @@ fn refine(
             lef,
             &configurations,
             Shunts::Three,
-            setting,
+            &vec![setting; configurations.len()],
             jobs,
             &dir.join(format!("level_{level}")),
         )?;
@@ -366,7 +366,7 @@ pub fn distributed(inputs: &BenchInputs) -> Result<(), Failure> {
             lef,
             &grid,
             shunts,
-            Refinement::CI,
+            &vec![Refinement::CI; grid.len()],
             inputs.jobs,
             &runs_dir.join(name),
         )?;

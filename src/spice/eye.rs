@@ -142,7 +142,8 @@ pub fn eye_deck(
     // one block per configuration
     // A plain `alter` is not used, because `reset` restores the deck's values and undoes it.
     // Each plot is destroyed once read, so that a failed analysis leaves nothing for the next
-    // `let` or `wrdata` to read.
+    // `let` or `wrdata` to read. The saved vectors are named after each `reset`, which clears
+    // them, because a fine run of every node fills the memory.
     let mut blocks = String::new();
     for c in configurations {
         let names = eye_names(c.id);
@@ -151,6 +152,7 @@ pub fn eye_deck(
         writeln!(blocks, "alterparam len={:e}", c.len).unwrap();
         writeln!(blocks, "alterparam tbit={:e}", c.tbit).unwrap();
         writeln!(blocks, "reset").unwrap();
+        writeln!(blocks, "save far v1#branch").unwrap();
         writeln!(blocks, "op").unwrap();
         writeln!(blocks, "let {} = v(far)", names.vmax).unwrap();
         writeln!(blocks, "let {} = -v1#branch", names.isource).unwrap();
@@ -259,7 +261,7 @@ mod tests {
         let first = deck.find("wrdata eye_5.txt v(far)").unwrap();
         let second = deck.find("wrdata eye_2.txt v(far)").unwrap();
         assert!(first < second);
-        assert_eq!(deck.matches("\nreset\n").count(), 2);
+        assert_eq!(deck.matches("\nreset\nsave far v1#branch\nop\n").count(), 2);
         assert_eq!(deck.matches("\nalterparam tbit=1e-10\n").count(), 2);
         assert!(deck.contains("\ntran 2e-12 4e-8 0 5e-13\n"));
         assert!(!deck.contains("\nalter "));
