@@ -44,11 +44,20 @@ pub struct Refinement {
 }
 
 impl Refinement {
-    /// Setting of the CI reference
-    pub const CI: Refinement = Refinement {
+    /// Coarsest setting, where the convergence study starts
+    pub const COARSEST: Refinement = Refinement {
         segment_factor: 1,
         steps_per_bit: 100,
     };
+
+    /// Setting of the CI reference, one doubling past the coarsest
+    pub const CI: Refinement = Refinement {
+        segment_factor: 2,
+        steps_per_bit: 200,
+    };
+
+    /// Doublings from the coarsest setting to the CI setting
+    pub const CI_DOUBLINGS: usize = 1;
 
     /// Segments doubled and maximum step halved.
     pub fn doubled(&self) -> Refinement {
@@ -1039,9 +1048,16 @@ mod tests {
 
     #[test]
     fn refinement_doubles_both() {
-        let next = Refinement::CI.doubled();
-        assert_eq!(next.segment_factor, 2 * Refinement::CI.segment_factor);
-        assert_eq!(next.steps_per_bit, 2 * Refinement::CI.steps_per_bit);
+        let next = Refinement::COARSEST.doubled();
+        assert_eq!(next.segment_factor, 2 * Refinement::COARSEST.segment_factor);
+        assert_eq!(next.steps_per_bit, 2 * Refinement::COARSEST.steps_per_bit);
+
+        // the CI setting lies the stated doublings past the coarsest
+        let mut setting = Refinement::COARSEST;
+        for _ in 0..Refinement::CI_DOUBLINGS {
+            setting = setting.doubled();
+        }
+        assert_eq!(setting, Refinement::CI);
     }
 
     #[test]

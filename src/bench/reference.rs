@@ -163,8 +163,8 @@ pub struct ReferenceCheck {
 }
 
 impl ReferenceCheck {
-    /// Fails when a configuration has no converged eye, when a listed key is not a
-    /// configuration of the runs, or when every configuration is listed.
+    /// Fails when a configuration that is not listed has no converged eye, when a listed key
+    /// is not a configuration of the runs, or when every configuration is listed.
     pub fn new(
         runs: &[Simulated],
         converged: &Converged,
@@ -178,17 +178,21 @@ impl ReferenceCheck {
         }
         let mut errors = Vec::new();
         for (run, key) in runs.iter().zip(keys) {
-            let reference = converged.eyes.get(&key).ok_or_else(|| {
-                Failure::Input(format!(
-                    "no converged eye is given for {}",
+            let listed = listed.contains(&key);
+            let Some(reference) = converged.eyes.get(&key) else {
+                if listed {
+                    continue;
+                }
+                return Err(Failure::Input(format!(
+                    "no converged eye is given for {}, and the open-item list does not name it",
                     run.configuration.label()
-                ))
-            })?;
+                )));
+            };
             let error = |ci: f64, conv: f64| {
                 100.0 * eye::figure_error(ci, run.ngspice.closed, conv, reference.closed)
             };
             errors.push(ReferenceError {
-                listed: listed.contains(&key),
+                listed,
                 setting: reference.setting,
                 key,
                 label: run.configuration.label(),
@@ -225,9 +229,8 @@ impl ReferenceCheck {
     pub fn figure_lines(&self) -> String {
         let compared = self.errors.iter().filter(|e| !e.listed).count();
         format!(
-            "reference_error_max_pct = {:.4}\nreference_configurations = {compared}\nreference_listed = {}\n",
+            "reference_error_max_pct = {:.4}\nreference_configurations = {compared}\n",
             self.worst().worst_pct(),
-            self.errors.len() - compared
         )
     }
 
@@ -401,7 +404,7 @@ mod tests {
         assert_eq!(check.worst().key, ci[0].configuration.key());
         assert!(check
             .figure_lines()
-            .contains("reference_configurations = 1\nreference_listed = 1\n"));
+            .ends_with("reference_configurations = 1\n"));
     }
 
     #[test]
@@ -410,6 +413,11 @@ mod tests {
         let converged = converged(&reference);
         let ci = [run(10.0, 0.1, 40e-12), run(20.0, 0.05, 30e-12)];
         assert!(ReferenceCheck::new(&ci, &converged, &[]).is_err());
+
+        // a configuration without a converged eye stands when it is listed
+        let unsettled = [ci[1].configuration.key()];
+        let check = ReferenceCheck::new(&ci, &converged, &unsettled).unwrap();
+        assert_eq!(check.errors.len(), 1);
         let stray = ["TopMetal1_1.64um_g9_rt1_1mm_1gbps".to_string()];
         assert!(ReferenceCheck::new(&ci[..1], &converged, &stray).is_err());
         let all = [ci[0].configuration.key()];

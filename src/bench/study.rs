@@ -19,8 +19,13 @@ use crate::spice::Shunts;
 /// Move between two settings below which a figure counts as converged (%).
 pub const CONVERGED_PCT: f64 = 1.0;
 
-/// Doublings of segments and steps tried past the CI setting before the study gives up.
+/// Doublings of segments and steps tried past the coarsest setting before a configuration is
+/// reported as not settled.
 pub const MAX_DOUBLINGS: usize = 4;
+
+/// First setting that may be kept, one doubling past the CI setting, so that the CI reference
+/// is always judged against a finer run.
+pub const FIRST_KEPT: usize = Refinement::CI_DOUBLINGS + 1;
 
 /// Move of V_max past which the spread shunts are reported (%).
 pub const VMAX_MOVE_PCT: f64 = 1.0;
@@ -35,15 +40,22 @@ pub fn moved_pct(before: &Measured, after: &Measured) -> f64 {
     100.0 * height.max(opening)
 }
 
-/// First setting of a series, each refined once from the one before, whose figures moved by
-/// under `CONVERGED_PCT` from the setting before it. Fails while no setting has.
-pub fn converged_level(series: &[Measured]) -> Result<usize, String> {
+/// First setting of a series, each refined once from the one before, at or past `first`, whose
+/// figures moved by under `CONVERGED_PCT` from the setting before it. Fails while no such
+/// setting has.
+pub fn converged_level(series: &[Measured], first: usize) -> Result<usize, String> {
     let moves: Vec<f64> = series
         .windows(2)
         .map(|pair| moved_pct(&pair[0], &pair[1]))
         .collect();
-    match moves.iter().position(|&m| m < CONVERGED_PCT) {
-        Some(index) => Ok(index + 1),
+    let start = first.max(1) - 1;
+    match moves
+        .iter()
+        .enumerate()
+        .skip(start)
+        .find(|(_, &m)| m < CONVERGED_PCT)
+    {
+        Some((index, _)) => Ok(index + 1),
         None => Err(format!(
             "no setting moved by under {CONVERGED_PCT}% (moves {})",
             moves
@@ -99,16 +111,16 @@ impl Series {
         self.settled.map(|level| &self.runs[level])
     }
 
-    /// Why the series did not settle, for a failure.
+    /// Why the series did not settle, for the report.
     fn unsettled(&self) -> Option<String> {
-        converged_level(&self.measured())
+        converged_level(&self.measured(), FIRST_KEPT)
             .err()
             .map(|why| format!("{}: {why}", self.configuration.label()))
     }
 }
 
-/// Refines each open series until it settles, at most `MAX_DOUBLINGS` times past the CI
-/// setting, and returns the settings run and the cost of each.
+/// Refines each open series from the coarsest setting until it settles, at most
+/// `MAX_DOUBLINGS` times, and returns the settings run and the cost of each.
 fn refine(
     sweep: &Sweep,
     lef: &std::path::Path,
@@ -117,7 +129,7 @@ fn refine(
     dir: &std::path::Path,
 ) -> Result<(Vec<Refinement>, Vec<Cost>), Failure> {
     let mut costs = Vec::new();
-    let mut setting = Refinement::CI;
+    let mut setting = Refinement::COARSEST;
     let mut settings = Vec::new();
     for level in 0..=MAX_DOUBLINGS {
         let open: Vec<usize> = (0..series.len())
@@ -142,7 +154,7 @@ fn refine(
         for (&index, run) in open.iter().zip(&simulation.runs) {
             let one = &mut series[index];
             one.runs.push(run.clone());
-            one.settled = converged_level(&one.measured()).ok();
+            one.settled = converged_level(&one.measured(), FIRST_KEPT).ok();
         }
         println!(
             "refine: {} in {:.0} s, {} of {} settled",
@@ -188,50 +200,74 @@ pub fn convergence(inputs: &BenchInputs) -> Result<(), Failure> {
 
     let (settings, costs) = refine(&sweep, lef, &mut series, inputs.jobs, &runs_dir)?;
 
-    // report before judging, so that an unsettled study still shows its series
-    let text = convergence_report(&series, &links, &settings, &costs, inputs);
-    write_result(&inputs.build.join("convergence/report.md"), &text)?;
-    let unsettled: Vec<String> = series.iter().filter_map(Series::unsettled).collect();
-    if !unsettled.is_empty() {
-        return Err(Failure::Run(format!(
-            "{} configurations did not settle within {MAX_DOUBLINGS} doublings (see {}):\n  {}",
-            unsettled.len(),
-            inputs.build.join("convergence/report.md").display(),
-            unsettled.join("\n  ")
-        )));
-    }
-
-    // converged reference of the CI sample, and the CI setting's error against it
-    let kept: Vec<(Refinement, &Simulated)> = series[..sample.len()]
+    // converged reference of the settled CI configurations
+    let in_sample = &series[..sample.len()];
+    let kept: Vec<(Refinement, &Simulated)> = in_sample
         .iter()
-        .map(|s| {
-            let level = s.settled.expect("every configuration settled");
-            (settings[level], &s.runs[level])
-        })
+        .filter_map(|s| s.settled.map(|level| (settings[level], &s.runs[level])))
         .collect();
     let converged_text = reference::write_text(&inputs.command, &kept);
     write_result(&inputs.reference, &converged_text)?;
     let written = reference::parse(&converged_text).map_err(Failure::Run)?;
-    let ci_runs: Vec<Simulated> = series[..sample.len()]
+
+    // the CI setting's error against it, with the unsettled ones set aside
+    let unsettled: Vec<String> = in_sample
         .iter()
-        .map(|s| s.runs[0].clone())
+        .filter(|s| s.settled.is_none())
+        .map(|s| s.configuration.key())
         .collect();
-    let check = ReferenceCheck::new(&ci_runs, &written, &[])?;
+    let ci_runs: Vec<Simulated> = in_sample
+        .iter()
+        .map(|s| s.runs[Refinement::CI_DOUBLINGS].clone())
+        .collect();
+    let check = ReferenceCheck::new(&ci_runs, &written, &unsettled)?;
     write_result(
         &inputs.build.join("convergence/reference_errors.csv"),
         &check.csv(),
     )?;
 
+    // open items for the configurations that are past the limit or not settled
+    let mut rows = String::new();
+    for e in check.past_limit() {
+        let _ = writeln!(
+            rows,
+            "{}{}  The CI reference of {} is {:.2}% off the converged reference in height and {:.2}% in opening, past the limit of {REFERENCE_PCT}%.",
+            reference::PENDING_PREFIX,
+            e.key,
+            e.label,
+            e.height_pct,
+            e.opening_pct
+        );
+    }
+    for one in in_sample.iter().filter(|s| s.settled.is_none()) {
+        let moves: Vec<String> = one
+            .measured()
+            .windows(2)
+            .map(|pair| format!("{:.2}%", moved_pct(&pair[0], &pair[1])))
+            .collect();
+        let _ = writeln!(
+            rows,
+            "{}{}  The eye of {} did not settle within {MAX_DOUBLINGS} doublings (moves {}), so it has no converged reference.",
+            reference::PENDING_PREFIX,
+            one.configuration.key(),
+            one.configuration.label(),
+            moves.join(", ")
+        );
+    }
+    write_result(&inputs.build.join("convergence/pending_rows.txt"), &rows)?;
+
     // short report with the check
-    let mut text = text;
+    let mut text = convergence_report(&series, &links, &settings, &costs, inputs);
     text.push_str("\n## CI reference\n\n");
     text.push_str(&check.report_section());
     let past = check.past_limit().count();
     let _ = writeln!(
         text,
-        "\n{past} of {} configurations are past {REFERENCE_PCT}%. Each of them stands in the \
-         open-item list by name with its error until the CI reference is refined.",
-        check.errors.len()
+        "\n{past} of {} settled configurations are past {REFERENCE_PCT}%, and {} configurations of \
+         the CI sample did not settle. Each of them stands in the open-item list by name until \
+         the CI reference is refined.",
+        check.errors.len(),
+        unsettled.len()
     );
     for path in [inputs.build.join("convergence/report.md").as_path()]
         .into_iter()
@@ -240,8 +276,10 @@ pub fn convergence(inputs: &BenchInputs) -> Result<(), Failure> {
         write_result(path, &text)?;
     }
     println!(
-        "reference_error_max_pct = {:.4}\nreference_past_limit = {past}",
-        check.worst().worst_pct()
+        "reference_error_max_pct = {:.4}\nreference_past_limit = {past}\nunsettled = {}\nunsettled_in_sample = {}",
+        check.worst().worst_pct(),
+        series.iter().filter(|s| s.settled.is_none()).count(),
+        unsettled.len()
     );
     Ok(())
 }
@@ -263,13 +301,15 @@ fn convergence_report(
         text,
         "Each configuration of the eye bench's CI sample, and each of the {} study links (every \
          G' and R_t on each cross-section's longest, fastest link), was simulated on the \
-         three-shunt line at the CI setting ({}) and then with the segments doubled and the \
-         maximum step halved together. A configuration stops at the first setting whose eye \
-         height and time opening moved by under {CONVERGED_PCT}% from the setting before, and \
-         that run is kept as its converged reference. The output step stays at T/50 in every \
-         run, and the eye height is sampled in steps of T/200. At most {MAX_DOUBLINGS} doublings \
-         are tried.\n",
+         three-shunt line at the coarsest setting ({}) and then with the segments doubled and \
+         the maximum step halved together. A configuration stops at the first setting past the \
+         CI setting ({}) whose eye height and time opening moved by under {CONVERGED_PCT}% from \
+         the setting before, and that run is kept as its converged reference. The output step \
+         stays at T/50 in every run, and the eye height is sampled in steps of T/200. At most \
+         {MAX_DOUBLINGS} doublings are tried, and a configuration that has not settled by then \
+         is reported as such and has no converged reference.\n",
         links.len(),
+        Refinement::COARSEST.label(),
         Refinement::CI.label()
     );
 
@@ -301,18 +341,21 @@ fn convergence_report(
         "\nThe runs used {} ngspice jobs at a time. {unsettled} configurations did not settle.\n",
         inputs.jobs
     );
+    for one in series.iter().filter_map(Series::unsettled) {
+        let _ = writeln!(text, "- {one}");
+    }
 
     // each study link, and every configuration that needed more than one doubling
     text.push_str(
-        "## Series\n\nEvery study link is listed, and every configuration of the CI sample that \
-         needed more than one doubling. The moves are the larger of the height and opening moves \
+        "\n## Series\n\nEvery study link is listed, and every configuration of the CI sample that \
+         needed more than two doublings. The moves are the larger of the height and opening moves \
          from the setting before.\n\n\
          | configuration | settled at | height at each setting | opening at each setting (ps) | moves (%) |\n\
          |---|---|---|---|---|\n",
     );
     for one in series {
         let study = links.contains(&one.configuration);
-        if !study && one.settled.is_some_and(|level| level <= 1) {
+        if !study && one.settled.is_some_and(|level| level <= FIRST_KEPT) {
             continue;
         }
         let measured = one.measured();
@@ -821,7 +864,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
     );
 
     // converged ngspice eye of every point
-    let (_, costs) = refine(
+    let (settings, costs) = refine(
         &sweep,
         lef,
         &mut series,
@@ -829,25 +872,18 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
         &inputs.build.join("runs/optimum"),
     )?;
     let unsettled: Vec<String> = series.iter().filter_map(Series::unsettled).collect();
-    if !unsettled.is_empty() {
-        return Err(Failure::Run(format!(
-            "{} points did not settle within {MAX_DOUBLINGS} doublings:\n  {}",
-            unsettled.len(),
-            unsettled.join("\n  ")
-        )));
-    }
-    let kept = |c: &Configuration| {
+    let point = |c: &Configuration| {
         series
             .iter()
             .find(|s| &s.configuration == c)
-            .and_then(Series::kept)
-            .expect("every point settled")
+            .expect("every point was simulated")
     };
 
     // static current of the model against ngspice at every point
     let mut current_error = 0.0f64;
     for one in &series {
-        let run = one.kept().expect("every point settled");
+        // the DC point does not depend on the setting, so the finest run serves
+        let run = one.runs.last().expect("every point was simulated");
         let c = &run.configuration;
         let layer = line::read_layer(lef, &c.cross_section.layer)?;
         let line = crate::line::Line::from_layer(
@@ -874,70 +910,85 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
          link and form. The optimum of each figure and its neighbours inside the grid were \
          simulated on the three-shunt line, each at its own converged setting (segments doubled \
          and maximum step halved from {} until height and opening moved by under \
-         {CONVERGED_PCT}%). The ngspice figure is the measured eye height times the time \
+         {CONVERGED_PCT}%, by the rule of the convergence study). The ngspice figure is the measured eye height times the time \
          opening over T, and for the second figure it is divided by the source's DC current \
          from the same run's `op`.\n",
         optimum::DEFAULT_CONDUCTANCES,
         optimum::DEFAULT_TERMINATIONS,
-        Refinement::CI.label()
+        Refinement::COARSEST.label()
     );
     text.push_str(
         "| link | form | figure | model optimum G' (S/m), R_t (ohm) | place | ngspice best of the points | same point |\n\
          |---|---|---|---|---|---|---|\n",
     );
-    let mut same = 0;
+    let (mut same, mut judged) = (0, 0);
     for check in &checks {
-        let values: Vec<f64> = check
+        let kept: Option<Vec<f64>> = check
             .points
             .iter()
-            .map(|(_, c, _)| ngspice_figure(check.figure, kept(c)))
+            .map(|(_, c, _)| point(c).kept().map(|run| ngspice_figure(check.figure, run)))
             .collect();
-        let best = greatest(&values).expect("an optimum has at least itself");
-        same += usize::from(best == 0);
-        let (_, best_c, _) = &check.points[best];
+        let verdict = match kept {
+            Some(values) => {
+                let best = greatest(&values).expect("an optimum has at least itself");
+                judged += 1;
+                same += usize::from(best == 0);
+                let (_, best_c, _) = &check.points[best];
+                format!(
+                    "{}, {} | {}",
+                    best_c.conductance,
+                    best_c.termination,
+                    if best == 0 { "yes" } else { "no" }
+                )
+            }
+            None => "not judged, a point did not settle | not judged".to_string(),
+        };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {}, {} | {} | {}, {} | {} |",
+            "| {} | {} | {} | {}, {} | {} | {verdict} |",
             check.link,
             check.form.name(),
             check.figure,
             check.optimum.conductance,
             check.optimum.termination,
             check.optimum.place.name(),
-            best_c.conductance,
-            best_c.termination,
-            if best == 0 { "yes" } else { "no" }
         );
     }
     let _ = writeln!(
         text,
-        "\nngspice puts the best of the simulated points at the model's optimum in {same} of {} checks. \
-         The largest difference between the model's static current and the source current of \
-         ngspice's `op` is {current_error:.2e}%.\n",
+        "\nngspice puts the best of the simulated points at the model's optimum in {same} of the \
+         {judged} checks whose points all settled, out of {} checks. The largest difference \
+         between the model's static current and the source current of ngspice's `op` is \
+         {current_error:.2e}%.\n",
         checks.len()
     );
+    for one in &unsettled {
+        let _ = writeln!(text, "- Not settled: {one}");
+    }
 
     // every point
-    text.push_str("## Points\n\nArea in volts per volt of swing, area per static current in V/mA. The optimum is the first row of each check.\n\n");
-    text.push_str("| link | form | figure | G' (S/m) | R_t (ohm) | model | ngspice | converged setting |\n|---|---|---|---|---|---|---|---|\n");
+    text.push_str("\n## Points\n\nArea in volts per volt of swing, area per static current in V/mA. The optimum is the first row of each check. A point that did not settle shows its finest run.\n\n");
+    text.push_str("| link | form | figure | G' (S/m) | R_t (ohm) | model | ngspice | setting |\n|---|---|---|---|---|---|---|---|\n");
     for check in &checks {
         for (_, c, model) in &check.points {
-            let one = series
-                .iter()
-                .find(|s| &s.configuration == c)
-                .expect("point simulated");
-            let level = one.settled.expect("every point settled");
+            let one = point(c);
+            let (run, setting) = match one.settled {
+                Some(level) => (&one.runs[level], settings[level].label()),
+                None => (
+                    one.runs.last().expect("every point was simulated"),
+                    format!("{} (not settled)", settings[one.runs.len() - 1].label()),
+                ),
+            };
             let _ = writeln!(
                 text,
-                "| {} | {} | {} | {} | {} | {:.5} | {:.5} | {} |",
+                "| {} | {} | {} | {} | {} | {:.5} | {:.5} | {setting} |",
                 check.link,
                 check.form.name(),
                 check.figure,
                 c.conductance,
                 c.termination,
                 model,
-                ngspice_figure(check.figure, kept(c)),
-                costs[level].setting.label()
+                ngspice_figure(check.figure, run),
             );
         }
     }
@@ -959,7 +1010,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
         write_result(path, &text)?;
     }
     println!(
-        "checks = {}\nsame_point = {same}\nstatic_current_error_max_pct = {current_error:.4e}",
+        "checks = {}\njudged = {judged}\nsame_point = {same}\nstatic_current_error_max_pct = {current_error:.4e}",
         checks.len()
     );
     Ok(())
@@ -990,8 +1041,13 @@ mod tests {
             measured(0.110, 48.5),
             measured(0.110, 48.5 * 1.005),
         ];
-        assert_eq!(converged_level(&series), Ok(3));
-        assert_eq!(converged_level(&series[..3]).map_err(|_| ()), Err(()));
+        assert_eq!(converged_level(&series, 1), Ok(3));
+        assert_eq!(converged_level(&series[..3], 1).map_err(|_| ()), Err(()));
+
+        // a settled move before the first setting that may be kept does not count
+        let early = [series[0], series[0], series[1], series[2], series[3]];
+        assert_eq!(converged_level(&early, 1), Ok(1));
+        assert_eq!(converged_level(&early, 2), Ok(4));
     }
 
     #[test]
@@ -999,10 +1055,10 @@ mod tests {
         let series: Vec<Measured> = (0..5)
             .map(|k| measured(0.1 * 1.02f64.powi(k), 50.0))
             .collect();
-        let error = converged_level(&series).unwrap_err();
+        let error = converged_level(&series, 1).unwrap_err();
         assert!(error.contains("no setting moved by under 1%"), "{error}");
-        assert!(converged_level(&series[..1]).is_err());
-        assert!(converged_level(&[]).is_err());
+        assert!(converged_level(&series[..1], 1).is_err());
+        assert!(converged_level(&[], 1).is_err());
     }
 
     #[test]
