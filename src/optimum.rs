@@ -233,32 +233,24 @@ impl Grid {
 
     /// In-grid neighbours of a point: G' down, G' up, R_t down, R_t up.
     pub fn neighbours(&self, point: Point) -> Vec<Point> {
-        let mut around = Vec::new();
-        if point.conductance > 0 {
-            around.push(Point {
-                conductance: point.conductance - 1,
-                ..point
-            });
-        }
-        if point.conductance + 1 < self.conductances.len() {
-            around.push(Point {
-                conductance: point.conductance + 1,
-                ..point
-            });
-        }
-        if point.termination > 0 {
-            around.push(Point {
-                termination: point.termination - 1,
-                ..point
-            });
-        }
-        if point.termination + 1 < self.terminations.len() {
-            around.push(Point {
-                termination: point.termination + 1,
-                ..point
-            });
-        }
-        around
+        let (g, r) = (point.conductance, point.termination);
+        [
+            (g.checked_sub(1), Some(r)),
+            (Some(g + 1), Some(r)),
+            (Some(g), r.checked_sub(1)),
+            (Some(g), Some(r + 1)),
+        ]
+        .into_iter()
+        .filter_map(|(g, r)| {
+            Some(Point {
+                conductance: g?,
+                termination: r?,
+            })
+        })
+        .filter(|p| {
+            p.conductance < self.conductances.len() && p.termination < self.terminations.len()
+        })
+        .collect()
     }
 }
 

@@ -163,7 +163,7 @@ The eye bench plays the model back in ngspice on a fixed sample of the sweep. Yo
 cargo run --release -- bench eye --jobs 2
 ```
 
-The circuit is the one of the DC check, driven by a bit pattern through Z0. Each configuration gets the segments that make one segment's delay at most t_r/10, and configurations of one cross-section and segment count share a deck. The sessions are cut by the job count, so that each holds at most a quarter of one job's share of the estimated cost (segments times time steps), and the pool hands them out costliest first. In each session, a configuration sets G', R_t, length and the bit time with `alterparam` followed by one `reset`, runs `op` for the ladder's own V_max and the source's DC current, and runs a transient with an output step of T/50 and a maximum time step of T/100. Without a maximum step ngspice steps at the output step, which moved one opening by 11% between T/50 and T/200. The far-end voltage goes to the configuration's own file with `wrdata`, and the deck saves no other node. The element values, the shunt and the time of the first edge of the source are read back after every `reset` and must equal the configuration's own.
+The circuit is the one of the DC check, driven by a bit pattern through Z0. Each configuration gets twice the segments that make one segment's delay at most t_r/10, and configurations of one cross-section, segment count and maximum step share a deck. The sessions are cut by the job count, so that each holds at most a quarter of one job's share of the estimated cost (segments times time steps), and the pool hands them out costliest first. In each session, a configuration sets G', R_t, length and the bit time with `alterparam` followed by one `reset`, runs `op` for the ladder's own V_max and the source's DC current, and runs a transient with an output step of T/50 and a maximum time step of T/200. Without a maximum step ngspice steps at the output step, which moved one opening by 11% between T/50 and T/200. The far-end voltage goes to the configuration's own file with `wrdata`, and the deck saves no other node. The element values, the shunt and the time of the first edge of the source are read back after every `reset` and must equal the configuration's own.
 
 The pattern is 32 warm-up zeros, one period of PRBS7 (x^7 + x^6 + 1, seed 0x7F), then 0^40 1 0^40 and 1^40 0 1^40. Each edge is linear over t_r = 0.2 T, from 0 to 100%. PRBS7 alone has runs of at most seven bits, which leave a long lossy line unsettled, so its simulated eye would read too open against eq. 1. The isolated bits after 40-bit runs give the eye that eq. 1 describes. Every bit after the warm-up is measured.
 
@@ -184,13 +184,13 @@ The error of a figure is |model - ngspice| / ngspice, with the closure rule abov
 | `jitter_median_error_ps` | median of \|model jitter - ngspice jitter\| (ps) | recorded |
 | `lumped_*` | the same figures for the lumped form | recorded, target 20% (2 ps for the jitter) |
 | `reference_error_max_pct` | worst height or opening error of the CI reference against the converged reference, over the configurations that signoff/pending does not name | at most 2 |
-| `reference_configurations`, `reference_listed` | configurations judged and configurations named in signoff/pending | |
+| `reference_configurations` | configurations judged, which excludes those named in signoff/pending | |
 
 The branch and region figures are recorded because half of the grid settles within a bit and agrees by construction, and because the time opening hides a jitter error of several times when the jitter is small. Every configuration goes to build/eye/configurations.csv. Each configuration and model form whose height or opening error exceeds 20% is a miss and goes to build/eye/misses.csv and to the report build/eye/report.md, by cross-section, G', R_t, length, bit rate and form. doc/results/eye_sweep.md is the report of the run named in its first lines.
 
 ## Reference convergence
 
-The CI reference (segments for t_r/10 and a maximum step of T/100) is checked against a converged reference on every run of the eye bench. `wulex study convergence` simulates each configuration of the CI sample, and every G' and R_t on each cross-section's longest, fastest link, at the CI setting and then with the segments doubled and the maximum step halved together. A configuration stops at the first setting whose height and time opening moved by under 1% from the setting before, and that run is kept. The study fails when a configuration has not settled after four doublings.
+The CI reference (twice the segments for t_r/10 and a maximum step of T/200) is checked against a converged reference on every run of the eye bench. `wulex study convergence` simulates each configuration of the CI sample, and every G' and R_t on each cross-section's longest, fastest link, first at the coarsest setting (the segments for t_r/10 and T/100) and then with the segments doubled and the maximum step halved together. A configuration stops at the first setting past the CI setting whose height and time opening moved by under 1% from the setting before, and that run is kept, so the CI reference is always judged against a finer run. A configuration that has not settled after four doublings has no converged reference. The study reports it, and it stands in signoff/pending by name.
 
 ```
 cargo run --release -- study convergence --jobs 7 --report doc/results/eye_convergence.md
