@@ -732,7 +732,7 @@ fn eye_report(
 ) -> String {
     let [published, lumped] = figures;
     let mut text = String::from("# Eye sweep\n\n");
-    let _ = writeln!(text, "{}", report::run_line("eye", &inputs.command));
+    let _ = writeln!(text, "{}", report::run_line("bench eye", &inputs.command));
     let _ = writeln!(
         text,
         "The CI sample of the eye sweep case file was simulated in ngspice with the PRBS7 pattern \

@@ -199,11 +199,12 @@ fn ladder_report(
     command: &str,
 ) -> String {
     let mut text = String::from("# Ladder DC check\n\n");
-    let _ = writeln!(text, "{}", report::run_line("ladder", command));
+    let _ = writeln!(text, "{}", report::run_line("bench ladder", command));
     let _ = writeln!(
         text,
-        "Each DC point of the eye sweep grid is simulated with `op` on the three-shunt ladder and \
-         compared with the V_max formula. The specification's limit is 1%.\n"
+        "Each DC point of the eye sweep grid is simulated with `op` on the three-shunt ladder, in \
+         one ngspice session per cross-section, and compared with the V_max formula. The \
+         specification's limit is 1%.\n"
     );
     text.push_str("| figure | value | configuration |\n|---|---|---|\n");
     let _ = writeln!(text, "| DC points | {} | |", compared.len());

@@ -305,9 +305,10 @@ fn convergence_report(
          the maximum step halved together. A configuration stops at the first setting past the \
          CI setting ({}) whose eye height and time opening moved by under {CONVERGED_PCT}% from \
          the setting before, and that run is kept as its converged reference. The output step \
-         stays at T/50 in every run, and the eye height is sampled in steps of T/200. At most \
-         {MAX_DOUBLINGS} doublings are tried, and a configuration that has not settled by then \
-         is reported as such and has no converged reference.\n",
+         stays at T/50 in every run, and the eye height is sampled in steps of T/200. An eye \
+         that is closed at two settings does not move between them, whatever its opening. At \
+         most {MAX_DOUBLINGS} doublings are tried, and a configuration that has not settled by \
+         then is reported as such and has no converged reference.\n",
         links.len(),
         Refinement::COARSEST.label(),
         Refinement::CI.label()
