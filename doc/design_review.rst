@@ -71,12 +71,12 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Convergence shown only at G' >= 3 S/m, where the eye is 99% of V_max, says nothing about the links that move. At G' = 0.5 S/m and R_t = 400 ohm on 20 mm of TopMetal1 at 20 Gb/s, T/50 to T/200 moves the opening from 0.856 to 0.771 of T, while doubling the segments moves it 0.4%, because without a maximum step ngspice steps at the output step.
      - high
      - The transient has a maximum step apart from its output step. The segments are doubled and the step halved together, on every G' and R_t of each cross-section's longest, fastest link.
-     - The convergence study (doc/results/eye_convergence.md, run named there) refines each study link and each CI configuration until its height and opening move by under 1%. The unit tests ``series_settles_at_the_known_doubling`` and ``series_that_never_settles_fails`` in src/bench/study.rs hold the rule.
+     - The convergence study (doc/results/eye_convergence.md, run named there) refines each study link and each CI configuration from the segments for t_r/10 at T/100 until its height and opening move by under 1%. 171 of 176 configurations settled, and the 5 that did not are listed there. The unit tests ``series_settles_at_the_known_doubling`` and ``series_that_never_settles_fails`` in src/bench/study.rs hold the rule.
    * - E2
      - A converged reference costs about 24 times the CI run, so the TopMetal1 session alone would take about 32 minutes, and the session split by cross-section idles one core for half the run.
      - high
      - The converged reference is a study. The CI reference's error against it is measured at every CI configuration and held within 2%, a tenth of the 20% gate. CI sessions are cut by job count.
-     - The eye bench reads tests/cases/eye_reference.csv and prints ``reference_error_max_pct``, judged by the spec row ``reference_error_max`` over the configurations that the open-item list does not name. Unit tests in src/bench/reference.rs hold the check just past 2%, in both orders and with missing or garbled input. ``sessions_follow_the_job_count`` in src/bench/eye.rs holds the session plan.
+     - The CI reference runs twice the segments for t_r/10 at T/200. The eye bench reads tests/cases/eye_reference.csv and prints ``reference_error_max_pct``, judged by the spec row ``reference_error_max`` over the configurations that the open-item list does not name. In the convergence study 9 of 119 settled CI configurations were past 2% (2.0% to 3.4% in height) and one did not settle, and these ten stand in signoff/pending by name. Unit tests in src/bench/reference.rs hold the check just past 2%, in both orders and with missing or garbled input. ``sessions_follow_the_job_count`` in src/bench/eye.rs holds the session plan.
    * - E3
      - The default link's best eye area is in the grid corner at G' = 0 and the largest R_t, so two of four neighbours do not exist and no trade-off is tested.
      - medium

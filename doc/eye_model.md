@@ -196,7 +196,9 @@ The CI reference (twice the segments for t_r/10 and a maximum step of T/200) is 
 cargo run --release -- study convergence --jobs 7 --report doc/results/eye_convergence.md
 ```
 
-The study writes the kept run of each CI configuration to tests/cases/eye_reference.csv with its setting, and the eye bench compares its own run of each configuration with it. The CI reference must be within 2% of the converged one in height and opening at each configuration, a tenth of the 20% gate, so that a reference error cannot decide a miss. A configuration past 2% stands in signoff/pending by name (`eye_reference:` and the configuration's key) with its error, and the bench leaves out only the configurations named there. Any other configuration past 2% fails the spec row `reference_error_max`. doc/results/eye_convergence.md gives the series of each configuration that needed more than one doubling and the cost of each setting, for the run named in it.
+The study writes the kept run of each CI configuration to tests/cases/eye_reference.csv with its setting, and the eye bench compares its own run of each configuration with it. The CI reference must be within 2% of the converged one in height and opening at each configuration, a tenth of the 20% gate, so that a reference error cannot decide a miss. A configuration past 2% stands in signoff/pending by name (`eye_reference:` and the configuration's key) with its error, and the bench leaves out only the configurations named there. Any other configuration past 2% fails the spec row `reference_error_max`. doc/results/eye_convergence.md gives the series of every study link and of each CI configuration that needed more than two doublings, and the cost of each setting, for the run named in it.
+
+In that run, 119 of the 120 CI configurations settled, 101 of them at 4x segments and T/400. The CI reference was past 2% at 9 of them, all on 1.64 um TopMetal1 at G' = 0 and R_t = 400 ohm over 15 to 22.5 mm, with height errors of 2.0% to 3.4%. The tenth, 20 mm of TopMetal1 at G' = 0.5 S/m, R_t = 400 ohm and 20 Gb/s, had not settled after four doublings. These ten stand in signoff/pending. Five of the 60 study links did not settle, that configuration among them, all at G' of at most 0.5 S/m on 20 mm at 20 Gb/s. Note that on such links the height grows with every doubling and each move is only about half the one before, so a kept run can still lie about as far from the limit as its last move. The lumped ladder spreads the wavefront over a time that shrinks slowly with the segment count, and a 10 ps edge on a line with a 134 ps flight time is sensitive to it.
 
 ## Limits of the model
 
