@@ -22,7 +22,7 @@ C' describes an isolated line over substrate. Coupling to neighbouring wires is 
 
 ## Inserted conductance
 
-The conductance is inserted as three lumped shunts of G'l/3 at l/4, l/2 and 3l/4, as in Figs. 3 and 6 of the paper. This is the circuit that the V_max formula describes exactly, and it is the shunt count that the model assumes. If your layout spreads the conductance along the line, V_max moves, and the paper's statement that it hardly changes does not hold at high G'. For 4 S/m over 20 mm of 1.64 um TopMetal1 into 400 ohm, the three-shunt ladder gives V_max = 15.2 mV per volt, while the same conductance split into 160 equal shunts gives 8.7 mV per volt. The three-shunt figure is therefore about 75% high for that link. With G' = 0 the shunt count has no effect.
+The conductance is inserted as three lumped shunts of G'l/3 at l/4, l/2 and 3l/4, as in Figs. 3 and 6 of the paper. This is the circuit that the V_max formula describes exactly, and it is the shunt count that the model assumes. If your layout spreads the conductance along the line, V_max moves, and the paper's statement that it hardly changes does not hold at high G'. For 4 S/m over 20 mm of 1.64 um TopMetal1 into 400 ohm, the three-shunt ladder gives V_max = 15.2 mV per volt, while the same conductance split into 160 equal shunts gives 8.7 mV per volt. The three-shunt figure is therefore about 75% high for that link. With G' = 0 the shunt count has no effect. The section "Distributed shunts" below gives where the eye moves.
 
 ## Model steps
 
@@ -199,6 +199,25 @@ cargo run --release -- study convergence --jobs 7 --report doc/results/eye_conve
 The study writes the kept run of each CI configuration to tests/cases/eye_reference.csv with its setting, and the eye bench compares its own run of each configuration with it. The CI reference must be within 2% of the converged one in height and opening at each configuration, a tenth of the 20% gate, so that a reference error cannot decide a miss. A configuration past 2% stands in signoff/pending by name (`eye_reference:` and the configuration's key) with its error, and the bench leaves out only the configurations named there. Any other configuration past 2% fails the spec row `reference_error_max`. doc/results/eye_convergence.md gives the series of every study link and of each CI configuration that needed more than two doublings, and the cost of each setting, for the run named in it.
 
 In that run, 119 of the 120 CI configurations settled, 101 of them at 4x segments and T/400. The CI reference was past 2% at 9 of them, all on 1.64 um TopMetal1 at G' = 0 and R_t = 400 ohm over 15 to 22.5 mm, with height errors of 2.0% to 3.4%. The tenth, 20 mm of TopMetal1 at G' = 0.5 S/m, R_t = 400 ohm and 20 Gb/s, had not settled after four doublings. These ten stand in signoff/pending. Five of the 60 study links did not settle, that configuration among them, all at G' of at most 0.5 S/m on 20 mm at 20 Gb/s. Note that on such links the height grows with every doubling and each move is only about half the one before, so a kept run can still lie about as far from the limit as its last move. The lumped ladder spreads the wavefront over a time that shrinks slowly with the segment count, and a 10 ps edge on a line with a 134 ps flight time is sensitive to it.
+
+## Distributed shunts
+
+The model and its check both use three lumped shunts. `wulex study distributed` shows what changes when your layout spreads the conductance along the line instead. It simulates every configuration of the eye sweep grid with G' > 0 at the CI setting twice, once on the three-shunt line and once with G'l/(4 N_s) at the far node of every segment, and compares both model forms with both circuits.
+
+```
+cargo run --release -- study distributed --jobs 8 --report doc/results/distributed_shunt.md
+```
+
+In the run named in doc/results/distributed_shunt.md, V_max moved by more than 1% at 557 of the 1000 configurations, and by up to 78% (4 S/m over 20 mm). The height or opening moved by more than 20% at 126 of them, all at G' of at least 2 S/m over 15 mm or more.
+
+| model form | circuit | median height error (%) | median opening error (%) | misses |
+|---|---|---|---|---|
+| published | three shunts | 0.10 | 0.02 | 159 |
+| published | spread shunts | 2.29 | 0.02 | 124 |
+| lumped | three shunts | 0.00 | 0.01 | 36 |
+| lumped | spread shunts | 2.75 | 0.00 | 152 |
+
+On the circuit that it describes, the lumped form misses at 36 configurations against 159 for the published form. On a line with spread shunts neither form holds, because V_max itself is off, so a long line with high spread G' needs a model of its own.
 
 ## Limits of the model
 
