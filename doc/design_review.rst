@@ -31,7 +31,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - With the three lumped shunts in the deck, the DC check compares the V_max formula with its own circuit. For 4 S/m over 20 mm of TopMetal1 spread over 160 segments, the formula reads 76% above ngspice, and 135 of 300 DC points differ by more than 1%.
      - high
      - The link keeps the paper's three shunts, which the formula describes, and the user guide states the shunt count ("Eye model", Inserted conductance). The DC gate checks the implementation of eq. 6 to 8. A distributed-shunt study lists where the formula and the eye move.
-     - The ladder bench checks eq. 6 to 8 on the three-shunt circuit, and the planted fault ``vmax_without_g`` must fail ``spec:vmax_dc``. The unit test ``shunt_count_matters_only_with_conductance`` holds the effect of the count. The distributed-shunt study is not built yet (pending row ``unbuilt:distributed_shunt``).
+     - The ladder bench checks eq. 6 to 8 on the three-shunt circuit, and the planted fault ``vmax_without_g`` must fail ``spec:vmax_dc``. The unit test ``shunt_count_matters_only_with_conductance`` holds the effect of the count. The distributed-shunt study (doc/results/distributed_shunt.md, run named there) spreads G' over every segment of the grid's 1000 links with G' > 0. V_max moved by more than 1% at 557 of them and by up to 78%, and the eye moved by more than 20% at 126.
    * - 5
      - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
      - medium
