@@ -267,7 +267,7 @@ impl ReferenceCheck {
             .collect();
         let mut text = format!(
             "The CI reference was compared at each configuration with its converged run ({}). \
-             Its worst error over the configurations not listed as open is {:.2}% ({}), against \
+             Its worst error over the configurations not listed as open is {:.3}% ({}), against \
              a limit of {REFERENCE_PCT}%.\n",
             settings.join(", "),
             worst.worst_pct(),

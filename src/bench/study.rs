@@ -428,14 +428,14 @@ pub fn distributed(inputs: &BenchInputs) -> Result<(), Failure> {
         &inputs.build.join("distributed/configurations.csv"),
         &distributed_csv(&compared),
     )?;
-    let text = distributed_report(&compared, &costs, inputs);
+    let summary = DistributedSummary::new(&compared)?;
+    let text = distributed_report(&compared, &summary, &costs, inputs);
     for path in [inputs.build.join("distributed/report.md").as_path()]
         .into_iter()
         .chain(inputs.report.as_deref())
     {
         write_result(path, &text)?;
     }
-    let summary = DistributedSummary::new(&compared);
     print!("{}", summary.lines());
     Ok(())
 }
@@ -512,8 +512,12 @@ pub struct DistributedSummary {
 }
 
 impl DistributedSummary {
-    pub fn new(pairs: &[CircuitPair]) -> DistributedSummary {
-        let median = |values: Vec<f64>| crate::measure::median(&values).unwrap_or(f64::NAN);
+    /// Fails on an empty study, whose medians can't be taken.
+    pub fn new(pairs: &[CircuitPair]) -> Result<DistributedSummary, Failure> {
+        let median = |values: Vec<f64>| {
+            crate::measure::median(&values)
+                .map_err(|e| Failure::Run(format!("distributed-shunt study: {e}")))
+        };
         let mut medians = Vec::new();
         let mut misses = Vec::new();
         for form in ShuntForm::ALL {
@@ -532,13 +536,13 @@ impl DistributedSummary {
                             .iter()
                             .map(|p| pick(p).height_error_pct(form))
                             .collect(),
-                    ),
+                    )?,
                     median(
                         pairs
                             .iter()
                             .map(|p| pick(p).opening_error_pct(form))
                             .collect(),
-                    ),
+                    )?,
                 ));
                 misses.push((
                     form,
@@ -550,7 +554,7 @@ impl DistributedSummary {
                 ));
             }
         }
-        DistributedSummary {
+        Ok(DistributedSummary {
             configurations: pairs.len(),
             vmax_moved: pairs
                 .iter()
@@ -569,7 +573,7 @@ impl DistributedSummary {
                 .count(),
             medians,
             misses,
-        }
+        })
     }
 
     pub fn lines(&self) -> String {
@@ -624,10 +628,10 @@ fn distributed_csv(pairs: &[CircuitPair]) -> String {
 
 fn distributed_report(
     pairs: &[CircuitPair],
+    summary: &DistributedSummary,
     costs: &[(&str, f64, f64)],
     inputs: &BenchInputs,
 ) -> String {
-    let summary = DistributedSummary::new(pairs);
     let mut text = String::from("# Distributed shunts\n\n");
     let _ = writeln!(
         text,
@@ -1060,6 +1064,12 @@ mod tests {
         assert!(error.contains("no setting moved by under 1%"), "{error}");
         assert!(converged_level(&series[..1], 1).is_err());
         assert!(converged_level(&[], 1).is_err());
+    }
+
+    #[test]
+    fn empty_study_fails() {
+        assert!(DistributedSummary::new(&[]).is_err());
+        assert!(compare_circuits(&[], &[]).unwrap().is_empty());
     }
 
     #[test]

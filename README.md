@@ -43,7 +43,7 @@ The eye bench simulates a fixed sample of the eye sweep with a PRBS7 pattern and
 cargo run --release -- bench eye --jobs 2
 ```
 
-Three studies are run by hand, not in CI, and each writes its report with `--report`. The convergence study refines each configuration's ngspice run until it settles and rewrites tests/cases/eye_reference.csv. The distributed-shunt study spreads G' over every segment of the grid's links, and the optimum study simulates the optima of `wulex optimum` with their neighbours.
+Three studies are not part of CI. Each is started with the commands below and writes its report with `--report`. The convergence study refines each configuration's ngspice run until it settles and rewrites tests/cases/eye_reference.csv. The distributed-shunt study spreads G' over every segment of the grid's links, and the optimum study simulates the optima of `wulex optimum` with their neighbours.
 
 ```
 cargo run --release -- study convergence --report doc/results/eye_convergence.md
