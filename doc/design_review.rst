@@ -81,12 +81,12 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - The default link's best eye area is in the grid corner at G' = 0 and the largest R_t, so two of four neighbours do not exist and no trade-off is tested.
      - medium
      - Edge and corner optima are reported as such and only in-grid neighbours are simulated. The trade-off is checked on 20 mm of 1.64 um TopMetal1 at 10 and 20 Gb/s.
-     - Unit tests of src/optimum.rs (peaks in both orders, edge and corner, empty and one-point grids), and the optimum study (doc/results/optimum.md, run named there).
+     - Unit tests of src/optimum.rs (peaks in both orders, edge and corner, empty and one-point grids), and the optimum study (doc/results/optimum.md, run named there). The lumped form's eye-area optima lie on the R_t = 400 ohm edge and are reported as such. In all eight checks ngspice put the best point one step of G' below the model's optimum.
    * - E4
      - Eye area per static current with V_max/R_t ignores the current of the shunts. On the default link the source draws 6.04 mA per volt at G' = 1 S/m against V_max/R_t of 3.45 mA, and the figure reads almost the same for every G'.
      - medium
      - The static current is the source's DC current from the ladder solution.
-     - Unit tests of ``source_current`` in src/ladder.rs at G' = 0 and at the hand-worked point, and the optimum study, which compares it with the source current of ngspice's ``op`` at every simulated point.
+     - Unit tests of ``source_current`` in src/ladder.rs at G' = 0 and at the hand-worked point, and the optimum study, which compares it with the source current of ngspice's ``op`` at every simulated point (within 2.1e-10%).
    * - E5
      - A 5% check of the lumped V_r against "the first arrival" has no read time. At t_tof + t_r the lumped V_r is 4.6% to 6.5% above ngspice on five G' = 3 S/m links, and a later read moves the level by 4%.
      - low

@@ -275,3 +275,12 @@ The table below comes from `wulex optimum --layer TopMetal1 --width 1.64 --lengt
 | 6 mm TopMetal2, 10 Gb/s | published | 0 | 400 | 0.770103 | corner | 0 | 400 | 0.398922 | corner |
 
 With lumped shunts the eye area keeps rising slowly with R_t, by less than 2% from 400 ohm to 1000 ohm at 10 Gb/s, so its optimum stays on the `r_t_max` side for any grid that ends at 1000 ohm or below. The default link very nearly settles within one bit, so inserted conductance only lowers its eye and a higher R_t only raises V_max.
+
+`wulex study optimum` checks the trade-off in ngspice on 20 mm of 1.64 um TopMetal1 at 10 and 20 Gb/s. For both forms and both figures it simulates the model's optimum and its neighbours inside the grid on the three-shunt line, each at its own converged setting, and reports whether ngspice puts the best of them at the same point. It also compares the static current with the source current of each run's `op`.
+
+```
+cargo run --release -- study optimum --jobs 8 --report doc/results/optimum.md
+```
+
+In the run named in doc/results/optimum.md, ngspice put the best of the simulated points at the model's optimum in none of the eight checks. In every check it preferred the neighbour one step of G' (0.25 S/m) lower, at the same R_t, so the true optimum in ngspice may lie lower still. The ngspice eye areas were 1.3 to 5.8 times the model's at these points, because on such long, lossy links eq. 1 closes the eye far more than ngspice does, and most at low G'. The model's static current agreed with ngspice to 2.1e-10%. Use the model's optimum as a starting point for such a link and confirm the choice of G' in ngspice.
+
