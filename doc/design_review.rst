@@ -36,7 +36,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
      - medium
      - Output step T/50, one eye session per cross-section in parallel, a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
-     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 104 s on 2 cores for the run named in doc/results/eye_sweep.md. The drivers and paths benches are not built yet.
+     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 124 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count, for the run named in doc/results/eye_sweep.md. The drivers and paths benches are not built yet.
    * - 6
      - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
      - high

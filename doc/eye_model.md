@@ -83,6 +83,8 @@ The worked link is 20 mm of 1.64 um TopMetal1 with G' = 3 S/m and R_t = 200 ohm 
 
 ngspice reads the far end of this link at 0.0233 V per volt of swing at t_tof + t_r after a single 20 ps edge, once the segments and the maximum step have been doubled together until the level moved by under 1% (152 segments per section at T/800, in the test `lumped_rise_voltage_against_the_first_level` of tests/lumped_rise.rs). The lumped V_r is 3.8% above it and the published V_r is 36% below it. The test holds the lumped form within 15% and fails when the published form comes within 15%, and the planted fault `lumped_shunts_spread`, which puts the spread loss back into the lumped form, must fail it.
 
+Over the eye bench's CI sample, in the run named in doc/results/eye_sweep.md, the lumped form's median errors were 0.64% in height and 0.29% in opening, against 4.50% and 1.33% for the published form, and it missed 20% at 13 configurations against 23. Within the branch T - t_r < 2 t_tof its median height error was 5.1% against 10.6%. In Regions 2 and 3 the two forms agree, because the region set holds links with G' of at most 0.5 S/m.
+
 ## Running wulex eye
 
 You evaluate one link with `wulex eye`. Without options it evaluates the default link below, reading the kit's technology LEF from `$PDK_ROOT`.
