@@ -26,7 +26,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - At G' = 0 a shunt resistor of 3/(G'l) is infinite, and ngspice stops on "unknown parameter" yet can exit 0. An ``alter`` undone by a later ``reset`` makes a run measure one configuration under another's name.
      - high
      - Shunts are ``G`` elements of G'l/3, which accept zero. Every parameter is set with ``alterparam`` and one ``reset`` per configuration, and any ngspice error line fails the run whatever its exit status.
-     - tests/spice_runner.rs reads element values back after ``reset`` for two configurations in both orders, and fails a run that prints "unknown parameter" and exits 0. The ladder bench prints its worst G' = 0 point against R_t/(Z0 + R'l + R_t) as ``zero_conductance_error_pct`` (recorded in the spec row ``vmax_zero_g``) and checks the shunt, termination and segment values that ngspice reads back after each ``reset``. The unit test ``no_conductance_is_a_divider`` in src/ladder.rs holds the formula to the divider. The eye bench reads back the shunt, termination, first segment and time of the first source edge after each ``reset``, and tests/eye_bench.rs runs two eye configurations in both orders and gets the same eye for each.
+     - tests/spice_runner.rs reads element values back after ``reset`` for two configurations in both orders, and fails a run that prints "unknown parameter" and exits 0. The ladder bench prints its worst G' = 0 point against R_t/(Z0 + R'l + R_t) as ``zero_conductance_error_pct`` (recorded in the spec row ``vmax_zero_g``) and checks the shunt, termination and segment values that ngspice reads back after each ``reset``. The unit test ``no_conductance_is_a_divider`` in src/ladder.rs holds the formula to the divider. The eye bench reads back the shunt, termination, first segment and time of the first source edge after each ``reset``, and tests/eye_bench.rs runs two eye configurations of one segment count four times each, alternating, and gets the same eye for each wherever it stands in its session.
    * - 4
      - With the three lumped shunts in the deck, the DC check compares the V_max formula with its own circuit. For 4 S/m over 20 mm of TopMetal1 spread over 160 segments, the formula reads 76% above ngspice, and 135 of 300 DC points differ by more than 1%.
      - high
@@ -35,7 +35,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
    * - 5
      - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
      - medium
-     - Output step T/50, one eye session per cross-section in parallel, a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
+     - Output step T/50, eye sessions cut by the job count (first one session per cross-section, which left one core idle for most of the run), a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
      - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 124 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count, for the run named in doc/results/eye_sweep.md. The drivers and paths benches are not built yet.
    * - 6
      - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
