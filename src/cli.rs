@@ -4,8 +4,8 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use crate::bench;
-use crate::eye::{self, AttenuationFrequency, Link, ShuntForm};
-use crate::line::{self, Line};
+use crate::eye::{self, Link, ShuntForm};
+use crate::line;
 use crate::optimum;
 use crate::pending;
 
@@ -221,44 +221,28 @@ impl Options {
 }
 
 fn eye_command(options: &Options) -> Result<(), Failure> {
-    let layer_name = options.text("layer", "TopMetal2");
-    let width = options.number("width", 2.0)?;
-    let length_mm = options.number("length", 6.0)?;
-    let inductance = options.number("inductance", 0.5)?;
+    let link_options = optimum::LinkOptions::read(options)?;
     let conductance = options.number("conductance", 1.0)?;
     let termination = options.number("termination", 100.0)?;
-    let rate = options.number("rate", 10.0)?;
-    let rise_share = options.number("rise", 0.2)?;
     let swing = options.number("swing", 1.0)?;
-    let at = AttenuationFrequency::parse(&options.text("at", "edge"))?;
-    let form = ShuntForm::parse(&options.text("shunts", "published"))?;
-    if rate <= 0.0 {
-        return Err(Failure::Input(format!(
-            "--rate must be positive, got {rate}"
-        )));
-    }
     if swing <= 0.0 {
         return Err(Failure::Input(format!(
             "--swing must be positive, got {swing}"
         )));
     }
 
-    // line and link
-    let layer = line::read_layer(&options.lef()?, &layer_name)?;
-    let line = Line::from_layer(&layer, width, inductance * 1e-6, conductance)?;
-    let bit_time = 1e-9 / rate;
-    let link = Link::new(
-        line,
-        length_mm * 1e-3,
-        termination,
-        bit_time,
-        rise_share * bit_time,
-    )?;
-    let eye = eye::evaluate(&link, at, form);
-
+    let link = link_options.link(&options.lef()?, conductance, termination)?;
+    let eye = eye::evaluate(&link, link_options.at, link_options.form);
     print!(
         "{}",
-        eye_report(&layer_name, width, &link, form, &eye, swing)
+        eye_report(
+            &link_options.layer,
+            link_options.width_um,
+            &link,
+            link_options.form,
+            &eye,
+            swing
+        )
     );
     Ok(())
 }

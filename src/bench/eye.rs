@@ -10,7 +10,7 @@ use super::{
     clear_folder, cross_section_tag, printed, read_back, segments_per_section, write_result,
     BenchInputs, SECTIONS,
 };
-use crate::cases::{Configuration, Sweep};
+use crate::cases::{Configuration, CrossSection, Sweep};
 use crate::cli::Failure;
 use crate::eye::{self, AttenuationFrequency, Eye, Link, Region, ShuntForm};
 use crate::line::{self, Line};
@@ -324,12 +324,7 @@ pub fn simulate(
             )));
         }
         let tag = cross_section_tag(cross);
-        if !bases.contains_key(&tag) {
-            let layer = line::read_layer(lef, &cross.layer)?;
-            let base = Line::from_layer(&layer, cross.width_um, sweep.inductance(), 0.0)?;
-            bases.insert(tag.clone(), base);
-        }
-        let base = &bases[&tag];
+        let base = &base_line(&mut bases, sweep, lef, cross)?;
         let nseg = refinement.segment_factor * segments_per_section(base, c.length, c.rise_time);
         let steps = stop_time(bits.len(), c.bit_time, base.time_of_flight(c.length)) / c.bit_time
             * refinement.steps_per_bit as f64;
@@ -449,6 +444,23 @@ pub fn simulate(
     })
 }
 
+/// The G' = 0 line of a cross-section, read from the LEF once and kept by its tag.
+fn base_line(
+    bases: &mut BTreeMap<String, Line>,
+    sweep: &Sweep,
+    lef: &Path,
+    cross: &CrossSection,
+) -> Result<Line, Failure> {
+    let tag = cross_section_tag(cross);
+    if let Some(base) = bases.get(&tag) {
+        return Ok(*base);
+    }
+    let layer = line::read_layer(lef, &cross.layer)?;
+    let base = Line::from_layer(&layer, cross.width_um, sweep.inductance(), 0.0)?;
+    bases.insert(tag, base);
+    Ok(base)
+}
+
 /// Both model forms beside each ngspice eye.
 pub fn eye_runs(
     sweep: &Sweep,
@@ -459,13 +471,8 @@ pub fn eye_runs(
     let mut runs = Vec::new();
     for run in simulated {
         let c = &run.configuration;
-        let tag = cross_section_tag(&c.cross_section);
-        if !bases.contains_key(&tag) {
-            let layer = line::read_layer(lef, &c.cross_section.layer)?;
-            let base = Line::from_layer(&layer, c.cross_section.width_um, sweep.inductance(), 0.0)?;
-            bases.insert(tag.clone(), base);
-        }
-        let line = bases[&tag].with_conductance(c.conductance)?;
+        let line =
+            base_line(&mut bases, sweep, lef, &c.cross_section)?.with_conductance(c.conductance)?;
         let link = Link::new(line, c.length, c.termination, c.bit_time, c.rise_time)?;
         runs.push(EyeRun {
             configuration: c.clone(),

@@ -758,28 +758,52 @@ pub const OPTIMUM_LINKS: [(&str, f64, f64, f64); 2] = [
     ("TopMetal1", 1.64, 20.0, 20.0),
 ];
 
+/// Figure whose optimum is checked.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Figure {
+    Area,
+    PerCurrent,
+}
+
+impl Figure {
+    fn name(&self) -> &'static str {
+        match self {
+            Figure::Area => "eye area",
+            Figure::PerCurrent => "area per static current",
+        }
+    }
+
+    /// The model's figure at a grid point.
+    fn model(&self, sample: &optimum::Sample) -> f64 {
+        match self {
+            Figure::Area => sample.area,
+            Figure::PerCurrent => sample.area_per_current(),
+        }
+    }
+
+    /// The ngspice figure of a run: eye area, or eye area per static current (V/mA).
+    fn ngspice(&self, run: &Simulated) -> f64 {
+        let measured = &run.ngspice;
+        let area = if measured.closed {
+            0.0
+        } else {
+            measured.height * measured.opening / run.configuration.bit_time
+        };
+        match self {
+            Figure::Area => area,
+            Figure::PerCurrent => area / (run.source_current * 1e3),
+        }
+    }
+}
+
 /// One model optimum and the grid points simulated around it.
 struct OptimumCheck {
     link: String,
     form: ShuntForm,
-    figure: &'static str,
+    figure: Figure,
     optimum: optimum::Optimum,
     /// The optimum first, then its in-grid neighbours
     points: Vec<(optimum::Point, Configuration, f64)>,
-}
-
-/// ngspice figure of a point: eye area, or eye area per static current (V/mA).
-fn ngspice_figure(figure: &str, run: &Simulated) -> f64 {
-    let measured = &run.ngspice;
-    let area = if measured.closed {
-        0.0
-    } else {
-        measured.height * measured.opening / run.configuration.bit_time
-    };
-    match figure {
-        "eye area" => area,
-        _ => area / (run.source_current * 1e3),
-    }
 }
 
 /// Index of the greatest value; the first of equal ones.
@@ -826,8 +850,8 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
                 optimum::survey(&grid, &base, crate::eye::AttenuationFrequency::Edge, form);
             let design = optimum::optima(&survey, &name).map_err(fail)?;
             for (figure, best) in [
-                ("eye area", design.area),
-                ("area per static current", design.per_current),
+                (Figure::Area, design.area),
+                (Figure::PerCurrent, design.per_current),
             ] {
                 let mut points = Vec::new();
                 for point in std::iter::once(best.point).chain(grid.neighbours(best.point)) {
@@ -842,11 +866,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
                         bit_time,
                         rise_time: base.rise_time,
                     };
-                    let sample = survey.samples[grid.index(point)];
-                    let model = match figure {
-                        "eye area" => sample.area,
-                        _ => sample.area_per_current(),
-                    };
+                    let model = figure.model(&survey.samples[grid.index(point)]);
                     if !series.iter().any(|s| s.configuration == configuration) {
                         series.push(Series::new(configuration.clone()));
                     }
@@ -931,7 +951,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
         let kept: Option<Vec<f64>> = check
             .points
             .iter()
-            .map(|(_, c, _)| point(c).kept().map(|run| ngspice_figure(check.figure, run)))
+            .map(|(_, c, _)| point(c).kept().map(|run| check.figure.ngspice(run)))
             .collect();
         let verdict = match kept {
             Some(values) => {
@@ -953,7 +973,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
             "| {} | {} | {} | {}, {} | {} | {verdict} |",
             check.link,
             check.form.name(),
-            check.figure,
+            check.figure.name(),
             check.optimum.conductance,
             check.optimum.termination,
             check.optimum.place.name(),
@@ -989,11 +1009,11 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
                 "| {} | {} | {} | {} | {} | {:.5} | {:.5} | {setting} |",
                 check.link,
                 check.form.name(),
-                check.figure,
+                check.figure.name(),
                 c.conductance,
                 c.termination,
                 model,
-                ngspice_figure(check.figure, run),
+                check.figure.ngspice(run),
             );
         }
     }
