@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use crate::bench;
+pub use crate::error::Failure;
 use crate::eye::{self, Link, ShuntForm};
 use crate::line;
 use crate::optimum;
@@ -108,22 +109,6 @@ pub fn run(args: &[String]) -> i32 {
             eprintln!("wulex: {message}");
             1
         }
-    }
-}
-
-#[derive(Debug)]
-pub enum Failure {
-    /// Unknown command or option
-    Usage(String),
-    /// A value or file that can't be used
-    Input(String),
-    /// A simulation or measurement that failed
-    Run(String),
-}
-
-impl From<line::LineError> for Failure {
-    fn from(error: line::LineError) -> Self {
-        Failure::Input(error.0)
     }
 }
 

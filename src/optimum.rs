@@ -5,7 +5,8 @@ use std::path::Path;
 
 use plotters::prelude::*;
 
-use crate::cli::{Failure, Options};
+use crate::cli::Options;
+use crate::error::Failure;
 use crate::eye::{self, AttenuationFrequency, Link, ShuntForm};
 use crate::ladder;
 use crate::line::{self, Line};

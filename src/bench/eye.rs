@@ -11,7 +11,7 @@ use super::{
     BenchInputs, SECTIONS,
 };
 use crate::cases::{Configuration, CrossSection, Sweep};
-use crate::cli::Failure;
+use crate::error::Failure;
 use crate::eye::{self, AttenuationFrequency, Eye, Link, Region, ShuntForm};
 use crate::line::{self, Line};
 use crate::measure::{self, Waveform};

@@ -7,7 +7,7 @@ use super::{
     BenchInputs, SECTIONS,
 };
 use crate::cases::{Configuration, Sweep};
-use crate::cli::Failure;
+use crate::error::Failure;
 use crate::ladder;
 use crate::line::{self, Line};
 use crate::report;

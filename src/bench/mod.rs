@@ -8,7 +8,7 @@ pub mod study;
 use std::path::{Path, PathBuf};
 
 use crate::cases::CrossSection;
-use crate::cli::Failure;
+use crate::error::Failure;
 use crate::line::Line;
 use crate::spice::RunOutput;
 

@@ -5,7 +5,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use super::eye::{Refinement, Simulated};
-use crate::cli::Failure;
+use crate::error::Failure;
 use crate::eye;
 use crate::pending;
 

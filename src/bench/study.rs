@@ -9,7 +9,7 @@ use super::eye::{
 use super::reference::{self, ReferenceCheck, REFERENCE_PCT};
 use super::{write_result, BenchInputs};
 use crate::cases::{Configuration, Sweep};
-use crate::cli::Failure;
+use crate::error::Failure;
 use crate::eye::{self, ShuntForm};
 use crate::line;
 use crate::optimum;

@@ -1,0 +1,43 @@
+// Failures of a command
+
+use std::fmt;
+
+use crate::line;
+
+#[derive(Debug)]
+pub enum Failure {
+    /// Unknown command or option
+    Usage(String),
+    /// A value or file that can't be used
+    Input(String),
+    /// A simulation or measurement that failed
+    Run(String),
+}
+
+impl Failure {
+    /// Exit status of the command: 2 for a usage or input fault, 1 for a failed run.
+    pub fn status(&self) -> i32 {
+        match self {
+            Failure::Usage(_) | Failure::Input(_) => 2,
+            Failure::Run(_) => 1,
+        }
+    }
+}
+
+impl fmt::Display for Failure {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Failure::Usage(message) | Failure::Input(message) | Failure::Run(message) => {
+                formatter.write_str(message)
+            }
+        }
+    }
+}
+
+impl std::error::Error for Failure {}
+
+impl From<line::LineError> for Failure {
+    fn from(error: line::LineError) -> Self {
+        Failure::Input(error.0)
+    }
+}
