@@ -1,6 +1,7 @@
 pub mod bench;
 pub mod cases;
 pub mod cli;
+pub mod drivers;
 pub mod error;
 pub mod eye;
 pub mod ladder;
