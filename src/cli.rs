@@ -3,220 +3,275 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
+use clap::parser::ValueSource;
+use clap::{ArgMatches, Args, CommandFactory, FromArgMatches, Parser, Subcommand};
+
+use crate::args::{self, KitArgs, LinkArgs};
 use crate::bench;
-pub use crate::error::Failure;
+use crate::drivers;
+use crate::error::Failure;
 use crate::eye::{self, Link, ShuntForm};
-use crate::line;
-use crate::optimum;
+use crate::optimum::{self, OptimumArgs};
 use crate::pending;
 
-const USAGE: &str = "\
-usage: wulex eye [options]           closed-form eye of one link (default: 2 um TopMetal2, 6 mm)
-       wulex bench ladder [options]  DC points of the ladder in ngspice against V_max
-       wulex bench eye [options]     eye of the CI sample in ngspice against the model
-       wulex study convergence [options]  refine the eye reference until it settles, and write
-                                     the converged eye of the CI sample (--reference)
-       wulex study distributed [options]  the grid with G' spread over every segment
-       wulex study optimum [options]  the optima of wulex optimum and their neighbours in ngspice
-       wulex optimum [options]       eye-area optimum over a grid of G' and R_t
-       wulex pending [options]       open items, refusing any unmet accuracy figure
-       wulex help
+/// Eye, driver and timing models of long IHP SG13G2 top-metal links, proved against ngspice
+#[derive(Parser)]
+#[command(name = "wulex")]
+struct Cli {
+    #[command(subcommand)]
+    command: Option<Command>,
+}
 
-eye options:
-  --layer NAME          top-metal layer of the kit's technology LEF (TopMetal2)
-  --width UM            line width in um (2)
-  --length MM           line length in mm (6)
-  --inductance NH_MM    L' in nH/mm (0.5)
-  --conductance S_M     inserted shunt conductance G' in S/m (1)
-  --termination OHM     termination R_t in ohm (100)
-  --rate GBPS           bit rate in Gb/s (10)
-  --rise SHARE          input edge t_r as a share of the bit time (0.2)
-  --swing V             source swing V_s in volts (1)
-  --at edge|nyquist|limit  attenuation at 0.34/t_r, at half the bit rate, or its limit (edge)
-  --shunts published|lumped  G' spread along the line in V_r as published, or the
-                        transmission past the three lumped shunts (published)
-  --lef PATH            technology LEF (default: the kit's, below $PDK_ROOT)
-  --kit NAME            process kit (ihp-sg13g2)
+#[derive(Subcommand)]
+enum Command {
+    /// Closed-form eye of one link (default: 2 um TopMetal2, 6 mm)
+    Eye(EyeArgs),
 
-optimum options:
-  --layer, --width, --length, --inductance, --rate, --rise, --at, --shunts, --lef, --kit
-                        the link, as for eye
-  --conductances START:STOP:STEP  G' grid in S/m (0:4:0.25)
-  --terminations START:STOP:STEP  R_t grid in ohm (25:400:25)
-  --svg FILE            also write a contour map of the eye area as SVG
+    /// Eye-area optimum over a grid of G' and R_t
+    Optimum(OptimumArgs),
 
-pending options:
-  --list PATH           open-item list (signoff/pending)
-  --config PATH         sign-off configuration (signoff/wulex.toml)
+    /// Open items, refusing any unmet accuracy figure
+    Pending(PendingArgs),
 
-bench options:
-  --cases PATH          eye sweep case file (tests/cases/eye_sweep.toml)
-  --jobs N              ngspice processes at once (the core count)
-  --lef PATH, --kit NAME   as for eye
-  --build DIR           folder of run folders and results (build)
-  --report PATH         also write the run's short report here (always in build/BENCH/report.md)
-  --reference PATH      converged eye of the CI sample (tests/cases/eye_reference.csv)
-  --list PATH           open-item list, for the configurations listed by reference error
-                        (signoff/pending)
-";
+    /// Benches of the model against ngspice
+    #[command(subcommand)]
+    Bench(BenchCommand),
+
+    /// Studies in ngspice outside CI
+    #[command(subcommand)]
+    Study(StudyCommand),
+}
+
+#[derive(Subcommand)]
+enum BenchCommand {
+    /// DC points of the ladder in ngspice against V_max
+    Ladder(BenchArgs),
+
+    /// Eye of the CI sample in ngspice against the model
+    Eye(BenchArgs),
+
+    /// Logical effort of the driver cells, rings and driver resistance in ngspice
+    Drivers(DriversArgs),
+}
+
+/// Options of the drivers bench.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct DriversArgs {
+    #[command(flatten)]
+    pub bench: BenchArgs,
+
+    /// Corner (typ, slow or fast) [default: $SIGNOFF_CORNER, else typ]
+    #[arg(long, value_name = "NAME")]
+    pub corner: Option<String>,
+
+    /// Every fit and unseen point, at the given corner or at all three, instead of the CI sample
+    #[arg(long)]
+    pub full: bool,
+}
+
+#[derive(Subcommand)]
+enum StudyCommand {
+    /// Refine the eye reference until it settles, and write the converged eye of the CI sample
+    /// (--reference)
+    Convergence(BenchArgs),
+
+    /// The grid with G' spread over every segment
+    Distributed(BenchArgs),
+
+    /// The optima of wulex optimum and their neighbours in ngspice
+    Optimum(BenchArgs),
+}
+
+/// Options of `wulex eye`.
+#[derive(Args)]
+struct EyeArgs {
+    #[command(flatten)]
+    link: LinkArgs,
+
+    /// Inserted shunt conductance G' in S/m
+    #[arg(long, value_name = "S_M", default_value = "1")]
+    #[arg(value_parser = args::number, allow_negative_numbers = true)]
+    conductance: f64,
+
+    /// Termination R_t in ohm
+    #[arg(long, value_name = "OHM", default_value = "100")]
+    #[arg(value_parser = args::number, allow_negative_numbers = true)]
+    termination: f64,
+
+    /// Source swing V_s in volts
+    #[arg(long, value_name = "V", default_value = "1")]
+    #[arg(value_parser = args::number, allow_negative_numbers = true)]
+    swing: f64,
+}
+
+/// Options of `wulex pending`.
+#[derive(Args)]
+struct PendingArgs {
+    /// Open-item list
+    #[arg(long, value_name = "PATH", default_value = "signoff/pending")]
+    list: PathBuf,
+
+    /// Sign-off configuration
+    #[arg(long, value_name = "PATH", default_value = "signoff/wulex.toml")]
+    config: PathBuf,
+}
+
+/// Options of every bench and study.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct BenchArgs {
+    /// Eye sweep case file
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/eye_sweep.toml"
+    )]
+    pub cases: PathBuf,
+
+    /// ngspice processes at once [default: the core count]
+    #[arg(long, value_name = "N", value_parser = count)]
+    pub jobs: Option<usize>,
+
+    #[command(flatten)]
+    pub kit: KitArgs,
+
+    /// Folder of run folders and results
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    pub build: PathBuf,
+
+    /// Also write the run's short report here (always in build/BENCH/report.md)
+    #[arg(long, value_name = "PATH")]
+    pub report: Option<PathBuf>,
+
+    /// Converged eye of the CI sample
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/eye_reference.csv"
+    )]
+    pub reference: PathBuf,
+
+    /// Open-item list, for the configurations listed by reference error
+    #[arg(long, value_name = "PATH", default_value = "signoff/pending")]
+    pub list: PathBuf,
+}
 
 /// Run the program and return its exit status.
 pub fn run(args: &[String]) -> i32 {
-    let result = match args.first().map(String::as_str) {
-        None | Some("help") | Some("--help") | Some("-h") => {
-            print!("{USAGE}");
-            return 0;
+    let mut command = Cli::command();
+    let words = std::iter::once("wulex").chain(args.iter().map(String::as_str));
+    let parsed = command
+        .try_get_matches_from_mut(words)
+        .and_then(|matches| Ok((Cli::from_arg_matches(&matches)?, matches)));
+    let (cli, matches) = match parsed {
+        Ok(parsed) => parsed,
+        Err(error) => {
+            let _ = error.print();
+            return error.exit_code();
         }
-        Some("eye") => Options::parse(&args[1..], EYE_OPTIONS).and_then(|o| eye_command(&o)),
-        Some("optimum") => Options::parse(&args[1..], optimum::OPTIMUM_OPTIONS)
-            .and_then(|o| optimum::optimum_command(&o)),
-        Some("pending") => {
-            Options::parse(&args[1..], PENDING_OPTIONS).and_then(|o| pending_command(&o))
-        }
-        Some("study") => match args.get(1).map(String::as_str) {
-            Some("convergence") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| bench_command("study convergence", bench::study::convergence, &o)),
-            Some("distributed") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| bench_command("study distributed", bench::study::distributed, &o)),
-            Some("optimum") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| bench_command("study optimum", bench::study::optimum_check, &o)),
-            Some(other) => Err(Failure::Usage(format!("unknown study '{other}'"))),
-            None => Err(Failure::Usage(
-                "study needs a name (convergence, distributed or optimum)".into(),
-            )),
-        },
-        Some("bench") => match args.get(1).map(String::as_str) {
-            Some("ladder") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| bench_command("bench ladder", bench::ladder, &o)),
-            Some("eye") => Options::parse(&args[2..], BENCH_OPTIONS)
-                .and_then(|o| bench_command("bench eye", bench::eye, &o)),
-            Some(other) => Err(Failure::Usage(format!("unknown bench '{other}'"))),
-            None => Err(Failure::Usage("bench needs a name (ladder or eye)".into())),
-        },
-        Some(other) => Err(Failure::Usage(format!("unknown command '{other}'"))),
+    };
+
+    let result = match cli.command {
+        None => command
+            .print_help()
+            .map_err(|e| Failure::Run(format!("can't print help: {e}"))),
+        Some(Command::Eye(options)) => eye_command(&options),
+        Some(Command::Optimum(options)) => optimum::optimum_command(&options),
+        Some(Command::Pending(options)) => pending_command(&options),
+        Some(Command::Bench(bench)) => run_bench(bench, command_line(&command, &matches)),
+        Some(Command::Study(study)) => run_study(study, command_line(&command, &matches)),
     };
     match result {
         Ok(()) => 0,
-        Err(Failure::Usage(message)) => {
-            eprintln!("wulex: {message}\n\n{USAGE}");
-            2
-        }
-        Err(Failure::Input(message)) => {
-            eprintln!("wulex: {message}");
-            2
-        }
-        Err(Failure::Run(message)) => {
-            eprintln!("wulex: {message}");
-            1
+        Err(failure) => {
+            eprintln!("wulex: {failure}");
+            failure.status()
         }
     }
 }
 
-const EYE_OPTIONS: &[&str] = &[
-    "layer",
-    "width",
-    "length",
-    "inductance",
-    "conductance",
-    "termination",
-    "rate",
-    "rise",
-    "swing",
-    "at",
-    "shunts",
-    "lef",
-    "kit",
-];
-const PENDING_OPTIONS: &[&str] = &["list", "config"];
-const BENCH_OPTIONS: &[&str] = &[
-    "cases",
-    "jobs",
-    "lef",
-    "kit",
-    "report",
-    "build",
-    "reference",
-    "list",
-];
-
-/// Options given as --name value pairs.
-pub struct Options {
-    values: BTreeMap<String, String>,
+fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
+    match command {
+        BenchCommand::Ladder(options) => bench::ladder(&bench_inputs(&options, line)?),
+        BenchCommand::Eye(options) => bench::eye(&bench_inputs(&options, line)?),
+        BenchCommand::Drivers(options) => {
+            let root = std::env::var("PDK_ROOT").ok();
+            let driver_options = bench::drivers::DriverOptions {
+                corner: options.corner.clone(),
+                full: options.full,
+                kit: drivers::Kit::new(&options.bench.kit.kit, root.as_deref())?,
+            };
+            bench::drivers::drivers(&bench_inputs(&options.bench, line)?, &driver_options)
+        }
+    }
 }
 
-impl Options {
-    pub fn parse(args: &[String], known: &[&str]) -> Result<Options, Failure> {
-        let mut values = BTreeMap::new();
-        let mut rest = args.iter();
-        while let Some(arg) = rest.next() {
-            let name = arg
-                .strip_prefix("--")
-                .filter(|name| known.contains(name))
-                .ok_or_else(|| Failure::Usage(format!("unknown option '{arg}'")))?;
-            let value = rest
-                .next()
-                .ok_or_else(|| Failure::Usage(format!("option --{name} needs a value")))?;
-            if values.insert(name.to_string(), value.clone()).is_some() {
-                return Err(Failure::Usage(format!("option --{name} is given twice")));
+fn run_study(command: StudyCommand, line: String) -> Result<(), Failure> {
+    match command {
+        StudyCommand::Convergence(options) => {
+            bench::study::convergence(&bench_inputs(&options, line)?)
+        }
+        StudyCommand::Distributed(options) => {
+            bench::study::distributed(&bench_inputs(&options, line)?)
+        }
+        StudyCommand::Optimum(options) => {
+            bench::study::optimum_check(&bench_inputs(&options, line)?)
+        }
+    }
+}
+
+/// The command as given, with the options of its last subcommand in name order, for a report.
+fn command_line(command: &clap::Command, matches: &ArgMatches) -> String {
+    let mut words = vec![command.get_name().to_string()];
+    let (mut command, mut matches) = (command, matches);
+    while let Some((name, inner)) = matches.subcommand() {
+        words.push(name.to_string());
+        command = command
+            .find_subcommand(name)
+            .expect("a matched subcommand is defined");
+        matches = inner;
+    }
+
+    let mut given = BTreeMap::new();
+    for arg in command.get_arguments() {
+        let id = arg.get_id().as_str();
+        let Some(long) = arg.get_long() else {
+            continue;
+        };
+        if matches.value_source(id) != Some(ValueSource::CommandLine) {
+            continue;
+        }
+        let mut option = format!("--{long}");
+        if arg.get_action().takes_values() {
+            for value in matches.get_raw(id).into_iter().flatten() {
+                option.push(' ');
+                option.push_str(&value.to_string_lossy());
             }
         }
-        Ok(Options { values })
+        given.insert(long, option);
     }
+    words.extend(given.into_values());
+    words.join(" ")
+}
 
-    /// The options in name order, for a report.
-    pub fn given(&self) -> String {
-        let pairs: Vec<String> = self
-            .values
-            .iter()
-            .map(|(name, value)| format!("--{name} {value}"))
-            .collect();
-        pairs.join(" ")
-    }
-
-    pub fn text(&self, name: &str, default: &str) -> String {
-        self.values
-            .get(name)
-            .cloned()
-            .unwrap_or_else(|| default.to_string())
-    }
-
-    pub fn number(&self, name: &str, default: f64) -> Result<f64, Failure> {
-        match self.values.get(name) {
-            None => Ok(default),
-            Some(text) => match text.parse::<f64>() {
-                Ok(value) if value.is_finite() => Ok(value),
-                _ => Err(Failure::Input(format!(
-                    "--{name} wants a number, got '{text}'"
-                ))),
-            },
-        }
-    }
-
-    /// Technology LEF from --lef, or the kit's below $PDK_ROOT.
-    pub fn lef(&self) -> Result<PathBuf, Failure> {
-        if let Some(path) = self.values.get("lef") {
-            return Ok(PathBuf::from(path));
-        }
-        let root = std::env::var("PDK_ROOT").ok();
-        Ok(line::tech_lef_path(
-            &self.text("kit", line::KIT),
-            root.as_deref(),
-        )?)
+/// A count above 0, for a value parser.
+fn count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(n) if n > 0 => Ok(n),
+        _ => Err("not a count above 0".to_string()),
     }
 }
 
-fn eye_command(options: &Options) -> Result<(), Failure> {
-    let link_options = optimum::LinkOptions::read(options)?;
-    let conductance = options.number("conductance", 1.0)?;
-    let termination = options.number("termination", 100.0)?;
-    let swing = options.number("swing", 1.0)?;
+fn eye_command(options: &EyeArgs) -> Result<(), Failure> {
+    let link_options = optimum::LinkOptions::read(&options.link)?;
+    let swing = options.swing;
     if swing <= 0.0 {
         return Err(Failure::Input(format!(
             "--swing must be positive, got {swing}"
         )));
     }
 
-    let link = link_options.link(&options.lef()?, conductance, termination)?;
+    let lef = options.link.kit.lef()?;
+    let link = link_options.link(&lef, options.conductance, options.termination)?;
     let eye = eye::evaluate(&link, link_options.at, link_options.form);
     print!(
         "{}",
@@ -290,48 +345,27 @@ pub fn eye_report(
         .collect()
 }
 
-/// A bench, run on its inputs.
-type Bench = fn(&bench::BenchInputs) -> Result<(), Failure>;
-
-/// Runs a bench or study, `command` naming it for its report (for example "bench eye").
-fn bench_command(command: &str, run: Bench, options: &Options) -> Result<(), Failure> {
-    let line = format!("wulex {command} {}", options.given())
-        .trim_end()
-        .to_string();
-    run(&bench_inputs(options, line)?)
-}
-
-/// Inputs of a bench or study from its options.
-pub fn bench_inputs(options: &Options, command: String) -> Result<bench::BenchInputs, Failure> {
-    let jobs = match options.values.get("jobs") {
-        None => std::thread::available_parallelism()
+/// Inputs of a bench or study from its options, `command` being its command line for the report.
+pub fn bench_inputs(options: &BenchArgs, command: String) -> Result<bench::BenchInputs, Failure> {
+    let jobs = options.jobs.unwrap_or_else(|| {
+        std::thread::available_parallelism()
             .map(|n| n.get())
-            .unwrap_or(1),
-        Some(text) => match text.parse::<usize>() {
-            Ok(n) if n > 0 => n,
-            _ => {
-                return Err(Failure::Input(format!(
-                    "--jobs wants a count, got '{text}'"
-                )))
-            }
-        },
-    };
+            .unwrap_or(1)
+    });
     Ok(bench::BenchInputs {
-        cases: PathBuf::from(options.text("cases", "tests/cases/eye_sweep.toml")),
-        lef: options.lef()?,
+        cases: options.cases.clone(),
+        lef: options.kit.lef()?,
         jobs,
-        build: PathBuf::from(options.text("build", "build")),
-        report: options.values.get("report").map(PathBuf::from),
+        build: options.build.clone(),
+        report: options.report.clone(),
         command,
-        reference: PathBuf::from(options.text("reference", "tests/cases/eye_reference.csv")),
-        pending: PathBuf::from(options.text("list", "signoff/pending")),
+        reference: options.reference.clone(),
+        pending: options.list.clone(),
     })
 }
 
-fn pending_command(options: &Options) -> Result<(), Failure> {
-    let list = PathBuf::from(options.text("list", "signoff/pending"));
-    let config = PathBuf::from(options.text("config", "signoff/wulex.toml"));
-    let rows = pending::check(&list, &config).map_err(Failure::Run)?;
+fn pending_command(options: &PendingArgs) -> Result<(), Failure> {
+    let rows = pending::check(&options.list, &options.config).map_err(Failure::Run)?;
     for row in &rows {
         println!("{:<40} {}", row.key, row.reason);
     }
@@ -340,4 +374,53 @@ fn pending_command(options: &Options) -> Result<(), Failure> {
         rows.len()
     );
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn parse(args: &[&str]) -> (Cli, String) {
+        let mut command = Cli::command();
+        let matches = command.try_get_matches_from_mut(args).unwrap();
+        let line = command_line(&command, &matches);
+        (Cli::from_arg_matches(&matches).unwrap(), line)
+    }
+
+    #[test]
+    fn definitions_hold() {
+        Cli::command().debug_assert();
+    }
+
+    #[test]
+    fn command_line_lists_given_options_in_name_order() {
+        let (_, line) = parse(&["wulex", "bench", "eye", "--report", "r.md", "--jobs", "2"]);
+        assert_eq!(line, "wulex bench eye --jobs 2 --report r.md");
+
+        let (_, line) = parse(&["wulex", "bench", "ladder", "--lef=a.lef", "--build", "b"]);
+        assert_eq!(line, "wulex bench ladder --build b --lef a.lef");
+
+        let (_, line) = parse(&["wulex", "study", "optimum"]);
+        assert_eq!(line, "wulex study optimum");
+    }
+
+    #[test]
+    fn bench_inputs_from_defaults() {
+        let (cli, line) = parse(&["wulex", "study", "convergence", "--lef", "a.lef"]);
+        let Some(Command::Study(StudyCommand::Convergence(options))) = cli.command else {
+            panic!("not the convergence study");
+        };
+        let inputs = bench_inputs(&options, line).unwrap();
+        assert_eq!(inputs.cases, PathBuf::from("tests/cases/eye_sweep.toml"));
+        assert_eq!(inputs.lef, PathBuf::from("a.lef"));
+        assert!(inputs.jobs > 0);
+        assert_eq!(inputs.build, PathBuf::from("build"));
+        assert_eq!(inputs.report, None);
+        assert_eq!(inputs.command, "wulex study convergence --lef a.lef");
+        assert_eq!(
+            inputs.reference,
+            PathBuf::from("tests/cases/eye_reference.csv")
+        );
+        assert_eq!(inputs.pending, PathBuf::from("signoff/pending"));
+    }
 }

@@ -191,10 +191,7 @@ impl Corner {
             ("cornerHBT.lib", "hbt_typ".to_string()),
             ("cornerDIO.lib", format!("dio_{}", self.process)),
         ] {
-            text.push_str(&format!(
-                ".lib {} {section}\n",
-                models.join(file).display()
-            ));
+            text.push_str(&format!(".lib {} {section}\n", models.join(file).display()));
         }
         text.push_str(&format!(".temp {}\n.param vdd={}\n", self.temp, self.vdd));
         text
@@ -224,6 +221,16 @@ impl Kit {
                 "PDK_ROOT is not set, so the kit's cells can't be found".to_string(),
             )),
         }
+    }
+
+    /// Folder that holds the kit, as $PDK_ROOT.
+    pub fn pdk_root(&self) -> &Path {
+        self.root.parent().expect("the kit lies below PDK_ROOT")
+    }
+
+    /// Name of the kit, as $PDK.
+    pub fn name(&self) -> &'static str {
+        KIT
     }
 
     /// The kit's SPICE netlist of the standard cells.

@@ -1,7 +1,9 @@
+pub mod args;
 pub mod bench;
 pub mod cases;
 pub mod cli;
 pub mod drivers;
+pub mod effort;
 pub mod error;
 pub mod eye;
 pub mod ladder;
@@ -11,4 +13,5 @@ pub mod optimum;
 pub mod pending;
 pub mod report;
 pub mod spice;
+pub mod sta;
 pub mod stimulus;

@@ -344,6 +344,39 @@ pub fn jitter(crossings: &[f64], bit_time: f64) -> Result<Jitter, MeasureError> 
     })
 }
 
+/// Frequency of an oscillation from the rising crossings of `level`.
+///
+/// The first `settle` periods are passed over and the next `count` are averaged, so the
+/// waveform must rise through the level at least `settle + count + 1` times.
+pub fn oscillation_frequency(
+    waveform: &Waveform,
+    level: f64,
+    settle: usize,
+    count: usize,
+) -> Result<f64, MeasureError> {
+    if count == 0 {
+        return fail("a frequency needs at least one period");
+    }
+    let rising: Vec<f64> = waveform
+        .crossings(level, waveform.start())
+        .into_iter()
+        .filter(|&t| {
+            let after = t + 1e-6 * (waveform.end() - waveform.start()) / waveform.len() as f64;
+            after <= waveform.end() && waveform.at(after).is_ok_and(|v| v >= level)
+        })
+        .collect();
+    let needed = settle + count + 1;
+    if rising.len() < needed {
+        return fail(format!(
+            "{} rising crossings of {level} V, but {settle} settling and {count} measured \
+             periods need {needed}",
+            rising.len()
+        ));
+    }
+    let span = rising[settle + count] - rising[settle];
+    Ok(count as f64 / span)
+}
+
 /// Median, the mean of the two middle values for an even count.
 ///
 /// Infinities sort to the ends, so a median may be infinite; NaN is an error.
@@ -377,6 +410,37 @@ mod tests {
     const PS: f64 = 1e-12;
     const T: f64 = 100.0 * PS;
     const EDGE: f64 = 15.0 * PS;
+
+    fn square_wave(period: f64, periods: usize, phase: f64) -> Waveform {
+        let mut time = Vec::new();
+        let mut value = Vec::new();
+        let steps = 40;
+        for i in 0..=periods * steps {
+            let t = i as f64 * period / steps as f64;
+            time.push(t);
+            value.push(0.6 + 0.6 * (2.0 * std::f64::consts::PI * t / period + phase).sin());
+        }
+        Waveform::new(time, value).unwrap()
+    }
+
+    #[test]
+    fn oscillation_of_known_period() {
+        let period = 437.0 * PS;
+        let wave = square_wave(period, 12, 0.3);
+        let frequency = oscillation_frequency(&wave, 0.6, 2, 6).unwrap();
+        assert!((frequency * period - 1.0).abs() < 1e-3, "{frequency}");
+    }
+
+    #[test]
+    fn oscillation_with_too_few_crossings_fails() {
+        let wave = square_wave(500.0 * PS, 5, 0.3);
+        assert!(oscillation_frequency(&wave, 0.6, 1, 3).is_ok());
+        let error = oscillation_frequency(&wave, 0.6, 2, 3).unwrap_err();
+        assert!(error.0.contains("need 6"), "{error}");
+        assert!(oscillation_frequency(&wave, 0.6, 0, 0).is_err());
+        let flat = Waveform::new(vec![0.0, 1e-9], vec![0.1, 0.1]).unwrap();
+        assert!(oscillation_frequency(&flat, 0.6, 0, 1).is_err());
+    }
 
     // Holds 00, 01, 11, 10 and isolated bits of both values
     const BITS: [bool; 10] = [

@@ -1,38 +1,50 @@
 // Eye-area optimum
 
 use std::fmt;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use plotters::prelude::*;
 
-use crate::cli::Options;
+use crate::args::LinkArgs;
 use crate::error::Failure;
 use crate::eye::{self, AttenuationFrequency, Link, ShuntForm};
 use crate::ladder;
 use crate::line::{self, Line};
-
-/// Options of `wulex optimum`.
-pub const OPTIMUM_OPTIONS: &[&str] = &[
-    "layer",
-    "width",
-    "length",
-    "inductance",
-    "rate",
-    "rise",
-    "at",
-    "shunts",
-    "lef",
-    "kit",
-    "conductances",
-    "terminations",
-    "svg",
-];
 
 /// Default G' grid (S/m).
 pub const DEFAULT_CONDUCTANCES: &str = "0:4:0.25";
 
 /// Default R_t grid (ohm).
 pub const DEFAULT_TERMINATIONS: &str = "25:400:25";
+
+/// Options of `wulex optimum`.
+#[derive(clap::Args, Debug, Clone, PartialEq)]
+pub struct OptimumArgs {
+    #[command(flatten)]
+    pub link: LinkArgs,
+
+    /// G' grid in S/m
+    #[arg(
+        long,
+        value_name = "START:STOP:STEP",
+        default_value = DEFAULT_CONDUCTANCES,
+        allow_hyphen_values = true
+    )]
+    pub conductances: String,
+
+    /// R_t grid in ohm
+    #[arg(
+        long,
+        value_name = "START:STOP:STEP",
+        default_value = DEFAULT_TERMINATIONS,
+        allow_hyphen_values = true
+    )]
+    pub terminations: String,
+
+    /// Also write a contour map of the eye area as SVG
+    #[arg(long, value_name = "FILE")]
+    pub svg: Option<PathBuf>,
+}
 
 /// Most values that one grid range may hold.
 pub const MAX_RANGE_VALUES: usize = 1000;
@@ -427,16 +439,16 @@ pub struct LinkOptions {
 }
 
 impl LinkOptions {
-    pub fn read(options: &Options) -> Result<LinkOptions, Failure> {
+    pub fn read(options: &LinkArgs) -> Result<LinkOptions, Failure> {
         let link = LinkOptions {
-            layer: options.text("layer", "TopMetal2"),
-            width_um: options.number("width", 2.0)?,
-            length_mm: options.number("length", 6.0)?,
-            inductance_nh_per_mm: options.number("inductance", 0.5)?,
-            rate_gbps: options.number("rate", 10.0)?,
-            rise_share: options.number("rise", 0.2)?,
-            at: AttenuationFrequency::parse(&options.text("at", "edge"))?,
-            form: ShuntForm::parse(&options.text("shunts", "published"))?,
+            layer: options.layer.clone(),
+            width_um: options.width,
+            length_mm: options.length,
+            inductance_nh_per_mm: options.inductance,
+            rate_gbps: options.rate,
+            rise_share: options.rise,
+            at: options.at,
+            form: options.shunts,
         };
         if link.rate_gbps <= 0.0 {
             return Err(Failure::Input(format!(
@@ -479,24 +491,16 @@ impl LinkOptions {
 }
 
 /// Run `wulex optimum`.
-pub fn optimum_command(options: &Options) -> Result<(), Failure> {
-    let link_options = LinkOptions::read(options)?;
-    let conductances_text = options.text("conductances", DEFAULT_CONDUCTANCES);
-    let terminations_text = options.text("terminations", DEFAULT_TERMINATIONS);
+pub fn optimum_command(options: &OptimumArgs) -> Result<(), Failure> {
+    let link_options = LinkOptions::read(&options.link)?;
     let grid = Grid::new(
-        parse_range(&conductances_text, "conductances")?,
-        parse_range(&terminations_text, "terminations")?,
+        parse_range(&options.conductances, "conductances")?,
+        parse_range(&options.terminations, "terminations")?,
     )?;
 
-    // The NUL default marks an absent --svg, because no path can hold NUL and an empty
-    // --svg value must still fail.
-    let svg = options.text("svg", "\0");
-    if svg.is_empty() {
-        return Err(Failure::Input("--svg wants a file name".into()));
-    }
-
     // model over the grid
-    let base = link_options.link(&options.lef()?, grid.conductances[0], grid.terminations[0])?;
+    let lef = options.link.kit.lef()?;
+    let base = link_options.link(&lef, grid.conductances[0], grid.terminations[0])?;
     let survey = survey(&grid, &base, link_options.at, link_options.form);
     let design = optima(&survey, &link_options.name())?;
 
@@ -505,20 +509,19 @@ pub fn optimum_command(options: &Options) -> Result<(), Failure> {
         report(
             &link_options,
             &base,
-            &conductances_text,
-            &terminations_text,
+            &options.conductances,
+            &options.terminations,
             &survey,
             &design
         )
     );
-    if svg != "\0" {
+    if let Some(svg) = &options.svg {
         let title = format!(
             "Eye area of {}, {} shunts",
             link_options.name(),
             link_options.form.name()
         );
-        write_contour_map(Path::new(&svg), &survey, &design, &title)
-            .map_err(|e| Failure::Run(e.0))?;
+        write_contour_map(svg, &survey, &design, &title).map_err(|e| Failure::Run(e.0))?;
     }
     Ok(())
 }

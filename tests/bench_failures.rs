@@ -80,7 +80,7 @@ fn bad_job_count_fails() {
 fn unknown_bench_fails() {
     let (status, _, err) = bench("nokit", &[], None);
     assert_eq!(status, 2);
-    assert!(err.contains("unknown bench 'nokit'"), "{err}");
+    assert!(err.contains("unrecognized subcommand 'nokit'"), "{err}");
 }
 
 #[test]

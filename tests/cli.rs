@@ -90,7 +90,10 @@ fn bad_input_fails_with_a_message() {
         (&["--at", "dc"], "dc"),
         (&["--rate", "0"], "--rate"),
         (&["--swing", "0"], "--swing"),
-        (&["--length", "6", "--length", "3"], "twice"),
+        (
+            &["--length", "6", "--length", "3"],
+            "cannot be used multiple times",
+        ),
     ];
     for (args, word) in cases {
         println!("cli: wulex eye {}", args.join(" "));
@@ -120,6 +123,60 @@ fn unknown_command_fails() {
     let (status, _, err) = wulex(&["plot"]);
     assert_eq!(status, 2);
     assert!(err.contains("plot"));
+}
+
+#[test]
+fn every_command_answers_help() {
+    let commands: &[&[&str]] = &[
+        &[],
+        &["eye"],
+        &["optimum"],
+        &["pending"],
+        &["bench"],
+        &["bench", "ladder"],
+        &["bench", "eye"],
+        &["study"],
+        &["study", "convergence"],
+        &["study", "distributed"],
+        &["study", "optimum"],
+    ];
+    for command in commands {
+        let mut args = command.to_vec();
+        args.push("--help");
+        println!("cli: wulex {}", args.join(" "));
+        let (status, out, err) = wulex(&args);
+        assert_eq!(status, 0, "{args:?}: {err}");
+        assert!(out.contains("Usage"), "{args:?}: no usage in:\n{out}");
+    }
+
+    println!("cli: wulex help and wulex alone");
+    for args in [&["help"][..], &[]] {
+        let (status, out, err) = wulex(args);
+        assert_eq!(status, 0, "{args:?}: {err}");
+        assert!(out.contains("Usage"), "{args:?}: no usage in:\n{out}");
+    }
+}
+
+#[test]
+fn unknown_option_fails_with_usage_status() {
+    let commands: &[&[&str]] = &[
+        &["eye"],
+        &["optimum"],
+        &["pending"],
+        &["bench", "ladder"],
+        &["bench", "eye"],
+        &["study", "convergence"],
+        &["study", "distributed"],
+        &["study", "optimum"],
+    ];
+    for command in commands {
+        let mut args = command.to_vec();
+        args.push("--no-such-option");
+        println!("cli: wulex {}", args.join(" "));
+        let (status, out, err) = wulex(&args);
+        assert_eq!(status, 2, "{args:?} passed:\n{out}");
+        assert!(err.contains("--no-such-option"), "{args:?}: {err}");
+    }
 }
 
 #[test]

@@ -130,6 +130,7 @@ fn jitter_matches_crossings_from_ngspice_measures() {
         dir: folder("crossings_measured"),
         deck: deck.replace(&wrdata, &measures),
         required,
+        kit: None,
     };
     let output = spice::run(&spec).unwrap();
 

@@ -19,6 +19,7 @@ fn spec(name: &str, deck: &str, required: &[&str]) -> RunSpec {
         dir: folder(name),
         deck: deck.to_string(),
         required: required.iter().map(|r| r.to_string()).collect(),
+        kit: None,
     }
 }
 

@@ -1,5 +1,6 @@
 // Benches run for sign-off
 
+pub mod drivers;
 mod eye;
 mod ladder;
 pub mod reference;

@@ -212,6 +212,7 @@ pub fn eye_spec(
         dir,
         deck,
         required,
+        kit: None,
     })
 }
 

@@ -1,5 +1,6 @@
 // SPICE templates, runner and worker pool
 
+mod drivers;
 mod eye;
 mod pool;
 mod runner;
@@ -9,6 +10,10 @@ use std::collections::HashSet;
 use std::fmt::Write;
 use std::path::PathBuf;
 
+pub use drivers::{
+    chain_spec, input_cap_spec, launch_names, launch_spec, ring_spec, DeckSetup, Pulse,
+    CHAIN_NAMES, CHAIN_STAGES, RING_DATA, RING_STAGES,
+};
 pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, Shunts, EYE_DATA_PREFIX};
 pub use pool::{run_all, run_all_with};
 pub use runner::{
@@ -144,6 +149,7 @@ pub fn ladder_spec(
         dir,
         deck,
         required,
+        kit: None,
     })
 }
 

@@ -8,6 +8,8 @@ use std::path::PathBuf;
 use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
+use crate::drivers::Kit;
+
 /// File name of the rendered deck in a run folder.
 pub const DECK_FILE: &str = "deck.sp";
 /// File name of the ngspice output (stdout and stderr) in a run folder.
@@ -42,6 +44,8 @@ pub struct RunSpec {
     pub dir: PathBuf,
     pub deck: String,
     pub required: Vec<String>,
+    /// The kit whose models the deck loads, for a run that simulates transistors
+    pub kit: Option<Kit>,
 }
 
 /// Every `name = value` line that the session printed, the path of its log and its run time.
@@ -147,10 +151,21 @@ pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
     fs::write(spec.dir.join(DECK_FILE), &spec.deck).map_err(|e| fail(Failure::Folder(e)))?;
     let log_file = File::create(&log).map_err(|e| fail(Failure::Folder(e)))?;
     let error_file = log_file.try_clone().map_err(|e| fail(Failure::Folder(e)))?;
+    let mut command = Command::new(program);
+
+    // load the kit's models through its own start-up file
+    // That file names the OSDI models as $PDK_ROOT/$PDK/..., so both are set for this run.
+    if let Some(kit) = &spec.kit {
+        fs::copy(kit.spiceinit(), spec.dir.join(".spiceinit"))
+            .map_err(|e| fail(Failure::Folder(e)))?;
+        command
+            .env("PDK_ROOT", kit.pdk_root())
+            .env("PDK", kit.name());
+    }
 
     // run ngspice
     let start = Instant::now();
-    let status = Command::new(program)
+    let status = command
         .arg("-b")
         .arg(DECK_FILE)
         .current_dir(&spec.dir)

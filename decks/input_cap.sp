@@ -1,0 +1,28 @@
+Wulex input capacitance bench
+
+.include $[header]
+.include $[cells]
+
+* Supply, input ramp and current sense
+Vdd vdd 0 {vdd}
+Vin source 0 pwl(0 $[start] $[rise_at] $[start] $[rise_end] $[end] $[fall_at] $[end] $[fall_end] $[start])
+Vsense source in 0
+
+* Cell under test and its load of h copies
+$[cell]
+$[load]
+
+.control
+set num_threads=1
+set numdgt=12
+tran $[step] $[stop]
+meas tran q_rise integ i(Vsense) from=$[rise_at] to=$[fall_at]
+meas tran q_fall integ i(Vsense) from=$[fall_at] to=$[last]
+meas tran supply find v(vdd) at=$[last]
+meas tran settled_rise find v(out) at=$[fall_at]
+meas tran settled_fall find v(out) at=$[last]
+let charge_rise = q_rise
+let charge_fall = q_fall
+print charge_rise charge_fall
+.endc
+.end

@@ -1,0 +1,423 @@
+// Driver-cell decks
+
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use super::runner::RunSpec;
+use super::template::{render, TemplateError};
+use crate::drivers::{DriverCell, Kit};
+
+const INPUT_CAP_TEMPLATE: &str = include_str!("../../decks/input_cap.sp");
+const CHAIN_TEMPLATE: &str = include_str!("../../decks/fanout_chain.sp");
+const RING_TEMPLATE: &str = include_str!("../../decks/ring.sp");
+const LAUNCH_TEMPLATE: &str = include_str!("../../decks/launched_step.sp");
+
+/// Stages of a fanout chain; the third is measured.
+pub const CHAIN_STAGES: usize = 5;
+/// Stages of a ring oscillator.
+pub const RING_STAGES: usize = 11;
+/// File that a ring run writes its waveform to, in its folder.
+pub const RING_DATA: &str = "ring.txt";
+
+/// What every driver deck includes: the corner's models and the kit's cells.
+#[derive(Debug, Clone)]
+pub struct DeckSetup {
+    /// Model and corner lines ($SIGNOFF_HEADER under signoff)
+    pub header: PathBuf,
+    /// The kit's cell netlists
+    pub cells: PathBuf,
+    /// Supply of the corner in volts
+    pub vdd: f64,
+    pub kit: Kit,
+}
+
+/// Times of an input pulse: a rising edge, then a falling one, each a linear ramp.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Pulse {
+    pub rise_at: f64,
+    pub fall_at: f64,
+    pub ramp: f64,
+    pub stop: f64,
+    /// Output step, which is also the largest time step
+    pub step: f64,
+}
+
+impl Pulse {
+    fn check(&self) -> Result<(), TemplateError> {
+        let ordered = self.rise_at > 0.0
+            && self.ramp > 0.0
+            && self.rise_at + self.ramp < self.fall_at
+            && self.fall_at + self.ramp < self.stop
+            && self.step > 0.0
+            && self.step < self.ramp;
+        if ordered
+            && [self.rise_at, self.fall_at, self.ramp, self.stop, self.step]
+                .iter()
+                .all(|t| t.is_finite())
+        {
+            Ok(())
+        } else {
+            Err(TemplateError::BadValue(format!(
+                "pulse {self:?} must have 0 < rise_at, rise_at + ramp < fall_at, \
+                 fall_at + ramp < stop and 0 < step < ramp"
+            )))
+        }
+    }
+
+    fn values(&self) -> Vec<(&'static str, String)> {
+        vec![
+            ("rise_at", format!("{:e}", self.rise_at)),
+            ("rise_end", format!("{:e}", self.rise_at + self.ramp)),
+            ("fall_at", format!("{:e}", self.fall_at)),
+            ("fall_end", format!("{:e}", self.fall_at + self.ramp)),
+            ("step", format!("{:e}", self.step)),
+            ("stop", format!("{:e}", self.stop)),
+            ("last", format!("{:e}", self.stop - 2.0 * self.step)),
+        ]
+    }
+}
+
+fn setup_values(setup: &DeckSetup) -> Vec<(&'static str, String)> {
+    vec![
+        ("header", setup.header.display().to_string()),
+        ("cells", setup.cells.display().to_string()),
+    ]
+}
+
+fn spec(dir: &Path, deck: String, required: &[&str], setup: &DeckSetup) -> RunSpec {
+    RunSpec {
+        dir: dir.to_path_buf(),
+        deck,
+        required: required.iter().map(|name| name.to_string()).collect(),
+        kit: Some(setup.kit.clone()),
+    }
+}
+
+fn fanout(h: usize) -> Result<(), TemplateError> {
+    if h == 0 {
+        return Err(TemplateError::BadValue(
+            "fanout h must be at least 1".into(),
+        ));
+    }
+    Ok(())
+}
+
+// Add a dummy of m = h - 1 to a net, or nothing at h = 1.
+fn dummy(lines: &mut String, cell: &DriverCell, name: &str, net: &str, h: usize) {
+    if h > 1 {
+        writeln!(
+            lines,
+            "{}",
+            cell.instance(name, &format!("{name}_out"), net, h - 1)
+        )
+        .unwrap();
+    }
+}
+
+/// Input capacitance: the switching input driven by `pulse` and the output loaded by h copies.
+///
+/// The deck prints `charge_rise` and `charge_fall`, the charge through the input (C) over each
+/// edge, `supply`, and `settled_rise` and `settled_fall`, the output at the end of each edge's
+/// window.
+pub fn input_cap_spec(
+    dir: &Path,
+    setup: &DeckSetup,
+    cell: &DriverCell,
+    h: usize,
+    pulse: &Pulse,
+) -> Result<RunSpec, TemplateError> {
+    pulse.check()?;
+    fanout(h)?;
+    let mut values = setup_values(setup);
+    values.extend(pulse.values());
+    values.extend([
+        ("start", "0".to_string()),
+        ("end", format!("{:e}", setup.vdd)),
+        ("cell", cell.instance("dut", "out", "in", 1)),
+        ("load", cell.instance("load", "load_out", "out", h)),
+    ]);
+    let deck = render(INPUT_CAP_TEMPLATE, &values)?;
+    Ok(spec(
+        dir,
+        deck,
+        &[
+            "charge_rise",
+            "charge_fall",
+            "supply",
+            "settled_rise",
+            "settled_fall",
+        ],
+        setup,
+    ))
+}
+
+/// Names that a chain deck prints, by the third stage's output edge.
+pub const CHAIN_NAMES: [&str; 7] = [
+    "delay_rise",
+    "delay_fall",
+    "input_slew_rise",
+    "input_slew_fall",
+    "supply",
+    "settled_first",
+    "settled_second",
+];
+
+/// Five stages of the cell at fanout h, each loaded by the next stage and one dummy of
+/// m = h - 1, the last by one instance of m = h.
+///
+/// `delay_rise` and `delay_fall` are the third stage's 50% delays by its output edge.
+/// `input_slew_rise` and `input_slew_fall` are the 20% to 80% times of its input for the edges
+/// that cause them. `settled_first` and `settled_second` are the third stage's output at the
+/// end of each half of the pulse.
+pub fn chain_spec(
+    dir: &Path,
+    setup: &DeckSetup,
+    cell: &DriverCell,
+    h: usize,
+    pulse: &Pulse,
+) -> Result<RunSpec, TemplateError> {
+    pulse.check()?;
+    fanout(h)?;
+
+    // stages and their loads
+    let mut stages = String::new();
+    for stage in 1..=CHAIN_STAGES {
+        let (input, output) = (format!("n{}", stage - 1), format!("n{stage}"));
+        writeln!(
+            stages,
+            "{}",
+            cell.instance(&stage.to_string(), &output, &input, 1)
+        )
+        .unwrap();
+        dummy(&mut stages, cell, &format!("d{stage}"), &output, h);
+    }
+    writeln!(
+        stages,
+        "{}",
+        cell.instance("last", "last_out", &format!("n{CHAIN_STAGES}"), 1)
+    )
+    .unwrap();
+
+    // third-stage delays by output edge, and the input slews that cause them
+    let half = setup.vdd / 2.0;
+    let (low, high) = (0.2 * setup.vdd, 0.8 * setup.vdd);
+    let cause = |output_rises: bool| match (output_rises, cell.inverting) {
+        (true, true) | (false, false) => "fall",
+        _ => "rise",
+    };
+    let mut measures = String::new();
+    for (name, output_edge, rises) in [("delay_rise", "rise", true), ("delay_fall", "fall", false)]
+    {
+        writeln!(
+            measures,
+            "meas tran m_{name} trig v(n2) val={half:e} {}=1 targ v(n3) val={half:e} {output_edge}=1",
+            cause(rises)
+        )
+        .unwrap();
+    }
+    for (name, edge, from, to) in [
+        ("input_slew_rise", cause(true), high, low),
+        ("input_slew_fall", cause(false), high, low),
+    ] {
+        let (from, to) = if edge == "rise" {
+            (to, from)
+        } else {
+            (from, to)
+        };
+        writeln!(
+            measures,
+            "meas tran m_{name} trig v(n2) val={from:e} {edge}=1 targ v(n2) val={to:e} {edge}=1"
+        )
+        .unwrap();
+    }
+
+    // print bare values, because a trig-targ measure line also prints its two times
+    let timed = [
+        "delay_rise",
+        "delay_fall",
+        "input_slew_rise",
+        "input_slew_fall",
+    ];
+    for name in timed {
+        writeln!(measures, "let {name} = m_{name}").unwrap();
+    }
+    writeln!(measures, "print {}", timed.join(" ")).unwrap();
+
+    let mut values = setup_values(setup);
+    values.extend(pulse.values());
+    values.push(("stages", stages.trim_end().to_string()));
+    values.push(("measures", measures.trim_end().to_string()));
+    let deck = render(CHAIN_TEMPLATE, &values)?;
+    Ok(spec(dir, deck, &CHAIN_NAMES, setup))
+}
+
+/// An eleven-stage ring of `stages` (from n0 round to n0), each stage loaded by the next one
+/// and one dummy of the next cell with m = h - 1.
+///
+/// The run starts from alternating levels and writes v(n0) to `RING_DATA` at an output and
+/// largest step of `step` until `stop`.
+pub fn ring_spec(
+    dir: &Path,
+    setup: &DeckSetup,
+    stages: &[&DriverCell],
+    h: usize,
+    step: f64,
+    stop: f64,
+) -> Result<RunSpec, TemplateError> {
+    fanout(h)?;
+    if stages.len() != RING_STAGES {
+        return Err(TemplateError::BadValue(format!(
+            "a ring has {RING_STAGES} stages, got {}",
+            stages.len()
+        )));
+    }
+    let inverting = stages.iter().filter(|cell| cell.inverting).count();
+    if inverting % 2 == 0 {
+        return Err(TemplateError::BadValue(format!(
+            "a ring needs an odd count of inverting stages, got {inverting}"
+        )));
+    }
+    if !(step > 0.0 && step.is_finite() && stop > step && stop.is_finite()) {
+        return Err(TemplateError::BadValue(format!(
+            "ring step {step:e} and stop {stop:e} must have 0 < step < stop"
+        )));
+    }
+
+    // stages and dummies
+    let mut lines = String::new();
+    for (index, cell) in stages.iter().enumerate() {
+        let next = (index + 1) % RING_STAGES;
+        let (input, output) = (format!("n{index}"), format!("n{next}"));
+        writeln!(
+            lines,
+            "{}",
+            cell.instance(&index.to_string(), &output, &input, 1)
+        )
+        .unwrap();
+        dummy(&mut lines, stages[next], &format!("d{index}"), &output, h);
+    }
+    let start: Vec<String> = (0..RING_STAGES)
+        .map(|index| {
+            let level = if index % 2 == 1 { setup.vdd } else { 0.0 };
+            format!("v(n{index})={level}")
+        })
+        .collect();
+
+    let mut values = setup_values(setup);
+    values.extend([
+        ("stages", lines.trim_end().to_string()),
+        ("start", start.join(" ")),
+        ("step", format!("{step:e}")),
+        ("stop", format!("{stop:e}")),
+        ("last", format!("{:e}", stop - 2.0 * step)),
+        ("data", RING_DATA.to_string()),
+    ]);
+    let deck = render(RING_TEMPLATE, &values)?;
+    Ok(spec(dir, deck, &["supply"], setup))
+}
+
+/// Names that a launched-step deck prints for copy `index`: the near end at the read time and
+/// a quarter of the settling time earlier, for the rising and the falling output.
+pub fn launch_names(index: usize) -> [String; 4] {
+    [
+        format!("near_up_{index}"),
+        format!("early_up_{index}"),
+        format!("near_down_{index}"),
+        format!("early_down_{index}"),
+    ]
+}
+
+/// Copies of the cell, one per Z0 and output edge, each driving an ideal line of Z0 that is
+/// terminated in Z0 to VSS for the rising output and to VDD for the falling output.
+///
+/// The inputs switch at `edge_at` in `ramp`, and the near ends are read at `read_at` and at
+/// `early_at`. The lines are twice the run long, so nothing returns from the far end.
+#[allow(clippy::too_many_arguments)]
+pub fn launch_spec(
+    dir: &Path,
+    setup: &DeckSetup,
+    cell: &DriverCell,
+    impedances: &[f64],
+    edge_at: f64,
+    ramp: f64,
+    early_at: f64,
+    read_at: f64,
+    step: f64,
+) -> Result<RunSpec, TemplateError> {
+    let ordered = edge_at > 0.0 && ramp > 0.0 && edge_at + ramp < early_at && early_at < read_at;
+    if !(ordered && step > 0.0 && step < ramp && read_at.is_finite()) {
+        return Err(TemplateError::BadValue(format!(
+            "launched step times edge {edge_at:e}, ramp {ramp:e}, early {early_at:e}, \
+             read {read_at:e} and step {step:e} are out of order"
+        )));
+    }
+    if impedances.is_empty() || impedances.iter().any(|z| !(z.is_finite() && *z > 0.0)) {
+        return Err(TemplateError::BadValue(format!(
+            "line impedances {impedances:?} must be a list of positive values"
+        )));
+    }
+
+    // input levels: the rising output's input falls when the cell inverts
+    let (low, high) = (0.0, setup.vdd);
+    let (up_start, up_end) = if cell.inverting {
+        (high, low)
+    } else {
+        (low, high)
+    };
+    let stop = read_at + step;
+    let delay = 2.0 * stop;
+
+    let mut copies = String::new();
+    let mut measures = String::new();
+    let mut required = vec!["supply".to_string()];
+    for (index, z0) in impedances.iter().enumerate() {
+        for (edge, input, rail) in [("up", "up", "0"), ("down", "down", "vdd")] {
+            let near = format!("{edge}_near_{index}");
+            let far = format!("{edge}_far_{index}");
+            writeln!(
+                copies,
+                "{}",
+                cell.instance(&format!("{edge}{index}"), &near, input, 1)
+            )
+            .unwrap();
+            writeln!(
+                copies,
+                "T{edge}{index} {near} 0 {far} 0 Z0={z0:e} TD={delay:e}"
+            )
+            .unwrap();
+            writeln!(copies, "R{edge}{index} {far} {rail} {z0:e}").unwrap();
+        }
+        let [near_up, early_up, near_down, early_down] = launch_names(index);
+        for (name, node, at) in [
+            (&near_up, "up", read_at),
+            (&early_up, "up", early_at),
+            (&near_down, "down", read_at),
+            (&early_down, "down", early_at),
+        ] {
+            writeln!(
+                measures,
+                "meas tran {name} find v({node}_near_{index}) at={at:e}"
+            )
+            .unwrap();
+        }
+        required.extend(launch_names(index));
+    }
+
+    let mut values = setup_values(setup);
+    values.extend([
+        ("up_start", format!("{up_start:e}")),
+        ("up_end", format!("{up_end:e}")),
+        ("down_start", format!("{up_end:e}")),
+        ("down_end", format!("{up_start:e}")),
+        ("edge_at", format!("{edge_at:e}")),
+        ("edge_end", format!("{:e}", edge_at + ramp)),
+        ("copies", copies.trim_end().to_string()),
+        ("measures", measures.trim_end().to_string()),
+        ("step", format!("{step:e}")),
+        ("stop", format!("{stop:e}")),
+        ("last", format!("{read_at:e}")),
+    ]);
+    let deck = render(LAUNCH_TEMPLATE, &values)?;
+    let required: Vec<&str> = required.iter().map(String::as_str).collect();
+    Ok(spec(dir, deck, &required, setup))
+}

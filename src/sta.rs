@@ -1,0 +1,296 @@
+// Kit delays through OpenSTA
+
+use std::fs::{self, File};
+use std::path::Path;
+use std::process::{Command, Stdio};
+
+use crate::drivers::DriverCell;
+use crate::error::Failure;
+
+const SCRIPT: &str = include_str!("../sta/kit_delays.tcl");
+const SCRIPT_FILE: &str = "kit_delays.tcl";
+const INPUTS_FILE: &str = "inputs.tcl";
+const LOG_FILE: &str = "sta.log";
+
+/// Figures the script prints, in ns
+const NAMES: [&str; 4] = [
+    "rise_delay_ns",
+    "rise_input_slew_ns",
+    "fall_delay_ns",
+    "fall_input_slew_ns",
+];
+
+/// Delays of a kit arc read from the kit's Liberty, for the output rising and falling.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct KitDelay {
+    pub rise_s: f64,
+    pub fall_s: f64,
+}
+
+/// Figures of one run, in ns.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Figures {
+    rise_delay: f64,
+    rise_input_slew: f64,
+    fall_delay: f64,
+    fall_input_slew: f64,
+}
+
+/// The kit's delay of the cell's arc, read by `sta` from the search path.
+///
+/// The slews are those of a rising and a falling input, 20%-80%, and the load is in farads.
+/// The run's script, inputs, netlist and log are left in `dir`.
+pub fn kit_delay(
+    liberty: &Path,
+    cell: &DriverCell,
+    rise_slew_s: f64,
+    fall_slew_s: f64,
+    load_f: f64,
+    dir: &Path,
+) -> Result<KitDelay, Failure> {
+    kit_delay_with("sta", liberty, cell, rise_slew_s, fall_slew_s, load_f, dir)
+}
+
+/// The kit's delay of the cell's arc, read by `program` run as OpenSTA in `dir`.
+pub fn kit_delay_with(
+    program: &str,
+    liberty: &Path,
+    cell: &DriverCell,
+    rise_slew_s: f64,
+    fall_slew_s: f64,
+    load_f: f64,
+    dir: &Path,
+) -> Result<KitDelay, Failure> {
+    let fail = |reason: String| {
+        Failure::Run(format!(
+            "OpenSTA run of {} in {} failed: {reason}",
+            cell.name,
+            dir.display()
+        ))
+    };
+
+    // inputs
+    for (name, value) in [
+        ("rise slew", rise_slew_s),
+        ("fall slew", fall_slew_s),
+        ("load", load_f),
+    ] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(Failure::Input(format!(
+                "the {name} of {} must be a positive number, not {value}",
+                cell.name
+            )));
+        }
+    }
+    let liberty = liberty.canonicalize().map_err(|error| {
+        Failure::Input(format!("can't read Liberty {}: {error}", liberty.display()))
+    })?;
+    let (rise_slew_ns, fall_slew_ns) = (rise_slew_s * 1e9, fall_slew_s * 1e9);
+    let inputs = inputs(
+        &liberty.to_string_lossy(),
+        cell,
+        rise_slew_ns,
+        fall_slew_ns,
+        load_f * 1e12,
+    )?;
+
+    // write the folder
+    let log = dir.join(LOG_FILE);
+    let write = |error: std::io::Error| fail(format!("can't write the folder: {error}"));
+    fs::create_dir_all(dir).map_err(write)?;
+    fs::write(dir.join(SCRIPT_FILE), SCRIPT).map_err(write)?;
+    fs::write(dir.join(INPUTS_FILE), inputs).map_err(write)?;
+    let log_file = File::create(&log).map_err(write)?;
+    let error_file = log_file.try_clone().map_err(write)?;
+
+    // run OpenSTA
+    let status = Command::new(program)
+        .args(["-no_init", "-no_splash", "-exit", SCRIPT_FILE])
+        .current_dir(dir)
+        .stdin(Stdio::null())
+        .stdout(log_file)
+        .stderr(error_file)
+        .status()
+        .map_err(|error| fail(format!("can't start {program}: {error}")))?;
+
+    // judge the log
+    let bytes = fs::read(&log).map_err(write)?;
+    let text = String::from_utf8_lossy(&bytes);
+    if let Some(line) = text
+        .lines()
+        .find(|line| line.contains("Warning") || line.contains("Error"))
+    {
+        return Err(fail(line.trim().to_string()));
+    }
+    if !status.success() {
+        return Err(fail(format!("{program} exited with {status}")));
+    }
+    let figures = parse(&text).map_err(fail)?;
+
+    // input slews against those set
+    let (rise_input, fall_input) = if cell.inverting {
+        (fall_slew_ns, rise_slew_ns)
+    } else {
+        (rise_slew_ns, fall_slew_ns)
+    };
+    for (used, set) in [
+        (figures.rise_input_slew, rise_input),
+        (figures.fall_input_slew, fall_input),
+    ] {
+        if (used - set).abs() > 1e-6 * set {
+            return Err(fail(format!(
+                "an arc used an input slew of {used} ns where {set} ns was set"
+            )));
+        }
+    }
+
+    Ok(KitDelay {
+        rise_s: figures.rise_delay * 1e-9,
+        fall_s: figures.fall_delay * 1e-9,
+    })
+}
+
+/// The `set` lines that the script sources, with times in ns and the load in pF.
+fn inputs(
+    liberty: &str,
+    cell: &DriverCell,
+    rise_slew_ns: f64,
+    fall_slew_ns: f64,
+    load_pf: f64,
+) -> Result<String, Failure> {
+    let sides: Vec<String> = cell
+        .sides
+        .iter()
+        .map(|(pin, level)| format!("{pin} {}", u8::from(*level)))
+        .collect();
+    let mut text = String::new();
+    for (name, value) in [
+        ("liberty", liberty.to_string()),
+        ("cell", cell.name.to_string()),
+        ("input", cell.input.to_string()),
+        ("output", cell.output.to_string()),
+        ("sides", sides.join(" ")),
+        ("when", cell.when.to_string()),
+        ("rise_slew", rise_slew_ns.to_string()),
+        ("fall_slew", fall_slew_ns.to_string()),
+        ("load", load_pf.to_string()),
+    ] {
+        if value.contains(['{', '}', '\\', '\n']) {
+            return Err(Failure::Input(format!(
+                "the {name} '{value}' of {} holds a character that Tcl would read",
+                cell.name
+            )));
+        }
+        text.push_str(&format!("set {name} {{{value}}}\n"));
+    }
+    Ok(text)
+}
+
+/// Reads the script's `name = value` lines; other lines of the log are left alone.
+fn parse(text: &str) -> Result<Figures, String> {
+    let mut found = [None; NAMES.len()];
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once(" = ") else {
+            continue;
+        };
+        let Some(slot) = NAMES.iter().position(|known| *known == name.trim()) else {
+            continue;
+        };
+        if found[slot].is_some() {
+            return Err(format!("{} is printed more than once", NAMES[slot]));
+        }
+        match value.trim().parse::<f64>() {
+            Ok(number) if number.is_finite() => found[slot] = Some(number),
+            _ => return Err(format!("'{}' holds no finite number", line.trim())),
+        }
+    }
+    match found {
+        [Some(rise_delay), Some(rise_input_slew), Some(fall_delay), Some(fall_input_slew)] => {
+            Ok(Figures {
+                rise_delay,
+                rise_input_slew,
+                fall_delay,
+                fall_input_slew,
+            })
+        }
+        _ => {
+            let missing: Vec<&str> = NAMES
+                .iter()
+                .zip(found)
+                .filter(|(_, value)| value.is_none())
+                .map(|(name, _)| *name)
+                .collect();
+            Err(format!("{} not printed", missing.join(", ")))
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::drivers::cell;
+
+    const PRINTED: &str = "A v -> Y ^
+Delay = 0.218583003
+rise_delay_ns = 0.218583003
+rise_input_slew_ns = 0.096600004
+fall_delay_ns = 0.180533007
+fall_input_slew_ns = 0.096600004
+";
+
+    #[test]
+    fn parse_reads_the_printed_figures() {
+        let figures = parse(PRINTED).unwrap();
+        assert_eq!(figures.rise_delay, 0.218583003);
+        assert_eq!(figures.fall_delay, 0.180533007);
+        assert_eq!(figures.fall_input_slew, 0.096600004);
+    }
+
+    #[test]
+    fn missing_line_fails() {
+        let text = PRINTED.replace("fall_delay_ns = 0.180533007\n", "");
+        let message = parse(&text).unwrap_err();
+        assert!(message.contains("fall_delay_ns"), "{message}");
+    }
+
+    #[test]
+    fn garbled_number_fails() {
+        for garbled in ["0.18x", "nan", "inf", ""] {
+            let text = PRINTED.replace("0.180533007", garbled);
+            let message = parse(&text).unwrap_err();
+            assert!(message.contains("fall_delay_ns"), "{message}");
+        }
+    }
+
+    #[test]
+    fn duplicate_name_fails() {
+        let text = format!("{PRINTED}rise_delay_ns = 0.2\n");
+        let message = parse(&text).unwrap_err();
+        assert!(message.contains("more than once"), "{message}");
+    }
+
+    #[test]
+    fn inputs_name_the_arc() {
+        let xnor = cell("sg13g2_xnor2_1").unwrap();
+        let text = inputs("/kit/typ.lib", xnor, 0.0966, 0.174, 0.0234).unwrap();
+        assert!(text.contains("set sides {B 0}\n"), "{text}");
+        assert!(text.contains("set when {!B}\n"), "{text}");
+        assert!(text.contains("set fall_slew {0.174}\n"), "{text}");
+        assert!(inputs("/kit/{typ}.lib", xnor, 0.0966, 0.174, 0.0234).is_err());
+    }
+
+    #[test]
+    fn bad_values_fail_before_the_run() {
+        let inv = cell("sg13g2_inv_1").unwrap();
+        let dir = std::env::temp_dir().join(format!("wulex_sta_{}", std::process::id()));
+        for (rise, fall, load) in [
+            (0.0, 1e-10, 1e-14),
+            (1e-10, f64::NAN, 1e-14),
+            (1e-10, 1e-10, -1e-14),
+        ] {
+            let result = kit_delay(Path::new("/kit/typ.lib"), inv, rise, fall, load, &dir);
+            assert!(matches!(result, Err(Failure::Input(_))), "{result:?}");
+        }
+        assert!(!dir.exists());
+    }
+}

@@ -31,6 +31,8 @@ cargo test --release --locked
 
 Both need `$PDK_ROOT`, and the tests also need ngspice on the path.
 
+Each command and subcommand lists its options and their defaults with `--help`, for example `cargo run --release -- bench eye --help`.
+
 The ladder bench checks the V_max formula against ngspice at every DC point of the eye sweep grid. Run it from the repository root.
 
 ```
