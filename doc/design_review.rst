@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the eye-model study found five faults, listed as E1 to E5.
+Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
    * - 1
      - Driver resistance read as tau g/(C_in ln 2) is one value for every Z0. For sg13g2_inv_8 it is 50% to 81% above the launched-step resistance into 25 to 150 ohm, and no value that ignores Z0 comes within 9.3%.
      - high
-     - The driver is read as a saturated current source with a small output conductance, so the resistance falls with Z0. S2 sets how the form is fitted for each cell.
-     - Drivers bench, not built yet (pending row ``unbuilt:driver_resistance``).
+     - The driver is read as a saturated current source with a small output conductance: R(Z0) = k - (1 - e) Z0, with k = tau g/C_in from the fit and 1 - e the slope of sg13g2_inv_1's resistance between 25 and 150 ohm (R1).
+     - The drivers bench and its spec row ``resistance_worst`` at typ, slow and fast. In the study named in doc/results/drivers.md both inverters are within 1% at typ and slow and within 3.5% at fast, and sg13g2_inv_8 reads 540.0 ohm predicted against 536.1 ohm launched at 50 ohm. The stacked and two-stage cells read 8% to 22% low and stand in signoff/pending by name with their errors. The report prints k/ln 2 beside k.
    * - 2
      - A row asking for g of sg13g2_inv_8 within 10% of 1 fails on correct physics, because shared diffusion gives the cell 6.5 times the input capacitance of sg13g2_inv_1 rather than 8. An accuracy row cannot be pending, so CI would fail.
      - high
      - Row removed. The g of every cell is a recorded figure.
-     - Drivers bench, not built yet (pending rows ``unbuilt:logical_effort:*``).
+     - The stretch rows ``g_*`` of the drivers bench record g at every corner, gating nothing. sg13g2_inv_8 reads g = 0.82 at typ in the study named in doc/results/drivers.md.
    * - 3
      - At G' = 0 a shunt resistor of 3/(G'l) is infinite, and ngspice stops on "unknown parameter" yet can exit 0. An ``alter`` undone by a later ``reset`` makes a run measure one configuration under another's name.
      - high
@@ -36,7 +36,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
      - medium
      - Output step T/50, eye sessions cut by the job count (first one session per cross-section, which left one core idle for most of the run), a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
-     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 124 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count, for the run named in doc/results/eye_sweep.md. The drivers and paths benches are not built yet.
+     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 124 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count, for the run named in doc/results/eye_sweep.md. The drivers bench's CI sample is timed on 2 cores in the closing note of its landing, and build/drivers/CORNER/run_times.csv lists each run's time. The paths bench is not built yet.
    * - 6
      - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
      - high
@@ -61,12 +61,32 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - The driver accuracy rows cannot fail if a cell that misses is dropped from them, because the rows then judge only the cells that pass.
      - high
      - The drivers bench may leave out only the cells named in the committed pending list. Any other cell that misses or prints no figure fails the row.
-     - Drivers bench, not built yet (pending rows ``unbuilt:logical_effort:*``, whose reasons state the rule).
+     - The drivers bench reads signoff/pending and leaves a cell out of a row only under ``cell:CELL/CORNER/ROW`` with its measured error in percent. Unit tests in src/bench/drivers.rs: ``listed_cell_is_left_out_and_reported``, ``listed_cell_that_passes_fails_the_bench``, ``cell_just_past_the_bound_fails_its_row``, ``worst_error_in_either_order`` and ``bad_cell_rows_fail``. ``cells_left_out_of_a_row_stand`` in src/pending.rs holds the guard, which refuses a cell row without a percent figure.
    * - S2
      - The form R(Z0) = k - (1 - e) Z0 with e fitted on sg13g2_inv_1 does not carry over to the other named cells, for example sg13g2_mux2_1, whose output stage is driven by an internal edge.
      - high
-     - One factor between k and the launched-step resistance is fitted per cell from one run at Z0 = 25 ohm, and every cell is judged at the other Z0 values, which the fit does not see.
-     - Drivers bench, not built yet (pending row ``unbuilt:driver_resistance``).
+     - Replaced by R1. The fix first planned here fitted one factor per cell on its launched step at Z0 = 25 ohm, which R1 shows would let a wrong fit pass.
+     - See R1. In the study named in doc/results/drivers.md sg13g2_mux2_1 reads 13% to 16% low at every corner and stands in signoff/pending by name.
+   * - R1
+     - A factor fitted for each cell and edge on its own launched step at 25 ohm turns the prediction into R(25) - (1 - e)(Z0 - 25), so k, g and tau cancel. A factor of 2 in tau passes, and a prediction with no Z0 term is within 1.9% for the X1 cells.
+     - high
+     - The prediction is R(Z0) = k - (1 - e) Z0 with k from the fit, and only 1 - e is taken from launched steps, those of sg13g2_inv_1 at 25 and 150 ohm. Every other cell and Z0 is judged, and sg13g2_inv_1 at 50, 75 and 100 ohm.
+     - The planted fault ``k_doubled`` (tests/faults/k_doubled.patch) must fail ``spec:resistance_worst``. ``launched_step_matches_a_resistor_at_dc`` in tests/drivers_bench.rs holds the launched step of sg13g2_nor3_1 into 50 ohm to an operating point into 50 ohm within 2%, and checks that its rising output is the weaker edge.
+   * - R2
+     - sg13g2_nor3_1 on 2 mm of 2 um TopMetal2 at the slow corner reads a 3.50 ns transition against its max_transition of 2.51 ns, so the paths row fails on every run.
+     - high
+     - Lengths are chosen against max_capacitance and max_transition at every corner, the slow corner setting the limit.
+     - Paths bench, not built yet (pending row ``unbuilt:paths``).
+   * - R3
+     - Rings with h - 1 separate dummies cost 28 to 32 minutes on 2 cores for the CI sample, twice the drivers row.
+     - high
+     - One dummy instance with m = h - 1, periods and step chosen by a convergence run, and the bench timed on 2 cores before it lands.
+     - ``one_dummy_loads_as_separate_copies`` in tests/drivers_bench.rs (sg13g2_nand2_1 at h = 4, where both delays agreed to the seven digits printed) and ``ring_settings_converge`` (half the step and twice the periods move the sg13g2_inv_1 ring at h = 3 by 0.014%). The drivers bench's time on 2 cores is in the closing note of its landing.
+   * - R4
+     - The lock was to hold the landed spec rows while rows are added with their bench, so a new row either edits the lock or stays unlocked.
+     - medium
+     - A new row lands in signoff/wulex.toml with its bench, the shared lock takes it over at the next review, and the next change copies the lock and drops the row.
+     - ``signoff run`` compares the project's copy of signoff/wulex.limits.toml with the lock on every CI run. The drivers rows landed in signoff/wulex.toml.
    * - E1
      - Convergence shown only at G' >= 3 S/m, where the eye is 99% of V_max, says nothing about the links that move. At G' = 0.5 S/m and R_t = 400 ohm on 20 mm of TopMetal1 at 20 Gb/s, T/50 to T/200 moves the opening from 0.856 to 0.771 of T, while doubling the segments moves it 0.4%, because without a maximum step ngspice steps at the output step.
      - high

@@ -147,7 +147,17 @@ pub fn refused(
         let own = owner == name || owner.contains('*');
         let word = accuracy_word(&row.key);
 
-        let why = if row.key.starts_with(UNBUILT) {
+        let cell_row = crate::bench::drivers::parse_cell_key(&row.key);
+        let why = if let Some(parsed) = cell_row {
+            // a cell left out of a row is listed, while the row itself still gates
+            match parsed {
+                Ok(_) if has_percent(&row.reason) => None,
+                Ok(_) => Some(
+                    "a cell left out of a row must give its measured error in percent".to_string(),
+                ),
+                Err(error) => Some(error),
+            }
+        } else if row.key.starts_with(UNBUILT) {
             word.filter(|w| judged(w))
                 .map(|w| format!("a spec row judges {w}, so it is built"))
         } else if own && check == "spec" && (item.is_empty() || item.contains('*')) {
@@ -160,6 +170,19 @@ pub fn refused(
         }
     }
     Ok(refused)
+}
+
+/// Whether a reason gives a figure in percent, such as -18.2%.
+pub fn has_percent(reason: &str) -> bool {
+    reason.split_whitespace().any(|word| {
+        let word = word.trim_end_matches([',', '.', ';', ')']);
+        word.strip_suffix('%').is_some_and(|number| {
+            number
+                .trim_start_matches(['(', '+', '-'])
+                .parse::<f64>()
+                .is_ok()
+        })
+    })
 }
 
 /// Check a pending list against its configuration; the error lists every refused row.
@@ -237,6 +260,30 @@ max = 1
     fn other_rows_stand() {
         let text = "wulex:liberty:sg13g2_nor3_1/typ/present  left out, 17% off\nleft_out:drivers:sg13g2_nor3_1  17% below\nwulex:spec:eye_area  a recorded figure\n";
         assert!(refused_keys(text).is_empty());
+    }
+
+    #[test]
+    fn cells_left_out_of_a_row_stand() {
+        let text = "cell:sg13g2_nor3_1/typ/resistance  The resistance model misses by -17.4%.\n\
+                    cell:sg13g2_mux2_1/slow/ring_frequency  reads (+6.2% at h = 8)\n";
+        assert!(refused_keys(text).is_empty());
+        for bad in [
+            "cell:sg13g2_nor3_1/typ/resistance  misses badly\n",
+            "cell:nokit_inv_1/typ/resistance  misses by 17%\n",
+            "cell:sg13g2_nor3_1/nokit/resistance  misses by 17%\n",
+            "cell:sg13g2_nor3_1/typ/vmax_dc  misses by 17%\n",
+            "cell:sg13g2_nor3_1/resistance  misses by 17%\n",
+        ] {
+            assert_eq!(refused_keys(bad).len(), 1, "{bad}");
+        }
+    }
+
+    #[test]
+    fn percent_figures_are_found() {
+        assert!(has_percent("misses by -17.4%."));
+        assert!(has_percent("(+6.2% at h = 8)"));
+        assert!(!has_percent("misses by 17 percent"));
+        assert!(!has_percent("%"));
     }
 
     #[test]

@@ -135,6 +135,7 @@ fn every_command_answers_help() {
         &["bench"],
         &["bench", "ladder"],
         &["bench", "eye"],
+        &["bench", "drivers"],
         &["study"],
         &["study", "convergence"],
         &["study", "distributed"],
@@ -165,6 +166,7 @@ fn unknown_option_fails_with_usage_status() {
         &["pending"],
         &["bench", "ladder"],
         &["bench", "eye"],
+        &["bench", "drivers"],
         &["study", "convergence"],
         &["study", "distributed"],
         &["study", "optimum"],
@@ -176,6 +178,22 @@ fn unknown_option_fails_with_usage_status() {
         let (status, out, err) = wulex(&args);
         assert_eq!(status, 2, "{args:?} passed:\n{out}");
         assert!(err.contains("--no-such-option"), "{args:?}: {err}");
+    }
+}
+
+#[test]
+fn drivers_bench_refuses_a_wrong_corner_or_kit() {
+    let cases: &[(&[&str], &str)] = &[
+        (&["--corner", "nokit"], "corner 'nokit'"),
+        (&["--kit", "nokit"], "kit 'nokit'"),
+    ];
+    for (options, word) in cases {
+        let mut args = vec!["bench", "drivers", "--build", "target/tmp/cli_drivers"];
+        args.extend_from_slice(options);
+        println!("cli: wulex {}", args.join(" "));
+        let (status, out, err) = wulex(&args);
+        assert_eq!(status, 2, "{args:?} passed:\n{out}");
+        assert!(err.contains(word), "{args:?}: '{word}' is not in: {err}");
     }
 }
 

@@ -252,7 +252,7 @@ pub fn listed_cells(
             continue;
         };
         let (cell, row_corner, bench_row) = parsed.map_err(Failure::Input)?;
-        if !has_percent(&row.reason) {
+        if !pending::has_percent(&row.reason) {
             return Err(Failure::Input(format!(
                 "pending line {}: {} must give the measured error in percent",
                 row.line, row.key
@@ -263,14 +263,6 @@ pub fn listed_cells(
         }
     }
     Ok(listed)
-}
-
-fn has_percent(reason: &str) -> bool {
-    reason.split_whitespace().any(|word| {
-        let word = word.trim_end_matches([',', '.', ';', ')']);
-        word.strip_suffix('%')
-            .is_some_and(|number| number.trim_start_matches(['+', '-']).parse::<f64>().is_ok())
-    })
 }
 
 /// One row's verdict: the worst (or median) error over the judged cells, the listed cells
@@ -1207,7 +1199,10 @@ pub fn pending_rows(result: &CornerResult) -> String {
             }
             let at: Vec<String> = own
                 .iter()
-                .map(|p| format!("{:+.1}% at {}", p.error_pct(), p.at))
+                .map(|p| match row {
+                    Row::Resistance => format!("{:+.1}% at {} ohm", p.error_pct(), p.at),
+                    _ => format!("{:+.1}% at h = {}", p.error_pct(), p.at),
+                })
                 .collect();
             writeln!(
                 text,

@@ -2,7 +2,7 @@
 
 Wulex predicts how a long on-chip link on IHP SG13G2 top metal behaves before tape-out. A link is a driver, a resistively terminated line with inserted shunt conductance, and a receiver. Wulex evaluates the closed-form eye model of such a link (eye height, jitter and time opening) from the kit's own wire data, and checks the model against ngspice.
 
-Later parts fit logical effort for the driver cells, predict ring-oscillator frequency and driver resistance from that fit, and time each link in OpenSTA with the kit's Liberty. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
+Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. A later part times each link in OpenSTA with the kit's Liberty. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
 
 ## What you need
 
@@ -10,7 +10,8 @@ Later parts fit logical effort for the driver cells, predict ring-oscillator fre
 |---|---|
 | Rust, installed with rustup | builds the crate and runs the tests |
 | ngspice 45 | runs every simulation |
-| the IHP SG13G2 kit below `$PDK_ROOT` | technology LEF for the line constants |
+| the IHP SG13G2 kit below `$PDK_ROOT` | technology LEF for the line constants, the cell netlists, device models and Liberty |
+| OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench |
 | `signoff`, installed on the machine | the project's sign-off command, which runs the benches and judges their figures |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -45,7 +46,14 @@ The eye bench simulates a fixed sample of the eye sweep with a PRBS7 pattern and
 cargo run --release -- bench eye --jobs 2
 ```
 
-Three studies are not part of CI. Each is started with the commands below and writes its report with `--report`. The convergence study refines each configuration's ngspice run until it settles and rewrites tests/cases/eye_reference.csv. The distributed-shunt study spreads G' over every segment of the grid's links, and the optimum study simulates the optima of `wulex optimum` with their neighbours.
+The drivers bench fits logical effort for the driver cells at one corner (`--corner typ`, `slow` or `fast`, or the corner that `signoff` sets), then simulates rings and launched steps and reads the kit's delays through OpenSTA. Its CI sample is smaller at slow and fast. With `--full` it runs every point at the corner given, or at all three, which is the study that writes doc/results/drivers.md.
+
+```
+cargo run --release -- bench drivers --corner typ --jobs 2
+cargo run --release -- bench drivers --full --report doc/results/drivers.md
+```
+
+Three eye studies are not part of CI. Each is started with the commands below and writes its report with `--report`. The convergence study refines each configuration's ngspice run until it settles and rewrites tests/cases/eye_reference.csv. The distributed-shunt study spreads G' over every segment of the grid's links, and the optimum study simulates the optima of `wulex optimum` with their neighbours.
 
 ```
 cargo run --release -- study convergence --report doc/results/eye_convergence.md
@@ -69,6 +77,7 @@ signoff run signoff/wulex.toml
 |---|---|
 | src/ | the crate and the `wulex` program |
 | decks/ | SPICE deck templates |
+| sta/ | Tcl scripts for OpenSTA |
 | signoff/ | the sign-off configuration `wulex.toml`, the locked limits `wulex.limits.toml` that it includes, and the list of open items `pending` |
 | tests/cases/ | test inputs that the project writes, such as the eye sweep |
 | tests/fixtures/ | test files taken from elsewhere |
@@ -77,4 +86,4 @@ signoff run signoff/wulex.toml
 
 ## Documents
 
-The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
+The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The drivers bench and its models are described in doc/drivers.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
