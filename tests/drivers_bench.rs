@@ -235,3 +235,42 @@ fn input_capacitance_near_small_signal() {
     );
     assert!(relative(charge, small) < 0.3);
 }
+
+#[test]
+fn chain_step_converges() {
+    // the fastest stage of the fit, where a step of 1 ps is the largest share of a delay
+    println!("drivers: inv_8 chain at h = 1, typ, the bench's 1 ps step against 0.5 ps");
+    let setup = typ_setup("chain_step");
+    let inverter = cell("sg13g2_inv_8").unwrap();
+    let mut delays = Vec::new();
+    for (name, step) in [("bench", 1e-12), ("half", 0.5e-12)] {
+        let pulse = spice::Pulse {
+            rise_at: 100e-12,
+            fall_at: 1.35e-9,
+            ramp: 50e-12,
+            stop: 2.6e-9,
+            step,
+        };
+        let spec = spice::chain_spec(
+            &folder(&format!("chain_step/{name}")),
+            &setup,
+            inverter,
+            1,
+            &pulse,
+        )
+        .unwrap();
+        let values = run(&spec);
+        delays.push((values["delay_rise"], values["delay_fall"]));
+    }
+    for (edge, bench, half) in [
+        ("rise", delays[0].0, delays[1].0),
+        ("fall", delays[0].1, delays[1].1),
+    ] {
+        let moved = relative(bench, half);
+        println!(
+            "drivers: delay_{edge} {bench:e} s and {half:e} s, moved {:.4}%",
+            100.0 * moved
+        );
+        assert!(moved < 1e-3, "delay_{edge} moved by {:.4}%", 100.0 * moved);
+    }
+}

@@ -239,7 +239,7 @@ pub fn parse_cell_key(key: &str) -> Option<Result<(&'static str, &'static str, R
     Some(parsed.map_err(|e| format!("pending key {key}: {e}")))
 }
 
-/// Cells that the pending list leaves out of each row at `corner`, with their reasons.
+/// Cells that the pending list leaves out of each row at `corner`, with their keys.
 ///
 /// A reason must give the cell's measured error in percent.
 pub fn listed_cells(
@@ -259,7 +259,7 @@ pub fn listed_cells(
             )));
         }
         if row_corner == corner {
-            listed.insert((bench_row, cell), row.reason.clone());
+            listed.insert((bench_row, cell), row.key.clone());
         }
     }
     Ok(listed)
@@ -303,7 +303,7 @@ pub fn judge(
                 "{cell} now passes {} (worst {:+.2}%), so remove its pending row {}",
                 row.name(),
                 worst_of(cell_points.iter().copied()).unwrap_or(0.0),
-                listed_key(listed, row, cell)
+                listed[&(row, *cell)]
             )));
         }
         listed_errors.push((*cell, worst_of(cell_points.iter().copied()).unwrap_or(0.0)));
@@ -325,14 +325,6 @@ pub fn judge(
         judged_points: judged.len(),
         listed: listed_errors,
     })
-}
-
-fn listed_key(listed: &BTreeMap<(Row, &'static str), String>, row: Row, cell: &str) -> String {
-    listed
-        .keys()
-        .find(|(r, c)| *r == row && *c == cell)
-        .map(|(r, c)| format!("{CELL_PREFIX}{c}/.../{}", r.name()))
-        .unwrap_or_default()
 }
 
 fn worst_of<'a>(points: impl Iterator<Item = &'a Point>) -> Option<f64> {
@@ -1488,7 +1480,9 @@ mod tests {
         })
         .unwrap_err();
         assert!(
-            error.to_string().contains("remove its pending row"),
+            error
+                .to_string()
+                .contains("remove its pending row cell:sg13g2_nor3_1/typ/resistance"),
             "{error}"
         );
     }

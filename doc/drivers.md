@@ -30,7 +30,7 @@ A fanout chain (decks/fanout_chain.sp) has five identical stages. Each output dr
 
 k = tau g / C_in
 
-is the cell's delay per unit load in ohms. Each chain also checks that its third stage has settled to within 1% of a rail before each input edge, so a window that is too short fails instead of reading a short delay.
+is the cell's delay per unit load in ohms. The chains run at a largest step of 1 ps. The test `chain_step_converges` halves it for the fastest stage of the fit (sg13g2_inv_8 at h = 1 at typ, about 20 ps), which moved the delays by 0.03%. Each chain also checks that its third stage has settled to within 1% of a rail before each input edge, so a window that is too short fails instead of reading a short delay.
 
 ## Ring oscillators
 
@@ -38,7 +38,7 @@ A ring (decks/ring.sp) has eleven stages of the cell at fanout h = 3, 6 or 8, no
 
 f = 1 / (2 sum d_i).
 
-The ring starts from alternating levels with `uic`. Its maximum time step is 1/20 of the predicted stage delay, and the frequency is measured on v(n0) over 4 periods after 2 have passed, from the rising crossings of VDD/2. The run lasts 1.5 times those 7 predicted periods, and a ring with too few crossings fails. The test `ring_settings_converge` in tests/drivers_bench.rs halves the step and doubles both period counts for the sg13g2_inv_1 ring at h = 3 at typ, which moved the frequency by 0.014%.
+The ring starts from alternating levels with `uic`. Its maximum time step is 1/20 of the predicted stage delay, and the frequency is measured on v(n0) over 4 periods after 2 have passed, from the rising crossings of VDD/2. The run lasts 1.5 times those 7 predicted periods, and a ring with too few crossings fails. The test `ring_settings_converge` in tests/drivers_bench.rs halves the step and doubles both period counts for the sg13g2_inv_1 ring at h = 3 at typ, which moved the frequency by 0.014%. In a probe run outside the test suite, the same refinement moved the sg13g2_mux2_1 and sg13g2_xnor2_1 rings at h = 8 by 0.016% to 0.042% at typ and slow. A step of 1/10 of a stage delay moved the sg13g2_mux2_1 ring at h = 8 by 0.17% at typ and 0.18% at fast, past 0.1%, so the step stays at 1/20.
 
 ## Driver resistance
 
