@@ -298,15 +298,16 @@ pub fn judge(
 
     let mut listed_errors = Vec::new();
     for (cell, cell_points) in &left_out {
+        let worst = worst_of(cell_points.iter().copied())
+            .expect("a cell is left out only through one of its points");
         if cell_points.iter().all(|point| passes(point)) {
             return Err(Failure::Run(format!(
-                "{cell} now passes {} (worst {:+.2}%), so remove its pending row {}",
+                "{cell} now passes {} (worst {worst:+.2}%), so remove its pending row {}",
                 row.name(),
-                worst_of(cell_points.iter().copied()).unwrap_or(0.0),
                 listed[&(row, *cell)]
             )));
         }
-        listed_errors.push((*cell, worst_of(cell_points.iter().copied()).unwrap_or(0.0)));
+        listed_errors.push((*cell, worst));
     }
 
     let figure = if row == Row::KitMedian {
@@ -984,6 +985,12 @@ fn run_specs(specs: Vec<RunSpec>, jobs: usize) -> Result<Vec<RunOutput>, Failure
 
 const ELAPSED_FILE: &str = "elapsed_s.txt";
 
+fn entry_name(path: &Path) -> Result<String, Failure> {
+    path.file_name()
+        .map(|name| name.to_string_lossy().to_string())
+        .ok_or_else(|| Failure::Run(format!("{} has no folder name", path.display())))
+}
+
 /// Run folders of a corner and their times, longest first, with the total.
 fn run_times(runs_folder: &Path) -> Result<(String, f64), Failure> {
     let mut times = Vec::new();
@@ -1000,11 +1007,7 @@ fn run_times(runs_folder: &Path) -> Result<(String, f64), Failure> {
             .trim()
             .parse()
             .map_err(|_| Failure::Run(format!("{} holds no time", file.display())))?;
-        let name = path
-            .file_name()
-            .unwrap_or_default()
-            .to_string_lossy()
-            .to_string();
+        let name = entry_name(&path)?;
         times.push((name, seconds));
     }
     times.sort_by(|a, b| b.1.total_cmp(&a.1));

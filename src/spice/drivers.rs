@@ -421,3 +421,181 @@ pub fn launch_spec(
     let required: Vec<&str> = required.iter().map(String::as_str).collect();
     Ok(spec(dir, deck, &required, setup))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::drivers::cell;
+
+    fn setup() -> DeckSetup {
+        DeckSetup {
+            header: PathBuf::from("/kit/header.spice"),
+            cells: PathBuf::from("/kit/cells.spice"),
+            vdd: 1.2,
+            kit: Kit::new("ihp-sg13g2", Some("/pdk")).unwrap(),
+        }
+    }
+
+    fn pulse() -> Pulse {
+        Pulse {
+            rise_at: 100e-12,
+            fall_at: 1.1e-9,
+            ramp: 50e-12,
+            stop: 2.1e-9,
+            step: 1e-12,
+        }
+    }
+
+    #[test]
+    fn chain_loads_each_stage_with_one_dummy() {
+        let nand = cell("sg13g2_nand2_1").unwrap();
+        let spec = chain_spec(Path::new("run"), &setup(), nand, 4, &pulse()).unwrap();
+        let deck = &spec.deck;
+        assert!(deck.starts_with("Wulex fanout-of-h chain bench\n"));
+        assert!(deck.contains(".include /kit/header.spice\n.include /kit/cells.spice\n"));
+        assert!(deck.contains("X3 n3 n2 vdd vdd 0 sg13g2_nand2_1\n"));
+        assert!(deck.contains("Xd3 d3_out n3 vdd vdd 0 sg13g2_nand2_1 m=3\n"));
+        assert!(deck.contains("Xlast last_out n5 vdd vdd 0 sg13g2_nand2_1\n"));
+        assert_eq!(deck.matches(" m=3\n").count(), CHAIN_STAGES);
+        assert!(!deck.contains("$["));
+        assert_eq!(spec.required, CHAIN_NAMES);
+        assert!(spec.kit.is_some());
+
+        // an inverting stage's output rises after its input falls
+        assert!(deck.contains(
+            "meas tran m_delay_rise trig v(n2) val=6e-1 fall=1 targ v(n3) val=6e-1 rise=1"
+        ));
+        assert!(deck.contains(
+            "meas tran m_input_slew_rise trig v(n2) val=9.6e-1 fall=1 targ v(n2) val=2.4e-1 fall=1"
+        ));
+    }
+
+    #[test]
+    fn chain_of_a_buffer_keeps_the_edge() {
+        let mux = cell("sg13g2_mux2_1").unwrap();
+        let spec = chain_spec(Path::new("run"), &setup(), mux, 1, &pulse()).unwrap();
+        assert!(spec.deck.contains(
+            "meas tran m_delay_rise trig v(n2) val=6e-1 rise=1 targ v(n3) val=6e-1 rise=1"
+        ));
+        assert!(spec.deck.contains(
+            "meas tran m_input_slew_rise trig v(n2) val=2.4e-1 rise=1 targ v(n2) val=9.6e-1 rise=1"
+        ));
+        assert!(!spec.deck.contains("Xd"), "h = 1 has no dummy");
+    }
+
+    #[test]
+    fn pulse_just_out_of_order_fails() {
+        let nand = cell("sg13g2_nand2_1").unwrap();
+        let good = pulse();
+        for bad in [
+            Pulse {
+                rise_at: 0.0,
+                ..good
+            },
+            Pulse {
+                fall_at: good.rise_at + good.ramp,
+                ..good
+            },
+            Pulse {
+                stop: good.fall_at + good.ramp,
+                ..good
+            },
+            Pulse {
+                step: good.ramp,
+                ..good
+            },
+            Pulse {
+                ramp: f64::NAN,
+                ..good
+            },
+        ] {
+            assert!(
+                chain_spec(Path::new("run"), &setup(), nand, 2, &bad).is_err(),
+                "{bad:?}"
+            );
+        }
+        assert!(chain_spec(Path::new("run"), &setup(), nand, 0, &good).is_err());
+        assert!(input_cap_spec(Path::new("run"), &setup(), nand, 4, &good).is_ok());
+    }
+
+    #[test]
+    fn ring_closes_on_itself() {
+        let mux = cell("sg13g2_mux2_1").unwrap();
+        let inverter = cell("sg13g2_inv_1").unwrap();
+        let mut stages = vec![mux; RING_STAGES];
+        stages[RING_STAGES - 1] = inverter;
+        let spec = ring_spec(Path::new("run"), &setup(), &stages, 3, 1e-12, 1e-9).unwrap();
+        assert!(spec.deck.contains("X10 n0 n10 vdd 0 sg13g2_inv_1\n"));
+        assert!(spec
+            .deck
+            .contains("Xd9 d9_out n10 vdd 0 sg13g2_inv_1 m=2\n"));
+        assert!(spec
+            .deck
+            .contains("Xd10 d10_out n0 0 0 vdd 0 sg13g2_mux2_1 m=2\n"));
+        assert!(spec.deck.contains("tran 1e-12 1e-9 0 1e-12 uic"));
+
+        // ten buffers and no inverter, or a short ring, cannot oscillate
+        assert!(ring_spec(
+            Path::new("run"),
+            &setup(),
+            &[mux; RING_STAGES],
+            3,
+            1e-12,
+            1e-9
+        )
+        .is_err());
+        assert!(ring_spec(Path::new("run"), &setup(), &stages[1..], 3, 1e-12, 1e-9).is_err());
+        assert!(ring_spec(Path::new("run"), &setup(), &stages, 3, 1e-9, 1e-9).is_err());
+    }
+
+    #[test]
+    fn launched_step_terminates_each_line_at_the_other_rail() {
+        let nor = cell("sg13g2_nor3_1").unwrap();
+        let spec = launch_spec(
+            Path::new("run"),
+            &setup(),
+            nor,
+            &[25.0, 150.0],
+            100e-12,
+            50e-12,
+            1.2e-9,
+            1.6e-9,
+            5e-12,
+        )
+        .unwrap();
+        let deck = &spec.deck;
+        assert!(deck.contains("Rup0 up_far_0 0 2.5e1\n"));
+        assert!(deck.contains("Rdown1 down_far_1 vdd 1.5e2\n"));
+        assert!(deck.contains("Tup1 up_near_1 0 up_far_1 0 Z0=1.5e2 TD="));
+
+        // the rising output's input falls for an inverting cell
+        assert!(deck.contains("Vup up 0 pwl(0 1.2e0 1e-10 1.2e0 1.5e-10 0e0)"));
+        assert_eq!(spec.required.len(), 1 + 2 * 4);
+        for bad in [&[][..], &[0.0][..], &[f64::INFINITY][..]] {
+            assert!(launch_spec(
+                Path::new("run"),
+                &setup(),
+                nor,
+                bad,
+                100e-12,
+                50e-12,
+                1.2e-9,
+                1.6e-9,
+                5e-12
+            )
+            .is_err());
+        }
+        assert!(launch_spec(
+            Path::new("run"),
+            &setup(),
+            nor,
+            &[50.0],
+            100e-12,
+            50e-12,
+            1.6e-9,
+            1.2e-9,
+            5e-12
+        )
+        .is_err());
+    }
+}
