@@ -36,7 +36,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
      - medium
      - Output step T/50, eye sessions cut by the job count (first one session per cross-section, which left one core idle for most of the run), a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
-     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 124 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count, for the run named in doc/results/eye_sweep.md. The drivers bench's CI sample is timed on 2 cores in the closing note of its landing, and build/drivers/CORNER/run_times.csv lists each run's time. The paths bench is not built yet.
+     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 124 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count, for the run named in doc/results/eye_sweep.md. The drivers bench's CI sample took 604 s on 2 cores (``taskset -c 0,1 wulex bench drivers --corner CORNER --jobs 2``, one corner after another: 347 s at typ, 131 s at slow and 126 s at fast), and build/drivers/CORNER/run_times.csv lists each run's time. The paths bench is not built yet.
    * - 6
      - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
      - high
@@ -81,7 +81,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Rings with h - 1 separate dummies cost 28 to 32 minutes on 2 cores for the CI sample, twice the drivers row.
      - high
      - One dummy instance with m = h - 1, periods and step chosen by a convergence run, and the bench timed on 2 cores before it lands.
-     - ``one_dummy_loads_as_separate_copies`` in tests/drivers_bench.rs (sg13g2_nand2_1 at h = 4, where both delays agreed to the seven digits printed) and ``ring_settings_converge`` (half the step and twice the periods move the sg13g2_inv_1 ring at h = 3 by 0.014%). The drivers bench's time on 2 cores is in the closing note of its landing.
+     - ``one_dummy_loads_as_separate_copies`` in tests/drivers_bench.rs (sg13g2_nand2_1 at h = 4, where both delays agreed to the seven digits printed) and ``ring_settings_converge`` (half the step and twice the periods move the sg13g2_inv_1 ring at h = 3 by 0.014%). The drivers bench's CI sample took 604 s on 2 cores for the three corners (finding 5).
    * - R4
      - The lock was to hold the landed spec rows while rows are added with their bench, so a new row either edits the lock or stays unlocked.
      - medium

@@ -1046,6 +1046,7 @@ pub fn drivers(inputs: &BenchInputs, options: &DriverOptions) -> Result<(), Fail
         print!("{}", figure_lines(&result));
         write_result(&folder.join("fit.csv"), &fit_csv(&result))?;
         write_result(&folder.join("points.csv"), &points_csv(&result))?;
+        write_result(&folder.join("launches.csv"), &launches_csv(&result))?;
         write_result(&folder.join("pending_rows.txt"), &pending_rows(&result))?;
         let (times, total) = run_times(&folder.join("runs"))?;
         write_result(&folder.join("run_times.csv"), &times)?;
@@ -1143,6 +1144,26 @@ fn fit_csv(result: &CornerResult) -> String {
             line.intercept
         )
         .unwrap();
+    }
+    text
+}
+
+fn launches_csv(result: &CornerResult) -> String {
+    let mut text = String::from("corner,cell,z0_ohm,rise_ohm,fall_ohm,average_ohm\n");
+    for cell_runs in &result.runs {
+        for launch in &cell_runs.launches {
+            writeln!(
+                text,
+                "{},{},{},{:.3},{:.3},{:.3}",
+                result.corner.name,
+                cell_runs.cell.name,
+                launch.z0,
+                launch.rise,
+                launch.fall,
+                launch.resistance()
+            )
+            .unwrap();
+        }
     }
     text
 }
