@@ -41,7 +41,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
      - high
      - Each cell gets only lengths that it can legally drive at every corner, and the paths bench fails on any max_capacitance or max_transition violation.
-     - Paths bench, not built yet (pending row ``unbuilt:paths``).
+     - The paths bench prints ``electrical_violations``, held to 0 by its spec row at typ, slow and fast, and fails after printing when OpenSTA reports one. ``timing_set_is_legal_at_every_corner`` in tests/link_paths.rs checks every link of tests/cases/timing_set.toml at every corner. In the run named in doc/results/link_timing.md no path reported a violation, and every path is within 4.7% of ngspice. sg13g2_nand2_1 drives at most 3 mm there.
    * - 7
      - A sample of every tenth configuration reaches only two (length, rate) pairs and misses the long, fast links where the errors are. A jitter 12 times too large moves the time opening by only 15%.
      - medium
@@ -76,7 +76,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - sg13g2_nor3_1 on 2 mm of 2 um TopMetal2 at the slow corner reads a 3.50 ns transition against its max_transition of 2.51 ns, so the paths row fails on every run.
      - high
      - Lengths are chosen against max_capacitance and max_transition at every corner, the slow corner setting the limit.
-     - Paths bench, not built yet (pending row ``unbuilt:paths``).
+     - tests/cases/timing_set.toml gives sg13g2_nor3_1 0.5, 1 and 1.25 mm. ``timing_set_is_legal_at_every_corner`` in tests/link_paths.rs times every link at every corner through OpenSTA with no violation, and finds a violation at one corner or more for each X1 cell 0.25 mm beyond its longest length (1.5 mm for sg13g2_nor3_1). The paths bench ran the set at the three corners with no violation (doc/results/link_timing.md, run named there).
    * - R3
      - Rings with h - 1 separate dummies cost 28 to 32 minutes on 2 cores for the CI sample, twice the drivers row.
      - high

@@ -52,6 +52,24 @@ enum BenchCommand {
 
     /// Logical effort of the driver cells, rings and driver resistance in ngspice
     Drivers(DriversArgs),
+
+    /// Links timed in OpenSTA with SPEF against the same paths in ngspice
+    Paths(PathsArgs),
+}
+
+/// Options of the paths bench.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct PathsArgs {
+    #[command(flatten)]
+    pub drivers: DriversArgs,
+
+    /// Timing set: cells, lengths, ramp and load
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/timing_set.toml"
+    )]
+    pub set: PathBuf,
 }
 
 /// Options of the drivers bench.
@@ -193,16 +211,26 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
     match command {
         BenchCommand::Ladder(options) => bench::ladder(&bench_inputs(&options, line)?),
         BenchCommand::Eye(options) => bench::eye(&bench_inputs(&options, line)?),
-        BenchCommand::Drivers(options) => {
-            let root = std::env::var("PDK_ROOT").ok();
-            let driver_options = bench::drivers::DriverOptions {
-                corner: options.corner.clone(),
-                full: options.full,
-                kit: drivers::Kit::new(&options.bench.kit.kit, root.as_deref())?,
-            };
-            bench::drivers::drivers(&bench_inputs(&options.bench, line)?, &driver_options)
-        }
+        BenchCommand::Drivers(options) => bench::drivers::drivers(
+            &bench_inputs(&options.bench, line)?,
+            &driver_options(&options)?,
+        ),
+        BenchCommand::Paths(options) => bench::paths::paths(
+            &bench_inputs(&options.drivers.bench, line)?,
+            &driver_options(&options.drivers)?,
+            &options.set,
+        ),
     }
+}
+
+/// Corner, sample and kit of a bench that simulates transistors.
+fn driver_options(options: &DriversArgs) -> Result<bench::drivers::DriverOptions, Failure> {
+    let root = std::env::var("PDK_ROOT").ok();
+    Ok(bench::drivers::DriverOptions {
+        corner: options.corner.clone(),
+        full: options.full,
+        kit: drivers::Kit::new(&options.bench.kit.kit, root.as_deref())?,
+    })
 }
 
 fn run_study(command: StudyCommand, line: String) -> Result<(), Failure> {

@@ -6,8 +6,6 @@ use crate::line;
 
 #[derive(Debug)]
 pub enum Failure {
-    /// Unknown command or option
-    Usage(String),
     /// A value or file that can't be used
     Input(String),
     /// A simulation or measurement that failed
@@ -15,10 +13,10 @@ pub enum Failure {
 }
 
 impl Failure {
-    /// Exit status of the command: 2 for a usage or input fault, 1 for a failed run.
+    /// Exit status of the command: 2 for an input fault, as for a usage fault, 1 for a failed run.
     pub fn status(&self) -> i32 {
         match self {
-            Failure::Usage(_) | Failure::Input(_) => 2,
+            Failure::Input(_) => 2,
             Failure::Run(_) => 1,
         }
     }
@@ -27,9 +25,7 @@ impl Failure {
 impl fmt::Display for Failure {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
         match self {
-            Failure::Usage(message) | Failure::Input(message) | Failure::Run(message) => {
-                formatter.write_str(message)
-            }
+            Failure::Input(message) | Failure::Run(message) => formatter.write_str(message),
         }
     }
 }

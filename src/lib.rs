@@ -15,3 +15,4 @@ pub mod report;
 pub mod spice;
 pub mod sta;
 pub mod stimulus;
+pub mod wire;

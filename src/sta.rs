@@ -1,7 +1,8 @@
 // Kit delays through OpenSTA
 
+use std::collections::BTreeMap;
 use std::fs::{self, File};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
 use crate::drivers::DriverCell;
@@ -148,6 +149,84 @@ pub fn kit_delay_with(
         rise_s: figures.rise_delay * 1e-9,
         fall_s: figures.fall_delay * 1e-9,
     })
+}
+
+/// One OpenSTA session: the figures it printed as `name = value` and its warning lines.
+#[derive(Debug, Clone)]
+pub struct Session {
+    pub values: BTreeMap<String, f64>,
+    pub warnings: Vec<String>,
+    pub log: PathBuf,
+}
+
+/// Runs `script` with `program` in `dir`, after `inputs` written as inputs.tcl.
+///
+/// A session that cannot start, exits non-zero, prints an error or prints a garbled or repeated
+/// figure fails. Warning lines are returned for the caller to count.
+pub fn run_session(
+    program: &str,
+    dir: &Path,
+    script: (&str, &str),
+    inputs: &str,
+    log_name: &str,
+) -> Result<Session, Failure> {
+    let (script_name, script_text) = script;
+    let log = dir.join(log_name);
+    let fail = |reason: String| {
+        Failure::Run(format!(
+            "OpenSTA session {script_name} in {} failed: {reason}",
+            dir.display()
+        ))
+    };
+    let write = |error: std::io::Error| fail(format!("can't write the folder: {error}"));
+    fs::create_dir_all(dir).map_err(write)?;
+    fs::write(dir.join(script_name), script_text).map_err(write)?;
+    fs::write(dir.join(INPUTS_FILE), inputs).map_err(write)?;
+    let log_file = File::create(&log).map_err(write)?;
+    let error_file = log_file.try_clone().map_err(write)?;
+
+    let status = Command::new(program)
+        .args(["-no_init", "-no_splash", "-exit", script_name])
+        .current_dir(dir)
+        .stdin(Stdio::null())
+        .stdout(log_file)
+        .stderr(error_file)
+        .status()
+        .map_err(|error| fail(format!("can't start {program}: {error}")))?;
+
+    let bytes = fs::read(&log).map_err(write)?;
+    let text = String::from_utf8_lossy(&bytes);
+    if let Some(line) = text.lines().find(|line| line.contains("Error")) {
+        return Err(fail(line.trim().to_string()));
+    }
+    if !status.success() {
+        return Err(fail(format!("{program} exited with {status}")));
+    }
+    let values = crate::spice::parse_values(&text).map_err(|e| fail(e.to_string()))?;
+    let warnings = text
+        .lines()
+        .filter(|line| line.contains("Warning"))
+        .map(|line| line.trim().to_string())
+        .collect();
+    Ok(Session {
+        values,
+        warnings,
+        log,
+    })
+}
+
+/// `set` lines of a session's inputs; a value that Tcl would read as syntax fails.
+pub fn tcl_inputs(values: &[(&str, String)]) -> Result<String, Failure> {
+    let mut text = String::new();
+    for (name, value) in values {
+        if value.contains(['{', '}', '\\', '\n']) {
+            return Err(Failure::Input(format!(
+                "the {name} '{value}' holds a character that Tcl would read"
+            )));
+        }
+        text.push_str(&format!("set {name} {{{value}}}\n"));
+    }
+    Ok(text)
 }
 
 /// The `set` lines that the script sources, with times in ns and the load in pF.

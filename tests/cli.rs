@@ -136,6 +136,7 @@ fn every_command_answers_help() {
         &["bench", "ladder"],
         &["bench", "eye"],
         &["bench", "drivers"],
+        &["bench", "paths"],
         &["study"],
         &["study", "convergence"],
         &["study", "distributed"],
@@ -167,6 +168,7 @@ fn unknown_option_fails_with_usage_status() {
         &["bench", "ladder"],
         &["bench", "eye"],
         &["bench", "drivers"],
+        &["bench", "paths"],
         &["study", "convergence"],
         &["study", "distributed"],
         &["study", "optimum"],
@@ -182,13 +184,16 @@ fn unknown_option_fails_with_usage_status() {
 }
 
 #[test]
-fn drivers_bench_refuses_a_wrong_corner_or_kit() {
+fn transistor_benches_refuse_a_wrong_corner_or_kit() {
     let cases: &[(&[&str], &str)] = &[
         (&["--corner", "nokit"], "corner 'nokit'"),
         (&["--kit", "nokit"], "kit 'nokit'"),
     ];
-    for (options, word) in cases {
-        let mut args = vec!["bench", "drivers", "--build", "target/tmp/cli_drivers"];
+    for ((options, word), bench) in cases
+        .iter()
+        .flat_map(|case| [(case, "drivers"), (case, "paths")])
+    {
+        let mut args = vec!["bench", bench, "--build", "target/tmp/cli_drivers"];
         args.extend_from_slice(options);
         println!("cli: wulex {}", args.join(" "));
         let (status, out, err) = wulex(&args);
@@ -202,7 +207,7 @@ fn pending_list_refuses_an_unmet_accuracy_figure() {
     println!("cli: wulex pending on the committed list");
     let (status, out, err) = wulex(&["pending"]);
     assert_eq!(status, 0, "{err}");
-    assert!(out.contains("unbuilt:spef"), "{out}");
+    assert!(out.contains("unbuilt:liberty"), "{out}");
 
     println!("cli: wulex pending with wulex:spec:vmax_dc added");
     let list = std::env::temp_dir().join(format!("wulex_pending_{}", std::process::id()));

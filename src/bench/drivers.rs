@@ -343,7 +343,7 @@ pub fn delay_within_bound(point: &Point) -> bool {
 }
 
 /// The corner of this run, from the option or from signoff, which must agree.
-fn run_corner(options: &DriverOptions) -> Result<&'static Corner, Failure> {
+pub fn run_corner(options: &DriverOptions) -> Result<&'static Corner, Failure> {
     let from_signoff = std::env::var("SIGNOFF_CORNER").ok();
     let name = match (&options.corner, &from_signoff) {
         (Some(given), Some(signoff)) if given != signoff => {
@@ -1591,6 +1591,30 @@ mod tests {
         let period = 2.0 * (990e-12 + 90e-12 + 57e-12);
         let frequency = effort::ring_frequency(&stages);
         assert!((frequency * period - 1.0).abs() < 1e-9, "{frequency}");
+    }
+
+    #[test]
+    fn input_capacitance_from_both_edges() {
+        let cell = drivers::cell("sg13g2_inv_1").unwrap();
+        let good = [
+            ("supply", 1.2),
+            ("charge_rise", 4.5e-15),
+            ("charge_fall", -4.3e-15),
+            ("settled_rise", 0.0),
+            ("settled_fall", 1.2),
+        ];
+        let c_in = input_capacitance(&output(&good), cell, 1.2).unwrap();
+        assert!((c_in - 3.666_666_666_666_667e-15).abs() < 1e-27, "{c_in:e}");
+
+        // swapped signs, an unsettled output and a missing charge fail
+        let mut swapped = good.to_vec();
+        swapped[1].1 = -4.5e-15;
+        swapped[2].1 = 4.3e-15;
+        assert!(input_capacitance(&output(&swapped), cell, 1.2).is_err());
+        let mut unsettled = good.to_vec();
+        unsettled[3].1 = 0.02;
+        assert!(input_capacitance(&output(&unsettled), cell, 1.2).is_err());
+        assert!(input_capacitance(&output(&good[..2]), cell, 1.2).is_err());
     }
 
     #[test]

@@ -3,6 +3,7 @@
 pub mod drivers;
 mod eye;
 mod ladder;
+pub mod paths;
 pub mod reference;
 pub mod study;
 

@@ -2,7 +2,7 @@
 
 Wulex predicts how a long on-chip link on IHP SG13G2 top metal behaves before tape-out. A link is a driver, a resistively terminated line with inserted shunt conductance, and a receiver. Wulex evaluates the closed-form eye model of such a link (eye height, jitter and time opening) from the kit's own wire data, and checks the model against ngspice.
 
-Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. A later part times each link in OpenSTA with the kit's Liberty. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
+Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. Each link is also written as SPEF and timed in OpenSTA with the kit's Liberty, against the same path in ngspice. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
 
 ## What you need
 
@@ -11,7 +11,7 @@ Wulex also fits logical effort for seven driver cells of the kit in ngspice and 
 | Rust, installed with rustup | builds the crate and runs the tests |
 | ngspice 45 | runs every simulation |
 | the IHP SG13G2 kit below `$PDK_ROOT` | technology LEF for the line constants, the cell netlists, device models and Liberty |
-| OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench |
+| OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench and times the links of the paths bench |
 | `signoff`, installed on the machine | the project's sign-off command, which runs the benches and judges their figures |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -53,6 +53,13 @@ cargo run --release -- bench drivers --corner typ --jobs 2
 cargo run --release -- bench drivers --full --report doc/results/drivers.md
 ```
 
+The paths bench writes each link of tests/cases/timing_set.toml as Verilog and SPEF, times it in OpenSTA at one corner, writes and reads back its SDF, and plays the same path back in ngspice. With `--full` it runs all three corners and writes doc/results/link_timing.md.
+
+```
+cargo run --release -- bench paths --corner typ --jobs 2
+cargo run --release -- bench paths --full --report doc/results/link_timing.md
+```
+
 Three eye studies are not part of CI. Each is started with the commands below and writes its report with `--report`. The convergence study refines each configuration's ngspice run until it settles and rewrites tests/cases/eye_reference.csv. The distributed-shunt study spreads G' over every segment of the grid's links, and the optimum study simulates the optima of `wulex optimum` with their neighbours.
 
 ```
@@ -86,4 +93,4 @@ signoff run signoff/wulex.toml
 
 ## Documents
 
-The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The drivers bench and its models are described in doc/drivers.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
+The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The drivers bench and its models are described in doc/drivers.md, and the timing of links in doc/link_timing.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
