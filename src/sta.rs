@@ -95,38 +95,12 @@ pub fn kit_delay_with(
         load_f * 1e12,
     )?;
 
-    // write the folder
-    let log = dir.join(LOG_FILE);
-    let write = |error: std::io::Error| fail(format!("can't write the folder: {error}"));
-    fs::create_dir_all(dir).map_err(write)?;
-    fs::write(dir.join(SCRIPT_FILE), SCRIPT).map_err(write)?;
-    fs::write(dir.join(INPUTS_FILE), inputs).map_err(write)?;
-    let log_file = File::create(&log).map_err(write)?;
-    let error_file = log_file.try_clone().map_err(write)?;
-
-    // run OpenSTA
-    let status = Command::new(program)
-        .args(["-no_init", "-no_splash", "-exit", SCRIPT_FILE])
-        .current_dir(dir)
-        .stdin(Stdio::null())
-        .stdout(log_file)
-        .stderr(error_file)
-        .status()
-        .map_err(|error| fail(format!("can't start {program}: {error}")))?;
-
-    // judge the log
-    let bytes = fs::read(&log).map_err(write)?;
-    let text = String::from_utf8_lossy(&bytes);
-    if let Some(line) = text
-        .lines()
-        .find(|line| line.contains("Warning") || line.contains("Error"))
-    {
-        return Err(fail(line.trim().to_string()));
+    // run OpenSTA; a warning fails here, because the arc's value is taken as the kit's
+    let session = run_session(program, dir, (SCRIPT_FILE, SCRIPT), &inputs, LOG_FILE)?;
+    if let Some(line) = session.warnings.first() {
+        return Err(fail(line.clone()));
     }
-    if !status.success() {
-        return Err(fail(format!("{program} exited with {status}")));
-    }
-    let figures = parse(&text).map_err(fail)?;
+    let figures = figures(&session.values).map_err(fail)?;
 
     // input slews against those set
     let (rise_input, fall_input) = if cell.inverting {
@@ -265,25 +239,13 @@ fn inputs(
     Ok(text)
 }
 
-/// Reads the script's `name = value` lines; other lines of the log are left alone.
-fn parse(text: &str) -> Result<Figures, String> {
-    let mut found = [None; NAMES.len()];
-    for line in text.lines() {
-        let Some((name, value)) = line.split_once(" = ") else {
-            continue;
-        };
-        let Some(slot) = NAMES.iter().position(|known| *known == name.trim()) else {
-            continue;
-        };
-        if found[slot].is_some() {
-            return Err(format!("{} is printed more than once", NAMES[slot]));
-        }
-        match value.trim().parse::<f64>() {
-            Ok(number) if number.is_finite() => found[slot] = Some(number),
-            _ => return Err(format!("'{}' holds no finite number", line.trim())),
-        }
-    }
-    match found {
+/// The script's figures among the values that a session printed.
+fn figures(values: &BTreeMap<String, f64>) -> Result<Figures, String> {
+    let found: Vec<Option<f64>> = NAMES
+        .iter()
+        .map(|name| values.get(*name).copied())
+        .collect();
+    match found[..] {
         [Some(rise_delay), Some(rise_input_slew), Some(fall_delay), Some(fall_input_slew)] => {
             Ok(Figures {
                 rise_delay,
@@ -295,7 +257,7 @@ fn parse(text: &str) -> Result<Figures, String> {
         _ => {
             let missing: Vec<&str> = NAMES
                 .iter()
-                .zip(found)
+                .zip(&found)
                 .filter(|(_, value)| value.is_none())
                 .map(|(name, _)| *name)
                 .collect();
@@ -309,13 +271,16 @@ mod tests {
     use super::*;
     use crate::drivers::cell;
 
-    const PRINTED: &str = "A v -> Y ^
-Delay = 0.218583003
-rise_delay_ns = 0.218583003
+    const PRINTED: &str = "rise_delay_ns = 0.218583003
 rise_input_slew_ns = 0.096600004
 fall_delay_ns = 0.180533007
 fall_input_slew_ns = 0.096600004
 ";
+
+    fn parse(text: &str) -> Result<Figures, String> {
+        let values = crate::spice::parse_values(text).map_err(|e| e.to_string())?;
+        figures(&values)
+    }
 
     #[test]
     fn parse_reads_the_printed_figures() {

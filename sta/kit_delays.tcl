@@ -3,13 +3,17 @@
 # The inputs come from inputs.tcl in the working folder: liberty, cell, input, output,
 # sides (pin and level pairs), when, rise_slew and fall_slew (ns), load (pF).
 source inputs.tcl
+file delete -force report.txt
 
 # Run a script and fail on any message OpenSTA reports, as its warnings leave the exit status at 0.
+# Its output goes to report.txt, so the log holds only the figures.
 proc checked {script} {
   sta::redirect_string_begin
   set failed [catch {uplevel 1 $script} result]
   set text [sta::redirect_string_end]
-  puts -nonewline $text
+  set report [open report.txt a]
+  puts -nonewline $report $text
+  close $report
   if {$failed} {
     error $result
   }

@@ -98,7 +98,10 @@ fn garbled_spef_or_a_warning_fails() {
     time_link("sta", &dir, &liberty, &link, &wire, &set).unwrap();
     let written = std::fs::read_to_string(dir.join("link.spef")).unwrap();
     let script = std::fs::read_to_string("sta/time_link.tcl").unwrap();
-    let inputs = std::fs::read_to_string(dir.join("inputs.tcl")).unwrap();
+    let inputs = std::fs::read_to_string(dir.join("inputs.tcl"))
+        .unwrap()
+        .replace("set annotation {sdf}", "set annotation {spef}");
+    assert!(inputs.contains("set annotation {spef}"));
 
     let dangling = written.replace("2 link_wire:1 link_wire:2", "2 link_wire:7 link_wire:2");
     let unended = written.replace("*END\n", "");

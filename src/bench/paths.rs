@@ -19,7 +19,6 @@ use crate::wire::{Pin, Wire, MAX_SEGMENT};
 
 const PATH_TEMPLATE: &str = include_str!("../../decks/link_path.sp");
 const TIME_SCRIPT: (&str, &str) = ("time_link.tcl", include_str!("../../sta/time_link.tcl"));
-const SDF_SCRIPT: (&str, &str) = ("read_sdf.tcl", include_str!("../../sta/read_sdf.tcl"));
 
 /// Bound of the worst path error in percent, and the project's goal below it.
 pub const PATH_PCT: f64 = 10.0;
@@ -345,17 +344,21 @@ pub fn time_link(
     let liberty = liberty
         .canonicalize()
         .map_err(|e| Failure::Input(format!("can't read Liberty {}: {e}", liberty.display())))?;
-    let inputs = sta::tcl_inputs(&[
-        ("liberty", liberty.display().to_string()),
-        ("verilog", "link.v".to_string()),
-        ("spef", "link.spef".to_string()),
-        ("sdf", "link.sdf".to_string()),
-        ("slew", format!("{}", set.slew_ns())),
-        ("load", format!("{}", set.load_ff * 1e-3)),
-    ])?;
+    let inputs = |annotation: &str| {
+        sta::tcl_inputs(&[
+            ("liberty", liberty.display().to_string()),
+            ("verilog", "link.v".to_string()),
+            ("spef", "link.spef".to_string()),
+            ("sdf", "link.sdf".to_string()),
+            ("slew", format!("{}", set.slew_ns())),
+            ("load", format!("{}", set.load_ff * 1e-3)),
+            ("annotation", annotation.to_string()),
+        ])
+    };
 
-    let timed = sta::run_session(program, dir, TIME_SCRIPT, &inputs, "time_link.log")?;
-    let readback = sta::run_session(program, dir, SDF_SCRIPT, &inputs, "read_sdf.log")?;
+    // time from the SPEF, then read the SDF back in a fresh session
+    let timed = sta::run_session(program, dir, TIME_SCRIPT, &inputs("spef")?, "time_link.log")?;
+    let readback = sta::run_session(program, dir, TIME_SCRIPT, &inputs("sdf")?, "read_sdf.log")?;
     let violations = value(&timed, "violations")?;
     if violations < 0.0 || violations.fract() != 0.0 {
         return Err(Failure::Run(format!(

@@ -36,7 +36,7 @@ The X1 cells take their longest legal length in steps of 0.25 mm, and sg13g2_inv
 
 ## OpenSTA and ngspice
 
-sta/time_link.tcl reads the kit's Liberty of the corner, the link's Verilog (side inputs tied to constants, as in the drivers bench) and its SPEF. It sets the input transition to 0.6 t_ramp, the 20% to 80% time of the linear ngspice ramp, which matches the kit's slew thresholds, and the output load. It prints the path delay for each input edge, the wire delay and any max_capacitance or max_transition violation, and writes SDF. sta/read_sdf.tcl then reads that SDF in a fresh session and prints the same delays again.
+sta/time_link.tcl reads the kit's Liberty of the corner, the link's Verilog (side inputs tied to constants, as in the drivers bench) and its SPEF. It sets the input transition to 0.6 t_ramp, the 20% to 80% time of the linear ngspice ramp, which matches the kit's slew thresholds, and the output load. It prints the path delay for each input edge, the wire delay and any max_capacitance or max_transition violation, and writes SDF. A second session of the same script then reads that SDF instead of the SPEF and prints the same delays again.
 
 decks/link_path.sp runs the same path in ngspice with the input ramp linear from 0 to 100% in t_ramp, at a largest step of 1 ps. The window of each edge is 1 ns plus four times OpenSTA's longer delay, and the receiver's output must have settled to within 1% of its rail before the next edge. The deck also records when the driver's output crosses 50% after the rising input, which must come before the receiver's output.
 
