@@ -510,6 +510,18 @@ impl PathsResult {
         self.timed.iter().map(|(_, t, _)| t.violations).sum()
     }
 
+    /// Why the corner fails although every run finished: OpenSTA warnings, SDF read-back
+    /// warnings or limit violations.
+    pub fn fault(&self) -> Option<String> {
+        let count = self.sta_warnings() + self.sdf_warnings() + self.violations();
+        (count > 0).then(|| {
+            format!(
+                "{count} OpenSTA warnings, SDF read-back warnings or limit violations at {}",
+                self.corner.name
+            )
+        })
+    }
+
     /// Largest difference between a delay read back from SDF and the one written (s).
     pub fn sdf_difference(&self) -> f64 {
         self.timed
@@ -640,13 +652,7 @@ pub fn paths(
             result.seconds,
             folder.display()
         );
-        let count = result.sta_warnings() + result.sdf_warnings() + result.violations();
-        if count > 0 {
-            faults.push(format!(
-                "{} OpenSTA warnings, SDF read-back warnings or limit violations at {}",
-                count, corner.name
-            ));
-        }
+        faults.extend(result.fault());
         results.push(result);
     }
 
@@ -898,6 +904,64 @@ mod tests {
             ..times
         };
         assert!(path_spec(Path::new("run"), &setup, mux, &wire, 10e-15, late).is_err());
+    }
+
+    #[test]
+    fn one_warning_or_violation_fails_the_corner() {
+        let link = Link {
+            cell: drivers::cell("sg13g2_inv_1").unwrap(),
+            length_mm: 1.0,
+        };
+        let timed = Timed {
+            rise: 300e-12,
+            fall: 250e-12,
+            wire_rise: 0.4e-12,
+            wire_fall: 0.4e-12,
+            receiver_cap: 3e-15,
+            violations: 0,
+            warnings: Vec::new(),
+            sdf_rise: 300e-12,
+            sdf_fall: 250e-12,
+            sdf_wire_rise: 0.401e-12,
+            sdf_wire_fall: 0.4e-12,
+            sdf_warnings: Vec::new(),
+        };
+        let delays = PathDelays {
+            rise: 310e-12,
+            fall: 255e-12,
+            near_rise: 200e-12,
+        };
+        let result = |timed: Timed| PathsResult {
+            corner: drivers::corner("typ").unwrap(),
+            paths: Vec::new(),
+            timed: vec![(link, timed, delays)],
+            worst: Some(3.2),
+            judged: 2,
+            left_out: Vec::new(),
+            seconds: 1.0,
+        };
+        let clean = result(timed.clone());
+        assert!(clean.fault().is_none());
+        assert!((clean.sdf_difference() - 1e-15).abs() < 1e-20);
+
+        let warned = result(Timed {
+            warnings: vec!["Warning: pin not found.".to_string()],
+            ..timed.clone()
+        });
+        assert!(warned.fault().is_some());
+        assert!(figure_lines(&warned).contains("sta_warnings = 1\n"));
+        let read_back = result(Timed {
+            sdf_warnings: vec!["Warning: instance not found.".to_string()],
+            ..timed.clone()
+        });
+        assert!(figure_lines(&read_back).contains("sdf_readback_warnings = 1\n"));
+        assert!(read_back.fault().is_some());
+        let violated = result(Timed {
+            violations: 1,
+            ..timed
+        });
+        assert!(figure_lines(&violated).contains("electrical_violations = 1\n"));
+        assert!(violated.fault().is_some());
     }
 
     #[test]
