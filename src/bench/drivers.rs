@@ -444,7 +444,7 @@ fn pulse(window: f64, step: f64) -> Pulse {
     }
 }
 
-fn check_supply(output: &RunOutput, vdd: f64) -> Result<(), Failure> {
+pub(super) fn check_supply(output: &RunOutput, vdd: f64) -> Result<(), Failure> {
     let supply = printed(output, "supply")?;
     if (supply - vdd).abs() > 1e-6 * vdd {
         return Err(Failure::Run(format!(
@@ -456,7 +456,12 @@ fn check_supply(output: &RunOutput, vdd: f64) -> Result<(), Failure> {
 }
 
 // Fail unless the output sits at the given rail, to 1% of the supply.
-fn check_settled(output: &RunOutput, name: &str, high: bool, vdd: f64) -> Result<(), Failure> {
+pub(super) fn check_settled(
+    output: &RunOutput,
+    name: &str,
+    high: bool,
+    vdd: f64,
+) -> Result<(), Failure> {
     let value = printed(output, name)?;
     let target = if high { vdd } else { 0.0 };
     if (value - target).abs() > SETTLED_SHARE * vdd {
@@ -1019,18 +1024,27 @@ fn run_times(runs_folder: &Path) -> Result<(String, f64), Failure> {
     Ok((text, total))
 }
 
+/// Corners of a run: all three for `--full` without `--corner`, else the one corner.
+pub fn run_corners(options: &DriverOptions) -> Result<Vec<&'static Corner>, Failure> {
+    if options.full && options.corner.is_none() {
+        Ok(drivers::CORNERS.iter().collect())
+    } else {
+        Ok(vec![run_corner(options)?])
+    }
+}
+
+/// Rows of the committed open-item list.
+pub fn pending_rows_of(list: &Path) -> Result<Vec<pending::Row>, Failure> {
+    let text = std::fs::read_to_string(list)
+        .map_err(|e| Failure::Input(format!("can't read {}: {e}", list.display())))?;
+    pending::parse(&text).map_err(|e| Failure::Input(format!("{}: {e}", list.display())))
+}
+
 /// `wulex bench drivers`: the CI sample at one corner, or with `full` every point at the
 /// given corner or at all three.
 pub fn drivers(inputs: &BenchInputs, options: &DriverOptions) -> Result<(), Failure> {
-    let corners: Vec<&'static Corner> = if options.full && options.corner.is_none() {
-        drivers::CORNERS.iter().collect()
-    } else {
-        vec![run_corner(options)?]
-    };
-    let pending_text = std::fs::read_to_string(&inputs.pending)
-        .map_err(|e| Failure::Input(format!("can't read {}: {e}", inputs.pending.display())))?;
-    let rows = pending::parse(&pending_text)
-        .map_err(|e| Failure::Input(format!("{}: {e}", inputs.pending.display())))?;
+    let corners = run_corners(options)?;
+    let rows = pending_rows_of(&inputs.pending)?;
 
     let mut results = Vec::new();
     for corner in corners {

@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use super::drivers::{deck_setup, DriverOptions};
+use super::drivers::{
+    check_settled, check_supply, deck_setup, pending_rows_of, run_corners, DriverOptions,
+};
 use super::{clear_folder, printed, write_result, BenchInputs};
 use crate::drivers::{self, Corner, DriverCell, Kit};
 use crate::effort;
@@ -253,28 +255,11 @@ pub struct PathDelays {
 
 /// Delays of a path run, after its supply and settling checks.
 pub fn path_delays(output: &RunOutput, cell: &DriverCell, vdd: f64) -> Result<PathDelays, Failure> {
-    let supply = printed(output, "supply")?;
-    if (supply - vdd).abs() > 1e-6 * vdd {
-        return Err(Failure::Run(format!(
-            "the supply reads {supply} V in {}, but the corner's is {vdd} V",
-            output.log.display()
-        )));
-    }
+    check_supply(output, vdd)?;
 
     // after the rising input the output is high through an inverting driver
-    for (name, high) in [
-        ("settled_first", cell.inverting),
-        ("settled_second", !cell.inverting),
-    ] {
-        let value = printed(output, name)?;
-        let target = if high { vdd } else { 0.0 };
-        if (value - target).abs() > 0.01 * vdd {
-            return Err(Failure::Run(format!(
-                "{name} = {value} V in {} has not settled to {target} V",
-                output.log.display()
-            )));
-        }
-    }
+    check_settled(output, "settled_first", cell.inverting, vdd)?;
+    check_settled(output, "settled_second", !cell.inverting, vdd)?;
     let delays = PathDelays {
         rise: printed(output, "delay_rise")?,
         fall: printed(output, "delay_fall")?,
@@ -619,15 +604,8 @@ pub fn paths(
 ) -> Result<(), Failure> {
     let set = TimingSet::read(set_path)?;
     let line = set.line(&inputs.lef)?;
-    let corners: Vec<&'static Corner> = if options.full && options.corner.is_none() {
-        drivers::CORNERS.iter().collect()
-    } else {
-        vec![super::drivers::run_corner(options)?]
-    };
-    let text = std::fs::read_to_string(&inputs.pending)
-        .map_err(|e| Failure::Input(format!("can't read {}: {e}", inputs.pending.display())))?;
-    let rows = pending::parse(&text)
-        .map_err(|e| Failure::Input(format!("{}: {e}", inputs.pending.display())))?;
+    let corners = run_corners(options)?;
+    let rows = pending_rows_of(&inputs.pending)?;
 
     let mut results = Vec::new();
     let mut faults = Vec::new();
