@@ -450,13 +450,32 @@ impl LinkOptions {
             at: options.at,
             form: options.shunts,
         };
-        if link.rate_gbps <= 0.0 {
+        link.check()?;
+        Ok(link)
+    }
+
+    // Check each value in the unit that the user typed, before any conversion to SI.
+    fn check(&self) -> Result<(), Failure> {
+        for (option, value, unit) in [
+            ("width", self.width_um, " um"),
+            ("length", self.length_mm, " mm"),
+            ("inductance", self.inductance_nh_per_mm, " nH/mm"),
+            ("rate", self.rate_gbps, " Gb/s"),
+            ("rise", self.rise_share, " of the bit time"),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(Failure::Input(format!(
+                    "--{option} must be positive, got {value}{unit}"
+                )));
+            }
+        }
+        if self.rise_share >= 1.0 {
             return Err(Failure::Input(format!(
-                "--rate must be positive, got {}",
-                link.rate_gbps
+                "--rise must be below 1, because t_r must be shorter than the bit time, got {}",
+                self.rise_share
             )));
         }
-        Ok(link)
+        Ok(())
     }
 
     /// The link in words, such as "6 mm of 2 um TopMetal2 at 10 Gb/s".

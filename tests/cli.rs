@@ -71,16 +71,20 @@ fn swing_scales_voltages_only() {
 #[test]
 fn bad_input_fails_with_a_message() {
     let cases: &[(&[&str], &str)] = &[
-        (&["--length", "-6"], "length"),
-        (&["--length", "0"], "length"),
-        (&["--width", "0"], "width"),
-        (&["--width", "-2"], "width"),
-        (&["--inductance", "0"], "L'"),
+        (&["--length", "-3"], "--length must be positive, got -3 mm"),
+        (&["--length", "0"], "--length must be positive, got 0 mm"),
+        (&["--width", "0"], "--width must be positive, got 0 um"),
+        (&["--width", "-2"], "--width must be positive, got -2 um"),
+        (&["--width", "1"], "below the minimum"),
+        (&["--inductance", "0"], "--inductance must be positive, got 0 nH/mm"),
+        (&["--inductance", "-0.5"], "got -0.5 nH/mm"),
+        (&["--rate", "-10"], "--rate must be positive, got -10 Gb/s"),
+        (&["--rise", "0"], "--rise must be positive, got 0 of the bit time"),
         (&["--termination", "0"], "R_t"),
-        (&["--termination", "-50"], "R_t"),
-        (&["--conductance", "-0.5"], "G'"),
-        (&["--rise", "1"], "t_r"),
-        (&["--rise", "1.5"], "t_r"),
+        (&["--termination", "-50"], "R_t must be positive, got -50 ohm"),
+        (&["--conductance", "-0.5"], "G' must be zero or positive, got -0.5 S/m"),
+        (&["--rise", "1"], "--rise must be below 1"),
+        (&["--rise", "1.5"], "--rise must be below 1"),
         (&["--layer", "nokit_metal"], "nokit_metal"),
         (&["--lef", "tests/cases/no_such.lef"], "no_such.lef"),
         (&["--kit", "nokit"], "nokit"),
@@ -88,7 +92,7 @@ fn bad_input_fails_with_a_message() {
         (&["--length"], "--length"),
         (&["--length", "six"], "six"),
         (&["--at", "dc"], "dc"),
-        (&["--rate", "0"], "--rate"),
+        (&["--rate", "0"], "--rate must be positive, got 0 Gb/s"),
         (&["--swing", "0"], "--swing"),
         (
             &["--length", "6", "--length", "3"],
@@ -332,7 +336,7 @@ fn bad_grids_and_options_fail_with_a_message() {
         (&["--conductance", "1"], "--conductance"),
         (&["--termination", "100"], "--termination"),
         (&["--svg", ""], "--svg"),
-        (&["--rate", "0"], "--rate"),
+        (&["--rate", "0"], "--rate must be positive, got 0 Gb/s"),
         (&["--kit", "nokit"], "nokit"),
     ];
     for (args, word) in cases {
