@@ -184,6 +184,7 @@ fn launched_step_matches_a_resistor_at_dc() {
         deck,
         required: vec!["up_level".into(), "down_level".into()],
         kit: Some(setup.kit.clone()),
+        data: Vec::new(),
     });
     let rise = effort::launched_resistance(50.0, setup.vdd, values["up_level"]).unwrap();
     let fall =
@@ -226,6 +227,7 @@ fn input_capacitance_near_small_signal() {
         deck,
         required: vec!["c_small".into()],
         kit: Some(setup.kit.clone()),
+        data: Vec::new(),
     });
     let small = values["c_small"];
     println!(

@@ -131,6 +131,7 @@ fn jitter_matches_crossings_from_ngspice_measures() {
         deck: deck.replace(&wrdata, &measures),
         required,
         kit: None,
+        data: Vec::new(),
     };
     let output = spice::run(&spec).unwrap();
 

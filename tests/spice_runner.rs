@@ -1,11 +1,13 @@
 // ngspice runner against real ngspice
 
-use std::path::PathBuf;
+use std::fs;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use wulex::drivers::Kit;
 use wulex::spice::{
-    ladder_names, ladder_spec, run, run_all, run_with, CrossSection, Failure, LadderConfiguration,
-    RunError, RunSpec,
+    key, ladder_names, ladder_spec, run, run_all, run_all_kept, run_kept, run_with, CrossSection,
+    Failure, LadderConfiguration, Lookup, RunError, RunSpec, Store, LOG_FILE, MANIFEST_FILE,
 };
 
 fn folder(name: &str) -> PathBuf {
@@ -20,6 +22,7 @@ fn spec(name: &str, deck: &str, required: &[&str]) -> RunSpec {
         deck: deck.to_string(),
         required: required.iter().map(|r| r.to_string()).collect(),
         kit: None,
+        data: Vec::new(),
     }
 }
 
@@ -252,4 +255,359 @@ fn pool_names_the_failed_folder() {
     ];
     let error = expect_failure(run_all(specs, 2), "pool_shared");
     assert!(matches!(error.failure, Failure::SharedFolder));
+}
+
+// Run reuse
+
+fn kit() -> Kit {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    Kit::new("ihp-sg13g2", Some(&root)).unwrap()
+}
+
+fn fresh_folder(name: &str) -> PathBuf {
+    let dir = folder(name);
+    if dir.exists() {
+        fs::remove_dir_all(&dir).unwrap();
+    }
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn write(path: &Path, text: &str) -> PathBuf {
+    fs::create_dir_all(path.parent().unwrap()).unwrap();
+    fs::write(path, text).unwrap();
+    path.to_path_buf()
+}
+
+// Typical MOS models of `models` and the supply, as the drivers bench's header.
+fn header_text(models: &Path, vdd: &str) -> String {
+    format!(
+        "* typ\n.lib {} mos_tt\n.param vdd={vdd}\n",
+        models.join("cornerMOSlv.lib").display()
+    )
+}
+
+fn kit_models() -> PathBuf {
+    kit().root.join("libs.tech/ngspice/models")
+}
+
+const KIT_DECK: &str = "reuse
+.include $[header]
+V1 a 0 DC {vdd}
+R1 a b 100
+R2 b 0 300
+.control
+set num_threads=1
+op
+let vout_1 = v(b)
+print vout_1
+wrdata divider.txt v(b)
+.endc
+.end
+";
+
+fn kit_spec(dir: PathBuf, header: &Path) -> RunSpec {
+    RunSpec {
+        dir,
+        deck: KIT_DECK.replace("$[header]", &header.display().to_string()),
+        required: vec!["vout_1".to_string()],
+        kit: Some(kit()),
+        data: vec!["divider.txt".to_string()],
+    }
+}
+
+fn key_of(spec: &RunSpec) -> String {
+    key("ngspice", spec).unwrap_or_else(|e| panic!("{e}")).0
+}
+
+// Names in a folder, sorted.
+fn listing(dir: &Path) -> Vec<String> {
+    let mut names: Vec<String> = fs::read_dir(dir)
+        .unwrap()
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    names.sort();
+    names
+}
+
+#[test]
+fn one_header_at_two_paths_gives_one_key() {
+    println!("spice_runner: reuse key of one header at the two paths that signoff gives it");
+    let root = fresh_folder("key_paths");
+    let text = header_text(&kit_models(), "1.2");
+    let near = write(&root.join("spec/drivers/typ/header.spice"), &text);
+    let far = write(
+        &root.join("faults/k_doubled/run/spec/drivers/typ/header.spice"),
+        &text,
+    );
+    let near_key = key_of(&kit_spec(root.join("near_run"), &near));
+    let far_key = key_of(&kit_spec(root.join("far/run"), &far));
+    println!("  {near_key}\n  {far_key}");
+    assert_eq!(near_key, far_key);
+
+    println!("spice_runner: a header with another supply");
+    let changed = write(
+        &root.join("changed/header.spice"),
+        &header_text(&kit_models(), "1.21"),
+    );
+    assert_ne!(key_of(&kit_spec(root.join("near_run"), &changed)), near_key);
+
+    println!("spice_runner: copies of the kit's models, one of them with one line changed");
+    for copy in ["same", "edited"] {
+        let folder = root.join(copy).join("models");
+        fs::create_dir_all(&folder).unwrap();
+        for entry in fs::read_dir(kit_models()).unwrap() {
+            let path = entry.unwrap().path();
+            fs::copy(&path, folder.join(path.file_name().unwrap())).unwrap();
+        }
+    }
+    let model = root.join("edited/models/sg13g2_moslv_mod.lib");
+    let text = fs::read_to_string(&model).unwrap();
+    let line = text
+        .lines()
+        .find(|line| line.trim_start().starts_with('+'))
+        .unwrap();
+    fs::write(&model, text.replacen(line, &format!("{line} "), 1)).unwrap();
+    let keys: Vec<String> = ["same", "edited"]
+        .iter()
+        .map(|copy| {
+            let models = root.join(copy).join("models");
+            let header = write(
+                &root.join(copy).join("header.spice"),
+                &header_text(&models, "1.2"),
+            );
+            key_of(&kit_spec(root.join("near_run"), &header))
+        })
+        .collect();
+    assert_eq!(
+        keys[0], near_key,
+        "an equal copy of the models gives the same key"
+    );
+    assert_ne!(
+        keys[1], near_key,
+        "a changed line of an included model gives another key"
+    );
+}
+
+#[test]
+fn missing_include_fails_with_its_path() {
+    println!("spice_runner: a header that includes a file that does not exist");
+    let root = fresh_folder("key_missing");
+    let header = write(
+        &root.join("header.spice"),
+        ".include nokit_models.lib\n.param vdd=1.2\n",
+    );
+    let spec = kit_spec(root.join("run"), &header);
+    let missing = root.join("nokit_models.lib").display().to_string();
+    match key("ngspice", &spec) {
+        Err(Failure::Hash { path, .. }) => assert_eq!(path.display().to_string(), missing),
+        other => panic!("the key must fail, got {other:?}"),
+    }
+    let store = Store::new(&root.join("build"), false);
+    let error = run_kept("ngspice", &spec, Some(&store)).expect_err("the run must fail");
+    println!("  {error}");
+    assert!(error.to_string().contains(&missing), "{error}");
+    assert!(!spec.dir.join(LOG_FILE).exists(), "ngspice must not run");
+}
+
+#[test]
+fn kept_run_is_reused_and_one_character_is_not() {
+    println!(
+        "spice_runner: a kit deck run, run again in another folder, and changed by one character"
+    );
+    let root = fresh_folder("reuse_deck");
+    let header = write(
+        &root.join("header.spice"),
+        &header_text(&kit_models(), "1.2"),
+    );
+    let store = Store::new(&root.join("build"), false);
+
+    let first = run_kept(
+        "ngspice",
+        &kit_spec(root.join("first"), &header),
+        Some(&store),
+    )
+    .unwrap();
+    assert!(!first.reused);
+    let key = key_of(&kit_spec(root.join("first"), &header));
+    assert_eq!(
+        listing(&store.path(&wulex::spice::Key(key.clone()))),
+        ["divider.txt", MANIFEST_FILE, LOG_FILE]
+    );
+
+    let again = kit_spec(root.join("again"), &header);
+    let second = run_kept("ngspice", &again, Some(&store)).unwrap();
+    println!(
+        "  vout_1 = {} and {}",
+        first.values["vout_1"], second.values["vout_1"]
+    );
+    assert!(second.reused);
+    assert_eq!(second.values, first.values);
+    assert_eq!(second.log, again.dir.join(LOG_FILE));
+    assert_eq!(
+        fs::read(again.dir.join("divider.txt")).unwrap(),
+        fs::read(root.join("first/divider.txt")).unwrap()
+    );
+    assert_eq!(
+        fs::read_to_string(again.dir.join("deck.sp")).unwrap(),
+        again.deck
+    );
+
+    let mut changed = kit_spec(root.join("changed"), &header);
+    changed.deck = changed.deck.replace("R1 a b 100", "R1 a b 101");
+    let third = run_kept("ngspice", &changed, Some(&store)).unwrap();
+    println!(
+        "  one character changed: vout_1 = {}",
+        third.values["vout_1"]
+    );
+    assert!(!third.reused);
+    assert_ne!(third.values["vout_1"], first.values["vout_1"]);
+}
+
+#[test]
+fn failed_run_is_not_kept() {
+    println!("spice_runner: a kit deck that prints an error");
+    let root = fresh_folder("reuse_failed");
+    let header = write(
+        &root.join("header.spice"),
+        &header_text(&kit_models(), "1.2"),
+    );
+    let mut spec = kit_spec(root.join("run"), &header);
+    spec.deck = spec.deck.replace("print vout_1", "print vout_1 v(nowhere)");
+    let store = Store::new(&root.join("build"), false);
+    let error = expect_failure(run_kept("ngspice", &spec, Some(&store)), "reuse_failed/run");
+    assert!(matches!(error.failure, Failure::ErrorLine { .. }));
+    let kept = store.folder.exists().then(|| listing(&store.folder));
+    assert!(
+        kept.as_ref().is_none_or(|names| names.is_empty()),
+        "{kept:?}"
+    );
+}
+
+#[test]
+fn truncated_kept_file_runs_again() {
+    println!("spice_runner: a kept run whose data file lost its last byte");
+    let root = fresh_folder("reuse_truncated");
+    let header = write(
+        &root.join("header.spice"),
+        &header_text(&kit_models(), "1.2"),
+    );
+    let store = Store::new(&root.join("build"), false);
+    let spec = kit_spec(root.join("run"), &header);
+    run_kept("ngspice", &spec, Some(&store)).unwrap();
+
+    let key = wulex::spice::Key(key_of(&spec));
+    let data = store.path(&key).join("divider.txt");
+    let bytes = fs::read(&data).unwrap();
+    fs::write(&data, &bytes[..bytes.len() - 1]).unwrap();
+    match store.read(&key, &spec) {
+        Lookup::Damaged(damage) => {
+            println!("  {damage}");
+            assert!(damage.starts_with("divider.txt has"), "{damage}");
+        }
+        other => panic!("a truncated file must be damage, got {other:?}"),
+    }
+    let output = run_kept("ngspice", &spec, Some(&store)).unwrap();
+    assert!(!output.reused, "a damaged kept run must run again");
+    assert_eq!(fs::read(&data).unwrap(), bytes, "the new run is kept whole");
+    assert!(run_kept("ngspice", &spec, Some(&store)).unwrap().reused);
+
+    println!("spice_runner: a kept run without its manifest");
+    fs::remove_file(store.path(&key).join(MANIFEST_FILE)).unwrap();
+    assert!(matches!(store.read(&key, &spec), Lookup::Damaged(_)));
+    assert!(!run_kept("ngspice", &spec, Some(&store)).unwrap().reused);
+}
+
+#[test]
+fn fresh_store_runs_everything_and_keeps_it() {
+    println!("spice_runner: a fresh store beside a kept run");
+    let root = fresh_folder("reuse_fresh");
+    let header = write(
+        &root.join("header.spice"),
+        &header_text(&kit_models(), "1.2"),
+    );
+    let spec = kit_spec(root.join("run"), &header);
+    let build = root.join("build");
+    let kept = Store::new(&build, false);
+    let fresh = Store::new(&build, true);
+    assert!(!run_kept("ngspice", &spec, Some(&kept)).unwrap().reused);
+    assert!(!run_kept("ngspice", &spec, Some(&fresh)).unwrap().reused);
+    assert!(!run_kept("ngspice", &spec, Some(&fresh)).unwrap().reused);
+    assert!(run_kept("ngspice", &spec, Some(&kept)).unwrap().reused);
+    assert_eq!(
+        listing(&kept.folder).len(),
+        1,
+        "one kept run, no partial folder"
+    );
+}
+
+#[test]
+fn two_workers_keep_one_run() {
+    println!("spice_runner: one deck in two folders on two jobs");
+    let root = fresh_folder("reuse_workers");
+    let header = write(
+        &root.join("header.spice"),
+        &header_text(&kit_models(), "1.2"),
+    );
+    let store = Store::new(&root.join("build"), false);
+    let specs = vec![
+        kit_spec(root.join("a"), &header),
+        kit_spec(root.join("b"), &header),
+    ];
+    let outputs = run_all_kept("ngspice", specs.clone(), 2, Some(&store)).unwrap();
+    println!(
+        "  reused: {:?}",
+        outputs.iter().map(|o| o.reused).collect::<Vec<_>>()
+    );
+    assert_eq!(
+        listing(&store.folder).len(),
+        1,
+        "one kept run, no partial folder"
+    );
+    let key = wulex::spice::Key(key_of(&specs[0]));
+    assert!(matches!(store.read(&key, &specs[0]), Lookup::Kept(_)));
+    let again = run_all_kept("ngspice", specs, 2, Some(&store)).unwrap();
+    assert!(again.iter().all(|output| output.reused));
+}
+
+// A program that prints another version and otherwise runs ngspice.
+fn stand_in(root: &Path) -> String {
+    use std::os::unix::fs::PermissionsExt;
+    let path = write(
+        &root.join("stand_in_ngspice"),
+        "#!/bin/sh\n\
+         if [ \"$1\" = --version ]; then echo 'ngspice-0 stand-in'; exit 0; fi\n\
+         exec ngspice \"$@\"\n",
+    );
+    fs::set_permissions(&path, fs::Permissions::from_mode(0o755)).unwrap();
+    path.display().to_string()
+}
+
+#[test]
+fn versions_are_kept_apart_in_both_orders() {
+    let root = fresh_folder("reuse_versions");
+    let header = write(
+        &root.join("header.spice"),
+        &header_text(&kit_models(), "1.2"),
+    );
+    let other = stand_in(&root);
+    for (order, programs) in [
+        ("ngspice_first", ["ngspice", other.as_str()]),
+        ("stand_in_first", [other.as_str(), "ngspice"]),
+    ] {
+        println!("spice_runner: {} then {}", programs[0], programs[1]);
+        let store = Store::new(&root.join(order).join("build"), false);
+        let spec = kit_spec(root.join(order).join("run"), &header);
+        for program in programs {
+            let output = run_kept(program, &spec, Some(&store)).unwrap();
+            assert!(
+                !output.reused,
+                "{program} must not reuse the other version's run"
+            );
+        }
+        assert_eq!(listing(&store.folder).len(), 2);
+        for program in programs {
+            assert!(run_kept(program, &spec, Some(&store)).unwrap().reused);
+        }
+    }
 }

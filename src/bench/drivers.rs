@@ -1423,6 +1423,7 @@ mod tests {
             values: values.iter().map(|(n, v)| (n.to_string(), *v)).collect(),
             log: PathBuf::from("ngspice.log"),
             elapsed: Duration::ZERO,
+            reused: false,
         }
     }
 

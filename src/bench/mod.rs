@@ -122,6 +122,7 @@ mod tests {
             values: BTreeMap::from([(name.clone(), value)]),
             log: PathBuf::from("ngspice.log"),
             elapsed: std::time::Duration::ZERO,
+            reused: false,
         };
         assert!(read_back(&output(100.0 * (1.0 + 0.5e-9)), &[(&name, 100.0)], "x").is_ok());
         assert!(read_back(&output(100.0 * (1.0 + 2e-9)), &[(&name, 100.0)], "x").is_err());

@@ -242,6 +242,7 @@ pub fn path_spec(
         deck,
         required: PATH_NAMES.iter().map(|n| n.to_string()).collect(),
         kit: Some(setup.kit.clone()),
+        data: Vec::new(),
     })
 }
 

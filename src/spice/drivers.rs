@@ -90,6 +90,7 @@ fn spec(dir: &Path, deck: String, required: &[&str], setup: &DeckSetup) -> RunSp
         deck,
         required: required.iter().map(|name| name.to_string()).collect(),
         kit: Some(setup.kit.clone()),
+        data: Vec::new(),
     }
 }
 
@@ -313,7 +314,10 @@ pub fn ring_spec(
         ("data", RING_DATA.to_string()),
     ]);
     let deck = render(RING_TEMPLATE, &values)?;
-    Ok(spec(dir, deck, &["supply"], setup))
+    Ok(RunSpec {
+        data: vec![RING_DATA.to_string()],
+        ..spec(dir, deck, &["supply"], setup)
+    })
 }
 
 /// Names that a launched-step deck prints for copy `index`: the near end at the read time and

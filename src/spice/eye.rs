@@ -208,11 +208,16 @@ pub fn eye_spec(
             ]
         })
         .collect();
+    let data = configurations
+        .iter()
+        .map(|c| eye_names(c.id).data)
+        .collect();
     Ok(RunSpec {
         dir,
         deck,
         required,
         kit: None,
+        data,
     })
 }
 

@@ -1,8 +1,9 @@
-// SPICE templates, runner and worker pool
+// SPICE templates, runner, worker pool and run reuse
 
 mod drivers;
 mod eye;
 mod pool;
+mod reuse;
 mod runner;
 mod template;
 
@@ -15,10 +16,11 @@ pub use drivers::{
     CHAIN_NAMES, CHAIN_STAGES, RING_DATA, RING_STAGES,
 };
 pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, Shunts, EYE_DATA_PREFIX};
-pub use pool::{run_all, run_all_with};
+pub use pool::{run_all, run_all_kept, run_all_with};
+pub use reuse::{keep_runs, key, tally, Key, Lookup, Store, Tally, KEPT_FOLDER, MANIFEST_FILE};
 pub use runner::{
-    find_error_line, parse_values, run, run_with, Failure, RunError, RunOutput, RunSpec, DECK_FILE,
-    ERROR_PATTERNS, LOG_FILE,
+    find_error_line, parse_values, run, run_kept, run_with, Failure, RunError, RunOutput, RunSpec,
+    DECK_FILE, ERROR_PATTERNS, LOG_FILE,
 };
 pub use template::{render, TemplateError};
 
@@ -150,6 +152,7 @@ pub fn ladder_spec(
         deck,
         required,
         kit: None,
+        data: Vec::new(),
     })
 }
 

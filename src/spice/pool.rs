@@ -5,23 +5,35 @@ use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::mpsc;
 use std::thread;
 
-use super::runner::{run_with, Failure, RunError, RunOutput, RunSpec};
+use super::reuse::{self, Store};
+use super::runner::{run_kept, Failure, RunError, RunOutput, RunSpec};
 
 /// Runs every spec with `ngspice`, `jobs` at a time, and returns the outputs in spec order.
 pub fn run_all(specs: Vec<RunSpec>, jobs: usize) -> Result<Vec<RunOutput>, RunError> {
     run_all_with("ngspice", specs, jobs)
 }
 
-/// Runs every spec with `program`, `jobs` at a time (at least one), and returns the outputs in
-/// spec order.
-///
-/// After the first failure no further job is started, and the jobs already running are allowed
-/// to finish. The error returned is that of the earliest failed job in spec order. Two specs
-/// with the same folder fail the batch before anything runs.
+/// Runs every spec with `program`, `jobs` at a time, reusing kept runs of the store that
+/// `keep_runs` set.
 pub fn run_all_with(
     program: &str,
     specs: Vec<RunSpec>,
     jobs: usize,
+) -> Result<Vec<RunOutput>, RunError> {
+    run_all_kept(program, specs, jobs, reuse::current().as_ref())
+}
+
+/// Runs every spec with `program`, `jobs` at a time (at least one), and returns the outputs in
+/// spec order, each transistor-level spec taken from or kept in `store`.
+///
+/// After the first failure no further job is started, and the jobs already running are allowed
+/// to finish. The error returned is that of the earliest failed job in spec order. Two specs
+/// with the same folder fail the batch before anything runs.
+pub fn run_all_kept(
+    program: &str,
+    specs: Vec<RunSpec>,
+    jobs: usize,
+    store: Option<&Store>,
 ) -> Result<Vec<RunOutput>, RunError> {
     let mut folders = HashSet::new();
     for spec in &specs {
@@ -45,7 +57,7 @@ pub fn run_all_with(
                 while !failed.load(Ordering::SeqCst) {
                     let index = next.fetch_add(1, Ordering::SeqCst);
                     let Some(spec) = specs.get(index) else { break };
-                    let result = run_with(program, spec);
+                    let result = run_kept(program, spec, store);
                     if result.is_err() {
                         failed.store(true, Ordering::SeqCst);
                     }

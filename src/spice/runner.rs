@@ -8,6 +8,7 @@ use std::path::PathBuf;
 use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
+use super::reuse::{self, Lookup, Store};
 use crate::drivers::Kit;
 
 /// File name of the rendered deck in a run folder.
@@ -46,6 +47,8 @@ pub struct RunSpec {
     pub required: Vec<String>,
     /// The kit whose models the deck loads, for a run that simulates transistors
     pub kit: Option<Kit>,
+    /// Files in the folder that a measurement reads, kept with the log for reuse
+    pub data: Vec<String>,
 }
 
 /// Every `name = value` line that the session printed, the path of its log and its run time.
@@ -54,6 +57,8 @@ pub struct RunOutput {
     pub values: BTreeMap<String, f64>,
     pub log: PathBuf,
     pub elapsed: Duration,
+    /// Taken from a kept run instead of simulated
+    pub reused: bool,
 }
 
 /// A failed run and the folder it ran in.
@@ -81,6 +86,17 @@ pub enum Failure {
     Missing(Vec<String>),
     /// Two jobs of one batch were given the same folder.
     SharedFolder,
+    /// A file that the deck includes or ngspice loads at start-up could not be hashed.
+    Hash { path: PathBuf, reason: String },
+    /// The program's `--version` failed or printed nothing.
+    Version {
+        program: String,
+        status: Option<i32>,
+    },
+    /// A data file that the spec names was not written.
+    NoData(String),
+    /// The run could not be kept.
+    Keep { path: PathBuf, error: io::Error },
 }
 
 impl fmt::Display for Failure {
@@ -113,6 +129,23 @@ impl fmt::Display for Failure {
                 Ok(())
             }
             Failure::SharedFolder => write!(formatter, "the folder is given to more than one job"),
+            Failure::Hash { path, reason } => {
+                write!(formatter, "cannot hash {}: {reason}", path.display())
+            }
+            Failure::Version { program, status } => {
+                write!(
+                    formatter,
+                    "{program} --version printed no version (status {status:?})"
+                )
+            }
+            Failure::NoData(name) => write!(formatter, "the run wrote no {name}"),
+            Failure::Keep { path, error } => {
+                write!(
+                    formatter,
+                    "cannot keep the run in {}: {error}",
+                    path.display()
+                )
+            }
         }
     }
 }
@@ -135,29 +168,114 @@ pub fn run(spec: &RunSpec) -> Result<RunOutput, RunError> {
     run_with("ngspice", spec)
 }
 
+/// Runs `program` on one deck, reusing kept runs of the store that `keep_runs` set.
+pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
+    run_kept(program, spec, reuse::current().as_ref())
+}
+
 /// Runs `program -b deck.sp` in the spec's folder and collects its printed values.
 ///
-/// The folder is created if needed, and its deck and log are overwritten. Other files in it are
-/// left alone.
-pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
+/// A transistor-level spec (one with a kit) is taken from `store` when a whole run of its key
+/// is kept there and the store is not fresh, and a successful run of one is kept. A kept run
+/// with a missing or changed file is discarded and run again, with a printed line. The folder
+/// is created if needed, and its deck, log and data files are overwritten. Other files in it
+/// are left alone.
+pub fn run_kept(
+    program: &str,
+    spec: &RunSpec,
+    store: Option<&Store>,
+) -> Result<RunOutput, RunError> {
     let fail = |failure| RunError {
         dir: spec.dir.clone(),
         failure,
     };
+    let kept = match (store, &spec.kit) {
+        (Some(store), Some(_)) => Some((store, reuse::key(program, spec).map_err(fail)?)),
+        _ => None,
+    };
+
+    // take a kept run
+    if let Some((store, key)) = &kept {
+        if !store.fresh {
+            let start = Instant::now();
+            match store.read(key, spec) {
+                Lookup::Kept(files) => {
+                    let output = reuse_files(spec, files, start).map_err(fail)?;
+                    reuse::count(true);
+                    return Ok(output);
+                }
+                Lookup::Damaged(damage) => {
+                    println!(
+                        "runs: kept run {key} is damaged ({damage}), so it is discarded and {} runs again",
+                        spec.dir.display()
+                    );
+                    store.discard(key);
+                }
+                Lookup::Absent => {}
+            }
+        }
+    }
+
+    // simulate, and keep a transistor-level run
+    let output = simulate(program, spec).map_err(fail)?;
+    if let Some((store, key)) = &kept {
+        store.keep(key, spec).map_err(fail)?;
+    }
+    reuse::count(false);
+    Ok(output)
+}
+
+// Create the spec's folder with its deck, and the kit's start-up file for a transistor-level run.
+fn write_deck(spec: &RunSpec) -> Result<(), Failure> {
+    fs::create_dir_all(&spec.dir).map_err(Failure::Folder)?;
+    fs::write(spec.dir.join(DECK_FILE), &spec.deck).map_err(Failure::Folder)?;
+    if let Some(kit) = &spec.kit {
+        fs::copy(kit.spiceinit(), spec.dir.join(".spiceinit")).map_err(Failure::Folder)?;
+    }
+    Ok(())
+}
+
+// Write the deck and the kept files into the spec's folder, and judge the log as if it were new.
+fn reuse_files(
+    spec: &RunSpec,
+    files: Vec<(String, Vec<u8>)>,
+    start: Instant,
+) -> Result<RunOutput, Failure> {
+    write_deck(spec)?;
+    for (name, bytes) in &files {
+        fs::write(spec.dir.join(name), bytes).map_err(Failure::Folder)?;
+    }
+    let log = spec.dir.join(LOG_FILE);
+    let bytes = fs::read(&log).map_err(Failure::Folder)?;
+    let values = judge(spec, &String::from_utf8_lossy(&bytes), Ok(()))?;
+    Ok(RunOutput {
+        values,
+        log,
+        elapsed: start.elapsed(),
+        reused: true,
+    })
+}
+
+fn simulate(program: &str, spec: &RunSpec) -> Result<RunOutput, Failure> {
     let log = spec.dir.join(LOG_FILE);
 
-    // write the deck
-    fs::create_dir_all(&spec.dir).map_err(|e| fail(Failure::Folder(e)))?;
-    fs::write(spec.dir.join(DECK_FILE), &spec.deck).map_err(|e| fail(Failure::Folder(e)))?;
-    let log_file = File::create(&log).map_err(|e| fail(Failure::Folder(e)))?;
-    let error_file = log_file.try_clone().map_err(|e| fail(Failure::Folder(e)))?;
+    // write the deck and remove old data
+    write_deck(spec)?;
+    for name in &spec.data {
+        match fs::remove_file(spec.dir.join(name)) {
+            Err(error) if error.kind() != io::ErrorKind::NotFound => {
+                return Err(Failure::Folder(error))
+            }
+            _ => {}
+        }
+    }
+    let log_file = File::create(&log).map_err(Failure::Folder)?;
+    let error_file = log_file.try_clone().map_err(Failure::Folder)?;
     let mut command = Command::new(program);
 
     // load the kit's models through its own start-up file
     // That file names the OSDI models as $PDK_ROOT/$PDK/..., so both are set for this run.
     if let Some(kit) = &spec.kit {
-        fs::copy(kit.spiceinit(), spec.dir.join(".spiceinit"))
-            .map_err(|e| fail(Failure::Folder(e)))?;
         command
             .env("PDK_ROOT", kit.pdk_root())
             .env("PDK", kit.name());
@@ -174,26 +292,44 @@ pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
         .stdout(log_file)
         .stderr(error_file)
         .status()
-        .map_err(|error| {
-            fail(Failure::Start {
-                program: program.to_string(),
-                error,
-            })
+        .map_err(|error| Failure::Start {
+            program: program.to_string(),
+            error,
         })?;
 
     // judge the output
-    let bytes = fs::read(&log).map_err(|e| fail(Failure::Folder(e)))?;
-    let text = String::from_utf8_lossy(&bytes);
-    if let Some((line, _)) = find_error_line(&text) {
-        return Err(fail(Failure::ErrorLine {
+    let bytes = fs::read(&log).map_err(Failure::Folder)?;
+    let exit = if status.success() {
+        Ok(())
+    } else {
+        Err(status.code())
+    };
+    let values = judge(spec, &String::from_utf8_lossy(&bytes), exit)?;
+    if let Some(name) = spec.data.iter().find(|name| !spec.dir.join(name).is_file()) {
+        return Err(Failure::NoData(name.clone()));
+    }
+    Ok(RunOutput {
+        values,
+        log,
+        elapsed: start.elapsed(),
+        reused: false,
+    })
+}
+
+// Values of a log: no error line, a clean exit, finite numbers and every required name.
+fn judge(
+    spec: &RunSpec,
+    text: &str,
+    exit: Result<(), Option<i32>>,
+) -> Result<BTreeMap<String, f64>, Failure> {
+    if let Some((line, _)) = find_error_line(text) {
+        return Err(Failure::ErrorLine {
             line,
-            text: error_text(&text, line),
-        }));
+            text: error_text(text, line),
+        });
     }
-    if !status.success() {
-        return Err(fail(Failure::Exit(status.code())));
-    }
-    let values = parse_values(&text).map_err(fail)?;
+    exit.map_err(Failure::Exit)?;
+    let values = parse_values(text)?;
     let missing: Vec<String> = spec
         .required
         .iter()
@@ -201,13 +337,9 @@ pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
         .cloned()
         .collect();
     if !missing.is_empty() {
-        return Err(fail(Failure::Missing(missing)));
+        return Err(Failure::Missing(missing));
     }
-    Ok(RunOutput {
-        values,
-        log,
-        elapsed: start.elapsed(),
-    })
+    Ok(values)
 }
 
 /// Finds the first line, counted from 1, that holds one of `ERROR_PATTERNS`.
