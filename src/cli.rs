@@ -13,6 +13,7 @@ use crate::error::Failure;
 use crate::eye::{self, Link, ShuntForm};
 use crate::optimum::{self, OptimumArgs};
 use crate::pending;
+use crate::spice;
 
 /// Eye, driver and timing models of long IHP SG13G2 top-metal links, proved against ngspice
 #[derive(Parser)]
@@ -171,6 +172,11 @@ pub struct BenchArgs {
     /// Open-item list, for the configurations listed by reference error
     #[arg(long, value_name = "PATH", default_value = "signoff/pending")]
     pub list: PathBuf,
+
+    /// Simulate every transistor-level run again instead of reusing the runs kept in
+    /// BUILD/runs/reuse (the new runs are kept)
+    #[arg(long)]
+    pub fresh: bool,
 }
 
 /// Run the program and return its exit status.
@@ -209,14 +215,14 @@ pub fn run(args: &[String]) -> i32 {
 
 fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
     match command {
-        BenchCommand::Ladder(options) => bench::ladder(&bench_inputs(&options, line)?),
-        BenchCommand::Eye(options) => bench::eye(&bench_inputs(&options, line)?),
+        BenchCommand::Ladder(options) => bench::ladder(&kept_inputs(&options, line)?),
+        BenchCommand::Eye(options) => bench::eye(&kept_inputs(&options, line)?),
         BenchCommand::Drivers(options) => bench::drivers::drivers(
-            &bench_inputs(&options.bench, line)?,
+            &kept_inputs(&options.bench, line)?,
             &driver_options(&options)?,
         ),
         BenchCommand::Paths(options) => bench::paths::paths(
-            &bench_inputs(&options.drivers.bench, line)?,
+            &kept_inputs(&options.drivers.bench, line)?,
             &driver_options(&options.drivers)?,
             &options.set,
         ),
@@ -236,13 +242,13 @@ fn driver_options(options: &DriversArgs) -> Result<bench::drivers::DriverOptions
 fn run_study(command: StudyCommand, line: String) -> Result<(), Failure> {
     match command {
         StudyCommand::Convergence(options) => {
-            bench::study::convergence(&bench_inputs(&options, line)?)
+            bench::study::convergence(&kept_inputs(&options, line)?)
         }
         StudyCommand::Distributed(options) => {
-            bench::study::distributed(&bench_inputs(&options, line)?)
+            bench::study::distributed(&kept_inputs(&options, line)?)
         }
         StudyCommand::Optimum(options) => {
-            bench::study::optimum_check(&bench_inputs(&options, line)?)
+            bench::study::optimum_check(&kept_inputs(&options, line)?)
         }
     }
 }
@@ -392,6 +398,13 @@ pub fn bench_inputs(options: &BenchArgs, command: String) -> Result<bench::Bench
     })
 }
 
+/// Inputs of a bench or study whose transistor-level runs are kept in BUILD/runs/reuse.
+fn kept_inputs(options: &BenchArgs, command: String) -> Result<bench::BenchInputs, Failure> {
+    let inputs = bench_inputs(options, command)?;
+    spice::keep_runs(Some(spice::Store::new(&inputs.build, options.fresh)));
+    Ok(inputs)
+}
+
 fn pending_command(options: &PendingArgs) -> Result<(), Failure> {
     let rows = pending::check(&options.list, &options.config).map_err(Failure::Run)?;
     for row in &rows {
@@ -430,6 +443,38 @@ mod tests {
 
         let (_, line) = parse(&["wulex", "study", "optimum"]);
         assert_eq!(line, "wulex study optimum");
+    }
+
+    #[test]
+    fn every_bench_and_study_takes_fresh() {
+        for words in [
+            &["wulex", "bench", "ladder", "--fresh"][..],
+            &["wulex", "bench", "eye", "--fresh"],
+            &["wulex", "bench", "drivers", "--fresh"],
+            &["wulex", "bench", "paths", "--fresh"],
+            &["wulex", "study", "convergence", "--fresh"],
+            &["wulex", "study", "distributed", "--fresh"],
+            &["wulex", "study", "optimum", "--fresh"],
+        ] {
+            let (cli, line) = parse(words);
+            let fresh = match cli.command {
+                Some(Command::Bench(BenchCommand::Ladder(options)))
+                | Some(Command::Bench(BenchCommand::Eye(options)))
+                | Some(Command::Study(StudyCommand::Convergence(options)))
+                | Some(Command::Study(StudyCommand::Distributed(options)))
+                | Some(Command::Study(StudyCommand::Optimum(options))) => options.fresh,
+                Some(Command::Bench(BenchCommand::Drivers(options))) => options.bench.fresh,
+                Some(Command::Bench(BenchCommand::Paths(options))) => options.drivers.bench.fresh,
+                _ => panic!("{words:?} is not a bench or study"),
+            };
+            assert!(fresh, "{words:?}");
+            assert!(line.ends_with(" --fresh"), "{line}");
+        }
+        let (cli, _) = parse(&["wulex", "bench", "ladder"]);
+        let Some(Command::Bench(BenchCommand::Ladder(options))) = cli.command else {
+            panic!("not the ladder bench");
+        };
+        assert!(!options.fresh);
     }
 
     #[test]

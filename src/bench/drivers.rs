@@ -1055,8 +1055,10 @@ pub fn drivers(inputs: &BenchInputs, options: &DriverOptions) -> Result<(), Fail
         };
         let listed = listed_cells(&rows, corner.name)?;
         let folder = inputs.build.join("drivers").join(corner.name);
+        let before = spice::tally();
         let result =
             run_corner_sample(corner, &sample, &options.kit, &listed, inputs.jobs, &folder)?;
+        println!("drivers {}: {}", corner.name, spice::tally().since(before));
         print!("{}", figure_lines(&result));
         write_result(&folder.join("fit.csv"), &fit_csv(&result))?;
         write_result(&folder.join("points.csv"), &points_csv(&result))?;

@@ -568,6 +568,7 @@ pub fn eye(inputs: &BenchInputs) -> Result<(), Failure> {
     let converged = reference::read(&inputs.reference)?;
     let listed = reference::listed(&inputs.pending)?;
 
+    let before = spice::tally();
     let simulation = simulate(
         &sweep,
         lef,
@@ -577,6 +578,7 @@ pub fn eye(inputs: &BenchInputs) -> Result<(), Failure> {
         inputs.jobs,
         &inputs.build.join("runs/eye"),
     )?;
+    println!("eye: {}", spice::tally().since(before));
     let runs = eye_runs(&sweep, lef, &simulation.runs)?;
     let published = eye_figures(&runs, ShuntForm::Published)?;
     let lumped = eye_figures(&runs, ShuntForm::Lumped)?;

@@ -102,7 +102,9 @@ pub fn ladder(inputs: &BenchInputs) -> Result<(), Failure> {
     }
 
     // simulate
+    let before = spice::tally();
     let outputs = spice::run_all(specs, jobs).map_err(|e| Failure::Run(e.to_string()))?;
+    println!("ladder: {}", spice::tally().since(before));
 
     // compare with the formula
     let mut compared = Vec::new();

@@ -613,6 +613,7 @@ pub fn paths(
     for corner in corners {
         let listed = listed_links(&rows, corner.name)?;
         let folder = inputs.build.join("paths").join(corner.name);
+        let before = spice::tally();
         let result = run_paths(
             corner,
             &set,
@@ -622,6 +623,7 @@ pub fn paths(
             inputs.jobs,
             &folder,
         )?;
+        println!("paths {}: {}", corner.name, spice::tally().since(before));
         print!("{}", figure_lines(&result));
         write_result(&folder.join("paths.csv"), &paths_csv(&result))?;
         println!(
