@@ -316,6 +316,16 @@ fn kit_spec(dir: PathBuf, header: &Path) -> RunSpec {
     }
 }
 
+// A fresh folder for one test, with a typical header in it.
+fn reuse_case(name: &str) -> (PathBuf, PathBuf) {
+    let root = fresh_folder(name);
+    let header = write(
+        &root.join("header.spice"),
+        &header_text(&kit_models(), "1.2"),
+    );
+    (root, header)
+}
+
 fn key_of(spec: &RunSpec) -> String {
     key("ngspice", spec).unwrap_or_else(|e| panic!("{e}")).0
 }
@@ -415,11 +425,7 @@ fn kept_run_is_reused_and_one_character_is_not() {
     println!(
         "spice_runner: a kit deck run, run again in another folder, and changed by one character"
     );
-    let root = fresh_folder("reuse_deck");
-    let header = write(
-        &root.join("header.spice"),
-        &header_text(&kit_models(), "1.2"),
-    );
+    let (root, header) = reuse_case("reuse_deck");
     let store = Store::new(&root.join("build"), false);
 
     let first = run_kept(
@@ -467,11 +473,7 @@ fn kept_run_is_reused_and_one_character_is_not() {
 #[test]
 fn failed_run_is_not_kept() {
     println!("spice_runner: a kit deck that prints an error");
-    let root = fresh_folder("reuse_failed");
-    let header = write(
-        &root.join("header.spice"),
-        &header_text(&kit_models(), "1.2"),
-    );
+    let (root, header) = reuse_case("reuse_failed");
     let mut spec = kit_spec(root.join("run"), &header);
     spec.deck = spec.deck.replace("print vout_1", "print vout_1 v(nowhere)");
     let store = Store::new(&root.join("build"), false);
@@ -487,11 +489,7 @@ fn failed_run_is_not_kept() {
 #[test]
 fn truncated_kept_file_runs_again() {
     println!("spice_runner: a kept run whose data file lost its last byte");
-    let root = fresh_folder("reuse_truncated");
-    let header = write(
-        &root.join("header.spice"),
-        &header_text(&kit_models(), "1.2"),
-    );
+    let (root, header) = reuse_case("reuse_truncated");
     let store = Store::new(&root.join("build"), false);
     let spec = kit_spec(root.join("run"), &header);
     run_kept("ngspice", &spec, Some(&store)).unwrap();
@@ -521,11 +519,7 @@ fn truncated_kept_file_runs_again() {
 #[test]
 fn fresh_store_runs_everything_and_keeps_it() {
     println!("spice_runner: a fresh store beside a kept run");
-    let root = fresh_folder("reuse_fresh");
-    let header = write(
-        &root.join("header.spice"),
-        &header_text(&kit_models(), "1.2"),
-    );
+    let (root, header) = reuse_case("reuse_fresh");
     let spec = kit_spec(root.join("run"), &header);
     let build = root.join("build");
     let kept = Store::new(&build, false);
@@ -544,11 +538,7 @@ fn fresh_store_runs_everything_and_keeps_it() {
 #[test]
 fn two_workers_keep_one_run() {
     println!("spice_runner: one deck in two folders on two jobs");
-    let root = fresh_folder("reuse_workers");
-    let header = write(
-        &root.join("header.spice"),
-        &header_text(&kit_models(), "1.2"),
-    );
+    let (root, header) = reuse_case("reuse_workers");
     let store = Store::new(&root.join("build"), false);
     let specs = vec![
         kit_spec(root.join("a"), &header),
@@ -585,11 +575,7 @@ fn stand_in(root: &Path) -> String {
 
 #[test]
 fn versions_are_kept_apart_in_both_orders() {
-    let root = fresh_folder("reuse_versions");
-    let header = write(
-        &root.join("header.spice"),
-        &header_text(&kit_models(), "1.2"),
-    );
+    let (root, header) = reuse_case("reuse_versions");
     let other = stand_in(&root);
     for (order, programs) in [
         ("ngspice_first", ["ngspice", other.as_str()]),
