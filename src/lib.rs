@@ -1,6 +1,7 @@
 pub mod args;
 pub mod bench;
 pub mod cases;
+pub mod cells;
 pub mod cli;
 pub mod drivers;
 pub mod effort;

@@ -3,6 +3,8 @@
 use std::io::Write;
 use std::path::Path;
 
+use crate::error::Failure;
+
 /// Write a file through a temporary name, renamed only once complete.
 pub fn write_atomic(path: &Path, text: &str) -> std::io::Result<()> {
     if let Some(parent) = path.parent() {
@@ -13,6 +15,12 @@ pub fn write_atomic(path: &Path, text: &str) -> std::io::Result<()> {
     file.write_all(text.as_bytes())?;
     file.sync_all()?;
     std::fs::rename(&partial, path)
+}
+
+/// Writes a result file whole, or fails naming it.
+pub fn write_result(path: &Path, text: &str) -> Result<(), Failure> {
+    write_atomic(path, text)
+        .map_err(|e| Failure::Run(format!("can't write {}: {e}", path.display())))
 }
 
 /// Opening line of a report: its generator (for example "bench eye"), the command and when

@@ -3,9 +3,9 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use wulex::bench::drivers::{
-    self, fit_efforts, ring_cells, ring_figure, ring_spec, ring_stages, simulate_cells,
-    RingSettings, Sample,
+use wulex::bench::drivers::{fit_efforts, Sample, FIT_FANOUTS};
+use wulex::cells::{
+    self, ring_cells, ring_figure, ring_spec, ring_stages, simulate_cells, RingSettings,
 };
 use wulex::drivers::{cell, corner, DriverCell, Kit};
 use wulex::effort::{self, Effort};
@@ -25,7 +25,7 @@ fn kit() -> Kit {
 fn typ_setup(name: &str) -> DeckSetup {
     let dir = folder(name);
     std::fs::create_dir_all(&dir).unwrap();
-    drivers::deck_setup(corner("typ").unwrap(), &kit(), &dir).unwrap()
+    cells::deck_setup(corner("typ").unwrap(), &kit(), &dir).unwrap()
 }
 
 fn run(spec: &RunSpec) -> BTreeMap<String, f64> {
@@ -40,11 +40,11 @@ fn relative(a: f64, b: f64) -> f64 {
 fn reference_effort(setup: &DeckSetup, name: &str) -> BTreeMap<&'static str, Effort> {
     let reference = cell("sg13g2_inv_1").unwrap();
     let sample = Sample {
-        chains: drivers::FIT_FANOUTS.to_vec(),
+        chains: FIT_FANOUTS.to_vec(),
         rings: Vec::new(),
         impedances: vec![25.0, 150.0],
     };
-    let runs = simulate_cells(setup, &[reference], &sample, 2, &folder(name)).unwrap();
+    let runs = simulate_cells(setup, &sample.plans(&[reference]), 2, &folder(name)).unwrap();
     fit_efforts(&runs)
         .unwrap()
         .into_iter()
@@ -158,9 +158,9 @@ fn launched_step_matches_a_resistor_at_dc() {
     );
     let setup = typ_setup("launch_dc");
     let nor = cell("sg13g2_nor3_1").unwrap();
-    let spec = drivers::launch(&setup, nor, &[50.0], &folder("launch_dc/step")).unwrap();
+    let spec = cells::launch_spec(&folder("launch_dc/step"), &setup, nor, &[50.0]).unwrap();
     let output = spice::run(&spec).unwrap();
-    let launch = drivers::launch_figures(&output, &[50.0], setup.vdd).unwrap()[0];
+    let launch = cells::launch_figures(&output, &[50.0], setup.vdd).unwrap()[0];
 
     // the rising output pulls up through its stack, much more weakly than it pulls down
     println!(
@@ -205,8 +205,13 @@ fn input_capacitance_near_small_signal() {
         rings: Vec::new(),
         impedances: vec![25.0, 150.0],
     };
-    let runs =
-        simulate_cells(&setup, &[inverter], &sample, 2, &folder("input_cap/charge")).unwrap();
+    let runs = simulate_cells(
+        &setup,
+        &sample.plans(&[inverter]),
+        2,
+        &folder("input_cap/charge"),
+    )
+    .unwrap();
     let charge = runs[0].c_in;
 
     // drive the output at mid-rail against the input, as a full edge swings it, so that C_gd

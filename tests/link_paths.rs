@@ -2,8 +2,8 @@
 
 use std::path::{Path, PathBuf};
 
-use wulex::bench::drivers::deck_setup;
 use wulex::bench::paths::{path_delays, path_spec, time_link, Link, PathTimes, TimingSet};
+use wulex::cells::deck_setup;
 use wulex::drivers::{cell, corner, Kit, CORNERS};
 use wulex::line::{self, Line};
 use wulex::spice;

@@ -2,15 +2,18 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
-use super::{clear_folder, printed, write_result, BenchInputs};
+use super::{clear_folder, write_result, BenchInputs};
+use crate::cells::{
+    deck_setup, ring_cells, ring_stages, run_times, short, simulate_cells, simulate_rings,
+    CellPlan, CellRuns, RingRun, RingSettings,
+};
 use crate::drivers::{self, Corner, DriverCell, Kit, CELLS, REFERENCE};
-use crate::effort::{self, DelayLine, Effort, RingStage};
+use crate::effort::{self, DelayLine, Effort};
 use crate::error::Failure;
-use crate::measure::{self, Waveform};
+use crate::measure;
 use crate::pending;
-use crate::spice::{self, DeckSetup, Pulse, RunOutput, RunSpec, RING_DATA, RING_STAGES};
 use crate::sta;
 
 /// Fanouts of the fit.
@@ -29,32 +32,6 @@ pub const SLOPE_IMPEDANCES: (f64, f64) = (25.0, 150.0);
 /// Bound of every unseen-point error in percent, and the delay allowance in seconds.
 pub const UNSEEN_PCT: f64 = 5.0;
 pub const UNSEEN_DELAY: f64 = 2e-12;
-
-/// Ring time step per predicted stage delay, and the periods passed over and measured.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct RingSettings {
-    pub steps_per_stage: usize,
-    pub settle: usize,
-    pub periods: usize,
-}
-
-impl RingSettings {
-    /// Chosen by the convergence test in tests/drivers_bench.rs.
-    pub const CI: RingSettings = RingSettings {
-        steps_per_stage: 20,
-        settle: 2,
-        periods: 4,
-    };
-
-    /// Halved step and doubled periods.
-    pub fn refined(&self) -> RingSettings {
-        RingSettings {
-            steps_per_stage: 2 * self.steps_per_stage,
-            settle: 2 * self.settle,
-            periods: 2 * self.periods,
-        }
-    }
-}
 
 /// Runs a corner makes: fanouts of chains and rings, and line impedances.
 #[derive(Debug, Clone, PartialEq)]
@@ -106,6 +83,18 @@ impl Sample {
         list.dedup();
         list
     }
+
+    /// Capacitance, chain and launched-step runs of each cell.
+    pub fn plans(&self, cells: &[&'static DriverCell]) -> Vec<CellPlan> {
+        cells
+            .iter()
+            .map(|cell| CellPlan {
+                cell,
+                chains: self.chains.clone(),
+                impedances: self.impedances_of(cell),
+            })
+            .collect()
+    }
 }
 
 /// What a drivers run reads beyond the bench inputs.
@@ -116,48 +105,6 @@ pub struct DriverOptions {
     /// Every point instead of the CI sample
     pub full: bool,
     pub kit: Kit,
-}
-
-/// Third-stage figures of one chain.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Chain {
-    pub h: usize,
-    /// Output rising and falling delays (s)
-    pub rise: f64,
-    pub fall: f64,
-    /// Input slews (20% to 80%, s) of the edges that make the output rise and fall
-    pub slew_for_rise: f64,
-    pub slew_for_fall: f64,
-}
-
-impl Chain {
-    pub fn delay(&self) -> f64 {
-        (self.rise + self.fall) / 2.0
-    }
-}
-
-/// Launched step of one cell into one Z0.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Launch {
-    pub z0: f64,
-    /// Resistance of the rising and the falling output (ohm)
-    pub rise: f64,
-    pub fall: f64,
-}
-
-impl Launch {
-    pub fn resistance(&self) -> f64 {
-        (self.rise + self.fall) / 2.0
-    }
-}
-
-/// Everything measured for one cell at one corner.
-#[derive(Debug, Clone)]
-pub struct CellRuns {
-    pub cell: &'static DriverCell,
-    pub c_in: f64,
-    pub chains: Vec<Chain>,
-    pub launches: Vec<Launch>,
 }
 
 /// A prediction at one point and its measured value.
@@ -370,236 +317,6 @@ pub fn run_corner(options: &DriverOptions) -> Result<&'static Corner, Failure> {
     Ok(corner)
 }
 
-/// The corner's model lines: signoff's header, or one written here outside signoff.
-pub fn deck_setup(corner: &Corner, kit: &Kit, folder: &Path) -> Result<DeckSetup, Failure> {
-    let header = match std::env::var("SIGNOFF_HEADER") {
-        Ok(path) if !path.is_empty() => PathBuf::from(path),
-        _ => {
-            let path = folder.join("header.spice");
-            write_result(&path, &corner.header(kit))?;
-            path
-        }
-    };
-    if !header.is_file() {
-        return Err(Failure::Input(format!(
-            "the corner header {} does not exist",
-            header.display()
-        )));
-    }
-    let cells = kit.cells();
-    if !cells.is_file() {
-        return Err(Failure::Input(format!(
-            "the kit's cell netlist {} does not exist",
-            cells.display()
-        )));
-    }
-    Ok(DeckSetup {
-        header: std::fs::canonicalize(&header)
-            .map_err(|e| Failure::Input(format!("{}: {e}", header.display())))?,
-        cells,
-        vdd: corner.vdd,
-        kit: kit.clone(),
-    })
-}
-
-fn template(error: spice::TemplateError) -> Failure {
-    Failure::Run(format!("deck: {error}"))
-}
-
-// Chain and capacitance windows are long enough for the slowest cell at the slow corner,
-// and every run checks that its output settled, so a short window fails instead of reading low.
-const EDGE_AT: f64 = 100e-12;
-const RAMP: f64 = 50e-12;
-const STEP: f64 = 1e-12;
-const CAP_WINDOW: f64 = 1.5e-9;
-const LAUNCH_WINDOW: f64 = 1.5e-9;
-const LAUNCH_STEP: f64 = 5e-12;
-
-/// Half-period of a chain's input pulse at fanout h.
-fn chain_window(h: usize) -> f64 {
-    1.0e-9 + 0.25e-9 * h as f64
-}
-
-/// Settled output: within 1% of the supply of its rail.
-const SETTLED_SHARE: f64 = 0.01;
-/// Launched step moved by less than this share between its two reads.
-const LAUNCH_SETTLED: f64 = 1e-3;
-/// Fanout of the load while C_in is measured.
-const CAP_FANOUT: usize = 4;
-
-#[derive(Debug, Clone)]
-enum Job {
-    Cap(usize),
-    Chain(usize, usize),
-    Launch(usize, Vec<f64>),
-}
-
-fn pulse(window: f64, step: f64) -> Pulse {
-    Pulse {
-        rise_at: EDGE_AT,
-        fall_at: EDGE_AT + window,
-        ramp: RAMP,
-        stop: EDGE_AT + 2.0 * window,
-        step,
-    }
-}
-
-pub(super) fn check_supply(output: &RunOutput, vdd: f64) -> Result<(), Failure> {
-    let supply = printed(output, "supply")?;
-    if (supply - vdd).abs() > 1e-6 * vdd {
-        return Err(Failure::Run(format!(
-            "the supply reads {supply} V in {}, but the corner's is {vdd} V",
-            output.log.display()
-        )));
-    }
-    Ok(())
-}
-
-// Fail unless the output sits at the given rail, to 1% of the supply.
-pub(super) fn check_settled(
-    output: &RunOutput,
-    name: &str,
-    high: bool,
-    vdd: f64,
-) -> Result<(), Failure> {
-    let value = printed(output, name)?;
-    let target = if high { vdd } else { 0.0 };
-    if (value - target).abs() > SETTLED_SHARE * vdd {
-        return Err(Failure::Run(format!(
-            "{name} = {value} V in {} has not settled to {target} V; the window is too short",
-            output.log.display()
-        )));
-    }
-    Ok(())
-}
-
-/// Input capacitance from the charges through the input over both edges.
-pub fn input_capacitance(output: &RunOutput, cell: &DriverCell, vdd: f64) -> Result<f64, Failure> {
-    check_supply(output, vdd)?;
-    check_settled(output, "settled_rise", !cell.inverting, vdd)?;
-    check_settled(output, "settled_fall", cell.inverting, vdd)?;
-    let rise = printed(output, "charge_rise")?;
-    let fall = printed(output, "charge_fall")?;
-
-    // the source delivers charge on the rising edge, so the sense current is positive into the cell
-    if !(rise > 0.0 && fall < 0.0) {
-        return Err(Failure::Run(format!(
-            "input charges {rise:e} C (rising) and {fall:e} C (falling) in {} have the wrong signs",
-            output.log.display()
-        )));
-    }
-    Ok((rise - fall) / (2.0 * vdd))
-}
-
-/// Third-stage figures of a chain run.
-pub fn chain_figures(
-    output: &RunOutput,
-    cell: &DriverCell,
-    h: usize,
-    vdd: f64,
-) -> Result<Chain, Failure> {
-    check_supply(output, vdd)?;
-
-    // the input rises first, so stage 3 ends its first half low when the cell inverts
-    check_settled(output, "settled_first", !cell.inverting, vdd)?;
-    check_settled(output, "settled_second", cell.inverting, vdd)?;
-    let chain = Chain {
-        h,
-        rise: printed(output, "delay_rise")?,
-        fall: printed(output, "delay_fall")?,
-        slew_for_rise: printed(output, "input_slew_rise")?,
-        slew_for_fall: printed(output, "input_slew_fall")?,
-    };
-    for (name, value) in [
-        ("delay_rise", chain.rise),
-        ("delay_fall", chain.fall),
-        ("input_slew_rise", chain.slew_for_rise),
-        ("input_slew_fall", chain.slew_for_fall),
-    ] {
-        if value <= 0.0 {
-            return Err(Failure::Run(format!(
-                "{name} = {value:e} s in {} is not positive",
-                output.log.display()
-            )));
-        }
-    }
-    Ok(chain)
-}
-
-/// Resistances of the launched steps of one cell.
-pub fn launch_figures(
-    output: &RunOutput,
-    impedances: &[f64],
-    vdd: f64,
-) -> Result<Vec<Launch>, Failure> {
-    check_supply(output, vdd)?;
-    let mut launches = Vec::new();
-    for (index, &z0) in impedances.iter().enumerate() {
-        let [near_up, early_up, near_down, early_down] = spice::launch_names(index);
-
-        // steps from the rail that each output starts at
-        let up = printed(output, &near_up)?;
-        let up_early = printed(output, &early_up)?;
-        let down = vdd - printed(output, &near_down)?;
-        let down_early = vdd - printed(output, &early_down)?;
-        for (name, late, early) in [(&near_up, up, up_early), (&near_down, down, down_early)] {
-            if (late - early).abs() > LAUNCH_SETTLED * late.abs() {
-                return Err(Failure::Run(format!(
-                    "{name} moved from {early} V to {late} V in {}, so the step has not settled",
-                    output.log.display()
-                )));
-            }
-        }
-        launches.push(Launch {
-            z0,
-            rise: effort::launched_resistance(z0, vdd, up)?,
-            fall: effort::launched_resistance(z0, vdd, down)?,
-        });
-    }
-    Ok(launches)
-}
-
-/// Ring frequency of a ring run's waveform.
-pub fn ring_figure(dir: &Path, vdd: f64, settings: RingSettings) -> Result<f64, Failure> {
-    let waveform = Waveform::read_wrdata(&dir.join(RING_DATA)).map_err(|e| Failure::Run(e.0))?;
-    measure::oscillation_frequency(&waveform, vdd / 2.0, settings.settle, settings.periods)
-        .map_err(|e| Failure::Run(format!("{}: {}", dir.display(), e.0)))
-}
-
-/// Stages of the ring of `cell`: eleven of the cell, or ten mux2 and one inv_1 for a
-/// non-inverting cell.
-pub fn ring_cells(cell: &'static DriverCell) -> Result<Vec<&'static DriverCell>, Failure> {
-    let mut stages = vec![cell; RING_STAGES];
-    if !cell.inverting {
-        stages[RING_STAGES - 1] = drivers::cell(REFERENCE)?;
-    }
-    Ok(stages)
-}
-
-/// Each stage's effort and electrical effort h C_in(next)/C_in(self).
-pub fn ring_stages(
-    cells: &[&'static DriverCell],
-    efforts: &BTreeMap<&'static str, Effort>,
-    h: usize,
-) -> Result<Vec<RingStage>, Failure> {
-    let effort_of = |cell: &DriverCell| {
-        efforts
-            .get(cell.name)
-            .copied()
-            .ok_or_else(|| Failure::Run(format!("{} has no fit", cell.name)))
-    };
-    let mut stages = Vec::new();
-    for (index, cell) in cells.iter().enumerate() {
-        let own = effort_of(cell)?;
-        let next = effort_of(cells[(index + 1) % cells.len()])?;
-        stages.push(RingStage {
-            effort: own,
-            h: h as f64 * next.c_in / own.c_in,
-        });
-    }
-    Ok(stages)
-}
-
 /// Fitted figures of every cell, tau from the reference inverter.
 pub fn fit_efforts(
     runs: &[CellRuns],
@@ -693,100 +410,6 @@ pub struct CornerResult {
     pub seconds: f64,
 }
 
-/// Input capacitance, chains and launched steps of each cell, run `jobs` at a time.
-pub fn simulate_cells(
-    setup: &DeckSetup,
-    cells: &[&'static DriverCell],
-    sample: &Sample,
-    jobs: usize,
-    folder: &Path,
-) -> Result<Vec<CellRuns>, Failure> {
-    let mut jobs_list = Vec::new();
-    let mut specs = Vec::new();
-    for (index, cell) in cells.iter().enumerate() {
-        let name = short(cell.name);
-        specs.push(
-            spice::input_cap_spec(
-                &folder.join(format!("cap_{name}")),
-                setup,
-                cell,
-                CAP_FANOUT,
-                &pulse(CAP_WINDOW, STEP),
-            )
-            .map_err(template)?,
-        );
-        jobs_list.push(Job::Cap(index));
-        for &h in &sample.chains {
-            specs.push(
-                spice::chain_spec(
-                    &folder.join(format!("chain_{name}_h{h}")),
-                    setup,
-                    cell,
-                    h,
-                    &pulse(chain_window(h), STEP),
-                )
-                .map_err(template)?,
-            );
-            jobs_list.push(Job::Chain(index, h));
-        }
-        let impedances = sample.impedances_of(cell);
-        specs.push(launch(
-            setup,
-            cell,
-            &impedances,
-            &folder.join(format!("launch_{name}")),
-        )?);
-        jobs_list.push(Job::Launch(index, impedances));
-    }
-    let outputs = run_specs(specs, jobs)?;
-
-    let vdd = setup.vdd;
-    let mut runs: Vec<CellRuns> = cells
-        .iter()
-        .map(|cell| CellRuns {
-            cell,
-            c_in: 0.0,
-            chains: Vec::new(),
-            launches: Vec::new(),
-        })
-        .collect();
-    for (job, output) in jobs_list.iter().zip(&outputs) {
-        match job {
-            Job::Cap(index) => runs[*index].c_in = input_capacitance(output, cells[*index], vdd)?,
-            Job::Chain(index, h) => {
-                runs[*index]
-                    .chains
-                    .push(chain_figures(output, cells[*index], *h, vdd)?)
-            }
-            Job::Launch(index, impedances) => {
-                runs[*index].launches = launch_figures(output, impedances, vdd)?
-            }
-        }
-    }
-    Ok(runs)
-}
-
-/// The launched-step run of one cell into each of `impedances`.
-pub fn launch(
-    setup: &DeckSetup,
-    cell: &DriverCell,
-    impedances: &[f64],
-    dir: &Path,
-) -> Result<RunSpec, Failure> {
-    spice::launch_spec(
-        dir,
-        setup,
-        cell,
-        impedances,
-        EDGE_AT,
-        RAMP,
-        EDGE_AT + 0.75 * LAUNCH_WINDOW,
-        EDGE_AT + LAUNCH_WINDOW,
-        LAUNCH_STEP,
-    )
-    .map_err(template)
-}
-
 /// Simulates and judges one corner.
 pub fn run_corner_sample(
     corner: &'static Corner,
@@ -808,7 +431,7 @@ pub fn run_corner_sample(
         CELLS.len()
     );
     let cells: Vec<&'static DriverCell> = CELLS.iter().collect();
-    let runs = simulate_cells(&setup, &cells, sample, jobs, &runs_folder)?;
+    let runs = simulate_cells(&setup, &sample.plans(&cells), jobs, &runs_folder)?;
     let mut runs_made = runs.iter().map(|r| 2 + r.chains.len()).sum::<usize>();
 
     // fit
@@ -830,48 +453,35 @@ pub fn run_corner_sample(
     }
 
     // rings at fanouts that the fit never saw
-    let settings = RingSettings::CI;
-    let mut ring_specs = Vec::new();
-    let mut ring_jobs = Vec::new();
+    let mut ring_runs = Vec::new();
     for cell in CELLS.iter() {
-        let name = cell.name.trim_start_matches("sg13g2_");
         let cells = ring_cells(cell)?;
         for &h in &sample.rings {
             let stages = ring_stages(&cells, &efforts, h)?;
-            let predicted = effort::ring_frequency(&stages);
-            let spec = ring_spec(
-                &runs_folder.join(format!("ring_{name}_h{h}")),
-                &setup,
-                &cells,
+            ring_runs.push(RingRun {
+                cell,
                 h,
-                predicted,
-                settings,
-            )?;
-            ring_specs.push(spec);
-            ring_jobs.push((cell.name, h, predicted));
+                predicted: effort::ring_frequency(&stages),
+            });
         }
     }
     println!(
         "drivers {}: {} ring runs on {jobs} jobs",
         corner.name,
-        ring_specs.len()
+        ring_runs.len()
     );
-    let ring_outputs = run_specs(ring_specs.clone(), jobs)?;
-    runs_made += ring_outputs.len();
+    let frequencies = simulate_rings(&setup, &ring_runs, RingSettings::CI, jobs, &runs_folder)?;
+    runs_made += frequencies.len();
     let mut rings = Vec::new();
     let mut stress = Vec::new();
-    for ((cell, h, predicted), (spec, output)) in
-        ring_jobs.iter().zip(ring_specs.iter().zip(&ring_outputs))
-    {
-        check_supply(output, corner.vdd)?;
-        let measured = ring_figure(&spec.dir, corner.vdd, settings)?;
+    for (ring, measured) in ring_runs.iter().zip(frequencies) {
         let point = Point {
-            cell,
-            at: *h as f64,
-            model: *predicted,
+            cell: ring.cell.name,
+            at: ring.h as f64,
+            model: ring.predicted,
             measured,
         };
-        if *h == STRESS_FANOUT {
+        if ring.h == STRESS_FANOUT {
             stress.push(point);
         } else {
             rings.push(point);
@@ -905,7 +515,7 @@ pub fn run_corner_sample(
             } else {
                 (chain.slew_for_rise, chain.slew_for_fall)
             };
-            let name = cell_runs.cell.name.trim_start_matches("sg13g2_");
+            let name = short(cell_runs.cell.name);
             let table = sta::kit_delay(
                 &liberty,
                 cell_runs.cell,
@@ -958,71 +568,6 @@ pub fn run_corner_sample(
 
 /// Bound of the kit median in percent, for plain netlists.
 pub const KIT_MEDIAN_PCT: f64 = 25.0;
-
-/// The ring run of `cells` at fanout h, its step and length set from the predicted frequency.
-pub fn ring_spec(
-    dir: &Path,
-    setup: &DeckSetup,
-    cells: &[&'static DriverCell],
-    h: usize,
-    predicted: f64,
-    settings: RingSettings,
-) -> Result<RunSpec, Failure> {
-    let period = 1.0 / predicted;
-    let stage = period / (2.0 * RING_STAGES as f64);
-    let step = stage / settings.steps_per_stage as f64;
-
-    // half as long again as the predicted periods, so a slower ring still shows them all
-    let stop = 1.5 * (settings.settle + settings.periods + 1) as f64 * period;
-    spice::ring_spec(dir, setup, cells, h, step, stop).map_err(template)
-}
-
-// Run a batch and leave each run's time in its folder, for the corner's list of run times.
-fn run_specs(specs: Vec<RunSpec>, jobs: usize) -> Result<Vec<RunOutput>, Failure> {
-    let folders: Vec<PathBuf> = specs.iter().map(|spec| spec.dir.clone()).collect();
-    let outputs = spice::run_all(specs, jobs).map_err(|e| Failure::Run(e.to_string()))?;
-    for (folder, output) in folders.iter().zip(&outputs) {
-        let seconds = format!("{:.3}\n", output.elapsed.as_secs_f64());
-        write_result(&folder.join(ELAPSED_FILE), &seconds)?;
-    }
-    Ok(outputs)
-}
-
-const ELAPSED_FILE: &str = "elapsed_s.txt";
-
-fn entry_name(path: &Path) -> Result<String, Failure> {
-    path.file_name()
-        .map(|name| name.to_string_lossy().to_string())
-        .ok_or_else(|| Failure::Run(format!("{} has no folder name", path.display())))
-}
-
-/// Run folders of a corner and their times, longest first, with the total.
-fn run_times(runs_folder: &Path) -> Result<(String, f64), Failure> {
-    let mut times = Vec::new();
-    let entries = std::fs::read_dir(runs_folder)
-        .map_err(|e| Failure::Run(format!("can't list {}: {e}", runs_folder.display())))?;
-    for entry in entries {
-        let path = entry
-            .map_err(|e| Failure::Run(format!("can't list {}: {e}", runs_folder.display())))?
-            .path();
-        let file = path.join(ELAPSED_FILE);
-        let text = std::fs::read_to_string(&file)
-            .map_err(|e| Failure::Run(format!("can't read {}: {e}", file.display())))?;
-        let seconds: f64 = text
-            .trim()
-            .parse()
-            .map_err(|_| Failure::Run(format!("{} holds no time", file.display())))?;
-        let name = entry_name(&path)?;
-        times.push((name, seconds));
-    }
-    times.sort_by(|a, b| b.1.total_cmp(&a.1));
-    let total = times.iter().map(|(_, seconds)| seconds).sum();
-    let mut text = String::from("run,seconds\n");
-    for (name, seconds) in &times {
-        writeln!(text, "{name},{seconds:.3}").unwrap();
-    }
-    Ok((text, total))
-}
 
 /// Corners of a run: all three for `--full` without `--corner`, else the one corner.
 pub fn run_corners(options: &DriverOptions) -> Result<Vec<&'static Corner>, Failure> {
@@ -1135,10 +680,6 @@ pub fn figure_lines(result: &CornerResult) -> String {
         }
     }
     text
-}
-
-fn short(cell: &str) -> &str {
-    cell.trim_start_matches("sg13g2_")
 }
 
 fn fit_csv(result: &CornerResult) -> String {
@@ -1403,7 +944,6 @@ fn point_table(text: &mut String, title: &str, at: &str, unit: &str, scale: f64,
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::time::Duration;
 
     fn point(cell: &'static str, at: f64, error_pct: f64) -> Point {
         Point {
@@ -1416,14 +956,6 @@ mod tests {
 
     fn listing(text: &str, corner: &str) -> Result<BTreeMap<(Row, &'static str), String>, Failure> {
         listed_cells(&pending::parse(text).unwrap(), corner)
-    }
-
-    fn output(values: &[(&str, f64)]) -> RunOutput {
-        RunOutput {
-            values: values.iter().map(|(n, v)| (n.to_string(), *v)).collect(),
-            log: PathBuf::from("ngspice.log"),
-            elapsed: Duration::ZERO,
-        }
     }
 
     #[test]
@@ -1550,101 +1082,5 @@ mod tests {
         })
         .unwrap();
         assert!((result.figure.unwrap() - 6.0).abs() < 1e-9);
-    }
-
-    #[test]
-    fn chain_with_a_missing_or_unsettled_line_fails() {
-        let cell = drivers::cell("sg13g2_inv_1").unwrap();
-        let good = [
-            ("delay_rise", 20e-12),
-            ("delay_fall", 18e-12),
-            ("input_slew_rise", 30e-12),
-            ("input_slew_fall", 25e-12),
-            ("supply", 1.2),
-            ("settled_first", 0.001),
-            ("settled_second", 1.199),
-        ];
-        let chain = chain_figures(&output(&good), cell, 2, 1.2).unwrap();
-        assert!((chain.delay() - 19e-12).abs() < 1e-18);
-        for missing in 0..good.len() {
-            let mut values = good.to_vec();
-            values.remove(missing);
-            assert!(
-                chain_figures(&output(&values), cell, 2, 1.2).is_err(),
-                "{missing}"
-            );
-        }
-        let mut unsettled = good.to_vec();
-        unsettled[6].1 = 1.1;
-        assert!(chain_figures(&output(&unsettled), cell, 2, 1.2).is_err());
-        let mut wrong_supply = good.to_vec();
-        wrong_supply[4].1 = 1.08;
-        assert!(chain_figures(&output(&wrong_supply), cell, 2, 1.2).is_err());
-    }
-
-    #[test]
-    fn ring_prediction_by_hand() {
-        // ten mux2 stages and one inv_1: every mux2 stage but the last drives h mux2 inputs
-        let inv = Effort {
-            tau: 10e-12,
-            g: 1.0,
-            p: 1.2,
-            c_in: 2.0e-15,
-        };
-        let mux = Effort {
-            tau: 10e-12,
-            g: 2.0,
-            p: 5.0,
-            c_in: 3.0e-15,
-        };
-        let efforts = BTreeMap::from([("sg13g2_inv_1", inv), ("sg13g2_mux2_1", mux)]);
-        let cells = ring_cells(drivers::cell("sg13g2_mux2_1").unwrap()).unwrap();
-        let stages = ring_stages(&cells, &efforts, 3).unwrap();
-
-        // 9 x 10 ps (2 x 3 + 5) = 990 ps, 10 ps (2 x 3 x 2/3 + 5) = 90 ps, 10 ps (3 x 3/2 + 1.2) = 57 ps
-        let period = 2.0 * (990e-12 + 90e-12 + 57e-12);
-        let frequency = effort::ring_frequency(&stages);
-        assert!((frequency * period - 1.0).abs() < 1e-9, "{frequency}");
-    }
-
-    #[test]
-    fn input_capacitance_from_both_edges() {
-        let cell = drivers::cell("sg13g2_inv_1").unwrap();
-        let good = [
-            ("supply", 1.2),
-            ("charge_rise", 4.5e-15),
-            ("charge_fall", -4.3e-15),
-            ("settled_rise", 0.0),
-            ("settled_fall", 1.2),
-        ];
-        let c_in = input_capacitance(&output(&good), cell, 1.2).unwrap();
-        assert!((c_in - 3.666_666_666_666_667e-15).abs() < 1e-27, "{c_in:e}");
-
-        // swapped signs, an unsettled output and a missing charge fail
-        let mut swapped = good.to_vec();
-        swapped[1].1 = -4.5e-15;
-        swapped[2].1 = 4.3e-15;
-        assert!(input_capacitance(&output(&swapped), cell, 1.2).is_err());
-        let mut unsettled = good.to_vec();
-        unsettled[3].1 = 0.02;
-        assert!(input_capacitance(&output(&unsettled), cell, 1.2).is_err());
-        assert!(input_capacitance(&output(&good[..2]), cell, 1.2).is_err());
-    }
-
-    #[test]
-    fn resistance_from_launched_steps() {
-        let values = [
-            ("supply", 1.2),
-            ("near_up_0", 0.1),
-            ("early_up_0", 0.10005),
-            ("near_down_0", 1.1),
-            ("early_down_0", 1.1),
-        ];
-        let launches = launch_figures(&output(&values), &[25.0], 1.2).unwrap();
-        assert!((launches[0].rise - 275.0).abs() < 1e-9);
-        assert!((launches[0].fall - 275.0).abs() < 1e-9);
-        let mut moving = values.to_vec();
-        moving[2].1 = 0.1002;
-        assert!(launch_figures(&output(&moving), &[25.0], 1.2).is_err());
     }
 }

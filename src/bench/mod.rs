@@ -10,8 +10,10 @@ pub mod study;
 use std::path::{Path, PathBuf};
 
 use crate::cases::CrossSection;
+use crate::cells::printed;
 use crate::error::Failure;
 use crate::line::Line;
+use crate::report::write_result;
 use crate::spice::RunOutput;
 
 pub use eye::{
@@ -66,21 +68,6 @@ fn clear_folder(dir: &Path) -> Result<(), Failure> {
             .map_err(|e| Failure::Run(format!("can't clear {}: {e}", dir.display())))?;
     }
     Ok(())
-}
-
-/// Writes a result file whole, or fails naming it.
-fn write_result(path: &Path, text: &str) -> Result<(), Failure> {
-    crate::report::write_atomic(path, text)
-        .map_err(|e| Failure::Run(format!("can't write {}: {e}", path.display())))
-}
-
-/// A value that the session printed, or a failure naming its log.
-fn printed(output: &RunOutput, name: &str) -> Result<f64, Failure> {
-    output
-        .values
-        .get(name)
-        .copied()
-        .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", output.log.display())))
 }
 
 /// Fails unless each value read back from ngspice equals the configuration's own.

@@ -6,10 +6,9 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use super::drivers::{
-    check_settled, check_supply, deck_setup, pending_rows_of, run_corners, DriverOptions,
-};
+use super::drivers::{pending_rows_of, run_corners, DriverOptions};
 use super::{clear_folder, printed, write_result, BenchInputs};
+use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{self, Corner, DriverCell, Kit};
 use crate::effort;
 use crate::error::Failure;
