@@ -3,6 +3,9 @@
 use serde::Deserialize;
 use std::path::Path;
 
+use crate::drivers;
+use crate::error::Failure;
+
 /// Deepest chain of included files, which also stops an include cycle.
 const INCLUDE_DEPTH: usize = 8;
 
@@ -20,6 +23,71 @@ pub const ACCURACY_ROWS: &[&str] = &[
 
 /// Key prefix of a part, cell or fault that is not built yet.
 pub const UNBUILT: &str = "unbuilt:";
+
+/// Rows of the drivers bench, each judged over the cells that the pending list does not name.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum DriverRow {
+    RingFrequency,
+    Resistance,
+    KitMedian,
+    RingStress,
+}
+
+impl DriverRow {
+    pub const ALL: [DriverRow; 4] = [
+        DriverRow::RingFrequency,
+        DriverRow::Resistance,
+        DriverRow::KitMedian,
+        DriverRow::RingStress,
+    ];
+
+    /// Name in pending keys and the report.
+    pub fn name(&self) -> &'static str {
+        match self {
+            DriverRow::RingFrequency => "ring_frequency",
+            DriverRow::Resistance => "resistance",
+            DriverRow::KitMedian => "kit_median",
+            DriverRow::RingStress => "ring_stress",
+        }
+    }
+
+    pub fn parse(name: &str) -> Option<DriverRow> {
+        DriverRow::ALL.into_iter().find(|row| row.name() == name)
+    }
+}
+
+/// Prefix of a pending key that leaves one cell out of one row at one corner:
+/// `cell:CELL/CORNER/ROW`.
+pub const CELL_PREFIX: &str = "cell:";
+
+/// Key of a cell left out of a row at a corner.
+pub fn cell_key(cell: &str, corner: &str, row: DriverRow) -> String {
+    format!("{CELL_PREFIX}{cell}/{corner}/{}", row.name())
+}
+
+/// Cell, corner and row of a `cell:` key, or `None` for another key.
+pub fn parse_cell_key(
+    key: &str,
+) -> Option<Result<(&'static str, &'static str, DriverRow), String>> {
+    let rest = key.strip_prefix(CELL_PREFIX)?;
+    let parts: Vec<&str> = rest.split('/').collect();
+    let parsed = match parts.as_slice() {
+        [cell, corner, row] => drivers::cell(cell)
+            .map_err(|e| e.to_string())
+            .and_then(|cell| {
+                drivers::corner(corner)
+                    .map(|corner| (cell.name, corner.name))
+                    .map_err(|e| e.to_string())
+            })
+            .and_then(|(cell, corner)| {
+                DriverRow::parse(row)
+                    .map(|row| (cell, corner, row))
+                    .ok_or_else(|| format!("'{row}' is not a row of the drivers bench"))
+            }),
+        _ => Err(format!("{key} is not {CELL_PREFIX}CELL/CORNER/ROW")),
+    };
+    Some(parsed.map_err(|e| format!("pending key {key}: {e}")))
+}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
@@ -73,6 +141,13 @@ pub fn parse(text: &str) -> Result<Vec<Row>, String> {
         });
     }
     Ok(rows)
+}
+
+/// Rows of the pending list at `list`.
+pub fn read(list: &Path) -> Result<Vec<Row>, Failure> {
+    let text = std::fs::read_to_string(list)
+        .map_err(|e| Failure::Input(format!("can't read {}: {e}", list.display())))?;
+    parse(&text).map_err(|e| Failure::Input(format!("{}: {e}", list.display())))
 }
 
 /// Accuracy row that a key names, matched on whole words of the key.
@@ -147,7 +222,7 @@ pub fn refused(
         let own = owner == name || owner.contains('*');
         let word = accuracy_word(&row.key);
 
-        let cell_row = crate::bench::drivers::parse_cell_key(&row.key);
+        let cell_row = parse_cell_key(&row.key);
         let why = if let Some(parsed) = cell_row {
             // a cell left out of a row is listed, while the row itself still gates
             match parsed {
@@ -276,6 +351,26 @@ max = 1
         ] {
             assert_eq!(refused_keys(bad).len(), 1, "{bad}");
         }
+    }
+
+    #[test]
+    fn cell_keys_read_back() {
+        for row in DriverRow::ALL {
+            let key = cell_key("sg13g2_nor3_1", "slow", row);
+            let parsed = parse_cell_key(&key).unwrap().unwrap();
+            assert_eq!(parsed, ("sg13g2_nor3_1", "slow", row), "{key}");
+        }
+        assert!(parse_cell_key("path:nor3_1_1.25mm/slow").is_none());
+        assert!(parse_cell_key("cell:sg13g2_nor3_1/slow/resistance/extra")
+            .unwrap()
+            .is_err());
+        assert!(parse_cell_key("cell:").unwrap().is_err());
+    }
+
+    #[test]
+    fn missing_list_fails_to_read() {
+        assert!(read(Path::new("signoff/no_such_pending")).is_err());
+        assert!(read(Path::new("signoff/pending")).is_ok());
     }
 
     #[test]

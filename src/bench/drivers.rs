@@ -13,7 +13,7 @@ use crate::drivers::{self, Corner, DriverCell, Kit, CELLS, REFERENCE};
 use crate::effort::{self, DelayLine, Effort};
 use crate::error::Failure;
 use crate::measure;
-use crate::pending;
+use crate::pending::{self, cell_key, parse_cell_key, DriverRow};
 use crate::sta;
 
 /// Fanouts of the fit.
@@ -123,76 +123,13 @@ impl Point {
     }
 }
 
-/// Rows of the drivers bench, each judged over the cells that the pending list does not name.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Row {
-    RingFrequency,
-    Resistance,
-    KitMedian,
-    RingStress,
-}
-
-impl Row {
-    pub const ALL: [Row; 4] = [
-        Row::RingFrequency,
-        Row::Resistance,
-        Row::KitMedian,
-        Row::RingStress,
-    ];
-
-    /// Name in pending keys and the report.
-    pub fn name(&self) -> &'static str {
-        match self {
-            Row::RingFrequency => "ring_frequency",
-            Row::Resistance => "resistance",
-            Row::KitMedian => "kit_median",
-            Row::RingStress => "ring_stress",
-        }
-    }
-
-    pub fn parse(name: &str) -> Option<Row> {
-        Row::ALL.into_iter().find(|row| row.name() == name)
-    }
-}
-
-/// Prefix of a pending key that leaves one cell out of one row at one corner:
-/// `cell:CELL/CORNER/ROW`.
-pub const CELL_PREFIX: &str = "cell:";
-
-/// Key of a cell left out of a row at a corner.
-pub fn cell_key(cell: &str, corner: &str, row: Row) -> String {
-    format!("{CELL_PREFIX}{cell}/{corner}/{}", row.name())
-}
-
-/// Cell, corner and row of a `cell:` key, or `None` for another key.
-pub fn parse_cell_key(key: &str) -> Option<Result<(&'static str, &'static str, Row), String>> {
-    let rest = key.strip_prefix(CELL_PREFIX)?;
-    let parts: Vec<&str> = rest.split('/').collect();
-    let parsed = match parts.as_slice() {
-        [cell, corner, row] => drivers::cell(cell)
-            .map_err(|e| e.to_string())
-            .and_then(|cell| {
-                drivers::corner(corner)
-                    .map(|corner| (cell.name, corner.name))
-                    .map_err(|e| e.to_string())
-            })
-            .and_then(|(cell, corner)| {
-                Row::parse(row)
-                    .map(|row| (cell, corner, row))
-                    .ok_or_else(|| format!("'{row}' is not a row of the drivers bench"))
-            }),
-        _ => Err(format!("{key} is not {CELL_PREFIX}CELL/CORNER/ROW")),
-    };
-    Some(parsed.map_err(|e| format!("pending key {key}: {e}")))
-}
-
 /// Cells that the pending list leaves out of each row at `corner`, with their keys.
 ///
 /// A reason must give the cell's measured error in percent.
 pub fn listed_cells(
     rows: &[pending::Row],
     corner: &str,
-) -> Result<BTreeMap<(Row, &'static str), String>, Failure> {
+) -> Result<BTreeMap<(DriverRow, &'static str), String>, Failure> {
     let mut listed = BTreeMap::new();
     for row in rows {
         let Some(parsed) = parse_cell_key(&row.key) else {
@@ -216,7 +153,7 @@ pub fn listed_cells(
 /// with their errors, and the points behind it.
 #[derive(Debug, Clone, PartialEq)]
 pub struct RowResult {
-    pub row: Row,
+    pub row: DriverRow,
     /// Worst error in percent, by size with its sign, or the median size for the kit row
     pub figure: Option<f64>,
     pub judged_points: usize,
@@ -228,9 +165,9 @@ pub struct RowResult {
 ///
 /// A listed cell whose own points all pass fails the bench, so that its row gets removed.
 pub fn judge(
-    row: Row,
+    row: DriverRow,
     points: &[Point],
-    listed: &BTreeMap<(Row, &'static str), String>,
+    listed: &BTreeMap<(DriverRow, &'static str), String>,
     passes: impl Fn(&Point) -> bool,
 ) -> Result<RowResult, Failure> {
     let mut judged = Vec::new();
@@ -257,7 +194,7 @@ pub fn judge(
         listed_errors.push((*cell, worst));
     }
 
-    let figure = if row == Row::KitMedian {
+    let figure = if row == DriverRow::KitMedian {
         let sizes: Vec<f64> = judged.iter().map(|p| p.error_pct().abs()).collect();
         if sizes.is_empty() {
             None
@@ -415,7 +352,7 @@ pub fn run_corner_sample(
     corner: &'static Corner,
     sample: &Sample,
     kit: &Kit,
-    listed: &BTreeMap<(Row, &'static str), String>,
+    listed: &BTreeMap<(DriverRow, &'static str), String>,
     jobs: usize,
     folder: &Path,
 ) -> Result<CornerResult, Failure> {
@@ -535,16 +472,16 @@ pub fn run_corner_sample(
 
     // rows
     let rows = vec![
-        judge(Row::RingFrequency, &rings, listed, |p| {
+        judge(DriverRow::RingFrequency, &rings, listed, |p| {
             within_bound(p.error_pct())
         })?,
-        judge(Row::Resistance, &resistances, listed, |p| {
+        judge(DriverRow::Resistance, &resistances, listed, |p| {
             within_bound(p.error_pct())
         })?,
-        judge(Row::KitMedian, &kit_points, listed, |p| {
+        judge(DriverRow::KitMedian, &kit_points, listed, |p| {
             p.error_pct().abs() <= KIT_MEDIAN_PCT
         })?,
-        judge(Row::RingStress, &stress, listed, |p| {
+        judge(DriverRow::RingStress, &stress, listed, |p| {
             within_bound(p.error_pct())
         })?,
     ];
@@ -578,18 +515,11 @@ pub fn run_corners(options: &DriverOptions) -> Result<Vec<&'static Corner>, Fail
     }
 }
 
-/// Rows of the committed open-item list.
-pub fn pending_rows_of(list: &Path) -> Result<Vec<pending::Row>, Failure> {
-    let text = std::fs::read_to_string(list)
-        .map_err(|e| Failure::Input(format!("can't read {}: {e}", list.display())))?;
-    pending::parse(&text).map_err(|e| Failure::Input(format!("{}: {e}", list.display())))
-}
-
 /// `wulex bench drivers`: the CI sample at one corner, or with `full` every point at the
 /// given corner or at all three.
 pub fn drivers(inputs: &BenchInputs, options: &DriverOptions) -> Result<(), Failure> {
     let corners = run_corners(options)?;
-    let rows = pending_rows_of(&inputs.pending)?;
+    let rows = pending::read(&inputs.pending)?;
 
     let mut results = Vec::new();
     for corner in corners {
@@ -634,15 +564,15 @@ pub fn figure_lines(result: &CornerResult) -> String {
     let mut text = String::new();
     for row in &result.rows {
         let name = match row.row {
-            Row::RingFrequency => "ring_frequency_worst_error_pct",
-            Row::Resistance => "resistance_worst_error_pct",
-            Row::KitMedian => "kit_median_error_pct",
-            Row::RingStress => "ring_stress_worst_error_pct",
+            DriverRow::RingFrequency => "ring_frequency_worst_error_pct",
+            DriverRow::Resistance => "resistance_worst_error_pct",
+            DriverRow::KitMedian => "kit_median_error_pct",
+            DriverRow::RingStress => "ring_stress_worst_error_pct",
         };
         if let Some(figure) = row.figure {
             writeln!(text, "{name} = {:.4}", figure.abs()).unwrap();
         }
-        if row.row != Row::RingStress || row.judged_points > 0 {
+        if row.row != DriverRow::RingStress || row.judged_points > 0 {
             writeln!(text, "{}_points = {}", row.row.name(), row.judged_points).unwrap();
         }
         for (cell, error) in &row.listed {
@@ -753,10 +683,10 @@ fn points_csv(result: &CornerResult) -> String {
 pub fn pending_rows(result: &CornerResult) -> String {
     let mut text = String::new();
     for (row, points, passes) in [
-        (Row::RingFrequency, &result.rings, UNSEEN_PCT),
-        (Row::Resistance, &result.resistances, UNSEEN_PCT),
-        (Row::KitMedian, &result.kit, KIT_MEDIAN_PCT),
-        (Row::RingStress, &result.stress, UNSEEN_PCT),
+        (DriverRow::RingFrequency, &result.rings, UNSEEN_PCT),
+        (DriverRow::Resistance, &result.resistances, UNSEEN_PCT),
+        (DriverRow::KitMedian, &result.kit, KIT_MEDIAN_PCT),
+        (DriverRow::RingStress, &result.stress, UNSEEN_PCT),
     ] {
         let mut cells: Vec<&str> = points.iter().map(|p| p.cell).collect();
         cells.dedup();
@@ -771,7 +701,7 @@ pub fn pending_rows(result: &CornerResult) -> String {
             let at: Vec<String> = own
                 .iter()
                 .map(|p| match row {
-                    Row::Resistance => format!("{:+.1}% at {} ohm", p.error_pct(), p.at),
+                    DriverRow::Resistance => format!("{:+.1}% at {} ohm", p.error_pct(), p.at),
                     _ => format!("{:+.1}% at h = {}", p.error_pct(), p.at),
                 })
                 .collect();
@@ -954,7 +884,10 @@ mod tests {
         }
     }
 
-    fn listing(text: &str, corner: &str) -> Result<BTreeMap<(Row, &'static str), String>, Failure> {
+    fn listing(
+        text: &str,
+        corner: &str,
+    ) -> Result<BTreeMap<(DriverRow, &'static str), String>, Failure> {
         listed_cells(&pending::parse(text).unwrap(), corner)
     }
 
@@ -972,7 +905,7 @@ mod tests {
                 point("sg13g2_inv_1", 3.0, 2.0),
             ],
         ] {
-            let result = judge(Row::RingFrequency, &points, &none, bound).unwrap();
+            let result = judge(DriverRow::RingFrequency, &points, &none, bound).unwrap();
             assert!((result.figure.unwrap() + 4.0).abs() < 1e-9);
             assert_eq!(result.judged_points, 2);
         }
@@ -984,7 +917,7 @@ mod tests {
         assert!(!within_bound(5.01));
         assert!(!within_bound(-5.01));
         let points = [point("sg13g2_nand2_1", 50.0, -5.01)];
-        let result = judge(Row::Resistance, &points, &BTreeMap::new(), |p| {
+        let result = judge(DriverRow::Resistance, &points, &BTreeMap::new(), |p| {
             within_bound(p.error_pct())
         })
         .unwrap();
@@ -1027,7 +960,7 @@ mod tests {
             point("sg13g2_inv_8", 50.0, 0.5),
             point("sg13g2_nor3_1", 50.0, -18.2),
         ];
-        let result = judge(Row::Resistance, &points, &listed, |p| {
+        let result = judge(DriverRow::Resistance, &points, &listed, |p| {
             within_bound(p.error_pct())
         })
         .unwrap();
@@ -1045,7 +978,7 @@ mod tests {
     fn listed_cell_that_passes_fails_the_bench() {
         let listed = listing("cell:sg13g2_nor3_1/typ/resistance  reads -18.2%\n", "typ").unwrap();
         let points = [point("sg13g2_nor3_1", 50.0, -3.0)];
-        let error = judge(Row::Resistance, &points, &listed, |p| {
+        let error = judge(DriverRow::Resistance, &points, &listed, |p| {
             within_bound(p.error_pct())
         })
         .unwrap_err();
@@ -1077,7 +1010,7 @@ mod tests {
             point("sg13g2_inv_1", 2.0, 30.0),
             point("sg13g2_inv_1", 4.0, -6.0),
         ];
-        let result = judge(Row::KitMedian, &points, &BTreeMap::new(), |p| {
+        let result = judge(DriverRow::KitMedian, &points, &BTreeMap::new(), |p| {
             p.error_pct().abs() <= KIT_MEDIAN_PCT
         })
         .unwrap();

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use super::drivers::{pending_rows_of, run_corners, DriverOptions};
+use super::drivers::{run_corners, DriverOptions};
 use super::{clear_folder, printed, write_result, BenchInputs};
 use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{self, Corner, DriverCell, Kit};
@@ -604,7 +604,7 @@ pub fn paths(
     let set = TimingSet::read(set_path)?;
     let line = set.line(&inputs.lef)?;
     let corners = run_corners(options)?;
-    let rows = pending_rows_of(&inputs.pending)?;
+    let rows = pending::read(&inputs.pending)?;
 
     let mut results = Vec::new();
     let mut faults = Vec::new();
