@@ -3,6 +3,7 @@
 pub mod drivers;
 mod eye;
 mod ladder;
+mod measured;
 pub mod paths;
 pub mod reference;
 pub mod study;
@@ -17,9 +18,10 @@ use crate::spice::RunOutput;
 pub use eye::{
     configuration_cells, eye, eye_figures, eye_runs, figure_lines, max_delay,
     measure_configuration, plan_sessions, simulate, stop_time, EyeFigures, EyeRun, GroupFigures,
-    Measured, Refinement, Simulated, Simulation, CONFIGURATION_COLUMNS, MISS_PCT,
+    Simulation, CONFIGURATION_COLUMNS, MISS_PCT,
 };
 pub use ladder::{ladder, worst, DcPoint};
+pub use measured::{Measured, Refinement, Simulated};
 
 /// What a bench reads and where it writes.
 #[derive(Debug, Clone)]

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use super::eye::{Refinement, Simulated};
+use super::measured::{Refinement, Simulated};
 use crate::error::Failure;
 use crate::eye;
 use crate::pending;
@@ -299,7 +299,7 @@ impl ReferenceCheck {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::eye::Measured;
+    use crate::bench::measured::Measured;
     use crate::cases::{Configuration, CrossSection};
     use std::path::PathBuf;
 

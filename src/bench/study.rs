@@ -3,9 +3,9 @@
 use std::fmt::Write as _;
 
 use super::eye::{
-    configuration_cells, eye_runs, simulate, EyeRun, Measured, Refinement, Simulated, Simulation,
-    CONFIGURATION_COLUMNS,
+    configuration_cells, eye_runs, simulate, EyeRun, Simulation, CONFIGURATION_COLUMNS,
 };
+use super::measured::{Measured, Refinement, Simulated};
 use super::reference::{self, ReferenceCheck, REFERENCE_PCT};
 use super::{write_result, BenchInputs};
 use crate::cases::{Configuration, Sweep};
