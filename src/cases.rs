@@ -1,4 +1,4 @@
-// Eye sweep case file
+// Eye sweep and hold-out case files
 
 use serde::Deserialize;
 use std::path::Path;
@@ -51,6 +51,8 @@ pub struct RegionSet {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Configuration {
     pub cross_section: CrossSection,
+    /// L' that the link states for itself (H/m), or None for the sweep file's
+    pub inductance: Option<f64>,
     pub conductance: f64,
     pub termination: f64,
     pub length: f64,
@@ -61,8 +63,12 @@ pub struct Configuration {
 impl Configuration {
     /// Label of a DC point, which has no bit rate.
     pub fn dc_label(&self) -> String {
+        let inductance = match self.inductance_nh_per_mm() {
+            Some(nh) => format!(", L' {nh} nH/mm"),
+            None => String::new(),
+        };
         format!(
-            "{} {} um, G' {} S/m, R_t {} ohm, {} mm",
+            "{} {} um{inductance}, G' {} S/m, R_t {} ohm, {} mm",
             self.cross_section.layer,
             self.cross_section.width_um,
             self.conductance,
@@ -77,9 +83,16 @@ impl Configuration {
     }
 
     /// Label without spaces, for keys and file names.
+    ///
+    /// A link's own L' enters after the width, so that it never shares a key with a sweep
+    /// configuration of the same cross-section.
     pub fn key(&self) -> String {
+        let inductance = match self.inductance_nh_per_mm() {
+            Some(nh) => format!("_l{nh}nh"),
+            None => String::new(),
+        };
         format!(
-            "{}_{}um_g{}_rt{}_{}mm_{}gbps",
+            "{}_{}um{inductance}_g{}_rt{}_{}mm_{}gbps",
             self.cross_section.layer,
             self.cross_section.width_um,
             self.conductance,
@@ -98,6 +111,39 @@ impl Configuration {
     pub fn rate_gbps(&self) -> f64 {
         round(1e-9 / self.bit_time)
     }
+
+    /// t_r as a share of the bit time, rounded alike.
+    pub fn rise_share(&self) -> f64 {
+        round(self.rise_time / self.bit_time)
+    }
+
+    /// The link's own L' in nH/mm, rounded alike.
+    pub fn inductance_nh_per_mm(&self) -> Option<f64> {
+        self.inductance.map(|l| round(l * 1e6))
+    }
+
+    /// L' of the link (H/m): its own, else the sweep file's.
+    pub fn inductance_in(&self, sweep: &Sweep) -> f64 {
+        self.inductance.unwrap_or_else(|| sweep.inductance())
+    }
+
+    /// The link's line, from its layer's LEF figures, its width, L' and G'.
+    pub fn line(&self, layer: &Layer, sweep: &Sweep) -> Result<Line, LineError> {
+        if layer.name != self.cross_section.layer {
+            return bad(format!(
+                "{} wants layer {}, got {}",
+                self.label(),
+                self.cross_section.layer,
+                layer.name
+            ));
+        }
+        Line::from_layer(
+            layer,
+            self.cross_section.width_um,
+            self.inductance_in(sweep),
+            self.conductance,
+        )
+    }
 }
 
 /// (G', R_t) pairs of the CI sample for each cross-section, length and bit rate.
@@ -111,6 +157,13 @@ fn bad<T>(message: impl Into<String>) -> Result<T, LineError> {
     Err(LineError(message.into()))
 }
 
+/// Reads a case file with its parser, naming the file in any error.
+fn read_with<T>(path: &Path, parse: impl Fn(&str) -> Result<T, LineError>) -> Result<T, LineError> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| LineError(format!("can't read {}: {e}", path.display())))?;
+    parse(&text).map_err(|e| LineError(format!("{}: {}", path.display(), e.0)))
+}
+
 impl Sweep {
     pub fn parse(text: &str) -> Result<Sweep, LineError> {
         let sweep: Sweep =
@@ -120,9 +173,7 @@ impl Sweep {
     }
 
     pub fn read(path: &Path) -> Result<Sweep, LineError> {
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| LineError(format!("can't read {}: {e}", path.display())))?;
-        Sweep::parse(&text).map_err(|e| LineError(format!("{}: {}", path.display(), e.0)))
+        read_with(path, Sweep::parse)
     }
 
     fn check(&self) -> Result<(), LineError> {
@@ -193,6 +244,7 @@ impl Sweep {
         let bit_time = 1e-9 / gbps;
         Configuration {
             cross_section: cross.clone(),
+            inductance: None,
             conductance: g,
             termination: rt,
             length: mm * 1e-3,
@@ -336,6 +388,108 @@ impl Sweep {
     }
 }
 
+/// Links of the eye model off the sweep's grid, each with its own cross-section and L'.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Holdout {
+    pub link: Vec<HoldoutLink>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct HoldoutLink {
+    pub layer: String,
+    pub width_um: f64,
+    pub inductance_nh_per_mm: f64,
+    pub conductance_s_per_m: f64,
+    pub termination_ohm: f64,
+    pub length_mm: f64,
+    pub rate_gbps: f64,
+    /// t_r as a share of the bit time
+    pub rise_share: f64,
+}
+
+impl Holdout {
+    pub fn parse(text: &str) -> Result<Holdout, LineError> {
+        let holdout: Holdout =
+            toml::from_str(text).map_err(|e| LineError(format!("hold-out case file: {e}")))?;
+        holdout.check()?;
+        Ok(holdout)
+    }
+
+    pub fn read(path: &Path) -> Result<Holdout, LineError> {
+        read_with(path, Holdout::parse)
+    }
+
+    fn check(&self) -> Result<(), LineError> {
+        if self.link.is_empty() {
+            return bad("no link is given");
+        }
+        for (index, link) in self.link.iter().enumerate() {
+            let number = index + 1;
+            if link.layer.trim().is_empty() {
+                return bad(format!("link {number}: layer is empty"));
+            }
+            for (what, value) in [
+                ("width_um", link.width_um),
+                ("inductance_nh_per_mm", link.inductance_nh_per_mm),
+                ("termination_ohm", link.termination_ohm),
+                ("length_mm", link.length_mm),
+                ("rate_gbps", link.rate_gbps),
+            ] {
+                if !(value.is_finite() && value > 0.0) {
+                    return bad(format!(
+                        "link {number}: {what} must be positive, got {value}"
+                    ));
+                }
+            }
+            let g = link.conductance_s_per_m;
+            if !(g.is_finite() && g >= 0.0) {
+                return bad(format!(
+                    "link {number}: conductance_s_per_m must be zero or positive, got {g}"
+                ));
+            }
+            let share = link.rise_share;
+            if !(share.is_finite() && share > 0.0 && share < 1.0) {
+                return bad(format!(
+                    "link {number}: rise_share must lie between 0 and 1, got {share}"
+                ));
+            }
+        }
+
+        // a repeated link would be run and listed twice
+        let keys: Vec<String> = self.links().iter().map(Configuration::key).collect();
+        for (index, key) in keys.iter().enumerate() {
+            if keys[..index].contains(key) {
+                return bad(format!("link {} repeats {key}", index + 1));
+            }
+        }
+        Ok(())
+    }
+
+    /// The links in file order, in SI units.
+    pub fn links(&self) -> Vec<Configuration> {
+        self.link
+            .iter()
+            .map(|link| {
+                let bit_time = 1e-9 / link.rate_gbps;
+                Configuration {
+                    cross_section: CrossSection {
+                        layer: link.layer.clone(),
+                        width_um: link.width_um,
+                    },
+                    inductance: Some(link.inductance_nh_per_mm * 1e-9 / 1e-3),
+                    conductance: link.conductance_s_per_m,
+                    termination: link.termination_ohm,
+                    length: link.length_mm * 1e-3,
+                    bit_time,
+                    rise_time: link.rise_share * bit_time,
+                }
+            })
+            .collect()
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -406,6 +560,118 @@ mod tests {
     #[test]
     fn garbled_file_is_refused() {
         assert!(Sweep::parse("inductance_nh_per_mm = [").is_err());
+    }
+
+    const HOLDOUT: &str = include_str!("../tests/cases/eye_holdout.toml");
+
+    #[test]
+    fn committed_holdout_file_reads() {
+        let links = Holdout::parse(HOLDOUT).unwrap().links();
+        let keys: Vec<String> = links.iter().map(Configuration::key).collect();
+        assert_eq!(
+            keys,
+            [
+                "TopMetal2_5um_l0.3nh_g4_rt50_20mm_20gbps",
+                "TopMetal1_3um_l0.3nh_g0_rt400_20mm_10gbps",
+                "TopMetal2_10um_l0.8nh_g4_rt400_15mm_10gbps",
+            ]
+        );
+        let first = &links[0];
+        assert!((first.inductance.unwrap() - 0.3e-6).abs() < 1e-18);
+        assert_eq!(first.rise_share(), 0.2);
+        assert!((first.rise_time - 10e-12).abs() < 1e-24);
+        assert_eq!(
+            first.label(),
+            "TopMetal2 5 um, L' 0.3 nH/mm, G' 4 S/m, R_t 50 ohm, 20 mm, 20 Gb/s"
+        );
+    }
+
+    #[test]
+    fn holdout_link_with_a_missing_or_garbled_field_fails() {
+        let missing = HOLDOUT.replacen("inductance_nh_per_mm = 0.3\n", "", 1);
+        let error = Holdout::parse(&missing).unwrap_err();
+        assert!(error.0.contains("inductance_nh_per_mm"), "{error}");
+        for (from, to) in [
+            ("length_mm = 20\n", "length_mm = \"twenty\"\n"),
+            ("rate_gbps = 20\n", "rate_gbps = [20]\n"),
+            ("width_um = 5.0", "width_um = -5.0"),
+            ("inductance_nh_per_mm = 0.3", "inductance_nh_per_mm = 0"),
+            ("conductance_s_per_m = 4", "conductance_s_per_m = -1"),
+            ("rise_share = 0.2", "rise_share = 1.0"),
+            ("layer = \"TopMetal2\"", "layer = \" \""),
+            (
+                "termination_ohm = 50",
+                "termination_ohm = 50\nspeed_gbps = 1",
+            ),
+        ] {
+            let text = HOLDOUT.replacen(from, to, 1);
+            assert_ne!(text, HOLDOUT, "{from}");
+            assert!(Holdout::parse(&text).is_err(), "{to}");
+        }
+        assert!(Holdout::parse("").is_err());
+        assert!(Holdout::parse("[[link]\n").is_err());
+        assert!(Holdout::read(Path::new("tests/cases/no_such_holdout.toml")).is_err());
+    }
+
+    #[test]
+    fn repeated_holdout_link_fails() {
+        let first = &HOLDOUT[HOLDOUT.find("[[link]]").unwrap()..];
+        let first = &first[..first[1..].find("[[link]]").unwrap() + 1];
+        let text = format!("{HOLDOUT}\n{first}");
+        let error = Holdout::parse(&text).unwrap_err();
+        assert!(error.0.contains("repeats"), "{error}");
+    }
+
+    #[test]
+    fn holdout_key_holds_its_inductance() {
+        let sweep = Sweep::parse(CASES).unwrap();
+        let grid = sweep.grid().remove(0);
+        assert_eq!(grid.key(), "TopMetal2_2um_g0_rt50_3mm_2.5gbps");
+
+        // the same link stating its own L', at the sweep's value and at another
+        let mut own = grid.clone();
+        own.inductance = Some(sweep.inductance());
+        assert_eq!(own.key(), "TopMetal2_2um_l0.5nh_g0_rt50_3mm_2.5gbps");
+        assert_ne!(own.key(), grid.key());
+        own.inductance = Some(0.3e-6);
+        assert_eq!(own.key(), "TopMetal2_2um_l0.3nh_g0_rt50_3mm_2.5gbps");
+        assert!(own.label().contains("L' 0.3 nH/mm"));
+        assert!(!grid.label().contains("L'"));
+    }
+
+    #[test]
+    fn own_inductance_reaches_the_line() {
+        // TopMetal2 figures of the kit's LEF
+        let layer = Layer {
+            name: "TopMetal2".into(),
+            ohm_per_square: 0.0145,
+            area_pf_per_um2: 3.23e-6,
+            edge_pf_per_um: 4.18e-5,
+            min_width_um: 2.0,
+        };
+        let sweep = Sweep::parse(CASES).unwrap();
+        let link = Holdout::parse(HOLDOUT).unwrap().links().remove(0);
+
+        // C' = 3.23e-6 x 5 + 2 x 4.18e-5 = 9.975e-5 pF/um, L' = 0.3 nH/mm
+        let line = link.line(&layer, &sweep).unwrap();
+        let (l, c): (f64, f64) = (0.3e-6, 9.975e-11);
+        assert!((line.z0() - (l / c).sqrt()).abs() < 1e-9);
+        assert!((line.z0() - 54.8408).abs() < 1e-4);
+        assert!((line.time_of_flight(link.length) - 109.4075e-12).abs() < 1e-16);
+        assert_eq!(line.g, 4.0);
+
+        // a sweep configuration takes the file's 0.5 nH/mm
+        let mut grid = link.clone();
+        grid.inductance = None;
+        let line = grid.line(&layer, &sweep).unwrap();
+        assert!((line.z0() - (0.5e-6 / c).sqrt()).abs() < 1e-9);
+
+        // a layer other than the link's fails
+        let other = Layer {
+            name: "TopMetal1".into(),
+            ..layer
+        };
+        assert!(link.line(&other, &sweep).is_err());
     }
 
     #[test]

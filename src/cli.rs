@@ -48,13 +48,24 @@ enum BenchCommand {
     Ladder(BenchArgs),
 
     /// Eye of the CI sample in ngspice against the model
-    Eye(BenchArgs),
+    Eye(EyeBenchArgs),
 
     /// Logical effort of the driver cells, rings and driver resistance in ngspice
     Drivers(DriversArgs),
 
     /// Links timed in OpenSTA with SPEF against the same paths in ngspice
     Paths(PathsArgs),
+}
+
+/// Options of the eye bench.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct EyeBenchArgs {
+    #[command(flatten)]
+    pub bench: BenchArgs,
+
+    /// Also run the links of this hold-out case file at converged settings, for the report
+    #[arg(long, value_name = "PATH")]
+    pub holdout: Option<PathBuf>,
 }
 
 /// Options of the paths bench.
@@ -210,7 +221,13 @@ pub fn run(args: &[String]) -> i32 {
 fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
     match command {
         BenchCommand::Ladder(options) => bench::ladder(&bench_inputs(&options, line)?),
-        BenchCommand::Eye(options) => bench::eye(&bench_inputs(&options, line)?),
+        BenchCommand::Eye(options) => {
+            let inputs = bench_inputs(&options.bench, line)?;
+            match &options.holdout {
+                Some(holdout) => bench::holdout::eye_with_holdout(&inputs, holdout),
+                None => bench::eye(&inputs),
+            }
+        }
         BenchCommand::Drivers(options) => bench::drivers::drivers(
             &bench_inputs(&options.bench, line)?,
             &driver_options(&options)?,
@@ -430,6 +447,32 @@ mod tests {
 
         let (_, line) = parse(&["wulex", "study", "optimum"]);
         assert_eq!(line, "wulex study optimum");
+    }
+
+    #[test]
+    fn eye_bench_takes_a_holdout_file() {
+        let (cli, line) = parse(&[
+            "wulex",
+            "bench",
+            "eye",
+            "--jobs",
+            "2",
+            "--holdout",
+            "h.toml",
+        ]);
+        assert_eq!(line, "wulex bench eye --holdout h.toml --jobs 2");
+        let Some(Command::Bench(BenchCommand::Eye(options))) = cli.command else {
+            panic!("not the eye bench");
+        };
+        assert_eq!(options.holdout, Some(PathBuf::from("h.toml")));
+        assert_eq!(options.bench.jobs, Some(2));
+
+        // without the option the bench runs its CI sample alone
+        let (cli, _) = parse(&["wulex", "bench", "eye"]);
+        let Some(Command::Bench(BenchCommand::Eye(options))) = cli.command else {
+            panic!("not the eye bench");
+        };
+        assert_eq!(options.holdout, None);
     }
 
     #[test]

@@ -31,6 +31,7 @@ fn configuration(layer: &str, width_um: f64, g: f64, rt: f64, mm: f64, gbps: f64
             layer: layer.into(),
             width_um,
         },
+        inductance: None,
         conductance: g,
         termination: rt,
         length: mm * 1e-3,

@@ -11,7 +11,7 @@ use super::{
     clear_folder, cross_section_tag, printed, read_back, segments_per_section, write_result,
     BenchInputs, SECTIONS,
 };
-use crate::cases::{Configuration, CrossSection, Sweep};
+use crate::cases::{Configuration, Sweep};
 use crate::error::Failure;
 use crate::eye::{self, AttenuationFrequency, Eye, Link, Region, ShuntForm};
 use crate::line::{self, Line};
@@ -247,19 +247,18 @@ pub fn simulate(
     let mut groups = Vec::new();
     let mut costs = Vec::new();
     for (c, refinement) in configurations.iter().zip(settings) {
-        let cross = &c.cross_section;
-        if !sweep.cross_section.contains(cross) {
+        if c.inductance.is_none() && !sweep.cross_section.contains(&c.cross_section) {
             return Err(Failure::Input(format!(
                 "{} is not a cross-section of the case file",
                 c.label()
             )));
         }
-        let tag = cross_section_tag(cross);
-        let base = &base_line(&mut bases, sweep, lef, cross)?;
+        let tag = line_tag(c);
+        let base = &base_line(&mut bases, sweep, lef, c)?;
         let nseg = refinement.segment_factor * segments_per_section(base, c.length, c.rise_time);
         let steps = stop_time(bits.len(), c.bit_time, base.time_of_flight(c.length)) / c.bit_time
             * refinement.steps_per_bit as f64;
-        groups.push((tag, nseg, refinement.steps_per_bit));
+        groups.push((tag, c.rise_share(), nseg, refinement.steps_per_bit));
         costs.push(steps * nseg as f64);
     }
 
@@ -267,7 +266,7 @@ pub fn simulate(
     let mut specs = Vec::new();
     let mut sessions = Vec::new();
     for (number, members) in plan_sessions(&groups, &costs, jobs).into_iter().enumerate() {
-        let (tag, nseg, steps_per_bit) = groups[members[0]].clone();
+        let (tag, rise_share, nseg, steps_per_bit) = groups[members[0]].clone();
         let base = bases[&tag];
         let section = spice::CrossSection {
             rp: base.r,
@@ -294,15 +293,8 @@ pub fn simulate(
             .collect();
         let session_dir = dir.join(format!("session_{number:03}"));
         clear_folder(&session_dir)?;
-        let spec = spice::eye_spec(
-            session_dir,
-            &section,
-            shunts,
-            sweep.rise_share,
-            &corners,
-            &rows,
-        )
-        .map_err(|e| Failure::Input(format!("eye deck of {tag}: {e}")))?;
+        let spec = spice::eye_spec(session_dir, &section, shunts, rise_share, &corners, &rows)
+            .map_err(|e| Failure::Input(format!("eye deck of {tag}: {e}")))?;
         specs.push(spec);
         sessions.push(Session {
             base,
@@ -360,6 +352,7 @@ pub fn simulate(
                 source_current: printed(output, &names.isource)?,
                 nseg: session.nseg,
                 log: output.log.clone(),
+                session_seconds: output.elapsed.as_secs_f64(),
             });
         }
     }
@@ -375,19 +368,28 @@ pub fn simulate(
     })
 }
 
-/// The G' = 0 line of a cross-section, read from the LEF once and kept by its tag.
+/// Tag of a configuration's line: its cross-section, and its L' when it states its own.
+fn line_tag(c: &Configuration) -> String {
+    let tag = cross_section_tag(&c.cross_section);
+    match c.inductance_nh_per_mm() {
+        Some(nh) => format!("{tag}_l{nh}nh").replace('.', "p"),
+        None => tag,
+    }
+}
+
+/// The G' = 0 line of a configuration, read from the LEF once and kept by its tag.
 fn base_line(
     bases: &mut BTreeMap<String, Line>,
     sweep: &Sweep,
     lef: &Path,
-    cross: &CrossSection,
+    c: &Configuration,
 ) -> Result<Line, Failure> {
-    let tag = cross_section_tag(cross);
+    let tag = line_tag(c);
     if let Some(base) = bases.get(&tag) {
         return Ok(*base);
     }
-    let layer = line::read_layer(lef, &cross.layer)?;
-    let base = Line::from_layer(&layer, cross.width_um, sweep.inductance(), 0.0)?;
+    let layer = line::read_layer(lef, &c.cross_section.layer)?;
+    let base = c.line(&layer, sweep)?.with_conductance(0.0)?;
     bases.insert(tag, base);
     Ok(base)
 }
@@ -402,8 +404,7 @@ pub fn eye_runs(
     let mut runs = Vec::new();
     for run in simulated {
         let c = &run.configuration;
-        let line =
-            base_line(&mut bases, sweep, lef, &c.cross_section)?.with_conductance(c.conductance)?;
+        let line = base_line(&mut bases, sweep, lef, c)?.with_conductance(c.conductance)?;
         let link = Link::new(line, c.length, c.termination, c.bit_time, c.rise_time)?;
         runs.push(EyeRun {
             configuration: c.clone(),
@@ -484,6 +485,14 @@ pub fn eye_figures(runs: &[EyeRun], form: ShuntForm) -> Result<EyeFigures, Failu
 
 /// Eye bench: the CI sample in ngspice against both forms of the closed-form eye.
 pub fn eye(inputs: &BenchInputs) -> Result<(), Failure> {
+    eye_with(inputs, || Ok(String::new()))
+}
+
+/// Eye bench whose report ends with the section that `more` runs and writes after the CI sample.
+pub fn eye_with(
+    inputs: &BenchInputs,
+    more: impl FnOnce() -> Result<String, Failure>,
+) -> Result<(), Failure> {
     let lef = inputs.lef.as_path();
     let sweep = Sweep::read(&inputs.cases)?;
     let region_layer = line::read_layer(lef, &sweep.region_set.cross_section.layer)?;
@@ -530,8 +539,9 @@ pub fn eye(inputs: &BenchInputs) -> Result<(), Failure> {
         misses_path.display()
     );
 
-    // short report of the run
-    let text = eye_report(&runs, [&published, &lumped], &check, &simulation, inputs);
+    // short report of the run, with any further section
+    let mut text = eye_report(&runs, [&published, &lumped], &check, &simulation, inputs);
+    text.push_str(&more()?);
     for path in [inputs.build.join("eye/report.md").as_path()]
         .into_iter()
         .chain(inputs.report.as_deref())
@@ -591,7 +601,7 @@ pub fn configuration_cells(c: &Configuration) -> String {
     )
 }
 
-fn csv(runs: &[EyeRun]) -> String {
+pub(super) fn csv(runs: &[EyeRun]) -> String {
     let mut text = format!(
         "{CONFIGURATION_COLUMNS},isi_branch,region,region_lumped,\
          vmax_model,vmax_ngspice,height_ngspice,opening_ngspice_ps,jitter_ngspice_ps,closed_ngspice,\
@@ -844,6 +854,7 @@ mod tests {
                 layer: "TopMetal2".into(),
                 width_um: 2.0,
             },
+            inductance: None,
             conductance: 1.0,
             termination: 100.0,
             length: 6e-3,

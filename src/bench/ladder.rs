@@ -238,6 +238,7 @@ mod tests {
                 layer: "TopMetal2".into(),
                 width_um: 2.0,
             },
+            inductance: None,
             conductance: 1.0,
             termination: 100.0,
             length: 6e-3,

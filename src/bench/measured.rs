@@ -72,6 +72,8 @@ pub struct Simulated {
     pub nseg: usize,
     /// ngspice log of its session
     pub log: PathBuf,
+    /// ngspice run time of its session, which may hold other configurations (s)
+    pub session_seconds: f64,
 }
 
 #[cfg(test)]

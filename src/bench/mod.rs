@@ -2,6 +2,7 @@
 
 pub mod drivers;
 mod eye;
+pub mod holdout;
 mod ladder;
 mod measured;
 pub mod paths;
@@ -83,6 +84,18 @@ fn printed(output: &RunOutput, name: &str) -> Result<f64, Failure> {
         .get(name)
         .copied()
         .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", output.log.display())))
+}
+
+/// Keys of the open-item list that begin with `prefix`, without it.
+pub fn listed_keys(list: &Path, prefix: &str) -> Result<Vec<String>, Failure> {
+    let text = std::fs::read_to_string(list)
+        .map_err(|e| Failure::Input(format!("can't read {}: {e}", list.display())))?;
+    let rows = crate::pending::parse(&text)
+        .map_err(|e| Failure::Input(format!("{}: {e}", list.display())))?;
+    Ok(rows
+        .into_iter()
+        .filter_map(|row| row.key.strip_prefix(prefix).map(str::to_string))
+        .collect())
 }
 
 /// Fails unless each value read back from ngspice equals the configuration's own.

@@ -7,7 +7,6 @@ use std::path::Path;
 use super::measured::{Refinement, Simulated};
 use crate::error::Failure;
 use crate::eye;
-use crate::pending;
 
 /// Largest error of the CI reference against the converged one, in height and opening (%).
 pub const REFERENCE_PCT: f64 = 2.0;
@@ -127,14 +126,7 @@ pub fn read(path: &Path) -> Result<Converged, Failure> {
 
 /// Configuration keys that the open-item list names for their reference error.
 pub fn listed(list: &Path) -> Result<Vec<String>, Failure> {
-    let text = std::fs::read_to_string(list)
-        .map_err(|e| Failure::Input(format!("can't read {}: {e}", list.display())))?;
-    let rows =
-        pending::parse(&text).map_err(|e| Failure::Input(format!("{}: {e}", list.display())))?;
-    Ok(rows
-        .into_iter()
-        .filter_map(|row| row.key.strip_prefix(PENDING_PREFIX).map(str::to_string))
-        .collect())
+    super::listed_keys(list, PENDING_PREFIX)
 }
 
 /// Error of one configuration's CI reference against its converged eye.
@@ -310,6 +302,7 @@ mod tests {
                     layer: "TopMetal1".into(),
                     width_um: 1.64,
                 },
+                inductance: None,
                 conductance: 0.5,
                 termination: 400.0,
                 length: mm * 1e-3,
@@ -328,6 +321,7 @@ mod tests {
             source_current: 2e-3,
             nseg: 4,
             log: PathBuf::from("ngspice.log"),
+            session_seconds: 1.0,
         }
     }
 

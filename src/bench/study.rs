@@ -40,14 +40,19 @@ pub fn moved_pct(before: &Measured, after: &Measured) -> f64 {
     100.0 * height.max(opening)
 }
 
+/// Moves from each setting of a series to the next (%).
+pub fn moves_pct(series: &[Measured]) -> Vec<f64> {
+    series
+        .windows(2)
+        .map(|pair| moved_pct(&pair[0], &pair[1]))
+        .collect()
+}
+
 /// First setting of a series, each refined once from the one before, at or past `first`, whose
 /// figures moved by under `CONVERGED_PCT` from the setting before it. Fails while no such
 /// setting has.
 pub fn converged_level(series: &[Measured], first: usize) -> Result<usize, String> {
-    let moves: Vec<f64> = series
-        .windows(2)
-        .map(|pair| moved_pct(&pair[0], &pair[1]))
-        .collect();
+    let moves = moves_pct(series);
     let start = first.max(1) - 1;
     match moves
         .iter()
@@ -80,21 +85,34 @@ pub fn hardest_links(sweep: &Sweep) -> Vec<Configuration> {
 }
 
 /// Cost of one simulated setting, for the report.
-struct Cost {
-    setting: Refinement,
-    configurations: usize,
-    simulation: Simulation,
+pub(super) struct Cost {
+    pub(super) setting: Refinement,
+    pub(super) configurations: usize,
+    pub(super) simulation: Simulation,
 }
 
-/// Series of one configuration, one run per setting from the CI setting on.
-struct Series {
-    configuration: Configuration,
-    runs: Vec<Simulated>,
-    settled: Option<usize>,
+impl Cost {
+    /// One sentence on the setting's wall time, for a report.
+    pub(super) fn sentence(&self, jobs: usize, what: &str) -> String {
+        format!(
+            "The runs at {} took {:.0} s on {jobs} jobs for {} {what}.",
+            self.setting.label(),
+            self.simulation.wall_seconds,
+            self.configurations
+        )
+    }
+}
+
+/// Series of one configuration, one run per setting from the coarsest on.
+pub(super) struct Series {
+    pub(super) configuration: Configuration,
+    pub(super) runs: Vec<Simulated>,
+    /// Index of the kept run
+    pub(super) settled: Option<usize>,
 }
 
 impl Series {
-    fn new(configuration: Configuration) -> Series {
+    pub(super) fn new(configuration: Configuration) -> Series {
         Series {
             configuration,
             runs: Vec::new(),
@@ -102,17 +120,17 @@ impl Series {
         }
     }
 
-    fn measured(&self) -> Vec<Measured> {
+    pub(super) fn measured(&self) -> Vec<Measured> {
         self.runs.iter().map(|r| r.ngspice).collect()
     }
 
     /// The run kept as converged.
-    fn kept(&self) -> Option<&Simulated> {
+    pub(super) fn kept(&self) -> Option<&Simulated> {
         self.settled.map(|level| &self.runs[level])
     }
 
     /// Why the series did not settle, for the report.
-    fn unsettled(&self) -> Option<String> {
+    pub(super) fn unsettled(&self) -> Option<String> {
         converged_level(&self.measured(), FIRST_KEPT)
             .err()
             .map(|why| format!("{}: {why}", self.configuration.label()))
@@ -121,7 +139,7 @@ impl Series {
 
 /// Refines each open series from the coarsest setting until it settles, at most
 /// `MAX_DOUBLINGS` times, and returns the settings run and the cost of each.
-fn refine(
+pub(super) fn refine(
     sweep: &Sweep,
     lef: &std::path::Path,
     series: &mut [Series],
@@ -240,10 +258,9 @@ pub fn convergence(inputs: &BenchInputs) -> Result<(), Failure> {
         );
     }
     for one in in_sample.iter().filter(|s| s.settled.is_none()) {
-        let moves: Vec<String> = one
-            .measured()
-            .windows(2)
-            .map(|pair| format!("{:.2}%", moved_pct(&pair[0], &pair[1])))
+        let moves: Vec<String> = moves_pct(&one.measured())
+            .iter()
+            .map(|m| format!("{m:.2}%"))
             .collect();
         let _ = writeln!(
             rows,
@@ -368,9 +385,9 @@ fn convergence_report(
             .iter()
             .map(|m| format!("{:.2}", m.opening * 1e12))
             .collect();
-        let moves: Vec<String> = measured
-            .windows(2)
-            .map(|pair| format!("{:.2}", moved_pct(&pair[0], &pair[1])))
+        let moves: Vec<String> = moves_pct(&measured)
+            .iter()
+            .map(|m| format!("{m:.2}"))
             .collect();
         let _ = writeln!(
             text,
@@ -860,6 +877,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
                             layer: layer_name.to_string(),
                             width_um: width,
                         },
+                        inductance: None,
                         conductance: grid.conductance(point),
                         termination: grid.termination(point),
                         length: base.length,
@@ -1019,14 +1037,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
     }
     text.push('\n');
     for cost in &costs {
-        let _ = writeln!(
-            text,
-            "The runs at {} took {:.0} s on {} jobs for {} points.",
-            cost.setting.label(),
-            cost.simulation.wall_seconds,
-            inputs.jobs,
-            cost.configurations
-        );
+        let _ = writeln!(text, "{}", cost.sentence(inputs.jobs, "points"));
     }
     for path in [inputs.build.join("optimum/report.md").as_path()]
         .into_iter()
