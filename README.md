@@ -46,6 +46,12 @@ The eye bench simulates a fixed sample of the eye sweep with a PRBS7 pattern and
 cargo run --release -- bench eye --jobs 2
 ```
 
+With `--holdout tests/cases/eye_holdout.toml` it also runs the links of that file, which lie off the sweep's grid, at converged settings and ends its report with them. This is the run that writes doc/results/eye_sweep.md, and CI runs the bench without it.
+
+```
+cargo run --release -- bench eye --holdout tests/cases/eye_holdout.toml --jobs 2 --report doc/results/eye_sweep.md
+```
+
 The drivers bench fits logical effort for the driver cells at one corner (`--corner typ`, `slow` or `fast`, or the corner that `signoff` sets), then simulates rings and launched steps and reads the kit's delays through OpenSTA. Its CI sample is smaller at slow and fast. With `--full` it runs every point at the corner given, or at all three, which is the study that writes doc/results/drivers.md.
 
 ```

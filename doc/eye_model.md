@@ -165,7 +165,7 @@ The eye bench plays the model back in ngspice on a fixed sample of the sweep. Yo
 cargo run --release -- bench eye --jobs 2
 ```
 
-The circuit is the one of the DC check, driven by a bit pattern through Z0. Each configuration gets twice the segments that make one segment's delay at most t_r/10, and configurations of one cross-section, segment count and maximum step share a deck. The sessions are cut by the job count, so that each holds at most a quarter of one job's share of the estimated cost (segments times time steps), and the pool hands them out costliest first. In each session, a configuration sets G', R_t, length and the bit time with `alterparam` followed by one `reset`, runs `op` for the ladder's own V_max and the source's DC current, and runs a transient with an output step of T/50 and a maximum time step of T/200. Without a maximum step ngspice steps at the output step, which moved one opening by 11% between T/50 and T/200. The far-end voltage goes to the configuration's own file with `wrdata`, and the deck saves no other node. The element values, the shunt and the time of the first edge of the source are read back after every `reset` and must equal the configuration's own.
+The circuit is the one of the DC check, driven by a bit pattern through Z0. Each configuration gets twice the segments that make one segment's delay at most t_r/10, and configurations of one cross-section, L', edge share, segment count and maximum step share a deck. The sessions are cut by the job count, so that each holds at most a quarter of one job's share of the estimated cost (segments times time steps), and the pool hands them out costliest first. In each session, a configuration sets G', R_t, length and the bit time with `alterparam` followed by one `reset`, runs `op` for the ladder's own V_max and the source's DC current, and runs a transient with an output step of T/50 and a maximum time step of T/200. Without a maximum step ngspice steps at the output step, which moved one opening by 11% between T/50 and T/200. The far-end voltage goes to the configuration's own file with `wrdata`, and the deck saves no other node. The element values, the shunt and the time of the first edge of the source are read back after every `reset` and must equal the configuration's own.
 
 The pattern is 32 warm-up zeros, one period of PRBS7 (x^7 + x^6 + 1, seed 0x7F), then 0^40 1 0^40 and 1^40 0 1^40. Each edge is linear over t_r = 0.2 T, from 0 to 100%. PRBS7 alone has runs of at most seven bits, which leave a long lossy line unsettled, so its simulated eye would read too open against eq. 1. The isolated bits after 40-bit runs give the eye that eq. 1 describes. Every bit after the warm-up is measured.
 
@@ -201,6 +201,34 @@ cargo run --release -- study convergence --jobs 7 --report doc/results/eye_conve
 The study writes the kept run of each CI configuration to tests/cases/eye_reference.csv with its setting, and the eye bench compares its own run of each configuration with it. The CI reference must be within 2% of the converged one in height and opening at each configuration, a tenth of the 20% gate, so that a reference error cannot decide a miss. A configuration past 2% stands in signoff/pending by name (`eye_reference:` and the configuration's key) with its error, and the bench leaves out only the configurations named there. Any other configuration past 2% fails the spec row `reference_error_max`. doc/results/eye_convergence.md gives the series of every study link and of each CI configuration that needed more than two doublings, and the cost of each setting, for the run named in it.
 
 In that run, 119 of the 120 CI configurations settled, 101 of them at 4x segments and T/400. The CI reference was past 2% at 9 of them, all on 1.64 um TopMetal1 at G' = 0 and R_t = 400 ohm over 15 to 22.5 mm, with height errors of 2.0% to 3.4%. The tenth, 20 mm of TopMetal1 at G' = 0.5 S/m, R_t = 400 ohm and 20 Gb/s, had not settled after four doublings. These ten stand in signoff/pending. Five of the 60 study links did not settle, that configuration among them, all at G' of at most 0.5 S/m on 20 mm at 20 Gb/s. Note that on such links the height grows with every doubling and each move is only about half the one before, so a kept run can still lie about as far from the limit as its last move. The lumped ladder spreads the wavefront over a time that shrinks slowly with the segment count, and a 10 ps edge on a line with a 134 ps flight time is sensitive to it.
+
+## Hold-out links
+
+The eye sweep varies G', R_t, length and rate on two cross-sections at one L'. The hold-out case file, tests/cases/eye_holdout.toml, holds links off that grid, each with its own layer, width and L' (`inductance_nh_per_mm`) beside G', R_t, length, rate and edge share. R' and C' come from the kit's LEF as for every other link, and the sweep file's single L' still applies to every configuration of the sweep. A link that states its own L' carries it in its key after the width (`TopMetal2_5um_l0.3nh_g4_rt50_20mm_20gbps`), so it never shares a key with a grid configuration.
+
+| cross-section | L' (nH/mm) | G' (S/m) | R_t (ohm) | length (mm) | rate (Gb/s) | t_r |
+|---|---|---|---|---|---|---|
+| TopMetal2, 5 um | 0.3 | 4 | 50 | 20 | 20 | 0.2 T |
+| TopMetal1, 3 um | 0.3 | 0 | 400 | 20 | 10 | 0.2 T |
+| TopMetal2, 10 um | 0.8 | 4 | 400 | 15 | 10 | 0.2 T |
+
+You run them with the eye bench, which then ends its report with a section of their own:
+
+```
+cargo run --release -- bench eye --holdout tests/cases/eye_holdout.toml --jobs 2 --report doc/results/eye_sweep.md
+```
+
+Each link is refined by the rule of the convergence study, from the coarsest setting with the segments doubled and the maximum step halved together, and the first run past the CI setting whose height and opening moved by under 1% is kept. A link that has not settled after four doublings is reported at its finest run with its moves. Both forms are compared with the kept run. The links are not part of the CI sample, so they enter no median and no spec row, and `signoff` runs the bench without the option, at its usual cost. Each link and form that misses stands in signoff/pending as `eye_holdout:KEY/FORM` with the errors of the run. The run writes the rows that it finds to build/eye/holdout_pending_rows.txt, and the report names every miss that the list lacks and every listed row that passes.
+
+In the run named in doc/results/eye_sweep.md, the published form missed at all three links and the lumped form at one.
+
+| link | published height / opening error (%) | lumped height / opening error (%) | kept run |
+|---|---|---|---|
+| TopMetal2 5 um, 4 S/m, 50 ohm, 20 mm, 20 Gb/s | 66.8 / 7.9 | 7.8 / 4.7 | 16x segments, T/1600, not settled |
+| TopMetal1 3 um, 0 S/m, 400 ohm, 20 mm, 10 Gb/s | 47.0 / 52.3 | 47.0 / 52.3 | 16x segments, T/1600, not settled |
+| TopMetal2 10 um, 4 S/m, 400 ohm, 15 mm, 10 Gb/s | 72.7 / 21.6 | 4.8 / 0.4 | 4x segments, T/400 |
+
+At G' = 4 S/m the published form reads the height low by two thirds or more, as at the grid's misses with high G', and the lumped form comes within 8%. The TopMetal1 link has G' = 0, where the two forms are the same, and the model puts it in Region 2 with about half of the height and half of the opening that ngspice measures. Two links had not settled after four doublings, with last moves of 1.42% and 1.39%, which is far below their errors, so the reference does not decide these misses.
 
 ## Distributed shunts
 
