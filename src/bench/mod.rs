@@ -2,7 +2,9 @@
 
 pub mod drivers;
 mod eye;
+pub mod holdout;
 mod ladder;
+mod measured;
 pub mod paths;
 pub mod reference;
 pub mod study;
@@ -10,7 +12,7 @@ pub mod study;
 use std::path::{Path, PathBuf};
 
 use crate::cases::CrossSection;
-use crate::cells::printed;
+use crate::spice::printed;
 use crate::error::Failure;
 use crate::line::Line;
 use crate::report::write_result;
@@ -19,9 +21,10 @@ use crate::spice::RunOutput;
 pub use eye::{
     configuration_cells, eye, eye_figures, eye_runs, figure_lines, max_delay,
     measure_configuration, plan_sessions, simulate, stop_time, EyeFigures, EyeRun, GroupFigures,
-    Measured, Refinement, Simulated, Simulation, CONFIGURATION_COLUMNS, MISS_PCT,
+    Simulation, CONFIGURATION_COLUMNS, MISS_PCT,
 };
 pub use ladder::{ladder, worst, DcPoint};
+pub use measured::{Measured, Refinement, Simulated};
 
 /// What a bench reads and where it writes.
 #[derive(Debug, Clone)]
@@ -68,6 +71,18 @@ fn clear_folder(dir: &Path) -> Result<(), Failure> {
             .map_err(|e| Failure::Run(format!("can't clear {}: {e}", dir.display())))?;
     }
     Ok(())
+}
+
+/// Keys of the open-item list that begin with `prefix`, without it.
+pub fn listed_keys(list: &Path, prefix: &str) -> Result<Vec<String>, Failure> {
+    let text = std::fs::read_to_string(list)
+        .map_err(|e| Failure::Input(format!("can't read {}: {e}", list.display())))?;
+    let rows = crate::pending::parse(&text)
+        .map_err(|e| Failure::Input(format!("{}: {e}", list.display())))?;
+    Ok(rows
+        .into_iter()
+        .filter_map(|row| row.key.strip_prefix(prefix).map(str::to_string))
+        .collect())
 }
 
 /// Fails unless each value read back from ngspice equals the configuration's own.

@@ -11,7 +11,7 @@ use std::path::{Path, PathBuf};
 use crate::drivers::{Corner, DriverCell, Kit};
 use crate::error::Failure;
 use crate::report::write_result;
-use crate::spice::{self, DeckSetup, Pulse, RunOutput, RunSpec};
+use crate::spice::{self, printed, DeckSetup, Pulse, RunOutput, RunSpec};
 
 pub use capacitance::{capacitance_spec, input_capacitance, CAP_FANOUT};
 pub use chain::{chain_figures, chain_spec, Chain};
@@ -81,15 +81,6 @@ fn pulse(window: f64, step: f64) -> Pulse {
         stop: EDGE_AT + 2.0 * window,
         step,
     }
-}
-
-/// A value that the session printed, or a failure naming its log.
-pub fn printed(output: &RunOutput, name: &str) -> Result<f64, Failure> {
-    output
-        .values
-        .get(name)
-        .copied()
-        .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", output.log.display())))
 }
 
 /// Fails unless the run printed the corner's supply.

@@ -163,6 +163,13 @@ impl fmt::Display for RunError {
 
 impl std::error::Error for RunError {}
 
+/// A value that the session printed, or a failure naming its log.
+pub fn printed(output: &RunOutput, name: &str) -> Result<f64, crate::error::Failure> {
+    output.values.get(name).copied().ok_or_else(|| {
+        crate::error::Failure::Run(format!("{name} is missing from {}", output.log.display()))
+    })
+}
+
 /// Runs `ngspice` from the search path on one deck.
 pub fn run(spec: &RunSpec) -> Result<RunOutput, RunError> {
     run_with("ngspice", spec)
