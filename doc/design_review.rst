@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5.
+Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5. A review of the Liberty, run-reuse and stacked-resistance design found six faults, listed as L1 to L6. L1 is fixed by run reuse, and L2 to L6 belong to parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
      - medium
      - Output step T/50, eye sessions cut by the job count (first one session per cross-section, which left one core idle for most of the run), a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
-     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 124 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count, for the run named in doc/results/eye_sweep.md. The drivers bench's CI sample took 604 s on 2 cores (``taskset -c 0,1 wulex bench drivers --corner CORNER --jobs 2``, one corner after another: 347 s at typ, 131 s at slow and 126 s at fast), and build/drivers/CORNER/run_times.csv lists each run's time. The paths bench took 98 s on 2 cores for its three corners (``taskset -c 2,3 wulex bench paths --corner CORNER --jobs 2``: 31 s at typ, 39 s at slow and 29 s at fast).
+     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 196 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count (``taskset -c 0,1 wulex bench eye --jobs 2`` in the run-reuse landing, 373.5 s of session time). The run named in doc/results/eye_sweep.md shared its machine with other runs, so its time is not a budget figure. The drivers bench's CI sample took 604 s on 2 cores (``taskset -c 0,1 wulex bench drivers --corner CORNER --jobs 2``, one corner after another: 347 s at typ, 131 s at slow and 126 s at fast), and build/drivers/CORNER/run_times.csv lists each run's time. The paths bench took 98 s on 2 cores for its three corners (``taskset -c 2,3 wulex bench paths --corner CORNER --jobs 2``: 31 s at typ, 39 s at slow and 29 s at fast).
    * - 6
      - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
      - high
@@ -86,7 +86,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - The lock was to hold the landed spec rows while rows are added with their bench, so a new row either edits the lock or stays unlocked.
      - medium
      - A new row lands in signoff/wulex.toml with its bench, the shared lock takes it over at the next review, and the next change copies the lock and drops the row.
-     - ``signoff run`` compares the project's copy of signoff/wulex.limits.toml with the lock on every CI run. The drivers rows landed in signoff/wulex.toml.
+     - ``signoff run`` compares the project's copy of signoff/wulex.limits.toml with the lock on every CI run. The eye, drivers and paths rows landed in signoff/wulex.toml, and the run-reuse landing copied the lock that took them over and dropped them from signoff/wulex.toml.
    * - E1
      - Convergence shown only at G' >= 3 S/m, where the eye is 99% of V_max, says nothing about the links that move. At G' = 0.5 S/m and R_t = 400 ohm on 20 mm of TopMetal1 at 20 Gb/s, T/50 to T/200 moves the opening from 0.856 to 0.771 of T, while doubling the segments moves it 0.4%, because without a maximum step ngspice steps at the output step.
      - high
@@ -112,5 +112,35 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - low
      - The read is the far-end voltage at t_tof + t_r of one edge with the link's t_r, from a converged run, on a named link, within 15%.
      - ``lumped_rise_voltage_against_the_first_level`` in tests/lumped_rise.rs (20 mm of 1.64 um TopMetal1, G' = 3 S/m, R_t = 200 ohm, t_r = 20 ps), which also fails the published form, and the planted fault ``lumped_shunts_spread``.
+   * - L1
+     - The reuse key hashed the rendered deck, which names ``$SIGNOFF_HEADER`` by its path. A planted fault's copy gets the same header at another path, so no key matches there and k_doubled still repeats the whole drivers bench.
+     - high
+     - The key replaces each included path by the hash of the file's contents, recursively, and adds the kit's .spiceinit, the OSDI files that it loads and the ngspice version.
+     - Tests in tests/spice_runner.rs: one header at two paths gives one key, a changed header or a changed line of a copied model file gives another, and two ngspice versions are kept apart in either order. In the clean-clone CI run of the run-reuse landing on 2 cores, k_doubled reused all 154 drivers runs at the three corners and failed ``resistance_worst`` at 115.9% to 137.5%, and the faults group took 150 s.
+   * - L2
+     - ``signoff`` compares ``[[rebuilt]]`` views at the start of its run, so a library that a bench writes is missing on a clean clone and stale in a working copy.
+     - high
+     - .ci/run rebuilds the typ library after the build and before ``signoff run``, and no bench rebuilds it.
+     - Not built yet. The driver-cell Liberty stands in signoff/pending as ``unbuilt:liberty``.
+   * - L3
+     - The seven driver cells alone cannot be mapped, because ABC finds no buffer gate, and with a buffer ABC picks only three of them.
+     - high
+     - sg13g2_buf_1 joins the library and the lock's ``[library]``, and the cells that ABC never picks are instantiated by name in the mapped design.
+     - Not built yet (``unbuilt:liberty``). The lock's ``[library]`` holds sg13g2_buf_1.
+   * - L4
+     - Every cell on the X1 load index gets a max_capacitance of 0.3 pF, while inv_8 drives 4 mm and 8 mm links in the timing set, so the paths timed with Wulex's library would fail ``electrical_violations``.
+     - high
+     - Each cell's load index is the X1 index scaled by k of inv_1 over the cell's k, and the legality test runs against Wulex's libraries too.
+     - Not built yet (``unbuilt:liberty``).
+   * - L5
+     - A load-line resistance read from the cell's own DC current at the rail is the launched step itself, so it holds no fitted number and cannot fail.
+     - high
+     - DC runs are diagnostics only. A gated model takes its cell-specific numbers only from the logical-effort fit, inv_1 and the cell's topology, and k_doubled must fail its row.
+     - Not built yet. The stacked cells stand in signoff/pending by name with their resistance errors.
+   * - L6
+     - A mapping bench that runs at every corner never reads the corner header at slow and fast and prints the same counts at each, which ``signoff`` rejects.
+     - medium
+     - The mapping bench is ``no_corners`` with a reason and loops over the three committed libraries itself.
+     - Not built yet (``unbuilt:liberty``).
 
 The parts that are not built yet stand in signoff/pending, which CI prints on every run.
