@@ -345,6 +345,8 @@ pub struct CornerResult {
     pub delays: Vec<Point>,
     pub rows: Vec<RowResult>,
     pub runs_made: usize,
+    /// Runs taken from kept runs instead of simulated
+    pub runs_reused: usize,
     pub seconds: f64,
 }
 
@@ -358,6 +360,7 @@ pub fn run_corner_sample(
     folder: &Path,
 ) -> Result<CornerResult, Failure> {
     let started = std::time::Instant::now();
+    let tally = spice::tally();
     clear_folder(folder)?;
     std::fs::create_dir_all(folder)
         .map_err(|e| Failure::Run(format!("can't create {}: {e}", folder.display())))?;
@@ -500,6 +503,7 @@ pub fn run_corner_sample(
         delays,
         rows,
         runs_made,
+        runs_reused: spice::tally().since(tally).reused,
         seconds: started.elapsed().as_secs_f64(),
     })
 }
@@ -531,10 +535,14 @@ pub fn drivers(inputs: &BenchInputs, options: &DriverOptions) -> Result<(), Fail
         };
         let listed = listed_cells(&rows, corner.name)?;
         let folder = inputs.build.join("drivers").join(corner.name);
-        let before = spice::tally();
         let result =
             run_corner_sample(corner, &sample, &options.kit, &listed, inputs.jobs, &folder)?;
-        println!("drivers {}: {}", corner.name, spice::tally().since(before));
+        println!(
+            "drivers {}: reused {} runs, ran {}",
+            corner.name,
+            result.runs_reused,
+            result.runs_made - result.runs_reused
+        );
         print!("{}", figure_lines(&result));
         write_result(&folder.join("fit.csv"), &fit_csv(&result))?;
         write_result(&folder.join("points.csv"), &points_csv(&result))?;
@@ -742,13 +750,14 @@ fn corner_report(text: &mut String, result: &CornerResult) {
     let corner = result.corner;
     writeln!(
         text,
-        "\n## Corner {} ({}, {} V, {} C)\n\n{} runs in {:.0} s. 1 - e from {REFERENCE} is {:.4}.\n",
+        "\n## Corner {} ({}, {} V, {} C)\n\n{} runs in {:.0} s, {} of them taken from kept runs. 1 - e from {REFERENCE} is {:.4}.\n",
         corner.name,
         corner.process,
         corner.vdd,
         corner.temp,
         result.runs_made,
         result.seconds,
+        result.runs_reused,
         result.slope
     )
     .unwrap();

@@ -78,7 +78,7 @@ cargo run --release -- bench drivers --full --report doc/results/drivers.md
 | CI, slow and fast | h = 1, 2, 4 | h = 6 | 50, 150, and 25 for sg13g2_inv_1's slope |
 | full, every corner | h = 1, 2, 4, 6, 8 | h = 3, 6, 8, and h = 12 at typ | 25, 50, 75, 100, 150 |
 
-Each run has its own folder under build/drivers/CORNER/runs/, with the rendered deck, the kit's .spiceinit and the ngspice log. The bench writes fit.csv, points.csv, launches.csv (the resistance of each edge and their average), run_times.csv and pending_rows.txt for each corner, and the report build/drivers/report.md.
+Each run has its own folder under build/drivers/CORNER/runs/, with the rendered deck, the kit's .spiceinit and the ngspice log. The bench writes fit.csv, points.csv, launches.csv (the resistance of each edge and their average), run_times.csv and pending_rows.txt for each corner, and the report build/drivers/report.md. A run whose key matches a run kept in build/runs/reuse is copied from there instead of simulated, as the README describes, and the bench and its report say how many runs of each corner were taken that way.
 
 | name | figure | bound |
 |---|---|---|
