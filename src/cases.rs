@@ -392,6 +392,8 @@ impl Sweep {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Holdout {
+    /// Doublings of segments and step tried before a link counts as not settled
+    pub doublings: usize,
     pub link: Vec<HoldoutLink>,
 }
 
@@ -424,6 +426,9 @@ impl Holdout {
     fn check(&self) -> Result<(), LineError> {
         if self.link.is_empty() {
             return bad("no link is given");
+        }
+        if self.doublings == 0 {
+            return bad("doublings must be at least 1");
         }
         for (index, link) in self.link.iter().enumerate() {
             let number = index + 1;
@@ -608,6 +613,11 @@ mod tests {
             assert_ne!(text, HOLDOUT, "{from}");
             assert!(Holdout::parse(&text).is_err(), "{to}");
         }
+        for doublings in ["doublings = 0", "doublings = -1", "doublings = 2.5"] {
+            let text = HOLDOUT.replacen("doublings = 5", doublings, 1);
+            assert!(Holdout::parse(&text).is_err(), "{doublings}");
+        }
+        assert!(Holdout::parse(&HOLDOUT.replacen("doublings = 5\n", "", 1)).is_err());
         assert!(Holdout::parse("").is_err());
         assert!(Holdout::parse("[[link]\n").is_err());
         assert!(Holdout::read(Path::new("tests/cases/no_such_holdout.toml")).is_err());

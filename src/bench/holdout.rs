@@ -5,9 +5,9 @@ use std::path::Path;
 
 use super::eye::{self, eye_runs, EyeRun, MISS_PCT};
 use super::measured::Refinement;
-use super::study::{moves_pct, refine, Series, CONVERGED_PCT, MAX_DOUBLINGS};
+use super::study::{moves_pct, refine, Series, CONVERGED_PCT};
 use super::{listed_keys, write_result, BenchInputs};
-use crate::cases::{Configuration, Holdout, Sweep};
+use crate::cases::{Holdout, Sweep};
 use crate::error::Failure;
 use crate::eye::ShuntForm;
 
@@ -165,8 +165,9 @@ impl ListCheck {
 pub fn holdout_section(
     inputs: &BenchInputs,
     holdout_path: &Path,
-    links: &[Configuration],
+    holdout: &Holdout,
 ) -> Result<String, Failure> {
+    let links = holdout.links();
     let lef = inputs.lef.as_path();
     let sweep = Sweep::read(&inputs.cases)?;
     println!(
@@ -183,6 +184,7 @@ pub fn holdout_section(
         &mut series,
         inputs.jobs,
         &inputs.build.join("runs/holdout"),
+        holdout.doublings,
     )?;
     let mut runs = Vec::new();
     for one in &series {
@@ -224,14 +226,15 @@ pub fn holdout_section(
          coarsest setting ({}) with the segments doubled and the maximum step halved together, \
          and the first run past the CI setting whose eye height and time opening moved by under \
          {CONVERGED_PCT}% from the run before was kept, by the rule of the convergence study. A \
-         link that had not settled after {MAX_DOUBLINGS} doublings is shown at its finest run. \
+         link that had not settled after {} doublings is shown at its finest run. \
          Both model forms were compared with the kept run, and an error above {MISS_PCT}% in \
          height or opening is a miss. The session times are those of the ngspice sessions that \
          ran the link, which it shares with any link of the same cross-section, L' and \
          setting.\n",
         holdout_path.display(),
         links.len(),
-        Refinement::COARSEST.label()
+        Refinement::COARSEST.label(),
+        holdout.doublings
     );
     text.push_str(
         "| form | link | height model | height ngspice | height error (%) | opening model (ps) | \
@@ -290,9 +293,9 @@ pub fn holdout_section(
 /// Eye bench with the hold-out links of `holdout_path` as the last section of its report.
 pub fn eye_with_holdout(inputs: &BenchInputs, holdout_path: &Path) -> Result<(), Failure> {
     // read the links before the CI sample runs, so that a bad file fails at once
-    let links = Holdout::read(holdout_path)?.links();
+    let holdout = Holdout::read(holdout_path)?;
     listed_keys(&inputs.pending, PENDING_PREFIX)?;
-    eye::eye_with(inputs, || holdout_section(inputs, holdout_path, &links))
+    eye::eye_with(inputs, || holdout_section(inputs, holdout_path, &holdout))
 }
 
 #[cfg(test)]

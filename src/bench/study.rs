@@ -138,18 +138,19 @@ impl Series {
 }
 
 /// Refines each open series from the coarsest setting until it settles, at most
-/// `MAX_DOUBLINGS` times, and returns the settings run and the cost of each.
+/// `doublings` times, and returns the settings run and the cost of each.
 pub(super) fn refine(
     sweep: &Sweep,
     lef: &std::path::Path,
     series: &mut [Series],
     jobs: usize,
     dir: &std::path::Path,
+    doublings: usize,
 ) -> Result<(Vec<Refinement>, Vec<Cost>), Failure> {
     let mut costs = Vec::new();
     let mut setting = Refinement::COARSEST;
     let mut settings = Vec::new();
-    for level in 0..=MAX_DOUBLINGS {
+    for level in 0..=doublings {
         let open: Vec<usize> = (0..series.len())
             .filter(|&i| series[i].settled.is_none())
             .collect();
@@ -216,7 +217,14 @@ pub fn convergence(inputs: &BenchInputs) -> Result<(), Failure> {
         links.len()
     );
 
-    let (settings, costs) = refine(&sweep, lef, &mut series, inputs.jobs, &runs_dir)?;
+    let (settings, costs) = refine(
+        &sweep,
+        lef,
+        &mut series,
+        inputs.jobs,
+        &runs_dir,
+        MAX_DOUBLINGS,
+    )?;
 
     // converged reference of the settled CI configurations
     let in_sample = &series[..sample.len()];
@@ -913,6 +921,7 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
         &mut series,
         inputs.jobs,
         &inputs.build.join("runs/optimum"),
+        MAX_DOUBLINGS,
     )?;
     let unsettled: Vec<String> = series.iter().filter_map(Series::unsettled).collect();
     let point = |c: &Configuration| {

@@ -4,6 +4,10 @@
 # opening. Each link states its own cross-section and L'. R' and C' come from the kit's LEF for
 # the layer and width, as for every link of the sweep.
 
+# Doublings of segments and maximum step tried before a link counts as not settled. Two links
+# had not settled after the convergence study's four, so the hold-out runs try one more.
+doublings = 5
+
 [[link]]
 layer = "TopMetal2"
 width_um = 5.0
