@@ -218,17 +218,17 @@ You run them with the eye bench, which then ends its report with a section of th
 cargo run --release -- bench eye --holdout tests/cases/eye_holdout.toml --jobs 2 --report doc/results/eye_sweep.md
 ```
 
-Each link is refined by the rule of the convergence study, from the coarsest setting with the segments doubled and the maximum step halved together, and the first run past the CI setting whose height and opening moved by under 1% is kept. A link that has not settled after four doublings is reported at its finest run with its moves. Both forms are compared with the kept run. The links are not part of the CI sample, so they enter no median and no spec row, and `signoff` runs the bench without the option, at its usual cost. Each link and form that misses stands in signoff/pending as `eye_holdout:KEY/FORM` with the errors of the run. The run writes the rows that it finds to build/eye/holdout_pending_rows.txt, and the report names every miss that the list lacks and every listed row that passes.
+Each link is refined by the rule of the convergence study, from the coarsest setting with the segments doubled and the maximum step halved together, and the first run past the CI setting whose height and opening moved by under 1% is kept. The case file sets the doubling limit (`doublings`), five for these links, one more than the convergence study tries. A link that has not settled by then is reported at its finest run with its moves. Both forms are compared with the kept run. The links are not part of the CI sample, so they enter no median and no spec row, and `signoff` runs the bench without the option, at its usual cost. Each link and form that misses stands in signoff/pending as `eye_holdout:KEY/FORM` with the errors of the run. The run writes the rows that it finds to build/eye/holdout_pending_rows.txt, and the report names every miss that the list lacks and every listed row that passes.
 
 In the run named in doc/results/eye_sweep.md, the published form missed at all three links and the lumped form at one.
 
 | link | published height / opening error (%) | lumped height / opening error (%) | kept run |
 |---|---|---|---|
-| TopMetal2 5 um, 4 S/m, 50 ohm, 20 mm, 20 Gb/s | 66.8 / 7.9 | 7.8 / 4.7 | 16x segments, T/1600, not settled |
-| TopMetal1 3 um, 0 S/m, 400 ohm, 20 mm, 10 Gb/s | 47.0 / 52.3 | 47.0 / 52.3 | 16x segments, T/1600, not settled |
+| TopMetal2 5 um, 4 S/m, 50 ohm, 20 mm, 20 Gb/s | 66.6 / 7.9 | 8.3 / 4.7 | 32x segments, T/3200 |
+| TopMetal1 3 um, 0 S/m, 400 ohm, 20 mm, 10 Gb/s | 47.6 / 52.3 | 47.6 / 52.3 | 32x segments, T/3200, not settled |
 | TopMetal2 10 um, 4 S/m, 400 ohm, 15 mm, 10 Gb/s | 72.7 / 21.6 | 4.8 / 0.4 | 4x segments, T/400 |
 
-At G' = 4 S/m the published form reads the height low by two thirds or more, as at the grid's misses with high G', and the lumped form comes within 8%. The TopMetal1 link has G' = 0, where the two forms are the same, and the model puts it in Region 2 with about half of the height and half of the opening that ngspice measures. Two links had not settled after four doublings, with last moves of 1.42% and 1.39%, which is far below their errors, so the reference does not decide these misses.
+At G' = 4 S/m the published form reads the height low by two thirds or more, as at the grid's misses with high G', and the lumped form comes within 9%. The TopMetal1 link has G' = 0, where the two forms are the same, and the model puts it in Region 2 with about half of the height and half of the opening that ngspice measures. That link had not settled after five doublings, with moves of 7.20%, 4.27%, 2.47%, 1.39% and 1.04%, each smaller than the one before and far below its errors. Its 32x run alone took 2125 s of session time, and the 5 um link's 7369 s, so a sixth doubling was not run.
 
 ## Distributed shunts
 
