@@ -19,6 +19,8 @@ pub struct DriverCell {
     pub inverting: bool,
     /// Liberty `when` of the kit's arc that matches the side inputs, empty where the input has one arc
     pub when: &'static str,
+    /// Liberty function of the output, as Wulex writes it
+    pub function: &'static str,
 }
 
 /// The reference inverter, whose g is 1 and whose fit sets tau.
@@ -33,6 +35,7 @@ pub const CELLS: [DriverCell; 7] = [
         sides: &[],
         inverting: true,
         when: "",
+        function: "!A",
     },
     DriverCell {
         name: "sg13g2_inv_8",
@@ -42,6 +45,7 @@ pub const CELLS: [DriverCell; 7] = [
         sides: &[],
         inverting: true,
         when: "",
+        function: "!A",
     },
     DriverCell {
         name: "sg13g2_nand2_1",
@@ -51,6 +55,7 @@ pub const CELLS: [DriverCell; 7] = [
         sides: &[("B", true)],
         inverting: true,
         when: "",
+        function: "!(A&B)",
     },
     DriverCell {
         name: "sg13g2_nor3_1",
@@ -60,6 +65,7 @@ pub const CELLS: [DriverCell; 7] = [
         sides: &[("B", false), ("C", false)],
         inverting: true,
         when: "",
+        function: "!(A|B|C)",
     },
     DriverCell {
         name: "sg13g2_a21oi_1",
@@ -69,6 +75,7 @@ pub const CELLS: [DriverCell; 7] = [
         sides: &[("A2", true), ("B1", false)],
         inverting: true,
         when: "",
+        function: "!((A1&A2)|B1)",
     },
     DriverCell {
         name: "sg13g2_mux2_1",
@@ -78,6 +85,7 @@ pub const CELLS: [DriverCell; 7] = [
         sides: &[("A1", false), ("S", false)],
         inverting: false,
         when: "",
+        function: "(!S&A0)|(S&A1)",
     },
     DriverCell {
         name: "sg13g2_xnor2_1",
@@ -87,8 +95,44 @@ pub const CELLS: [DriverCell; 7] = [
         sides: &[("B", false)],
         inverting: true,
         when: "!B",
+        function: "!(A^B)",
     },
 ];
+
+/// The buffer that the library holds beside the driver cells, because Yosys's ABC mapping needs
+/// a buffer gate (Driver-cell Liberty in the architecture). It has no logical-effort fit.
+pub const BUFFER: DriverCell = DriverCell {
+    name: "sg13g2_buf_1",
+    ports: &["X", "A", "VDD", "VSS"],
+    output: "X",
+    input: "A",
+    sides: &[],
+    inverting: false,
+    when: "",
+    function: "A",
+};
+
+/// The cells of Wulex's Liberty: the driver cells and the buffer.
+pub fn library_cells() -> Vec<&'static DriverCell> {
+    CELLS.iter().chain(std::iter::once(&BUFFER)).collect()
+}
+
+/// The cell of the library of this name.
+pub fn library_cell(name: &str) -> Result<&'static DriverCell, Failure> {
+    library_cells()
+        .into_iter()
+        .find(|cell| cell.name == name)
+        .ok_or_else(|| {
+            Failure::Input(format!(
+                "'{name}' is not a cell of the library (the cells are {})",
+                library_cells()
+                    .iter()
+                    .map(|cell| cell.name)
+                    .collect::<Vec<_>>()
+                    .join(", ")
+            ))
+        })
+}
 
 /// The driver cell of this name.
 pub fn cell(name: &str) -> Result<&'static DriverCell, Failure> {
@@ -121,6 +165,40 @@ impl DriverCell {
                 },
             })
             .collect();
+        self.line(name, &nets, multiplier)
+    }
+
+    /// Instance line with each signal port on the net that `net_of` gives it, and the supplies
+    /// on `vdd` and `0`.
+    pub fn instance_on(
+        &self,
+        name: &str,
+        net_of: impl Fn(&str) -> String,
+        multiplier: usize,
+    ) -> String {
+        let nets: Vec<String> = self
+            .ports
+            .iter()
+            .map(|&port| match port {
+                "VDD" => "vdd".to_string(),
+                "VSS" => "0".to_string(),
+                _ => net_of(port),
+            })
+            .collect();
+        let nets: Vec<&str> = nets.iter().map(String::as_str).collect();
+        self.line(name, &nets, multiplier)
+    }
+
+    /// Signal inputs in the order of the kit's subcircuit.
+    pub fn inputs(&self) -> Vec<&'static str> {
+        self.ports
+            .iter()
+            .copied()
+            .filter(|&port| port != self.output && port != "VDD" && port != "VSS")
+            .collect()
+    }
+
+    fn line(&self, name: &str, nets: &[&str], multiplier: usize) -> String {
         let mut line = format!("X{name} {} {}", nets.join(" "), self.name);
         if multiplier != 1 {
             line.push_str(&format!(" m={multiplier}"));
@@ -279,6 +357,18 @@ mod tests {
             mux.instance("d", "x", "a", 7),
             "Xd x a 0 0 vdd 0 sg13g2_mux2_1 m=7"
         );
+    }
+
+    #[test]
+    fn instance_on_names_every_port() {
+        let a21oi = cell("sg13g2_a21oi_1").unwrap();
+        let line = a21oi.instance_on("dut", |port| format!("n_{port}"), 1);
+        assert_eq!(line, "Xdut n_Y n_A1 n_A2 n_B1 vdd 0 sg13g2_a21oi_1");
+        assert_eq!(a21oi.inputs(), ["A1", "A2", "B1"]);
+        assert_eq!(BUFFER.inputs(), ["A"]);
+        assert_eq!(library_cells().len(), 8);
+        assert_eq!(library_cell("sg13g2_buf_1").unwrap().output, "X");
+        assert!(library_cell("nokit_buf_1").is_err());
     }
 
     #[test]

@@ -8,6 +8,7 @@ pub mod effort;
 pub mod error;
 pub mod eye;
 pub mod ladder;
+pub mod liberty;
 pub mod line;
 pub mod measure;
 pub mod optimum;

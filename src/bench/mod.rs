@@ -12,10 +12,10 @@ pub mod study;
 use std::path::{Path, PathBuf};
 
 use crate::cases::CrossSection;
-use crate::spice::printed;
 use crate::error::Failure;
 use crate::line::Line;
 use crate::report::write_result;
+use crate::spice::printed;
 use crate::spice::RunOutput;
 
 pub use eye::{

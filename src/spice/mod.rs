@@ -20,8 +20,7 @@ pub use pool::{run_all, run_all_kept, run_all_with};
 pub use reuse::{keep_runs, key, tally, Key, Lookup, Store, Tally, KEPT_FOLDER, MANIFEST_FILE};
 pub use runner::{
     find_error_line, parse_values, printed, run, run_kept, run_with, Failure, RunError, RunOutput,
-    RunSpec,
-    DECK_FILE, ERROR_PATTERNS, LOG_FILE,
+    RunSpec, DECK_FILE, ERROR_PATTERNS, LOG_FILE,
 };
 pub use template::{render, TemplateError};
 
