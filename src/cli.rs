@@ -11,6 +11,7 @@ use crate::bench;
 use crate::drivers;
 use crate::error::Failure;
 use crate::eye::{self, Link, ShuntForm};
+use crate::liberty;
 use crate::optimum::{self, OptimumArgs};
 use crate::pending;
 use crate::spice;
@@ -41,6 +42,56 @@ enum Command {
     /// Studies in ngspice outside CI
     #[command(subcommand)]
     Study(StudyCommand),
+
+    /// Characterise the library cells in ngspice and write NLDM Liberty of each corner
+    Liberty(LibertyArgs),
+}
+
+/// Options of `wulex liberty`.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct LibertyArgs {
+    /// Corner (typ, slow or fast), or all three
+    #[arg(long, value_name = "NAME", default_value = "typ")]
+    pub corner: String,
+
+    /// Folder of the written libraries, wulex_CORNER.lib
+    #[arg(long, value_name = "DIR", default_value = "build/liberty")]
+    pub out: PathBuf,
+
+    #[command(flatten)]
+    pub grid: GridArgs,
+}
+
+/// Options of the Liberty runs that `wulex liberty` and the grid study share.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct GridArgs {
+    /// Index grid of the library
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/liberty_grid.toml"
+    )]
+    pub grid: PathBuf,
+
+    /// Open-item list, whose liberty rows leave cells and corners out
+    #[arg(long, value_name = "PATH", default_value = "signoff/pending")]
+    pub list: PathBuf,
+
+    /// ngspice processes at once [default: the core count]
+    #[arg(long, value_name = "N", value_parser = count)]
+    pub jobs: Option<usize>,
+
+    /// Process kit
+    #[arg(long, value_name = "NAME", default_value = crate::line::KIT)]
+    pub kit: String,
+
+    /// Folder of run folders and results
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    pub build: PathBuf,
+
+    /// Simulate every run again instead of reusing the runs kept in BUILD/runs/reuse
+    #[arg(long)]
+    pub fresh: bool,
 }
 
 #[derive(Subcommand)]
@@ -110,6 +161,25 @@ enum StudyCommand {
 
     /// The optima of wulex optimum and their neighbours in ngspice
     Optimum(BenchArgs),
+
+    /// Bilinear interpolation of the library's tables at the centre of every grid cell at typ,
+    /// adding index values until each lies within half the arcs bound
+    LibertyGrid(LibertyGridArgs),
+}
+
+/// Options of the Liberty grid study.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct LibertyGridArgs {
+    #[command(flatten)]
+    pub grid: GridArgs,
+
+    /// Also write the study's report here (always in BUILD/liberty_grid/report.md)
+    #[arg(long, value_name = "PATH")]
+    pub report: Option<PathBuf>,
+
+    /// Write the settled grid here [default: the grid file itself]
+    #[arg(long, value_name = "PATH")]
+    pub write: Option<PathBuf>,
 }
 
 /// Options of `wulex eye`.
@@ -214,6 +284,9 @@ pub fn run(args: &[String]) -> i32 {
         Some(Command::Pending(options)) => pending_command(&options),
         Some(Command::Bench(bench)) => run_bench(bench, command_line(&command, &matches)),
         Some(Command::Study(study)) => run_study(study, command_line(&command, &matches)),
+        Some(Command::Liberty(options)) => {
+            liberty_command(&options, command_line(&command, &matches))
+        }
     };
     match result {
         Ok(()) => 0,
@@ -267,7 +340,37 @@ fn run_study(command: StudyCommand, line: String) -> Result<(), Failure> {
         StudyCommand::Optimum(options) => {
             bench::study::optimum_check(&kept_inputs(&options, line)?)
         }
+        StudyCommand::LibertyGrid(options) => liberty::study::study(
+            &grid_inputs(&options.grid, line)?,
+            options.report.as_deref(),
+            options.write.as_deref(),
+        ),
     }
+}
+
+/// Inputs of the Liberty runs, with their kept runs in BUILD/runs/reuse.
+fn grid_inputs(options: &GridArgs, command: String) -> Result<liberty::run::GridInputs, Failure> {
+    let jobs = options.jobs.unwrap_or_else(|| {
+        std::thread::available_parallelism()
+            .map(|n| n.get())
+            .unwrap_or(1)
+    });
+    let root = std::env::var("PDK_ROOT").ok();
+    let kit = drivers::Kit::new(&options.kit, root.as_deref())?;
+    spice::keep_runs(Some(spice::Store::new(&options.build, options.fresh)));
+    Ok(liberty::run::GridInputs {
+        grid: options.grid.clone(),
+        list: options.list.clone(),
+        build: options.build.clone(),
+        jobs,
+        kit,
+        command,
+    })
+}
+
+fn liberty_command(options: &LibertyArgs, command: String) -> Result<(), Failure> {
+    let inputs = grid_inputs(&options.grid, command)?;
+    liberty::run::liberty(&inputs, &options.corner, &options.out)
 }
 
 /// The command as given, with the options of its last subcommand in name order, for a report.

@@ -1,5 +1,6 @@
 // Transistor-level runs of the kit's cells
 
+pub mod arc;
 mod capacitance;
 mod chain;
 mod launch;

@@ -1,5 +1,8 @@
 // Driver-cell Liberty: tables, interpolation, the grid study and the writer
 
+pub mod characterise;
+pub mod run;
+pub mod study;
 pub mod table;
 
 pub use table::Table;

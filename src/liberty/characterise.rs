@@ -1,0 +1,412 @@
+// Characterisation of the library cells at one corner
+
+use std::path::Path;
+
+use super::grid::Grid;
+use super::{
+    CellModel, Condition, InputPin, Leakage, OutputPin, PowerGroup, Sense, Table, TimingGroup,
+};
+use crate::cells::arc::{arc_figures, arc_spec, ArcPoint, ArcSession};
+use crate::cells::leakage::{leakage_figures, leakage_spec, StateLeakage};
+use crate::cells::logic::{input_states, side_states, SideState};
+use crate::cells::pin_cap::{pin_cap_spec, pin_capacitance};
+use crate::cells::{run_specs, short};
+use crate::drivers::{Corner, DriverCell, REFERENCE};
+use crate::error::Failure;
+use crate::spice::{DeckSetup, RunSpec};
+
+const NS: f64 = 1e9;
+const PF: f64 = 1e12;
+const PJ: f64 = 1e12;
+const NW: f64 = 1.0;
+
+/// One pin of a cell in one side state, with the folder name of its session.
+#[derive(Debug, Clone)]
+pub struct StatePlan {
+    pub cell: &'static DriverCell,
+    pub state: SideState,
+}
+
+impl StatePlan {
+    /// Folder name, as `arc_a21oi_1_B1_A1-0_A2-1`.
+    pub fn folder(&self) -> String {
+        let mut name = format!("arc_{}_{}", short(self.cell.name), self.state.pin);
+        for (pin, high) in &self.state.levels {
+            name.push_str(&format!("_{pin}-{}", u8::from(*high)));
+        }
+        name
+    }
+}
+
+/// Every pin and side state of `cell`, in port order.
+pub fn state_plans(cell: &'static DriverCell) -> Result<Vec<StatePlan>, Failure> {
+    let mut plans = Vec::new();
+    for pin in cell.inputs() {
+        for state in side_states(cell, pin)? {
+            plans.push(StatePlan { cell, state });
+        }
+    }
+    Ok(plans)
+}
+
+/// Delay resistance of a cell for its windows: its own k, or the reference inverter's for the
+/// buffer, which has no logical-effort fit (its settling is checked like every run's).
+pub fn window_k(grid: &Grid, cell: &DriverCell, corner: &Corner) -> Result<f64, Failure> {
+    grid.k(cell.name, corner.name)
+        .or_else(|| grid.k(REFERENCE, corner.name))
+        .ok_or_else(|| {
+            Failure::Input(format!(
+                "the grid has no k of {} or {REFERENCE} at {}",
+                cell.name, corner.name
+            ))
+        })
+}
+
+/// Every (slew, load) of two indices in ns and pF, as seconds and farads, slew first.
+pub fn grid_points(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    slews
+        .iter()
+        .flat_map(|&slew| loads.iter().map(move |&load| (slew / NS, load / PF)))
+        .collect()
+}
+
+/// Arc session of a state over points given in seconds and farads.
+pub fn session(plan: &StatePlan, points: Vec<(f64, f64)>, k: f64) -> ArcSession {
+    ArcSession {
+        cell: plan.cell,
+        pin: plan.state.pin,
+        levels: plan.state.levels.clone(),
+        positive: plan.state.sense == Sense::Positive,
+        points,
+        k,
+    }
+}
+
+/// What was measured for one cell at a corner.
+#[derive(Debug, Clone)]
+pub struct CellRuns {
+    pub cell: &'static DriverCell,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// Each pin and side state with its points in the order of `grid_points`
+    pub arcs: Vec<(SideState, Vec<ArcPoint>)>,
+    /// Each input with its rise and fall capacitance (F)
+    pub capacitance: Vec<(&'static str, f64, f64)>,
+    pub leakage: Vec<StateLeakage>,
+}
+
+enum Job {
+    Arc(usize, usize),
+    Cap(usize, &'static str, bool),
+    Leak(usize, Vec<bool>),
+}
+
+/// Arc, capacitance and leakage runs of each cell on the grid of the corner, `jobs` at a time
+/// in folders under `folder`.
+pub fn simulate(
+    setup: &DeckSetup,
+    cells: &[&'static DriverCell],
+    grid: &Grid,
+    corner: &Corner,
+    divisions: usize,
+    jobs: usize,
+    folder: &Path,
+) -> Result<Vec<CellRuns>, Failure> {
+    let mut runs = Vec::new();
+    let mut specs: Vec<RunSpec> = Vec::new();
+    let mut list = Vec::new();
+    let mut sessions = Vec::new();
+    for (index, &cell) in cells.iter().enumerate() {
+        let slews = grid.slew_index(cell.name)?;
+        let loads = grid.load_index(cell.name, corner.name)?;
+        let k = window_k(grid, cell, corner)?;
+        let plans = state_plans(cell)?;
+        for (state_index, plan) in plans.iter().enumerate() {
+            let arc = session(plan, grid_points(&slews, &loads), k);
+            specs.push(arc_spec(&folder.join(plan.folder()), setup, &arc, divisions)?);
+            list.push(Job::Arc(index, state_index));
+            sessions.push(arc);
+        }
+
+        // capacitance of each input in its first side state
+        for pin in cell.inputs() {
+            let plan = plans
+                .iter()
+                .find(|plan| plan.state.pin == pin)
+                .ok_or_else(|| Failure::Run(format!("{} pin {pin} has no side state", cell.name)))?;
+            let name = format!("cap_{}_{pin}", short(cell.name));
+            specs.push(pin_cap_spec(
+                &folder.join(name),
+                setup,
+                cell,
+                pin,
+                &plan.state.levels,
+            )?);
+            list.push(Job::Cap(index, pin, plan.state.sense == Sense::Positive));
+        }
+
+        let expected: Vec<bool> = input_states(cell)?.iter().map(|state| state.output).collect();
+        specs.push(leakage_spec(
+            &folder.join(format!("leakage_{}", short(cell.name))),
+            setup,
+            cell,
+        )?);
+        list.push(Job::Leak(index, expected));
+        runs.push(CellRuns {
+            cell,
+            slews,
+            loads,
+            arcs: plans.into_iter().map(|plan| (plan.state, Vec::new())).collect(),
+            capacitance: Vec::new(),
+            leakage: Vec::new(),
+        });
+    }
+
+    let outputs = run_specs(specs, jobs)?;
+    let mut arcs = sessions.iter();
+    for (job, output) in list.iter().zip(&outputs) {
+        match job {
+            Job::Arc(index, state) => {
+                let arc = arcs.next().expect("one session for each arc job");
+                runs[*index].arcs[*state].1 = arc_figures(output, arc, setup.vdd, divisions)?;
+            }
+            Job::Cap(index, pin, positive) => {
+                let (rise, fall) = pin_capacitance(output, setup.vdd, !positive)?;
+                runs[*index].capacitance.push((pin, rise, fall));
+            }
+            Job::Leak(index, expected) => {
+                runs[*index].leakage = leakage_figures(output, runs[*index].cell, setup.vdd, expected)?;
+            }
+        }
+    }
+    Ok(runs)
+}
+
+/// The six tables of one state: cell_rise, cell_fall, rise_transition, fall_transition,
+/// rise_power and fall_power, in ns and pJ.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StateTables {
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+/// Table of one figure over the grid, from points in the order of `grid_points`.
+pub fn figure_table(
+    slews: &[f64],
+    loads: &[f64],
+    points: &[ArcPoint],
+    figure: impl Fn(&ArcPoint) -> f64,
+) -> Result<Table, Failure> {
+    if points.len() != slews.len() * loads.len() {
+        return Err(Failure::Run(format!(
+            "{} points measured for a grid of {} by {}",
+            points.len(),
+            slews.len(),
+            loads.len()
+        )));
+    }
+    let values = points
+        .chunks(loads.len())
+        .map(|row| row.iter().map(&figure).collect())
+        .collect();
+    Table::new(slews.to_vec(), loads.to_vec(), values)
+}
+
+/// Tables of one state from its points. `leakage` is the supply power (W) of the input state
+/// that each output edge ends in: (output high, output low).
+pub fn state_tables(
+    slews: &[f64],
+    loads: &[f64],
+    points: &[ArcPoint],
+    leakage: (f64, f64),
+) -> Result<StateTables, Failure> {
+    let table = |figure: &dyn Fn(&ArcPoint) -> f64| figure_table(slews, loads, points, figure);
+    Ok(StateTables {
+        cell_rise: table(&|p| p.rise.delay * NS)?,
+        cell_fall: table(&|p| p.fall.delay * NS)?,
+        rise_transition: table(&|p| p.rise.transition * NS)?,
+        fall_transition: table(&|p| p.fall.transition * NS)?,
+        rise_power: table(&|p| p.rise.energy(leakage.0) * PJ)?,
+        fall_power: table(&|p| p.fall.energy(leakage.1) * PJ)?,
+    })
+}
+
+/// Supply power (W) of the states that a side state's output edges end in: the pin at the
+/// level that drives the output high, then low.
+fn end_leakage(cell: &DriverCell, state: &SideState, leakage: &[StateLeakage]) -> Result<(f64, f64), Failure> {
+    let at = |pin_high: bool| {
+        leakage
+            .iter()
+            .find(|measured| {
+                measured.levels.iter().all(|(pin, high)| {
+                    if *pin == state.pin {
+                        *high == pin_high
+                    } else {
+                        state.levels.iter().any(|(side, level)| side == pin && level == high)
+                    }
+                })
+            })
+            .map(|measured| measured.power_nw * 1e-9)
+            .ok_or_else(|| {
+                Failure::Run(format!(
+                    "{} has no leakage state for pin {} at {}",
+                    cell.name,
+                    state.pin,
+                    u8::from(pin_high)
+                ))
+            })
+    };
+    let positive = state.sense == Sense::Positive;
+    Ok((at(positive)?, at(!positive)?))
+}
+
+/// Entry-wise slowest of several states' tables, for delay and transition separately.
+fn slowest(tables: &[&StateTables]) -> Result<StateTables, Failure> {
+    let mut worst = tables[0].clone();
+    for other in &tables[1..] {
+        worst.cell_rise = worst.cell_rise.slowest(&other.cell_rise)?;
+        worst.cell_fall = worst.cell_fall.slowest(&other.cell_fall)?;
+        worst.rise_transition = worst.rise_transition.slowest(&other.rise_transition)?;
+        worst.fall_transition = worst.fall_transition.slowest(&other.fall_transition)?;
+    }
+    let rise: Vec<&Table> = tables.iter().map(|t| &t.rise_power).collect();
+    let fall: Vec<&Table> = tables.iter().map(|t| &t.fall_power).collect();
+    worst.rise_power = Table::mean(&rise)?;
+    worst.fall_power = Table::mean(&fall)?;
+    Ok(worst)
+}
+
+fn groups(
+    pin: &str,
+    sense: Sense,
+    condition: Option<Condition>,
+    tables: StateTables,
+) -> (TimingGroup, PowerGroup) {
+    (
+        TimingGroup {
+            related_pin: pin.to_string(),
+            sense,
+            condition: condition.clone(),
+            cell_rise: tables.cell_rise,
+            cell_fall: tables.cell_fall,
+            rise_transition: tables.rise_transition,
+            fall_transition: tables.fall_transition,
+        },
+        PowerGroup {
+            related_pin: pin.to_string(),
+            condition,
+            rise_power: tables.rise_power,
+            fall_power: tables.fall_power,
+        },
+    )
+}
+
+/// The Liberty model of one cell from its runs.
+///
+/// A pin with one side state gets one group with no `when`. A pin with several gets one
+/// conditional group for each, and one group with no `when` that holds the slowest state at
+/// every point (non_unate where the states differ in sense); its power is their mean.
+pub fn cell_model(runs: &CellRuns, area: f64) -> Result<CellModel, Failure> {
+    let cell = runs.cell;
+    let mut timing = Vec::new();
+    let mut power = Vec::new();
+    for pin in cell.inputs() {
+        let states: Vec<&(SideState, Vec<ArcPoint>)> =
+            runs.arcs.iter().filter(|(state, _)| state.pin == pin).collect();
+        let tables = states
+            .iter()
+            .map(|(state, points)| {
+                let leakage = end_leakage(cell, state, &runs.leakage)?;
+                state_tables(&runs.slews, &runs.loads, points, leakage)
+            })
+            .collect::<Result<Vec<_>, _>>()?;
+        match states.as_slice() {
+            [] => {
+                return Err(Failure::Run(format!(
+                    "{} pin {pin} has no measured side state",
+                    cell.name
+                )))
+            }
+            [(state, _)] => {
+                let (t, p) = groups(pin, state.sense, state.condition(), tables[0].clone());
+                timing.push(t);
+                power.push(p);
+            }
+            _ => {
+                for ((state, _), tables) in states.iter().zip(&tables) {
+                    let (t, p) = groups(pin, state.sense, state.condition(), tables.clone());
+                    timing.push(t);
+                    power.push(p);
+                }
+                let sense = if states.iter().all(|(s, _)| s.sense == states[0].0.sense) {
+                    states[0].0.sense
+                } else {
+                    Sense::Non
+                };
+                let all: Vec<&StateTables> = tables.iter().collect();
+                let (t, p) = groups(pin, sense, None, slowest(&all)?);
+                timing.push(t);
+                power.push(p);
+            }
+        }
+    }
+
+    let max_transition = *runs
+        .slews
+        .last()
+        .ok_or_else(|| Failure::Run(format!("{} has no slew index", cell.name)))?;
+    let max_capacitance = *runs
+        .loads
+        .last()
+        .ok_or_else(|| Failure::Run(format!("{} has no load index", cell.name)))?;
+    let mut inputs = Vec::new();
+    for pin in cell.inputs() {
+        let (_, rise, fall) = runs
+            .capacitance
+            .iter()
+            .find(|(name, _, _)| *name == pin)
+            .ok_or_else(|| Failure::Run(format!("{} pin {pin} has no capacitance", cell.name)))?;
+        inputs.push(InputPin {
+            name: pin.to_string(),
+            rise_capacitance: rise * PF,
+            fall_capacitance: fall * PF,
+            max_transition,
+        });
+    }
+
+    let states = input_states(cell)?;
+    if states.len() != runs.leakage.len() {
+        return Err(Failure::Run(format!(
+            "{} has {} leakage states measured for {} input states",
+            cell.name,
+            runs.leakage.len(),
+            states.len()
+        )));
+    }
+    let leakage = states
+        .iter()
+        .zip(&runs.leakage)
+        .map(|(state, measured)| Leakage {
+            when: state.when(),
+            value: measured.power_nw * NW,
+        })
+        .collect();
+
+    Ok(CellModel {
+        name: cell.name.to_string(),
+        area,
+        inputs,
+        output: OutputPin {
+            name: cell.output.to_string(),
+            function: cell.function.to_string(),
+            max_capacitance,
+            timing,
+            power,
+        },
+        leakage,
+    })
+}
