@@ -317,6 +317,12 @@ impl Kit {
             .join("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     }
 
+    /// The kit's LEF of the standard cells, which gives their sizes.
+    pub fn cell_lef(&self) -> PathBuf {
+        self.root
+            .join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+    }
+
     /// The kit's ngspice start-up file, which loads the PSP models through OSDI.
     pub fn spiceinit(&self) -> PathBuf {
         self.root.join("libs.tech/ngspice/.spiceinit")

@@ -3,6 +3,7 @@
 mod capacitance;
 mod chain;
 mod launch;
+pub mod logic;
 mod ring;
 
 use std::fmt::Write;
@@ -16,6 +17,9 @@ use crate::spice::{self, printed, DeckSetup, Pulse, RunOutput, RunSpec};
 pub use capacitance::{capacitance_spec, input_capacitance, CAP_FANOUT};
 pub use chain::{chain_figures, chain_spec, Chain};
 pub use launch::{launch_figures, launch_spec, Launch};
+pub use logic::{
+    cell_function, function_sense, input_states, side_states, Function, InputState, SideState,
+};
 pub use ring::{
     ring_cells, ring_figure, ring_spec, ring_stages, simulate_rings, RingRun, RingSettings,
 };
