@@ -1,10 +1,12 @@
 // Driver-cell Liberty: tables, interpolation, the grid study and the writer
 
+pub mod area;
 pub mod characterise;
 pub mod run;
 pub mod study;
 pub mod table;
 
+pub use area::cell_area;
 pub use table::Table;
 
 /// Sense of an arc, as Liberty's timing_sense names it.
@@ -77,7 +79,7 @@ pub struct OutputPin {
     pub power: Vec<PowerGroup>,
 }
 
-/// Leakage of one input state in nW, with its `when` over inputs and output.
+/// Leakage of one input state in nW, with its `when` over the inputs.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Leakage {
     pub when: String,
