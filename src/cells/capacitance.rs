@@ -10,7 +10,7 @@ use crate::spice::{self, DeckSetup, RunOutput, RunSpec};
 /// Fanout of the load while C_in is measured.
 pub const CAP_FANOUT: usize = 4;
 
-const CAP_WINDOW: f64 = 1.5e-9;
+pub(super) const CAP_WINDOW: f64 = 1.5e-9;
 
 /// The capacitance run of `cell`, with its output loaded by a fanout of four.
 pub fn capacitance_spec(
@@ -23,9 +23,20 @@ pub fn capacitance_spec(
 
 /// Input capacitance from the charges through the input over both edges.
 pub fn input_capacitance(output: &RunOutput, cell: &DriverCell, vdd: f64) -> Result<f64, Failure> {
+    let (rise, fall) = edge_charges(output, vdd, cell.inverting)?;
+    Ok((rise - fall) / (2.0 * vdd))
+}
+
+/// Charges (C) through the input over its rising and its falling edge, after which the output
+/// must have settled at the rails that `inverting` gives.
+pub(super) fn edge_charges(
+    output: &RunOutput,
+    vdd: f64,
+    inverting: bool,
+) -> Result<(f64, f64), Failure> {
     check_supply(output, vdd)?;
-    check_settled(output, "settled_rise", !cell.inverting, vdd)?;
-    check_settled(output, "settled_fall", cell.inverting, vdd)?;
+    check_settled(output, "settled_rise", !inverting, vdd)?;
+    check_settled(output, "settled_fall", inverting, vdd)?;
     let rise = printed(output, "charge_rise")?;
     let fall = printed(output, "charge_fall")?;
 
@@ -36,7 +47,7 @@ pub fn input_capacitance(output: &RunOutput, cell: &DriverCell, vdd: f64) -> Res
             output.log.display()
         )));
     }
-    Ok((rise - fall) / (2.0 * vdd))
+    Ok((rise, fall))
 }
 
 #[cfg(test)]

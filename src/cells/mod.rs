@@ -3,6 +3,8 @@
 mod capacitance;
 mod chain;
 mod launch;
+mod leakage;
+mod pin_cap;
 mod ring;
 
 use std::fmt::Write;
@@ -16,6 +18,8 @@ use crate::spice::{self, printed, DeckSetup, Pulse, RunOutput, RunSpec};
 pub use capacitance::{capacitance_spec, input_capacitance, CAP_FANOUT};
 pub use chain::{chain_figures, chain_spec, Chain};
 pub use launch::{launch_figures, launch_spec, Launch};
+pub use leakage::{input_states, leakage_figures, leakage_spec, StateLeakage};
+pub use pin_cap::{pin_cap_spec, pin_capacitance};
 pub use ring::{
     ring_cells, ring_figure, ring_spec, ring_stages, simulate_rings, RingRun, RingSettings,
 };

@@ -127,15 +127,51 @@ pub fn input_cap_spec(
     h: usize,
     pulse: &Pulse,
 ) -> Result<RunSpec, TemplateError> {
+    pin_cap_spec(dir, setup, cell, cell.input, cell.sides, h, pulse)
+}
+
+/// Input capacitance of any input `pin` of the cell, with every other input at its level in
+/// `levels` (true for VDD), in the cell under test and in its h copies of load alike.
+///
+/// The deck is that of `input_cap_spec` and prints the same names.
+pub fn pin_cap_spec(
+    dir: &Path,
+    setup: &DeckSetup,
+    cell: &DriverCell,
+    pin: &str,
+    levels: &[(&str, bool)],
+    h: usize,
+    pulse: &Pulse,
+) -> Result<RunSpec, TemplateError> {
     pulse.check()?;
     fanout(h)?;
+    check_levels(cell, pin, levels)?;
+
+    // the pin on the given net, the output on its own and the other inputs at their rails
+    let instance = |name: &str, output: &str, input: &str, multiplier: usize| {
+        let net_of = |port: &str| {
+            if port == pin {
+                return input.to_string();
+            }
+            if port == cell.output {
+                return output.to_string();
+            }
+            match levels.iter().find(|(side, _)| *side == port) {
+                Some((_, true)) => "vdd".to_string(),
+                Some((_, false)) => "0".to_string(),
+                None => unreachable!("every input of {} has a level", cell.name),
+            }
+        };
+        cell.instance_on(name, net_of, multiplier)
+    };
+
     let mut values = setup_values(setup);
     values.extend(pulse.values());
     values.extend([
         ("start", "0".to_string()),
         ("end", format!("{:e}", setup.vdd)),
-        ("cell", cell.instance("dut", "out", "in", 1)),
-        ("load", cell.instance("load", "load_out", "out", h)),
+        ("cell", instance("dut", "out", "in", 1)),
+        ("load", instance("load", "load_out", "out", h)),
     ]);
     let deck = render(INPUT_CAP_TEMPLATE, &values)?;
     Ok(spec(
@@ -150,6 +186,36 @@ pub fn input_cap_spec(
         ],
         setup,
     ))
+}
+
+// Fail unless `pin` is an input of the cell and `levels` sets each other input exactly once.
+fn check_levels(
+    cell: &DriverCell,
+    pin: &str,
+    levels: &[(&str, bool)],
+) -> Result<(), TemplateError> {
+    let inputs = cell.inputs();
+    if !inputs.contains(&pin) {
+        return Err(TemplateError::BadValue(format!(
+            "{pin} is not an input of {} (its inputs are {})",
+            cell.name,
+            inputs.join(", ")
+        )));
+    }
+    let mut named: Vec<&str> = levels.iter().map(|(port, _)| *port).collect();
+    let others: Vec<&str> = inputs.into_iter().filter(|&port| port != pin).collect();
+    let mut expected = others.clone();
+    named.sort_unstable();
+    expected.sort_unstable();
+    if named != expected {
+        return Err(TemplateError::BadValue(format!(
+            "levels of {} for pin {pin} name [{}], but its other inputs are [{}]",
+            cell.name,
+            named.join(", "),
+            others.join(", ")
+        )));
+    }
+    Ok(())
 }
 
 /// Names that a chain deck prints, by the third stage's output edge.
@@ -520,6 +586,46 @@ mod tests {
         }
         assert!(chain_spec(Path::new("run"), &setup(), nand, 0, &good).is_err());
         assert!(input_cap_spec(Path::new("run"), &setup(), nand, 4, &good).is_ok());
+    }
+
+    #[test]
+    fn pin_capacitance_sets_the_other_inputs() {
+        let xnor = cell("sg13g2_xnor2_1").unwrap();
+        let spec = pin_cap_spec(
+            Path::new("run"),
+            &setup(),
+            xnor,
+            "B",
+            &[("A", true)],
+            4,
+            &pulse(),
+        )
+        .unwrap();
+        assert!(spec.deck.contains("Xdut out vdd in vdd 0 sg13g2_xnor2_1\n"));
+        assert!(spec
+            .deck
+            .contains("Xload load_out vdd out vdd 0 sg13g2_xnor2_1 m=4\n"));
+
+        // the cell's own input and sides give the drivers bench's lines
+        let a21oi = cell("sg13g2_a21oi_1").unwrap();
+        let spec = input_cap_spec(Path::new("run"), &setup(), a21oi, 4, &pulse()).unwrap();
+        assert!(spec
+            .deck
+            .contains("Xdut out in vdd 0 vdd 0 sg13g2_a21oi_1\n"));
+
+        // an output pin, and a missing, repeated, unknown or extra level fail
+        for (pin, levels) in [
+            ("Y", &[("A", true), ("B", true)][..]),
+            ("A", &[][..]),
+            ("A", &[("B", true), ("B", false)][..]),
+            ("A", &[("C", true)][..]),
+            ("A", &[("A", true), ("B", true)][..]),
+        ] {
+            assert!(
+                pin_cap_spec(Path::new("run"), &setup(), xnor, pin, levels, 4, &pulse()).is_err(),
+                "{pin} {levels:?}"
+            );
+        }
     }
 
     #[test]
