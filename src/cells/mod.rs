@@ -4,7 +4,9 @@ pub mod arc;
 mod capacitance;
 mod chain;
 mod launch;
+pub mod leakage;
 pub mod logic;
+pub mod pin_cap;
 mod ring;
 
 use std::fmt::Write;
@@ -18,9 +20,11 @@ use crate::spice::{self, printed, DeckSetup, Pulse, RunOutput, RunSpec};
 pub use capacitance::{capacitance_spec, input_capacitance, CAP_FANOUT};
 pub use chain::{chain_figures, chain_spec, Chain};
 pub use launch::{launch_figures, launch_spec, Launch};
+pub use leakage::{leakage_figures, leakage_spec, StateLeakage};
 pub use logic::{
     cell_function, function_sense, input_states, side_states, Function, InputState, SideState,
 };
+pub use pin_cap::{pin_cap_spec, pin_capacitance};
 pub use ring::{
     ring_cells, ring_figure, ring_spec, ring_stages, simulate_rings, RingRun, RingSettings,
 };
