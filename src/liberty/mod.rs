@@ -1,7 +1,9 @@
 // Driver-cell Liberty: tables, interpolation, the grid study and the writer
 
+pub mod grid;
 pub mod table;
 
+pub use grid::{CellGrid, CornerScale, Grid};
 pub use table::Table;
 
 /// Sense of an arc, as Liberty's timing_sense names it.
