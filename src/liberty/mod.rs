@@ -2,11 +2,13 @@
 
 pub mod area;
 pub mod characterise;
+pub mod grid;
 pub mod run;
 pub mod study;
 pub mod table;
 
 pub use area::cell_area;
+pub use grid::{CellGrid, CornerScale, Grid};
 pub use table::Table;
 
 /// Sense of an arc, as Liberty's timing_sense names it.
