@@ -119,7 +119,7 @@ pub fn liberty(inputs: &GridInputs, corner: &str, out: &Path) -> Result<(), Fail
         let setup = deck_setup(corner, &inputs.kit, &folder)?;
         let before = spice::tally();
         let runs = simulate(&setup, &cells, &grid, corner, DIVISIONS, inputs.jobs, &folder)?;
-        let tally = spice::tally().since(&before);
+        let tally = spice::tally().since(before);
 
         let mut models = Vec::new();
         for cell_runs in &runs {

@@ -397,7 +397,7 @@ pub fn study(inputs: &GridInputs, report: Option<&Path>, write: Option<&Path>) -
         None
     }
     .map_or((None, 0), |(m, n)| (Some(m), n));
-    let tally = spice::tally().since(&before);
+    let tally = spice::tally().since(before);
 
     let text = study_report(inputs, &history, settled, step.as_ref(), entries, &tally);
     let own = inputs.build.join("liberty_grid/report.md");
