@@ -1,8 +1,10 @@
 // Driver-cell Liberty: tables, interpolation, the grid study and the writer
 
 pub mod table;
+pub mod writer;
 
 pub use table::Table;
+pub use writer::{liberty_text, write_library};
 
 /// Sense of an arc, as Liberty's timing_sense names it.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
