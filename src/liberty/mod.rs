@@ -6,10 +6,12 @@ pub mod grid;
 pub mod run;
 pub mod study;
 pub mod table;
+pub mod writer;
 
 pub use area::cell_area;
 pub use grid::{CellGrid, CornerScale, Grid};
 pub use table::Table;
+pub use writer::{liberty_text, write_library};
 
 /// Sense of an arc, as Liberty's timing_sense names it.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
