@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use wulex::bench::paths::{path_delays, path_spec, time_link, Link, PathTimes, TimingSet};
 use wulex::cells::deck_setup;
 use wulex::drivers::{cell, corner, Kit, CORNERS};
+use wulex::liberty::Grid;
 use wulex::line::{self, Line};
 use wulex::spice;
 use wulex::sta;
@@ -232,6 +233,53 @@ fn timing_set_is_legal_at_every_corner() {
             next.name()
         );
         assert!(violated, "{} is legal everywhere", next.name());
+    }
+}
+
+#[test]
+fn timing_set_is_legal_with_wulex_libraries() {
+    let set = timing_set();
+    let line = top_metal2(&set);
+    for corner in &CORNERS {
+        let liberty = PathBuf::from(format!("lib/wulex_{}.lib", corner.name));
+        for link in set.links().unwrap() {
+            println!("paths: {} at {} with {}", link.name(), corner.name, liberty.display());
+            let wire = Wire::new(line, link.length_mm * 1e-3, MAX_SEGMENT).unwrap();
+            let dir = folder(&format!("legal_wulex/{}/{}", corner.name, link.name()));
+            let timed = time_link("sta", &dir, &liberty, &link, &wire, &set).unwrap();
+            assert_eq!(timed.violations, 0, "{} at {}", link.name(), corner.name);
+            assert!(timed.warnings.is_empty(), "{:?}", timed.warnings);
+        }
+    }
+}
+
+#[test]
+fn inv_8_load_index_covers_its_longest_link() {
+    // the wire of the longest inv_8 link and a receiver of 5 fF, above any inv_1 input
+    let set = timing_set();
+    let grid = Grid::read(Path::new("tests/cases/liberty_grid.toml")).unwrap();
+    let longest = set
+        .path
+        .iter()
+        .find(|entry| entry.cell == "sg13g2_inv_8")
+        .unwrap()
+        .lengths_mm
+        .iter()
+        .copied()
+        .fold(0.0, f64::max);
+    let load = top_metal2(&set).c * longest * 1e-3 + 5e-15;
+    for corner in &CORNERS {
+        let largest = *grid
+            .load_index("sg13g2_inv_8", corner.name)
+            .unwrap()
+            .last()
+            .unwrap();
+        println!(
+            "paths: inv_8 at {}: largest load index {largest:.4} pF, {longest} mm link {:.4} pF",
+            corner.name,
+            load * 1e12
+        );
+        assert!(largest * 1e-12 > load, "{largest} pF at {}", corner.name);
     }
 }
 

@@ -332,7 +332,7 @@ pub fn cell_model(runs: &CellRuns, area: f64) -> Result<CellModel, Failure> {
                 )))
             }
             [(state, _)] => {
-                let (t, p) = groups(pin, state.sense, state.condition(), tables[0].clone());
+                let (t, p) = groups(pin, state.sense, None, tables[0].clone());
                 timing.push(t);
                 power.push(p);
             }
@@ -409,4 +409,141 @@ pub fn cell_model(runs: &CellRuns, area: f64) -> Result<CellModel, Failure> {
         },
         leakage,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::arc::EdgeFigures;
+    use crate::drivers::cell;
+
+    fn edge(delay: f64, transition: f64) -> EdgeFigures {
+        EdgeFigures {
+            delay,
+            transition,
+            drawn: 2e-15,
+            window: 1e-9,
+            stored: 0.0,
+        }
+    }
+
+    // Points of a 2 by 2 grid whose delays and transitions grow by `scale` and `slope`.
+    fn points(scale: f64, slope: f64) -> Vec<ArcPoint> {
+        grid_points(&[0.1, 0.2], &[0.01, 0.02])
+            .into_iter()
+            .enumerate()
+            .map(|(index, (slew, load))| {
+                let base = 1e-11 * (1.0 + index as f64);
+                ArcPoint {
+                    slew,
+                    load,
+                    rise: edge(scale * base, slope * base),
+                    fall: edge(2.0 * scale * base, 2.0 * slope * base),
+                }
+            })
+            .collect()
+    }
+
+    fn leakage(cell: &'static DriverCell) -> Vec<StateLeakage> {
+        input_states(cell)
+            .unwrap()
+            .into_iter()
+            .enumerate()
+            .map(|(index, state)| StateLeakage {
+                levels: state.levels,
+                output: state.output,
+                power_nw: 0.1 * (1.0 + index as f64),
+            })
+            .collect()
+    }
+
+    fn runs(cell: &'static DriverCell, scales: &[(f64, f64)]) -> CellRuns {
+        let plans = state_plans(cell).unwrap();
+        assert_eq!(plans.len(), scales.len());
+        CellRuns {
+            cell,
+            slews: vec![0.1, 0.2],
+            loads: vec![0.01, 0.02],
+            arcs: plans
+                .into_iter()
+                .zip(scales)
+                .map(|(plan, &(scale, slope))| (plan.state, points(scale, slope)))
+                .collect(),
+            capacitance: cell
+                .inputs()
+                .into_iter()
+                .map(|pin| (pin, 3e-15, 2.9e-15))
+                .collect(),
+            leakage: leakage(cell),
+        }
+    }
+
+    #[test]
+    fn slowest_group_takes_delay_and_transition_separately() {
+        // xnor2_1's A: B = 0 is slower in delay, B = 1 in transition, then the other way round
+        let xnor = cell("sg13g2_xnor2_1").unwrap();
+        for (scales, delay_from, transition_from) in [
+            ([(2.0, 1.0), (1.0, 3.0), (1.0, 1.0), (1.0, 1.0)], 0, 1),
+            ([(1.0, 3.0), (2.0, 1.0), (1.0, 1.0), (1.0, 1.0)], 1, 0),
+        ] {
+            let model = cell_model(&runs(xnor, &scales), 14.5).unwrap();
+            let a: Vec<&TimingGroup> = model
+                .output
+                .timing
+                .iter()
+                .filter(|group| group.related_pin == "A")
+                .collect();
+            assert_eq!(a.len(), 3);
+            let slowest = a.iter().find(|g| g.condition.is_none()).unwrap();
+            assert_eq!(slowest.sense, Sense::Non);
+            assert_eq!(slowest.cell_rise, a[delay_from].cell_rise);
+            assert_eq!(slowest.cell_fall, a[delay_from].cell_fall);
+            assert_eq!(slowest.rise_transition, a[transition_from].rise_transition);
+            assert_eq!(slowest.fall_transition, a[transition_from].fall_transition);
+            assert_ne!(a[0].sense, a[1].sense);
+        }
+    }
+
+    #[test]
+    fn one_state_gives_one_group_without_when() {
+        let nand = cell("sg13g2_nand2_1").unwrap();
+        let model = cell_model(&runs(nand, &[(1.0, 1.0), (1.5, 1.0)]), 7.2576).unwrap();
+        assert_eq!(model.output.timing.len(), 2);
+        assert!(model.output.timing.iter().all(|g| g.condition.is_none()));
+        assert!(model.output.timing.iter().all(|g| g.sense == Sense::Negative));
+        assert_eq!(model.output.power.len(), 2);
+        assert_eq!(model.leakage.len(), 4);
+        assert_eq!(model.leakage[2].when, "A&!B");
+        assert!((model.inputs[0].rise_capacitance - 0.003).abs() < 1e-12);
+        assert_eq!(model.inputs[0].max_transition, 0.2);
+        assert_eq!(model.output.max_capacitance, 0.02);
+        // cell_rise of the first point: 10 ps in ns
+        assert!((model.output.timing[0].cell_rise.values[0][0] - 0.01).abs() < 1e-12);
+    }
+
+    #[test]
+    fn energy_subtracts_the_leakage_of_the_end_state() {
+        // nand2_1's A with B = 1 ends high at A = 0 (state 1, 0.2 nW) and low at A = 1 (state 3)
+        let nand = cell("sg13g2_nand2_1").unwrap();
+        let model = cell_model(&runs(nand, &[(1.0, 1.0), (1.0, 1.0)]), 7.2576).unwrap();
+        let power = &model.output.power[0];
+        let rise = 1e12 * (2e-15 - 0.2e-9 * 1e-9);
+        let fall = 1e12 * (2e-15 - 0.4e-9 * 1e-9);
+        assert!((power.rise_power.values[0][0] - rise).abs() < 1e-12, "{power:?}");
+        assert!((power.fall_power.values[0][0] - fall).abs() < 1e-12, "{power:?}");
+    }
+
+    #[test]
+    fn missing_measurements_fail() {
+        let nand = cell("sg13g2_nand2_1").unwrap();
+        let mut short = runs(nand, &[(1.0, 1.0), (1.0, 1.0)]);
+        short.arcs[1].1.pop();
+        assert!(cell_model(&short, 7.2576).is_err());
+        let mut no_cap = runs(nand, &[(1.0, 1.0), (1.0, 1.0)]);
+        no_cap.capacitance.pop();
+        assert!(cell_model(&no_cap, 7.2576).is_err());
+        let mut no_leak = runs(nand, &[(1.0, 1.0), (1.0, 1.0)]);
+        no_leak.leakage.pop();
+        assert!(cell_model(&no_leak, 7.2576).is_err());
+    }
 }

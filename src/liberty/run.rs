@@ -176,3 +176,61 @@ fn remove_old(path: &Path) -> Result<(), Failure> {
         Err(e) => Err(Failure::Run(format!("can't remove {}: {e}", path.display()))),
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn left_out(text: &str) -> Result<LeftOut, Failure> {
+        let path = std::env::temp_dir().join(format!(
+            "wulex_left_out_{}_{}.txt",
+            std::process::id(),
+            text.len()
+        ));
+        std::fs::write(&path, text).unwrap();
+        let read = LeftOut::read(&path);
+        std::fs::remove_file(&path).unwrap();
+        read
+    }
+
+    #[test]
+    fn listed_cells_and_corners_are_left_out() {
+        let read = left_out(
+            "# open items\n\
+             wulex:liberty:sg13g2_nor3_1/slow/present  misses by 6.1% between points\n\
+             wulex:liberty:fast/present  misses by 7.0%\n\
+             cell:sg13g2_nor3_1/typ/resistance  misses by -17.4%\n",
+        )
+        .unwrap();
+        assert_eq!(
+            read.cells,
+            [("sg13g2_nor3_1".to_string(), "slow".to_string())]
+        );
+        assert_eq!(read.corners, ["fast"]);
+        assert_eq!(read.cells_at("slow").len(), 7);
+        assert!(read.cells_at("slow").iter().all(|c| c.name != "sg13g2_nor3_1"));
+        assert_eq!(read.cells_at("typ").len(), 8);
+    }
+
+    #[test]
+    fn garbled_liberty_keys_fail() {
+        for key in [
+            "wulex:liberty:nokit_inv_1/typ/present",
+            "wulex:liberty:sg13g2_inv_1/nokit/present",
+            "wulex:liberty:sg13g2_inv_1/typ",
+            "wulex:liberty:sg13g2_inv_1/typ/absent",
+            "wulex:liberty:nokit/present",
+        ] {
+            assert!(left_out(&format!("{key}  misses by 6%\n")).is_err(), "{key}");
+        }
+        assert!(left_out("wulex:liberty:typ/present\n").is_err());
+    }
+
+    #[test]
+    fn corner_names() {
+        assert_eq!(corners_of("all").unwrap().len(), 3);
+        assert_eq!(corners_of("slow").unwrap()[0].name, "slow");
+        assert!(corners_of("nokit").is_err());
+        assert_eq!(library_file(drivers::corner("fast").unwrap()), "wulex_fast.lib");
+    }
+}
