@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5. A review of the Liberty, run-reuse and stacked-resistance design found six faults, listed as L1 to L6. L1 is fixed by run reuse, and L2 to L6 belong to parts that are not built yet.
+Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5. A review of the Liberty, run-reuse and stacked-resistance design found six faults, listed as L1 to L6. L1 is fixed by run reuse, L2 and L4 by the driver-cell Liberty, and L3, L5 and L6 belong to parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +121,17 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - ``signoff`` compares ``[[rebuilt]]`` views at the start of its run, so a library that a bench writes is missing on a clean clone and stale in a working copy.
      - high
      - .ci/run rebuilds the typ library after the build and before ``signoff run``, and no bench rebuilds it.
-     - Not built yet. The driver-cell Liberty stands in signoff/pending as ``unbuilt:liberty``.
+     - .ci/run runs ``wulex liberty --corner typ --out build/liberty`` as its own part after the build, and ``signoff``'s ``rebuilt`` check compares that file with lib/wulex_typ.lib in the clean-clone CI run that the closing note of this landing names.
    * - L3
      - The seven driver cells alone cannot be mapped, because ABC finds no buffer gate, and with a buffer ABC picks only three of them.
      - high
      - sg13g2_buf_1 joins the library and the lock's ``[library]``, and the cells that ABC never picks are instantiated by name in the mapped design.
-     - Not built yet (``unbuilt:liberty``). The lock's ``[library]`` holds sg13g2_buf_1.
+     - sg13g2_buf_1 is in the lock's ``[library]`` and in the three committed libraries, which ``signoff`` judges. The mapping bench is not built yet (``unbuilt:yosys_mapping``).
    * - L4
      - Every cell on the X1 load index gets a max_capacitance of 0.3 pF, while inv_8 drives 4 mm and 8 mm links in the timing set, so the paths timed with Wulex's library would fail ``electrical_violations``.
      - high
-     - Each cell's load index is the X1 index scaled by k of inv_1 over the cell's k, and the legality test runs against Wulex's libraries too.
-     - Not built yet (``unbuilt:liberty``).
+     - Each cell's load index is the X1 index scaled by k of inv_1 over the cell's k, and the legality test runs against Wulex's libraries too. Scaled alone, the index of the weaker X1 cells ends below 0.3 pF (nand2_1 at 0.23 pF, a21oi_1 and xnor2_1 at 0.18 pF) and nand2_1 on 3 mm, a21oi_1 on 2 mm and xnor2_1 on 2 mm exceed it, so the scale never falls below 1.
+     - The test ``inv_8_load_index_covers_its_longest_link`` in tests/link_paths.rs holds inv_8's largest load index (2.39 pF at each corner) above its 8 mm link (0.73 pF), and ``timing_set_is_legal_with_wulex_libraries`` times all 21 links at each corner with the committed libraries through OpenSTA with no violation or warning. The paths timed with Wulex's library are not built yet (``unbuilt:own_library_paths``).
    * - L5
      - A load-line resistance read from the cell's own DC current at the rail is the launched step itself, so it holds no fitted number and cannot fail.
      - high
@@ -141,6 +141,6 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - A mapping bench that runs at every corner never reads the corner header at slow and fast and prints the same counts at each, which ``signoff`` rejects.
      - medium
      - The mapping bench is ``no_corners`` with a reason and loops over the three committed libraries itself.
-     - Not built yet (``unbuilt:liberty``).
+     - Not built yet (``unbuilt:yosys_mapping``).
 
 The parts that are not built yet stand in signoff/pending, which CI prints on every run.

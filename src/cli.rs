@@ -165,6 +165,34 @@ enum StudyCommand {
     /// Bilinear interpolation of the library's tables at the centre of every grid cell at typ,
     /// adding index values until each lies within half the arcs bound
     LibertyGrid(LibertyGridArgs),
+
+    /// Report of the committed libraries: timing groups, the grid study's worst centre and the
+    /// kit medians of a signoff run
+    LibertyReport(LibertyReportArgs),
+}
+
+/// Options of the Liberty report.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct LibertyReportArgs {
+    /// Folder of the libraries, wulex_CORNER.lib
+    #[arg(long, value_name = "DIR", default_value = "lib")]
+    pub libraries: PathBuf,
+
+    /// Worst centres of the grid study's last round
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "build/liberty_grid/centres.csv"
+    )]
+    pub centres: PathBuf,
+
+    /// Output folder of a signoff run over these libraries
+    #[arg(long, value_name = "DIR", default_value = "build/signoff/wulex")]
+    pub signoff: PathBuf,
+
+    /// Where to write the report
+    #[arg(long, value_name = "PATH", default_value = "doc/results/liberty.md")]
+    pub report: PathBuf,
 }
 
 /// Options of the Liberty grid study.
@@ -340,6 +368,13 @@ fn run_study(command: StudyCommand, line: String) -> Result<(), Failure> {
         StudyCommand::Optimum(options) => {
             bench::study::optimum_check(&kept_inputs(&options, line)?)
         }
+        StudyCommand::LibertyReport(options) => liberty::summary::liberty_report(
+            &options.libraries,
+            &options.centres,
+            &options.signoff,
+            &line,
+            &options.report,
+        ),
         StudyCommand::LibertyGrid(options) => liberty::study::study(
             &grid_inputs(&options.grid, line)?,
             options.report.as_deref(),
@@ -575,6 +610,8 @@ mod tests {
             &["wulex", "study", "convergence", "--fresh"],
             &["wulex", "study", "distributed", "--fresh"],
             &["wulex", "study", "optimum", "--fresh"],
+            &["wulex", "study", "liberty-grid", "--fresh"],
+            &["wulex", "liberty", "--fresh"],
         ] {
             let (cli, line) = parse(words);
             let fresh = match cli.command {
@@ -585,6 +622,8 @@ mod tests {
                 Some(Command::Bench(BenchCommand::Eye(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Drivers(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Paths(options))) => options.drivers.bench.fresh,
+                Some(Command::Study(StudyCommand::LibertyGrid(options))) => options.grid.fresh,
+                Some(Command::Liberty(options)) => options.grid.fresh,
                 _ => panic!("{words:?} is not a bench or study"),
             };
             assert!(fresh, "{words:?}");

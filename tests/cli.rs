@@ -157,6 +157,9 @@ fn every_command_answers_help() {
         &["study", "convergence"],
         &["study", "distributed"],
         &["study", "optimum"],
+        &["study", "liberty-grid"],
+        &["study", "liberty-report"],
+        &["liberty"],
     ];
     for command in commands {
         let mut args = command.to_vec();
@@ -188,6 +191,9 @@ fn unknown_option_fails_with_usage_status() {
         &["study", "convergence"],
         &["study", "distributed"],
         &["study", "optimum"],
+        &["study", "liberty-grid"],
+        &["study", "liberty-report"],
+        &["liberty"],
     ];
     for command in commands {
         let mut args = command.to_vec();

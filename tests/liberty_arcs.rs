@@ -102,8 +102,8 @@ fn energy_by_power(setup: &DeckSetup, slew: f64, load: f64, name: &str) -> (f64,
     let output = spice::run(&spec).unwrap_or_else(|e| panic!("{e}"));
     let value = |name: &str| output.values[name];
     let fall = value("energy_fall") - value("power_fall") * window;
-    let rise = value("energy_rise") - value("power_rise") * (stop - 4e-12 - second)
-        - load * vdd * vdd;
+    let rise =
+        value("energy_rise") - value("power_rise") * (stop - 4e-12 - second) - load * vdd * vdd;
     (rise, fall)
 }
 

@@ -243,7 +243,12 @@ fn timing_set_is_legal_with_wulex_libraries() {
     for corner in &CORNERS {
         let liberty = PathBuf::from(format!("lib/wulex_{}.lib", corner.name));
         for link in set.links().unwrap() {
-            println!("paths: {} at {} with {}", link.name(), corner.name, liberty.display());
+            println!(
+                "paths: {} at {} with {}",
+                link.name(),
+                corner.name,
+                liberty.display()
+            );
             let wire = Wire::new(line, link.length_mm * 1e-3, MAX_SEGMENT).unwrap();
             let dir = folder(&format!("legal_wulex/{}/{}", corner.name, link.name()));
             let timed = time_link("sta", &dir, &liberty, &link, &wire, &set).unwrap();

@@ -150,8 +150,7 @@ impl ArcSession {
 
 fn names(index: usize) -> [String; 9] {
     [
-        "delay_a", "delay_b", "slew_a", "slew_b", "charge_a", "charge_b", "start", "end_a",
-        "end_b",
+        "delay_a", "delay_b", "slew_a", "slew_b", "charge_a", "charge_b", "start", "end_a", "end_b",
     ]
     .map(|name| format!("{name}_{index}"))
 }
@@ -164,11 +163,10 @@ pub fn arc_spec(
     divisions: usize,
 ) -> Result<RunSpec, Failure> {
     session.check()?;
-    if let Some(port) = session
-        .cell
-        .inputs()
-        .into_iter()
-        .find(|&port| port != session.pin && !session.levels.iter().any(|(side, _)| *side == port))
+    if let Some(port) =
+        session.cell.inputs().into_iter().find(|&port| {
+            port != session.pin && !session.levels.iter().any(|(side, _)| *side == port)
+        })
     {
         return Err(Failure::Input(format!(
             "input {port} of {} has no level in the session of pin {}",
@@ -233,7 +231,12 @@ pub fn arc_spec(
         required.extend(names(index));
     }
 
-    let first = PointTimes::new(session.points[0].0, session.points[0].1, session.k, divisions);
+    let first = PointTimes::new(
+        session.points[0].0,
+        session.points[0].1,
+        session.k,
+        divisions,
+    );
     let state = match session.levels.is_empty() {
         true => String::new(),
         false => format!(", {}", session.state()),
@@ -248,7 +251,10 @@ pub fn arc_spec(
         ("cload", format!("{:e}", session.points[0].1)),
         ("t1", format!("{:e}", first.first)),
         ("t2", format!("{:e}", first.second)),
-        ("dut", session.cell.instance_on("dut", |port| session.net(port), 1)),
+        (
+            "dut",
+            session.cell.instance_on("dut", |port| session.net(port), 1),
+        ),
         ("points", points.trim_end().to_string()),
     ];
     let deck = render(ARC_TEMPLATE, &values).map_err(template)?;

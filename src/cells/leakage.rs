@@ -204,10 +204,14 @@ mod tests {
     // A nand2_1 session: 48 pW to 108 pW delivered, the output high but in the last state.
     fn nand_values() -> Vec<(String, f64)> {
         let mut values = vec![("supply".to_string(), 1.2)];
-        for (state, (current, level)) in
-            [(48e-12, 1.2), (40.8e-12, 1.2), (38.4e-12, 1.2), (108e-12, 0.0)]
-                .into_iter()
-                .enumerate()
+        for (state, (current, level)) in [
+            (48e-12, 1.2),
+            (40.8e-12, 1.2),
+            (38.4e-12, 1.2),
+            (108e-12, 0.0),
+        ]
+        .into_iter()
+        .enumerate()
         {
             let [current_name, output_name] = names(state);
             values.push((current_name, current));
@@ -239,7 +243,10 @@ mod tests {
         assert_eq!(states[0], [("A1", false), ("A2", false), ("B1", false)]);
         assert_eq!(states[5], [("A1", true), ("A2", false), ("B1", true)]);
         assert_eq!(states[7], [("A1", true), ("A2", true), ("B1", true)]);
-        assert_eq!(state_levels(cell("sg13g2_inv_1").unwrap()).unwrap().len(), 2);
+        assert_eq!(
+            state_levels(cell("sg13g2_inv_1").unwrap()).unwrap().len(),
+            2
+        );
     }
 
     #[test]

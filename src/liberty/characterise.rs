@@ -123,7 +123,12 @@ pub fn simulate(
         let plans = state_plans(cell)?;
         for (state_index, plan) in plans.iter().enumerate() {
             let arc = session(plan, grid_points(&slews, &loads), k);
-            specs.push(arc_spec(&folder.join(plan.folder()), setup, &arc, divisions)?);
+            specs.push(arc_spec(
+                &folder.join(plan.folder()),
+                setup,
+                &arc,
+                divisions,
+            )?);
             list.push(Job::Arc(index, state_index));
             sessions.push(arc);
         }
@@ -133,7 +138,9 @@ pub fn simulate(
             let plan = plans
                 .iter()
                 .find(|plan| plan.state.pin == pin)
-                .ok_or_else(|| Failure::Run(format!("{} pin {pin} has no side state", cell.name)))?;
+                .ok_or_else(|| {
+                    Failure::Run(format!("{} pin {pin} has no side state", cell.name))
+                })?;
             let name = format!("cap_{}_{pin}", short(cell.name));
             specs.push(pin_cap_spec(
                 &folder.join(name),
@@ -145,7 +152,10 @@ pub fn simulate(
             list.push(Job::Cap(index, pin, plan.state.sense == Sense::Positive));
         }
 
-        let expected: Vec<bool> = input_states(cell)?.iter().map(|state| state.output).collect();
+        let expected: Vec<bool> = input_states(cell)?
+            .iter()
+            .map(|state| state.output)
+            .collect();
         specs.push(leakage_spec(
             &folder.join(format!("leakage_{}", short(cell.name))),
             setup,
@@ -156,7 +166,10 @@ pub fn simulate(
             cell,
             slews,
             loads,
-            arcs: plans.into_iter().map(|plan| (plan.state, Vec::new())).collect(),
+            arcs: plans
+                .into_iter()
+                .map(|plan| (plan.state, Vec::new()))
+                .collect(),
             capacitance: Vec::new(),
             leakage: Vec::new(),
         });
@@ -175,7 +188,8 @@ pub fn simulate(
                 runs[*index].capacitance.push((pin, rise, fall));
             }
             Job::Leak(index, expected) => {
-                runs[*index].leakage = leakage_figures(output, runs[*index].cell, setup.vdd, expected)?;
+                runs[*index].leakage =
+                    leakage_figures(output, runs[*index].cell, setup.vdd, expected)?;
             }
         }
     }
@@ -237,7 +251,11 @@ pub fn state_tables(
 
 /// Supply power (W) of the states that a side state's output edges end in: the pin at the
 /// level that drives the output high, then low.
-fn end_leakage(cell: &DriverCell, state: &SideState, leakage: &[StateLeakage]) -> Result<(f64, f64), Failure> {
+fn end_leakage(
+    cell: &DriverCell,
+    state: &SideState,
+    leakage: &[StateLeakage],
+) -> Result<(f64, f64), Failure> {
     let at = |pin_high: bool| {
         leakage
             .iter()
@@ -246,7 +264,10 @@ fn end_leakage(cell: &DriverCell, state: &SideState, leakage: &[StateLeakage]) -
                     if *pin == state.pin {
                         *high == pin_high
                     } else {
-                        state.levels.iter().any(|(side, level)| side == pin && level == high)
+                        state
+                            .levels
+                            .iter()
+                            .any(|(side, level)| side == pin && level == high)
                     }
                 })
             })
@@ -315,8 +336,11 @@ pub fn cell_model(runs: &CellRuns, area: f64) -> Result<CellModel, Failure> {
     let mut timing = Vec::new();
     let mut power = Vec::new();
     for pin in cell.inputs() {
-        let states: Vec<&(SideState, Vec<ArcPoint>)> =
-            runs.arcs.iter().filter(|(state, _)| state.pin == pin).collect();
+        let states: Vec<&(SideState, Vec<ArcPoint>)> = runs
+            .arcs
+            .iter()
+            .filter(|(state, _)| state.pin == pin)
+            .collect();
         let tables = states
             .iter()
             .map(|(state, points)| {
@@ -510,7 +534,11 @@ mod tests {
         let model = cell_model(&runs(nand, &[(1.0, 1.0), (1.5, 1.0)]), 7.2576).unwrap();
         assert_eq!(model.output.timing.len(), 2);
         assert!(model.output.timing.iter().all(|g| g.condition.is_none()));
-        assert!(model.output.timing.iter().all(|g| g.sense == Sense::Negative));
+        assert!(model
+            .output
+            .timing
+            .iter()
+            .all(|g| g.sense == Sense::Negative));
         assert_eq!(model.output.power.len(), 2);
         assert_eq!(model.leakage.len(), 4);
         assert_eq!(model.leakage[2].when, "A&!B");
@@ -529,8 +557,14 @@ mod tests {
         let power = &model.output.power[0];
         let rise = 1e12 * (2e-15 - 0.2e-9 * 1e-9);
         let fall = 1e12 * (2e-15 - 0.4e-9 * 1e-9);
-        assert!((power.rise_power.values[0][0] - rise).abs() < 1e-12, "{power:?}");
-        assert!((power.fall_power.values[0][0] - fall).abs() < 1e-12, "{power:?}");
+        assert!(
+            (power.rise_power.values[0][0] - rise).abs() < 1e-12,
+            "{power:?}"
+        );
+        assert!(
+            (power.fall_power.values[0][0] - fall).abs() < 1e-12,
+            "{power:?}"
+        );
     }
 
     #[test]

@@ -5,6 +5,7 @@ pub mod characterise;
 pub mod grid;
 pub mod run;
 pub mod study;
+pub mod summary;
 pub mod table;
 pub mod writer;
 

@@ -109,7 +109,10 @@ pub fn liberty(inputs: &GridInputs, corner: &str, out: &Path) -> Result<(), Fail
         let path = out.join(library_file(corner));
         remove_old(&path)?;
         if left_out.corners.iter().any(|name| name == corner.name) {
-            println!("liberty {}: left out by the pending list, no library written", corner.name);
+            println!(
+                "liberty {}: left out by the pending list, no library written",
+                corner.name
+            );
             continue;
         }
         let cells = left_out.cells_at(corner.name);
@@ -118,12 +121,23 @@ pub fn liberty(inputs: &GridInputs, corner: &str, out: &Path) -> Result<(), Fail
             .map_err(|e| Failure::Run(format!("can't create {}: {e}", folder.display())))?;
         let setup = deck_setup(corner, &inputs.kit, &folder)?;
         let before = spice::tally();
-        let runs = simulate(&setup, &cells, &grid, corner, DIVISIONS, inputs.jobs, &folder)?;
+        let runs = simulate(
+            &setup,
+            &cells,
+            &grid,
+            corner,
+            DIVISIONS,
+            inputs.jobs,
+            &folder,
+        )?;
         let tally = spice::tally().since(before);
 
         let mut models = Vec::new();
         for cell_runs in &runs {
-            models.push(cell_model(cell_runs, cell_area(&lef, cell_runs.cell.name)?)?);
+            models.push(cell_model(
+                cell_runs,
+                cell_area(&lef, cell_runs.cell.name)?,
+            )?);
         }
         let sessions: usize = runs.iter().map(|r| r.arcs.len()).sum();
         let points: usize = runs
@@ -173,7 +187,10 @@ fn remove_old(path: &Path) -> Result<(), Failure> {
     match std::fs::remove_file(path) {
         Ok(()) => Ok(()),
         Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(()),
-        Err(e) => Err(Failure::Run(format!("can't remove {}: {e}", path.display()))),
+        Err(e) => Err(Failure::Run(format!(
+            "can't remove {}: {e}",
+            path.display()
+        ))),
     }
 }
 
@@ -208,7 +225,10 @@ mod tests {
         );
         assert_eq!(read.corners, ["fast"]);
         assert_eq!(read.cells_at("slow").len(), 7);
-        assert!(read.cells_at("slow").iter().all(|c| c.name != "sg13g2_nor3_1"));
+        assert!(read
+            .cells_at("slow")
+            .iter()
+            .all(|c| c.name != "sg13g2_nor3_1"));
         assert_eq!(read.cells_at("typ").len(), 8);
     }
 
@@ -221,7 +241,10 @@ mod tests {
             "wulex:liberty:sg13g2_inv_1/typ/absent",
             "wulex:liberty:nokit/present",
         ] {
-            assert!(left_out(&format!("{key}  misses by 6%\n")).is_err(), "{key}");
+            assert!(
+                left_out(&format!("{key}  misses by 6%\n")).is_err(),
+                "{key}"
+            );
         }
         assert!(left_out("wulex:liberty:typ/present\n").is_err());
     }
@@ -231,6 +254,9 @@ mod tests {
         assert_eq!(corners_of("all").unwrap().len(), 3);
         assert_eq!(corners_of("slow").unwrap()[0].name, "slow");
         assert!(corners_of("nokit").is_err());
-        assert_eq!(library_file(drivers::corner("fast").unwrap()), "wulex_fast.lib");
+        assert_eq!(
+            library_file(drivers::corner("fast").unwrap()),
+            "wulex_fast.lib"
+        );
     }
 }

@@ -15,6 +15,9 @@ use crate::error::Failure;
 use crate::report::{run_line, write_result};
 use crate::spice::{self, DeckSetup};
 
+/// The last round's worst centre of each cell, below the build folder.
+pub const CENTRES_FILE: &str = "liberty_grid/centres.csv";
+
 /// Rounds of simulation and refinement before the study gives up, a count.
 pub const MAX_ROUNDS: usize = 5;
 
@@ -26,7 +29,12 @@ const NS: f64 = 1e9;
 const PF: f64 = 1e12;
 
 /// The four timing figures of a point, in ns.
-const FIGURES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+const FIGURES: [&str; 4] = [
+    "cell_rise",
+    "cell_fall",
+    "rise_transition",
+    "fall_transition",
+];
 
 fn figure(point: &ArcPoint, index: usize) -> f64 {
     NS * match index {
@@ -113,9 +121,22 @@ fn ratio(simulated: f64, estimate: f64) -> f64 {
     (estimate - simulated).abs() / (0.025 * simulated.abs()).max(1e-3)
 }
 
-/// Judges the centres of one cell's states, and picks the axis of each missed grid cell by the
-/// edge midpoints: the slew is split where its edges bend, the load where its edges do, and both
-/// where they bend alike.
+/// Axes to split in a missed grid cell, from the worst error of its edge midpoints along the slew
+/// and along the load, each over half the bound: every axis whose edges miss alone, or else the
+/// one that bends more.
+///
+/// The bilinear error at the centre is about the sum of the two edges' errors, so a centre can
+/// miss while neither edge does. Splitting only the bending axis keeps the other index short,
+/// which sets the cost of every session.
+pub fn axes_to_split(slew_bend: f64, load_bend: f64) -> (bool, bool) {
+    match (slew_bend > 1.0, load_bend > 1.0) {
+        (false, false) => (slew_bend > load_bend, slew_bend <= load_bend),
+        either => either,
+    }
+}
+
+/// Judges the centres of one cell's states, and picks the axes of each missed grid cell by the
+/// edge midpoints.
 fn judge_cell(
     cell: &'static DriverCell,
     plans: &[StatePlan],
@@ -139,7 +160,11 @@ fn judge_cell(
             }
             tables.push(timing_tables(slews, loads, &arc[..grid_len])?);
             points.push(&arc[..]);
-            groups.push((plan.folder(), vec![tables.last().unwrap().clone()], vec![&arc[..]]));
+            groups.push((
+                plan.folder(),
+                vec![tables.last().unwrap().clone()],
+                vec![&arc[..]],
+            ));
         }
         if tables.len() > 1 {
             groups.push((format!("{pin} slowest"), tables, points));
@@ -189,22 +214,24 @@ fn judge_cell(
                     let grid = |a: usize, b: usize| table.values[a][b];
                     for b in [j, j + 1] {
                         let value = at(grid_len + centre_len + i * loads.len() + b);
-                        slew_bend = slew_bend.max(ratio(value, (grid(i, b) + grid(i + 1, b)) / 2.0));
+                        slew_bend =
+                            slew_bend.max(ratio(value, (grid(i, b) + grid(i + 1, b)) / 2.0));
                     }
                     for a in [i, i + 1] {
                         let value =
                             at(grid_len + centre_len + slew_edge_len + a * load_mids.len() + j);
-                        load_bend = load_bend.max(ratio(value, (grid(a, j) + grid(a, j + 1)) / 2.0));
+                        load_bend =
+                            load_bend.max(ratio(value, (grid(a, j) + grid(a, j + 1)) / 2.0));
                     }
                 }
             }
             if missed {
                 misses += 1;
-                let larger = slew_bend.max(load_bend);
-                if slew_bend >= 0.5 * larger {
+                let (slew_split, load_split) = axes_to_split(slew_bend, load_bend);
+                if slew_split {
                     slew_intervals.insert(i);
                 }
-                if load_bend >= 0.5 * larger {
+                if load_split {
                     load_intervals.insert(j);
                 }
             }
@@ -243,7 +270,12 @@ fn run_round(
         let k = window_k(grid, cell, corner)?;
         for plan in &plans {
             let arc = session(plan, round.all(), k);
-            specs.push(arc_spec(&folder.join(plan.folder()), setup, &arc, DIVISIONS)?);
+            specs.push(arc_spec(
+                &folder.join(plan.folder()),
+                setup,
+                &arc,
+                DIVISIONS,
+            )?);
             sessions.push(arc);
         }
         layout.push((cell, plans, round));
@@ -334,7 +366,10 @@ fn step_check(
                 let excess = |m: &StepMove| {
                     (m.coarse - m.fine).abs() / (STEP_MOVE_SHARE * m.fine.abs()).max(STEP_MOVE_NS)
                 };
-                if worst.as_ref().is_none_or(|w| excess(&candidate) > excess(w)) {
+                if worst
+                    .as_ref()
+                    .is_none_or(|w| excess(&candidate) > excess(w))
+                {
                     worst = Some(candidate);
                 }
             }
@@ -345,7 +380,11 @@ fn step_check(
 }
 
 /// Runs the grid study at typ and writes the settled grid and its report.
-pub fn study(inputs: &GridInputs, report: Option<&Path>, write: Option<&Path>) -> Result<(), Failure> {
+pub fn study(
+    inputs: &GridInputs,
+    report: Option<&Path>,
+    write: Option<&Path>,
+) -> Result<(), Failure> {
     let corner = drivers::corner("typ")?;
     let original = Grid::read(&inputs.grid)?;
     let mut grid = original.clone();
@@ -391,7 +430,14 @@ pub fn study(inputs: &GridInputs, report: Option<&Path>, write: Option<&Path>) -
     }
 
     let (step, entries) = if settled {
-        let found = step_check(&setup, &grid, corner, &cells, inputs.jobs, &folder.join("step"))?;
+        let found = step_check(
+            &setup,
+            &grid,
+            corner,
+            &cells,
+            inputs.jobs,
+            &folder.join("step"),
+        )?;
         Some(found)
     } else {
         None
@@ -401,6 +447,9 @@ pub fn study(inputs: &GridInputs, report: Option<&Path>, write: Option<&Path>) -
 
     let text = study_report(inputs, &history, settled, step.as_ref(), entries, &tally);
     let own = inputs.build.join("liberty_grid/report.md");
+    if let Some(last) = history.last() {
+        write_result(&inputs.build.join(CENTRES_FILE), &centres_csv(last))?;
+    }
     write_result(&own, &text)?;
     if let Some(path) = report {
         write_result(path, &text)?;
@@ -465,7 +514,7 @@ fn study_report(
     text.push_str(&run_line("study liberty-grid", &inputs.command));
     writeln!(
         text,
-        "\nEach round simulated, at typ, every pin and side state of the eight library cells on its grid, at the centre of every grid cell and at the midpoint of every edge, and compared the bilinear value of the four corners with the simulated centre for cell_rise, cell_fall, rise_transition and fall_transition, and for the slowest-state tables of pins with several states. A centre misses where the error exceeds 2.5% and 1 ps, half of the arcs bound. A missed grid cell gets the midpoint of the axis whose edges bend most, or of both. The run reused {} runs and ran {}.\n",
+        "\nEach round simulated, at typ, every pin and side state of the eight library cells on its grid, at the centre of every grid cell and at the midpoint of every edge, and compared the bilinear value of the four corners with the simulated centre for cell_rise, cell_fall, rise_transition and fall_transition, and for the slowest-state tables of pins with several states. A centre misses where the error exceeds 2.5% and 1 ps, half of the arcs bound. A missed grid cell gets the midpoint of each axis whose edge midpoints miss half the bound by themselves, or else of the axis whose edges bend more. The run reused {} runs and ran {}.\n",
         tally.reused, tally.ran
     )
     .unwrap();
@@ -505,10 +554,21 @@ fn study_report(
     if let Some(last) = history.last().filter(|_| settled) {
         text.push_str("| cell | slew index (ns) | load index at typ (pF) |\n|---|---|---|\n");
         for r in last {
-            writeln!(text, "| {} | {} | {} |", r.cell, join(&r.slews), join(&r.loads)).unwrap();
+            writeln!(
+                text,
+                "| {} | {} | {} |",
+                r.cell,
+                join(&r.slews),
+                join(&r.loads)
+            )
+            .unwrap();
         }
     } else {
-        writeln!(text, "The grid did not settle within {MAX_ROUNDS} rounds, so no grid was written.").unwrap();
+        writeln!(
+            text,
+            "The grid did not settle within {MAX_ROUNDS} rounds, so no grid was written."
+        )
+        .unwrap();
     }
 
     text.push_str("\n## Time step\n\n");
@@ -535,6 +595,33 @@ fn study_report(
     text
 }
 
+/// The worst centre of each cell as CSV: cell, group, table, slew (ns), load (pF), simulated
+/// and interpolated (ns), error (% and ps).
+fn centres_csv(rounds: &[CellRound]) -> String {
+    let mut text = String::from(
+        "cell,group,table,slew_ns,load_pf,simulated_ns,interpolated_ns,error_pct,error_ps\n",
+    );
+    for round in rounds {
+        if let Some(w) = &round.worst {
+            writeln!(
+                text,
+                "{},{},{},{},{},{},{},{:.4},{:.4}",
+                w.cell,
+                w.group,
+                w.table,
+                w.slew,
+                w.load,
+                w.simulated,
+                w.interpolated,
+                w.error_pct(),
+                w.error_ps()
+            )
+            .unwrap();
+        }
+    }
+    text
+}
+
 fn intervals(list: &BTreeSet<usize>, index: &[f64]) -> String {
     if list.is_empty() {
         return "none".to_string();
@@ -551,4 +638,21 @@ fn join(values: &[f64]) -> String {
         .map(|v| format!("{v:.5}"))
         .collect::<Vec<_>>()
         .join(", ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn axes_split_by_their_edges() {
+        // each edge past half the bound alone splits its axis
+        assert_eq!(axes_to_split(1.01, 0.2), (true, false));
+        assert_eq!(axes_to_split(0.2, 1.01), (false, true));
+        assert_eq!(axes_to_split(1.5, 1.2), (true, true));
+        // otherwise the axis that bends more, in both orders
+        assert_eq!(axes_to_split(0.99, 0.6), (true, false));
+        assert_eq!(axes_to_split(0.6, 0.99), (false, true));
+        assert_eq!(axes_to_split(0.0, 0.0), (false, true));
+    }
 }

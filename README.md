@@ -2,7 +2,7 @@
 
 Wulex predicts how a long on-chip link on IHP SG13G2 top metal behaves before tape-out. A link is a driver, a resistively terminated line with inserted shunt conductance, and a receiver. Wulex evaluates the closed-form eye model of such a link (eye height, jitter and time opening) from the kit's own wire data, and checks the model against ngspice.
 
-Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. Each link is also written as SPEF and timed in OpenSTA with the kit's Liberty, against the same path in ngspice. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
+Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. Each link is also written as SPEF and timed in OpenSTA with the kit's Liberty, against the same path in ngspice. Wulex characterises the seven driver cells and sg13g2_buf_1 in ngspice and writes NLDM Liberty of them for the three corners, which OpenSTA and Yosys read and `signoff` judges against fresh ngspice runs and the kit's tables. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
 
 ## What you need
 
@@ -11,7 +11,8 @@ Wulex also fits logical effort for seven driver cells of the kit in ngspice and 
 | Rust, installed with rustup | builds the crate and runs the tests |
 | ngspice 45 | runs every simulation |
 | the IHP SG13G2 kit below `$PDK_ROOT` | technology LEF for the line constants, the cell netlists, device models and Liberty |
-| OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench and times the links of the paths bench |
+| OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench, times the links of the paths bench and reads the written libraries in the tests |
+| Yosys | reads the written libraries in `signoff`'s checks |
 | `signoff`, installed on the machine | the project's sign-off command, which runs the benches and judges their figures |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -76,6 +77,15 @@ cargo run --release -- study distributed --report doc/results/distributed_shunt.
 cargo run --release -- study optimum --report doc/results/optimum.md
 ```
 
+`wulex liberty` characterises the library cells at one corner or at all three and writes wulex_CORNER.lib into the folder that `--out` names. The libraries in lib/ are written by the second command below, and CI runs the first, because `signoff` compares the rebuilt typ library with the committed one. The grid study decides the index grid in tests/cases/liberty_grid.toml, and the report command gathers the timing groups, the grid study's worst centre and the kit medians of a `signoff` run over the committed libraries. doc/liberty.md describes the library.
+
+```
+cargo run --release -- liberty --corner typ --out build/liberty
+cargo run --release -- liberty --corner all --out lib
+cargo run --release -- study liberty-grid --report doc/results/liberty_grid.md
+cargo run --release -- study liberty-report --report doc/results/liberty.md
+```
+
 `wulex optimum` searches the eye area over a grid of G' and R_t for one link and can draw it as an SVG contour map with `--svg FILE`.
 
 The full sign-off runs every bench that is built, the planted faults and the spec rows.
@@ -92,6 +102,7 @@ signoff run signoff/wulex.toml
 |---|---|
 | src/ | the crate and the `wulex` program |
 | decks/ | SPICE deck templates |
+| lib/ | the committed Liberty of the library cells at typ, slow and fast, written by `wulex liberty` |
 | sta/ | Tcl scripts for OpenSTA |
 | signoff/ | the sign-off configuration `wulex.toml`, the locked limits `wulex.limits.toml` that it includes, and the list of open items `pending` |
 | tests/cases/ | test inputs that the project writes, such as the eye sweep |
@@ -101,4 +112,4 @@ signoff run signoff/wulex.toml
 
 ## Documents
 
-The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The drivers bench and its models are described in doc/drivers.md, and the timing of links in doc/link_timing.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
+The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The drivers bench and its models are described in doc/drivers.md, the timing of links in doc/link_timing.md, and the driver-cell Liberty in doc/liberty.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.

@@ -1,0 +1,71 @@
+# Driver-cell Liberty
+
+Wulex characterises the seven driver cells and sg13g2_buf_1 in ngspice and writes one NLDM Liberty library for each corner, which OpenSTA and Yosys read. The cells keep the kit's names, because the netlists are the kit's plain SPICE netlists with the corner's device models, the same netlists that `signoff` simulates when it judges the library. The buffer is in the library because Yosys's ABC mapping stops without a buffer gate.
+
+You write the library of one corner, or of all three, with:
+
+```
+cargo run --release -- liberty --corner typ --out build/liberty
+cargo run --release -- liberty --corner all --out lib
+```
+
+The first command writes build/liberty/wulex_typ.lib, and the second writes the committed lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.lib. Each library begins with a comment that names its generator and the command that wrote it. Transistor-level runs are kept in build/runs/reuse and reused while the deck, the models and ngspice are unchanged, and `--fresh` simulates every run again. A run that fails, or a measurement that is missing or garbled, stops the command, and it writes no library for that corner.
+
+| corner | process | vdd | temp | library |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 25 C | wulex_typ |
+| slow | ss | 1.08 V | 125 C | wulex_slow |
+| fast | ff | 1.32 V | -40 C | wulex_fast |
+
+## What the library holds
+
+The library takes the kit's thresholds, delay at 50% and transition from 20% to 80%, so that every comparison with the kit's tables is like for like. The units are ns, pF, V, uA and nW, and internal energy is in pJ (pF times V squared).
+
+| item | how it is measured |
+|---|---|
+| cell_rise, cell_fall | 50% of the input ramp to 50% of the output |
+| rise_transition, fall_transition | 20% to 80% of the output |
+| internal_power | energy drawn from VDD over the edge's window, less the leakage of the state that the edge ends in over the same window, less C_L VDD^2 when the output rises |
+| rise_capacitance, fall_capacitance | charge drawn through the input over each edge divided by VDD, with the output loaded by a fanout of 4 |
+| leakage_power | power that VDD and the input sources deliver at `op`, for every input state, and their mean as cell_leakage_power |
+| area | SIZE of the cell in the kit's LEF |
+| max_transition of an input | the largest slew index |
+| max_capacitance of the output | the largest load index |
+
+Each input is driven by a straight ramp from 0 to 100% in t_slew/0.6, the waveform that `signoff` uses by default, so that its 20% to 80% time is the table's input_net_transition. The leakage counts the input sources because the gate leakage of a high input comes from the input's own source and not from VDD.
+
+An arc exists for each input pin in every state of the other inputs in which the pin controls the output, found from the cell's function by the Boolean difference. The eight cells have 23 such pin and side-state combinations.
+
+| pin and its states | timing groups |
+|---|---|
+| one state (inv_1, inv_8, buf_1, nand2_1, nor3_1, the A pins of a21oi_1) | one group with no `when` |
+| several states of one sense (B1 of a21oi_1, A0 and A1 of mux2_1) | one group for each state with `when` and `sdf_cond`, and one with no `when` that holds the slowest state at every point |
+| states of both senses (A and B of xnor2_1, S of mux2_1) | one group for each state with its own sense, `when` and `sdf_cond`, and a `non_unate` group with no `when` that holds the slowest of each edge |
+
+The slowest group takes each table from whichever state is slower at each point, for delay and transition separately, because `signoff` judges a group by the slowest state that its `when` allows. Each timing group has an internal_power group with the same condition, and the group with no `when` holds the mean energy of the states.
+
+## Index grid
+
+The index grid is input_net_transition by total_output_net_capacitance and is committed in tests/cases/liberty_grid.toml, which `wulex study liberty-grid` writes. It started from the kit's 7 by 7 index of an X1 cell (0.0186 to 2.5074 ns, 0.001 to 0.3 pF). Each cell's load index is its X1 load index scaled by k of sg13g2_inv_1 over the cell's own k from the drivers fit of the corner, and never below the X1 index. sg13g2_inv_8 therefore reaches about 2.39 pF and can drive the 4 mm and 8 mm links of the timing set. Scaled without that floor, the weaker X1 cells would end below the kit's 0.3 pF, and nand2_1 on 3 mm, a21oi_1 on 2 mm and xnor2_1 on 2 mm would exceed their max_capacitance. sg13g2_buf_1 has no drivers fit and keeps the X1 index. The k values in the grid file come from the drivers runs that its comment names.
+
+`signoff` checks each table at a grid point and between points to 5% or 2 ps. A delay bends sharply at small load and large slew, and on the kit's 7 by 7 grid the bilinear value at the centre of the 1 to 23.4 fF interval reads 12% to 15% low for several cells. The grid study therefore simulates, at typ, every pin and side state at the centre of every grid cell and at the midpoint of every edge, and compares the bilinear value of the four corners with the simulated centre, for the four timing tables and for the slowest-state tables. Where the error exceeds 2.5% and 1 ps, half the bound, it adds the midpoint of the axis whose edges bend most, or of both, and runs again. Once every centre is within half the bound, it runs every session again with twice as many time steps and requires every table entry to move less than 1% or 0.1 ps. doc/results/liberty_grid.md names the run and lists each round.
+
+```
+cargo run --release -- study liberty-grid --report doc/results/liberty_grid.md
+```
+
+## Runs
+
+Each pin and side state at a corner is one ngspice session (decks/arc.sp) that loops over the grid with `alterparam` and one `reset` for each point, with both input edges in one transient. The window of each edge is twice the ramp plus ten times k (C_L + 5 fF) plus 100 ps, from the cell's k at the corner, and the largest step is 1/500 of the window. The output must lie within 1% of its rail before each edge and at the end of each window, or the run fails with its folder. decks/leakage.sp runs `op` at every input state, and each input's capacitance comes from decks/input_cap.sp with four copies of the cell as its load, in the input's first side state.
+
+## How it is checked
+
+`signoff run` judges the three committed libraries on every landing. OpenSTA and Yosys must read each with no warning, the pins, area, conditions and senses must agree with the kit's views, and each cell's outputs must follow its function in ngspice. Each delay and slew table is simulated again at one grid point and one point between grid points, each within 5% or 2 ps. Pin capacitance, three leakage states and the energy of each pin are compared within a factor of 1.35. The median error of the delays and slews against the kit's tables of the corner must be at most 25%. .ci/run rebuilds the typ library with `wulex liberty --corner typ` before `signoff run`, and `signoff` compares the rebuild with lib/wulex_typ.lib within 1% or 0.5 ps.
+
+Because `signoff` compares energy, leakage and capacitance only within a factor of 1.35, Wulex checks each of them against a second measurement within 5% at one point at typ. The internal energy of nand2_1's A pin is compared with the integral of the supply's power over a longer window (tests/liberty_arcs.rs), the leakage of nand2_1 at A = 1, B = 0 with the mean power of a 100 ns transient, and the capacitance of xnor2_1's A pin with the charge into a fixed 20 fF load (tests/cell_power.rs).
+
+A cell, arc or corner that misses a check of `signoff` is left out of the written library and stands in signoff/pending by the key that `signoff` gives, `wulex:liberty:CELL/CORNER/present` for a cell and `wulex:liberty:CORNER/present` for a corner, with its measured error. `wulex liberty` reads the pending list and leaves out exactly the listed parts. doc/results/liberty.md gives, for each cell and corner, the timing groups written, the kit median and the grid study's worst centre, and names the runs.
+
+## What the library does not cover
+
+The library holds combinational cells only, with no flip-flop or latch, so it has no setup, hold or clock arcs. It is characterised on the kit's plain netlists, without layout parasitics, as the kit's own tables are. The wire data of the kit is typical only, so the links that are timed with the library use the same wire at every corner. The library has no noise, CCS or receiver models, and its internal power is per event at the table's points only.
