@@ -3,7 +3,7 @@
 use std::fmt::Write;
 use std::path::Path;
 
-use super::{check_supply, printed, template};
+use super::{check_settled, check_supply, printed, template};
 use crate::drivers::DriverCell;
 use crate::error::Failure;
 use crate::spice::{render, DeckSetup, RunOutput, RunSpec};
@@ -15,9 +15,6 @@ pub const DIVISIONS: usize = 500;
 
 /// Start of the first input edge.
 const FIRST_EDGE: f64 = 20e-12;
-
-/// Settled output: within 1% of the supply of its rail.
-const SETTLED_SHARE: f64 = 0.01;
 
 /// The input ramp runs from 0 to 100% in t_slew/0.6, so its 20% to 80% time is t_slew.
 pub const RAMP_PER_SLEW: f64 = 1.0 / 0.6;
@@ -267,19 +264,6 @@ pub fn arc_spec(
     })
 }
 
-/// Fails unless `value` lies within 1% of the supply of the given rail.
-fn settled(output: &RunOutput, name: &str, high: bool, vdd: f64) -> Result<(), Failure> {
-    let value = printed(output, name)?;
-    let target = if high { vdd } else { 0.0 };
-    if (value - target).abs() > SETTLED_SHARE * vdd {
-        return Err(Failure::Run(format!(
-            "{name} = {value} V in {} has not settled to {target} V",
-            output.log.display()
-        )));
-    }
-    Ok(())
-}
-
 fn positive_figure(output: &RunOutput, name: &str) -> Result<f64, Failure> {
     let value = printed(output, name)?;
     if value > 0.0 {
@@ -308,9 +292,9 @@ pub fn arc_figures(
 
         // the output starts at the rail of a low input and flips at each edge
         let rises_first = session.positive;
-        settled(output, &start, !rises_first, vdd)?;
-        settled(output, &end_a, rises_first, vdd)?;
-        settled(output, &end_b, !rises_first, vdd)?;
+        check_settled(output, &start, !rises_first, vdd)?;
+        check_settled(output, &end_a, rises_first, vdd)?;
+        check_settled(output, &end_b, !rises_first, vdd)?;
 
         // energy drawn from VDD over each window; the source's current is negative as it delivers
         let last = times.stop - 2.0 * times.step;
@@ -342,4 +326,135 @@ pub fn arc_figures(
         });
     }
     Ok(figures)
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::PathBuf;
+
+    use super::super::output;
+    use super::*;
+    use crate::drivers::{cell, Kit};
+
+    fn setup() -> DeckSetup {
+        DeckSetup {
+            header: PathBuf::from("/kit/header.spice"),
+            cells: PathBuf::from("/kit/cells.spice"),
+            vdd: 1.2,
+            kit: Kit::new("ihp-sg13g2", Some("/pdk")).unwrap(),
+        }
+    }
+
+    fn nand_session() -> ArcSession {
+        ArcSession {
+            cell: cell("sg13g2_nand2_1").unwrap(),
+            pin: "A",
+            levels: vec![("B", true)],
+            positive: false,
+            points: vec![(0.1e-9, 10e-15)],
+            k: 5933.0,
+        }
+    }
+
+    // One point of nand2_1's A: the output starts high, falls on the rising input and rises again.
+    fn values() -> Vec<(&'static str, f64)> {
+        vec![
+            ("supply", 1.2),
+            ("delay_a_0", 40e-12),
+            ("delay_b_0", 55e-12),
+            ("slew_a_0", 30e-12),
+            ("slew_b_0", 45e-12),
+            ("charge_a_0", -1e-16),
+            ("charge_b_0", -2e-14),
+            ("start_0", 1.2),
+            ("end_a_0", 0.0),
+            ("end_b_0", 1.2),
+        ]
+    }
+
+    fn figures(values: &[(&str, f64)]) -> Result<Vec<ArcPoint>, Failure> {
+        arc_figures(&output(values), &nand_session(), 1.2, DIVISIONS)
+    }
+
+    #[test]
+    fn deck_sets_each_point_and_reads_both_edges() {
+        let spec = arc_spec(Path::new("run"), &setup(), &nand_session(), DIVISIONS).unwrap();
+        assert!(spec.deck.contains("Xdut out in vdd vdd 0 sg13g2_nand2_1\n"));
+        assert!(spec.deck.contains("alterparam cload=1e-14\n"));
+        assert!(
+            spec.deck.contains("targ v(out) val=6e-1 fall=1"),
+            "{}",
+            spec.deck
+        );
+        assert_eq!(spec.deck.matches("\nreset\n").count(), 1);
+        assert_eq!(spec.required.len(), 1 + 9);
+        assert!(!spec.deck.contains("$["));
+    }
+
+    #[test]
+    fn output_edges_follow_the_sense() {
+        let point = figures(&values()).unwrap()[0];
+        assert_eq!(point.fall.delay, 40e-12);
+        assert_eq!(point.rise.delay, 55e-12);
+        assert_eq!(point.rise.transition, 45e-12);
+        // the rising output's window holds C_L VDD^2 of stored energy
+        assert!((point.rise.stored - 10e-15 * 1.44).abs() < 1e-27);
+        assert_eq!(point.fall.stored, 0.0);
+        assert!((point.rise.drawn - 1.2 * 2e-14).abs() < 1e-27);
+        let energy = point.rise.energy(1e-10);
+        let expected = 1.2 * 2e-14 - 1e-10 * point.rise.window - 10e-15 * 1.44;
+        assert!((energy - expected).abs() < 1e-27, "{energy:e}");
+    }
+
+    #[test]
+    fn output_just_past_one_percent_of_its_rail_fails() {
+        for (name, value) in [
+            ("start_0", 1.1885),
+            ("end_a_0", 0.0115),
+            ("end_b_0", 1.1885),
+        ] {
+            let mut case = values();
+            case.iter_mut().find(|(n, _)| *n == name).unwrap().1 = value;
+            assert!(figures(&case).is_ok(), "{name} = {value}");
+        }
+        for (name, value) in [
+            ("start_0", 1.1875),
+            ("end_a_0", 0.0125),
+            ("end_b_0", 1.1875),
+        ] {
+            let mut case = values();
+            case.iter_mut().find(|(n, _)| *n == name).unwrap().1 = value;
+            assert!(figures(&case).is_err(), "{name} = {value}");
+        }
+    }
+
+    #[test]
+    fn missing_or_bad_figures_fail() {
+        for missing in ["supply", "delay_b_0", "slew_a_0", "charge_b_0", "end_b_0"] {
+            let case: Vec<_> = values()
+                .into_iter()
+                .filter(|(n, _)| *n != missing)
+                .collect();
+            assert!(figures(&case).is_err(), "{missing}");
+        }
+        let mut negative = values();
+        negative[3].1 = -30e-12;
+        assert!(figures(&negative).is_err());
+    }
+
+    #[test]
+    fn bad_sessions_fail() {
+        let mut no_side = nand_session();
+        no_side.levels.clear();
+        assert!(arc_spec(Path::new("run"), &setup(), &no_side, DIVISIONS).is_err());
+        let mut no_point = nand_session();
+        no_point.points.clear();
+        assert!(arc_spec(Path::new("run"), &setup(), &no_point, DIVISIONS).is_err());
+        let mut zero_load = nand_session();
+        zero_load.points[0].1 = 0.0;
+        assert!(arc_spec(Path::new("run"), &setup(), &zero_load, DIVISIONS).is_err());
+        let mut zero_k = nand_session();
+        zero_k.k = 0.0;
+        assert!(arc_spec(Path::new("run"), &setup(), &zero_k, DIVISIONS).is_err());
+    }
 }
