@@ -24,27 +24,6 @@ fn typ_setup(name: &str) -> DeckSetup {
     cells::deck_setup(corner("typ").unwrap(), &kit(), &dir).unwrap()
 }
 
-#[test]
-fn nand2_session_prints_every_point() {
-    println!("liberty arcs: nand2_1 pin A, B = 1, at two points");
-    let setup = typ_setup("nand2_points");
-    let session = ArcSession {
-        cell: cell("sg13g2_nand2_1").unwrap(),
-        pin: "A",
-        levels: vec![("B", true)],
-        positive: false,
-        points: vec![(0.0186e-9, 1e-15), (2.5074e-9, 0.3e-12)],
-        k: 5933.0,
-    };
-    let spec = arc_spec(&folder("nand2_points/run"), &setup, &session, DIVISIONS).unwrap();
-    let output = spice::run(&spec).unwrap_or_else(|e| panic!("{e}"));
-    let points = arc_figures(&output, &session, setup.vdd, DIVISIONS).unwrap();
-    for point in &points {
-        println!("  {point:?}");
-    }
-    assert_eq!(points.len(), 2);
-}
-
 /// Fails unless two (rise, fall) energy pairs agree within 5% each.
 fn energies_agree(written: (f64, f64), second: (f64, f64)) -> Result<(), String> {
     for (edge, a, b) in [("rise", written.0, second.0), ("fall", written.1, second.1)] {

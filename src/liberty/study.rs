@@ -19,7 +19,7 @@ use crate::spice::{self, DeckSetup};
 pub const CENTRES_FILE: &str = "liberty_grid/centres.csv";
 
 /// Rounds of simulation and refinement before the study gives up, a count.
-pub const MAX_ROUNDS: usize = 5;
+pub const MAX_ROUNDS: usize = 8;
 
 /// A step change moves no table value by more than this share, or by this much (ns).
 pub const STEP_MOVE_SHARE: f64 = 0.01;
