@@ -14,6 +14,9 @@ Vin in 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
 $[dut]
 Cload out 0 {cload}
 
+* Step control on the load's charge, because the devices give no truncation error
+.options chgtol=$[chgtol] trtol=$[trtol]
+
 .control
 set num_threads=1
 set numdgt=12

@@ -2,7 +2,7 @@
 
 use std::path::PathBuf;
 
-use wulex::cells::arc::{arc_figures, arc_spec, ArcSession, DIVISIONS};
+use wulex::cells::arc::{arc_figures, arc_spec, ArcSession, STEPS};
 use wulex::cells::{self};
 use wulex::drivers::{cell, corner, Kit};
 use wulex::spice::{self, DeckSetup};
@@ -28,7 +28,8 @@ fn typ_setup(name: &str) -> DeckSetup {
 fn energies_agree(written: (f64, f64), second: (f64, f64)) -> Result<(), String> {
     for (edge, a, b) in [("rise", written.0, second.0), ("fall", written.1, second.1)] {
         let error = (a - b).abs() / b.abs();
-        if !(error <= 0.05) {
+        // a NaN error fails too
+        if error.is_nan() || error > 0.05 {
             return Err(format!(
                 "{edge} energy {a:e} J against {b:e} J by the supply power ({:.1}%)",
                 100.0 * error
@@ -123,9 +124,9 @@ fn energy_against_the_supply_power() {
         points: vec![(slew, load)],
         k: 5933.0,
     };
-    let spec = arc_spec(&folder("energy/session"), &setup, &session, DIVISIONS).unwrap();
+    let spec = arc_spec(&folder("energy/session"), &setup, &session, STEPS).unwrap();
     let output = spice::run(&spec).unwrap_or_else(|e| panic!("{e}"));
-    let point = arc_figures(&output, &session, setup.vdd, DIVISIONS).unwrap()[0];
+    let point = arc_figures(&output, &session, setup.vdd, STEPS).unwrap()[0];
     let (high, low) = leakage_by_op(&setup, "energy/leakage");
     println!("  leakage {high:e} W with the output high, {low:e} W low");
     let written = (point.rise.energy(high), point.fall.energy(low));

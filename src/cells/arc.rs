@@ -10,8 +10,38 @@ use crate::spice::{render, DeckSetup, RunOutput, RunSpec};
 
 const ARC_TEMPLATE: &str = include_str!("../../decks/arc.sp");
 
-/// Time points of the largest step in each edge's window.
-pub const DIVISIONS: usize = 500;
+/// Time step control of an arc session: the largest step as a share of each edge's window, and
+/// ngspice's truncation-error tolerance.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Steps {
+    /// Largest steps in each edge's window
+    pub divisions: usize,
+    pub trtol: f64,
+}
+
+impl Steps {
+    /// Both halved, for the step check of the grid study.
+    pub fn finer(&self) -> Steps {
+        Steps {
+            divisions: 2 * self.divisions,
+            trtol: self.trtol / 2.0,
+        }
+    }
+}
+
+/// Steps of the library runs.
+///
+/// The kit's PSP devices give ngspice no truncation error, so without more the step stays at
+/// its largest through a fast output edge, and a 25 ps edge of mux2_1 inside a 9 ns window read
+/// 20% slow. A charge tolerance of 1e-18 C lets the load capacitor's truncation error shorten
+/// the step on the edge, which reads that edge within 0.5% of a run at 1/16 of the step.
+pub const STEPS: Steps = Steps {
+    divisions: 500,
+    trtol: 0.2,
+};
+
+/// Charge tolerance of the arc sessions (C).
+const CHGTOL: f64 = 1e-18;
 
 /// Start of the first input edge.
 const FIRST_EDGE: f64 = 20e-12;
@@ -76,7 +106,7 @@ struct PointTimes {
 }
 
 impl PointTimes {
-    fn new(slew: f64, load: f64, k: f64, divisions: usize) -> PointTimes {
+    fn new(slew: f64, load: f64, k: f64, steps: Steps) -> PointTimes {
         // Window: the ramp twice, then ten RC-like time constants of the load and the cell's own
         // output, long enough to settle to 1% (the run checks that it did).
         let ramp = slew * RAMP_PER_SLEW;
@@ -88,7 +118,7 @@ impl PointTimes {
             first,
             second,
             stop: second + window,
-            step: window / divisions as f64,
+            step: window / steps.divisions as f64,
         }
     }
 }
@@ -152,12 +182,12 @@ fn names(index: usize) -> [String; 9] {
     .map(|name| format!("{name}_{index}"))
 }
 
-/// The session of one pin and state, run `divisions` steps per window.
+/// The session of one pin and state, run with `steps`.
 pub fn arc_spec(
     dir: &Path,
     setup: &DeckSetup,
     session: &ArcSession,
-    divisions: usize,
+    steps: Steps,
 ) -> Result<RunSpec, Failure> {
     session.check()?;
     if let Some(port) =
@@ -192,7 +222,7 @@ pub fn arc_spec(
     let mut points = String::new();
     let mut required = vec!["supply".to_string()];
     for (index, &(slew, load)) in session.points.iter().enumerate() {
-        let times = PointTimes::new(slew, load, session.k, divisions);
+        let times = PointTimes::new(slew, load, session.k, steps);
         let [delay_a, delay_b, slew_a, slew_b, charge_a, charge_b, start, end_a, end_b] =
             names(index);
         // read the settled state two steps before the next edge, which the ramp's start disturbs
@@ -228,12 +258,7 @@ pub fn arc_spec(
         required.extend(names(index));
     }
 
-    let first = PointTimes::new(
-        session.points[0].0,
-        session.points[0].1,
-        session.k,
-        divisions,
-    );
+    let first = PointTimes::new(session.points[0].0, session.points[0].1, session.k, steps);
     let state = match session.levels.is_empty() {
         true => String::new(),
         false => format!(", {}", session.state()),
@@ -248,6 +273,8 @@ pub fn arc_spec(
         ("cload", format!("{:e}", session.points[0].1)),
         ("t1", format!("{:e}", first.first)),
         ("t2", format!("{:e}", first.second)),
+        ("chgtol", format!("{CHGTOL:e}")),
+        ("trtol", format!("{}", steps.trtol)),
         (
             "dut",
             session.cell.instance_on("dut", |port| session.net(port), 1),
@@ -281,12 +308,12 @@ pub fn arc_figures(
     output: &RunOutput,
     session: &ArcSession,
     vdd: f64,
-    divisions: usize,
+    steps: Steps,
 ) -> Result<Vec<ArcPoint>, Failure> {
     check_supply(output, vdd)?;
     let mut figures = Vec::with_capacity(session.points.len());
     for (index, &(slew, load)) in session.points.iter().enumerate() {
-        let times = PointTimes::new(slew, load, session.k, divisions);
+        let times = PointTimes::new(slew, load, session.k, steps);
         let [delay_a, delay_b, slew_a, slew_b, charge_a, charge_b, start, end_a, end_b] =
             names(index);
 
@@ -373,12 +400,12 @@ mod tests {
     }
 
     fn figures(values: &[(&str, f64)]) -> Result<Vec<ArcPoint>, Failure> {
-        arc_figures(&output(values), &nand_session(), 1.2, DIVISIONS)
+        arc_figures(&output(values), &nand_session(), 1.2, STEPS)
     }
 
     #[test]
     fn deck_sets_each_point_and_reads_both_edges() {
-        let spec = arc_spec(Path::new("run"), &setup(), &nand_session(), DIVISIONS).unwrap();
+        let spec = arc_spec(Path::new("run"), &setup(), &nand_session(), STEPS).unwrap();
         assert!(spec.deck.contains("Xdut out in vdd vdd 0 sg13g2_nand2_1\n"));
         assert!(spec.deck.contains("alterparam cload=1e-14\n"));
         assert!(
@@ -446,15 +473,15 @@ mod tests {
     fn bad_sessions_fail() {
         let mut no_side = nand_session();
         no_side.levels.clear();
-        assert!(arc_spec(Path::new("run"), &setup(), &no_side, DIVISIONS).is_err());
+        assert!(arc_spec(Path::new("run"), &setup(), &no_side, STEPS).is_err());
         let mut no_point = nand_session();
         no_point.points.clear();
-        assert!(arc_spec(Path::new("run"), &setup(), &no_point, DIVISIONS).is_err());
+        assert!(arc_spec(Path::new("run"), &setup(), &no_point, STEPS).is_err());
         let mut zero_load = nand_session();
         zero_load.points[0].1 = 0.0;
-        assert!(arc_spec(Path::new("run"), &setup(), &zero_load, DIVISIONS).is_err());
+        assert!(arc_spec(Path::new("run"), &setup(), &zero_load, STEPS).is_err());
         let mut zero_k = nand_session();
         zero_k.k = 0.0;
-        assert!(arc_spec(Path::new("run"), &setup(), &zero_k, DIVISIONS).is_err());
+        assert!(arc_spec(Path::new("run"), &setup(), &zero_k, STEPS).is_err());
     }
 }

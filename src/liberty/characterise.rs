@@ -6,7 +6,7 @@ use super::grid::Grid;
 use super::{
     CellModel, Condition, InputPin, Leakage, OutputPin, PowerGroup, Sense, Table, TimingGroup,
 };
-use crate::cells::arc::{arc_figures, arc_spec, ArcPoint, ArcSession};
+use crate::cells::arc::{arc_figures, arc_spec, ArcPoint, ArcSession, Steps};
 use crate::cells::leakage::{leakage_figures, leakage_spec, StateLeakage};
 use crate::cells::logic::{input_states, side_states, SideState};
 use crate::cells::pin_cap::{pin_cap_spec, pin_capacitance};
@@ -108,7 +108,7 @@ pub fn simulate(
     cells: &[&'static DriverCell],
     grid: &Grid,
     corner: &Corner,
-    divisions: usize,
+    steps: Steps,
     jobs: usize,
     folder: &Path,
 ) -> Result<Vec<CellRuns>, Failure> {
@@ -123,12 +123,7 @@ pub fn simulate(
         let plans = state_plans(cell)?;
         for (state_index, plan) in plans.iter().enumerate() {
             let arc = session(plan, grid_points(&slews, &loads), k);
-            specs.push(arc_spec(
-                &folder.join(plan.folder()),
-                setup,
-                &arc,
-                divisions,
-            )?);
+            specs.push(arc_spec(&folder.join(plan.folder()), setup, &arc, steps)?);
             list.push(Job::Arc(index, state_index));
             sessions.push(arc);
         }
@@ -181,7 +176,7 @@ pub fn simulate(
         match job {
             Job::Arc(index, state) => {
                 let arc = arcs.next().expect("one session for each arc job");
-                runs[*index].arcs[*state].1 = arc_figures(output, arc, setup.vdd, divisions)?;
+                runs[*index].arcs[*state].1 = arc_figures(output, arc, setup.vdd, steps)?;
             }
             Job::Cap(index, pin, positive) => {
                 let (rise, fall) = pin_capacitance(output, setup.vdd, !positive)?;

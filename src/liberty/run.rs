@@ -7,7 +7,7 @@ use super::characterise::{cell_model, simulate};
 use super::grid::Grid;
 use super::writer::write_library;
 use super::{Conditions, Library};
-use crate::cells::arc::DIVISIONS;
+use crate::cells::arc::STEPS;
 use crate::cells::deck_setup;
 use crate::drivers::{self, library_cells, Corner, DriverCell, Kit};
 use crate::error::Failure;
@@ -121,15 +121,7 @@ pub fn liberty(inputs: &GridInputs, corner: &str, out: &Path) -> Result<(), Fail
             .map_err(|e| Failure::Run(format!("can't create {}: {e}", folder.display())))?;
         let setup = deck_setup(corner, &inputs.kit, &folder)?;
         let before = spice::tally();
-        let runs = simulate(
-            &setup,
-            &cells,
-            &grid,
-            corner,
-            DIVISIONS,
-            inputs.jobs,
-            &folder,
-        )?;
+        let runs = simulate(&setup, &cells, &grid, corner, STEPS, inputs.jobs, &folder)?;
         let tally = spice::tally().since(before);
 
         let mut models = Vec::new();

@@ -8,7 +8,7 @@ use super::characterise::{figure_table, grid_points, session, state_plans, windo
 use super::grid::{centres, half_bound_miss, refine, Grid};
 use super::run::GridInputs;
 use super::Table;
-use crate::cells::arc::{arc_figures, arc_spec, ArcPoint, DIVISIONS};
+use crate::cells::arc::{arc_figures, arc_spec, ArcPoint, STEPS};
 use crate::cells::{deck_setup, run_specs};
 use crate::drivers::{self, library_cells, Corner, DriverCell};
 use crate::error::Failure;
@@ -72,6 +72,10 @@ impl RoundPoints {
         self.slews.len() * self.loads.len()
     }
 }
+
+/// A state, or the slowest of a pin's states: its name, the timing tables of each state and
+/// every point of each state's session.
+type Group<'a> = (String, Vec<[Table; 4]>, Vec<&'a [ArcPoint]>);
 
 /// Worst centre error of one grid cell over the tables of a pin.
 #[derive(Debug, Clone, PartialEq)]
@@ -150,7 +154,7 @@ fn judge_cell(
     let slew_edge_len = slew_mids.len() * loads.len();
 
     // states of each pin with their figures at the centres and edges
-    let mut groups: Vec<(String, Vec<[Table; 4]>, Vec<&[ArcPoint]>)> = Vec::new();
+    let mut groups: Vec<Group> = Vec::new();
     for pin in cell.inputs() {
         let mut tables = Vec::new();
         let mut points = Vec::new();
@@ -175,8 +179,8 @@ fn judge_cell(
     let mut misses = 0;
     let mut slew_intervals = BTreeSet::new();
     let mut load_intervals = BTreeSet::new();
-    for i in 0..slew_mids.len() {
-        for j in 0..load_mids.len() {
+    for (i, &slew_mid) in slew_mids.iter().enumerate() {
+        for (j, &load_mid) in load_mids.iter().enumerate() {
             let mut missed = false;
             let (mut slew_bend, mut load_bend) = (0.0f64, 0.0f64);
             for (name, tables, points) in &groups {
@@ -193,13 +197,13 @@ fn judge_cell(
                         table = table.slowest(&other[f])?;
                     }
                     let simulated = at(grid_len + i * load_mids.len() + j);
-                    let interpolated = table.bilinear(slew_mids[i], load_mids[j])?;
+                    let interpolated = table.bilinear(slew_mid, load_mid)?;
                     let miss = CentreMiss {
                         cell: cell.name,
                         group: name.clone(),
                         table: table_name,
-                        slew: slew_mids[i],
-                        load: load_mids[j],
+                        slew: slew_mid,
+                        load: load_mid,
                         simulated,
                         interpolated,
                     };
@@ -270,12 +274,7 @@ fn run_round(
         let k = window_k(grid, cell, corner)?;
         for plan in &plans {
             let arc = session(plan, round.all(), k);
-            specs.push(arc_spec(
-                &folder.join(plan.folder()),
-                setup,
-                &arc,
-                DIVISIONS,
-            )?);
+            specs.push(arc_spec(&folder.join(plan.folder()), setup, &arc, STEPS)?);
             sessions.push(arc);
         }
         layout.push((cell, plans, round));
@@ -283,7 +282,7 @@ fn run_round(
     let outputs = run_specs(specs, jobs)?;
     let mut measured = Vec::new();
     for (output, arc) in outputs.iter().zip(&sessions) {
-        measured.push(arc_figures(output, arc, setup.vdd, DIVISIONS)?);
+        measured.push(arc_figures(output, arc, setup.vdd, STEPS)?);
     }
 
     let mut rounds = Vec::new();
@@ -319,7 +318,8 @@ impl StepMove {
     }
 }
 
-/// Runs every session on the grid at `DIVISIONS` and twice as many steps, and gives the entry
+/// Runs every session on the grid at `STEPS` and at half its largest step and tolerance, and
+/// gives the entry
 /// that moved most against its allowance.
 fn step_check(
     setup: &DeckSetup,
@@ -337,10 +337,10 @@ fn step_check(
         let k = window_k(grid, cell, corner)?;
         for plan in state_plans(cell)? {
             let arc = session(&plan, grid_points(&slews, &loads), k);
-            for divisions in [DIVISIONS, 2 * DIVISIONS] {
-                let name = format!("{}_d{divisions}", plan.folder());
-                specs.push(arc_spec(&folder.join(name), setup, &arc, divisions)?);
-                sessions.push((plan.clone(), arc.clone(), divisions));
+            for (name, steps) in [("coarse", STEPS), ("fine", STEPS.finer())] {
+                let name = format!("{}_{name}", plan.folder());
+                specs.push(arc_spec(&folder.join(name), setup, &arc, steps)?);
+                sessions.push((plan.clone(), arc.clone(), steps));
             }
         }
     }
@@ -575,9 +575,11 @@ fn study_report(
     match step {
         Some(m) => writeln!(
             text,
-            "Every session of the settled grid was run again with twice as many steps per window ({} against {}), over {entries} table entries. The entry that moved most against 1% or 0.1 ps is {} {} {} at {} ns, {} pF: {:.5} ns against {:.5} ns at half the step ({:.3}%), so the step of {} per window {}.",
-            2 * DIVISIONS,
-            DIVISIONS,
+            "Every session of the settled grid was run again with half the largest step and half the truncation-error tolerance ({} steps per window and trtol {}, against {} and {}), over {entries} table entries. The entry that moved most against 1% or 0.1 ps is {} {} {} at {} ns, {} pF: {:.5} ns against {:.5} ns at the finer steps ({:.3}%), so the library's steps {}.\n",
+            STEPS.finer().divisions,
+            STEPS.finer().trtol,
+            STEPS.divisions,
+            STEPS.trtol,
             m.cell,
             m.group,
             m.table,
@@ -586,8 +588,7 @@ fn study_report(
             m.coarse,
             m.fine,
             100.0 * m.share(),
-            DIVISIONS,
-            if m.settled() { "stands" } else { "is too coarse" }
+            if m.settled() { "stand" } else { "are too coarse" }
         )
         .unwrap(),
         None => text.push_str("Not run, because the grid did not settle.\n"),
