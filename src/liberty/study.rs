@@ -484,7 +484,8 @@ pub fn study(
         "Each cell's load index is load_x1_pf scaled by k of sg13g2_inv_1 over its own k at the corner, and never below load_x1_pf.".to_string(),
     ];
     grid.comment.push(
-        "The k values come from the starting grid, and its comment, below its title, was:".to_string(),
+        "The k values come from the starting grid, and its comment, below its title, was:"
+            .to_string(),
     );
     grid.comment.extend(
         original

@@ -111,7 +111,7 @@ fn signoff_median(report: &serde_json::Value, corner: &str, path: &Path) -> Resu
         .ok_or_else(|| Failure::Input(format!("{} has no figure {name}", path.display())))
 }
 
-/// The worst centre of each cell from the grid study's CSV: (error %, error ps, where).
+/// The worst centre of each cell from the grid study's CSV: error in % and ps, and where.
 fn centres(text: &str, path: &Path) -> Result<BTreeMap<String, (f64, f64, String)>, Failure> {
     let mut found = BTreeMap::new();
     for (index, line) in text.lines().enumerate().skip(1) {
@@ -120,19 +120,32 @@ fn centres(text: &str, path: &Path) -> Result<BTreeMap<String, (f64, f64, String
         if fields.len() != 9 {
             return Err(garbled());
         }
-        let pct: f64 = fields[7].parse().map_err(|_| garbled())?;
-        let ps: f64 = fields[8].parse().map_err(|_| garbled())?;
+        let number = |at: usize| fields[at].parse::<f64>().map_err(|_| garbled());
+        let (slew, load, pct, ps) = (number(3)?, number(4)?, number(7)?, number(8)?);
         let place = format!(
-            "{} {} at {} ns, {} pF",
-            fields[1], fields[2], fields[3], fields[4]
+            "{} {} at {slew:.4} ns, {:.2} fF",
+            fields[1],
+            fields[2],
+            1e3 * load
         );
         found.insert(fields[0].to_string(), (pct, ps, place));
     }
     Ok(found)
 }
 
+/// SHA-256 of a file as lower-case hex.
+fn file_hash(path: &Path) -> Result<String, Failure> {
+    use sha2::{Digest, Sha256};
+    let bytes = std::fs::read(path)
+        .map_err(|e| Failure::Input(format!("can't read {}: {e}", path.display())))?;
+    Ok(Sha256::digest(&bytes)
+        .iter()
+        .map(|byte| format!("{byte:02x}"))
+        .collect())
+}
+
 /// Writes the Liberty report from the committed libraries in `libraries`, the grid study's
-/// centres and a signoff run's folder.
+/// centres and a signoff run's folder. It fails unless that run judged these very libraries.
 pub fn liberty_report(
     libraries: &Path,
     centres_csv: &Path,
@@ -144,20 +157,38 @@ pub fn liberty_report(
     let report_path = signoff.join("report.json");
     let report: serde_json::Value = serde_json::from_str(&read(&report_path)?)
         .map_err(|e| Failure::Input(format!("{}: {e}", report_path.display())))?;
+    for corner in &CORNERS {
+        let path = libraries.join(library_file(corner));
+        let judged = report["inputs"][path.display().to_string()].as_str();
+        if judged != Some(file_hash(&path)?.as_str()) {
+            return Err(Failure::Input(format!(
+                "the signoff run in {} did not judge {} as it is now",
+                signoff.display(),
+                path.display()
+            )));
+        }
+    }
+    let passed: Vec<&str> = ["logic", "liberty", "arcs", "reference"]
+        .into_iter()
+        .filter(|check| report["checks"][check]["status"].as_str() == Some("pass"))
+        .collect();
 
     let mut text = String::from("# Driver-cell Liberty\n\n");
     text.push_str(&run_line("study liberty-report", command));
     writeln!(
         text,
-        "\nThe libraries in {} were read for their timing groups. The worst centre of each cell is the last round of the grid study at typ ({}), and the kit medians are the median errors of delay and slew against the kit's tables that signoff's reference check wrote in {}, by cell and over each corner.\n",
+        "\nThe libraries in {} were read for their timing groups. The signoff run in {} judged these same files (their SHA-256 are its inputs), and its verdict was {} with these models checks passed: {}. The kit medians are the median errors of delay and slew against the kit's tables that its reference check wrote, by cell and over each corner. The worst centre of each cell is from the last round of the grid study at typ ({}).\n",
         libraries.display(),
+        signoff.display(),
+        report["verdict"].as_str().unwrap_or("not given"),
+        if passed.is_empty() { "none".to_string() } else { passed.join(", ") },
         centres_csv.display(),
-        signoff.display()
     )
     .unwrap();
 
     let mut medians = BTreeMap::new();
-    text.push_str("| corner | signoff's kit median | read from its CSV |\n|---|---|---|\n");
+    let mut groups = BTreeMap::new();
+    text.push_str("| corner | signoff's kit median | median of its CSV |\n|---|---|---|\n");
     for corner in &CORNERS {
         let csv = signoff.join(format!("models/reference.{}.csv", corner.name));
         let (cells, overall) = kit_medians(&read(&csv)?, &csv)?;
@@ -170,31 +201,39 @@ pub fn liberty_report(
         }
         writeln!(text, "| {} | {reported:.2}% | {overall:.2}% |", corner.name).unwrap();
         medians.insert(corner.name, cells);
+        groups.insert(
+            corner.name,
+            timing_groups(&read(&libraries.join(library_file(corner)))?),
+        );
     }
 
-    text.push_str("\n| cell | corner | timing groups written | kit median | worst centre of the grid study (typ) |\n|---|---|---|---|---|\n");
-    for corner in &CORNERS {
-        let path = libraries.join(library_file(corner));
-        let groups = timing_groups(&read(&path)?);
-        for cell in library_cells() {
-            let written = match groups.get(cell.name) {
+    text.push_str("\n| cell | timing groups at typ, slow, fast | kit median at typ, slow, fast | worst centre of the grid study (typ) |\n|---|---|---|---|\n");
+    for cell in library_cells() {
+        let mut written = Vec::new();
+        let mut median = Vec::new();
+        for corner in &CORNERS {
+            written.push(match groups[corner.name].get(cell.name) {
                 Some(count) => count.to_string(),
                 None => "left out".to_string(),
-            };
-            let median = medians[corner.name]
-                .get(cell.name)
-                .map_or("not judged".to_string(), |m| format!("{m:.2}%"));
-            let centre = match worst.get(cell.name) {
-                Some((pct, ps, place)) => format!("{pct:+.2}% ({ps:+.2} ps), {place}"),
-                None => "not in the study".to_string(),
-            };
-            writeln!(
-                text,
-                "| {} | {} | {written} | {median} | {centre} |",
-                cell.name, corner.name
-            )
-            .unwrap();
+            });
+            median.push(
+                medians[corner.name]
+                    .get(cell.name)
+                    .map_or("not judged".to_string(), |m| format!("{m:.2}%")),
+            );
         }
+        let centre = match worst.get(cell.name) {
+            Some((pct, ps, place)) => format!("{pct:+.2}% ({ps:+.2} ps), {place}"),
+            None => "not in the study".to_string(),
+        };
+        writeln!(
+            text,
+            "| {} | {} | {} | {centre} |",
+            cell.name,
+            written.join(", "),
+            median.join(", ")
+        )
+        .unwrap();
     }
     write_result(out, &text)
 }

@@ -48,7 +48,7 @@ The slowest group takes each table from whichever state is slower at each point,
 
 The index grid is input_net_transition by total_output_net_capacitance and is committed in tests/cases/liberty_grid.toml, which `wulex study liberty-grid` writes. It started from the kit's 7 by 7 index of an X1 cell (0.0186 to 2.5074 ns, 0.001 to 0.3 pF). Each cell's load index is its X1 load index scaled by k of sg13g2_inv_1 over the cell's own k from the drivers fit of the corner, and never below the X1 index. sg13g2_inv_8 therefore reaches about 2.39 pF and can drive the 4 mm and 8 mm links of the timing set. Scaled without that floor, the weaker X1 cells would end below the kit's 0.3 pF, and nand2_1 on 3 mm, a21oi_1 on 2 mm and xnor2_1 on 2 mm would exceed their max_capacitance. sg13g2_buf_1 has no drivers fit and keeps the X1 index. The k values in the grid file come from the drivers runs that its comment names.
 
-`signoff` checks each table at a grid point and between points to 5% or 2 ps. A delay bends sharply at small load and large slew, and on the kit's 7 by 7 grid the bilinear value at the centre of the 1 to 23.4 fF interval reads 12% to 15% low for several cells. The grid study therefore simulates, at typ, every pin and side state at the centre of every grid cell and at the midpoint of every edge, and compares the bilinear value of the four corners with the simulated centre, for the four timing tables and for the slowest-state tables. Where the error exceeds 2.5% and 1 ps, half the bound, it adds the midpoint of the axis whose edges bend most, or of both, and runs again. Once every centre is within half the bound, it runs every session again with twice as many time steps and requires every table entry to move less than 1% or 0.1 ps. doc/results/liberty_grid.md names the run and lists each round.
+`signoff` checks each table at a grid point and between points to 5% or 2 ps. A delay bends sharply at small load and large slew, and on the kit's 7 by 7 grid the bilinear value at the centre of the 1 to 23.4 fF interval reads 12% to 15% low for several cells. The grid study therefore simulates, at typ, every pin and side state at the centre of every grid cell and at the midpoint of every edge, and compares the bilinear value of the four corners with the simulated centre, for the four timing tables and for the slowest-state tables. Where the error exceeds 2.5% and 1 ps, half the bound, it adds the midpoint of the axis whose edges bend most, or of both, and runs again. Once every centre is within half the bound, it runs every session again with half the largest step and half the truncation-error tolerance and requires every table entry to move less than 1% or 0.1 ps. In the run that doc/results/liberty_grid.md names, the grid settled after five rounds with 7 to 13 slew values and 10 or 11 load values per cell, most of them added below 23.4 fF and below 1.3 ns, and the largest move at the finer steps was 0.74%.
 
 ```
 cargo run --release -- study liberty-grid --report doc/results/liberty_grid.md
@@ -56,7 +56,7 @@ cargo run --release -- study liberty-grid --report doc/results/liberty_grid.md
 
 ## Runs
 
-Each pin and side state at a corner is one ngspice session (decks/arc.sp) that loops over the grid with `alterparam` and one `reset` for each point, with both input edges in one transient. The window of each edge is twice the ramp plus ten times k (C_L + 5 fF) plus 100 ps, from the cell's k at the corner, and the largest step is 1/500 of the window. The output must lie within 1% of its rail before each edge and at the end of each window, or the run fails with its folder. decks/leakage.sp runs `op` at every input state, and each input's capacitance comes from decks/input_cap.sp with four copies of the cell as its load, in the input's first side state.
+Each pin and side state at a corner is one ngspice session (decks/arc.sp) that loops over the grid with `alterparam` and one `reset` for each point, with both input edges in one transient. The window of each edge is twice the ramp plus ten times k (C_L + 5 fF) plus 100 ps, from the cell's k at the corner, and the largest step is 1/500 of the window. The kit's PSP devices give ngspice no truncation error, so the step would stay at its largest through a fast output edge (a 25 ps edge of mux2_1 read 20% slow inside a 9 ns window). The session therefore sets a charge tolerance of 1e-18 C and a truncation-error tolerance of 0.2, which lets the load capacitor shorten the step on each edge. The output must lie within 1% of its rail before each edge and at the end of each window, or the run fails with its folder. decks/leakage.sp runs `op` at every input state, and each input's capacitance comes from decks/input_cap.sp with four copies of the cell as its load, in the input's first side state.
 
 ## How it is checked
 
