@@ -357,20 +357,9 @@ pub fn arc_figures(
 
 #[cfg(test)]
 mod tests {
-    use std::path::PathBuf;
-
-    use super::super::output;
+    use super::super::{output, setup};
     use super::*;
-    use crate::drivers::{cell, Kit};
-
-    fn setup() -> DeckSetup {
-        DeckSetup {
-            header: PathBuf::from("/kit/header.spice"),
-            cells: PathBuf::from("/kit/cells.spice"),
-            vdd: 1.2,
-            kit: Kit::new("ihp-sg13g2", Some("/pdk")).unwrap(),
-        }
-    }
+    use crate::drivers::cell;
 
     fn nand_session() -> ArcSession {
         ArcSession {

@@ -185,21 +185,10 @@ pub fn leakage_figures(
 
 #[cfg(test)]
 mod tests {
-    use std::path::PathBuf;
-
-    use super::super::output;
+    use super::super::{output, setup};
     use super::*;
-    use crate::drivers::{cell, Kit};
+    use crate::drivers::cell;
     use crate::spice::parse_values;
-
-    fn setup() -> DeckSetup {
-        DeckSetup {
-            header: PathBuf::from("/kit/header.spice"),
-            cells: PathBuf::from("/kit/cells.spice"),
-            vdd: 1.2,
-            kit: Kit::new("ihp-sg13g2", Some("/pdk")).unwrap(),
-        }
-    }
 
     // A nand2_1 session: 48 pW to 108 pW delivered, the output high but in the last state.
     fn nand_values() -> Vec<(String, f64)> {

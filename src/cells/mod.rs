@@ -253,6 +253,16 @@ pub fn simulate_cells(
 }
 
 #[cfg(test)]
+fn setup() -> DeckSetup {
+    DeckSetup {
+        header: PathBuf::from("/kit/header.spice"),
+        cells: PathBuf::from("/kit/cells.spice"),
+        vdd: 1.2,
+        kit: Kit::new("ihp-sg13g2", Some("/pdk")).unwrap(),
+    }
+}
+
+#[cfg(test)]
 fn output(values: &[(&str, f64)]) -> RunOutput {
     RunOutput {
         values: values.iter().map(|(n, v)| (n.to_string(), *v)).collect(),

@@ -13,9 +13,8 @@ pub fn cell_area(lef: &Path, cell: &str) -> Result<f64, Failure> {
     let words: Vec<&str> = text
         .lines()
         .flat_map(|line| {
-            line.split('#')
-                .next()
-                .unwrap_or_default()
+            line.split_once('#')
+                .map_or(line, |(code, _)| code)
                 .split_whitespace()
         })
         .collect();
