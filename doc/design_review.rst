@@ -121,7 +121,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - ``signoff`` compares ``[[rebuilt]]`` views at the start of its run, so a library that a bench writes is missing on a clean clone and stale in a working copy.
      - high
      - .ci/run rebuilds the typ library after the build and before ``signoff run``, and no bench rebuilds it.
-     - .ci/run runs ``wulex liberty --corner typ --out build/liberty`` as its own part after the build, and ``signoff``'s ``rebuilt`` check compares that file with lib/wulex_typ.lib in the clean-clone CI run that the closing note of this landing names.
+     - .ci/run runs ``wulex liberty --corner typ --out build/liberty`` as its own part after the build and before ``signoff run``, so a clean clone has the file when ``signoff`` starts. In ``signoff run signoff/wulex.toml --only logic,liberty,arcs,reference,rebuilt`` on the committed libraries, the ``rebuilt`` check found 0 entries of build/liberty/wulex_typ.lib that differ from lib/wulex_typ.lib.
    * - L3
      - The seven driver cells alone cannot be mapped, because ABC finds no buffer gate, and with a buffer ABC picks only three of them.
      - high
