@@ -32,7 +32,7 @@ Each cell gets only lengths that it can legally drive at typ, slow and fast, by 
 | sg13g2_mux2_1 | 0.5, 1, 3.25 |
 | sg13g2_xnor2_1 | 0.5, 1, 2 |
 
-The X1 cells take their longest legal length in steps of 0.25 mm, and sg13g2_inv_8 stops at 8 mm. The test `timing_set_is_legal_at_every_corner` in tests/link_paths.rs times every link at every corner through OpenSTA with no violation or warning, and finds a violation at one corner or more for each X1 cell at 0.25 mm beyond its longest length.
+The X1 cells take their longest legal length in steps of 0.25 mm, and sg13g2_inv_8 stops at 8 mm. The test `timing_set_is_legal_at_every_corner` in tests/link_paths.rs times every link at every corner through OpenSTA with no violation or warning, and finds a violation at one corner or more for each X1 cell at 0.25 mm beyond its longest length. The test `timing_set_is_legal_with_wulex_libraries` times the same links with Wulex's committed libraries in lib/ (doc/liberty.md), again with no violation or warning at any corner.
 
 ## OpenSTA and ngspice
 
