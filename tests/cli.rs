@@ -229,7 +229,7 @@ fn pending_list_refuses_an_unmet_accuracy_figure() {
     println!("cli: wulex pending on the committed list");
     let (status, out, err) = wulex(&["pending"]);
     assert_eq!(status, 0, "{err}");
-    assert!(out.contains("unbuilt:liberty"), "{out}");
+    assert!(out.contains("unbuilt:yosys_mapping"), "{out}");
 
     println!("cli: wulex pending with wulex:spec:vmax_dc added");
     let list = std::env::temp_dir().join(format!("wulex_pending_{}", std::process::id()));
