@@ -1,10 +1,12 @@
 // Leakage and pin capacitance against second simulations
 
+mod common;
+
 use std::path::PathBuf;
 use std::sync::Mutex;
 
-use wulex::cells::{self, leakage_figures, leakage_spec, pin_cap_spec, pin_capacitance};
-use wulex::drivers::{cell, corner, Kit};
+use wulex::cells::{leakage_figures, leakage_spec, pin_cap_spec, pin_capacitance};
+use wulex::drivers::cell;
 use wulex::spice::{self, DeckSetup, RunOutput, RunSpec};
 
 /// Nand2_1 outputs in the order of the input states, from !(A&B).
@@ -14,20 +16,11 @@ const NAND: [bool; 4] = [true, true, true, false];
 static NGSPICE: Mutex<()> = Mutex::new(());
 
 fn folder(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
-        .join("cell_power")
-        .join(name)
-}
-
-fn kit() -> Kit {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    Kit::new("ihp-sg13g2", Some(&root)).unwrap()
+    common::folder("cell_power", name)
 }
 
 fn typ_setup(name: &str) -> DeckSetup {
-    let dir = folder(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    cells::deck_setup(corner("typ").unwrap(), &kit(), &dir).unwrap()
+    common::typ_setup(&folder(name))
 }
 
 fn simulate(specs: Vec<RunSpec>) -> Vec<RunOutput> {

@@ -1,5 +1,7 @@
 // Driver decks against second simulations
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
@@ -7,25 +9,16 @@ use wulex::bench::drivers::{fit_efforts, Sample, FIT_FANOUTS};
 use wulex::cells::{
     self, ring_cells, ring_figure, ring_spec, ring_stages, simulate_cells, RingSettings,
 };
-use wulex::drivers::{cell, corner, DriverCell, Kit};
+use wulex::drivers::{cell, DriverCell};
 use wulex::effort::{self, Effort};
 use wulex::spice::{self, DeckSetup, RunSpec};
 
 fn folder(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
-        .join("drivers_bench")
-        .join(name)
-}
-
-fn kit() -> Kit {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    Kit::new("ihp-sg13g2", Some(&root)).unwrap()
+    common::folder("drivers_bench", name)
 }
 
 fn typ_setup(name: &str) -> DeckSetup {
-    let dir = folder(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    cells::deck_setup(corner("typ").unwrap(), &kit(), &dir).unwrap()
+    common::typ_setup(&folder(name))
 }
 
 fn run(spec: &RunSpec) -> BTreeMap<String, f64> {

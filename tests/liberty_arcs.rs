@@ -1,27 +1,19 @@
 // Arc sessions against second simulations
 
+mod common;
+
 use std::path::PathBuf;
 
 use wulex::cells::arc::{arc_figures, arc_spec, ArcSession, STEPS};
-use wulex::cells::{self};
-use wulex::drivers::{cell, corner, Kit};
+use wulex::drivers::cell;
 use wulex::spice::{self, DeckSetup};
 
 fn folder(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
-        .join("liberty_arcs")
-        .join(name)
-}
-
-fn kit() -> Kit {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    Kit::new("ihp-sg13g2", Some(&root)).unwrap()
+    common::folder("liberty_arcs", name)
 }
 
 fn typ_setup(name: &str) -> DeckSetup {
-    let dir = folder(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    cells::deck_setup(corner("typ").unwrap(), &kit(), &dir).unwrap()
+    common::typ_setup(&folder(name))
 }
 
 /// Fails unless two (rise, fall) energy pairs agree within 5% each.
@@ -76,7 +68,7 @@ fn energy_by_power(setup: &DeckSetup, slew: f64, load: f64, name: &str) -> (f64,
         required: ["energy_fall", "energy_rise", "power_fall", "power_rise"]
             .map(String::from)
             .to_vec(),
-        kit: Some(kit()),
+        kit: Some(common::kit()),
         data: Vec::new(),
     };
     let output = spice::run(&spec).unwrap_or_else(|e| panic!("{e}"));
@@ -104,7 +96,7 @@ fn leakage_by_op(setup: &DeckSetup, name: &str) -> (f64, f64) {
         dir: folder(name),
         deck,
         required: vec!["power_high".into(), "power_low".into()],
-        kit: Some(kit()),
+        kit: Some(common::kit()),
         data: Vec::new(),
     };
     let output = spice::run(&spec).unwrap_or_else(|e| panic!("{e}"));

@@ -6,7 +6,7 @@ use std::path::Path;
 use super::{check_settled, check_supply, printed, template};
 use crate::drivers::DriverCell;
 use crate::error::Failure;
-use crate::spice::{render, DeckSetup, RunOutput, RunSpec};
+use crate::spice::{kit_spec, render, DeckSetup, RunOutput, RunSpec};
 
 const ARC_TEMPLATE: &str = include_str!("../../decks/arc.sp");
 
@@ -282,13 +282,8 @@ pub fn arc_spec(
         ("points", points.trim_end().to_string()),
     ];
     let deck = render(ARC_TEMPLATE, &values).map_err(template)?;
-    Ok(RunSpec {
-        dir: dir.to_path_buf(),
-        deck,
-        required,
-        kit: Some(setup.kit.clone()),
-        data: Vec::new(),
-    })
+    let required: Vec<&str> = required.iter().map(String::as_str).collect();
+    Ok(kit_spec(dir, deck, &required, setup))
 }
 
 fn positive_figure(output: &RunOutput, name: &str) -> Result<f64, Failure> {

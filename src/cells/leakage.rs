@@ -7,7 +7,7 @@ use super::logic::input_states;
 use super::{check_supply, printed, template};
 use crate::drivers::DriverCell;
 use crate::error::Failure;
-use crate::spice::{self, DeckSetup, RunOutput, RunSpec};
+use crate::spice::{self, kit_spec, DeckSetup, RunOutput, RunSpec};
 
 const LEAKAGE_TEMPLATE: &str = include_str!("../../decks/leakage.sp");
 
@@ -112,13 +112,8 @@ pub fn leakage_spec(dir: &Path, setup: &DeckSetup, cell: &DriverCell) -> Result<
         ("states", blocks.trim_end().to_string()),
     ];
     let deck = spice::render(LEAKAGE_TEMPLATE, &values).map_err(template)?;
-    Ok(RunSpec {
-        dir: dir.to_path_buf(),
-        deck,
-        required,
-        kit: Some(setup.kit.clone()),
-        data: Vec::new(),
-    })
+    let required: Vec<&str> = required.iter().map(String::as_str).collect();
+    Ok(kit_spec(dir, deck, &required, setup))
 }
 
 /// Leakage power of every input state, in the order of `input_states`.

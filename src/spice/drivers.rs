@@ -84,7 +84,8 @@ fn setup_values(setup: &DeckSetup) -> Vec<(&'static str, String)> {
     ]
 }
 
-fn spec(dir: &Path, deck: String, required: &[&str], setup: &DeckSetup) -> RunSpec {
+/// A transistor-level run of a rendered deck in `dir`, kept and reused by its key.
+pub fn kit_spec(dir: &Path, deck: String, required: &[&str], setup: &DeckSetup) -> RunSpec {
     RunSpec {
         dir: dir.to_path_buf(),
         deck,
@@ -174,7 +175,7 @@ pub fn pin_cap_spec(
         ("load", instance("load", "load_out", "out", h)),
     ]);
     let deck = render(INPUT_CAP_TEMPLATE, &values)?;
-    Ok(spec(
+    Ok(kit_spec(
         dir,
         deck,
         &[
@@ -315,7 +316,7 @@ pub fn chain_spec(
     values.push(("stages", stages.trim_end().to_string()));
     values.push(("measures", measures.trim_end().to_string()));
     let deck = render(CHAIN_TEMPLATE, &values)?;
-    Ok(spec(dir, deck, &CHAIN_NAMES, setup))
+    Ok(kit_spec(dir, deck, &CHAIN_NAMES, setup))
 }
 
 /// An eleven-stage ring of `stages` (from n0 round to n0), each stage loaded by the next one
@@ -382,7 +383,7 @@ pub fn ring_spec(
     let deck = render(RING_TEMPLATE, &values)?;
     Ok(RunSpec {
         data: vec![RING_DATA.to_string()],
-        ..spec(dir, deck, &["supply"], setup)
+        ..kit_spec(dir, deck, &["supply"], setup)
     })
 }
 
@@ -489,7 +490,7 @@ pub fn launch_spec(
     ]);
     let deck = render(LAUNCH_TEMPLATE, &values)?;
     let required: Vec<&str> = required.iter().map(String::as_str).collect();
-    Ok(spec(dir, deck, &required, setup))
+    Ok(kit_spec(dir, deck, &required, setup))
 }
 
 #[cfg(test)]

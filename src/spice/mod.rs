@@ -12,8 +12,8 @@ use std::fmt::Write;
 use std::path::PathBuf;
 
 pub use drivers::{
-    chain_spec, input_cap_spec, launch_names, launch_spec, pin_cap_spec, ring_spec, DeckSetup,
-    Pulse, CHAIN_NAMES, CHAIN_STAGES, RING_DATA, RING_STAGES,
+    chain_spec, input_cap_spec, kit_spec, launch_names, launch_spec, pin_cap_spec, ring_spec,
+    DeckSetup, Pulse, CHAIN_NAMES, CHAIN_STAGES, RING_DATA, RING_STAGES,
 };
 pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, Shunts, EYE_DATA_PREFIX};
 pub use pool::{run_all, run_all_kept, run_all_with};
