@@ -9,6 +9,7 @@ pub mod error;
 pub mod eye;
 pub mod ladder;
 pub mod liberty;
+pub mod mapping;
 pub mod line;
 pub mod measure;
 pub mod optimum;

@@ -1,5 +1,6 @@
 // Benches run for sign-off
 
+pub mod design;
 pub mod drivers;
 mod eye;
 pub mod holdout;

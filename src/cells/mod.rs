@@ -253,7 +253,7 @@ pub fn simulate_cells(
 }
 
 #[cfg(test)]
-fn setup() -> DeckSetup {
+pub(crate) fn setup() -> DeckSetup {
     DeckSetup {
         header: PathBuf::from("/kit/header.spice"),
         cells: PathBuf::from("/kit/cells.spice"),
@@ -263,7 +263,7 @@ fn setup() -> DeckSetup {
 }
 
 #[cfg(test)]
-fn output(values: &[(&str, f64)]) -> RunOutput {
+pub(crate) fn output(values: &[(&str, f64)]) -> RunOutput {
     RunOutput {
         values: values.iter().map(|(n, v)| (n.to_string(), *v)).collect(),
         log: PathBuf::from("ngspice.log"),
