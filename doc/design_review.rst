@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5. A review of the Liberty, run-reuse and stacked-resistance design found six faults, listed as L1 to L6. L1 is fixed by run reuse, L2 and L4 by the driver-cell Liberty, and L3, L5 and L6 belong to parts that are not built yet.
+Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5. A review of the Liberty, run-reuse and stacked-resistance design found six faults, listed as L1 to L6. L1 is fixed by run reuse, L2 and L4 by the driver-cell Liberty, L3 and L6 by the mapping bench, and L5 belongs to a part that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - The seven driver cells alone cannot be mapped, because ABC finds no buffer gate, and with a buffer ABC picks only three of them.
      - high
      - sg13g2_buf_1 joins the library and the lock's ``[library]``, and the cells that ABC never picks are instantiated by name in the mapped design.
-     - sg13g2_buf_1 is in the lock's ``[library]`` and in the three committed libraries, which ``signoff`` judges. The mapping bench is not built yet (``unbuilt:yosys_mapping``).
+     - sg13g2_buf_1 is in the lock's ``[library]`` and in the three committed libraries, which ``signoff`` judges. The mapping bench maps tests/cases/mapping_design.v to each committed library with all eight cells in the mapped netlist, and its spec rows ``mapped_cell_kinds_CORNER`` ask for at least 8. ``library_without_the_buffer_fails`` in tests/mapping.rs maps to a copy of the typ library without sg13g2_buf_1 and gets an error that names the missing buffer, both for the committed design and for one whose buffer is a plain assignment, where Yosys stops with "ABC failed with status B".
    * - L4
      - Every cell on the X1 load index gets a max_capacitance of 0.3 pF, while inv_8 drives 4 mm and 8 mm links in the timing set, so the paths timed with Wulex's library would fail ``electrical_violations``.
      - high
@@ -141,6 +141,6 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - A mapping bench that runs at every corner never reads the corner header at slow and fast and prints the same counts at each, which ``signoff`` rejects.
      - medium
      - The mapping bench is ``no_corners`` with a reason and loops over the three committed libraries itself.
-     - Not built yet (``unbuilt:yosys_mapping``).
+     - The mapping bench is ``no_corners`` in signoff/wulex.toml and names each count after its library's corner (``unmapped_cells_slow``). Its twelve spec rows are judged at typ only, with a reason, and ``signoff sim signoff/wulex.toml mapping`` printed all twelve met.
 
 The parts that are not built yet stand in signoff/pending, which CI prints on every run.

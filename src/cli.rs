@@ -107,6 +107,10 @@ enum BenchCommand {
 
     /// Links timed in OpenSTA with SPEF against the same paths in ngspice
     Paths(PathsArgs),
+
+    /// A design mapped by Yosys to each committed library, proved equal to its RTL and read in
+    /// OpenSTA
+    Mapping(MappingArgs),
 }
 
 /// Options of the eye bench.
@@ -133,6 +137,29 @@ pub struct PathsArgs {
         default_value = "tests/cases/timing_set.toml"
     )]
     pub set: PathBuf,
+}
+
+/// Options of the mapping bench.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct MappingArgs {
+    #[command(flatten)]
+    pub bench: BenchArgs,
+
+    /// RTL of the design
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/mapping_design.v"
+    )]
+    pub design: PathBuf,
+
+    /// Top module of the design
+    #[arg(long, value_name = "NAME", default_value = "mapping_design")]
+    pub top: String,
+
+    /// Folder of the libraries, wulex_CORNER.lib
+    #[arg(long, value_name = "DIR", default_value = "lib")]
+    pub libraries: PathBuf,
 }
 
 /// Options of the drivers bench.
@@ -344,6 +371,14 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
             &driver_options(&options.drivers)?,
             &options.set,
         ),
+        BenchCommand::Mapping(options) => bench::mapping::mapping(&bench::mapping::MappingInputs {
+            design: options.design,
+            top: options.top,
+            libraries: options.libraries,
+            build: options.bench.build,
+            report: options.bench.report,
+            command: line,
+        }),
     }
 }
 
@@ -660,6 +695,22 @@ mod tests {
             panic!("not the eye bench");
         };
         assert_eq!(options.holdout, None);
+    }
+
+    #[test]
+    fn mapping_bench_reads_the_committed_design_and_libraries() {
+        let (cli, line) = parse(&["wulex", "bench", "mapping", "--build", "b"]);
+        assert_eq!(line, "wulex bench mapping --build b");
+        let Some(Command::Bench(BenchCommand::Mapping(options))) = cli.command else {
+            panic!("not the mapping bench");
+        };
+        assert_eq!(
+            options.design,
+            PathBuf::from("tests/cases/mapping_design.v")
+        );
+        assert_eq!(options.top, "mapping_design");
+        assert_eq!(options.libraries, PathBuf::from("lib"));
+        assert_eq!(options.bench.build, PathBuf::from("b"));
     }
 
     #[test]

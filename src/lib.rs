@@ -10,6 +10,7 @@ pub mod eye;
 pub mod ladder;
 pub mod liberty;
 pub mod line;
+pub mod mapping;
 pub mod measure;
 pub mod optimum;
 pub mod pending;

@@ -1,18 +1,8 @@
 // Command-line behaviour of wulex
 
-use std::process::Command;
+mod common;
 
-fn wulex(args: &[&str]) -> (i32, String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_wulex"))
-        .args(args)
-        .output()
-        .expect("wulex starts");
-    (
-        output.status.code().unwrap_or(-1),
-        String::from_utf8_lossy(&output.stdout).into_owned(),
-        String::from_utf8_lossy(&output.stderr).into_owned(),
-    )
-}
+use common::wulex;
 
 fn text<'a>(report: &'a str, name: &str) -> &'a str {
     let prefix = format!("{name} = ");
@@ -153,6 +143,7 @@ fn every_command_answers_help() {
         &["bench", "eye"],
         &["bench", "drivers"],
         &["bench", "paths"],
+        &["bench", "mapping"],
         &["study"],
         &["study", "convergence"],
         &["study", "distributed"],
@@ -188,6 +179,7 @@ fn unknown_option_fails_with_usage_status() {
         &["bench", "eye"],
         &["bench", "drivers"],
         &["bench", "paths"],
+        &["bench", "mapping"],
         &["study", "convergence"],
         &["study", "distributed"],
         &["study", "optimum"],
@@ -229,7 +221,7 @@ fn pending_list_refuses_an_unmet_accuracy_figure() {
     println!("cli: wulex pending on the committed list");
     let (status, out, err) = wulex(&["pending"]);
     assert_eq!(status, 0, "{err}");
-    assert!(out.contains("unbuilt:yosys_mapping"), "{out}");
+    assert!(out.contains("unbuilt:branching_nets"), "{out}");
 
     println!("cli: wulex pending with wulex:spec:vmax_dc added");
     let list = std::env::temp_dir().join(format!("wulex_pending_{}", std::process::id()));

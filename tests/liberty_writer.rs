@@ -1,5 +1,7 @@
 // Written Liberty read by OpenSTA and Yosys
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
@@ -18,14 +20,7 @@ const SLEW: f64 = 0.61;
 const LOAD: f64 = 0.027;
 
 fn folder(name: &str) -> PathBuf {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
-        .join("liberty_writer")
-        .join(name);
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
+    common::fresh_folder("liberty_writer", name)
 }
 
 // Synthetic library

@@ -4,6 +4,7 @@ pub mod drivers;
 mod eye;
 pub mod holdout;
 mod ladder;
+pub mod mapping;
 mod measured;
 pub mod paths;
 pub mod reference;

@@ -1,6 +1,10 @@
-// Helpers of the integration tests that run the kit's cells
+// Helpers of the integration tests
+
+// Each test binary uses only some of these.
+#![allow(dead_code)]
 
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 use wulex::cells;
 use wulex::drivers::{corner, Kit};
@@ -11,6 +15,29 @@ pub fn folder(test: &str, name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
         .join(test)
         .join(name)
+}
+
+/// Run folder `name` of the test file `test`, emptied.
+pub fn fresh_folder(test: &str, name: &str) -> PathBuf {
+    let dir = folder(test, name);
+    if dir.exists() {
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// Exit status, standard output and standard error of `wulex ARGS`.
+pub fn wulex(args: &[&str]) -> (i32, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_wulex"))
+        .args(args)
+        .output()
+        .expect("wulex starts");
+    (
+        output.status.code().unwrap_or(-1),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
 }
 
 /// The kit below $PDK_ROOT, or below /opt/pdk where it is unset.

@@ -1,0 +1,3 @@
+// Designs mapped to Wulex's libraries
+
+pub mod yosys;

@@ -1,0 +1,812 @@
+// Yosys mapping, equivalence and OpenSTA read of a design
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use serde_json::Value;
+
+use crate::error::Failure;
+use crate::spice::render;
+use crate::sta;
+
+const MAP_SCRIPT: (&str, &str) = ("map_design.ys", include_str!("../../yosys/map_design.ys"));
+const PROOF_SCRIPT: (&str, &str) = (
+    "prove_equivalent.ys",
+    include_str!("../../yosys/prove_equivalent.ys"),
+);
+const PATHS_SCRIPT: (&str, &str) = (
+    "mapped_design.tcl",
+    include_str!("../../sta/mapped_design.tcl"),
+);
+
+const YOSYS: &str = "yosys";
+const MAP_LOG: &str = "map_design.log";
+const PROOF_LOG: &str = "prove_equivalent.log";
+const PATHS_LOG: &str = "mapped_design.log";
+
+/// Input transition (ns) on every input and load (pF) on every output of the OpenSTA read.
+pub const INPUT_SLEW_NS: f64 = 0.06;
+pub const OUTPUT_LOAD_PF: f64 = 0.01;
+
+/// A cell group of a Liberty file.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibraryCell {
+    pub area: Option<f64>,
+    /// One input pin and an output whose function is that pin
+    pub buffer: bool,
+}
+
+/// A design mapped by Yosys, with its instances counted by cell type.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Mapped {
+    pub verilog: PathBuf,
+    pub json: PathBuf,
+    pub log: PathBuf,
+    pub cells: BTreeMap<String, usize>,
+}
+
+impl Mapped {
+    pub fn instances(&self) -> usize {
+        self.cells.values().sum()
+    }
+}
+
+/// Yosys's `equiv_status` of a mapped design against its RTL.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Equivalence {
+    /// Pairs of equally named nets that Yosys compared
+    pub compared: usize,
+    pub unproven: usize,
+    pub log: PathBuf,
+}
+
+/// What OpenSTA read from a mapped design.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DesignPaths {
+    /// Input and output pairs joined by a path
+    pub paths: usize,
+    pub inputs: usize,
+    pub outputs: usize,
+    pub warnings: Vec<String>,
+    pub log: PathBuf,
+}
+
+/// Cell groups of a Liberty file by name.
+///
+/// A file that can't be read, is garbled or holds no cell fails.
+pub fn library_cells(library: &Path) -> Result<BTreeMap<String, LibraryCell>, Failure> {
+    let text = fs::read_to_string(library)
+        .map_err(|e| Failure::Input(format!("can't read Liberty {}: {e}", library.display())))?;
+    scan_cells(&text).map_err(|e| Failure::Input(format!("Liberty {}: {e}", library.display())))
+}
+
+/// Maps `rtl` to `library` with `abc -liberty`, writing mapped.v, mapped.json and the log in `dir`.
+pub fn map_design(library: &Path, rtl: &Path, top: &str, dir: &Path) -> Result<Mapped, Failure> {
+    let cells = library_cells(library)?;
+    let values = vec![
+        ("liberty", script_path(library, "Liberty")?),
+        ("rtl", script_path(rtl, "RTL")?),
+        ("top", module_name(top)?),
+    ];
+    let verilog = dir.join("mapped.v");
+    let json = dir.join("mapped.json");
+    for stale in [&verilog, &json] {
+        if stale.exists() {
+            fs::remove_file(stale)
+                .map_err(|e| Failure::Run(format!("can't remove {}: {e}", stale.display())))?;
+        }
+    }
+
+    // ABC gives no reason of its own when the library lacks a buffer, so name it here
+    if let Err(failure) = run_yosys(YOSYS, dir, MAP_SCRIPT, &values, MAP_LOG) {
+        let mut message = format!(
+            "mapping {} to {}: {failure}",
+            rtl.display(),
+            library.display()
+        );
+        if !cells.values().any(|cell| cell.buffer) {
+            message.push_str(&format!(
+                ". {} holds no buffer cell, and Yosys's ABC stops without one (\"cannot detect \
+                 the buffer gate\", \"ABC failed\")",
+                library.display()
+            ));
+        }
+        return Err(Failure::Run(message));
+    }
+
+    let text = fs::read_to_string(&json)
+        .map_err(|e| Failure::Run(format!("Yosys wrote no readable {}: {e}", json.display())))?;
+    let cells =
+        cell_counts(&text, top).map_err(|e| Failure::Run(format!("{}: {e}", json.display())))?;
+    Ok(Mapped {
+        verilog,
+        json,
+        log: dir.join(MAP_LOG),
+        cells,
+    })
+}
+
+/// Instances whose type is not a cell of the library, by type.
+pub fn unmapped_cells(
+    mapped: &Mapped,
+    library: &BTreeMap<String, LibraryCell>,
+) -> BTreeMap<String, usize> {
+    mapped
+        .cells
+        .iter()
+        .filter(|(kind, _)| !library.contains_key(*kind))
+        .map(|(kind, count)| (kind.clone(), *count))
+        .collect()
+}
+
+/// Proves the mapped netlist equal to the RTL in a fresh Yosys session in `dir`.
+///
+/// The library is read with its cells' functions, both designs are flattened, and every pair of
+/// equally named nets is proved. A session whose log lacks the summary of `equiv_status`, or that
+/// compared nothing, fails.
+pub fn prove_equivalent(
+    library: &Path,
+    rtl: &Path,
+    mapped: &Path,
+    top: &str,
+    dir: &Path,
+) -> Result<Equivalence, Failure> {
+    let values = vec![
+        ("liberty", script_path(library, "Liberty")?),
+        ("rtl", script_path(rtl, "RTL")?),
+        ("mapped", script_path(mapped, "mapped netlist")?),
+        ("top", module_name(top)?),
+    ];
+    let text = run_yosys(YOSYS, dir, PROOF_SCRIPT, &values, PROOF_LOG)?;
+    let log = dir.join(PROOF_LOG);
+    let (compared, unproven) =
+        equivalence_summary(&text).map_err(|e| Failure::Run(format!("{}: {e}", log.display())))?;
+    Ok(Equivalence {
+        compared,
+        unproven,
+        log,
+    })
+}
+
+/// Reads the mapped netlist in OpenSTA in `dir` and finds the worst path of every input and
+/// output pair.
+pub fn design_paths(
+    library: &Path,
+    verilog: &Path,
+    top: &str,
+    dir: &Path,
+) -> Result<DesignPaths, Failure> {
+    let canonical = |path: &Path, what: &str| {
+        path.canonicalize()
+            .map(|path| path.display().to_string())
+            .map_err(|e| Failure::Input(format!("can't read {what} {}: {e}", path.display())))
+    };
+    let inputs = sta::tcl_inputs(&[
+        ("liberty", canonical(library, "Liberty")?),
+        ("verilog", canonical(verilog, "mapped netlist")?),
+        ("top", module_name(top)?),
+        ("slew", INPUT_SLEW_NS.to_string()),
+        ("load", OUTPUT_LOAD_PF.to_string()),
+    ])?;
+    let session = sta::run_session("sta", dir, PATHS_SCRIPT, &inputs, PATHS_LOG)?;
+    let count = |name: &str| match session.values.get(name) {
+        Some(&value) if value >= 0.0 && value.fract() == 0.0 => Ok(value as usize),
+        Some(value) => Err(Failure::Run(format!(
+            "{name} = {value} in {} is not a count",
+            session.log.display()
+        ))),
+        None => Err(Failure::Run(format!(
+            "{name} is missing from {}",
+            session.log.display()
+        ))),
+    };
+    Ok(DesignPaths {
+        paths: count("design_paths")?,
+        inputs: count("input_ports")?,
+        outputs: count("output_ports")?,
+        warnings: session.warnings.clone(),
+        log: session.log.clone(),
+    })
+}
+
+/// First line of `yosys -V`.
+pub fn yosys_version() -> String {
+    Command::new(YOSYS)
+        .arg("-V")
+        .output()
+        .ok()
+        .and_then(|output| {
+            String::from_utf8_lossy(&output.stdout)
+                .lines()
+                .next()
+                .map(|line| line.trim().to_string())
+        })
+        .filter(|line| line.starts_with("Yosys"))
+        .unwrap_or_else(|| "Yosys (version not read)".to_string())
+}
+
+/// Runs a script with `program -q -l LOG` in `dir` and returns the log.
+///
+/// A program that can't start, exits non-zero or logs an ERROR fails with that line.
+fn run_yosys(
+    program: &str,
+    dir: &Path,
+    script: (&str, &str),
+    values: &[(&str, String)],
+    log_name: &str,
+) -> Result<String, Failure> {
+    let (script_name, template) = script;
+    let log = dir.join(log_name);
+    let fail = |reason: String| {
+        Failure::Run(format!(
+            "Yosys script {script_name} in {} failed: {reason}",
+            dir.display()
+        ))
+    };
+    let text = render(template, values).map_err(|e| fail(e.to_string()))?;
+    let write = |error: std::io::Error| fail(format!("can't write the folder: {error}"));
+    fs::create_dir_all(dir).map_err(write)?;
+    fs::write(dir.join(script_name), text).map_err(write)?;
+    if log.exists() {
+        fs::remove_file(&log).map_err(write)?;
+    }
+
+    let output = Command::new(program)
+        .args(["-q", "-l", log_name, "-s", script_name])
+        .current_dir(dir)
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|error| fail(format!("can't start {program}: {error}")))?;
+    let logged = fs::read(&log)
+        .map(|bytes| String::from_utf8_lossy(&bytes).into_owned())
+        .unwrap_or_default();
+    let printed = String::from_utf8_lossy(&output.stderr);
+    if let Some(line) = error_line(&logged).or_else(|| error_line(&printed)) {
+        return Err(fail(format!("{line} (log {})", log.display())));
+    }
+    if !output.status.success() {
+        return Err(fail(format!(
+            "{program} exited with {} (log {})",
+            output.status,
+            log.display()
+        )));
+    }
+    if logged.is_empty() {
+        return Err(fail(format!("{program} wrote no log {}", log.display())));
+    }
+    Ok(logged)
+}
+
+/// The first ERROR that Yosys logged, on its own.
+fn error_line(text: &str) -> Option<String> {
+    let start = text.find("ERROR:")?;
+    let rest = &text[start..];
+    let line = rest.lines().next().unwrap_or(rest);
+    let end = line[1..].find("ERROR:").map_or(line.len(), |at| at + 1);
+    Some(line[..end].trim().to_string())
+}
+
+/// Compared and unproven pairs from the last `equiv_status` of a log.
+fn equivalence_summary(text: &str) -> Result<(usize, usize), String> {
+    let missing = || "the log holds no summary of equiv_status".to_string();
+    let start = text
+        .rfind("Executing EQUIV_STATUS pass")
+        .ok_or_else(missing)?;
+    let mut found = None;
+    let mut split = None;
+    for line in text[start..].lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["Found", count, "$equiv", "cells", "in", ..] => found = count.parse::<usize>().ok(),
+            ["Of", "those", "cells", proven, "are", "proven", "and", unproven, "are", "unproven."] => {
+                split = proven
+                    .parse::<usize>()
+                    .ok()
+                    .zip(unproven.parse::<usize>().ok())
+            }
+            _ => {}
+        }
+    }
+    let (Some(compared), Some((proven, unproven))) = (found, split) else {
+        return Err(missing());
+    };
+    if compared == 0 {
+        return Err("equiv_status compared no net of the two designs".to_string());
+    }
+    if proven + unproven != compared {
+        return Err(format!(
+            "equiv_status found {compared} $equiv cells but {proven} proven and {unproven} unproven"
+        ));
+    }
+    Ok((compared, unproven))
+}
+
+/// Instances of the module `top` of a Yosys JSON netlist, by cell type.
+fn cell_counts(text: &str, top: &str) -> Result<BTreeMap<String, usize>, String> {
+    let json: Value = serde_json::from_str(text).map_err(|e| e.to_string())?;
+    let cells = json
+        .get("modules")
+        .and_then(|modules| modules.get(top))
+        .ok_or_else(|| format!("no module {top}"))?
+        .get("cells")
+        .and_then(Value::as_object)
+        .ok_or_else(|| format!("module {top} has no cell list"))?;
+    let mut counts = BTreeMap::new();
+    for (name, cell) in cells {
+        let kind = cell
+            .get("type")
+            .and_then(Value::as_str)
+            .ok_or_else(|| format!("instance {name} has no type"))?;
+        *counts.entry(kind.to_string()).or_insert(0) += 1;
+    }
+    Ok(counts)
+}
+
+/// A path for a Yosys script, which takes it in double quotes.
+fn script_path(path: &Path, what: &str) -> Result<String, Failure> {
+    let path = path
+        .canonicalize()
+        .map_err(|e| Failure::Input(format!("can't read {what} {}: {e}", path.display())))?;
+    let text = path.display().to_string();
+    if text.contains(['"', '\n']) {
+        return Err(Failure::Input(format!(
+            "the path of {what} {text} holds a character that a Yosys script can't quote"
+        )));
+    }
+    Ok(text)
+}
+
+fn module_name(top: &str) -> Result<String, Failure> {
+    let mut characters = top.chars();
+    let first_ok = characters
+        .next()
+        .is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
+    if first_ok && characters.all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        Ok(top.to_string())
+    } else {
+        Err(Failure::Input(format!(
+            "'{top}' is not a plain Verilog module name"
+        )))
+    }
+}
+
+/// A pin group being read, with the names that it lists.
+#[derive(Default)]
+struct PinScan {
+    names: Vec<String>,
+    direction: Option<String>,
+    function: Option<String>,
+}
+
+/// A cell group being read.
+#[derive(Default)]
+struct CellScan {
+    name: String,
+    area: Option<f64>,
+    pins: Vec<PinScan>,
+}
+
+impl CellScan {
+    fn finish(self) -> (String, LibraryCell) {
+        let inputs: Vec<&String> = self
+            .pins
+            .iter()
+            .filter(|pin| pin.direction.as_deref() == Some("input"))
+            .flat_map(|pin| &pin.names)
+            .collect();
+        let buffer = inputs.len() == 1
+            && self.pins.iter().any(|pin| {
+                pin.direction.as_deref() == Some("output")
+                    && pin
+                        .function
+                        .as_deref()
+                        .is_some_and(|function| bare(function) == *inputs[0])
+            });
+        (
+            self.name,
+            LibraryCell {
+                area: self.area,
+                buffer,
+            },
+        )
+    }
+}
+
+/// A function without spaces and enclosing parentheses.
+fn bare(function: &str) -> String {
+    let mut text: String = function.chars().filter(|c| !c.is_whitespace()).collect();
+    while text.starts_with('(') && text.ends_with(')') {
+        text = text[1..text.len() - 1].to_string();
+    }
+    text
+}
+
+/// Cell groups of a Liberty text: the groups directly inside the library group.
+fn scan_cells(text: &str) -> Result<BTreeMap<String, LibraryCell>, String> {
+    let mut cells = BTreeMap::new();
+    let mut groups: Vec<(String, usize)> = Vec::new();
+    let mut cell: Option<CellScan> = None;
+    let mut pin: Option<PinScan> = None;
+    let mut libraries = 0;
+    let mut statement = String::new();
+    let mut line = 1;
+    let mut characters = text.chars().peekable();
+
+    while let Some(c) = characters.next() {
+        match c {
+            '\n' => {
+                line += 1;
+                statement.push(' ');
+            }
+            '\\' => statement.push(' '),
+
+            // skip a comment
+            '/' if characters.peek() == Some(&'*') => {
+                let opened = line;
+                characters.next();
+                let mut last = ' ';
+                loop {
+                    let Some(next) = characters.next() else {
+                        return Err(format!("the comment opened on line {opened} never closes"));
+                    };
+                    if next == '\n' {
+                        line += 1;
+                    }
+                    if last == '*' && next == '/' {
+                        break;
+                    }
+                    last = next;
+                }
+                statement.push(' ');
+            }
+
+            // keep a string whole, with its quotes
+            '"' => {
+                let opened = line;
+                statement.push('"');
+                loop {
+                    let Some(next) = characters.next() else {
+                        return Err(format!("the string opened on line {opened} never closes"));
+                    };
+                    if next == '\n' {
+                        line += 1;
+                    }
+                    statement.push(next);
+                    if next == '"' {
+                        break;
+                    }
+                }
+            }
+
+            // open a group
+            '{' => {
+                let (kind, names) = group_header(&statement)
+                    .ok_or_else(|| format!("line {line}: '{}' opens no group", statement.trim()))?;
+                let path: Vec<&str> = groups.iter().map(|(kind, _)| kind.as_str()).collect();
+                match (path.as_slice(), kind.as_str()) {
+                    ([], "library") => libraries += 1,
+                    ([], _) => return Err(format!("line {line}: {kind} lies outside a library")),
+                    (["library"], "cell") => {
+                        let [name] = names.as_slice() else {
+                            return Err(format!("line {line}: a cell group names one cell"));
+                        };
+                        cell = Some(CellScan {
+                            name: name.clone(),
+                            ..CellScan::default()
+                        });
+                    }
+                    (["library", "cell"], "pin") => {
+                        pin = Some(PinScan {
+                            names,
+                            ..PinScan::default()
+                        })
+                    }
+                    _ => {}
+                }
+                groups.push((kind, line));
+                statement.clear();
+            }
+
+            // end an attribute
+            ';' => {
+                attribute(&statement, line, cell.as_mut(), pin.as_mut())?;
+                statement.clear();
+            }
+
+            // close a group
+            '}' => {
+                attribute(&statement, line, cell.as_mut(), pin.as_mut())?;
+                statement.clear();
+                let depth = groups.len();
+                let Some((kind, _)) = groups.pop() else {
+                    return Err(format!("line {line} closes a group that is not open"));
+                };
+                match (depth, kind.as_str()) {
+                    (3, "pin") => {
+                        if let (Some(cell), Some(pin)) = (cell.as_mut(), pin.take()) {
+                            cell.pins.push(pin);
+                        }
+                    }
+                    (2, "cell") => {
+                        if let Some(scan) = cell.take() {
+                            let (name, found) = scan.finish();
+                            if cells.insert(name.clone(), found).is_some() {
+                                return Err(format!("cell {name} is given twice"));
+                            }
+                        }
+                    }
+                    _ => {}
+                }
+            }
+            _ => statement.push(c),
+        }
+    }
+
+    if let Some((kind, opened)) = groups.last() {
+        return Err(format!(
+            "the {kind} group opened on line {opened} never closes"
+        ));
+    }
+    if !statement.trim().is_empty() {
+        return Err(format!("'{}' follows the last group", statement.trim()));
+    }
+    if libraries != 1 {
+        return Err(format!("{libraries} library groups, not 1"));
+    }
+    if cells.is_empty() {
+        return Err("the library holds no cell".to_string());
+    }
+    Ok(cells)
+}
+
+/// Kind and names of a group header such as `cell (sg13g2_inv_1)`.
+fn group_header(statement: &str) -> Option<(String, Vec<String>)> {
+    let header = statement.trim().strip_suffix(')')?;
+    let (kind, names) = header.split_once('(')?;
+    let kind = kind.trim();
+    if kind.is_empty() || !kind.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return None;
+    }
+    let names = names
+        .split(',')
+        .map(|name| name.trim().trim_matches('"').to_string())
+        .filter(|name| !name.is_empty())
+        .collect();
+    Some((kind.to_string(), names))
+}
+
+/// Takes the area of a cell and the direction and function of a pin from a simple attribute.
+fn attribute(
+    statement: &str,
+    line: usize,
+    cell: Option<&mut CellScan>,
+    pin: Option<&mut PinScan>,
+) -> Result<(), String> {
+    let Some((name, value)) = statement.split_once(':') else {
+        return Ok(());
+    };
+    let value = value.trim().trim_matches('"').to_string();
+    match (name.trim(), pin, cell) {
+        ("direction", Some(pin), _) => pin.direction = Some(value),
+        ("function", Some(pin), _) => pin.function = Some(value),
+        ("area", None, Some(cell)) => {
+            let area = value
+                .parse::<f64>()
+                .ok()
+                .filter(|area| area.is_finite() && *area >= 0.0)
+                .ok_or_else(|| {
+                    format!(
+                        "line {line}: area '{value}' of {} is not a number",
+                        cell.name
+                    )
+                })?;
+            cell.area = Some(area);
+        }
+        _ => {}
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIBRARY: &str = r#"/* two cells
+   and a comment */
+library (small) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  cell (sg13g2_buf_1) {
+    area : 7.2576;
+    pin (X) {
+      direction : output;
+      function : "A";
+    }
+    pin (A) {
+      direction : input;
+    }
+  }
+  cell ("sg13g2_nand2_1") {
+    area : 7.2576;
+    pin (A, B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      timing () {
+        values ( \
+          "0.1, 0.2", \
+          "0.3, 0.4");
+      }
+    }
+  }
+}
+"#;
+
+    #[test]
+    fn scan_finds_cells_areas_and_the_buffer() {
+        let cells = scan_cells(LIBRARY).unwrap();
+        assert_eq!(cells.len(), 2);
+        assert!(cells["sg13g2_buf_1"].buffer);
+        assert!(!cells["sg13g2_nand2_1"].buffer);
+        assert_eq!(cells["sg13g2_nand2_1"].area, Some(7.2576));
+    }
+
+    #[test]
+    fn inverter_and_two_input_cells_are_no_buffer() {
+        let inverter = LIBRARY.replace("function : \"A\"", "function : \"!A\"");
+        assert!(!scan_cells(&inverter).unwrap()["sg13g2_buf_1"].buffer);
+        let bracketed = LIBRARY.replace("function : \"A\"", "function : \"( A )\"");
+        assert!(scan_cells(&bracketed).unwrap()["sg13g2_buf_1"].buffer);
+        let gated = LIBRARY.replace("    pin (A) {", "    pin (A, EN) {");
+        assert!(!scan_cells(&gated).unwrap()["sg13g2_buf_1"].buffer);
+    }
+
+    #[test]
+    fn garbled_libraries_fail() {
+        let cut = &LIBRARY[..LIBRARY.len() / 2];
+        let cases = [
+            (cut.to_string(), "never closes"),
+            (format!("{LIBRARY}}}\n"), "not open"),
+            (LIBRARY.replace("*/", ""), "comment opened on line 1"),
+            (LIBRARY.replace("\"!(A&B)\";", "\"!(A&B);"), "never closes"),
+            (
+                LIBRARY.replace("area : 7.2576;\n    pin (X)", "area : big;\n    pin (X)"),
+                "area 'big'",
+            ),
+            (
+                LIBRARY.replace("sg13g2_nand2_1", "sg13g2_buf_1"),
+                "given twice",
+            ),
+            (
+                "library (empty) {\n  time_unit : \"1ns\";\n}\n".to_string(),
+                "no cell",
+            ),
+            (String::new(), "0 library groups"),
+            ("cell (lost) {\n}\n".to_string(), "outside a library"),
+            (
+                format!("{LIBRARY}library (second) {{\n}}\n"),
+                "2 library groups",
+            ),
+            (format!("{LIBRARY}trailing"), "follows the last group"),
+        ];
+        for (text, words) in cases {
+            let error = scan_cells(&text).unwrap_err();
+            assert!(error.contains(words), "'{words}' is not in: {error}");
+        }
+    }
+
+    #[test]
+    fn missing_library_fails_with_its_path() {
+        let error = library_cells(Path::new("/nokit/wulex_typ.lib")).unwrap_err();
+        assert!(matches!(error, Failure::Input(_)));
+        assert!(
+            error.to_string().contains("/nokit/wulex_typ.lib"),
+            "{error}"
+        );
+    }
+
+    const STATUS: &str = "12. Executing EQUIV_INDUCT pass.
+Proved 0 previously unproven $equiv cells.
+
+13. Executing EQUIV_STATUS pass.
+Found 22 $equiv cells in equiv:
+  Of those cells 20 are proven and 2 are unproven.
+  Unproven $equiv $auto$equiv_make.cc:295:find_same_wires$102: \\select_gate.Y_gold \\select_gate.Y_gate
+Found a total of 2 unproven $equiv cells.
+";
+
+    #[test]
+    fn summary_gives_the_unproven_count() {
+        assert_eq!(equivalence_summary(STATUS).unwrap(), (22, 2));
+        let proven = STATUS.replace("20 are proven and 2", "22 are proven and 0");
+        assert_eq!(equivalence_summary(&proven).unwrap(), (22, 0));
+    }
+
+    #[test]
+    fn log_without_a_summary_fails() {
+        let cases = [
+            ("", "no summary"),
+            ("13. Executing EQUIV_SIMPLE pass.\n", "no summary"),
+            (&STATUS[..STATUS.find("  Of those").unwrap()], "no summary"),
+            (
+                &STATUS.replace("20 are proven", "x are proven"),
+                "no summary",
+            ),
+            (
+                &STATUS
+                    .replace("Found 22", "Found 0")
+                    .replace("20 are proven and 2", "0 are proven and 0"),
+                "compared no net",
+            ),
+            (&STATUS.replace("Found 22", "Found 23"), "23 $equiv cells"),
+        ];
+        for (text, words) in cases {
+            let error = equivalence_summary(text).unwrap_err();
+            assert!(error.contains(words), "'{words}' is not in: {error}");
+        }
+    }
+
+    #[test]
+    fn counts_read_from_json() {
+        let text = r#"{"modules": {"top": {"cells": {
+            "a": {"type": "sg13g2_xnor2_1"}, "b": {"type": "sg13g2_xnor2_1"},
+            "c": {"type": "$_XOR_"}}}}}"#;
+        let counts = cell_counts(text, "top").unwrap();
+        assert_eq!(counts["sg13g2_xnor2_1"], 2);
+        let mapped = Mapped {
+            verilog: PathBuf::from("mapped.v"),
+            json: PathBuf::from("mapped.json"),
+            log: PathBuf::from("map_design.log"),
+            cells: counts,
+        };
+        assert_eq!(mapped.instances(), 3);
+        let library = scan_cells(&LIBRARY.replace("sg13g2_nand2_1", "sg13g2_xnor2_1")).unwrap();
+        assert_eq!(
+            unmapped_cells(&mapped, &library),
+            BTreeMap::from([("$_XOR_".to_string(), 1)])
+        );
+
+        assert!(cell_counts(text, "other")
+            .unwrap_err()
+            .contains("no module other"));
+        assert!(cell_counts(&text.replace("\"type\"", "\"kind\""), "top").is_err());
+        assert!(cell_counts(&text[..40], "top").is_err());
+    }
+
+    #[test]
+    fn error_line_stands_alone() {
+        let log = "3. Executing HIERARCHY pass.\nERROR: Module `\\sg13g2_buf_1' is not part of the design.ERROR: Module `\\sg13g2_buf_1' is not part of the design.\n";
+        assert_eq!(
+            error_line(log).unwrap(),
+            "ERROR: Module `\\sg13g2_buf_1' is not part of the design."
+        );
+        assert_eq!(
+            error_line("ABC: Warning: The network is combinational.\n"),
+            None
+        );
+    }
+
+    #[test]
+    fn yosys_that_cannot_start_fails() {
+        let dir = std::env::temp_dir().join(format!("wulex_yosys_{}", std::process::id()));
+        let error =
+            run_yosys("nokit-yosys", &dir, ("empty.ys", "\n"), &[], "empty.log").unwrap_err();
+        assert!(
+            error.to_string().contains("can't start nokit-yosys"),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn odd_names_fail_before_a_run() {
+        assert!(module_name("mapping_design").is_ok());
+        for name in ["", "1top", "top; exit", "a b", "top\n"] {
+            assert!(module_name(name).is_err(), "{name}");
+        }
+    }
+}

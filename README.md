@@ -2,7 +2,7 @@
 
 Wulex predicts how a long on-chip link on IHP SG13G2 top metal behaves before tape-out. A link is a driver, a resistively terminated line with inserted shunt conductance, and a receiver. Wulex evaluates the closed-form eye model of such a link (eye height, jitter and time opening) from the kit's own wire data, and checks the model against ngspice.
 
-Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. Each link is also written as SPEF and timed in OpenSTA with the kit's Liberty, against the same path in ngspice. Wulex characterises the seven driver cells and sg13g2_buf_1 in ngspice and writes NLDM Liberty of them for the three corners, which OpenSTA and Yosys read and `signoff` judges against fresh ngspice runs and the kit's tables. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
+Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. Each link is also written as SPEF and timed in OpenSTA with the kit's Liberty, against the same path in ngspice. Wulex characterises the seven driver cells and sg13g2_buf_1 in ngspice and writes NLDM Liberty of them for the three corners, which OpenSTA and Yosys read and `signoff` judges against fresh ngspice runs and the kit's tables. Yosys maps a small design to each of the three libraries, proves the mapped netlist equal to its RTL, and OpenSTA times it. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
 
 ## What you need
 
@@ -11,8 +11,8 @@ Wulex also fits logical effort for seven driver cells of the kit in ngspice and 
 | Rust, installed with rustup | builds the crate and runs the tests |
 | ngspice 45 | runs every simulation |
 | the IHP SG13G2 kit below `$PDK_ROOT` | technology LEF for the line constants, the cell netlists, device models and Liberty |
-| OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench, times the links of the paths bench and reads the written libraries in the tests |
-| Yosys | reads the written libraries in `signoff`'s checks |
+| OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench, times the links of the paths bench and the mapped design of the mapping bench, and reads the written libraries in the tests |
+| Yosys | maps a design to the written libraries and proves it equal to its RTL in the mapping bench, and reads the libraries in `signoff`'s checks |
 | `signoff`, installed on the machine | the project's sign-off command, which runs the benches and judges their figures |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -86,6 +86,12 @@ cargo run --release -- study liberty-grid --report doc/results/liberty_grid.md
 cargo run --release -- study liberty-report --report doc/results/liberty.md
 ```
 
+The mapping bench maps tests/cases/mapping_design.v to each committed library with Yosys, proves the mapped netlist equal to the RTL, and reads it in OpenSTA with the same library. It prints, for each library, the instances of cells outside the library, the nets not proved equal, the OpenSTA warnings and the library cells used, and exits non-zero when a tool fails or a count misses.
+
+```
+cargo run --release -- bench mapping
+```
+
 `wulex optimum` searches the eye area over a grid of G' and R_t for one link and can draw it as an SVG contour map with `--svg FILE`.
 
 The full sign-off runs every bench that is built, the planted faults and the spec rows.
@@ -104,6 +110,7 @@ signoff run signoff/wulex.toml
 | decks/ | SPICE deck templates |
 | lib/ | the committed Liberty of the library cells at typ, slow and fast, written by `wulex liberty` |
 | sta/ | Tcl scripts for OpenSTA |
+| yosys/ | Yosys scripts of the mapping bench |
 | signoff/ | the sign-off configuration `wulex.toml`, the locked limits `wulex.limits.toml` that it includes, and the list of open items `pending` |
 | tests/cases/ | test inputs that the project writes, such as the eye sweep |
 | tests/fixtures/ | test files taken from elsewhere |
@@ -112,4 +119,4 @@ signoff run signoff/wulex.toml
 
 ## Documents
 
-The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The drivers bench and its models are described in doc/drivers.md, the timing of links in doc/link_timing.md, and the driver-cell Liberty in doc/liberty.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.
+The eye model, the options and printed figures of `wulex eye`, the DC check and the eye check are described in doc/eye_model.md. The drivers bench and its models are described in doc/drivers.md, the timing of links in doc/link_timing.md, and the driver-cell Liberty and the mapping of a design to it in doc/liberty.md. The short reports of the last runs are in doc/results/. The findings of the design review and the test or run that covers each are in doc/design_review.rst.

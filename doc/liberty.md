@@ -66,6 +66,41 @@ Because `signoff` compares energy, leakage and capacitance only within a factor 
 
 A cell, arc or corner that misses a check of `signoff` is left out of the written library and stands in signoff/pending by the key that `signoff` gives, `wulex:liberty:CELL/CORNER/present` for a cell and `wulex:liberty:CORNER/present` for a corner, with its measured error. `wulex liberty` reads the pending list and leaves out exactly the listed parts. doc/results/liberty.md gives, for each cell and corner, the timing groups written, the kit median and the grid study's worst centre, and names the runs.
 
+## Mapping a design
+
+Yosys maps a small design to each committed library with `abc -liberty`. The design, tests/cases/mapping_design.v, is a parity tree and a selector with no flip-flop, because the library holds none. From these eight cells ABC picks only inv_1, mux2_1 and xnor2_1, so the design instantiates inv_8, nand2_1, nor3_1, a21oi_1 and buf_1 by name, and every cell of the library appears in the mapped netlist. You run the mapping bench with:
+
+```
+cargo run --release -- bench mapping
+```
+
+It maps the design to lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.lib in turn, works in build/mapping/CORNER/ and writes build/mapping/report.md. You choose another design, top module or folder of libraries with `--design`, `--top` and `--libraries`. For each library a fresh Yosys session reads the cells with their Liberty functions, flattens the RTL and the mapped netlist, and proves every pair of equally named nets equal. OpenSTA then reads the mapped netlist with the same library and times the worst path of every input and output pair, with an input transition of 0.06 ns and a load of 0.01 pF on every output.
+
+| figure | what it counts | bound |
+|---|---|---|
+| unmapped_cells_CORNER | instances whose cell is not in the library | 0 |
+| equivalence_failures_CORNER | nets that Yosys does not prove equal to the RTL | 0 |
+| sta_warnings_CORNER | OpenSTA warnings while it reads and times the mapped netlist | 0 |
+| mapped_cell_kinds_CORNER | cells of the library in the mapped netlist | at least 8 |
+| mapped_cells_CORNER | instances in the mapped netlist | recorded |
+| design_paths_CORNER | input and output pairs joined by a path | recorded |
+
+The bench simulates nothing, so `signoff` runs it once as a `no_corners` bench and judges the counts of all three libraries at typ. A tool that fails, or a count past its bound, makes the bench exit non-zero once it has printed the counts of every library that it could read. A library without a buffer cannot be mapped, and Yosys 0.69 logs only "ABC failed with status B" for it, so the bench adds that the library holds no buffer cell (ABC's own warning is "cannot detect the buffer gate").
+
+The run `cargo run --release --locked -- bench mapping` on 2026-12-20 at 16:53 UTC gave the same netlist for all three libraries, with no unmapped cell, 22 nets proved equal out of 22, no OpenSTA warning and 30 input and output pairs with a path (12 inputs, 4 outputs).
+
+| cell | instances | area (um²) |
+|---|---|---|
+| sg13g2_xnor2_1 | 7 | 101.606 |
+| sg13g2_mux2_1 | 3 | 54.432 |
+| sg13g2_inv_1 | 1 | 5.443 |
+| sg13g2_inv_8 | 1 | 18.144 |
+| sg13g2_nand2_1 | 1 | 7.258 |
+| sg13g2_nor3_1 | 1 | 9.072 |
+| sg13g2_a21oi_1 | 1 | 9.072 |
+| sg13g2_buf_1 | 1 | 7.258 |
+| total | 16 | 212.285 |
+
 ## What the library does not cover
 
 The library holds combinational cells only, with no flip-flop or latch, so it has no setup, hold or clock arcs. It is characterised on the kit's plain netlists, without layout parasitics, as the kit's own tables are. The wire data of the kit is typical only, so the links that are timed with the library use the same wire at every corner. The library has no noise, CCS or receiver models, and its internal power is per event at the table's points only.
