@@ -11,6 +11,7 @@ pub mod ladder;
 pub mod liberty;
 pub mod mapping;
 pub mod line;
+pub mod mapping;
 pub mod measure;
 pub mod optimum;
 pub mod pending;

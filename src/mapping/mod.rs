@@ -1,4 +1,4 @@
-// Designs mapped to the library
+// Designs mapped to Wulex's libraries
 
 pub mod netlist;
 pub mod sensitise;
