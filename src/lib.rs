@@ -9,7 +9,6 @@ pub mod error;
 pub mod eye;
 pub mod ladder;
 pub mod liberty;
-pub mod mapping;
 pub mod line;
 pub mod mapping;
 pub mod measure;

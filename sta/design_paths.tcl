@@ -40,6 +40,8 @@ proc path_end {input output edge number stages} {
 }
 
 if {$mode eq "list"} {
+  puts "input_ports = [llength [all_inputs]]"
+  puts "output_ports = [llength [all_outputs]]"
   set file [open $paths w]
   set count 0
   foreach input [all_inputs] {

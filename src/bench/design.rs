@@ -11,14 +11,13 @@ use crate::drivers::{Corner, Kit};
 use crate::effort;
 use crate::error::Failure;
 use crate::mapping::netlist::{check_spice, Netlist};
-use crate::mapping::sensitise::{read_paths, stimuli, DesignPath, Stimulus};
+use crate::mapping::sensitise::{stimuli, DesignPath, Stimulus};
+use crate::mapping::timing::{list_paths, time_paths, Conditions, MappedDesign, StaPath};
 use crate::mapping::yosys::map_design;
 use crate::pending;
 use crate::spice::{self, kit_spec, printed, render, DeckSetup, RunOutput, RunSpec};
-use crate::sta::{self, Session};
 
 const DESIGN_TEMPLATE: &str = include_str!("../../decks/design_path.sp");
-const PATHS_SCRIPT: (&str, &str) = ("design_paths.tcl", include_str!("../../sta/design_paths.tcl"));
 
 /// The design that Yosys maps, and its top module.
 pub const DESIGN: &str = "tests/cases/mapping_design.v";
@@ -35,20 +34,6 @@ pub const MOST_HALVINGS: usize = 4;
 
 /// Start of the rising edge of each stimulus.
 const EDGE_AT: f64 = 100e-12;
-
-/// OpenSTA's delays of one path by the input's edge (s), and its output's edge after each.
-///
-/// `merged_rise` and `merged_fall` are timed with case analysis alone, so each pin carries the
-/// worst slew of every arc into it, also of the conditional arcs that case analysis disables.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct StaPath {
-    pub rise: f64,
-    pub fall: f64,
-    pub merged_rise: f64,
-    pub merged_fall: f64,
-    pub rise_output_rises: bool,
-    pub fall_output_rises: bool,
-}
 
 /// ngspice delays of one path by the input's edge (s).
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -164,143 +149,6 @@ pub struct DesignResult {
     pub step: f64,
     pub move_pct: f64,
     pub seconds: f64,
-}
-
-fn value(session: &Session, name: &str) -> Result<f64, Failure> {
-    session
-        .values
-        .get(name)
-        .copied()
-        .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", session.log.display())))
-}
-
-fn flag(session: &Session, name: &str) -> Result<bool, Failure> {
-    match value(session, name)? {
-        level if level == 1.0 => Ok(true),
-        level if level == 0.0 => Ok(false),
-        level => Err(Failure::Run(format!(
-            "{name} = {level} in {} is neither 0 nor 1",
-            session.log.display()
-        ))),
-    }
-}
-
-/// The session's inputs: Liberty, netlist, top, input slew (ns), load (pF), mode and path file.
-fn session_inputs(
-    liberty: &Path,
-    verilog: &Path,
-    set: &TimingSet,
-    mode: &str,
-) -> Result<String, Failure> {
-    let absolute = |path: &Path| {
-        path.canonicalize()
-            .map(|path| path.display().to_string())
-            .map_err(|e| Failure::Input(format!("can't read {}: {e}", path.display())))
-    };
-    sta::tcl_inputs(&[
-        ("liberty", absolute(liberty)?),
-        ("verilog", absolute(verilog)?),
-        ("top", TOP.to_string()),
-        ("slew", format!("{}", set.slew_ns())),
-        ("load", format!("{}", set.load_ff * 1e-3)),
-        ("mode", mode.to_string()),
-        ("paths", "paths.txt".to_string()),
-    ])
-}
-
-/// Every input-to-output path that OpenSTA reports, and the session's warnings.
-pub fn list_paths(
-    program: &str,
-    dir: &Path,
-    liberty: &Path,
-    verilog: &Path,
-    set: &TimingSet,
-) -> Result<(Vec<DesignPath>, Vec<String>), Failure> {
-    let inputs = session_inputs(liberty, verilog, set, "list")?;
-    let session = sta::run_session(program, dir, PATHS_SCRIPT, &inputs, "list_paths.log")?;
-    let file = dir.join("paths.txt");
-    let text = std::fs::read_to_string(&file)
-        .map_err(|e| Failure::Run(format!("can't read {}: {e}", file.display())))?;
-    let paths = read_paths(&text)?;
-    let listed = value(&session, "paths_listed")?;
-    if listed != paths.len() as f64 {
-        return Err(Failure::Run(format!(
-            "{} says {listed} paths, but {} holds {}",
-            session.log.display(),
-            file.display(),
-            paths.len()
-        )));
-    }
-    Ok((paths, session.warnings))
-}
-
-/// The stimuli as a Tcl list: input, the other inputs' levels, and each path's number, output
-/// and stages.
-pub fn stimuli_tcl(stimuli: &[Stimulus], paths: &[DesignPath]) -> String {
-    let mut text = String::from("set stimuli {\n");
-    for stimulus in stimuli {
-        let levels: Vec<String> = stimulus
-            .levels
-            .iter()
-            .map(|(port, level)| format!("{{{port}}} {}", u8::from(*level)))
-            .collect();
-        let timed: Vec<String> = stimulus
-            .paths
-            .iter()
-            .map(|(index, _)| {
-                let path = &paths[*index];
-                let stages: Vec<String> = path
-                    .stages
-                    .iter()
-                    .map(|stage| format!("{}/{}", stage.instance, stage.pin))
-                    .collect();
-                format!("{{{index} {{{}}} {{{}}}}}", path.output, stages.join(" "))
-            })
-            .collect();
-        writeln!(
-            text,
-            "  {{{{{}}} {{{}}} {{{}}}}}",
-            stimulus.input,
-            levels.join(" "),
-            timed.join(" ")
-        )
-        .unwrap();
-    }
-    text.push_str("}\n");
-    text
-}
-
-/// OpenSTA's delays of every path of the stimuli, with the other inputs held by case analysis.
-pub fn time_paths(
-    program: &str,
-    dir: &Path,
-    liberty: &Path,
-    verilog: &Path,
-    set: &TimingSet,
-    stimuli: &[Stimulus],
-    paths: &[DesignPath],
-) -> Result<(BTreeMap<usize, StaPath>, Vec<String>), Failure> {
-    write_result(&dir.join("stimuli.tcl"), &stimuli_tcl(stimuli, paths))?;
-    let inputs = session_inputs(liberty, verilog, set, "time")?;
-    let session = sta::run_session(program, dir, PATHS_SCRIPT, &inputs, "time_paths.log")?;
-    let mut timed = BTreeMap::new();
-    for stimulus in stimuli {
-        for (index, _) in &stimulus.paths {
-            let name = |what: &str| format!("path_{index}_{what}");
-            timed.insert(
-                *index,
-                StaPath {
-                    rise: value(&session, &name("rise_ns"))? * 1e-9,
-                    fall: value(&session, &name("fall_ns"))? * 1e-9,
-                    merged_rise: value(&session, &name("rise_merged_ns"))? * 1e-9,
-                    merged_fall: value(&session, &name("fall_merged_ns"))? * 1e-9,
-                    rise_output_rises: flag(&session, &name("rise_output_rises"))?,
-                    fall_output_rises: flag(&session, &name("fall_output_rises"))?,
-                },
-            );
-        }
-    }
-    Ok((timed, session.warnings))
 }
 
 /// Window of each edge of a stimulus, from the longest OpenSTA delay of its paths.
@@ -548,17 +396,21 @@ pub fn run_design(
 
     // paths and their levels, then OpenSTA's delays
     let sta_dir = folder.join("sta");
-    let (paths, mut warnings) = list_paths("sta", &sta_dir, liberty, &mapped.verilog, set)?;
-    let stimuli = stimuli(&netlist, &paths)?;
-    let (sta_paths, timing_warnings) = time_paths(
-        "sta",
-        &sta_dir,
+    let design = MappedDesign {
         liberty,
-        &mapped.verilog,
-        set,
-        &stimuli,
-        &paths,
-    )?;
+        verilog: &mapped.verilog,
+        top: TOP,
+    };
+    let conditions = Conditions {
+        slew_ns: set.slew_ns(),
+        load_pf: set.load_ff * 1e-3,
+    };
+    let reported = list_paths("sta", &sta_dir, design, conditions)?;
+    let paths = reported.paths;
+    let mut warnings = reported.warnings;
+    let stimuli = stimuli(&netlist, &paths)?;
+    let (sta_paths, timing_warnings) =
+        time_paths("sta", &sta_dir, design, conditions, &stimuli, &paths)?;
     warnings.extend(timing_warnings);
     let windows: Vec<f64> = stimuli
         .iter()
@@ -764,6 +616,7 @@ pub fn design_report(results: &[DesignResult], set: &TimingSet, command: &str) -
 mod tests {
     use super::*;
     use crate::mapping::sensitise::read_paths;
+    use crate::mapping::timing::stimuli_tcl;
 
     fn timed(path: &str, rising_input: bool, error_pct: f64) -> DesignTimed {
         DesignTimed {

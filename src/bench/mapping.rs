@@ -8,10 +8,13 @@ use super::{clear_folder, write_result};
 use crate::drivers::CORNERS;
 use crate::error::Failure;
 use crate::liberty::run::library_file;
-use crate::mapping::yosys::{
-    self, DesignPaths, Equivalence, LibraryCell, Mapped, INPUT_SLEW_NS, OUTPUT_LOAD_PF,
-};
+use crate::mapping::timing::{list_paths, Conditions, Listed, MappedDesign};
+use crate::mapping::yosys::{self, Equivalence, LibraryCell, Mapped};
 use crate::report::run_line;
+
+/// Input transition (ns) on every input and load (pF) on every output of the OpenSTA read.
+pub const INPUT_SLEW_NS: f64 = 0.06;
+pub const OUTPUT_LOAD_PF: f64 = 0.01;
 
 /// What the mapping bench reads and where it writes.
 #[derive(Debug, Clone)]
@@ -38,7 +41,7 @@ pub struct LibraryMapping {
     pub cells: BTreeMap<String, LibraryCell>,
     pub mapped: Option<Mapped>,
     pub equivalence: Option<Equivalence>,
-    pub paths: Option<DesignPaths>,
+    pub paths: Option<Listed>,
     pub failures: Vec<String>,
 }
 
@@ -102,7 +105,7 @@ impl LibraryMapping {
                     paths.log.display()
                 ));
             }
-            if paths.paths == 0 {
+            if paths.paths.is_empty() {
                 reasons.push(format!("OpenSTA found no path ({})", paths.log.display()));
             }
         }
@@ -133,7 +136,7 @@ impl LibraryMapping {
             writeln!(text, "mapped_cells_{corner} = {}", mapped.instances()).unwrap();
         }
         if let Some(paths) = &self.paths {
-            writeln!(text, "design_paths_{corner} = {}", paths.paths).unwrap();
+            writeln!(text, "design_paths_{corner} = {}", paths.paths.len()).unwrap();
         }
         text
     }
@@ -180,7 +183,16 @@ pub fn map_library(
         Ok(equivalence) => result.equivalence = Some(equivalence),
         Err(failure) => result.failures.push(failure.to_string()),
     }
-    match yosys::design_paths(library, &mapped.verilog, top, folder) {
+    let design = MappedDesign {
+        liberty: library,
+        verilog: &mapped.verilog,
+        top,
+    };
+    let conditions = Conditions {
+        slew_ns: INPUT_SLEW_NS,
+        load_pf: OUTPUT_LOAD_PF,
+    };
+    match list_paths("sta", folder, design, conditions) {
         Ok(paths) => result.paths = Some(paths),
         Err(failure) => result.failures.push(failure.to_string()),
     }
@@ -285,7 +297,9 @@ pub fn report(results: &[LibraryMapping], inputs: &MappingInputs) -> String {
             writeln!(
                 text,
                 "| input and output pairs with a path | {} ({} inputs, {} outputs) |",
-                paths.paths, paths.inputs, paths.outputs
+                paths.paths.len(),
+                paths.inputs,
+                paths.outputs
             )
             .unwrap();
         }
@@ -320,6 +334,7 @@ pub fn report(results: &[LibraryMapping], inputs: &MappingInputs) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::mapping::sensitise::read_paths;
 
     fn cell(area: f64) -> LibraryCell {
         LibraryCell {
@@ -353,12 +368,12 @@ mod tests {
                 unproven: 0,
                 log: folder.join("prove_equivalent.log"),
             }),
-            paths: Some(DesignPaths {
-                paths: 3,
+            paths: Some(Listed {
+                paths: read_paths("a y u1/A\nb y u1/B\nc y u2/A u1/C\n").unwrap(),
                 inputs: 3,
                 outputs: 1,
                 warnings: Vec::new(),
-                log: folder.join("mapped_design.log"),
+                log: folder.join("list_paths.log"),
             }),
             failures: Vec::new(),
         }
@@ -425,7 +440,7 @@ mod tests {
             .contains("absent from the mapped netlist: sg13g2_inv_1"));
 
         let mut pathless = passing();
-        pathless.paths.as_mut().unwrap().paths = 0;
+        pathless.paths.as_mut().unwrap().paths.clear();
         assert!(pathless.fault().unwrap().contains("no path"));
     }
 

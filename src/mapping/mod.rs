@@ -2,4 +2,5 @@
 
 pub mod netlist;
 pub mod sensitise;
+pub mod timing;
 pub mod yosys;

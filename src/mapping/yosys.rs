@@ -9,26 +9,16 @@ use serde_json::Value;
 
 use crate::error::Failure;
 use crate::spice::render;
-use crate::sta;
 
 const MAP_SCRIPT: (&str, &str) = ("map_design.ys", include_str!("../../yosys/map_design.ys"));
 const PROOF_SCRIPT: (&str, &str) = (
     "prove_equivalent.ys",
     include_str!("../../yosys/prove_equivalent.ys"),
 );
-const PATHS_SCRIPT: (&str, &str) = (
-    "mapped_design.tcl",
-    include_str!("../../sta/mapped_design.tcl"),
-);
 
 const YOSYS: &str = "yosys";
 const MAP_LOG: &str = "map_design.log";
 const PROOF_LOG: &str = "prove_equivalent.log";
-const PATHS_LOG: &str = "mapped_design.log";
-
-/// Input transition (ns) on every input and load (pF) on every output of the OpenSTA read.
-pub const INPUT_SLEW_NS: f64 = 0.06;
-pub const OUTPUT_LOAD_PF: f64 = 0.01;
 
 /// A cell group of a Liberty file.
 #[derive(Debug, Clone, PartialEq)]
@@ -59,17 +49,6 @@ pub struct Equivalence {
     /// Pairs of equally named nets that Yosys compared
     pub compared: usize,
     pub unproven: usize,
-    pub log: PathBuf,
-}
-
-/// What OpenSTA read from a mapped design.
-#[derive(Debug, Clone, PartialEq)]
-pub struct DesignPaths {
-    /// Input and output pairs joined by a path
-    pub paths: usize,
-    pub inputs: usize,
-    pub outputs: usize,
-    pub warnings: Vec<String>,
     pub log: PathBuf,
 }
 
@@ -167,47 +146,6 @@ pub fn prove_equivalent(
         compared,
         unproven,
         log,
-    })
-}
-
-/// Reads the mapped netlist in OpenSTA in `dir` and finds the worst path of every input and
-/// output pair.
-pub fn design_paths(
-    library: &Path,
-    verilog: &Path,
-    top: &str,
-    dir: &Path,
-) -> Result<DesignPaths, Failure> {
-    let canonical = |path: &Path, what: &str| {
-        path.canonicalize()
-            .map(|path| path.display().to_string())
-            .map_err(|e| Failure::Input(format!("can't read {what} {}: {e}", path.display())))
-    };
-    let inputs = sta::tcl_inputs(&[
-        ("liberty", canonical(library, "Liberty")?),
-        ("verilog", canonical(verilog, "mapped netlist")?),
-        ("top", module_name(top)?),
-        ("slew", INPUT_SLEW_NS.to_string()),
-        ("load", OUTPUT_LOAD_PF.to_string()),
-    ])?;
-    let session = sta::run_session("sta", dir, PATHS_SCRIPT, &inputs, PATHS_LOG)?;
-    let count = |name: &str| match session.values.get(name) {
-        Some(&value) if value >= 0.0 && value.fract() == 0.0 => Ok(value as usize),
-        Some(value) => Err(Failure::Run(format!(
-            "{name} = {value} in {} is not a count",
-            session.log.display()
-        ))),
-        None => Err(Failure::Run(format!(
-            "{name} is missing from {}",
-            session.log.display()
-        ))),
-    };
-    Ok(DesignPaths {
-        paths: count("design_paths")?,
-        inputs: count("input_ports")?,
-        outputs: count("output_ports")?,
-        warnings: session.warnings.clone(),
-        log: session.log.clone(),
     })
 }
 
