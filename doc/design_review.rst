@@ -131,7 +131,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Every cell on the X1 load index gets a max_capacitance of 0.3 pF, while inv_8 drives 4 mm and 8 mm links in the timing set, so the paths timed with Wulex's library would fail ``electrical_violations``.
      - high
      - Each cell's load index is the X1 index scaled by k of inv_1 over the cell's k, and the legality test runs against Wulex's libraries too. Scaled alone, the index of the weaker X1 cells ends below 0.3 pF (nand2_1 at 0.23 pF, a21oi_1 and xnor2_1 at 0.18 pF) and nand2_1 on 3 mm, a21oi_1 on 2 mm and xnor2_1 on 2 mm exceed it, so the scale never falls below 1.
-     - The test ``inv_8_load_index_covers_its_longest_link`` in tests/link_paths.rs holds inv_8's largest load index (2.39 pF at each corner) above its 8 mm link (0.73 pF), and ``timing_set_is_legal_with_wulex_libraries`` times all 21 links at each corner with the committed libraries through OpenSTA with no violation or warning. The paths timed with Wulex's library are not built yet (``unbuilt:own_library_paths``).
+     - The test ``inv_8_load_index_covers_its_longest_link`` in tests/link_paths.rs holds inv_8's largest load index (2.39 pF at each corner) above its 8 mm link (0.73 pF), and ``timing_set_is_legal_with_wulex_libraries`` times all 21 links at each corner with the committed libraries through OpenSTA with no violation or warning. The paths bench times every link with Wulex's library of the corner as well, and in the run named in doc/results/link_timing.md it printed ``own_electrical_violations = 0`` at typ, slow and fast.
    * - L5
      - A load-line resistance read from the cell's own DC current at the rail is the launched step itself, so it holds no fitted number and cannot fail.
      - high

@@ -133,6 +133,10 @@ pub struct PathsArgs {
         default_value = "tests/cases/timing_set.toml"
     )]
     pub set: PathBuf,
+
+    /// Folder of Wulex's libraries, wulex_CORNER.lib, which time every link a second time
+    #[arg(long, value_name = "DIR", default_value = "lib")]
+    pub libraries: PathBuf,
 }
 
 /// Options of the drivers bench.
@@ -343,6 +347,7 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
             &kept_inputs(&options.drivers.bench, line)?,
             &driver_options(&options.drivers)?,
             &options.set,
+            &options.libraries,
         ),
     }
 }

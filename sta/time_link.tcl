@@ -41,10 +41,11 @@ foreach edge {rise fall} {
   puts "${edge}_delay_ns = [sta::format_time [[lindex $ends 0] data_arrival_time] 9]"
 }
 
-# Wire delay by the edge at the wire
+# Driver and wire delays by the edge at the wire
 foreach edge {rise fall} {
   set near [get_property $driver_pin arrival_max_$edge]
   set far [get_property [get_pins receiver/A] arrival_max_$edge]
+  puts "driver_${edge}_delay_ns = [format %.9g $near]"
   puts "wire_${edge}_delay_ns = [format %.9g [expr {$far - $near}]]"
 }
 

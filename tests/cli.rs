@@ -225,6 +225,25 @@ fn transistor_benches_refuse_a_wrong_corner_or_kit() {
 }
 
 #[test]
+fn paths_bench_refuses_a_folder_without_wulex_libraries() {
+    let args = [
+        "bench",
+        "paths",
+        "--corner",
+        "slow",
+        "--build",
+        "target/tmp/cli_paths",
+        "--libraries",
+        "tests/cases",
+    ];
+    println!("cli: wulex {}", args.join(" "));
+    let (status, out, err) = wulex(&args);
+    assert_eq!(status, 2, "passed:\n{out}");
+    assert!(err.contains("tests/cases/wulex_slow.lib"), "{err}");
+    assert!(!out.contains("links timed"), "{out}");
+}
+
+#[test]
 fn pending_list_refuses_an_unmet_accuracy_figure() {
     println!("cli: wulex pending on the committed list");
     let (status, out, err) = wulex(&["pending"]);

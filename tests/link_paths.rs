@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use wulex::bench::paths::{path_delays, path_spec, time_link, Link, PathTimes, TimingSet};
 use wulex::cells::deck_setup;
 use wulex::drivers::{cell, corner, Kit, CORNERS};
-use wulex::liberty::Grid;
+use wulex::liberty::{Grid, Table};
 use wulex::line::{self, Line};
 use wulex::spice;
 use wulex::sta;
@@ -191,6 +191,58 @@ fn rising_input_gives_the_falling_driver_output() {
 
     // the driver's output falls first, then the receiver's output rises
     assert!(delays.near_rise < delays.rise);
+
+    // With Wulex's library, OpenSTA's driver arc alone must match the library's own cell_fall
+    // at the run's slew and load, and the ngspice driver output of the same run. The wire's
+    // 3.6 ohm hardly shields its capacitance from the driver.
+    let liberty = PathBuf::from("lib/wulex_typ.lib");
+    let own = time_link("sta", &dir.join("sta_wulex"), &liberty, &link, &wire, &set).unwrap();
+    let text = std::fs::read_to_string(&liberty).unwrap();
+    let load_pf = (wire.segment_c() * wire.segments as f64 + own.receiver_cap) * 1e12;
+    let at_run = |table: &str| {
+        liberty_table(&text, "sg13g2_nand2_1", "A", table)
+            .bilinear(set.slew_ns(), load_pf)
+            .unwrap()
+            * 1e-9
+    };
+    let (cell_fall, cell_rise) = (at_run("cell_fall"), at_run("cell_rise"));
+    println!(
+        "paths: Wulex's library at {} ns and {load_pf:.5} pF: OpenSTA driver arc {:.2} ps, \
+         cell_fall {:.2} ps, cell_rise {:.2} ps, ngspice driver output {:.2} ps",
+        set.slew_ns(),
+        own.driver_fall * 1e12,
+        cell_fall * 1e12,
+        cell_rise * 1e12,
+        delays.near_rise * 1e12
+    );
+    assert!(relative(own.driver_fall, cell_fall) < 0.005);
+    assert!(relative(own.driver_fall, delays.near_rise) < 0.03);
+
+    // a swapped edge or a factor of 2 would be far outside both bounds
+    assert!(relative(cell_rise, delays.near_rise) > 0.1);
+}
+
+// A table of one arc from a Liberty file: the first group named `table` after the line
+// `related_pin : "PIN";` within the cell.
+fn liberty_table(text: &str, cell: &str, related_pin: &str, table: &str) -> Table {
+    let start = text.find(&format!("cell ({cell}) {{")).unwrap();
+    let rest = &text[start..];
+    let rest = &rest[rest
+        .find(&format!("related_pin : \"{related_pin}\";"))
+        .unwrap()..];
+    let rest = &rest[rest.find(&format!("{table} (")).unwrap()..];
+    let values = rest.find("values (").unwrap();
+    let rest = &rest[..values + rest[values..].find(");").unwrap()];
+    let numbers = |quoted: &str| -> Vec<f64> {
+        quoted
+            .split(',')
+            .map(|value| value.trim().parse::<f64>().unwrap())
+            .collect()
+    };
+    let quoted: Vec<&str> = rest.split('"').skip(1).step_by(2).collect();
+    let (index_1, index_2) = (numbers(quoted[0]), numbers(quoted[1]));
+    let values = quoted[2..].iter().map(|row| numbers(row)).collect();
+    Table::new(index_1, index_2, values).unwrap()
 }
 
 #[test]

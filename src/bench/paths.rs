@@ -12,6 +12,7 @@ use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{self, Corner, DriverCell, Kit};
 use crate::effort;
 use crate::error::Failure;
+use crate::liberty::run::library_file;
 use crate::line::{self, Line};
 use crate::pending;
 use crate::spice::{self, render, DeckSetup, RunOutput, RunSpec};
@@ -274,11 +275,14 @@ pub fn path_delays(output: &RunOutput, cell: &DriverCell, vdd: f64) -> Result<Pa
     Ok(delays)
 }
 
-/// OpenSTA's figures of one link, and those read back from its SDF, in s.
+/// OpenSTA's figures of one link, and those read back from its SDF, in s. The path delays go by
+/// the input's edge, the driver and wire delays by the edge at the wire.
 #[derive(Debug, Clone)]
 pub struct Timed {
     pub rise: f64,
     pub fall: f64,
+    pub driver_rise: f64,
+    pub driver_fall: f64,
     pub wire_rise: f64,
     pub wire_fall: f64,
     pub receiver_cap: f64,
@@ -354,6 +358,8 @@ pub fn time_link(
     Ok(Timed {
         rise: value(&timed, "rise_delay_ns")? * 1e-9,
         fall: value(&timed, "fall_delay_ns")? * 1e-9,
+        driver_rise: value(&timed, "driver_rise_delay_ns")? * 1e-9,
+        driver_fall: value(&timed, "driver_fall_delay_ns")? * 1e-9,
         wire_rise: value(&timed, "wire_rise_delay_ns")? * 1e-9,
         wire_fall: value(&timed, "wire_fall_delay_ns")? * 1e-9,
         receiver_cap: value(&timed, "receiver_cap_pf")? * 1e-12,
@@ -392,23 +398,78 @@ impl TimedPath {
     }
 }
 
+/// Library that OpenSTA reads for one timing of the set.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Source {
+    Kit,
+    Wulex,
+}
+
+impl Source {
+    /// Prefix of the library's figure names, empty for the kit's.
+    pub fn figure_prefix(self) -> &'static str {
+        match self {
+            Source::Kit => "",
+            Source::Wulex => "own_",
+        }
+    }
+
+    /// Prefix of a pending key that leaves one link out at one corner.
+    pub fn pending_prefix(self) -> &'static str {
+        match self {
+            Source::Kit => PATH_PREFIX,
+            Source::Wulex => OWN_PATH_PREFIX,
+        }
+    }
+
+    /// Short name in the results file.
+    pub fn name(self) -> &'static str {
+        match self {
+            Source::Kit => "kit",
+            Source::Wulex => "wulex",
+        }
+    }
+
+    /// Folder of a link's OpenSTA sessions with this library.
+    pub fn folder(self) -> &'static str {
+        match self {
+            Source::Kit => "sta",
+            Source::Wulex => "sta_wulex",
+        }
+    }
+
+    /// Name in messages and the report.
+    pub fn title(self) -> &'static str {
+        match self {
+            Source::Kit => "the kit's library",
+            Source::Wulex => "Wulex's library",
+        }
+    }
+}
+
 /// Prefix of a pending key that leaves one link out of the paths bench at one corner:
 /// `path:LINK/CORNER`, for example `path:nor3_1_1.25mm/slow`.
 pub const PATH_PREFIX: &str = "path:";
 
-/// Links that the pending list leaves out at `corner`, with their keys.
+/// The same for the timing with Wulex's library: `own_path:LINK/CORNER`.
+pub const OWN_PATH_PREFIX: &str = "own_path:";
+
+/// Links that the pending list leaves out of the timing with `source` at `corner`, with their
+/// keys.
 pub fn listed_links(
     rows: &[pending::Row],
     corner: &str,
+    source: Source,
 ) -> Result<BTreeMap<String, String>, Failure> {
+    let prefix = source.pending_prefix();
     let mut listed = BTreeMap::new();
     for row in rows {
-        let Some(rest) = row.key.strip_prefix(PATH_PREFIX) else {
+        let Some(rest) = row.key.strip_prefix(prefix) else {
             continue;
         };
         let Some((link, row_corner)) = rest.split_once('/') else {
             return Err(Failure::Input(format!(
-                "pending line {}: {} is not {PATH_PREFIX}LINK/CORNER",
+                "pending line {}: {} is not {prefix}LINK/CORNER",
                 row.line, row.key
             )));
         };
@@ -467,81 +528,187 @@ pub fn judge_paths(
     })
 }
 
-/// Everything the paths bench found at one corner.
+/// One library's timing of the set at a corner: OpenSTA's figures of each link, its paths
+/// against ngspice and their verdict.
 #[derive(Debug, Clone)]
-pub struct PathsResult {
-    pub corner: &'static Corner,
+pub struct LibraryPaths {
+    pub source: Source,
+    pub liberty: PathBuf,
+    pub timed: Vec<(Link, Timed)>,
     pub paths: Vec<TimedPath>,
-    pub timed: Vec<(Link, Timed, PathDelays)>,
-    pub worst: Option<f64>,
-    pub judged: usize,
-    pub left_out: Vec<(String, f64)>,
-    pub seconds: f64,
+    pub verdict: Verdict,
 }
 
-impl PathsResult {
+impl LibraryPaths {
+    /// Pairs each link's OpenSTA figures with its ngspice delays, two paths a link, and judges
+    /// them with the links that `listed` leaves out.
+    pub fn judge(
+        source: Source,
+        liberty: &Path,
+        timed: Vec<(Link, Timed)>,
+        delays: &[PathDelays],
+        listed: &BTreeMap<String, String>,
+    ) -> Result<LibraryPaths, Failure> {
+        if timed.len() != delays.len() {
+            return Err(Failure::Run(format!(
+                "{} links timed with {} against {} ngspice runs",
+                timed.len(),
+                source.title(),
+                delays.len()
+            )));
+        }
+        let mut paths = Vec::new();
+        for ((link, figures), delays) in timed.iter().zip(delays) {
+            for (rising_input, sta_delay, ngspice) in [
+                (true, figures.rise, delays.rise),
+                (false, figures.fall, delays.fall),
+            ] {
+                paths.push(TimedPath {
+                    link: link.name(),
+                    cell: link.cell.name,
+                    length_mm: link.length_mm,
+                    rising_input,
+                    sta: sta_delay,
+                    ngspice,
+                });
+            }
+        }
+        let verdict = judge_paths(&paths, listed)?;
+        Ok(LibraryPaths {
+            source,
+            liberty: liberty.to_path_buf(),
+            timed,
+            paths,
+            verdict,
+        })
+    }
+
     pub fn sta_warnings(&self) -> usize {
-        self.timed.iter().map(|(_, t, _)| t.warnings.len()).sum()
+        self.timed.iter().map(|(_, t)| t.warnings.len()).sum()
     }
 
     pub fn sdf_warnings(&self) -> usize {
-        self.timed
-            .iter()
-            .map(|(_, t, _)| t.sdf_warnings.len())
-            .sum()
+        self.timed.iter().map(|(_, t)| t.sdf_warnings.len()).sum()
     }
 
     pub fn violations(&self) -> usize {
-        self.timed.iter().map(|(_, t, _)| t.violations).sum()
+        self.timed.iter().map(|(_, t)| t.violations).sum()
     }
 
-    /// Why the corner fails although every run finished: OpenSTA warnings, SDF read-back
-    /// warnings or limit violations.
-    pub fn fault(&self) -> Option<String> {
-        let count = self.sta_warnings() + self.sdf_warnings() + self.violations();
-        (count > 0).then(|| {
-            format!(
-                "{count} OpenSTA warnings, SDF read-back warnings or limit violations at {}",
-                self.corner.name
-            )
-        })
+    /// OpenSTA warnings, SDF read-back warnings and limit violations together.
+    pub fn faults(&self) -> usize {
+        self.sta_warnings() + self.sdf_warnings() + self.violations()
     }
 
     /// Largest difference between a delay read back from SDF and the one written (s).
     pub fn sdf_difference(&self) -> f64 {
         self.timed
             .iter()
-            .map(|(_, t, _)| t.sdf_difference())
+            .map(|(_, t)| t.sdf_difference())
             .fold(0.0, f64::max)
+    }
+
+    /// Figures as `name = value` lines, each name with the library's prefix.
+    pub fn figure_lines(&self) -> String {
+        let prefix = self.source.figure_prefix();
+        let mut text = String::new();
+        let mut figure = |name: &str, value: String| {
+            writeln!(text, "{prefix}{name} = {value}").unwrap();
+        };
+        if let Some(worst) = self.verdict.worst {
+            figure("path_worst_error_pct", format!("{:.4}", worst.abs()));
+        }
+        figure("paths_judged", self.verdict.judged.to_string());
+        figure("paths_timed", self.paths.len().to_string());
+        figure("sta_warnings", self.sta_warnings().to_string());
+        figure("electrical_violations", self.violations().to_string());
+        figure("sdf_readback_warnings", self.sdf_warnings().to_string());
+        figure(
+            "sdf_readback_difference_ps",
+            format!("{:.6}", self.sdf_difference() * 1e12),
+        );
+        for (link, error) in &self.verdict.left_out {
+            figure(
+                &format!("path_listed_error_pct_{link}"),
+                format!("{error:.4}"),
+            );
+        }
+        text
     }
 }
 
-/// Times every link of the set at one corner in OpenSTA and ngspice.
+/// Everything the paths bench found at one corner, with the kit's library and with Wulex's.
+#[derive(Debug, Clone)]
+pub struct PathsResult {
+    pub corner: &'static Corner,
+    pub kit: LibraryPaths,
+    pub own: LibraryPaths,
+    pub seconds: f64,
+}
+
+impl PathsResult {
+    pub fn libraries(&self) -> [&LibraryPaths; 2] {
+        [&self.kit, &self.own]
+    }
+
+    /// Why the corner fails although every run finished: OpenSTA warnings, SDF read-back
+    /// warnings or limit violations with either library.
+    pub fn fault(&self) -> Option<String> {
+        let found: Vec<String> = self
+            .libraries()
+            .iter()
+            .filter(|library| library.faults() > 0)
+            .map(|library| format!("{} with {}", library.faults(), library.source.title()))
+            .collect();
+        (!found.is_empty()).then(|| {
+            format!(
+                "OpenSTA warnings, SDF read-back warnings or limit violations at {}: {}",
+                self.corner.name,
+                found.join(", ")
+            )
+        })
+    }
+}
+
+/// Times every link of the set at one corner in OpenSTA, with the kit's library and with
+/// `own_liberty`, and in ngspice. The pending `rows` name the links that each timing leaves out.
+#[allow(clippy::too_many_arguments)]
 pub fn run_paths(
     corner: &'static Corner,
     set: &TimingSet,
     line: &Line,
     kit: &Kit,
-    listed: &BTreeMap<String, String>,
+    own_liberty: &Path,
+    rows: &[pending::Row],
     jobs: usize,
     folder: &Path,
 ) -> Result<PathsResult, Failure> {
     let started = std::time::Instant::now();
+    let kit_listed = listed_links(rows, corner.name, Source::Kit)?;
+    let own_listed = listed_links(rows, corner.name, Source::Wulex)?;
     clear_folder(folder)?;
     std::fs::create_dir_all(folder)
         .map_err(|e| Failure::Run(format!("can't create {}: {e}", folder.display())))?;
     let setup = deck_setup(corner, kit, folder)?;
-    let liberty = kit.liberty(corner);
+    let kit_liberty = kit.liberty(corner);
     let links = set.links()?;
 
-    // OpenSTA first, because its delays size the ngspice windows
-    let mut timed = Vec::new();
+    // OpenSTA first, because the kit's delays size the ngspice windows
+    let mut kit_timed = Vec::new();
+    let mut own_timed = Vec::new();
     let mut specs = Vec::new();
     for link in &links {
         let wire = Wire::new(*line, link.length_mm * 1e-3, MAX_SEGMENT)?;
         let dir = folder.join(link.name());
-        let sta_figures = time_link("sta", &dir.join("sta"), &liberty, link, &wire, set)?;
-        let longest = sta_figures.rise.max(sta_figures.fall);
+        let time = |liberty: &Path, source: Source| {
+            time_link("sta", &dir.join(source.folder()), liberty, link, &wire, set)
+        };
+        let kit_figures = time(&kit_liberty, Source::Kit)?;
+        let own_figures = time(own_liberty, Source::Wulex)?;
+
+        // The windows keep the kit's sizing, so the decks and their kept runs stay as they
+        // were. A window too short for the path fails the settling check.
+        let longest = kit_figures.rise.max(kit_figures.fall);
         let times = PathTimes {
             ramp: set.ramp_ps * 1e-12,
             window: 1e-9 + 4.0 * longest,
@@ -555,62 +722,68 @@ pub fn run_paths(
             set.load_ff * 1e-15,
             times,
         )?);
-        timed.push((*link, sta_figures));
+        kit_timed.push((*link, kit_figures));
+        own_timed.push((*link, own_figures));
     }
     println!(
-        "paths {}: {} links timed in OpenSTA, {} ngspice runs on {jobs} jobs",
+        "paths {}: {} links timed in OpenSTA with {} and {}, {} ngspice runs on {jobs} jobs",
         corner.name,
         links.len(),
+        Source::Kit.title(),
+        Source::Wulex.title(),
         specs.len()
     );
     let outputs = spice::run_all(specs, jobs).map_err(|e| Failure::Run(e.to_string()))?;
+    let delays = links
+        .iter()
+        .zip(&outputs)
+        .map(|(link, output)| path_delays(output, link.cell, corner.vdd))
+        .collect::<Result<Vec<_>, _>>()?;
 
-    let mut paths = Vec::new();
-    let mut all = Vec::new();
-    for ((link, sta_figures), output) in timed.into_iter().zip(&outputs) {
-        let delays = path_delays(output, link.cell, corner.vdd)?;
-        for (rising_input, sta_delay, ngspice) in [
-            (true, sta_figures.rise, delays.rise),
-            (false, sta_figures.fall, delays.fall),
-        ] {
-            paths.push(TimedPath {
-                link: link.name(),
-                cell: link.cell.name,
-                length_mm: link.length_mm,
-                rising_input,
-                sta: sta_delay,
-                ngspice,
-            });
-        }
-        all.push((link, sta_figures, delays));
-    }
-    let verdict = judge_paths(&paths, listed)?;
+    // judge each library against the same ngspice paths
     Ok(PathsResult {
         corner,
-        paths,
-        timed: all,
-        worst: verdict.worst,
-        judged: verdict.judged,
-        left_out: verdict.left_out,
+        kit: LibraryPaths::judge(Source::Kit, &kit_liberty, kit_timed, &delays, &kit_listed)?,
+        own: LibraryPaths::judge(Source::Wulex, own_liberty, own_timed, &delays, &own_listed)?,
         seconds: started.elapsed().as_secs_f64(),
     })
 }
 
-/// `wulex bench paths`: the timing set at one corner, or with `full` at all three.
+/// Wulex's library of `corner` in the folder `libraries`, which must be readable.
+pub fn own_library(libraries: &Path, corner: &Corner) -> Result<PathBuf, Failure> {
+    let path = libraries.join(library_file(corner));
+    std::fs::File::open(&path).map_err(|e| {
+        Failure::Input(format!(
+            "can't read Wulex's library of {} at {}: {e}",
+            corner.name,
+            path.display()
+        ))
+    })?;
+    Ok(path)
+}
+
+/// `wulex bench paths`: the timing set at one corner, or with `full` at all three, with the
+/// kit's library and with Wulex's library of the corner from the folder `libraries`.
 pub fn paths(
     inputs: &BenchInputs,
     options: &DriverOptions,
     set_path: &Path,
+    libraries: &Path,
 ) -> Result<(), Failure> {
     let set = TimingSet::read(set_path)?;
     let line = set.line(&inputs.lef)?;
     let corners = run_corners(options)?;
     let rows = pending::read(&inputs.pending)?;
 
+    // find every corner's library before the first run
+    let own_libraries = corners
+        .iter()
+        .map(|corner| own_library(libraries, corner))
+        .collect::<Result<Vec<_>, _>>()?;
+
     let mut results = Vec::new();
     let mut faults = Vec::new();
-    for corner in corners {
-        let listed = listed_links(&rows, corner.name)?;
+    for (corner, own_liberty) in corners.into_iter().zip(&own_libraries) {
         let folder = inputs.build.join("paths").join(corner.name);
         let before = spice::tally();
         let result = run_paths(
@@ -618,7 +791,8 @@ pub fn paths(
             &set,
             &line,
             &options.kit,
-            &listed,
+            own_liberty,
+            &rows,
             inputs.jobs,
             &folder,
         )?;
@@ -626,9 +800,9 @@ pub fn paths(
         print!("{}", figure_lines(&result));
         write_result(&folder.join("paths.csv"), &paths_csv(&result))?;
         println!(
-            "paths {}: {} paths in {:.0} s, results in {}",
+            "paths {}: {} paths with each library in {:.0} s, results in {}",
             corner.name,
-            result.paths.len(),
+            result.kit.paths.len(),
             result.seconds,
             folder.display()
         );
@@ -647,46 +821,48 @@ pub fn paths(
     Ok(())
 }
 
-/// Figures of one corner as `name = value` lines for signoff.
+/// Figures of one corner as `name = value` lines for signoff, the kit's library first.
 pub fn figure_lines(result: &PathsResult) -> String {
-    let mut text = String::new();
-    if let Some(worst) = result.worst {
-        writeln!(text, "path_worst_error_pct = {:.4}", worst.abs()).unwrap();
-    }
-    writeln!(text, "paths_judged = {}", result.judged).unwrap();
-    writeln!(text, "paths_timed = {}", result.paths.len()).unwrap();
-    writeln!(text, "sta_warnings = {}", result.sta_warnings()).unwrap();
-    writeln!(text, "electrical_violations = {}", result.violations()).unwrap();
-    writeln!(text, "sdf_readback_warnings = {}", result.sdf_warnings()).unwrap();
-    writeln!(
-        text,
-        "sdf_readback_difference_ps = {:.6}",
-        result.sdf_difference() * 1e12
-    )
-    .unwrap();
-    for (link, error) in &result.left_out {
-        writeln!(text, "path_listed_error_pct_{link} = {error:.4}").unwrap();
+    result
+        .libraries()
+        .iter()
+        .map(|library| library.figure_lines())
+        .collect()
+}
+
+fn paths_csv(result: &PathsResult) -> String {
+    let mut text =
+        String::from("corner,library,cell,length_mm,input_edge,opensta_s,ngspice_s,error_pct\n");
+    for library in result.libraries() {
+        for path in &library.paths {
+            writeln!(
+                text,
+                "{},{},{},{},{},{:e},{:e},{:.4}",
+                result.corner.name,
+                library.source.name(),
+                path.cell,
+                path.length_mm,
+                path.edge(),
+                path.sta,
+                path.ngspice,
+                path.error_pct()
+            )
+            .unwrap();
+        }
     }
     text
 }
 
-fn paths_csv(result: &PathsResult) -> String {
-    let mut text = String::from("corner,cell,length_mm,input_edge,opensta_s,ngspice_s,error_pct\n");
-    for path in &result.paths {
-        writeln!(
-            text,
-            "{},{},{},{},{:e},{:e},{:.4}",
-            result.corner.name,
-            path.cell,
-            path.length_mm,
-            path.edge(),
-            path.sta,
-            path.ngspice,
-            path.error_pct()
-        )
-        .unwrap();
+/// One library's worst error and judged count, in words.
+fn worst_words(library: &LibraryPaths) -> String {
+    match library.verdict.worst {
+        Some(worst) => format!(
+            "{:.2}% over {} judged paths",
+            worst.abs(),
+            library.verdict.judged
+        ),
+        None => "none, with no path judged".to_string(),
     }
-    text
 }
 
 /// Short report of every corner that was run.
@@ -697,8 +873,10 @@ pub fn report(results: &[PathsResult], set: &TimingSet, command: &str) -> String
         text,
         "\nEach link is a driver cell, a length of {} um {} with L' = {} nH/mm in segments of at \
          most 100 um, and a receiver sg13g2_inv_1 with a {} fF load. The input ramp is linear \
-         over {} ps, so OpenSTA gets an input slew of {} ps. Errors are (OpenSTA - \
-         ngspice)/ngspice, from the input's 50% to the receiver output's 50%.",
+         over {} ps, so OpenSTA gets an input slew of {} ps. OpenSTA times each link twice, with \
+         the kit's Liberty of the corner and with Wulex's library of the corner, and both are \
+         compared with the same ngspice run. Errors are (OpenSTA - ngspice)/ngspice, from the \
+         input's 50% to the receiver output's 50%.",
         set.width_um,
         set.layer,
         set.inductance_nh_per_mm,
@@ -709,47 +887,61 @@ pub fn report(results: &[PathsResult], set: &TimingSet, command: &str) -> String
     .unwrap();
     for result in results {
         let corner = result.corner;
-        let worst = result
-            .worst
-            .map(|w| format!("{:.2}%", w.abs()))
-            .unwrap_or_else(|| "none".to_string());
+        let (kit, own) = (&result.kit, &result.own);
         writeln!(
             text,
-            "\n## Corner {} ({}, {} V, {} C)\n\n{} paths in {:.0} s. The worst error is {worst} over \
-             {} judged paths. OpenSTA printed {} warnings, {} SDF read-back warnings and {} limit \
-             violations, and the path and wire delays read back from SDF differ from those written by \
-             at most {:.4} ps.\n",
+            "\n## Corner {} ({}, {} V, {} C)\n\n{} paths with each library in {:.0} s, Wulex's \
+             library read from {}. The worst error is {} with the kit's library and {} with \
+             Wulex's. OpenSTA printed {} warnings, {} SDF read-back warnings and {} limit \
+             violations with the kit's library, and {}, {} and {} with Wulex's. The path and \
+             wire delays read back from SDF differ from those written by at most {:.4} ps with \
+             the kit's library and {:.4} ps with Wulex's.\n",
             corner.name,
             corner.process,
             corner.vdd,
             corner.temp,
-            result.paths.len(),
+            kit.paths.len(),
             result.seconds,
-            result.judged,
-            result.sta_warnings(),
-            result.sdf_warnings(),
-            result.violations(),
-            result.sdf_difference() * 1e12
+            own.liberty.display(),
+            worst_words(kit),
+            worst_words(own),
+            kit.sta_warnings(),
+            kit.sdf_warnings(),
+            kit.violations(),
+            own.sta_warnings(),
+            own.sdf_warnings(),
+            own.violations(),
+            kit.sdf_difference() * 1e12,
+            own.sdf_difference() * 1e12
         )
         .unwrap();
-        for (link, error) in &result.left_out {
-            writeln!(
-                text,
-                "{link} is left out by the pending list ({error:+.2}%).\n"
-            )
-            .unwrap();
+        for library in result.libraries() {
+            for (link, error) in &library.verdict.left_out {
+                writeln!(
+                    text,
+                    "{link} is left out of the timing with {} by the pending list \
+                     ({error:+.2}%).\n",
+                    library.source.title()
+                )
+                .unwrap();
+            }
         }
-        text.push_str("| cell | length (mm) | input edge | OpenSTA (ps) | ngspice (ps) | error |\n|---|---|---|---|---|---|\n");
-        for path in &result.paths {
+        text.push_str(
+            "| cell | length (mm) | input edge | ngspice (ps) | OpenSTA, kit (ps) | error, kit \
+             | OpenSTA, Wulex (ps) | error, Wulex |\n|---|---|---|---|---|---|---|---|\n",
+        );
+        for (path, own_path) in kit.paths.iter().zip(&own.paths) {
             writeln!(
                 text,
-                "| {} | {} | {} | {:.1} | {:.1} | {:+.2}% |",
+                "| {} | {} | {} | {:.1} | {:.1} | {:+.2}% | {:.1} | {:+.2}% |",
                 path.cell,
                 path.length_mm,
                 path.edge(),
-                path.sta * 1e12,
                 path.ngspice * 1e12,
-                path.error_pct()
+                path.sta * 1e12,
+                path.error_pct(),
+                own_path.sta * 1e12,
+                own_path.error_pct()
             )
             .unwrap();
         }
@@ -772,8 +964,79 @@ mod tests {
         }
     }
 
-    fn listing(text: &str, corner: &str) -> Result<BTreeMap<String, String>, Failure> {
-        listed_links(&pending::parse(text).unwrap(), corner)
+    fn listing(
+        text: &str,
+        corner: &str,
+        source: Source,
+    ) -> Result<BTreeMap<String, String>, Failure> {
+        listed_links(&pending::parse(text).unwrap(), corner, source)
+    }
+
+    fn link(cell: &str, length_mm: f64) -> Link {
+        Link {
+            cell: drivers::cell(cell).unwrap(),
+            length_mm,
+        }
+    }
+
+    // OpenSTA's figures of a link with no warning, read back unchanged
+    fn timed(rise: f64, fall: f64) -> Timed {
+        Timed {
+            rise,
+            fall,
+            driver_rise: 0.5 * fall,
+            driver_fall: 0.5 * rise,
+            wire_rise: 0.4e-12,
+            wire_fall: 0.4e-12,
+            receiver_cap: 3e-15,
+            violations: 0,
+            warnings: Vec::new(),
+            sdf_rise: rise,
+            sdf_fall: fall,
+            sdf_wire_rise: 0.4e-12,
+            sdf_wire_fall: 0.4e-12,
+            sdf_warnings: Vec::new(),
+        }
+    }
+
+    fn delays(rise: f64, fall: f64) -> PathDelays {
+        PathDelays {
+            rise,
+            fall,
+            near_rise: 0.5 * rise,
+        }
+    }
+
+    // A link with the kit's and Wulex's errors in percent of the rising and falling input
+    type LinkErrors = (Link, [f64; 2], [f64; 2]);
+
+    // A corner whose links have ngspice delays of 100 ps and 200 ps, timed by each library
+    // with the given errors
+    fn corner_result(links: &[LinkErrors], pending: &str) -> Result<PathsResult, Failure> {
+        let rows = pending::parse(pending).unwrap();
+        let (ngspice_rise, ngspice_fall) = (100e-12, 200e-12);
+        let at = |error_pct: f64, delay: f64| delay * (1.0 + error_pct / 100.0);
+        let ngspice = vec![delays(ngspice_rise, ngspice_fall); links.len()];
+        let timing = |source: Source, pick: fn(&LinkErrors) -> [f64; 2]| {
+            let timed = links
+                .iter()
+                .map(|entry| {
+                    let [rise, fall] = pick(entry);
+                    (
+                        entry.0,
+                        timed(at(rise, ngspice_rise), at(fall, ngspice_fall)),
+                    )
+                })
+                .collect();
+            let listed = listed_links(&rows, "typ", source)?;
+            LibraryPaths::judge(source, Path::new(source.name()), timed, &ngspice, &listed)
+        };
+        Ok(PathsResult {
+            corner: drivers::corner("typ").unwrap(),
+            kit: timing(Source::Kit, |entry| entry.1)?,
+            own: timing(Source::Wulex, |entry| entry.2)?,
+            seconds: 1.0,
+        })
     }
 
     #[test]
@@ -802,6 +1065,7 @@ mod tests {
         let listed = listing(
             "path:nor3_1_1.25mm/slow  reads +12.5% for the falling input\n",
             "slow",
+            Source::Kit,
         )
         .unwrap();
         let paths = [
@@ -823,19 +1087,27 @@ mod tests {
         );
         let absent = [path("inv_1_1mm", true, 2.0)];
         assert!(judge_paths(&absent, &listed).is_err());
-        assert!(listing("path:nor3_1_1.25mm/slow  reads +12.5%\n", "typ")
-            .unwrap()
-            .is_empty());
+        assert!(listing(
+            "path:nor3_1_1.25mm/slow  reads +12.5%\n",
+            "typ",
+            Source::Kit
+        )
+        .unwrap()
+        .is_empty());
     }
 
     #[test]
     fn bad_path_rows_fail() {
-        for text in [
-            "path:nor3_1_1.25mm  reads +12.5%\n",
-            "path:nor3_1_1.25mm/nokit  reads +12.5%\n",
-            "path:nor3_1_1.25mm/slow  reads high\n",
-        ] {
-            assert!(listing(text, "slow").is_err(), "{text}");
+        for (source, other) in [(Source::Kit, Source::Wulex), (Source::Wulex, Source::Kit)] {
+            let prefix = source.pending_prefix();
+            for text in [
+                format!("{prefix}nor3_1_1.25mm  reads +12.5%\n"),
+                format!("{prefix}nor3_1_1.25mm/nokit  reads +12.5%\n"),
+                format!("{prefix}nor3_1_1.25mm/slow  reads high\n"),
+            ] {
+                assert!(listing(&text, "slow", source).is_err(), "{text}");
+                assert!(listing(&text, "slow", other).unwrap().is_empty(), "{text}");
+            }
         }
     }
 
@@ -887,61 +1159,176 @@ mod tests {
     }
 
     #[test]
-    fn one_warning_or_violation_fails_the_corner() {
-        let link = Link {
-            cell: drivers::cell("sg13g2_inv_1").unwrap(),
-            length_mm: 1.0,
-        };
-        let timed = Timed {
-            rise: 300e-12,
-            fall: 250e-12,
-            wire_rise: 0.4e-12,
-            wire_fall: 0.4e-12,
-            receiver_cap: 3e-15,
-            violations: 0,
-            warnings: Vec::new(),
-            sdf_rise: 300e-12,
-            sdf_fall: 250e-12,
-            sdf_wire_rise: 0.401e-12,
-            sdf_wire_fall: 0.4e-12,
-            sdf_warnings: Vec::new(),
-        };
-        let delays = PathDelays {
-            rise: 310e-12,
-            fall: 255e-12,
-            near_rise: 200e-12,
-        };
-        let result = |timed: Timed| PathsResult {
-            corner: drivers::corner("typ").unwrap(),
-            paths: Vec::new(),
-            timed: vec![(link, timed, delays)],
-            worst: Some(3.2),
-            judged: 2,
-            left_out: Vec::new(),
-            seconds: 1.0,
-        };
-        let clean = result(timed.clone());
+    fn one_warning_or_violation_in_either_library_fails_the_corner() {
+        let clean =
+            corner_result(&[(link("sg13g2_inv_1", 1.0), [3.0, -2.0], [4.0, -1.0])], "").unwrap();
         assert!(clean.fault().is_none());
-        assert!((clean.sdf_difference() - 1e-15).abs() < 1e-20);
+        let mut read_back = clean.clone();
+        read_back.own.timed[0].1.sdf_wire_rise = 0.401e-12;
+        assert!((read_back.own.sdf_difference() - 1e-15).abs() < 1e-20);
+        assert_eq!(read_back.kit.sdf_difference(), 0.0);
 
-        let warned = result(Timed {
-            warnings: vec!["Warning: pin not found.".to_string()],
-            ..timed.clone()
-        });
-        assert!(warned.fault().is_some());
-        assert!(figure_lines(&warned).contains("sta_warnings = 1\n"));
-        let read_back = result(Timed {
-            sdf_warnings: vec!["Warning: instance not found.".to_string()],
-            ..timed.clone()
-        });
-        assert!(figure_lines(&read_back).contains("sdf_readback_warnings = 1\n"));
-        assert!(read_back.fault().is_some());
-        let violated = result(Timed {
-            violations: 1,
-            ..timed
-        });
-        assert!(figure_lines(&violated).contains("electrical_violations = 1\n"));
-        assert!(violated.fault().is_some());
+        type Plant = fn(&mut Timed);
+        let faults: [(&str, Plant); 3] = [
+            ("sta_warnings", |timed| {
+                timed.warnings.push("Warning: pin not found.".to_string())
+            }),
+            ("sdf_readback_warnings", |timed| {
+                timed
+                    .sdf_warnings
+                    .push("Warning: instance not found.".to_string())
+            }),
+            ("electrical_violations", |timed| timed.violations = 1),
+        ];
+        for (figure, plant) in faults {
+            for source in [Source::Kit, Source::Wulex] {
+                let mut result = clean.clone();
+                let library = match source {
+                    Source::Kit => &mut result.kit,
+                    Source::Wulex => &mut result.own,
+                };
+                plant(&mut library.timed[0].1);
+                let lines = figure_lines(&result);
+                let line = |prefix: &str, count: usize| format!("{prefix}{figure} = {count}");
+                let (faulty, other) = match source {
+                    Source::Kit => (line("", 1), line("own_", 0)),
+                    Source::Wulex => (line("own_", 1), line("", 0)),
+                };
+                assert!(lines.lines().any(|l| l == faulty), "{lines}");
+                assert!(lines.lines().any(|l| l == other), "{lines}");
+                let fault = result.fault().unwrap();
+                assert!(
+                    fault.contains(&format!("1 with {}", source.title())),
+                    "{fault}"
+                );
+            }
+        }
+    }
+
+    fn figure(result: &PathsResult, name: &str) -> Option<f64> {
+        figure_lines(result).lines().find_map(|line| {
+            let (key, value) = line.split_once(" = ")?;
+            (key == name).then(|| value.parse().unwrap())
+        })
+    }
+
+    #[test]
+    fn own_worst_path_in_either_order() {
+        let (short, long) = (link("sg13g2_inv_8", 1.0), link("sg13g2_inv_8", 4.0));
+        let short_errors = (short, [1.0, -2.0], [4.0, -3.0]);
+        let long_errors = (long, [-1.5, 2.5], [-1.0, -9.0]);
+        for links in [[short_errors, long_errors], [long_errors, short_errors]] {
+            let result = corner_result(&links, "").unwrap();
+            assert!((result.own.verdict.worst.unwrap() + 9.0).abs() < 1e-9);
+            assert!((result.kit.verdict.worst.unwrap() - 2.5).abs() < 1e-9);
+            assert!((figure(&result, "own_path_worst_error_pct").unwrap() - 9.0).abs() < 1e-9);
+            assert!((figure(&result, "path_worst_error_pct").unwrap() - 2.5).abs() < 1e-9);
+            assert_eq!(figure(&result, "own_paths_judged"), Some(4.0));
+            assert_eq!(figure(&result, "own_paths_timed"), Some(4.0));
+        }
+    }
+
+    #[test]
+    fn own_path_just_past_the_bound_stands_out() {
+        let inv_8 = link("sg13g2_inv_8", 8.0);
+        let past = corner_result(&[(inv_8, [1.0, 1.0], [2.0, 10.01])], "").unwrap();
+        assert!(figure(&past, "own_path_worst_error_pct").unwrap() > PATH_PCT);
+        assert!(figure(&past, "path_worst_error_pct").unwrap() <= PATH_PCT);
+        let within = corner_result(&[(inv_8, [1.0, 1.0], [2.0, 9.99])], "").unwrap();
+        assert!(figure(&within, "own_path_worst_error_pct").unwrap() <= PATH_PCT);
+
+        // a listed link stays listed just past the bound, and must go just inside it
+        let row = "own_path:inv_8_8mm/typ  reads +10.01% with Wulex's library\n";
+        let listed = corner_result(&[(inv_8, [1.0, 1.0], [2.0, 10.01])], row).unwrap();
+        assert_eq!(listed.own.verdict.left_out.len(), 1);
+        assert!(corner_result(&[(inv_8, [1.0, 1.0], [2.0, 9.99])], row).is_err());
+    }
+
+    #[test]
+    fn own_listed_link_is_left_out_until_it_passes() {
+        let (short, long) = (link("sg13g2_inv_8", 1.0), link("sg13g2_inv_8", 4.0));
+        let row = "own_path:inv_8_4mm/typ  reads +12.5% for the falling input\n";
+        let result = corner_result(
+            &[
+                (short, [1.0, 2.0], [3.0, -4.0]),
+                (long, [1.5, 2.5], [2.0, 12.5]),
+            ],
+            row,
+        )
+        .unwrap();
+        assert!((result.own.verdict.worst.unwrap() + 4.0).abs() < 1e-9);
+        assert_eq!(result.own.verdict.judged, 2);
+        assert_eq!(result.kit.verdict.judged, 4);
+        assert!(result.kit.verdict.left_out.is_empty());
+        let lines = figure_lines(&result);
+        assert!(
+            lines.contains("own_path_listed_error_pct_inv_8_4mm = 12.5000\n"),
+            "{lines}"
+        );
+        assert!(
+            !lines.lines().any(|l| l.starts_with("path_listed")),
+            "{lines}"
+        );
+
+        // a listed link that passes again, or one that the set does not hold, fails
+        let error = corner_result(&[(long, [1.5, 2.5], [2.0, 4.0])], row).unwrap_err();
+        assert!(
+            error
+                .to_string()
+                .contains("remove its pending row own_path:inv_8_4mm/typ"),
+            "{error}"
+        );
+        assert!(corner_result(&[(short, [1.0, 2.0], [3.0, -4.0])], row).is_err());
+
+        // a row of the kit's timing leaves the own timing alone, and the other way round
+        let kit_row = "path:inv_8_4mm/typ  reads +12.5% for the falling input\n";
+        assert!(corner_result(&[(long, [1.5, 12.5], [2.0, 12.5])], kit_row).is_ok());
+        assert!(corner_result(&[(long, [1.5, 2.5], [2.0, 12.5])], kit_row).is_err());
+        assert!(corner_result(&[(long, [1.5, 12.5], [2.0, 2.5])], row).is_err());
+    }
+
+    #[test]
+    fn library_paths_need_one_ngspice_run_a_link() {
+        let timed = vec![(link("sg13g2_inv_1", 1.0), timed(100e-12, 200e-12))];
+        let none = BTreeMap::new();
+        let judge = |delays: &[PathDelays]| {
+            LibraryPaths::judge(
+                Source::Wulex,
+                Path::new("wulex"),
+                timed.clone(),
+                delays,
+                &none,
+            )
+        };
+        assert_eq!(judge(&[delays(100e-12, 200e-12)]).unwrap().paths.len(), 2);
+        assert!(judge(&[]).is_err());
+        assert!(judge(&[delays(100e-12, 200e-12); 2]).is_err());
+    }
+
+    #[test]
+    fn missing_own_library_fails() {
+        let typ = drivers::corner("typ").unwrap();
+        assert!(own_library(Path::new("lib"), typ).is_ok());
+        let error = own_library(Path::new("tests/cases"), typ).unwrap_err();
+        assert!(error.to_string().contains("wulex_typ.lib"), "{error}");
+    }
+
+    #[test]
+    fn report_gives_both_libraries() {
+        let set = TimingSet::read(Path::new("tests/cases/timing_set.toml")).unwrap();
+        let result =
+            corner_result(&[(link("sg13g2_inv_1", 1.0), [3.0, -2.0], [-4.0, 6.0])], "").unwrap();
+        let text = report(&[result], &set, "wulex bench paths");
+        for expected in [
+            "| ngspice (ps) | OpenSTA, kit (ps) | error, kit | OpenSTA, Wulex (ps) | error, Wulex |",
+            "| sg13g2_inv_1 | 1 | rise | 100.0 | 103.0 | +3.00% | 96.0 | -4.00% |",
+            "| sg13g2_inv_1 | 1 | fall | 200.0 | 196.0 | -2.00% | 212.0 | +6.00% |",
+            "3.00% over 2 judged paths with the kit's library and 6.00% over 2 judged paths \
+             with Wulex's",
+            "and 0, 0 and 0 with Wulex's",
+        ] {
+            assert!(text.contains(expected), "{expected}\n{text}");
+        }
     }
 
     #[test]

@@ -60,7 +60,7 @@ cargo run --release -- bench drivers --corner typ --jobs 2
 cargo run --release -- bench drivers --full --report doc/results/drivers.md
 ```
 
-The paths bench writes each link of tests/cases/timing_set.toml as Verilog and SPEF, times it in OpenSTA at one corner, writes and reads back its SDF, and plays the same path back in ngspice. With `--full` it runs all three corners and writes doc/results/link_timing.md.
+The paths bench writes each link of tests/cases/timing_set.toml as Verilog and SPEF, times it in OpenSTA at one corner with the kit's Liberty and again with Wulex's library of the corner (lib/wulex_CORNER.lib, or another folder given with `--libraries`), writes and reads back its SDF, and plays the same path back in ngspice once for both. With `--full` it runs all three corners and writes doc/results/link_timing.md.
 
 ```
 cargo run --release -- bench paths --corner typ --jobs 2

@@ -1,6 +1,6 @@
 # Timing a link
 
-A link for timing is a driver cell, a length of 2 um TopMetal2 and a receiver sg13g2_inv_1 with a fixed load. Wulex writes the wire once, as one network object, both as SPEF for OpenSTA and as a SPICE subcircuit for ngspice, so both tools see the same segments. OpenSTA times the path with the kit's Liberty of the corner, and ngspice plays the same path back with the kit's transistor netlists and the same wire, including L'. The paths bench compares the two delays, from the input's 50% to the receiver output's 50%, for a rising and a falling input.
+A link for timing is a driver cell, a length of 2 um TopMetal2 and a receiver sg13g2_inv_1 with a fixed load. Wulex writes the wire once, as one network object, both as SPEF for OpenSTA and as a SPICE subcircuit for ngspice, so both tools see the same segments. OpenSTA times the path twice, with the kit's Liberty of the corner and with Wulex's own library of the corner (doc/liberty.md), and ngspice plays the same path back with the kit's transistor netlists and the same wire, including L'. The paths bench compares each OpenSTA delay with the ngspice delay, from the input's 50% to the receiver output's 50%, for a rising and a falling input.
 
 ## Wire
 
@@ -36,9 +36,9 @@ The X1 cells take their longest legal length in steps of 0.25 mm, and sg13g2_inv
 
 ## OpenSTA and ngspice
 
-sta/time_link.tcl reads the kit's Liberty of the corner, the link's Verilog (side inputs tied to constants, as in the drivers bench) and its SPEF. It sets the input transition to 0.6 t_ramp, the 20% to 80% time of the linear ngspice ramp, which matches the kit's slew thresholds, and the output load. It prints the path delay for each input edge, the wire delay and any max_capacitance or max_transition violation, and writes SDF. A second session of the same script then reads that SDF instead of the SPEF and prints the same delays again.
+sta/time_link.tcl reads one Liberty of the corner, the link's Verilog (side inputs tied to constants, as in the drivers bench) and its SPEF. It sets the input transition to 0.6 t_ramp, the 20% to 80% time of the linear ngspice ramp, which matches the slew thresholds of both libraries, and the output load. It prints the path delay for each input edge, the driver's and the wire's delay and any max_capacitance or max_transition violation, and writes SDF. A second session of the same script then reads that SDF instead of the SPEF and prints the same delays again. The bench runs the script with the kit's Liberty in LINK/sta and with Wulex's library of the corner, lib/wulex_CORNER.lib, in LINK/sta_wulex. You give another folder of Wulex's libraries with `--libraries DIR`. A corner whose library is missing from that folder stops the bench before its first run.
 
-decks/link_path.sp runs the same path in ngspice with the input ramp linear from 0 to 100% in t_ramp, at a largest step of 1 ps. The window of each edge is 1 ns plus four times OpenSTA's longer delay, and the receiver's output must have settled to within 1% of its rail before the next edge. The deck also records when the driver's output crosses 50% after the rising input, which must come before the receiver's output.
+decks/link_path.sp runs the same path in ngspice with the input ramp linear from 0 to 100% in t_ramp, at a largest step of 1 ps. There is one ngspice run for each link, which both libraries are compared with. The window of each edge is 1 ns plus four times the longer delay from the kit's library, and the receiver's output must have settled to within 1% of its rail before the next edge. The deck also records when the driver's output crosses 50% after the rising input, which must come before the receiver's output.
 
 | name | figure | bound |
 |---|---|---|
@@ -48,8 +48,11 @@ decks/link_path.sp runs the same path in ngspice with the input ramp linear from
 | `electrical_violations` | max_capacitance and max_transition violations | 0 |
 | `sdf_readback_warnings` | warning lines when the SDF is read back | 0 |
 | `sdf_readback_difference_ps` | largest difference between a delay read back from SDF and the one written | recorded |
+| `path_listed_error_pct_LINK` | worst error of a link that the pending list leaves out | recorded |
 
-Any error in an OpenSTA log fails the run. The bench prints its figures and then fails when it found a warning or a violation. A link that misses is left out of the figure only where signoff/pending lists it as `path:LINK/CORNER` (for example `path:nor3_1_1.25mm/slow`) with its measured error in percent, and a listed link that passes again fails the bench with a message to remove its row.
+These are the figures of the kit's library. The bench prints each of them again for Wulex's library, with the prefix `own_` (`own_path_worst_error_pct`, `own_paths_timed`, `own_sta_warnings` and so on) and the same bounds. `signoff` records the worst error of each library against the goal of 5% as well.
+
+Any error in an OpenSTA log fails the run. The bench prints its figures and then fails when it found a warning or a violation with either library. A link that misses is left out of the figure only where signoff/pending lists it with its measured error in percent, as `path:LINK/CORNER` for the kit's library (for example `path:nor3_1_1.25mm/slow`) and as `own_path:LINK/CORNER` for Wulex's. A listed link that passes again fails the bench with a message to remove its row. A row of one library leaves the link in the other library's figures.
 
 You run one corner with
 
@@ -65,6 +68,10 @@ cargo run --release -- bench paths --full --report doc/results/link_timing.md
 
 ## Results
 
-In the run named in doc/results/link_timing.md every path of the set is within 4.7% of ngspice at every corner (worst 3.74% at typ, 3.87% at slow and 4.63% at fast), OpenSTA reported no warning or violation, and the delays read back from SDF equal those written to the SDF's six digits in ns. OpenSTA is faster than ngspice on 109 of the 126 paths.
+In the run named in doc/results/link_timing.md every path of the set is within 4.7% of ngspice at every corner with the kit's library (worst 3.74% at typ, 3.87% at slow and 4.63% at fast), and within 6.1% with Wulex's library (worst 4.74% at typ, 6.05% at slow and 1.87% at fast). OpenSTA reported no warning or violation with either library. The delays read back from SDF differ from those written by at most 1.3 fs, within the rounding of the SDF's six decimals in ns over the path's three arcs. OpenSTA's delay is shorter than ngspice's on 109 of the 126 paths with the kit's library and on 56 with Wulex's.
+
+With Wulex's library every path except those of sg13g2_inv_8 is within 1.1%. The worst is sg13g2_inv_8 on 1 mm with a falling input, -4.74% at typ and -6.05% at slow, which misses the goal of 5% at slow. For the rising input of that link, OpenSTA's driver delay with Wulex's library is within 1% of the ngspice driver output (58.9 ps against 59.1 ps at typ, 80.8 ps against 80.2 ps at slow), so the shortfall lies in the wire and receiver after it (54.5 ps against 57.4 ps at typ, 87.0 ps against 94.3 ps at slow).
+
+The test `rising_input_gives_the_falling_driver_output` in tests/link_paths.rs checks one point of the timing with Wulex's library: sg13g2_nand2_1 on 0.5 mm at typ. OpenSTA's delay of the driver arc alone must be within 0.5% of the bilinear value of the library's cell_fall table, read from lib/wulex_typ.lib, at the run's input slew and the wire's and receiver's capacitance, and within 3% of the ngspice driver output in the same path run. In the last test run OpenSTA read 241.58 ps, the table 241.59 ps and ngspice 237.44 ps. The library's cell_rise at the same point is 173.2 ps, so a swapped edge or a factor of 2 in the library or in the way OpenSTA reads it fails the test.
 
 The wire delay that OpenSTA reports is the Elmore delay of the segmented RC from the driver's pin to the receiver's pin. For 1 mm the test `three_segment_spef_reads_cleanly_and_matches_elmore` reads 383 fs against 382.8 fs by hand. The driver's resistance does not enter that figure, because OpenSTA accounts for it in the driver's own delay through the effective capacitance.
