@@ -138,9 +138,22 @@ pub struct PathsArgs {
     )]
     pub set: PathBuf,
 
-    /// Folder of Wulex's libraries, wulex_CORNER.lib, which time every link a second time
+    /// Folder of Wulex's libraries, wulex_CORNER.lib, which time every link a second time and
+    /// the mapped design
     #[arg(long, value_name = "DIR", default_value = "lib")]
     pub libraries: PathBuf,
+
+    /// RTL of the design that Yosys maps to each library and whose paths are timed
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/mapping_design.v"
+    )]
+    pub design: PathBuf,
+
+    /// Also write the design paths' short report here (always in build/paths/design_report.md)
+    #[arg(long, value_name = "PATH")]
+    pub design_report: Option<PathBuf>,
 }
 
 /// Options of the mapping bench.
@@ -373,8 +386,12 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
         BenchCommand::Paths(options) => bench::paths::paths(
             &kept_inputs(&options.drivers.bench, line)?,
             &driver_options(&options.drivers)?,
-            &options.set,
-            &options.libraries,
+            &bench::paths::PathsFiles {
+                set: options.set,
+                libraries: options.libraries,
+                design: options.design,
+                design_report: options.design_report,
+            },
         ),
         BenchCommand::Mapping(options) => bench::mapping::mapping(&bench::mapping::MappingInputs {
             design: options.design,

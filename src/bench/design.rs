@@ -151,6 +151,20 @@ pub struct DesignResult {
     pub seconds: f64,
 }
 
+impl DesignResult {
+    /// Why the corner fails although every run finished: OpenSTA warnings.
+    pub fn fault(&self) -> Option<String> {
+        (!self.warnings.is_empty()).then(|| {
+            format!(
+                "{} OpenSTA warnings on the mapped design at {}, the first: {}",
+                self.warnings.len(),
+                self.corner.name,
+                self.warnings[0]
+            )
+        })
+    }
+}
+
 /// Window of each edge of a stimulus, from the longest OpenSTA delay of its paths.
 pub fn window(stimulus: &Stimulus, timed: &BTreeMap<usize, StaPath>) -> Result<f64, Failure> {
     let mut longest: f64 = 0.0;
@@ -394,6 +408,11 @@ pub fn run_design(
     let netlist_file: PathBuf = folder.join(format!("{TOP}.sp"));
     write_result(&netlist_file, &spice_text)?;
 
+    // include the netlist by its whole path, because each run starts in its own folder
+    let netlist_file = netlist_file
+        .canonicalize()
+        .map_err(|e| Failure::Run(format!("can't read {}: {e}", netlist_file.display())))?;
+
     // paths and their levels, then OpenSTA's delays
     let sta_dir = folder.join("sta");
     let design = MappedDesign {
@@ -546,7 +565,11 @@ pub fn design_report(results: &[DesignResult], set: &TimingSet, command: &str) -
          OpenSTA reports is timed for both input edges, with the other inputs held at levels that \
          sensitise that path alone, by case analysis in OpenSTA and by sources in ngspice. Each \
          input ramps linearly over {} ps (an input slew of {} ps), and each output drives {} fF. \
-         Errors are (OpenSTA - ngspice)/ngspice, from the input's 50% to the output's 50%.",
+         Errors are (OpenSTA - ngspice)/ngspice, from the input's 50% to the output's 50%.\n\n\
+         OpenSTA's delay calculation merges into each pin the slews of the conditional arcs that \
+         case analysis disables, so the timing script disables those arcs with \
+         `set_disable_timing` and times each path again. The judged delay is the second. The \
+         last two columns give the delay with case analysis alone, which is recorded.",
         set.ramp_ps,
         set.slew_ns() * 1e3,
         set.load_ff

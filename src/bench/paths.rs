@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use super::drivers::{run_corners, DriverOptions};
-use super::{clear_folder, printed, write_result, BenchInputs};
+use super::{clear_folder, design, printed, write_result, BenchInputs};
 use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{self, Corner, DriverCell, Kit};
 use crate::effort;
@@ -762,15 +762,27 @@ pub fn own_library(libraries: &Path, corner: &Corner) -> Result<PathBuf, Failure
     Ok(path)
 }
 
+/// Files that the paths bench reads, and the second place of the design paths' report.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathsFiles {
+    /// Timing set of the links
+    pub set: PathBuf,
+    /// Folder of Wulex's libraries, wulex_CORNER.lib
+    pub libraries: PathBuf,
+    /// RTL of the mapped design
+    pub design: PathBuf,
+    pub design_report: Option<PathBuf>,
+}
+
 /// `wulex bench paths`: the timing set at one corner, or with `full` at all three, with the
 /// kit's library and with Wulex's library of the corner from the folder `libraries`.
 pub fn paths(
     inputs: &BenchInputs,
     options: &DriverOptions,
-    set_path: &Path,
-    libraries: &Path,
+    files: &PathsFiles,
 ) -> Result<(), Failure> {
-    let set = TimingSet::read(set_path)?;
+    let set = TimingSet::read(&files.set)?;
+    let libraries = files.libraries.as_path();
     let line = set.line(&inputs.lef)?;
     let corners = run_corners(options)?;
     let rows = pending::read(&inputs.pending)?;
@@ -782,6 +794,7 @@ pub fn paths(
         .collect::<Result<Vec<_>, _>>()?;
 
     let mut results = Vec::new();
+    let mut design_results = Vec::new();
     let mut faults = Vec::new();
     for (corner, own_liberty) in corners.into_iter().zip(&own_libraries) {
         let folder = inputs.build.join("paths").join(corner.name);
@@ -808,12 +821,33 @@ pub fn paths(
         );
         faults.extend(result.fault());
         results.push(result);
+
+        // the mapped design, timed with Wulex's library of the corner
+        let listed = design::listed_paths(&rows, corner.name)?;
+        let design_result = design::run_design(
+            corner,
+            &options.kit,
+            own_liberty,
+            &files.design,
+            &set,
+            &listed,
+            inputs.jobs,
+            &folder.join("design"),
+        )?;
+        print!("{}", design::design_lines(&design_result));
+        faults.extend(design_result.fault());
+        design_results.push(design_result);
     }
 
     let report = report(&results, &set, &inputs.command);
     write_result(&inputs.build.join("paths/report.md"), &report)?;
     if let Some(copy) = &inputs.report {
         write_result(copy, &report)?;
+    }
+    let design_report = design::design_report(&design_results, &set, &inputs.command);
+    write_result(&inputs.build.join("paths/design_report.md"), &design_report)?;
+    if let Some(copy) = &files.design_report {
+        write_result(copy, &design_report)?;
     }
     if !faults.is_empty() {
         return Err(Failure::Run(faults.join("; ")));

@@ -60,11 +60,33 @@ You run one corner with
 cargo run --release -- bench paths --corner slow --jobs 2
 ```
 
-and all three corners, which writes doc/results/link_timing.md, with
+and all three corners, which writes doc/results/link_timing.md and doc/results/design_paths.md, with
 
 ```
-cargo run --release -- bench paths --full --report doc/results/link_timing.md
+cargo run --release -- bench paths --full --report doc/results/link_timing.md \
+    --design-report doc/results/design_paths.md
 ```
+
+## Paths of a mapped design
+
+At each corner the paths bench also maps tests/cases/mapping_design.v, the design of the mapping bench (doc/liberty.md), to Wulex's library of the corner with Yosys, and times every path of the mapped netlist in OpenSTA with that library and in ngspice. You give another design with `--design PATH`. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it.
+
+A path is each input-to-output pair that OpenSTA reports, through the cells of its worst path. The other inputs are held at levels that sensitise that path alone. With the path's input low and then high, every net along the path must switch and every other input of each cell on it must hold its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. The bench tries the levels of the other inputs in binary counting order and takes, input by input, the first set of levels that sensitises the most paths still open. The 30 paths of the design need 13 such stimuli, and a path that no set of levels sensitises stops the bench with its name.
+
+sta/design_paths.tcl holds the other inputs by `set_case_analysis` and times each path for both input edges, with an input transition of 0.6 t_ramp and the timing set's load on every output. OpenSTA's search then leaves out each conditional arc whose `when` is false, but its delay calculation still merges the slew of such an arc into the output pin. On the parity tree that doubles the slew at an xnor2_1 output (81 ps against 40 ps from the arc of the held state at typ), and the path delays read up to 14.6% high. The script therefore disables, with `set_disable_timing`, every arc that case analysis disables and times the paths again. Both delays are printed, and only the second is judged.
+
+decks/design_path.sp plays every stimulus back in one ngspice session, with `alterparam` and `reset` between them and the same input ramp as the links. The window of each edge is 0.5 ns plus four times the longest OpenSTA delay of the stimulus, and each output must have settled to within 1% of its rail at the start, before the second edge and at the end. The session runs at a largest step of 16 ps and of 8 ps, and the step is halved again, down to 1 ps at most, until no delay moves by 1% or more between two sessions. The finer session is kept.
+
+| name | figure | bound |
+|---|---|---|
+| `design_path_worst_error_pct` | worst (OpenSTA - ngspice)/ngspice over the judged paths and both input edges | at most 10 |
+| `design_paths_judged` | path edges judged | at least 60 |
+| `design_sta_warnings` | warning lines in the OpenSTA logs of the design | 0 |
+| `design_path_merged_worst_error_pct` | the same worst error timed with case analysis alone | recorded against 10 |
+| `design_step_ps` | largest step of the kept ngspice session | recorded |
+| `design_step_move_pct` | largest move of a delay from the session at twice that step | below 1 |
+
+A path that misses is left out of the figure only where signoff/pending lists it as `design_path:PATH/CORNER` (for example `design_path:sel_0-flag/slow`) with its measured error in percent. The bench writes its report to build/paths/design_report.md, and to a second place with `--design-report PATH`.
 
 ## Results
 
@@ -75,3 +97,7 @@ With Wulex's library every path except those of sg13g2_inv_8 is within 1.1%. The
 The test `rising_input_gives_the_falling_driver_output` in tests/link_paths.rs checks one point of the timing with Wulex's library: sg13g2_nand2_1 on 0.5 mm at typ. OpenSTA's delay of the driver arc alone must be within 0.5% of the bilinear value of the library's cell_fall table, read from lib/wulex_typ.lib, at the run's input slew and the wire's and receiver's capacitance, and within 3% of the ngspice driver output in the same path run. In the last test run OpenSTA read 241.58 ps, the table 241.59 ps and ngspice 237.44 ps. The library's cell_rise at the same point is 173.2 ps, so a swapped edge or a factor of 2 in the library or in the way OpenSTA reads it fails the test.
 
 The wire delay that OpenSTA reports is the Elmore delay of the segmented RC from the driver's pin to the receiver's pin. For 1 mm the test `three_segment_spef_reads_cleanly_and_matches_elmore` reads 383 fs against 382.8 fs by hand. The driver's resistance does not enter that figure, because OpenSTA accounts for it in the driver's own delay through the effective capacitance.
+
+In the run named in doc/results/design_paths.md every path of the mapped design is within 7% of ngspice at every corner (worst 6.77% at typ, 6.94% at slow and 6.71% at fast), and OpenSTA printed no warning. Timed with case analysis alone, the same paths read up to 14.22%, 14.59% and 12.92% high. The kept ngspice sessions ran at a largest step of 8 ps at typ and slow and 4 ps at fast, where the session at 8 ps had moved 1% or more from the one at 16 ps.
+
+The test `path_delay_is_the_sum_of_its_cells` in tests/design_paths.rs checks one mapped path against separate single-cell runs: sel[0] through idle_detect (nor3_1) and idle_driver (buf_1) to idle at typ. The nor3_1 runs drive the input capacitance of buf_1's A and a21oi_1's B1, measured by their own runs, and the buf_1 runs take the nor3_1's output transition as their input slew and drive the 10 fF load. In the last test run the mapped path read 135.1 ps and 241.8 ps for the rising and falling input, and the sums of the cells 138.4 ps and 251.8 ps. Each sum must be within 10% of the path, and each must fail against the path of the other input edge.
