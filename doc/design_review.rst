@@ -126,7 +126,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - The seven driver cells alone cannot be mapped, because ABC finds no buffer gate, and with a buffer ABC picks only three of them.
      - high
      - sg13g2_buf_1 joins the library and the lock's ``[library]``, and the cells that ABC never picks are instantiated by name in the mapped design.
-     - sg13g2_buf_1 is in the lock's ``[library]`` and in the three committed libraries, which ``signoff`` judges. The mapping bench maps tests/cases/mapping_design.v to each committed library with all eight cells in the mapped netlist, and its spec rows ``mapped_cell_kinds_CORNER`` ask for at least 8. ``library_without_the_buffer_fails`` in tests/mapping.rs maps to a copy of the typ library without sg13g2_buf_1 and gets an error that names the missing buffer, both for the committed design and for one whose buffer is a plain assignment, where Yosys stops with "ABC failed with status B". The paths bench holds the other inputs of each path of the mapped design at levels under which every cell on the path sees one of its Boolean-difference states, found by ``stimuli`` in src/mapping/sensitise.rs (tests ``states_follow_the_boolean_difference``, ``a_state_that_blocks_the_path_fails`` and, in tests/design_paths.rs, ``levels_that_block_the_path_fail``). In the run named in doc/results/design_paths.md all 30 paths were sensitised by 13 stimuli at each corner, and all 60 path edges were judged.
+     - sg13g2_buf_1 is in the lock's ``[library]`` and in the three committed libraries, which ``signoff`` judges. The mapping bench maps tests/cases/mapping_design.v to each committed library with all eight cells in the mapped netlist, and its spec rows ``mapped_cell_kinds_CORNER`` ask for at least 8. ``library_without_the_buffer_fails`` in tests/mapping.rs maps to a copy of the typ library without sg13g2_buf_1 and gets an error that names the missing buffer, both for the committed design and for one whose buffer is a plain assignment, where Yosys stops with "ABC failed with status B". The design bench holds the other inputs of each path of the mapped design at levels under which every cell on the path sees one of its Boolean-difference states, found by ``stimuli`` in src/mapping/sensitise.rs (tests ``states_follow_the_boolean_difference``, ``a_state_that_blocks_the_path_fails`` and, in tests/design_paths.rs, ``levels_that_block_the_path_fail``). In the run named in doc/results/design_paths.md all 30 paths were sensitised by 13 stimuli at each corner, and all 60 path edges were judged.
    * - L4
      - Every cell on the X1 load index gets a max_capacitance of 0.3 pF, while inv_8 drives 4 mm and 8 mm links in the timing set, so the paths timed with Wulex's library would fail ``electrical_violations``.
      - high

@@ -111,6 +111,9 @@ enum BenchCommand {
     /// A design mapped by Yosys to each committed library, proved equal to its RTL and read in
     /// OpenSTA
     Mapping(MappingArgs),
+
+    /// Paths of the mapped design timed in OpenSTA with Wulex's library against ngspice
+    Design(DesignArgs),
 }
 
 /// Options of the eye bench.
@@ -138,22 +141,36 @@ pub struct PathsArgs {
     )]
     pub set: PathBuf,
 
-    /// Folder of Wulex's libraries, wulex_CORNER.lib, which time every link a second time and
-    /// the mapped design
+    /// Folder of Wulex's libraries, wulex_CORNER.lib, which time every link a second time
+    #[arg(long, value_name = "DIR", default_value = "lib")]
+    pub libraries: PathBuf,
+}
+
+/// Options of the design bench.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct DesignArgs {
+    #[command(flatten)]
+    pub drivers: DriversArgs,
+
+    /// Timing set, whose input ramp and load the design's paths take
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/timing_set.toml"
+    )]
+    pub set: PathBuf,
+
+    /// Folder of Wulex's libraries, wulex_CORNER.lib
     #[arg(long, value_name = "DIR", default_value = "lib")]
     pub libraries: PathBuf,
 
-    /// RTL of the design that Yosys maps to each library and whose paths are timed
+    /// RTL of the design that Yosys maps to the library of each corner
     #[arg(
         long,
         value_name = "PATH",
         default_value = "tests/cases/mapping_design.v"
     )]
     pub design: PathBuf,
-
-    /// Also write the design paths' short report here (always in build/paths/design_report.md)
-    #[arg(long, value_name = "PATH")]
-    pub design_report: Option<PathBuf>,
 }
 
 /// Options of the mapping bench.
@@ -386,12 +403,15 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
         BenchCommand::Paths(options) => bench::paths::paths(
             &kept_inputs(&options.drivers.bench, line)?,
             &driver_options(&options.drivers)?,
-            &bench::paths::PathsFiles {
-                set: options.set,
-                libraries: options.libraries,
-                design: options.design,
-                design_report: options.design_report,
-            },
+            &options.set,
+            &options.libraries,
+        ),
+        BenchCommand::Design(options) => bench::design::design(
+            &kept_inputs(&options.drivers.bench, line)?,
+            &driver_options(&options.drivers)?,
+            &options.set,
+            &options.libraries,
+            &options.design,
         ),
         BenchCommand::Mapping(options) => bench::mapping::mapping(&bench::mapping::MappingInputs {
             design: options.design,
@@ -664,6 +684,7 @@ mod tests {
             &["wulex", "bench", "eye", "--fresh"],
             &["wulex", "bench", "drivers", "--fresh"],
             &["wulex", "bench", "paths", "--fresh"],
+            &["wulex", "bench", "design", "--fresh"],
             &["wulex", "study", "convergence", "--fresh"],
             &["wulex", "study", "distributed", "--fresh"],
             &["wulex", "study", "optimum", "--fresh"],
@@ -679,6 +700,7 @@ mod tests {
                 Some(Command::Bench(BenchCommand::Eye(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Drivers(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Paths(options))) => options.drivers.bench.fresh,
+                Some(Command::Bench(BenchCommand::Design(options))) => options.drivers.bench.fresh,
                 Some(Command::Study(StudyCommand::LibertyGrid(options))) => options.grid.fresh,
                 Some(Command::Liberty(options)) => options.grid.fresh,
                 _ => panic!("{words:?} is not a bench or study"),

@@ -236,6 +236,30 @@ fn paths_bench_refuses_a_folder_without_wulex_libraries() {
 }
 
 #[test]
+fn design_bench_refuses_a_missing_library_or_design() {
+    for (option, value, named) in [
+        ("--libraries", "tests/cases", "tests/cases/wulex_fast.lib"),
+        ("--design", "tests/cases/no_such_design.v", "no_such_design.v"),
+    ] {
+        let args = [
+            "bench",
+            "design",
+            "--corner",
+            "fast",
+            "--build",
+            "target/tmp/cli_design",
+            option,
+            value,
+        ];
+        println!("cli: wulex {}", args.join(" "));
+        let (status, out, err) = wulex(&args);
+        assert_eq!(status, 2, "passed:\n{out}");
+        assert!(err.contains(named), "{err}");
+        assert!(!out.contains("path_worst_error_pct"), "{out}");
+    }
+}
+
+#[test]
 fn pending_list_refuses_an_unmet_accuracy_figure() {
     println!("cli: wulex pending on the committed list");
     let (status, out, err) = wulex(&["pending"]);

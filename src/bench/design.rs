@@ -4,8 +4,9 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use super::paths::{TimingSet, PATH_PCT};
-use super::{clear_folder, write_result};
+use super::drivers::{run_corners, DriverOptions};
+use super::paths::{judge_errors, listed_items, own_library, TimingSet, Verdict};
+use super::{clear_folder, write_result, BenchInputs};
 use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{Corner, Kit};
 use crate::effort;
@@ -64,75 +65,24 @@ impl DesignTimed {
     }
 }
 
-/// Worst error of the judged paths, their count, and each listed path's own worst error.
-#[derive(Debug, Clone, PartialEq)]
-pub struct DesignVerdict {
-    pub worst: Option<f64>,
-    pub judged: usize,
-    pub left_out: Vec<(String, f64)>,
-}
-
 /// Paths that the pending list leaves out at `corner`, with their keys.
 pub fn listed_paths(
     rows: &[pending::Row],
     corner: &str,
 ) -> Result<BTreeMap<String, String>, Failure> {
-    let mut listed = BTreeMap::new();
-    for row in rows {
-        let Some(rest) = row.key.strip_prefix(DESIGN_PREFIX) else {
-            continue;
-        };
-        let Some((path, row_corner)) = rest.split_once('/') else {
-            return Err(Failure::Input(format!(
-                "pending line {}: {} is not {DESIGN_PREFIX}PATH/CORNER",
-                row.line, row.key
-            )));
-        };
-        crate::drivers::corner(row_corner)?;
-        if !pending::has_percent(&row.reason) {
-            return Err(Failure::Input(format!(
-                "pending line {}: {} must give the measured error in percent",
-                row.line, row.key
-            )));
-        }
-        if row_corner == corner {
-            listed.insert(path.to_string(), row.key.clone());
-        }
-    }
-    Ok(listed)
+    listed_items(rows, corner, DESIGN_PREFIX)
 }
 
-/// Worst error over the paths not listed, with the listed paths' errors.
-///
-/// A listed path whose edges all pass fails, so that its row gets removed.
+/// Worst error over the path edges not listed, with the listed paths' errors.
 pub fn judge_design(
     timed: &[DesignTimed],
     listed: &BTreeMap<String, String>,
-) -> Result<DesignVerdict, Failure> {
-    let judged: Vec<&DesignTimed> = timed
+) -> Result<Verdict, Failure> {
+    let errors: Vec<(&str, f64)> = timed
         .iter()
-        .filter(|t| !listed.contains_key(&t.path))
+        .map(|t| (t.path.as_str(), t.error_pct()))
         .collect();
-    let mut left_out = Vec::new();
-    for (path, key) in listed {
-        let own = timed.iter().filter(|t| &t.path == path).map(|t| t.error_pct());
-        let Some(worst) = effort::worst(own) else {
-            return Err(Failure::Input(format!(
-                "pending row {key} names a path that the design does not have"
-            )));
-        };
-        if worst.abs() <= PATH_PCT {
-            return Err(Failure::Run(format!(
-                "{path} now passes (worst {worst:+.2}%), so remove its pending row {key}"
-            )));
-        }
-        left_out.push((path.clone(), worst));
-    }
-    Ok(DesignVerdict {
-        worst: effort::worst(judged.iter().map(|t| t.error_pct())),
-        judged: judged.len(),
-        left_out,
-    })
+    judge_errors(&errors, listed)
 }
 
 /// Everything the design paths found at one corner.
@@ -142,7 +92,7 @@ pub struct DesignResult {
     pub cells: BTreeMap<String, usize>,
     pub paths: Vec<DesignPath>,
     pub timed: Vec<DesignTimed>,
-    pub verdict: DesignVerdict,
+    pub verdict: Verdict,
     pub warnings: Vec<String>,
     /// Largest step of the kept ngspice session, and the largest move of any delay from the
     /// session at twice the step (%)
@@ -533,23 +483,83 @@ pub fn run_design(
     })
 }
 
+/// `wulex bench design`: the mapped design at one corner, or with `full` at all three, timed
+/// with Wulex's library of the corner from the folder `libraries`.
+pub fn design(
+    inputs: &BenchInputs,
+    options: &DriverOptions,
+    set_path: &Path,
+    libraries: &Path,
+    rtl: &Path,
+) -> Result<(), Failure> {
+    let set = TimingSet::read(set_path)?;
+    let corners = run_corners(options)?;
+    let rows = pending::read(&inputs.pending)?;
+    if !rtl.is_file() {
+        return Err(Failure::Input(format!("can't read the design {}", rtl.display())));
+    }
+    let own_libraries = corners
+        .iter()
+        .map(|corner| own_library(libraries, corner))
+        .collect::<Result<Vec<_>, _>>()?;
+
+    let mut results = Vec::new();
+    let mut faults = Vec::new();
+    for (corner, liberty) in corners.into_iter().zip(&own_libraries) {
+        let listed = listed_paths(&rows, corner.name)?;
+        let folder = inputs.build.join("design").join(corner.name);
+        let before = spice::tally();
+        let result = run_design(
+            corner,
+            &options.kit,
+            liberty,
+            rtl,
+            &set,
+            &listed,
+            inputs.jobs,
+            &folder,
+        )?;
+        println!("design {}: {}", corner.name, spice::tally().since(before));
+        print!("{}", design_lines(&result));
+        println!(
+            "design {}: {} path edges in {:.0} s, results in {}",
+            corner.name,
+            result.timed.len(),
+            result.seconds,
+            folder.display()
+        );
+        faults.extend(result.fault());
+        results.push(result);
+    }
+
+    let report = design_report(&results, &set, &inputs.command);
+    write_result(&inputs.build.join("design/report.md"), &report)?;
+    if let Some(copy) = &inputs.report {
+        write_result(copy, &report)?;
+    }
+    if !faults.is_empty() {
+        return Err(Failure::Run(faults.join("; ")));
+    }
+    Ok(())
+}
+
 /// Figures of one corner as `name = value` lines for signoff.
 pub fn design_lines(result: &DesignResult) -> String {
     let mut text = String::new();
     if let Some(worst) = result.verdict.worst {
-        writeln!(text, "design_path_worst_error_pct = {:.4}", worst.abs()).unwrap();
+        writeln!(text, "path_worst_error_pct = {:.4}", worst.abs()).unwrap();
     }
     let merged = effort::worst(result.timed.iter().map(DesignTimed::merged_error_pct));
     if let Some(merged) = merged {
-        writeln!(text, "design_path_merged_worst_error_pct = {:.4}", merged.abs()).unwrap();
+        writeln!(text, "path_merged_worst_error_pct = {:.4}", merged.abs()).unwrap();
     }
-    writeln!(text, "design_paths_judged = {}", result.verdict.judged).unwrap();
-    writeln!(text, "design_paths_timed = {}", result.timed.len()).unwrap();
-    writeln!(text, "design_sta_warnings = {}", result.warnings.len()).unwrap();
-    writeln!(text, "design_step_ps = {:.3}", result.step * 1e12).unwrap();
-    writeln!(text, "design_step_move_pct = {:.4}", result.move_pct).unwrap();
+    writeln!(text, "paths_judged = {}", result.verdict.judged).unwrap();
+    writeln!(text, "paths_timed = {}", result.timed.len()).unwrap();
+    writeln!(text, "sta_warnings = {}", result.warnings.len()).unwrap();
+    writeln!(text, "step_ps = {:.3}", result.step * 1e12).unwrap();
+    writeln!(text, "step_move_pct = {:.4}", result.move_pct).unwrap();
     for (path, error) in &result.verdict.left_out {
-        writeln!(text, "design_path_listed_error_pct_{path} = {error:.4}").unwrap();
+        writeln!(text, "path_listed_error_pct_{path} = {error:.4}").unwrap();
     }
     text
 }
@@ -557,7 +567,7 @@ pub fn design_lines(result: &DesignResult) -> String {
 /// Short report of the design paths of every corner that was run.
 pub fn design_report(results: &[DesignResult], set: &TimingSet, command: &str) -> String {
     let mut text = String::from("# Design paths\n\n");
-    text.push_str(&crate::report::run_line("bench paths", command));
+    text.push_str(&crate::report::run_line("bench design", command));
     writeln!(
         text,
         "\nYosys maps {DESIGN} to Wulex's library of each corner, and ngspice simulates the mapped \
@@ -638,6 +648,7 @@ pub fn design_report(results: &[DesignResult], set: &TimingSet, command: &str) -
 #[cfg(test)]
 mod tests {
     use super::*;
+    use super::super::paths::PATH_PCT;
     use crate::mapping::sensitise::read_paths;
     use crate::mapping::timing::stimuli_tcl;
 

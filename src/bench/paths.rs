@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use super::drivers::{run_corners, DriverOptions};
-use super::{clear_folder, design, printed, write_result, BenchInputs};
+use super::{clear_folder, printed, write_result, BenchInputs};
 use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{self, Corner, DriverCell, Kit};
 use crate::effort;
@@ -461,15 +461,24 @@ pub fn listed_links(
     corner: &str,
     source: Source,
 ) -> Result<BTreeMap<String, String>, Failure> {
-    let prefix = source.pending_prefix();
+    listed_items(rows, corner, source.pending_prefix())
+}
+
+/// Items that the pending list leaves out at `corner` under keys `PREFIX NAME/CORNER`, each of
+/// which must give its measured error in percent, with their keys.
+pub fn listed_items(
+    rows: &[pending::Row],
+    corner: &str,
+    prefix: &str,
+) -> Result<BTreeMap<String, String>, Failure> {
     let mut listed = BTreeMap::new();
     for row in rows {
         let Some(rest) = row.key.strip_prefix(prefix) else {
             continue;
         };
-        let Some((link, row_corner)) = rest.split_once('/') else {
+        let Some((name, row_corner)) = rest.split_once('/') else {
             return Err(Failure::Input(format!(
-                "pending line {}: {} is not {prefix}LINK/CORNER",
+                "pending line {}: {} is not {prefix}NAME/CORNER",
                 row.line, row.key
             )));
         };
@@ -481,13 +490,13 @@ pub fn listed_links(
             )));
         }
         if row_corner == corner {
-            listed.insert(link.to_string(), row.key.clone());
+            listed.insert(name.to_string(), row.key.clone());
         }
     }
     Ok(listed)
 }
 
-/// Worst path error of the judged paths, their count, and each listed link's own worst error.
+/// Worst path error of the judged paths, their count, and each listed item's own worst error.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Verdict {
     pub worst: Option<f64>,
@@ -496,33 +505,50 @@ pub struct Verdict {
 }
 
 /// Worst path error over the paths of the links not listed, with the listed links' errors.
-///
-/// A listed link whose paths all pass fails, so that its row gets removed.
 pub fn judge_paths(
     paths: &[TimedPath],
     listed: &BTreeMap<String, String>,
 ) -> Result<Verdict, Failure> {
-    let judged: Vec<&TimedPath> = paths
+    let errors: Vec<(&str, f64)> = paths
         .iter()
-        .filter(|p| !listed.contains_key(&p.link))
+        .map(|path| (path.link.as_str(), path.error_pct()))
+        .collect();
+    judge_errors(&errors, listed)
+}
+
+/// Worst error over the named errors not listed, with each listed name's own worst error.
+///
+/// A listed name whose errors all pass fails, so that its row gets removed, and so does one
+/// with no error at all.
+pub fn judge_errors(
+    errors: &[(&str, f64)],
+    listed: &BTreeMap<String, String>,
+) -> Result<Verdict, Failure> {
+    let judged: Vec<f64> = errors
+        .iter()
+        .filter(|(name, _)| !listed.contains_key(*name))
+        .map(|(_, error)| *error)
         .collect();
     let mut left_out = Vec::new();
-    for (link, key) in listed {
-        let own: Vec<&TimedPath> = paths.iter().filter(|p| &p.link == link).collect();
-        let Some(worst) = effort::worst(own.iter().map(|p| p.error_pct())) else {
+    for (name, key) in listed {
+        let own = errors
+            .iter()
+            .filter(|(other, _)| other == name)
+            .map(|(_, error)| *error);
+        let Some(worst) = effort::worst(own) else {
             return Err(Failure::Input(format!(
-                "pending row {key} names a link that the timing set does not hold"
+                "pending row {key} names {name}, which was not timed"
             )));
         };
         if worst.abs() <= PATH_PCT {
             return Err(Failure::Run(format!(
-                "{link} now passes (worst {worst:+.2}%), so remove its pending row {key}"
+                "{name} now passes (worst {worst:+.2}%), so remove its pending row {key}"
             )));
         }
-        left_out.push((link.clone(), worst));
+        left_out.push((name.clone(), worst));
     }
     Ok(Verdict {
-        worst: effort::worst(judged.iter().map(|p| p.error_pct())),
+        worst: effort::worst(judged.iter().copied()),
         judged: judged.len(),
         left_out,
     })
@@ -762,27 +788,15 @@ pub fn own_library(libraries: &Path, corner: &Corner) -> Result<PathBuf, Failure
     Ok(path)
 }
 
-/// Files that the paths bench reads, and the second place of the design paths' report.
-#[derive(Debug, Clone, PartialEq)]
-pub struct PathsFiles {
-    /// Timing set of the links
-    pub set: PathBuf,
-    /// Folder of Wulex's libraries, wulex_CORNER.lib
-    pub libraries: PathBuf,
-    /// RTL of the mapped design
-    pub design: PathBuf,
-    pub design_report: Option<PathBuf>,
-}
-
 /// `wulex bench paths`: the timing set at one corner, or with `full` at all three, with the
 /// kit's library and with Wulex's library of the corner from the folder `libraries`.
 pub fn paths(
     inputs: &BenchInputs,
     options: &DriverOptions,
-    files: &PathsFiles,
+    set_path: &Path,
+    libraries: &Path,
 ) -> Result<(), Failure> {
-    let set = TimingSet::read(&files.set)?;
-    let libraries = files.libraries.as_path();
+    let set = TimingSet::read(set_path)?;
     let line = set.line(&inputs.lef)?;
     let corners = run_corners(options)?;
     let rows = pending::read(&inputs.pending)?;
@@ -794,7 +808,6 @@ pub fn paths(
         .collect::<Result<Vec<_>, _>>()?;
 
     let mut results = Vec::new();
-    let mut design_results = Vec::new();
     let mut faults = Vec::new();
     for (corner, own_liberty) in corners.into_iter().zip(&own_libraries) {
         let folder = inputs.build.join("paths").join(corner.name);
@@ -821,33 +834,12 @@ pub fn paths(
         );
         faults.extend(result.fault());
         results.push(result);
-
-        // the mapped design, timed with Wulex's library of the corner
-        let listed = design::listed_paths(&rows, corner.name)?;
-        let design_result = design::run_design(
-            corner,
-            &options.kit,
-            own_liberty,
-            &files.design,
-            &set,
-            &listed,
-            inputs.jobs,
-            &folder.join("design"),
-        )?;
-        print!("{}", design::design_lines(&design_result));
-        faults.extend(design_result.fault());
-        design_results.push(design_result);
     }
 
     let report = report(&results, &set, &inputs.command);
     write_result(&inputs.build.join("paths/report.md"), &report)?;
     if let Some(copy) = &inputs.report {
         write_result(copy, &report)?;
-    }
-    let design_report = design::design_report(&design_results, &set, &inputs.command);
-    write_result(&inputs.build.join("paths/design_report.md"), &design_report)?;
-    if let Some(copy) = &files.design_report {
-        write_result(copy, &design_report)?;
     }
     if !faults.is_empty() {
         return Err(Failure::Run(faults.join("; ")));

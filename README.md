@@ -92,6 +92,12 @@ The mapping bench maps tests/cases/mapping_design.v to each committed library wi
 cargo run --release -- bench mapping
 ```
 
+The design bench maps the same design to Wulex's library of one corner, or of all three with `--full`, and times each of its 30 input-to-output paths in OpenSTA with that library and in ngspice with the kit's transistor netlists, with the other inputs held at levels that sensitise the path (doc/link_timing.md).
+
+```
+cargo run --release -- bench design --full --report doc/results/design_paths.md
+```
+
 `wulex optimum` searches the eye area over a grid of G' and R_t for one link and can draw it as an SVG contour map with `--svg FILE`.
 
 The full sign-off runs every bench that is built, the planted faults and the spec rows.

@@ -60,16 +60,15 @@ You run one corner with
 cargo run --release -- bench paths --corner slow --jobs 2
 ```
 
-and all three corners, which writes doc/results/link_timing.md and doc/results/design_paths.md, with
+and all three corners, which writes doc/results/link_timing.md, with
 
 ```
-cargo run --release -- bench paths --full --report doc/results/link_timing.md \
-    --design-report doc/results/design_paths.md
+cargo run --release -- bench paths --full --report doc/results/link_timing.md
 ```
 
 ## Paths of a mapped design
 
-At each corner the paths bench also maps tests/cases/mapping_design.v, the design of the mapping bench (doc/liberty.md), to Wulex's library of the corner with Yosys, and times every path of the mapped netlist in OpenSTA with that library and in ngspice. You give another design with `--design PATH`. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it.
+The design bench maps tests/cases/mapping_design.v, the design of the mapping bench (doc/liberty.md), to Wulex's library of the corner with Yosys, and times every path of the mapped netlist in OpenSTA with that library and in ngspice. You give another design with `--design PATH` and another folder of libraries with `--libraries DIR`. The input ramp and the load of every output are those of the timing set. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it.
 
 A path is each input-to-output pair that OpenSTA reports, through the cells of its worst path. The other inputs are held at levels that sensitise that path alone. With the path's input low and then high, every net along the path must switch and every other input of each cell on it must hold its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. The bench tries the levels of the other inputs in binary counting order and takes, input by input, the first set of levels that sensitises the most paths still open. The 30 paths of the design need 13 such stimuli, and a path that no set of levels sensitises stops the bench with its name.
 
@@ -79,14 +78,24 @@ decks/design_path.sp plays every stimulus back in one ngspice session, with `alt
 
 | name | figure | bound |
 |---|---|---|
-| `design_path_worst_error_pct` | worst (OpenSTA - ngspice)/ngspice over the judged paths and both input edges | at most 10 |
-| `design_paths_judged` | path edges judged | at least 60 |
-| `design_sta_warnings` | warning lines in the OpenSTA logs of the design | 0 |
-| `design_path_merged_worst_error_pct` | the same worst error timed with case analysis alone | recorded against 10 |
-| `design_step_ps` | largest step of the kept ngspice session | recorded |
-| `design_step_move_pct` | largest move of a delay from the session at twice that step | below 1 |
+| `path_worst_error_pct` | worst (OpenSTA - ngspice)/ngspice over the judged paths and both input edges | at most 10 |
+| `paths_judged` | path edges judged | at least 60 |
+| `sta_warnings` | warning lines in the OpenSTA logs of the design | 0 |
+| `path_merged_worst_error_pct` | the same worst error timed with case analysis alone | recorded against 10 |
+| `step_ps` | largest step of the kept ngspice session | recorded |
+| `step_move_pct` | largest move of a delay from the session at twice that step | below 1 |
 
-A path that misses is left out of the figure only where signoff/pending lists it as `design_path:PATH/CORNER` (for example `design_path:sel_0-flag/slow`) with its measured error in percent. The bench writes its report to build/paths/design_report.md, and to a second place with `--design-report PATH`.
+A path that misses is left out of the figure only where signoff/pending lists it as `design_path:PATH/CORNER` (for example `design_path:sel_0-flag/slow`) with its measured error in percent. You run one corner with
+
+```
+cargo run --release -- bench design --corner slow --jobs 2
+```
+
+and all three corners, which writes doc/results/design_paths.md, with
+
+```
+cargo run --release -- bench design --full --report doc/results/design_paths.md
+```
 
 ## Results
 
