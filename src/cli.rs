@@ -141,30 +141,19 @@ pub struct PathsArgs {
     )]
     pub set: PathBuf,
 
-    /// Folder of Wulex's libraries, wulex_CORNER.lib, which time every link a second time
+    /// Folder of Wulex's libraries, wulex_CORNER.lib
     #[arg(long, value_name = "DIR", default_value = "lib")]
     pub libraries: PathBuf,
 }
 
-/// Options of the design bench.
+/// Options of the design bench: those of the paths bench, whose timing set gives the input ramp
+/// and the load of every output, and the design.
 #[derive(Args, Debug, Clone, PartialEq)]
 pub struct DesignArgs {
     #[command(flatten)]
-    pub drivers: DriversArgs,
+    pub paths: PathsArgs,
 
-    /// Timing set, whose input ramp and load the design's paths take
-    #[arg(
-        long,
-        value_name = "PATH",
-        default_value = "tests/cases/timing_set.toml"
-    )]
-    pub set: PathBuf,
-
-    /// Folder of Wulex's libraries, wulex_CORNER.lib
-    #[arg(long, value_name = "DIR", default_value = "lib")]
-    pub libraries: PathBuf,
-
-    /// RTL of the design that Yosys maps to the library of each corner
+    /// RTL of the design that Yosys maps to Wulex's library of each corner
     #[arg(
         long,
         value_name = "PATH",
@@ -407,10 +396,10 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
             &options.libraries,
         ),
         BenchCommand::Design(options) => bench::design::design(
-            &kept_inputs(&options.drivers.bench, line)?,
-            &driver_options(&options.drivers)?,
-            &options.set,
-            &options.libraries,
+            &kept_inputs(&options.paths.drivers.bench, line)?,
+            &driver_options(&options.paths.drivers)?,
+            &options.paths.set,
+            &options.paths.libraries,
             &options.design,
         ),
         BenchCommand::Mapping(options) => bench::mapping::mapping(&bench::mapping::MappingInputs {
@@ -700,7 +689,9 @@ mod tests {
                 Some(Command::Bench(BenchCommand::Eye(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Drivers(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Paths(options))) => options.drivers.bench.fresh,
-                Some(Command::Bench(BenchCommand::Design(options))) => options.drivers.bench.fresh,
+                Some(Command::Bench(BenchCommand::Design(options))) => {
+                    options.paths.drivers.bench.fresh
+                }
                 Some(Command::Study(StudyCommand::LibertyGrid(options))) => options.grid.fresh,
                 Some(Command::Liberty(options)) => options.grid.fresh,
                 _ => panic!("{words:?} is not a bench or study"),

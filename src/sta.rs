@@ -133,6 +133,16 @@ pub struct Session {
     pub log: PathBuf,
 }
 
+impl Session {
+    /// A figure that the session printed.
+    pub fn value(&self, name: &str) -> Result<f64, Failure> {
+        self.values
+            .get(name)
+            .copied()
+            .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", self.log.display())))
+    }
+}
+
 /// Runs `script` with `program` in `dir`, after `inputs` written as inputs.tcl.
 ///
 /// A session that cannot start, exits non-zero, prints an error or prints a garbled or repeated

@@ -239,7 +239,11 @@ fn paths_bench_refuses_a_folder_without_wulex_libraries() {
 fn design_bench_refuses_a_missing_library_or_design() {
     for (option, value, named) in [
         ("--libraries", "tests/cases", "tests/cases/wulex_fast.lib"),
-        ("--design", "tests/cases/no_such_design.v", "no_such_design.v"),
+        (
+            "--design",
+            "tests/cases/no_such_design.v",
+            "no_such_design.v",
+        ),
     ] {
         let args = [
             "bench",

@@ -203,9 +203,13 @@ fn levels_that_block_the_path_fail() {
             },
         ],
     };
-    let mut stimulus = stimuli(&netlist, std::slice::from_ref(&path)).unwrap().remove(0);
+    let mut stimulus = stimuli(&netlist, std::slice::from_ref(&path))
+        .unwrap()
+        .remove(0);
     stimulus.levels.insert("hold".to_string(), true);
-    let error = sensitise(&netlist, &path, &stimulus.levels).unwrap_err().to_string();
+    let error = sensitise(&netlist, &path, &stimulus.levels)
+        .unwrap_err()
+        .to_string();
     println!("design_paths: {error}");
     assert!(error.contains("idle_detect stays at 0"), "{error}");
 

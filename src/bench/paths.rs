@@ -16,7 +16,7 @@ use crate::liberty::run::library_file;
 use crate::line::{self, Line};
 use crate::pending;
 use crate::spice::{self, render, DeckSetup, RunOutput, RunSpec};
-use crate::sta::{self, Session};
+use crate::sta;
 use crate::wire::{Pin, Wire, MAX_SEGMENT};
 
 const PATH_TEMPLATE: &str = include_str!("../../decks/link_path.sp");
@@ -310,14 +310,6 @@ impl Timed {
     }
 }
 
-fn value(session: &Session, name: &str) -> Result<f64, Failure> {
-    session
-        .values
-        .get(name)
-        .copied()
-        .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", session.log.display())))
-}
-
 /// Times one link in OpenSTA in `dir`, then reads its SDF back in a fresh session.
 pub fn time_link(
     program: &str,
@@ -348,7 +340,7 @@ pub fn time_link(
     // time from the SPEF, then read the SDF back in a fresh session
     let timed = sta::run_session(program, dir, TIME_SCRIPT, &inputs("spef")?, "time_link.log")?;
     let readback = sta::run_session(program, dir, TIME_SCRIPT, &inputs("sdf")?, "read_sdf.log")?;
-    let violations = value(&timed, "violations")?;
+    let violations = timed.value("violations")?;
     if violations < 0.0 || violations.fract() != 0.0 {
         return Err(Failure::Run(format!(
             "violations = {violations} in {} is not a count",
@@ -356,19 +348,19 @@ pub fn time_link(
         )));
     }
     Ok(Timed {
-        rise: value(&timed, "rise_delay_ns")? * 1e-9,
-        fall: value(&timed, "fall_delay_ns")? * 1e-9,
-        driver_rise: value(&timed, "driver_rise_delay_ns")? * 1e-9,
-        driver_fall: value(&timed, "driver_fall_delay_ns")? * 1e-9,
-        wire_rise: value(&timed, "wire_rise_delay_ns")? * 1e-9,
-        wire_fall: value(&timed, "wire_fall_delay_ns")? * 1e-9,
-        receiver_cap: value(&timed, "receiver_cap_pf")? * 1e-12,
+        rise: timed.value("rise_delay_ns")? * 1e-9,
+        fall: timed.value("fall_delay_ns")? * 1e-9,
+        driver_rise: timed.value("driver_rise_delay_ns")? * 1e-9,
+        driver_fall: timed.value("driver_fall_delay_ns")? * 1e-9,
+        wire_rise: timed.value("wire_rise_delay_ns")? * 1e-9,
+        wire_fall: timed.value("wire_fall_delay_ns")? * 1e-9,
+        receiver_cap: timed.value("receiver_cap_pf")? * 1e-12,
         violations: violations as usize,
         warnings: timed.warnings,
-        sdf_rise: value(&readback, "rise_delay_ns")? * 1e-9,
-        sdf_fall: value(&readback, "fall_delay_ns")? * 1e-9,
-        sdf_wire_rise: value(&readback, "wire_rise_delay_ns")? * 1e-9,
-        sdf_wire_fall: value(&readback, "wire_fall_delay_ns")? * 1e-9,
+        sdf_rise: readback.value("rise_delay_ns")? * 1e-9,
+        sdf_fall: readback.value("fall_delay_ns")? * 1e-9,
+        sdf_wire_rise: readback.value("wire_rise_delay_ns")? * 1e-9,
+        sdf_wire_fall: readback.value("wire_fall_delay_ns")? * 1e-9,
         sdf_warnings: readback.warnings,
     })
 }

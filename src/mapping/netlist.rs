@@ -160,9 +160,9 @@ impl Netlist {
                 let (offset, upto) = attributes(wire);
                 for (index, net) in wire_bits.iter().enumerate() {
                     if let Net::Bit(_) = net {
-                        names
-                            .entry(*net)
-                            .or_insert_with(|| bit_name(name, wire_bits.len(), index, offset, upto));
+                        names.entry(*net).or_insert_with(|| {
+                            bit_name(name, wire_bits.len(), index, offset, upto)
+                        });
                     }
                 }
             }
@@ -202,7 +202,9 @@ impl Netlist {
                 .keys()
                 .find(|pin| !pins.iter().any(|(port, _)| port == pin))
             {
-                return Err(format!("instance {name} connects {extra}, which {kind} does not have"));
+                return Err(format!(
+                    "instance {name} connects {extra}, which {kind} does not have"
+                ));
             }
             instances.push(Instance {
                 name: name.clone(),
@@ -276,7 +278,10 @@ impl Netlist {
         let mut drivers: BTreeMap<Net, Vec<String>> = BTreeMap::new();
         let mut readers: BTreeMap<Net, usize> = BTreeMap::new();
         for (name, net) in &self.inputs {
-            drivers.entry(*net).or_default().push(format!("input {name}"));
+            drivers
+                .entry(*net)
+                .or_default()
+                .push(format!("input {name}"));
         }
         for instance in &self.instances {
             for (pin, net) in &instance.pins {
@@ -420,9 +425,10 @@ pub fn spice_name(name: &str) -> String {
 /// Checks a subcircuit written by `Netlist::spice`: every node other than the supplies must
 /// reach two pins or more, counting the subcircuit's ports.
 pub fn check_spice(text: &str) -> Result<(), Failure> {
-    let mut lines = text.lines().map(str::trim).filter(|line| {
-        !line.is_empty() && !line.starts_with('*')
-    });
+    let mut lines = text
+        .lines()
+        .map(str::trim)
+        .filter(|line| !line.is_empty() && !line.starts_with('*'));
     let header = lines
         .next()
         .filter(|line| line.to_ascii_lowercase().starts_with(".subckt "))
@@ -510,14 +516,19 @@ mod tests {
             assert_eq!(levels[&netlist.port("y").unwrap()], !(a && b));
             assert_eq!(levels[&netlist.port("z").unwrap()], a && b);
         }
-        assert!(netlist.evaluate(&BTreeMap::from([("a".to_string(), true)])).is_err());
+        assert!(netlist
+            .evaluate(&BTreeMap::from([("a".to_string(), true)]))
+            .is_err());
     }
 
     #[test]
     fn spice_follows_the_kit_port_order() {
         let text = module(JSON).unwrap().spice();
         assert!(text.starts_with(".subckt pair a b y z vdd\n"), "{text}");
-        assert!(text.contains("X_1_ inner a b vdd 0 sg13g2_nand2_1\n"), "{text}");
+        assert!(
+            text.contains("X_1_ inner a b vdd 0 sg13g2_nand2_1\n"),
+            "{text}"
+        );
         assert!(text.contains("X_2_ y inner vdd 0 sg13g2_buf_1\n"), "{text}");
         check_spice(&text).unwrap();
     }
@@ -549,7 +560,10 @@ mod tests {
         for (from, to) in [
             (r#""A": [2], "B": [3]"#, r#""A": [2]"#),
             (r#""B": [3], "Y": [5]"#, r#""B": [3, 9], "Y": [5]"#),
-            (r#""direction": "input", "bits": [2]"#, r#""direction": "inout", "bits": [2]"#),
+            (
+                r#""direction": "input", "bits": [2]"#,
+                r#""direction": "inout", "bits": [2]"#,
+            ),
             (r#""bits": [3]"#, r#""bits": ["x"]"#),
             (r#""Y": [5]}"#, r#""Y": [5], "C": [2]}"#),
         ] {
@@ -569,7 +583,10 @@ mod tests {
             .map(|line| format!("{line}\n"))
             .collect();
         let error = check_spice(&cut).unwrap_err().to_string();
-        assert!(error.contains("dangling nets") && error.contains(": z"), "{error}");
+        assert!(
+            error.contains("dangling nets") && error.contains(": z"),
+            "{error}"
+        );
         assert!(check_spice(&text.replace(".ends pair\n", "")).is_err());
         assert!(check_spice("Xone a b sg13g2_inv_1\n").is_err());
         assert!(check_spice(&text.replace("X_2_", "R_2_")).is_err());

@@ -269,7 +269,10 @@ pub fn read_paths(text: &str) -> Result<Vec<DesignPath>, Failure> {
             output: output.to_string(),
             stages,
         };
-        if paths.iter().any(|known: &DesignPath| known.name() == path.name()) {
+        if paths
+            .iter()
+            .any(|known: &DesignPath| known.name() == path.name())
+        {
             return Err(Failure::Input(format!(
                 "the path list gives {} twice",
                 path.name()
@@ -343,7 +346,10 @@ mod tests {
         let error = sensitise(&netlist, &through_c, &levels(&[("a", true), ("b", true)]))
             .unwrap_err()
             .to_string();
-        assert!(error.contains("do not sensitise") && error.contains("stays at 0"), "{error}");
+        assert!(
+            error.contains("do not sensitise") && error.contains("stays at 0"),
+            "{error}"
+        );
         let broken = path("c", &[("u2", "B1")]);
         assert!(sensitise(&netlist, &broken, &levels(&[("a", false), ("b", false)])).is_err());
         assert!(sensitise(&netlist, &through_c, &levels(&[("c", false), ("b", false)])).is_err());

@@ -9,7 +9,10 @@ use crate::error::Failure;
 use crate::report::write_result;
 use crate::sta::{self, Session};
 
-const PATHS_SCRIPT: (&str, &str) = ("design_paths.tcl", include_str!("../../sta/design_paths.tcl"));
+const PATHS_SCRIPT: (&str, &str) = (
+    "design_paths.tcl",
+    include_str!("../../sta/design_paths.tcl"),
+);
 
 /// Input transition (ns) on every input and load (pF) on every output.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -51,16 +54,8 @@ pub struct StaPath {
     pub fall_output_rises: bool,
 }
 
-fn value(session: &Session, name: &str) -> Result<f64, Failure> {
-    session
-        .values
-        .get(name)
-        .copied()
-        .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", session.log.display())))
-}
-
 fn flag(session: &Session, name: &str) -> Result<bool, Failure> {
-    match value(session, name)? {
+    match session.value(name)? {
         level if level == 1.0 => Ok(true),
         level if level == 0.0 => Ok(false),
         level => Err(Failure::Run(format!(
@@ -71,7 +66,7 @@ fn flag(session: &Session, name: &str) -> Result<bool, Failure> {
 }
 
 fn count(session: &Session, name: &str) -> Result<usize, Failure> {
-    match value(session, name)? {
+    match session.value(name)? {
         value if value >= 0.0 && value.fract() == 0.0 => Ok(value as usize),
         value => Err(Failure::Run(format!(
             "{name} = {value} in {} is not a count",
@@ -189,10 +184,10 @@ pub fn time_paths(
             timed.insert(
                 *index,
                 StaPath {
-                    rise: value(&session, &name("rise_ns"))? * 1e-9,
-                    fall: value(&session, &name("fall_ns"))? * 1e-9,
-                    merged_rise: value(&session, &name("rise_merged_ns"))? * 1e-9,
-                    merged_fall: value(&session, &name("fall_merged_ns"))? * 1e-9,
+                    rise: session.value(&name("rise_ns"))? * 1e-9,
+                    fall: session.value(&name("fall_ns"))? * 1e-9,
+                    merged_rise: session.value(&name("rise_merged_ns"))? * 1e-9,
+                    merged_fall: session.value(&name("fall_merged_ns"))? * 1e-9,
                     rise_output_rises: flag(&session, &name("rise_output_rises"))?,
                     fall_output_rises: flag(&session, &name("fall_output_rises"))?,
                 },
@@ -201,4 +196,3 @@ pub fn time_paths(
     }
     Ok((timed, session.warnings))
 }
-
