@@ -111,6 +111,9 @@ enum BenchCommand {
     /// A design mapped by Yosys to each committed library, proved equal to its RTL and read in
     /// OpenSTA
     Mapping(MappingArgs),
+
+    /// Paths of the mapped design timed in OpenSTA with Wulex's library against ngspice
+    Design(DesignArgs),
 }
 
 /// Options of the eye bench.
@@ -138,9 +141,25 @@ pub struct PathsArgs {
     )]
     pub set: PathBuf,
 
-    /// Folder of Wulex's libraries, wulex_CORNER.lib, which time every link a second time
+    /// Folder of Wulex's libraries, wulex_CORNER.lib
     #[arg(long, value_name = "DIR", default_value = "lib")]
     pub libraries: PathBuf,
+}
+
+/// Options of the design bench: those of the paths bench, whose timing set gives the input ramp
+/// and the load of every output, and the design.
+#[derive(Args, Debug, Clone, PartialEq)]
+pub struct DesignArgs {
+    #[command(flatten)]
+    pub paths: PathsArgs,
+
+    /// RTL of the design that Yosys maps to Wulex's library of each corner
+    #[arg(
+        long,
+        value_name = "PATH",
+        default_value = "tests/cases/mapping_design.v"
+    )]
+    pub design: PathBuf,
 }
 
 /// Options of the mapping bench.
@@ -375,6 +394,13 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
             &driver_options(&options.drivers)?,
             &options.set,
             &options.libraries,
+        ),
+        BenchCommand::Design(options) => bench::design::design(
+            &kept_inputs(&options.paths.drivers.bench, line)?,
+            &driver_options(&options.paths.drivers)?,
+            &options.paths.set,
+            &options.paths.libraries,
+            &options.design,
         ),
         BenchCommand::Mapping(options) => bench::mapping::mapping(&bench::mapping::MappingInputs {
             design: options.design,
@@ -647,6 +673,7 @@ mod tests {
             &["wulex", "bench", "eye", "--fresh"],
             &["wulex", "bench", "drivers", "--fresh"],
             &["wulex", "bench", "paths", "--fresh"],
+            &["wulex", "bench", "design", "--fresh"],
             &["wulex", "study", "convergence", "--fresh"],
             &["wulex", "study", "distributed", "--fresh"],
             &["wulex", "study", "optimum", "--fresh"],
@@ -662,6 +689,9 @@ mod tests {
                 Some(Command::Bench(BenchCommand::Eye(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Drivers(options))) => options.bench.fresh,
                 Some(Command::Bench(BenchCommand::Paths(options))) => options.drivers.bench.fresh,
+                Some(Command::Bench(BenchCommand::Design(options))) => {
+                    options.paths.drivers.bench.fresh
+                }
                 Some(Command::Study(StudyCommand::LibertyGrid(options))) => options.grid.fresh,
                 Some(Command::Liberty(options)) => options.grid.fresh,
                 _ => panic!("{words:?} is not a bench or study"),

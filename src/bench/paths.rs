@@ -16,7 +16,7 @@ use crate::liberty::run::library_file;
 use crate::line::{self, Line};
 use crate::pending;
 use crate::spice::{self, render, DeckSetup, RunOutput, RunSpec};
-use crate::sta::{self, Session};
+use crate::sta;
 use crate::wire::{Pin, Wire, MAX_SEGMENT};
 
 const PATH_TEMPLATE: &str = include_str!("../../decks/link_path.sp");
@@ -310,14 +310,6 @@ impl Timed {
     }
 }
 
-fn value(session: &Session, name: &str) -> Result<f64, Failure> {
-    session
-        .values
-        .get(name)
-        .copied()
-        .ok_or_else(|| Failure::Run(format!("{name} is missing from {}", session.log.display())))
-}
-
 /// Times one link in OpenSTA in `dir`, then reads its SDF back in a fresh session.
 pub fn time_link(
     program: &str,
@@ -348,7 +340,7 @@ pub fn time_link(
     // time from the SPEF, then read the SDF back in a fresh session
     let timed = sta::run_session(program, dir, TIME_SCRIPT, &inputs("spef")?, "time_link.log")?;
     let readback = sta::run_session(program, dir, TIME_SCRIPT, &inputs("sdf")?, "read_sdf.log")?;
-    let violations = value(&timed, "violations")?;
+    let violations = timed.value("violations")?;
     if violations < 0.0 || violations.fract() != 0.0 {
         return Err(Failure::Run(format!(
             "violations = {violations} in {} is not a count",
@@ -356,19 +348,19 @@ pub fn time_link(
         )));
     }
     Ok(Timed {
-        rise: value(&timed, "rise_delay_ns")? * 1e-9,
-        fall: value(&timed, "fall_delay_ns")? * 1e-9,
-        driver_rise: value(&timed, "driver_rise_delay_ns")? * 1e-9,
-        driver_fall: value(&timed, "driver_fall_delay_ns")? * 1e-9,
-        wire_rise: value(&timed, "wire_rise_delay_ns")? * 1e-9,
-        wire_fall: value(&timed, "wire_fall_delay_ns")? * 1e-9,
-        receiver_cap: value(&timed, "receiver_cap_pf")? * 1e-12,
+        rise: timed.value("rise_delay_ns")? * 1e-9,
+        fall: timed.value("fall_delay_ns")? * 1e-9,
+        driver_rise: timed.value("driver_rise_delay_ns")? * 1e-9,
+        driver_fall: timed.value("driver_fall_delay_ns")? * 1e-9,
+        wire_rise: timed.value("wire_rise_delay_ns")? * 1e-9,
+        wire_fall: timed.value("wire_fall_delay_ns")? * 1e-9,
+        receiver_cap: timed.value("receiver_cap_pf")? * 1e-12,
         violations: violations as usize,
         warnings: timed.warnings,
-        sdf_rise: value(&readback, "rise_delay_ns")? * 1e-9,
-        sdf_fall: value(&readback, "fall_delay_ns")? * 1e-9,
-        sdf_wire_rise: value(&readback, "wire_rise_delay_ns")? * 1e-9,
-        sdf_wire_fall: value(&readback, "wire_fall_delay_ns")? * 1e-9,
+        sdf_rise: readback.value("rise_delay_ns")? * 1e-9,
+        sdf_fall: readback.value("fall_delay_ns")? * 1e-9,
+        sdf_wire_rise: readback.value("wire_rise_delay_ns")? * 1e-9,
+        sdf_wire_fall: readback.value("wire_fall_delay_ns")? * 1e-9,
         sdf_warnings: readback.warnings,
     })
 }
@@ -461,15 +453,24 @@ pub fn listed_links(
     corner: &str,
     source: Source,
 ) -> Result<BTreeMap<String, String>, Failure> {
-    let prefix = source.pending_prefix();
+    listed_items(rows, corner, source.pending_prefix())
+}
+
+/// Items that the pending list leaves out at `corner` under keys `PREFIX NAME/CORNER`, each of
+/// which must give its measured error in percent, with their keys.
+pub fn listed_items(
+    rows: &[pending::Row],
+    corner: &str,
+    prefix: &str,
+) -> Result<BTreeMap<String, String>, Failure> {
     let mut listed = BTreeMap::new();
     for row in rows {
         let Some(rest) = row.key.strip_prefix(prefix) else {
             continue;
         };
-        let Some((link, row_corner)) = rest.split_once('/') else {
+        let Some((name, row_corner)) = rest.split_once('/') else {
             return Err(Failure::Input(format!(
-                "pending line {}: {} is not {prefix}LINK/CORNER",
+                "pending line {}: {} is not {prefix}NAME/CORNER",
                 row.line, row.key
             )));
         };
@@ -481,13 +482,13 @@ pub fn listed_links(
             )));
         }
         if row_corner == corner {
-            listed.insert(link.to_string(), row.key.clone());
+            listed.insert(name.to_string(), row.key.clone());
         }
     }
     Ok(listed)
 }
 
-/// Worst path error of the judged paths, their count, and each listed link's own worst error.
+/// Worst path error of the judged paths, their count, and each listed item's own worst error.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Verdict {
     pub worst: Option<f64>,
@@ -496,33 +497,50 @@ pub struct Verdict {
 }
 
 /// Worst path error over the paths of the links not listed, with the listed links' errors.
-///
-/// A listed link whose paths all pass fails, so that its row gets removed.
 pub fn judge_paths(
     paths: &[TimedPath],
     listed: &BTreeMap<String, String>,
 ) -> Result<Verdict, Failure> {
-    let judged: Vec<&TimedPath> = paths
+    let errors: Vec<(&str, f64)> = paths
         .iter()
-        .filter(|p| !listed.contains_key(&p.link))
+        .map(|path| (path.link.as_str(), path.error_pct()))
+        .collect();
+    judge_errors(&errors, listed)
+}
+
+/// Worst error over the named errors not listed, with each listed name's own worst error.
+///
+/// A listed name whose errors all pass fails, so that its row gets removed, and so does one
+/// with no error at all.
+pub fn judge_errors(
+    errors: &[(&str, f64)],
+    listed: &BTreeMap<String, String>,
+) -> Result<Verdict, Failure> {
+    let judged: Vec<f64> = errors
+        .iter()
+        .filter(|(name, _)| !listed.contains_key(*name))
+        .map(|(_, error)| *error)
         .collect();
     let mut left_out = Vec::new();
-    for (link, key) in listed {
-        let own: Vec<&TimedPath> = paths.iter().filter(|p| &p.link == link).collect();
-        let Some(worst) = effort::worst(own.iter().map(|p| p.error_pct())) else {
+    for (name, key) in listed {
+        let own = errors
+            .iter()
+            .filter(|(other, _)| other == name)
+            .map(|(_, error)| *error);
+        let Some(worst) = effort::worst(own) else {
             return Err(Failure::Input(format!(
-                "pending row {key} names a link that the timing set does not hold"
+                "pending row {key} names {name}, which was not timed"
             )));
         };
         if worst.abs() <= PATH_PCT {
             return Err(Failure::Run(format!(
-                "{link} now passes (worst {worst:+.2}%), so remove its pending row {key}"
+                "{name} now passes (worst {worst:+.2}%), so remove its pending row {key}"
             )));
         }
-        left_out.push((link.clone(), worst));
+        left_out.push((name.clone(), worst));
     }
     Ok(Verdict {
-        worst: effort::worst(judged.iter().map(|p| p.error_pct())),
+        worst: effort::worst(judged.iter().copied()),
         judged: judged.len(),
         left_out,
     })
