@@ -198,10 +198,14 @@ fn run_yosys(
         .output()
         .map_err(|error| fail(format!("can't start {program}: {error}")))?;
     let logged = fs::read(&log)
-        .map(|bytes| String::from_utf8_lossy(&bytes).into_owned())
-        .unwrap_or_default();
+        .ok()
+        .map(|bytes| String::from_utf8_lossy(&bytes).into_owned());
     let printed = String::from_utf8_lossy(&output.stderr);
-    if let Some(line) = error_line(&logged).or_else(|| error_line(&printed)) {
+    let error = logged
+        .as_deref()
+        .and_then(error_line)
+        .or_else(|| error_line(&printed));
+    if let Some(line) = error {
         return Err(fail(format!("{line} (log {})", log.display())));
     }
     if !output.status.success() {
@@ -211,10 +215,10 @@ fn run_yosys(
             log.display()
         )));
     }
-    if logged.is_empty() {
-        return Err(fail(format!("{program} wrote no log {}", log.display())));
+    match logged {
+        Some(text) if !text.is_empty() => Ok(text),
+        _ => Err(fail(format!("{program} wrote no log {}", log.display()))),
     }
-    Ok(logged)
 }
 
 /// The first ERROR that Yosys logged, on its own.
