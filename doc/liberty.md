@@ -101,6 +101,8 @@ The run `cargo run --release --locked -- bench mapping` on 2026-12-20 at 16:53 U
 | sg13g2_buf_1 | 1 | 7.258 |
 | total | 16 | 212.285 |
 
+The design bench maps the same design to the library of each corner and times each of its 30 paths in OpenSTA with that library against ngspice (doc/link_timing.md, section Paths of a mapped design).
+
 ## What the library does not cover
 
 The library holds combinational cells only, with no flip-flop or latch, so it has no setup, hold or clock arcs. It is characterised on the kit's plain netlists, without layout parasitics, as the kit's own tables are. The wire data of the kit is typical only, so the links that are timed with the library use the same wire at every corner. The library has no noise, CCS or receiver models, and its internal power is per event at the table's points only.
