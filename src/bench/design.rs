@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 
 use super::drivers::{run_corners, DriverOptions};
 use super::paths::{judge_errors, listed_items, own_library, TimingSet, Verdict};
-use super::{clear_folder, write_result, BenchInputs};
+use super::{clear_folder, finish, write_result, BenchInputs};
 use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{Corner, Kit};
 use crate::effort;
@@ -543,14 +543,13 @@ pub fn design(
     }
 
     let report = design_report(&results, &set, &inputs.command);
-    write_result(&inputs.build.join("design/report.md"), &report)?;
-    if let Some(copy) = &inputs.report {
-        write_result(copy, &report)?;
-    }
-    if !faults.is_empty() {
-        return Err(Failure::Run(faults.join("; ")));
-    }
-    Ok(())
+    finish(
+        &inputs.build,
+        "design",
+        &report,
+        inputs.report.as_ref(),
+        &faults,
+    )
 }
 
 /// Figures of one corner as `name = value` lines for signoff.
@@ -770,18 +769,20 @@ mod tests {
         let (netlist, paths, stimuli) = small();
         assert_eq!(stimuli[0].levels, BTreeMap::from([("b".to_string(), true)]));
         let setup = crate::cells::setup();
-        let spec = design_spec(
-            Path::new("run"),
-            &setup,
-            Path::new("/run/design.sp"),
-            &netlist,
-            &paths,
-            &stimuli,
-            &[2e-9],
-            &set(),
-            8e-12,
-        )
-        .unwrap();
+        let spec_with = |windows: &[f64], step: f64| {
+            design_spec(
+                Path::new("run"),
+                &setup,
+                Path::new("/run/design.sp"),
+                &netlist,
+                &paths,
+                &stimuli,
+                windows,
+                &set(),
+                step,
+            )
+        };
+        let spec = spec_with(&[2e-9], 8e-12).unwrap();
         let deck = &spec.deck;
         assert!(
             deck.contains("Va a 0 pwl(0 {low_a} {t1} {low_a} {t1+ramp} {high_a}"),
@@ -813,30 +814,8 @@ mod tests {
         assert_eq!(spec.required.len(), 1 + 5);
         assert!(!deck.contains("$["));
 
-        let late = design_spec(
-            Path::new("run"),
-            &setup,
-            Path::new("/run/design.sp"),
-            &netlist,
-            &paths,
-            &stimuli,
-            &[2e-9],
-            &set(),
-            200e-12,
-        );
-        assert!(late.is_err());
-        let no_window = design_spec(
-            Path::new("run"),
-            &setup,
-            Path::new("/run/design.sp"),
-            &netlist,
-            &paths,
-            &stimuli,
-            &[],
-            &set(),
-            8e-12,
-        );
-        assert!(no_window.is_err());
+        assert!(spec_with(&[2e-9], 200e-12).is_err());
+        assert!(spec_with(&[], 8e-12).is_err());
     }
 
     #[test]

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-use super::{clear_folder, write_result, BenchInputs};
+use super::{clear_folder, finish, write_result, BenchInputs};
 use crate::cells::{
     deck_setup, ring_cells, ring_stages, run_times, short, simulate_cells, simulate_rings,
     CellPlan, CellRuns, RingRun, RingSettings,
@@ -562,12 +562,13 @@ pub fn drivers(inputs: &BenchInputs, options: &DriverOptions) -> Result<(), Fail
     }
 
     let report = report(&results, &inputs.command, options.full);
-    let path = inputs.build.join("drivers/report.md");
-    write_result(&path, &report)?;
-    if let Some(copy) = &inputs.report {
-        write_result(copy, &report)?;
-    }
-    Ok(())
+    finish(
+        &inputs.build,
+        "drivers",
+        &report,
+        inputs.report.as_ref(),
+        &[],
+    )
 }
 
 /// Figures of one corner as `name = value` lines for signoff.

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use super::{clear_folder, write_result};
+use super::{clear_folder, finish};
 use crate::drivers::CORNERS;
 use crate::error::Failure;
 use crate::liberty::run::library_file;
@@ -237,14 +237,13 @@ pub fn mapping(inputs: &MappingInputs) -> Result<(), Failure> {
     }
 
     let report = report(&results, inputs);
-    write_result(&inputs.build.join("mapping/report.md"), &report)?;
-    if let Some(copy) = &inputs.report {
-        write_result(copy, &report)?;
-    }
-    if !faults.is_empty() {
-        return Err(Failure::Run(faults.join("; ")));
-    }
-    Ok(())
+    finish(
+        &inputs.build,
+        "mapping",
+        &report,
+        inputs.report.as_ref(),
+        &faults,
+    )
 }
 
 /// Short report of every library.

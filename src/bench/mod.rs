@@ -75,6 +75,25 @@ fn clear_folder(dir: &Path) -> Result<(), Failure> {
     Ok(())
 }
 
+/// Writes a bench's short report to BUILD/BENCH/report.md and to `copy`, then fails with every
+/// fault found, so that the figures and the report come out before the bench fails.
+fn finish(
+    build: &Path,
+    bench: &str,
+    report: &str,
+    copy: Option<&PathBuf>,
+    faults: &[String],
+) -> Result<(), Failure> {
+    write_result(&build.join(bench).join("report.md"), report)?;
+    if let Some(copy) = copy {
+        write_result(copy, report)?;
+    }
+    if !faults.is_empty() {
+        return Err(Failure::Run(faults.join("; ")));
+    }
+    Ok(())
+}
+
 /// Keys of the open-item list that begin with `prefix`, without it.
 pub fn listed_keys(list: &Path, prefix: &str) -> Result<Vec<String>, Failure> {
     let text = std::fs::read_to_string(list)

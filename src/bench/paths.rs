@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use super::drivers::{run_corners, DriverOptions};
-use super::{clear_folder, printed, write_result, BenchInputs};
+use super::{clear_folder, finish, printed, write_result, BenchInputs};
 use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{self, Corner, DriverCell, Kit};
 use crate::effort;
@@ -829,14 +829,13 @@ pub fn paths(
     }
 
     let report = report(&results, &set, &inputs.command);
-    write_result(&inputs.build.join("paths/report.md"), &report)?;
-    if let Some(copy) = &inputs.report {
-        write_result(copy, &report)?;
-    }
-    if !faults.is_empty() {
-        return Err(Failure::Run(faults.join("; ")));
-    }
-    Ok(())
+    finish(
+        &inputs.build,
+        "paths",
+        &report,
+        inputs.report.as_ref(),
+        &faults,
+    )
 }
 
 /// Figures of one corner as `name = value` lines for signoff, the kit's library first.
