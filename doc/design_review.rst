@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5. A review of the Liberty, run-reuse and stacked-resistance design found six faults, listed as L1 to L6. L1 is fixed by run reuse, L2 and L4 by the driver-cell Liberty, L3 and L6 by the mapping bench, and L5 belongs to a part that is not built yet.
+Before any design work, the plan of Wulex went to reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it and reported each fault with its failing case, and the plan was fixed for every finding. A second review of the plan found two more faults in the drivers bench, listed as S1 and S2. A review of the changed drivers design found four faults, listed as R1 to R4, and R1 replaces the fix of S2. A review of the eye-model study found five faults, listed as E1 to E5. A review of the Liberty, run-reuse and stacked-resistance design found six faults, listed as L1 to L6. L1 is fixed by run reuse, L2 and L4 by the driver-cell Liberty, L3 and L6 by the mapping bench, and L5 by the stacked-resistance model of the drivers bench.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - A load-line resistance read from the cell's own DC current at the rail is the launched step itself, so it holds no fitted number and cannot fail.
      - high
      - DC runs are diagnostics only. A gated model takes its cell-specific numbers only from the logical-effort fit, inv_1 and the cell's topology, and k_doubled must fail its row.
-     - Not built yet. The stacked cells stand in signoff/pending by name with their resistance errors.
+     - Drivers bench: each cell's DC sweeps are reported and enter no prediction. The stacked model s k - (1 - e) Z0 takes s from stacks of sg13g2_inv_1's transistors with the cell's series counts and switching positions, and is judged by stack_resistance_worst_error_pct at every corner. The planted fault k_doubled_stacked fails that row. sg13g2_nor3_1 and sg13g2_mux2_1 miss it and stand in signoff/pending by name.
    * - L6
      - A mapping bench that runs at every corner never reads the corner header at slow and fast and prints the same counts at each, which ``signoff`` rejects.
      - medium

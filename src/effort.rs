@@ -129,6 +129,44 @@ pub fn resistance(k: f64, slope: f64, z0: f64) -> f64 {
     k - slope * z0
 }
 
+/// Currents of one edge's network at its rail with the input fully on, and averaged over a
+/// full input ramp with the output held at the rail (A).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgeCurrents {
+    pub on: f64,
+    pub ramp: f64,
+}
+
+/// Scale of k for a cell whose output networks are the stacks `cell`, against the reference
+/// inverter's single devices `reference`, each given for the rising and the falling edge.
+///
+/// The launched step holds the output at its rail with the input fully on, so it sees the
+/// summed resistance of the edges at 1/I_on. The fitted delay follows the current while the
+/// input ramps, so k is read as a sum at 1/I_ramp. The scale is the cell's ratio of the two
+/// sums over the reference's, and it is 1 for any cell whose edges each have one device.
+pub fn stack_scale(cell: [EdgeCurrents; 2], reference: [EdgeCurrents; 2]) -> Result<f64, Failure> {
+    let ratio = |edges: [EdgeCurrents; 2]| {
+        if let Some(bad) = edges
+            .iter()
+            .find(|e| !(e.on.is_finite() && e.ramp.is_finite() && e.on > 0.0 && e.ramp > 0.0))
+        {
+            return Err(Failure::Run(format!(
+                "stack currents {:e} A and {:e} A must be positive",
+                bad.on, bad.ramp
+            )));
+        }
+        let launched: f64 = edges.iter().map(|e| 1.0 / e.on).sum();
+        let delay: f64 = edges.iter().map(|e| 1.0 / e.ramp).sum();
+        Ok(launched / delay)
+    };
+    Ok(ratio(cell)? / ratio(reference)?)
+}
+
+/// Predicted driver resistance of a stacked cell, R(Z0) = k s - (1 - e) Z0.
+pub fn stacked_resistance(k: f64, scale: f64, slope: f64, z0: f64) -> f64 {
+    k * scale - slope * z0
+}
+
 /// Signed error of a model against its measured value, in percent.
 pub fn error_pct(model: f64, measured: f64) -> f64 {
     100.0 * (model - measured) / measured
@@ -207,6 +245,45 @@ mod tests {
         ));
         assert!(output_slope((150.0, 975.0), (25.0, 1000.0)).is_err());
         assert!(close(resistance(1000.0, 0.2, 50.0), 990.0));
+    }
+
+    #[test]
+    fn stack_scale_by_hand() {
+        let single = EdgeCurrents {
+            on: 200e-6,
+            ramp: 100e-6,
+        };
+        let reference = [single, single];
+        assert!(close(stack_scale(reference, reference).unwrap(), 1.0));
+
+        // a stack at half the current on and 0.8 of it over the ramp:
+        // (1/200 + 1/100) / (1/100 + 1/80) over (2/200) / (2/100)
+        let stack = EdgeCurrents {
+            on: 100e-6,
+            ramp: 80e-6,
+        };
+        let scale = stack_scale([single, stack], reference).unwrap();
+        let launched = 1.0 / 200e-6 + 1.0 / 100e-6;
+        let delay = 1.0 / 100e-6 + 1.0 / 80e-6;
+        assert!(close(scale, (launched / delay) / 0.5));
+        assert!(close(stacked_resistance(1000.0, 1.2, 0.8, 50.0), 1160.0));
+
+        // a weaker network of the reference's shape needs no scale
+        let weaker = EdgeCurrents {
+            on: 100e-6,
+            ramp: 50e-6,
+        };
+        assert!(close(
+            stack_scale([single, weaker], reference).unwrap(),
+            1.0
+        ));
+        assert!(scale > 1.0);
+        let dead = EdgeCurrents {
+            on: 0.0,
+            ramp: 1e-6,
+        };
+        assert!(stack_scale([single, dead], reference).is_err());
+        assert!(stack_scale(reference, [single, dead]).is_err());
     }
 
     #[test]

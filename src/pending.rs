@@ -31,14 +31,16 @@ pub enum DriverRow {
     Resistance,
     KitMedian,
     RingStress,
+    StackResistance,
 }
 
 impl DriverRow {
-    pub const ALL: [DriverRow; 4] = [
+    pub const ALL: [DriverRow; 5] = [
         DriverRow::RingFrequency,
         DriverRow::Resistance,
         DriverRow::KitMedian,
         DriverRow::RingStress,
+        DriverRow::StackResistance,
     ];
 
     /// Name in pending keys and the report.
@@ -48,6 +50,7 @@ impl DriverRow {
             DriverRow::Resistance => "resistance",
             DriverRow::KitMedian => "kit_median",
             DriverRow::RingStress => "ring_stress",
+            DriverRow::StackResistance => "stack_resistance",
         }
     }
 

@@ -5,12 +5,14 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::{clear_folder, finish, write_result, BenchInputs};
+use crate::cells::pull::{simulate_pulls, Edge, PullFigures, PullRuns};
+use crate::cells::topology::{Channel, Network};
 use crate::cells::{
     deck_setup, ring_cells, ring_stages, run_times, short, simulate_cells, simulate_rings,
     CellPlan, CellRuns, RingRun, RingSettings,
 };
 use crate::drivers::{self, Corner, DriverCell, Kit, CELLS, REFERENCE};
-use crate::effort::{self, DelayLine, Effort};
+use crate::effort::{self, DelayLine, EdgeCurrents, Effort};
 use crate::error::Failure;
 use crate::measure;
 use crate::pending::{self, cell_key, parse_cell_key, DriverRow};
@@ -328,6 +330,48 @@ pub fn resistance_points(
     points
 }
 
+fn edge_currents(figures: &PullFigures) -> EdgeCurrents {
+    EdgeCurrents {
+        on: figures.rail,
+        ramp: figures.ramp_mean,
+    }
+}
+
+/// Scale of k for each cell, from the reference inverter's transistors stacked as the cell's
+/// networks, against the reference's own networks.
+pub fn stack_scales(pulls: &PullRuns) -> Result<BTreeMap<&'static str, f64>, Failure> {
+    let reference = pulls.cell_stacks(REFERENCE)?.map(|f| edge_currents(&f));
+    let mut scales = BTreeMap::new();
+    for &cell in pulls.topologies.keys() {
+        let own = pulls.cell_stacks(cell)?.map(|f| edge_currents(&f));
+        let scale = effort::stack_scale(own, reference)
+            .map_err(|e| Failure::Run(format!("{cell}: {e}")))?;
+        scales.insert(cell, scale);
+    }
+    Ok(scales)
+}
+
+/// Stacked-resistance points at the same cells and impedances as the resistance row.
+pub fn stack_points(
+    resistances: &[Point],
+    efforts: &BTreeMap<&'static str, Effort>,
+    scales: &BTreeMap<&'static str, f64>,
+    slope: f64,
+) -> Result<Vec<Point>, Failure> {
+    resistances
+        .iter()
+        .map(|point| {
+            let scale = scales
+                .get(point.cell)
+                .ok_or_else(|| Failure::Run(format!("{} has no stack scale", point.cell)))?;
+            Ok(Point {
+                model: effort::stacked_resistance(efforts[point.cell].k(), *scale, slope, point.at),
+                ..point.clone()
+            })
+        })
+        .collect()
+}
+
 /// Everything the drivers bench found at one corner.
 #[derive(Debug, Clone)]
 pub struct CornerResult {
@@ -339,6 +383,10 @@ pub struct CornerResult {
     pub rings: Vec<Point>,
     pub stress: Vec<Point>,
     pub resistances: Vec<Point>,
+    /// Pull-network sweeps of the cells and of the reference's stacks
+    pub pulls: PullRuns,
+    pub scales: BTreeMap<&'static str, f64>,
+    pub stack_resistances: Vec<Point>,
     /// Logical-effort delay against the kit's table
     pub kit: Vec<Point>,
     /// Logical-effort delay against the chain at fanouts off the fit
@@ -374,6 +422,13 @@ pub fn run_corner_sample(
     let cells: Vec<&'static DriverCell> = CELLS.iter().collect();
     let runs = simulate_cells(&setup, &sample.plans(&cells), jobs, &runs_folder)?;
     let mut runs_made = runs.iter().map(|r| 2 + r.chains.len()).sum::<usize>();
+    println!(
+        "drivers {}: DC sweeps of the pull networks of {} cells and of the stacks of {REFERENCE}",
+        corner.name,
+        cells.len()
+    );
+    let pulls = simulate_pulls(&setup, &cells, jobs, &runs_folder)?;
+    runs_made += cells.len() + 1;
 
     // fit
     let fitted = fit_efforts(&runs)?;
@@ -432,6 +487,8 @@ pub fn run_corner_sample(
     // driver resistance
     let slope = reference_slope(&runs)?;
     let resistances = resistance_points(&runs, &efforts, slope, &sample.impedances);
+    let scales = stack_scales(&pulls)?;
+    let stack_resistances = stack_points(&resistances, &efforts, &scales, slope)?;
 
     // logical-effort delays against the chains off the fit, and against the kit's tables
     let mut delays = Vec::new();
@@ -488,6 +545,12 @@ pub fn run_corner_sample(
         judge(DriverRow::RingStress, &stress, listed, |p| {
             within_bound(p.error_pct())
         })?,
+        judge(
+            DriverRow::StackResistance,
+            &stack_resistances,
+            listed,
+            |p| within_bound(p.error_pct()),
+        )?,
     ];
 
     Ok(CornerResult {
@@ -499,6 +562,9 @@ pub fn run_corner_sample(
         rings,
         stress,
         resistances,
+        pulls,
+        scales,
+        stack_resistances,
         kit: kit_points,
         delays,
         rows,
@@ -547,6 +613,7 @@ pub fn drivers(inputs: &BenchInputs, options: &DriverOptions) -> Result<(), Fail
         write_result(&folder.join("fit.csv"), &fit_csv(&result))?;
         write_result(&folder.join("points.csv"), &points_csv(&result))?;
         write_result(&folder.join("launches.csv"), &launches_csv(&result))?;
+        write_result(&folder.join("pull.csv"), &pull_csv(&result))?;
         write_result(&folder.join("pending_rows.txt"), &pending_rows(&result))?;
         let (times, total) = run_times(&folder.join("runs"))?;
         write_result(&folder.join("run_times.csv"), &times)?;
@@ -580,6 +647,7 @@ pub fn figure_lines(result: &CornerResult) -> String {
             DriverRow::Resistance => "resistance_worst_error_pct",
             DriverRow::KitMedian => "kit_median_error_pct",
             DriverRow::RingStress => "ring_stress_worst_error_pct",
+            DriverRow::StackResistance => "stack_resistance_worst_error_pct",
         };
         if let Some(figure) = row.figure {
             writeln!(text, "{name} = {:.4}", figure.abs()).unwrap();
@@ -665,12 +733,42 @@ fn launches_csv(result: &CornerResult) -> String {
     text
 }
 
+fn pull_csv(result: &CornerResult) -> String {
+    let mut text = String::from(
+        "corner,network,edge,rail_a,swing_mean_a,ramp_mean_a,swing_ratio,ramp_ratio\n",
+    );
+    let mut line = |network: &str, figures: &PullFigures| {
+        writeln!(
+            text,
+            "{},{network},{},{:e},{:e},{:e},{:.6},{:.6}",
+            result.corner.name,
+            figures.edge.name(),
+            figures.rail,
+            figures.swing_mean,
+            figures.ramp_mean,
+            figures.swing_ratio(),
+            figures.ramp_ratio()
+        )
+        .unwrap();
+    };
+    for (cell, figures) in &result.pulls.cells {
+        for edge in figures {
+            line(cell, edge);
+        }
+    }
+    for (stack, figures) in &result.pulls.stacks {
+        line(&format!("{REFERENCE}_{}", stack.label()), figures);
+    }
+    text
+}
+
 fn points_csv(result: &CornerResult) -> String {
     let mut text = String::from("corner,kind,cell,at,model,measured,error_pct\n");
     for (kind, points) in [
         ("ring_hz", &result.rings),
         ("ring_stress_hz", &result.stress),
         ("resistance_ohm", &result.resistances),
+        ("stack_resistance_ohm", &result.stack_resistances),
         ("kit_delay_s", &result.kit),
         ("chain_delay_s", &result.delays),
     ] {
@@ -699,6 +797,11 @@ pub fn pending_rows(result: &CornerResult) -> String {
         (DriverRow::Resistance, &result.resistances, UNSEEN_PCT),
         (DriverRow::KitMedian, &result.kit, KIT_MEDIAN_PCT),
         (DriverRow::RingStress, &result.stress, UNSEEN_PCT),
+        (
+            DriverRow::StackResistance,
+            &result.stack_resistances,
+            UNSEEN_PCT,
+        ),
     ] {
         let mut cells: Vec<&str> = points.iter().map(|p| p.cell).collect();
         cells.dedup();
@@ -713,7 +816,9 @@ pub fn pending_rows(result: &CornerResult) -> String {
             let at: Vec<String> = own
                 .iter()
                 .map(|p| match row {
-                    DriverRow::Resistance => format!("{:+.1}% at {} ohm", p.error_pct(), p.at),
+                    DriverRow::Resistance | DriverRow::StackResistance => {
+                        format!("{:+.1}% at {} ohm", p.error_pct(), p.at)
+                    }
                     _ => format!("{:+.1}% at h = {}", p.error_pct(), p.at),
                 })
                 .collect();
@@ -858,6 +963,112 @@ fn corner_report(text: &mut String, result: &CornerResult) {
             )
             .unwrap();
         }
+    }
+    cause_tables(text, result);
+}
+
+// Describe a conducting network, as "3 PMOS, switching next to the rail".
+fn network_text(network: &Network) -> String {
+    let channel = match network.channel {
+        Channel::N => "NMOS",
+        Channel::P => "PMOS",
+    };
+    let series = network.series();
+    let place = match network.switching {
+        _ if series == 1 => String::new(),
+        0 => ", switching next to the output".to_string(),
+        index if index + 1 == series => ", switching next to the rail".to_string(),
+        index => format!(", switching {} from the output", index + 1),
+    };
+    let gate = if network.gate_is_input {
+        ""
+    } else {
+        ", gate on an inner node"
+    };
+    format!("{series} {channel}{place}{gate}")
+}
+
+/// Error of k - (1 - e) Z0 that the cell's own currents account for, in percent, if k
+/// followed `mean` of each edge while the launched step follows the current at the rail.
+pub fn accounted_error_pct(
+    cell: &[PullFigures; 2],
+    reference: &[PullFigures; 2],
+    mean: fn(&PullFigures) -> f64,
+) -> f64 {
+    let ratio = |edges: &[PullFigures; 2]| {
+        let delay: f64 = edges.iter().map(|e| 1.0 / mean(e)).sum();
+        let launched: f64 = edges.iter().map(|e| 1.0 / e.rail).sum();
+        delay / launched
+    };
+    100.0 * (ratio(cell) / ratio(reference) - 1.0)
+}
+
+// Cause tables: each cell's networks, their current ratios, and the error they account for.
+fn cause_tables(text: &mut String, result: &CornerResult) {
+    let pulls = &result.pulls;
+    let Some(reference) = pulls.cells.get(REFERENCE) else {
+        return;
+    };
+    text.push_str("\n### Pull networks\n\n| cell | edge | conducting network | current at the rail (uA) | swing mean / rail | same of inv_1 | input-ramp mean / rail | same of inv_1 |\n|---|---|---|---|---|---|---|---|\n");
+    for (cell, figures) in &pulls.cells {
+        let topology = &pulls.topologies[cell];
+        for (index, edge) in Edge::BOTH.iter().enumerate() {
+            let network = match edge {
+                Edge::Rise => &topology.rise,
+                Edge::Fall => &topology.fall,
+            };
+            let own = &figures[index];
+            let inv = &reference[index];
+            writeln!(
+                text,
+                "| {cell} | {} | {} | {:.1} | {:.4} | {:.4} | {:.4} | {:.4} |",
+                edge.name(),
+                network_text(network),
+                own.rail * 1e6,
+                own.swing_ratio(),
+                inv.swing_ratio(),
+                own.ramp_ratio(),
+                inv.ramp_ratio()
+            )
+            .unwrap();
+        }
+    }
+
+    text.push_str("\n| cell | resistance error | accounted for by the swing mean | accounted for by the input-ramp mean |\n|---|---|---|---|\n");
+    for (cell, figures) in &pulls.cells {
+        let own: Vec<&Point> = result
+            .resistances
+            .iter()
+            .filter(|p| p.cell == *cell)
+            .collect();
+        let Some(error) = worst_of(own.into_iter()) else {
+            continue;
+        };
+        writeln!(
+            text,
+            "| {cell} | {error:+.2}% | {:+.2}% | {:+.2}% |",
+            accounted_error_pct(figures, reference, |f| f.swing_mean),
+            accounted_error_pct(figures, reference, |f| f.ramp_mean)
+        )
+        .unwrap();
+    }
+
+    if result.stack_resistances.is_empty() {
+        return;
+    }
+    text.push_str("\n### Stacked-cell resistance\n\n| cell | scale of k | Z0 (ohm) | predicted (ohm) | launched (ohm) | error |\n|---|---|---|---|---|---|\n");
+    for point in &result.stack_resistances {
+        writeln!(
+            text,
+            "| {} | {:.4} | {} | {:.1} | {:.1} | {:+.2}% |",
+            point.cell,
+            result.scales.get(point.cell).copied().unwrap_or(f64::NAN),
+            point.at,
+            point.model,
+            point.measured,
+            point.error_pct()
+        )
+        .unwrap();
     }
 }
 
@@ -1014,6 +1225,112 @@ mod tests {
         ] {
             assert!(listing(text, "typ").is_err(), "{text}");
         }
+    }
+
+    #[test]
+    fn stacked_row_takes_the_worst_cell_in_either_order() {
+        let bound = |p: &Point| within_bound(p.error_pct());
+        for points in [
+            vec![
+                point("sg13g2_nand2_1", 50.0, -0.6),
+                point("sg13g2_a21oi_1", 50.0, 4.2),
+            ],
+            vec![
+                point("sg13g2_a21oi_1", 50.0, 4.2),
+                point("sg13g2_nand2_1", 50.0, -0.6),
+            ],
+        ] {
+            let result =
+                judge(DriverRow::StackResistance, &points, &BTreeMap::new(), bound).unwrap();
+            assert!((result.figure.unwrap() - 4.2).abs() < 1e-9);
+        }
+
+        // a cell just past 5% sets the figure past the bound
+        let points = [
+            point("sg13g2_nand2_1", 50.0, -0.6),
+            point("sg13g2_xnor2_1", 150.0, 5.01),
+        ];
+        let result = judge(DriverRow::StackResistance, &points, &BTreeMap::new(), bound).unwrap();
+        assert!(result.figure.unwrap() > UNSEEN_PCT);
+
+        // the old row's listing leaves no cell out of the new one
+        let listed = listing(
+            "cell:sg13g2_xnor2_1/typ/resistance  reads -18.4% at 50 ohm\n",
+            "typ",
+        )
+        .unwrap();
+        let result = judge(DriverRow::StackResistance, &points, &listed, bound).unwrap();
+        assert_eq!(result.judged_points, 2);
+        let listed = listing(
+            "cell:sg13g2_xnor2_1/typ/stack_resistance  reads +5.0% at 150 ohm\n",
+            "typ",
+        )
+        .unwrap();
+        let result = judge(DriverRow::StackResistance, &points, &listed, bound).unwrap();
+        assert_eq!(result.judged_points, 1);
+    }
+
+    #[test]
+    fn stacked_points_scale_k_of_their_cell() {
+        let effort = |g: f64| Effort {
+            tau: 10e-12,
+            g,
+            p: 1.0,
+            c_in: 2e-15,
+        };
+        let efforts = BTreeMap::from([
+            ("sg13g2_inv_1", effort(1.0)),
+            ("sg13g2_nor3_1", effort(2.0)),
+        ]);
+        let scales = BTreeMap::from([("sg13g2_inv_1", 1.0), ("sg13g2_nor3_1", 1.25)]);
+        let resistances = vec![
+            Point {
+                cell: "sg13g2_inv_1",
+                at: 50.0,
+                model: 0.0,
+                measured: 4900.0,
+            },
+            Point {
+                cell: "sg13g2_nor3_1",
+                at: 150.0,
+                model: 0.0,
+                measured: 12000.0,
+            },
+        ];
+        let points = stack_points(&resistances, &efforts, &scales, 0.8).unwrap();
+
+        // k is 5000 ohm and 10000 ohm
+        assert!((points[0].model - (5000.0 - 40.0)).abs() < 1e-6);
+        assert!((points[1].model - (12500.0 - 120.0)).abs() < 1e-6);
+        assert_eq!(points[1].measured, 12000.0);
+
+        // a cell without a scale fails
+        let partial = BTreeMap::from([("sg13g2_inv_1", 1.0)]);
+        assert!(stack_points(&resistances, &efforts, &partial, 0.8).is_err());
+    }
+
+    #[test]
+    fn accounted_error_by_hand() {
+        let figures = |rail: f64, mean: f64, edge: Edge| PullFigures {
+            edge,
+            rail,
+            swing_mean: mean,
+            ramp_mean: mean,
+        };
+        let reference = [
+            figures(100e-6, 50e-6, Edge::Rise),
+            figures(100e-6, 50e-6, Edge::Fall),
+        ];
+        assert!(accounted_error_pct(&reference, &reference, |f| f.ramp_mean).abs() < 1e-9);
+
+        // one edge whose mean holds at 0.625 of its rail: (1/62.5 + 1/50) / (2/100) = 1.8
+        // against the reference's 2, so the model reads 10% low
+        let cell = [
+            figures(100e-6, 62.5e-6, Edge::Rise),
+            figures(100e-6, 50e-6, Edge::Fall),
+        ];
+        let error = accounted_error_pct(&cell, &reference, |f| f.ramp_mean);
+        assert!((error + 10.0).abs() < 1e-9, "{error}");
     }
 
     #[test]

@@ -7,7 +7,9 @@ mod launch;
 pub mod leakage;
 pub mod logic;
 pub mod pin_cap;
+pub mod pull;
 mod ring;
+pub mod topology;
 
 use std::fmt::Write;
 use std::path::{Path, PathBuf};

@@ -54,6 +54,79 @@ R(Z0) = k - (1 - e) Z0,
 
 with k from the fit and 1 - e the slope of sg13g2_inv_1's resistance between 25 and 150 ohm. Nothing else is taken from a launched step, so every cell is judged at every Z0 of the sample, and sg13g2_inv_1 at 50, 75 and 100 ohm. A factor fitted on a cell's own launched step would cancel k, g and tau out of the prediction, and a wrong fit would then pass. The report also gives k/ln 2, the textbook reading of a driver resistance, which is about 50% above the launched step.
 
+## Resistance of the stacked cells
+
+The resistance row holds for the inverters and reads 8% to 22% low for sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1 at every corner, while its error hardly moves with Z0. The bench therefore measures each cell's conducting networks at DC, and judges a second model of the launched resistance beside the first.
+
+### Conducting networks
+
+Wulex reads each cell's transistors from the kit's netlist and finds, for the drivers bench's side inputs, the one series path of on devices from the output to VDD for the rising output and to VSS for the falling one. It records the number of devices in series, which of them switches with the input, and whether that device's gate is the input pin or an inner node (the output stage of sg13g2_mux2_1). A path that branches, a net that floats at a gate, or an output that the input does not switch fails with the cell's name.
+
+| cell | rising output | falling output |
+|---|---|---|
+| sg13g2_inv_1, sg13g2_inv_8 | 1 PMOS | 1 NMOS |
+| sg13g2_nand2_1 | 1 PMOS | 2 NMOS, A next to the output |
+| sg13g2_nor3_1 | 3 PMOS, A next to VDD | 1 NMOS |
+| sg13g2_a21oi_1 | 2 PMOS, A1 next to VDD | 2 NMOS, A1 next to the output |
+| sg13g2_mux2_1 | 1 PMOS, gate on an inner node | 1 NMOS, gate on an inner node |
+| sg13g2_xnor2_1 | 2 PMOS, A next to VDD | 2 NMOS, A next to VSS |
+
+One ngspice session for each cell and corner (decks/pull_dc.sp) sweeps both networks twice in 5 mV steps. The first sweep holds the switching input fully on and forces the output from the rail that it starts at to mid-rail. The second holds the output at that rail and sweeps the switching input from off to fully on. Each network gives three currents, taken in the sense that moves the output:
+
+| figure | meaning |
+|---|---|
+| current at the rail | output at its starting rail, input fully on (the launched step's operating point) |
+| swing mean | mean over the output's swing from the rail to mid-rail, input fully on |
+| input-ramp mean | mean over the input's swing from off to on, output held at the rail |
+
+A network that carries less than 1 uA at its rail fails as not conducting, and so does a session whose two sweeps disagree by more than 1% on the current at the rail.
+
+### Cause of the error
+
+The swing mean does not explain the error. Over the swing from the rail to mid-rail a stack keeps 0.95 to 0.97 of its current at the rail and the inverter 0.92 to 0.95, so a k that followed the swing mean would read only 1.3% to 2.8% low. The input-ramp mean explains it, to within 4 points, for the single-stage cells with two devices in series. The current of a stack grows with the input more like a single device, because the switching device limits it while the others are held fully on, and a stack loses most of its penalty only once the input is fully on. The chains of the fit see the ramp, and the launched step sees only the end of it. The table gives the worst error of the resistance row by cell and the error that each mean of the cell's own networks accounts for, from the run named in doc/results/drivers.md.
+
+| cell | error, typ / slow / fast | accounted for by the swing mean | accounted for by the input-ramp mean |
+|---|---|---|---|
+| sg13g2_nand2_1 | -8.0% / -7.9% / -9.0% | -1.4% / -1.3% / -1.7% | -7.4% / -8.4% / -7.2% |
+| sg13g2_a21oi_1 | -18.0% / -17.6% / -19.6% | -2.4% / -2.3% / -2.6% | -18.9% / -19.1% / -18.6% |
+| sg13g2_xnor2_1 | -18.5% / -16.8% / -21.5% | -2.4% / -2.3% / -2.6% | -21.3% / -20.4% / -22.3% |
+| sg13g2_nor3_1 | -17.4% / -16.4% / -19.3% | -2.7% / -2.7% / -2.8% | -28.1% / -27.7% / -27.9% |
+| sg13g2_mux2_1 | -14.0% / -13.5% / -15.5% | 0.0% | not comparable |
+
+The three-device pull-up of sg13g2_nor3_1 is over-explained, by about 10 points. sg13g2_mux2_1 has another cause. Its output stage has the devices of sg13g2_inv_1, and its launched step equals the inverter's to 0.01% (4564.5 ohm against 4564.1 ohm into 50 ohm at typ). Its error is its own k, which is 14% below the inverter's (3976 ohm against 4620 ohm at typ). The likely reason is that the input slew of a two-stage cell's output stage does not grow with the load, so the slope of its delay holds less of the slew's share than an inverter's does, but no run of its own has checked that reading. The input sweep of sg13g2_mux2_1 passes through its first stage, so its input-ramp mean says nothing about the output network.
+
+These DC runs are diagnostics. A model that took a cell's own current at the rail would reproduce its launched step and could never fail, so no figure of the cell's own sweeps enters a prediction.
+
+### Stacked model
+
+The stacked model keeps the fit and scales k by the shape of the cell's networks, built from sg13g2_inv_1's own transistors. One more session at each corner sweeps stacks of sg13g2_inv_1's NMOS and PMOS (its w, l and diffusion parameters as the kit's netlist gives them), one stack for each distinct series count and switching position among the cells' networks. For the rising and falling stack of a cell, with I_on their current at the rail and I_ramp their input-ramp mean,
+
+s = [(1/I_on,rise + 1/I_on,fall) / (1/I_ramp,rise + 1/I_ramp,fall)] / [the same for sg13g2_inv_1's two devices]
+
+and the prediction is
+
+R(Z0) = s k - (1 - e) Z0.
+
+s is 1 for every cell whose networks are single devices (both inverters and sg13g2_mux2_1), so the model equals k - (1 - e) Z0 there. The cell-specific numbers are k from the fit, the series counts and switching positions from the netlist, and nothing else. The widths of the cell's own devices are not used, and no launched step but sg13g2_inv_1's enters, so a factor of 2 in k, g or tau moves the prediction by a factor of 2 (planted fault `k_doubled_stacked`). The form of s was chosen after the typ figures of the resistance row had been read, and the slow and fast figures were computed with it unchanged.
+
+The row `stack_resistance_worst_error_pct` judges this model at the same cells and impedances as the resistance row, at every corner, with the same 5% bound and the same rule for listed cells. Its figures in the study named in doc/results/drivers.md are:
+
+| cell | s (typ) | worst error, typ | slow | fast |
+|---|---|---|---|---|
+| sg13g2_inv_1 | 1 | +0.37% | +0.41% | -0.27% |
+| sg13g2_inv_8 | 1 | +0.74% | +0.80% | -3.49% |
+| sg13g2_nand2_1 | 1.080 | -0.57% | +0.66% | -1.85% |
+| sg13g2_a21oi_1 | 1.233 | +1.37% | +2.10% | -0.95% |
+| sg13g2_xnor2_1 | 1.271 | +3.95% | +4.77% | +1.63% |
+| sg13g2_nor3_1 | 1.386 | +14.96% | +15.38% | +12.17% |
+| sg13g2_mux2_1 | 1 | -14.01% | -13.54% | -15.49% |
+
+sg13g2_nor3_1 and sg13g2_mux2_1 miss it at every corner and stand in signoff/pending by name for this row. The resistance row, its bound and its listed cells are unchanged.
+
+### Which resistance to use
+
+For a link driven by one of these cells, you take R(Z0) = s k - (1 - e) Z0 for sg13g2_inv_1, sg13g2_inv_8, sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_xnor2_1. It is within 5% of the launched step at 25 to 150 ohm at every corner in the runs above, and within 2.1% for the inverters, sg13g2_nand2_1 and sg13g2_a21oi_1, apart from sg13g2_inv_8 at fast (-3.5%). Note that sg13g2_xnor2_1 comes within 0.3 points of the bound at slow. For sg13g2_nor3_1 and sg13g2_mux2_1 no model from the fit passes, so you use the launched resistance that the bench measures (build/drivers/CORNER/launches.csv, and the Driver resistance tables of doc/results/drivers.md), which is an ngspice run and not a prediction. k - (1 - e) Z0 reads 12% to 16% low for them, and s k - (1 - e) Z0 reads 12% to 16% high for sg13g2_nor3_1. The edges differ much more than the cells do: sg13g2_nor3_1 pulls up about four times more weakly than it pulls down, so a link that depends on one edge should take that edge's launched resistance, which only the measurement gives. k/ln 2 is never the resistance to use, because it reads about 50% high.
+
 ## Kit delays
 
 The logical-effort delay tau (g h + p) is compared with the kit's Liberty of the same corner at h = 1, 2, 4, 6 and 8, at the load h C_in and at the input slews (20% to 80%) that the chain measured at the third stage's input. sta/kit_delays.tcl reads the kit's value with OpenSTA. It links a one-cell netlist, sets the side inputs with `set_case_analysis`, and prints the delay report of the one timing edge whose `when` matches the side inputs (`!B` for sg13g2_xnor2_1, none for the other cells). The Tcl is OpenSTA's own `report_dcalc` per edge, so Wulex has no Liberty reader or interpolator for this. Any warning or error in the OpenSTA log fails the run. The error of a point is (model - kit)/kit on the average of the rising and falling delays.
@@ -78,12 +151,13 @@ cargo run --release -- bench drivers --full --report doc/results/drivers.md
 | CI, slow and fast | h = 1, 2, 4 | h = 6 | 50, 150, and 25 for sg13g2_inv_1's slope |
 | full, every corner | h = 1, 2, 4, 6, 8 | h = 3, 6, 8, and h = 12 at typ | 25, 50, 75, 100, 150 |
 
-Each run has its own folder under build/drivers/CORNER/runs/, with the rendered deck, the kit's .spiceinit and the ngspice log. The bench writes fit.csv, points.csv, launches.csv (the resistance of each edge and their average), run_times.csv and pending_rows.txt for each corner, and the report build/drivers/report.md. A run whose key matches a run kept in build/runs/reuse is copied from there instead of simulated, as the README describes, and the bench and its report say how many runs of each corner were taken that way.
+Each run has its own folder under build/drivers/CORNER/runs/, with the rendered deck, the kit's .spiceinit and the ngspice log. The bench writes fit.csv, points.csv, launches.csv (the resistance of each edge and their average), pull.csv (the three currents of every network and stack), run_times.csv and pending_rows.txt for each corner, and the report build/drivers/report.md. A run whose key matches a run kept in build/runs/reuse is copied from there instead of simulated, as the README describes, and the bench and its report say how many runs of each corner were taken that way.
 
 | name | figure | bound |
 |---|---|---|
 | `ring_frequency_worst_error_pct` | worst ring-frequency error over the judged cells | at most 5 |
-| `resistance_worst_error_pct` | worst resistance error over the judged cells | at most 5 |
+| `resistance_worst_error_pct` | worst resistance error of k - (1 - e) Z0 over the judged cells | at most 5 |
+| `stack_resistance_worst_error_pct` | worst resistance error of s k - (1 - e) Z0 over the judged cells | at most 5 |
 | `kit_median_error_pct` | median delay error against the kit's table | at most 25 |
 | `delay_worst_error_pct` | worst delay error against the chains at h = 6 and 8 | at most 5, at typ |
 | `cells_fitted`, `*_points` | cells with a fit, and points judged by each row | |
@@ -98,6 +172,6 @@ A cell whose model misses a row at a corner is left out of that row only where s
 
 ## Results
 
-doc/results/drivers.md gives every fitted figure, prediction and error by cell, point and corner for the run named in its first lines. In that run the rings of all seven cells are within 3.3% at h = 3, 6 and 8 at every corner, and the logical-effort delays at h = 6 and 8 are within 3.8% of their chains. The kit medians are 5.8% to 5.9% by corner and 3.2% to 8.9% by cell and corner, and the plain netlists are faster than the kit's tables at every point but one (sg13g2_xnor2_1 at h = 1 at fast, 0.03% slower). Both inverters' resistance is within 1% at typ and slow and within 3.5% at fast. The stacked and two-stage cells read low at every corner: sg13g2_nand2_1 by 8% to 9%, sg13g2_mux2_1 by 13% to 16%, and sg13g2_nor3_1, sg13g2_a21oi_1 and sg13g2_xnor2_1 by 16% to 22%. Those cells are listed by name in signoff/pending until a model that takes its numbers from the fit passes. k/ln 2 reads 836 ohm for sg13g2_inv_8 at typ, 56% above its launched step into 50 ohm.
+doc/results/drivers.md gives every fitted figure, prediction and error by cell, point and corner for the run named in its first lines. In that run the rings of all seven cells are within 3.3% at h = 3, 6 and 8 at every corner, and the logical-effort delays at h = 6 and 8 are within 3.8% of their chains. The kit medians are 5.8% to 5.9% by corner and 3.2% to 8.9% by cell and corner, and the plain netlists are faster than the kit's tables at every point but one (sg13g2_xnor2_1 at h = 1 at fast, 0.03% slower). Both inverters' resistance is within 1% at typ and slow and within 3.5% at fast. The stacked and two-stage cells read low at every corner: sg13g2_nand2_1 by 8% to 9%, sg13g2_mux2_1 by 13% to 16%, and sg13g2_nor3_1, sg13g2_a21oi_1 and sg13g2_xnor2_1 by 16% to 22%. Those cells stay listed by name in signoff/pending for that row. The stacked model of the section above passes for sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_xnor2_1 at every corner, and sg13g2_nor3_1 and sg13g2_mux2_1 are listed for its row. k/ln 2 reads 836 ohm for sg13g2_inv_8 at typ, 56% above its launched step into 50 ohm.
 
 At h = 12 at typ, which no gate covers, sg13g2_mux2_1 reads 5.5% low and sg13g2_a21oi_1 4.5% high. sg13g2_mux2_1 stands in signoff/pending as a miss of the stress fanout.
