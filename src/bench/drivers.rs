@@ -5,7 +5,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::{clear_folder, finish, write_result, BenchInputs};
-use crate::cells::pull::{simulate_pulls, Edge, PullFigures, PullRuns};
+use crate::cells::pull::{read_topologies, simulate_pulls, Edge, PullFigures, PullRuns};
 use crate::cells::topology::{Channel, Network};
 use crate::cells::{
     deck_setup, ring_cells, ring_stages, run_times, short, simulate_cells, simulate_rings,
@@ -420,6 +420,7 @@ pub fn run_corner_sample(
         CELLS.len()
     );
     let cells: Vec<&'static DriverCell> = CELLS.iter().collect();
+    let topologies = read_topologies(&setup, &cells)?;
     let runs = simulate_cells(&setup, &sample.plans(&cells), jobs, &runs_folder)?;
     let mut runs_made = runs.iter().map(|r| 2 + r.chains.len()).sum::<usize>();
     println!(
@@ -427,7 +428,7 @@ pub fn run_corner_sample(
         corner.name,
         cells.len()
     );
-    let pulls = simulate_pulls(&setup, &cells, jobs, &runs_folder)?;
+    let pulls = simulate_pulls(&setup, &cells, topologies, jobs, &runs_folder)?;
     runs_made += cells.len() + 1;
 
     // fit
@@ -1062,7 +1063,7 @@ fn cause_tables(text: &mut String, result: &CornerResult) {
             text,
             "| {} | {:.4} | {} | {:.1} | {:.1} | {:+.2}% |",
             point.cell,
-            result.scales.get(point.cell).copied().unwrap_or(f64::NAN),
+            result.scales[point.cell],
             point.at,
             point.model,
             point.measured,

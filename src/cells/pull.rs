@@ -502,23 +502,40 @@ impl PullRuns {
     }
 }
 
+/// The conducting networks of each cell, read from the kit's netlist of the deck setup.
+pub fn read_topologies(
+    setup: &DeckSetup,
+    cells: &[&'static DriverCell],
+) -> Result<BTreeMap<&'static str, Topology>, Failure> {
+    let netlist = read_netlist(setup)?;
+    cells
+        .iter()
+        .map(|cell| Ok((cell.name, topology(&netlist, cell)?)))
+        .collect()
+}
+
+fn read_netlist(setup: &DeckSetup) -> Result<String, Failure> {
+    std::fs::read_to_string(&setup.cells)
+        .map_err(|e| Failure::Input(format!("can't read {}: {e}", setup.cells.display())))
+}
+
 /// Runs the session of each cell and one session of every distinct stack, `jobs` at a time
 /// in folders under `folder`.
 pub fn simulate_pulls(
     setup: &DeckSetup,
     cells: &[&'static DriverCell],
+    topologies: BTreeMap<&'static str, Topology>,
     jobs: usize,
     folder: &Path,
 ) -> Result<PullRuns, Failure> {
-    let netlist = std::fs::read_to_string(&setup.cells)
-        .map_err(|e| Failure::Input(format!("can't read {}: {e}", setup.cells.display())))?;
-    let mut topologies = BTreeMap::new();
+    let netlist = read_netlist(setup)?;
     let mut stacks = BTreeSet::new();
     for cell in cells {
-        let found = topology(&netlist, cell)?;
+        let found = topologies
+            .get(cell.name)
+            .ok_or_else(|| Failure::Input(format!("{} has no topology", cell.name)))?;
         stacks.insert(Stack::of(&found.rise));
         stacks.insert(Stack::of(&found.fall));
-        topologies.insert(cell.name, found);
     }
 
     // sessions: one for each cell, then the stacks

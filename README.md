@@ -53,7 +53,7 @@ With `--holdout tests/cases/eye_holdout.toml` it also runs the links of that fil
 cargo run --release -- bench eye --holdout tests/cases/eye_holdout.toml --jobs 2 --report doc/results/eye_sweep.md
 ```
 
-The drivers bench fits logical effort for the driver cells at one corner (`--corner typ`, `slow` or `fast`, or the corner that `signoff` sets), then simulates rings and launched steps and reads the kit's delays through OpenSTA. Its CI sample is smaller at slow and fast. With `--full` it runs every point at the corner given, or at all three, which is the study that writes doc/results/drivers.md.
+The drivers bench fits logical effort for the driver cells at one corner (`--corner typ`, `slow` or `fast`, or the corner that `signoff` sets), then simulates rings and launched steps and reads the kit's delays through OpenSTA. It also reads each cell's conducting networks from the kit's netlist, sweeps them at DC, and judges the stacked-cell resistance model of doc/drivers.md beside the plain one. Its CI sample is smaller at slow and fast. With `--full` it runs every point at the corner given, or at all three, which is the study that writes doc/results/drivers.md.
 
 ```
 cargo run --release -- bench drivers --corner typ --jobs 2
