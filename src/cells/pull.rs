@@ -216,7 +216,7 @@ impl Probe {
             "vdd in_level"
         };
         let mut text = String::new();
-        writeln!(text, "* {} network of {label}", self.edge.name()).unwrap();
+        writeln!(text, "* {}", self.name()).unwrap();
         writeln!(text, "{}", self.lines("o", on_rail, &format!("{label}_o"))).unwrap();
         writeln!(text, "{} {label}_o {label}_of 0", self.output_sense()).unwrap();
         writeln!(text, "Eo_{label} {label}_of 0 {forced_output} 1").unwrap();
