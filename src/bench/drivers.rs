@@ -1004,6 +1004,61 @@ pub fn accounted_error_pct(
     100.0 * (ratio(cell) / ratio(reference) - 1.0)
 }
 
+/// Points of error within which a mean accounts for a cell's resistance error.
+pub const EXPLAINED_POINTS: f64 = 5.0;
+
+/// A cell's resistance error and the errors that its own means account for, in percent.
+/// `ramp` is `None` where the input sweep passes through a first stage.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cause {
+    pub cell: &'static str,
+    pub error: f64,
+    pub swing: f64,
+    pub ramp: Option<f64>,
+}
+
+/// Whether an accounted error explains a measured one, to within EXPLAINED_POINTS.
+pub fn explains(accounted: f64, error: f64) -> bool {
+    (accounted - error).abs() <= EXPLAINED_POINTS
+}
+
+fn cell_list(cells: &[&str]) -> String {
+    match cells {
+        [] => "none".to_string(),
+        [one] => one.to_string(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+/// What explains the errors of the cells that miss the resistance bound.
+pub fn cause_sentence(causes: &[Cause]) -> String {
+    let missing: Vec<&Cause> = causes
+        .iter()
+        .filter(|cause| !within_bound(cause.error))
+        .collect();
+    if missing.is_empty() {
+        return "No cell misses the resistance bound, so no error needs a cause.".to_string();
+    }
+    let by = |test: &dyn Fn(&Cause) -> bool| {
+        let cells: Vec<&str> = missing.iter().filter(|c| test(c)).map(|c| c.cell).collect();
+        cells
+    };
+    let swing = by(&|c| explains(c.swing, c.error));
+    let ramp = by(&|c| c.ramp.is_some_and(|ramp| explains(ramp, c.error)));
+    let neither =
+        by(&|c| !explains(c.swing, c.error) && !c.ramp.is_some_and(|ramp| explains(ramp, c.error)));
+    let mut sentence = format!(
+        "Of the cells that miss the resistance bound, the swing mean explains {} and the \
+         input-ramp mean of the cell's own networks explains {}, each to within {EXPLAINED_POINTS} points of the error.",
+        cell_list(&swing),
+        cell_list(&ramp)
+    );
+    if !neither.is_empty() {
+        sentence.push_str(&format!(" Neither explains {}.", cell_list(&neither)));
+    }
+    sentence
+}
+
 // Cause tables: each cell's networks, their current ratios, and the error they account for.
 fn cause_tables(text: &mut String, result: &CornerResult) {
     let pulls = &result.pulls;
@@ -1036,6 +1091,7 @@ fn cause_tables(text: &mut String, result: &CornerResult) {
     }
 
     text.push_str("\n| cell | resistance error | accounted for by the swing mean | accounted for by the input-ramp mean |\n|---|---|---|---|\n");
+    let mut causes = Vec::new();
     for (cell, figures) in &pulls.cells {
         let own: Vec<&Point> = result
             .resistances
@@ -1045,14 +1101,27 @@ fn cause_tables(text: &mut String, result: &CornerResult) {
         let Some(error) = worst_of(own.into_iter()) else {
             continue;
         };
+        let topology = &pulls.topologies[cell];
+        let cause = Cause {
+            cell,
+            error,
+            swing: accounted_error_pct(figures, reference, |f| f.swing_mean),
+            ramp: (topology.rise.gate_is_input && topology.fall.gate_is_input)
+                .then(|| accounted_error_pct(figures, reference, |f| f.ramp_mean)),
+        };
+        let ramp = cause.ramp.map_or_else(
+            || "not comparable, gate on an inner node".to_string(),
+            |ramp| format!("{ramp:+.2}%"),
+        );
         writeln!(
             text,
-            "| {cell} | {error:+.2}% | {:+.2}% | {:+.2}% |",
-            accounted_error_pct(figures, reference, |f| f.swing_mean),
-            accounted_error_pct(figures, reference, |f| f.ramp_mean)
+            "| {cell} | {error:+.2}% | {:+.2}% | {ramp} |",
+            cause.swing
         )
         .unwrap();
+        causes.push(cause);
     }
+    writeln!(text, "\n{}", cause_sentence(&causes)).unwrap();
 
     if result.stack_resistances.is_empty() {
         return;
@@ -1332,6 +1401,41 @@ mod tests {
         ];
         let error = accounted_error_pct(&cell, &reference, |f| f.ramp_mean);
         assert!((error + 10.0).abs() < 1e-9, "{error}");
+    }
+
+    #[test]
+    fn cause_just_past_five_points_is_not_explained() {
+        assert!(explains(-13.01, -18.0));
+        assert!(!explains(-12.99, -18.0));
+        assert!(!explains(-23.01, -18.0));
+        let cause = |cell, error, swing, ramp| Cause {
+            cell,
+            error,
+            swing,
+            ramp,
+        };
+        let causes = [
+            cause("sg13g2_inv_1", 0.4, 0.0, Some(0.0)),
+            cause("sg13g2_nand2_1", -8.0, -1.4, Some(-7.4)),
+            cause("sg13g2_nor3_1", -17.4, -2.7, Some(-28.1)),
+            cause("sg13g2_mux2_1", -14.0, 0.0, None),
+        ];
+        let sentence = cause_sentence(&causes);
+        assert!(
+            sentence.contains("the swing mean explains none"),
+            "{sentence}"
+        );
+        assert!(sentence.contains("explains sg13g2_nand2_1,"), "{sentence}");
+        assert!(
+            sentence.contains("Neither explains sg13g2_nor3_1 and sg13g2_mux2_1."),
+            "{sentence}"
+        );
+
+        // the same in the other order, and a set with no miss
+        let mut reversed = causes.to_vec();
+        reversed.reverse();
+        assert!(cause_sentence(&reversed).contains("sg13g2_mux2_1 and sg13g2_nor3_1"));
+        assert!(cause_sentence(&causes[..1]).starts_with("No cell misses"));
     }
 
     #[test]
