@@ -93,7 +93,7 @@ The swing mean does not explain the error. Over the swing from the rail to mid-r
 | sg13g2_nor3_1 | -17.4% / -16.4% / -19.3% | -2.7% / -2.7% / -2.8% | -28.1% / -27.7% / -27.9% |
 | sg13g2_mux2_1 | -14.0% / -13.5% / -15.5% | 0.0% | not comparable |
 
-The three-device pull-up of sg13g2_nor3_1 is over-explained, by about 10 points. sg13g2_mux2_1 has another cause. Its output stage has the devices of sg13g2_inv_1, and its launched step equals the inverter's to 0.01% (4564.5 ohm against 4564.1 ohm into 50 ohm at typ). Its error is its own k, which is 14% below the inverter's (3976 ohm against 4620 ohm at typ). The likely reason is that the input slew of a two-stage cell's output stage does not grow with the load, so the slope of its delay holds less of the slew's share than an inverter's does, but no run of its own has checked that reading. The input sweep of sg13g2_mux2_1 passes through its first stage, so its input-ramp mean says nothing about the output network.
+The three-device pull-up of sg13g2_nor3_1 is over-explained, by 9 to 11 points. sg13g2_mux2_1 has another cause. Its output stage has the devices of sg13g2_inv_1, and its launched step equals the inverter's to 0.01% (4564.5 ohm against 4564.1 ohm into 50 ohm at typ). Its error is its own k, which is 14% below the inverter's (3976 ohm against 4620 ohm at typ). The likely reason is that the input slew of a two-stage cell's output stage does not grow with the load, so the slope of its delay holds less of the slew's share than an inverter's does, but no run of its own has checked that reading. The input sweep of sg13g2_mux2_1 passes through its first stage, so its input-ramp mean says nothing about the output network.
 
 These DC runs are diagnostics. A model that took a cell's own current at the rail would reproduce its launched step and could never fail, so no figure of the cell's own sweeps enters a prediction.
 
@@ -172,6 +172,6 @@ A cell whose model misses a row at a corner is left out of that row only where s
 
 ## Results
 
-doc/results/drivers.md gives every fitted figure, prediction and error by cell, point and corner for the run named in its first lines. In that run the rings of all seven cells are within 3.3% at h = 3, 6 and 8 at every corner, and the logical-effort delays at h = 6 and 8 are within 3.8% of their chains. The kit medians are 5.8% to 5.9% by corner and 3.2% to 8.9% by cell and corner, and the plain netlists are faster than the kit's tables at every point but one (sg13g2_xnor2_1 at h = 1 at fast, 0.03% slower). Both inverters' resistance is within 1% at typ and slow and within 3.5% at fast. The stacked and two-stage cells read low at every corner: sg13g2_nand2_1 by 8% to 9%, sg13g2_mux2_1 by 13% to 16%, and sg13g2_nor3_1, sg13g2_a21oi_1 and sg13g2_xnor2_1 by 16% to 22%. Those cells stay listed by name in signoff/pending for that row. The stacked model of the section above passes for sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_xnor2_1 at every corner, and sg13g2_nor3_1 and sg13g2_mux2_1 are listed for its row. k/ln 2 reads 836 ohm for sg13g2_inv_8 at typ, 56% above its launched step into 50 ohm.
+doc/results/drivers.md gives every fitted figure, prediction and error by cell, point and corner for the run named in its first lines. That run took its chain, ring, capacitance and launched-step runs from the runs kept by `wulex bench drivers --full --jobs 6`, which simulated every point at 20:11 UTC on the same day, and ran the pull-network sessions of slow and fast again. In that run the rings of all seven cells are within 3.3% at h = 3, 6 and 8 at every corner, and the logical-effort delays at h = 6 and 8 are within 3.8% of their chains. The kit medians are 5.8% to 5.9% by corner and 3.2% to 8.9% by cell and corner, and the plain netlists are faster than the kit's tables at every point but one (sg13g2_xnor2_1 at h = 1 at fast, 0.03% slower). Both inverters' resistance is within 1% at typ and slow and within 3.5% at fast. The stacked and two-stage cells read low at every corner: sg13g2_nand2_1 by 8% to 9%, sg13g2_mux2_1 by 13% to 16%, and sg13g2_nor3_1, sg13g2_a21oi_1 and sg13g2_xnor2_1 by 16% to 22%. Those cells stay listed by name in signoff/pending for that row. The stacked model of the section above passes for sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_xnor2_1 at every corner, and sg13g2_nor3_1 and sg13g2_mux2_1 are listed for its row. k/ln 2 reads 836 ohm for sg13g2_inv_8 at typ, 56% above its launched step into 50 ohm.
 
 At h = 12 at typ, which no gate covers, sg13g2_mux2_1 reads 5.5% low and sg13g2_a21oi_1 4.5% high. sg13g2_mux2_1 stands in signoff/pending as a miss of the stress fanout.
