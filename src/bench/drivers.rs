@@ -387,6 +387,8 @@ pub struct CornerResult {
     pub pulls: PullRuns,
     pub scales: BTreeMap<&'static str, f64>,
     pub stack_resistances: Vec<Point>,
+    /// Resistance error of each cell and what its own sweeps account for
+    pub causes: Vec<Cause>,
     /// Logical-effort delay against the kit's table
     pub kit: Vec<Point>,
     /// Logical-effort delay against the chain at fanouts off the fit
@@ -490,6 +492,7 @@ pub fn run_corner_sample(
     let resistances = resistance_points(&runs, &efforts, slope, &sample.impedances);
     let scales = stack_scales(&pulls)?;
     let stack_resistances = stack_points(&resistances, &efforts, &scales, slope)?;
+    let causes = causes(&pulls, &resistances)?;
 
     // logical-effort delays against the chains off the fit, and against the kit's tables
     let mut delays = Vec::new();
@@ -566,6 +569,7 @@ pub fn run_corner_sample(
         pulls,
         scales,
         stack_resistances,
+        causes,
         kit: kit_points,
         delays,
         rows,
@@ -995,13 +999,42 @@ pub fn accounted_error_pct(
     cell: &[PullFigures; 2],
     reference: &[PullFigures; 2],
     mean: fn(&PullFigures) -> f64,
-) -> f64 {
-    let ratio = |edges: &[PullFigures; 2]| {
-        let delay: f64 = edges.iter().map(|e| 1.0 / mean(e)).sum();
-        let launched: f64 = edges.iter().map(|e| 1.0 / e.rail).sum();
-        delay / launched
+) -> Result<f64, Failure> {
+    let currents = |edges: &[PullFigures; 2]| {
+        edges.map(|edge| EdgeCurrents {
+            on: edge.rail,
+            ramp: mean(&edge),
+        })
     };
-    100.0 * (ratio(cell) / ratio(reference) - 1.0)
+    let scale = effort::stack_scale(currents(cell), currents(reference))?;
+    Ok(100.0 * (1.0 / scale - 1.0))
+}
+
+/// Each cell's resistance error beside the errors that its own means account for.
+pub fn causes(pulls: &PullRuns, resistances: &[Point]) -> Result<Vec<Cause>, Failure> {
+    let reference = pulls
+        .cells
+        .get(REFERENCE)
+        .ok_or_else(|| Failure::Run(format!("the reference {REFERENCE} was not swept")))?;
+    let mut causes = Vec::new();
+    for (cell, figures) in &pulls.cells {
+        let own = resistances.iter().filter(|p| p.cell == *cell);
+        let Some(error) = worst_of(own) else {
+            continue;
+        };
+        let topology = &pulls.topologies[cell];
+        let comparable = topology.rise.gate_is_input && topology.fall.gate_is_input;
+        causes.push(Cause {
+            cell,
+            error,
+            swing: accounted_error_pct(figures, reference, |f| f.swing_mean)?,
+            ramp: match comparable {
+                true => Some(accounted_error_pct(figures, reference, |f| f.ramp_mean)?),
+                false => None,
+            },
+        });
+    }
+    Ok(causes)
 }
 
 /// Points of error within which a mean accounts for a cell's resistance error.
@@ -1091,37 +1124,19 @@ fn cause_tables(text: &mut String, result: &CornerResult) {
     }
 
     text.push_str("\n| cell | resistance error | accounted for by the swing mean | accounted for by the input-ramp mean |\n|---|---|---|---|\n");
-    let mut causes = Vec::new();
-    for (cell, figures) in &pulls.cells {
-        let own: Vec<&Point> = result
-            .resistances
-            .iter()
-            .filter(|p| p.cell == *cell)
-            .collect();
-        let Some(error) = worst_of(own.into_iter()) else {
-            continue;
-        };
-        let topology = &pulls.topologies[cell];
-        let cause = Cause {
-            cell,
-            error,
-            swing: accounted_error_pct(figures, reference, |f| f.swing_mean),
-            ramp: (topology.rise.gate_is_input && topology.fall.gate_is_input)
-                .then(|| accounted_error_pct(figures, reference, |f| f.ramp_mean)),
-        };
+    for cause in &result.causes {
         let ramp = cause.ramp.map_or_else(
             || "not comparable, gate on an inner node".to_string(),
             |ramp| format!("{ramp:+.2}%"),
         );
         writeln!(
             text,
-            "| {cell} | {error:+.2}% | {:+.2}% | {ramp} |",
-            cause.swing
+            "| {} | {:+.2}% | {:+.2}% | {ramp} |",
+            cause.cell, cause.error, cause.swing
         )
         .unwrap();
-        causes.push(cause);
     }
-    writeln!(text, "\n{}", cause_sentence(&causes)).unwrap();
+    writeln!(text, "\n{}", cause_sentence(&result.causes)).unwrap();
 
     if result.stack_resistances.is_empty() {
         return;
@@ -1391,7 +1406,12 @@ mod tests {
             figures(100e-6, 50e-6, Edge::Rise),
             figures(100e-6, 50e-6, Edge::Fall),
         ];
-        assert!(accounted_error_pct(&reference, &reference, |f| f.ramp_mean).abs() < 1e-9);
+        assert!(
+            accounted_error_pct(&reference, &reference, |f| f.ramp_mean)
+                .unwrap()
+                .abs()
+                < 1e-9
+        );
 
         // one edge whose mean holds at 0.625 of its rail: (1/62.5 + 1/50) / (2/100) = 1.8
         // against the reference's 2, so the model reads 10% low
@@ -1399,7 +1419,7 @@ mod tests {
             figures(100e-6, 62.5e-6, Edge::Rise),
             figures(100e-6, 50e-6, Edge::Fall),
         ];
-        let error = accounted_error_pct(&cell, &reference, |f| f.ramp_mean);
+        let error = accounted_error_pct(&cell, &reference, |f| f.ramp_mean).unwrap();
         assert!((error + 10.0).abs() < 1e-9, "{error}");
     }
 

@@ -141,20 +141,7 @@ impl Probe {
     fn lines(&self, copy: &str, input: &str, output: &str) -> String {
         match &self.circuit {
             Circuit::Cell(cell) => {
-                let net_of = |port: &str| {
-                    if port == cell.input {
-                        return input.to_string();
-                    }
-                    if port == cell.output {
-                        return output.to_string();
-                    }
-                    match cell.sides.iter().find(|(side, _)| *side == port) {
-                        Some((_, true)) => "vdd".to_string(),
-                        Some((_, false)) => "0".to_string(),
-                        None => unreachable!("every port of {} has a net", cell.name),
-                    }
-                };
-                cell.instance_on(&format!("{}_{copy}", self.label), net_of, 1)
+                cell.instance(&format!("{}_{copy}", self.label), output, input, 1)
             }
             Circuit::Stack(stack, device) => {
                 let (rail, on, model) = match stack.channel {
