@@ -126,7 +126,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - The seven driver cells alone cannot be mapped, because ABC finds no buffer gate, and with a buffer ABC picks only three of them.
      - high
      - sg13g2_buf_1 joins the library and the lock's ``[library]``, and the cells that ABC never picks are instantiated by name in the mapped design.
-     - sg13g2_buf_1 is in the lock's ``[library]`` and in the three committed libraries, which ``signoff`` judges. The mapping bench maps tests/cases/mapping_design.v to each committed library with all eight cells in the mapped netlist, and its spec rows ``mapped_cell_kinds_CORNER`` ask for at least 8. ``library_without_the_buffer_fails`` in tests/mapping.rs maps to a copy of the typ library without sg13g2_buf_1 and gets an error that names the missing buffer, both for the committed design and for one whose buffer is a plain assignment, where Yosys stops with "ABC failed with status B". The design bench holds the other inputs of each path of the mapped design at levels under which every cell on the path sees one of its Boolean-difference states, found by ``stimuli`` in src/mapping/sensitise.rs (tests ``states_follow_the_boolean_difference``, ``a_state_that_blocks_the_path_fails`` and, in tests/design_paths.rs, ``levels_that_block_the_path_fail``). In the run named in doc/results/design_paths.md all 30 paths were sensitised by 13 stimuli at each corner, and all 60 path edges were judged.
+     - sg13g2_buf_1 is in the lock's ``[library]`` and in the three committed libraries, which ``signoff`` judges. The mapping bench maps tests/cases/mapping_design.v to each committed library with all eight cells in the mapped netlist, and its spec rows ``mapped_cell_kinds_CORNER`` ask for at least 8. ``library_without_the_buffer_fails`` in tests/mapping.rs maps to a copy of the typ library without sg13g2_buf_1 and gets an error that names the missing buffer, both for the committed design and for one whose buffer is a plain assignment, where Yosys stops with "ABC failed with status B". The design bench holds the other inputs of each path of the mapped design at levels under which every cell on the path sees one of its Boolean-difference states, found by ``stimuli`` in src/mapping/sensitise.rs (tests ``states_follow_the_boolean_difference``, ``a_state_that_blocks_the_path_fails`` and, in tests/design_paths.rs, ``levels_that_block_the_path_fail``). Finding L7 replaced its search over input levels by SAT queries.
    * - L4
      - Every cell on the X1 load index gets a max_capacitance of 0.3 pF, while inv_8 drives 4 mm and 8 mm links in the timing set, so the paths timed with Wulex's library would fail ``electrical_violations``.
      - high
@@ -142,5 +142,21 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - medium
      - The mapping bench is ``no_corners`` with a reason and loops over the three committed libraries itself.
      - The mapping bench is ``no_corners`` in signoff/wulex.toml and names each count after its library's corner (``unmapped_cells_slow``). Its twelve spec rows are judged at typ only, with a reason, and ``signoff sim signoff/wulex.toml mapping`` printed all twelve met.
+
+   * - L7
+     - The design bench timed only OpenSTA's worst path of each input and output pair and searched every level of the other inputs. It stopped on a ripple-carry adder, whose worst path from a[3] to cout is false because a[3] also reaches a side pin of that path, and it refused designs of more than 16 inputs. Its report named the project's design whatever ``--design`` gave, it had no ``--top``, and the mapping bench failed every design that left a library cell unused.
+     - high
+     - OpenSTA lists up to 20 paths of each pair. One SAT query per path (the splr solver) over two copies of the netlist finds levels that sensitise it statically or proves that none exist, the latest sensitisable path is timed, and each later one skipped is named as a false path. ``--top`` names the module, the report names the file and module, and only the project's own design must use every library cell. CI's design bench times a 4-bit ripple-carry adder beside the mapping design.
+     - Unit tests ``contradicting_side_conditions_are_proved_false``, ``side_inputs_get_both_levels``, ``broken_paths_and_netlists_fail`` and ``stimuli_have_no_cap_on_inputs`` in src/mapping/sensitise.rs, ``false_worst_path_gives_way_to_the_next``, ``pair_without_a_sensitised_path_is_kept_with_its_false_paths`` and ``latest_sensitised_path_is_timed_in_either_order`` in src/bench/design.rs, ``design_bench_refuses_a_missing_library_design_or_top`` in tests/cli.rs, ``design_with_unused_cells_passes`` and ``syntax_error_names_its_file_and_line`` in tests/mapping.rs. The spec row ``design_paths_judged_both`` asks for all 126 path edges of both designs at every corner, and ``design_false_paths`` records the false paths. ``cargo bench --bench sensitise`` mapped, listed and sensitised the 16-bit adder (33 inputs, 109 cells, 321 pairs) in 10.2 s on one core.
+   * - L8
+     - A side input that is held logically can still glitch where two switching signals reconverge in its fan-in cone. On a 4-bit comparator that is not in the project, ngspice then read a stage at -15.8 ps and the path 72% away from OpenSTA, because the glitch and not the path switched the output.
+     - high
+     - The first SAT query of each path asks that no cell in the side cones hold its output while two of its inputs switch, and only where that fails does a second query drop the condition. ngspice records every side input's swing from its held level, and a path edge whose side input swings past mid-rail is named in the report and not judged. Every net along a path must also cross mid-rail exactly once after each edge.
+     - Unit tests ``levels_keep_the_side_cones_free_of_reconvergence_where_they_can`` in src/mapping/sensitise.rs, ``net_that_crosses_more_than_once_fails``, ``output_that_never_settles_fails`` and ``listed_path_is_left_out_until_it_passes`` in src/bench/design.rs. The printed figures ``glitched_path_edges`` and ``side_swing_worst_pct`` give the count and the largest swing of the judged edges. On the comparator 8 of 32 path edges still glitched, because no levels keep their cones free of reconvergence, and the other 24 were within 6.5% at typ.
+   * - L9
+     - ngspice writes notes such as "Starting dynamic gmin stepping" to stderr, and with stdout block-buffered into the same log a note landed inside a printed value, so a design run failed with values "not printed".
+     - medium
+     - The runner starts ngspice under ``stdbuf -oL``, so every printed line reaches the log whole.
+     - Unit test ``programs_are_found_on_the_path_or_by_their_own_path`` in src/spice/runner.rs and ``missing_program_fails`` in tests/spice_runner.rs. The adder's session at typ, which had failed with three values cut, passed in the run named in doc/results/design_paths.md.
 
 The parts that are not built yet stand in signoff/pending, which CI prints on every run.

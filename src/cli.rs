@@ -112,7 +112,7 @@ enum BenchCommand {
     /// OpenSTA
     Mapping(MappingArgs),
 
-    /// Paths of the mapped design timed in OpenSTA with Wulex's library against ngspice
+    /// Paths of the mapped designs timed in OpenSTA with Wulex's library against ngspice
     Design(DesignArgs),
 }
 
@@ -153,13 +153,14 @@ pub struct DesignArgs {
     #[command(flatten)]
     pub paths: PathsArgs,
 
-    /// RTL of the design that Yosys maps to Wulex's library of each corner
-    #[arg(
-        long,
-        value_name = "PATH",
-        default_value = "tests/cases/mapping_design.v"
-    )]
-    pub design: PathBuf,
+    /// RTL of a combinational design that Yosys maps to Wulex's library of each corner
+    /// [default: the project's designs, tests/cases/mapping_design.v and tests/cases/ripple_adder.v]
+    #[arg(long, value_name = "PATH")]
+    pub design: Option<PathBuf>,
+
+    /// Top module of the design [default: mapping_design]
+    #[arg(long, value_name = "NAME")]
+    pub top: Option<String>,
 }
 
 /// Options of the mapping bench.
@@ -400,7 +401,7 @@ fn run_bench(command: BenchCommand, line: String) -> Result<(), Failure> {
             &driver_options(&options.paths.drivers)?,
             &options.paths.set,
             &options.paths.libraries,
-            &options.design,
+            &bench::design::design_sources(options.design.as_deref(), options.top.as_deref()),
         ),
         BenchCommand::Mapping(options) => bench::mapping::mapping(&bench::mapping::MappingInputs {
             design: options.design,

@@ -236,7 +236,7 @@ fn paths_bench_refuses_a_folder_without_wulex_libraries() {
 }
 
 #[test]
-fn design_bench_refuses_a_missing_library_or_design() {
+fn design_bench_refuses_a_missing_library_design_or_top() {
     for (option, value, named) in [
         ("--libraries", "tests/cases", "tests/cases/wulex_fast.lib"),
         (
@@ -244,6 +244,7 @@ fn design_bench_refuses_a_missing_library_or_design() {
             "tests/cases/no_such_design.v",
             "no_such_design.v",
         ),
+        ("--top", "nosuch", "mapping_design.v has no module nosuch"),
     ] {
         let args = [
             "bench",

@@ -93,7 +93,8 @@ fn path_delay_is_the_sum_of_its_cells() {
     let mut specs = vec![design];
     specs.extend(caps);
     let outputs = spice::run_all(specs, 2).unwrap_or_else(|e| panic!("{e}"));
-    let path = design_delays(&outputs[0], &stimuli, vdd).unwrap()[&0];
+    let path =
+        design_delays(&outputs[0], &netlist, &paths, &stimuli, &[3e-9], vdd).unwrap()[&0].clone();
     let (buf_rise, buf_fall) = pin_capacitance(&outputs[1], vdd, false).unwrap();
     let (a21oi_rise, a21oi_fall) = pin_capacitance(&outputs[2], vdd, true).unwrap();
     let (load_rise, load_fall) = (buf_rise + a21oi_rise, buf_fall + a21oi_fall);
@@ -144,6 +145,20 @@ fn path_delay_is_the_sum_of_its_cells() {
 
     sum_agrees(path.rise, rising_input).unwrap();
     sum_agrees(path.fall, falling_input).unwrap();
+
+    // print each stage of the mapped path beside its own cell's run, which it need not match,
+    // because the cell runs drive each stage with a ramp instead of the previous stage's edge
+    println!(
+        "design_paths: stages {:.1} and {:.1} ps rise, {:.1} and {:.1} ps fall; cells {:.1} and {:.1} ps rise, {:.1} and {:.1} ps fall",
+        path.stages_rise[0] * 1e12,
+        path.stages_rise[1] * 1e12,
+        path.stages_fall[0] * 1e12,
+        path.stages_fall[1] * 1e12,
+        first_fall.delay * 1e12,
+        buf_points[0].fall.delay * 1e12,
+        first_rise.delay * 1e12,
+        buf_points[1].rise.delay * 1e12
+    );
 
     // each input edge against the other edge's sum must fail
     assert!(sum_agrees(path.rise, falling_input).is_err());
@@ -228,4 +243,109 @@ fn levels_that_block_the_path_fail() {
     let error = spice::run(&spec).unwrap_err().to_string();
     println!("design_paths: {error}");
     assert!(error.contains("rise_0"), "{error}");
+}
+
+/// Time of the first 50% crossing of one column of a wrdata file in the given direction,
+/// interpolated linearly between the two samples around it.
+fn crossing(rows: &[Vec<f64>], column: usize, half: f64, rising: bool) -> f64 {
+    for pair in rows.windows(2) {
+        let (t0, v0) = (pair[0][2 * column], pair[0][2 * column + 1]);
+        let (t1, v1) = (pair[1][2 * column], pair[1][2 * column + 1]);
+        let crosses = if rising {
+            v0 < half && v1 >= half
+        } else {
+            v0 > half && v1 <= half
+        };
+        if crosses {
+            return t0 + (half - v0) * (t1 - t0) / (v1 - v0);
+        }
+    }
+    panic!("column {column} never crosses {half} V");
+}
+
+// sel[0] rises, idle_detect (nor3_1) pulls quiet low, and idle_driver (buf_1) follows. The
+// stage delays that the deck measures are read again by hand from the same session's waveform.
+#[test]
+fn stage_delays_match_a_hand_reading() {
+    println!("design_paths: stages of sel[0] to idle at typ against the waveform");
+    let set = TimingSet::read(Path::new("tests/cases/timing_set.toml")).unwrap();
+    let setup = common::typ_setup(&folder("hand"));
+    let vdd = setup.vdd;
+    let mapped = map_design(
+        Path::new("lib/wulex_typ.lib"),
+        Path::new(DESIGN),
+        TOP,
+        &folder("hand/yosys"),
+    )
+    .unwrap();
+    let netlist = Netlist::read(&mapped.json, TOP).unwrap();
+    let netlist_file = folder("hand/design.sp");
+    std::fs::write(&netlist_file, netlist.spice()).unwrap();
+    let stage = |instance: &str| Stage {
+        instance: instance.to_string(),
+        pin: "A".to_string(),
+    };
+    let paths = vec![DesignPath {
+        input: "sel[0]".to_string(),
+        output: "idle".to_string(),
+        stages: vec![stage("idle_detect"), stage("idle_driver")],
+    }];
+    let stimuli = stimuli(&netlist, &paths).unwrap();
+    let mut spec = design_spec(
+        &folder("hand/design"),
+        &setup,
+        &netlist_file,
+        &netlist,
+        &paths,
+        &stimuli,
+        &[2e-9],
+        &set,
+        FIRST_STEP / 2.0,
+    )
+    .unwrap();
+    let wave = folder("hand/design").join("wave.txt");
+    spec.deck = spec.deck.replacen(
+        "destroy all",
+        "wrdata wave.txt v(sel_0) v(xdesign.quiet) v(idle)\ndestroy all",
+        1,
+    );
+    let output = spice::run(&spec).unwrap_or_else(|e| panic!("{e}"));
+    let delays =
+        design_delays(&output, &netlist, &paths, &stimuli, &[2e-9], vdd).unwrap()[&0].clone();
+
+    // the crossings of the input, quiet and idle after the rising input
+    let rows: Vec<Vec<f64>> = std::fs::read_to_string(&wave)
+        .unwrap()
+        .lines()
+        .map(|line| {
+            line.split_whitespace()
+                .map(|word| word.parse::<f64>().unwrap())
+                .collect()
+        })
+        .filter(|row: &Vec<f64>| row.len() == 6)
+        .collect();
+    let half = vdd / 2.0;
+    let input = crossing(&rows, 0, half, true);
+    let quiet = crossing(&rows, 1, half, false);
+    let idle = crossing(&rows, 2, half, false);
+    let by_hand = [quiet - input, idle - quiet];
+    println!(
+        "design_paths: by hand {:.2} ps and {:.2} ps, measured {:.2} ps and {:.2} ps",
+        by_hand[0] * 1e12,
+        by_hand[1] * 1e12,
+        delays.stages_rise[0] * 1e12,
+        delays.stages_rise[1] * 1e12
+    );
+    for (hand, measured) in by_hand.iter().zip(&delays.stages_rise) {
+        let error = (measured - hand).abs() / hand;
+        assert!(error < 0.002, "hand {hand:e} s against {measured:e} s");
+    }
+
+    // the other edge's stages, or the two stages swapped, are far off the hand reading
+    for (hand, other) in by_hand.iter().zip(delays.stages_fall.iter().rev()) {
+        assert!(
+            (other - hand).abs() / hand > 0.05,
+            "{hand:e} s and {other:e} s"
+        );
+    }
 }

@@ -1,15 +1,18 @@
-// Yosys mapping of the mapping design to Wulex's libraries
+// Yosys mapping of designs to Wulex's libraries
 
 mod common;
 
 use std::path::{Path, PathBuf};
 
+use wulex::bench::mapping::map_library;
 use wulex::error::Failure;
 use wulex::mapping::yosys::{map_design, prove_equivalent};
 
 const DESIGN: &str = "tests/cases/mapping_design.v";
 const TOP: &str = "mapping_design";
 const TYP: &str = "lib/wulex_typ.lib";
+const BAD_SYNTAX: &str = "tests/cases/bad_syntax.v";
+const UNUSED_CELLS: &str = "tests/cases/unused_cells.v";
 
 fn folder(name: &str) -> PathBuf {
     common::fresh_folder("mapping", name)
@@ -212,8 +215,8 @@ fn missing_or_garbled_inputs_fail() {
     let rtl = std::fs::read_to_string(design).unwrap();
     std::fs::write(&garbled, rtl.replace("wire quiet;", "wire quiet")).unwrap();
     let error = map_design(typ, &garbled, TOP, &dir.join("f")).unwrap_err();
-    assert!(matches!(error, Failure::Run(_)), "{error}");
-    assert!(error.to_string().contains("ERROR"), "{error}");
+    assert!(matches!(error, Failure::Input(_)), "{error}");
+    assert!(error.to_string().contains("garbled.v line "), "{error}");
 
     println!("mapping: the bench with a design that does not exist");
     let build = dir.join("build");
@@ -226,4 +229,117 @@ fn missing_or_garbled_inputs_fail() {
     assert_eq!(status, 2, "{out}");
     assert!(err.contains("nokit.v"), "{err}");
     assert!(!out.contains("unmapped_cells"), "{out}");
+}
+
+#[test]
+fn syntax_error_names_its_file_and_line() {
+    let dir = folder("bad_syntax");
+    let typ = Path::new(TYP);
+    let design = Path::new(BAD_SYNTAX);
+
+    println!("mapping: {BAD_SYNTAX}, whose line 7 lacks an operand");
+    let error = map_design(typ, design, "bad_syntax", &dir.join("map")).unwrap_err();
+    let message = error.to_string();
+    println!("mapping: {message}");
+    assert!(matches!(error, Failure::Input(_)), "{message}");
+    assert!(message.starts_with("syntax error in "), "{message}");
+    assert!(
+        message.contains("bad_syntax.v line 7: syntax error"),
+        "{message}"
+    );
+    assert!(message.contains("map/map_design.log"), "{message}");
+
+    println!("mapping: the same design in the proof");
+    let message = prove_equivalent(typ, design, design, "bad_syntax", &dir.join("proof"))
+        .unwrap_err()
+        .to_string();
+    assert!(
+        message.contains("bad_syntax.v line 7: syntax error"),
+        "{message}"
+    );
+    assert!(message.contains("prove_equivalent.log"), "{message}");
+
+    println!("mapping: the bench with that design");
+    let build = dir.join("build");
+    let (status, out, err) = bench(&[
+        "--design",
+        BAD_SYNTAX,
+        "--top",
+        "bad_syntax",
+        "--build",
+        build.to_str().unwrap(),
+    ]);
+    assert_eq!(status, 1, "{out}\n{err}");
+    assert!(err.contains("bad_syntax.v line 7"), "{err}");
+    assert!(!out.contains("unmapped_cells"), "{out}");
+}
+
+#[test]
+fn missing_top_names_the_module_and_design() {
+    let dir = folder("missing_top");
+    let typ = Path::new(TYP);
+    let design = Path::new(DESIGN);
+
+    println!("mapping: {DESIGN} with top nosuch");
+    let error = map_design(typ, design, "nosuch", &dir.join("map")).unwrap_err();
+    let message = error.to_string();
+    println!("mapping: {message}");
+    assert!(matches!(error, Failure::Input(_)), "{message}");
+    assert!(
+        message.contains(&format!("the design {DESIGN} has no module nosuch")),
+        "{message}"
+    );
+    assert!(message.contains("not found"), "{message}");
+    assert!(message.contains("map_design.log"), "{message}");
+
+    println!("mapping: the same top in the proof");
+    let message = prove_equivalent(typ, design, design, "nosuch", &dir.join("proof"))
+        .unwrap_err()
+        .to_string();
+    assert!(message.contains("has no module nosuch"), "{message}");
+}
+
+#[test]
+fn design_with_unused_cells_passes() {
+    let dir = folder("unused_cells");
+
+    println!("mapping: {UNUSED_CELLS} to {TYP}");
+    let result = map_library(
+        "typ",
+        Path::new(TYP),
+        Path::new(UNUSED_CELLS),
+        "unused_cells",
+        &dir.join("typ"),
+    );
+    let used = result.cells_used().unwrap();
+    println!("mapping: cells used: {used}");
+    assert!(!result.own_design);
+    assert_eq!(result.fault(), None, "{:?}", result.failures);
+    let kinds = result.kinds().unwrap();
+    assert!(kinds > 0 && kinds < result.cells.len(), "{used}");
+    assert_eq!(result.equivalence.as_ref().unwrap().unproven, 0);
+
+    println!("mapping: the bench with that design over lib/");
+    let build = dir.join("build");
+    let (status, out, err) = bench(&[
+        "--design",
+        UNUSED_CELLS,
+        "--top",
+        "unused_cells",
+        "--build",
+        build.to_str().unwrap(),
+    ]);
+    assert_eq!(status, 0, "{out}\n{err}");
+    for corner in ["typ", "slow", "fast"] {
+        assert!(
+            out.contains(&format!("mapping {corner}: cells used: ")),
+            "{out}"
+        );
+        assert!(out.contains(&format!("mapping {corner}: passes")), "{out}");
+    }
+    let report = std::fs::read_to_string(build.join("mapping/report.md")).unwrap();
+    assert!(
+        report.contains("applies only to the project's own design"),
+        "{report}"
+    );
 }

@@ -16,6 +16,10 @@ use crate::report::run_line;
 pub const INPUT_SLEW_NS: f64 = 0.06;
 pub const OUTPUT_LOAD_PF: f64 = 0.01;
 
+/// The project's own design, which instantiates every library cell by name.
+pub const OWN_DESIGN: &str = "tests/cases/mapping_design.v";
+pub const OWN_TOP: &str = "mapping_design";
+
 /// What the mapping bench reads and where it writes.
 #[derive(Debug, Clone)]
 pub struct MappingInputs {
@@ -43,6 +47,8 @@ pub struct LibraryMapping {
     pub equivalence: Option<Equivalence>,
     pub paths: Option<Listed>,
     pub failures: Vec<String>,
+    /// The project's own design, whose mapped netlist must hold every library cell
+    pub own_design: bool,
 }
 
 impl LibraryMapping {
@@ -64,8 +70,21 @@ impl LibraryMapping {
         )
     }
 
+    /// Instances of each cell in the mapped netlist, as `3 sg13g2_inv_1, 4 sg13g2_nand2_1`.
+    pub fn cells_used(&self) -> Option<String> {
+        let mapped = self.mapped.as_ref()?;
+        let list: Vec<String> = mapped
+            .cells
+            .iter()
+            .map(|(kind, count)| format!("{count} {kind}"))
+            .collect();
+        Some(list.join(", "))
+    }
+
     /// Why the library fails although its figures may be printed: a step that failed, or a count
     /// that misses.
+    ///
+    /// Only the project's own design must use every library cell.
     pub fn fault(&self) -> Option<String> {
         let mut reasons = self.failures.clone();
         if let Some(unmapped) = self.unmapped().filter(|unmapped| !unmapped.is_empty()) {
@@ -75,7 +94,7 @@ impl LibraryMapping {
                 .collect();
             reasons.push(format!("cells outside the library: {}", list.join(", ")));
         }
-        if let Some(mapped) = &self.mapped {
+        if let Some(mapped) = self.mapped.as_ref().filter(|_| self.own_design) {
             let absent: Vec<&str> = self
                 .cells
                 .keys()
@@ -162,6 +181,7 @@ pub fn map_library(
         equivalence: None,
         paths: None,
         failures: Vec::new(),
+        own_design: own_design(design, top),
     };
     match yosys::library_cells(library) {
         Ok(cells) => result.cells = cells,
@@ -200,6 +220,12 @@ pub fn map_library(
     result
 }
 
+/// Whether `design` and `top` are the project's own design, compared by canonical path.
+pub fn own_design(design: &Path, top: &str) -> bool {
+    let own = Path::new(OWN_DESIGN).canonicalize();
+    top == OWN_TOP && matches!((design.canonicalize(), own), (Ok(path), Ok(own)) if path == own)
+}
+
 /// `wulex bench mapping`: the design mapped to the library of each corner.
 pub fn mapping(inputs: &MappingInputs) -> Result<(), Failure> {
     if !inputs.design.is_file() {
@@ -222,6 +248,9 @@ pub fn mapping(inputs: &MappingInputs) -> Result<(), Failure> {
         );
         let result = map_library(corner.name, &library, &inputs.design, &inputs.top, &folder);
         print!("{}", result.figure_lines());
+        if let Some(cells) = result.cells_used() {
+            println!("mapping {}: cells used: {cells}", corner.name);
+        }
         match result.fault() {
             Some(fault) => {
                 println!("mapping {}: fails, see {}", corner.name, folder.display());
@@ -262,6 +291,24 @@ pub fn report(results: &[LibraryMapping], inputs: &MappingInputs) -> String {
         inputs.top
     )
     .unwrap();
+
+    // state which rule on unused cells applied
+    if results.iter().any(|result| result.own_design) {
+        writeln!(
+            text,
+            "\nThe design instantiates every library cell by name, so each library cell must \
+             appear in its mapped netlist."
+        )
+        .unwrap();
+    } else {
+        writeln!(
+            text,
+            "\nThe rule that every library cell must appear in the mapped netlist applies only to \
+             the project's own design ({OWN_DESIGN}, top {OWN_TOP}), so this design passes with \
+             the cells it uses."
+        )
+        .unwrap();
+    }
     for result in results {
         writeln!(text, "\n## Library {}\n", result.library.display()).unwrap();
         for failure in &result.failures {
@@ -369,12 +416,14 @@ mod tests {
             }),
             paths: Some(Listed {
                 paths: read_paths("a y u1/A\nb y u1/B\nc y u2/A u1/C\n").unwrap(),
+                pairs: Vec::new(),
                 inputs: 3,
                 outputs: 1,
                 warnings: Vec::new(),
                 log: folder.join("list_paths.log"),
             }),
             failures: Vec::new(),
+            own_design: true,
         }
     }
 
@@ -437,10 +486,56 @@ mod tests {
             .fault()
             .unwrap()
             .contains("absent from the mapped netlist: sg13g2_inv_1"));
+        assert!(report(&[narrow], &inputs()).contains("each library cell must appear"));
 
         let mut pathless = passing();
         pathless.paths.as_mut().unwrap().paths.clear();
         assert!(pathless.fault().unwrap().contains("no path"));
+    }
+
+    #[test]
+    fn other_design_passes_with_unused_cells() {
+        let mut other = passing();
+        other.own_design = false;
+        other.mapped.as_mut().unwrap().cells.remove("sg13g2_inv_1");
+        println!("mapping: another design that leaves sg13g2_inv_1 unused");
+        assert_eq!(other.fault(), None);
+        assert_eq!(other.cells_used().as_deref(), Some("2 sg13g2_xnor2_1"));
+        assert!(other.figure_lines().contains("mapped_cell_kinds_typ = 1\n"));
+        let mut design = inputs();
+        design.design = PathBuf::from("tests/cases/unused_cells.v");
+        design.top = "unused_cells".to_string();
+        let report = report(&[other], &design);
+        assert!(
+            report.contains("applies only to the project's own design"),
+            "{report}"
+        );
+        assert!(
+            report.contains("| library cells used | 1 of 2 |"),
+            "{report}"
+        );
+
+        println!("mapping: unmapped cells still fail another design");
+        let mut unmapped = passing();
+        unmapped.own_design = false;
+        let cells = &mut unmapped.mapped.as_mut().unwrap().cells;
+        cells.insert("$_XOR_".to_string(), 1);
+        assert!(unmapped.fault().unwrap().contains("1 $_XOR_"));
+    }
+
+    #[test]
+    fn own_design_is_the_committed_path_and_top() {
+        assert!(own_design(Path::new(OWN_DESIGN), OWN_TOP));
+        assert!(own_design(
+            Path::new("tests/../tests/cases/./mapping_design.v"),
+            OWN_TOP
+        ));
+        assert!(!own_design(Path::new(OWN_DESIGN), "parity"));
+        assert!(!own_design(
+            Path::new("tests/cases/unused_cells.v"),
+            OWN_TOP
+        ));
+        assert!(!own_design(Path::new("tests/cases/nokit.v"), OWN_TOP));
     }
 
     #[test]

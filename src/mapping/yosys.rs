@@ -62,6 +62,9 @@ pub fn library_cells(library: &Path) -> Result<BTreeMap<String, LibraryCell>, Fa
 }
 
 /// Maps `rtl` to `library` with `abc -liberty`, writing mapped.v, mapped.json and the log in `dir`.
+///
+/// A syntax error in the design or a `top` that it lacks fails as an input fault that names the
+/// file, with the line of a syntax error.
 pub fn map_design(library: &Path, rtl: &Path, top: &str, dir: &Path) -> Result<Mapped, Failure> {
     let cells = library_cells(library)?;
     let values = vec![
@@ -79,20 +82,24 @@ pub fn map_design(library: &Path, rtl: &Path, top: &str, dir: &Path) -> Result<M
     }
 
     // ABC gives no reason of its own when the library lacks a buffer, so name it here
-    if let Err(failure) = run_yosys(YOSYS, dir, MAP_SCRIPT, &values, MAP_LOG) {
-        let mut message = format!(
-            "mapping {} to {}: {failure}",
-            rtl.display(),
-            library.display()
-        );
-        if !cells.values().any(|cell| cell.buffer) {
-            message.push_str(&format!(
-                ". {} holds no buffer cell, and Yosys's ABC stops without one (\"cannot detect \
-                 the buffer gate\", \"ABC failed\")",
+    match run_yosys(YOSYS, dir, MAP_SCRIPT, &values, MAP_LOG, rtl) {
+        Ok(_) => {}
+        Err(Failure::Input(message)) => return Err(Failure::Input(message)),
+        Err(failure) => {
+            let mut message = format!(
+                "mapping {} to {}: {failure}",
+                rtl.display(),
                 library.display()
-            ));
+            );
+            if !cells.values().any(|cell| cell.buffer) {
+                message.push_str(&format!(
+                    ". {} holds no buffer cell, and Yosys's ABC stops without one (\"cannot \
+                     detect the buffer gate\", \"ABC failed\")",
+                    library.display()
+                ));
+            }
+            return Err(Failure::Run(message));
         }
-        return Err(Failure::Run(message));
     }
 
     let text = fs::read_to_string(&json)
@@ -138,7 +145,7 @@ pub fn prove_equivalent(
         ("mapped", script_path(mapped, "mapped netlist")?),
         ("top", module_name(top)?),
     ];
-    let text = run_yosys(YOSYS, dir, PROOF_SCRIPT, &values, PROOF_LOG)?;
+    let text = run_yosys(YOSYS, dir, PROOF_SCRIPT, &values, PROOF_LOG, rtl)?;
     let log = dir.join(PROOF_LOG);
     let (compared, unproven) =
         equivalence_summary(&text).map_err(|e| Failure::Run(format!("{}: {e}", log.display())))?;
@@ -167,13 +174,15 @@ pub fn yosys_version() -> String {
 
 /// Runs a script with `program -q -l LOG` in `dir` and returns the log.
 ///
-/// A program that can't start, exits non-zero or logs an ERROR fails with that line.
+/// A program that can't start, exits non-zero or logs an ERROR fails with that line. An ERROR at
+/// a line of a Verilog file, or a top module missing from `rtl`, fails as an input fault.
 fn run_yosys(
     program: &str,
     dir: &Path,
     script: (&str, &str),
     values: &[(&str, String)],
     log_name: &str,
+    rtl: &Path,
 ) -> Result<String, Failure> {
     let (script_name, template) = script;
     let log = dir.join(log_name);
@@ -203,10 +212,12 @@ fn run_yosys(
     let printed = String::from_utf8_lossy(&output.stderr);
     let error = logged
         .as_deref()
-        .and_then(error_line)
-        .or_else(|| error_line(&printed));
-    if let Some(line) = error {
-        return Err(fail(format!("{line} (log {})", log.display())));
+        .and_then(logged_error)
+        .or_else(|| logged_error(&printed));
+    match error {
+        Some(error @ LoggedError::Other(_)) => return Err(fail(error.describe(rtl, &log))),
+        Some(error) => return Err(Failure::Input(error.describe(rtl, &log))),
+        None => {}
     }
     if !output.status.success() {
         return Err(fail(format!(
@@ -221,13 +232,90 @@ fn run_yosys(
     }
 }
 
-/// The first ERROR that Yosys logged, on its own.
-fn error_line(text: &str) -> Option<String> {
+/// An ERROR that Yosys logged.
+#[derive(Debug, Clone, PartialEq)]
+enum LoggedError {
+    /// A fault at a line of a Verilog file, such as a syntax error
+    Located {
+        file: String,
+        line: usize,
+        message: String,
+    },
+    /// The top module that the design lacks, with Yosys's message
+    NoModule { module: String, message: String },
+    /// Any other ERROR line, whole
+    Other(String),
+}
+
+impl LoggedError {
+    /// The fault in Wulex's words, for a design read from `rtl` and a run logged in `log`.
+    fn describe(&self, rtl: &Path, log: &Path) -> String {
+        match self {
+            LoggedError::Located {
+                file,
+                line,
+                message,
+            } => {
+                let kind = if message.starts_with("syntax error") {
+                    "syntax error"
+                } else {
+                    "error"
+                };
+                format!(
+                    "{kind} in {file} line {line}: {message} (Yosys log {})",
+                    log.display()
+                )
+            }
+            LoggedError::NoModule { module, message } => format!(
+                "the design {} has no module {module}; give its top module with --top (Yosys: \"{message}\" in {})",
+                rtl.display(),
+                log.display()
+            ),
+            LoggedError::Other(line) => format!("{line} (log {})", log.display()),
+        }
+    }
+}
+
+/// The first ERROR that Yosys logged.
+///
+/// Yosys puts the file and line of a Verilog fault before the word, as in
+/// `/path/design.v:8: ERROR: syntax error, unexpected TOK_ENDMODULE`.
+fn logged_error(text: &str) -> Option<LoggedError> {
     let start = text.find("ERROR:")?;
-    let rest = &text[start..];
-    let line = rest.lines().next().unwrap_or(rest);
-    let end = line[1..].find("ERROR:").map_or(line.len(), |at| at + 1);
-    Some(line[..end].trim().to_string())
+    let line_start = text[..start].rfind('\n').map_or(0, |at| at + 1);
+    let prefix = text[line_start..start].trim();
+    let rest = text[start + "ERROR:".len()..].lines().next().unwrap_or("");
+
+    // cut a repeat that Yosys writes onto the same line
+    let message = rest[..rest.find("ERROR:").unwrap_or(rest.len())].trim();
+
+    if let Some((file, line)) = location(prefix) {
+        return Some(LoggedError::Located {
+            file,
+            line,
+            message: message.to_string(),
+        });
+    }
+    let missing = message
+        .strip_prefix("Module `")
+        .and_then(|rest| rest.strip_suffix("' not found!"));
+    if let Some(module) = missing {
+        return Some(LoggedError::NoModule {
+            module: module.trim_start_matches('\\').to_string(),
+            message: message.to_string(),
+        });
+    }
+    Some(LoggedError::Other(format!("ERROR: {message}")))
+}
+
+/// File and line of a prefix such as `/path/design.v:8:` or `/path/design.v:8.3-8.9:`.
+fn location(prefix: &str) -> Option<(String, usize)> {
+    let (file, place) = prefix.strip_suffix(':')?.rsplit_once(':')?;
+    let digits: String = place.chars().take_while(char::is_ascii_digit).collect();
+    let line = digits.parse::<usize>().ok()?;
+    let rest = &place[digits.len()..];
+    let plain = rest.is_empty() || rest.starts_with(['.', '-']);
+    (!file.trim().is_empty() && plain).then(|| (file.trim().to_string(), line))
 }
 
 /// Compared and unproven pairs from the last `equiv_status` of a log.
@@ -723,20 +811,111 @@ Found a total of 2 unproven $equiv cells.
     fn error_line_stands_alone() {
         let log = "3. Executing HIERARCHY pass.\nERROR: Module `\\sg13g2_buf_1' is not part of the design.ERROR: Module `\\sg13g2_buf_1' is not part of the design.\n";
         assert_eq!(
-            error_line(log).unwrap(),
-            "ERROR: Module `\\sg13g2_buf_1' is not part of the design."
+            logged_error(log).unwrap(),
+            LoggedError::Other(
+                "ERROR: Module `\\sg13g2_buf_1' is not part of the design.".to_string()
+            )
         );
         assert_eq!(
-            error_line("ABC: Warning: The network is combinational.\n"),
+            logged_error("ABC: Warning: The network is combinational.\n"),
             None
         );
+    }
+
+    const SYNTAX_LOG: &str = "2. Executing Verilog-2005 frontend: designs/bad_syntax.v
+Parsing Verilog input from `designs/bad_syntax.v' to AST representation.
+designs/bad_syntax.v:8: ERROR: syntax error, unexpected TOK_ENDMODULE";
+
+    #[test]
+    fn syntax_error_keeps_its_file_and_line() {
+        let error = logged_error(SYNTAX_LOG).unwrap();
+        assert_eq!(
+            error,
+            LoggedError::Located {
+                file: "designs/bad_syntax.v".to_string(),
+                line: 8,
+                message: "syntax error, unexpected TOK_ENDMODULE".to_string(),
+            }
+        );
+        assert_eq!(
+            error.describe(Path::new("tests/cases/bad_syntax.v"), Path::new("map.log")),
+            "syntax error in designs/bad_syntax.v line 8: syntax error, unexpected \
+             TOK_ENDMODULE (Yosys log map.log)"
+        );
+
+        let repeated = format!(
+            "{SYNTAX_LOG}{}\n",
+            &SYNTAX_LOG[SYNTAX_LOG.rfind('\n').unwrap()..]
+        );
+        assert_eq!(logged_error(&repeated).unwrap(), error);
+        let spanned = SYNTAX_LOG.replace(".v:8:", ".v:8.3-8.12:");
+        assert_eq!(logged_error(&spanned).unwrap(), error);
+
+        println!("yosys: a located fault other than a syntax error");
+        let undeclared = "designs/undeclared.v:5: ERROR: Identifier `\\missing' is implicitly \
+                          declared and `default_nettype is set to none.\n";
+        let message = logged_error(undeclared)
+            .unwrap()
+            .describe(Path::new("undeclared.v"), Path::new("map.log"));
+        assert!(
+            message.starts_with("error in designs/undeclared.v line 5: Identifier"),
+            "{message}"
+        );
+
+        println!("yosys: text before ERROR that is no file and line");
+        for prefix in ["Executing:", "design.v:x8:", ":8:", "design.v 8:"] {
+            let text = format!("{prefix} ERROR: syntax error, unexpected ';'\n");
+            assert_eq!(
+                logged_error(&text).unwrap(),
+                LoggedError::Other("ERROR: syntax error, unexpected ';'".to_string()),
+                "{prefix}"
+            );
+        }
+    }
+
+    #[test]
+    fn missing_top_names_the_design_and_module() {
+        let log = "3. Executing SYNTH pass.
+
+3.1. Executing HIERARCHY pass (managing design hierarchy).
+ERROR: Module `nosuch' not found!ERROR: Module `nosuch' not found!
+";
+        let error = logged_error(log).unwrap();
+        assert_eq!(
+            error,
+            LoggedError::NoModule {
+                module: "nosuch".to_string(),
+                message: "Module `nosuch' not found!".to_string(),
+            }
+        );
+        assert_eq!(
+            error.describe(
+                Path::new("tests/cases/mapping_design.v"),
+                Path::new("map.log")
+            ),
+            "the design tests/cases/mapping_design.v has no module nosuch; give its top module \
+             with --top (Yosys: \"Module `nosuch' not found!\" in map.log)"
+        );
+
+        let escaped = log.replace("`nosuch'", "`\\nosuch'");
+        let LoggedError::NoModule { module, .. } = logged_error(&escaped).unwrap() else {
+            panic!("not a missing module");
+        };
+        assert_eq!(module, "nosuch");
     }
 
     #[test]
     fn yosys_that_cannot_start_fails() {
         let dir = std::env::temp_dir().join(format!("wulex_yosys_{}", std::process::id()));
-        let error =
-            run_yosys("nokit-yosys", &dir, ("empty.ys", "\n"), &[], "empty.log").unwrap_err();
+        let error = run_yosys(
+            "nokit-yosys",
+            &dir,
+            ("empty.ys", "\n"),
+            &[],
+            "empty.log",
+            Path::new("empty.v"),
+        )
+        .unwrap_err();
         assert!(
             error.to_string().contains("can't start nokit-yosys"),
             "{error}"

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::fs::{self, File};
 use std::io;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
@@ -278,7 +278,19 @@ fn simulate(program: &str, spec: &RunSpec) -> Result<RunOutput, Failure> {
     }
     let log_file = File::create(&log).map_err(Failure::Folder)?;
     let error_file = log_file.try_clone().map_err(Failure::Folder)?;
-    let mut command = Command::new(program);
+
+    // Run ngspice with its output line-buffered, because a note that it writes to stderr, such
+    // as "Starting dynamic gmin stepping", otherwise lands inside a printed line of the log.
+    let found = find_program(program).ok_or_else(|| Failure::Start {
+        program: program.to_string(),
+        error: io::Error::new(io::ErrorKind::NotFound, "not found on PATH"),
+    })?;
+    let line_buffer = find_program(LINE_BUFFER).ok_or_else(|| Failure::Start {
+        program: LINE_BUFFER.to_string(),
+        error: io::Error::new(io::ErrorKind::NotFound, "not found on PATH"),
+    })?;
+    let mut command = Command::new(line_buffer);
+    command.arg("-oL").arg(found);
 
     // load the kit's models through its own start-up file
     // That file names the OSDI models as $PDK_ROOT/$PDK/..., so both are set for this run.
@@ -378,6 +390,28 @@ fn error_text(text: &str, line: usize) -> String {
     }
 }
 
+/// Program that runs ngspice with its standard output line-buffered.
+const LINE_BUFFER: &str = "stdbuf";
+
+/// Executable file of `program`: the path itself when it holds a slash, else the first match
+/// on PATH.
+fn find_program(program: &str) -> Option<PathBuf> {
+    use std::os::unix::fs::PermissionsExt;
+    let executable = |path: &Path| {
+        fs::metadata(path)
+            .is_ok_and(|meta| meta.is_file() && meta.permissions().mode() & 0o111 != 0)
+    };
+    if program.contains('/') {
+        let path = PathBuf::from(program);
+        return executable(&path).then_some(path);
+    }
+    std::env::var_os("PATH")?
+        .to_str()?
+        .split(':')
+        .map(|folder| Path::new(folder).join(program))
+        .find(|path| executable(path))
+}
+
 /// Collects every `name = value` line into a map.
 ///
 /// A line counts as a measurement when the text before the first `=` is one token (letters,
@@ -421,6 +455,16 @@ fn measurement(line: &str) -> Option<(&str, &str)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn programs_are_found_on_the_path_or_by_their_own_path() {
+        let shell = find_program("sh").unwrap();
+        assert!(shell.ends_with("sh"), "{}", shell.display());
+        assert_eq!(find_program(shell.to_str().unwrap()), Some(shell.clone()));
+        assert_eq!(find_program("wulex-no-such-ngspice"), None);
+        assert_eq!(find_program("/nokit/ngspice"), None);
+        assert!(find_program(LINE_BUFFER).is_some());
+    }
 
     #[test]
     fn parses_printed_values() {

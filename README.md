@@ -2,14 +2,14 @@
 
 Wulex predicts how a long on-chip link on IHP SG13G2 top metal behaves before tape-out. A link is a driver, a resistively terminated line with inserted shunt conductance, and a receiver. Wulex evaluates the closed-form eye model of such a link (eye height, jitter and time opening) from the kit's own wire data, and checks the model against ngspice.
 
-Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. Each link is also written as SPEF and timed in OpenSTA with the kit's Liberty, against the same path in ngspice. Wulex characterises the seven driver cells and sg13g2_buf_1 in ngspice and writes NLDM Liberty of them for the three corners, which OpenSTA and Yosys read and `signoff` judges against fresh ngspice runs and the kit's tables. Yosys maps a small design to each of the three libraries, proves the mapped netlist equal to its RTL, and OpenSTA times it. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
+Wulex also fits logical effort for seven driver cells of the kit in ngspice and predicts ring-oscillator frequency and driver resistance from that fit at points that the fit never saw, at the typ, slow and fast corners. Each link is also written as SPEF and timed in OpenSTA with the kit's Liberty, against the same path in ngspice. Wulex characterises the seven driver cells and sg13g2_buf_1 in ngspice and writes NLDM Liberty of them for the three corners, which OpenSTA and Yosys read and `signoff` judges against fresh ngspice runs and the kit's tables. Yosys maps a small design to each of the three libraries and proves the mapped netlist equal to its RTL, and OpenSTA times its paths and those of a ripple-carry adder against ngspice. Every part that is not built yet stands in signoff/pending, which CI prints on every run.
 
 ## What you need
 
 | tool | use |
 |---|---|
 | Rust, installed with rustup | builds the crate and runs the tests |
-| ngspice 45 | runs every simulation |
+| ngspice 45, and `stdbuf` from coreutils | runs every simulation, with its output line-buffered so that a note on stderr never splits a printed value |
 | the IHP SG13G2 kit below `$PDK_ROOT` | technology LEF for the line constants, the cell netlists, device models and Liberty |
 | OpenSTA (`sta`) | reads the kit's Liberty delays for the drivers bench, times the links of the paths bench and the mapped design of the mapping bench, and reads the written libraries in the tests |
 | Yosys | maps a design to the written libraries and proves it equal to its RTL in the mapping bench, and reads the libraries in `signoff`'s checks |
@@ -86,13 +86,13 @@ cargo run --release -- study liberty-grid --report doc/results/liberty_grid.md
 cargo run --release -- study liberty-report --report doc/results/liberty.md
 ```
 
-The mapping bench maps tests/cases/mapping_design.v to each committed library with Yosys, proves the mapped netlist equal to the RTL, and reads it in OpenSTA with the same library. It prints, for each library, the instances of cells outside the library, the nets not proved equal, the OpenSTA warnings and the library cells used, and exits non-zero when a tool fails or a count misses.
+The mapping bench maps tests/cases/mapping_design.v, or the design and top module that `--design` and `--top` give, to each committed library with Yosys, proves the mapped netlist equal to the RTL, and reads it in OpenSTA with the same library. It prints, for each library, the instances of cells outside the library, the nets not proved equal, the OpenSTA warnings and the library cells used, and exits non-zero when a tool fails or a count misses. Only the project's own design must use every library cell, because it instantiates the cells that ABC never picks by name.
 
 ```
 cargo run --release -- bench mapping
 ```
 
-The design bench maps the same design to Wulex's library of one corner, or of all three with `--full`, and times each of its 30 input-to-output paths in OpenSTA with that library and in ngspice with the kit's transistor netlists, with the other inputs held at levels that sensitise the path (doc/link_timing.md).
+The design bench maps the same design and a 4-bit ripple-carry adder (tests/cases/ripple_adder.v), or one design of yours given with `--design` and `--top`, to Wulex's library of one corner, or of all three with `--full`. For each input and output pair it times the latest path that some levels of the other inputs sensitise, found by a SAT query, in OpenSTA with that library and in ngspice with the kit's transistor netlists, and it names the later paths that it skips as false. It also sets each stage of a timed path against OpenSTA's arc delay (doc/link_timing.md).
 
 ```
 cargo run --release -- bench design --full --report doc/results/design_paths.md
@@ -116,7 +116,8 @@ signoff run signoff/wulex.toml
 | decks/ | SPICE deck templates |
 | lib/ | the committed Liberty of the library cells at typ, slow and fast, written by `wulex liberty` |
 | sta/ | Tcl scripts for OpenSTA |
-| yosys/ | Yosys scripts of the mapping bench |
+| yosys/ | Yosys scripts of the mapping and design benches |
+| benches/ | the benchmark of path listing and sensitisation on a 16-bit adder (`cargo bench --bench sensitise`) |
 | signoff/ | the sign-off configuration `wulex.toml`, the locked limits `wulex.limits.toml` that it includes, and the list of open items `pending` |
 | tests/cases/ | test inputs that the project writes, such as the eye sweep |
 | tests/fixtures/ | test files taken from elsewhere |

@@ -74,7 +74,7 @@ Yosys maps a small design to each committed library with `abc -liberty`. The des
 cargo run --release -- bench mapping
 ```
 
-It maps the design to lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.lib in turn, works in build/mapping/CORNER/ and writes build/mapping/report.md. You choose another design, top module or folder of libraries with `--design`, `--top` and `--libraries`. For each library a fresh Yosys session reads the cells with their Liberty functions, flattens the RTL and the mapped netlist, and proves every pair of equally named nets equal. OpenSTA then reads the mapped netlist with the same library and times the worst path of every input and output pair, with an input transition of 0.06 ns and a load of 0.01 pF on every output.
+It maps the design to lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.lib in turn, works in build/mapping/CORNER/ and writes build/mapping/report.md. You choose another design, top module or folder of libraries with `--design`, `--top` and `--libraries`. For each library a fresh Yosys session reads the cells with their Liberty functions, flattens the RTL and the mapped netlist, and proves every pair of equally named nets equal. OpenSTA then reads the mapped netlist with the same library and lists the paths of every input and output pair, with an input transition of 0.06 ns and a load of 0.01 pF on every output. Every library cell must appear in the mapped netlist only for the project's own design. For any other design the bench prints the cells that it uses and passes on that count.
 
 | figure | what it counts | bound |
 |---|---|---|

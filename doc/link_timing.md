@@ -68,34 +68,55 @@ cargo run --release -- bench paths --full --report doc/results/link_timing.md
 
 ## Paths of a mapped design
 
-The design bench maps tests/cases/mapping_design.v, the design of the mapping bench (doc/liberty.md), to Wulex's library of the corner with Yosys, and times every path of the mapped netlist in OpenSTA with that library and in ngspice. You give another design with `--design PATH` and another folder of libraries with `--libraries DIR`. The input ramp and the load of every output are those of the timing set. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it.
+The design bench maps a combinational design to Wulex's library of the corner with Yosys (`synth -flatten`, then `abc -liberty`), and times its paths in OpenSTA with that library and in ngspice. Without `--design` it times the project's two designs, tests/cases/mapping_design.v (top mapping_design, the design of the mapping bench in doc/liberty.md) and tests/cases/ripple_adder.v (top ripple_adder, a 4-bit ripple-carry adder). You give another design with `--design PATH` and its top module with `--top NAME`, which defaults to mapping_design, and another folder of libraries with `--libraries DIR`. The input ramp and the load of every output are those of the timing set. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it. A syntax error in the design is reported with its file and line, and a top module that the file lacks is reported with both names.
 
-A path is each input-to-output pair that OpenSTA reports, through the cells of its worst path. The other inputs are held at levels that sensitise that path alone. With the path's input low and then high, every net along the path must switch and every other input of each cell on it must hold its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. The bench tries the levels of the other inputs in binary counting order and takes, input by input, the first set of levels that sensitises the most paths still open. The 30 paths of the design need 13 such stimuli, and a path that no set of levels sensitises stops the bench with its name.
+For each input and output pair, OpenSTA lists up to 20 paths through distinct pins, from the latest arrival down. The script asks for 200 path ends and keeps the latest arrival of each pin sequence, because `-unique_paths_to_endpoint` can keep the earlier edge of a sequence when the paths are unconstrained. A path is sensitised statically when, with its input low and then high, every net along it switches and every other input of each cell on it holds its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. One SAT query per path decides this, with the splr solver. The query holds two copies of the netlist that share every other input, one with the path's input low and one with it high, each cell tied to its inputs by its truth table. Each side input along the path must be equal in both copies and take one of its cell's Boolean-difference states. The query either gives levels of the other inputs, which the bench checks again by evaluating the netlist, or proves that none exist. There is no limit on the number of inputs. A side input that is held logically can still glitch where two switching signals reconverge in its fan-in cone, a static hazard. The first query of each path therefore also asks that no cell in the cones of the side inputs hold its output while two or more of its inputs switch, and only where no such levels exist does a second query drop that condition.
 
-sta/design_paths.tcl holds the other inputs by `set_case_analysis` and times each path for both input edges, with an input transition of 0.6 t_ramp and the timing set's load on every output. OpenSTA's search then leaves out each conditional arc whose `when` is false, but its delay calculation still merges the slew of such an arc into the output pin. On the parity tree that doubles the slew at an xnor2_1 output (81 ps against 40 ps from the arc of the held state at typ), and the path delays read up to 14.6% high. The script therefore disables, with `set_disable_timing`, every arc that case analysis disables and times the paths again. Both delays are printed, and only the second is judged.
+The bench times the latest path of each pair that some levels sensitise. Every later path that it skips on the way is a false path. Such a path is named in the report and is never timed, and a pair with no sensitisable path among its 20 is reported as such. In a ripple-carry adder the latest path from a[3] to cout runs through the xnor2_1 of a[3] and b[3], but a[3] also reaches the side pin of a later cell on that path, so no levels hold that pin. The paths of one input are then grouped into as few stimuli as possible: each stimulus takes in turn every later path of the input that one query can sensitise together with those already taken.
 
-decks/design_path.sp plays every stimulus back in one ngspice session, with `alterparam` and `reset` between them and the same input ramp as the links. The window of each edge is 0.5 ns plus four times the longest OpenSTA delay of the stimulus, and each output must have settled to within 1% of its rail at the start, before the second edge and at the end. The session runs at a largest step of 16 ps and of 8 ps, and the step is halved again, down to 1 ps at most, until no delay moves by 1% or more between two sessions. The finer session is kept.
+sta/design_paths.tcl holds the other inputs by `set_case_analysis` and times each path for both input edges, with `-through` at every stage pin so that the search keeps to the chosen path, an input transition of 0.6 t_ramp and the timing set's load on every output. OpenSTA's search then leaves out each conditional arc whose `when` is false, but its delay calculation still merges the slew of such an arc into the output pin. On the parity tree that doubles the slew at an xnor2_1 output (81 ps against 40 ps from the arc of the held state at typ), and the path delays read up to 14.6% high. The script therefore disables, with `set_disable_timing`, every arc that case analysis disables and times the paths again. Both delays are printed, and only the second is judged. For each path and edge the script also writes `report_checks -format json`, from which the bench takes each stage's arc delay as the arrival at the cell's output less the arrival at its input pin.
+
+decks/design_path.sp plays every stimulus back in one ngspice session, with `alterparam` and `reset` between them and the same input ramp as the links. The window of each edge is 0.3 ns plus 2.5 times the longest OpenSTA delay of the stimulus, and each output must have settled to within 1% of its rail at the start, before the second edge and at the end. Every net along a path must cross mid-rail exactly once after each edge, or the run fails. The session also records how far each side input along a path swings from its held level. A side input that swings past mid-rail has glitched, so the edge's delay is not that of the path alone. Such an edge is named in the report and is not judged, and `glitched_path_edges` counts them. The session runs at a largest step of 8 ps and of 4 ps, and the step is halved again, down to 0.5 ps at most, until no path or stage delay moves by 1% or more between two sessions. The finer session is kept.
+
+### Stage errors
+
+The same session gives the 50% crossing of every net along a timed path, so each stage's delay, from the 50% crossing of its input net to that of its output net, is set against OpenSTA's arc delay of that stage on the path. A stage error is therefore the error of one cell's arc within the path, with the slew and load that the path gives it. It differs from the cell's error in the library's own comparisons in two ways. The stage's input is the previous cell's output edge, whose shape is not the ramp that the library was characterised with, so where one stage's 50% point falls between the stages moves with that shape, and neighbouring stages then read errors of opposite sign that cancel over the path. The load of the stage is the sum of the input capacitances of its fanout pins, and a Liberty pin carries a single input capacitance, measured in the pin's first Boolean-difference state with the cell's output loaded by a fanout of four. The charge that a fanout pin draws in the design depends on whether its own output swings and how fast, because the gate-to-drain capacitance of its transistors sees the output's swing as well as the input's. A fanout gate whose side inputs hold its output, or one that drives a much lighter load than four copies of itself and swings early, therefore presents another capacitance than the pin's single figure. That is the likely cause of the largest stage errors, which sit at cells whose fanout is an inv_8 or a gate held by its side inputs. The stage errors are recorded with the goal of 5%, and the path errors are judged.
 
 | name | figure | bound |
 |---|---|---|
-| `path_worst_error_pct` | worst (OpenSTA - ngspice)/ngspice over the judged paths and both input edges | at most 10 |
-| `paths_judged` | path edges judged | at least 60 |
-| `sta_warnings` | warning lines in the OpenSTA logs of the design | 0 |
+| `path_worst_error_pct` | worst (OpenSTA - ngspice)/ngspice over the judged paths of both designs and both input edges | at most 10 |
+| `paths_judged` | path edges judged | at least 60 (the mapping design), and 126 (both designs) |
+| `sta_warnings` | warning lines in the OpenSTA logs of the designs | 0 |
+| `false_paths` | paths skipped as false, over both designs | recorded |
+| `unsensitised_pairs` | pairs with no sensitisable path among those listed | printed |
+| `stage_worst_error_pct` | worst single-stage error over every stage of every timed path | recorded against 5 |
+| `stages_timed` | stages timed, both input edges | printed |
+| `stages_not_positive` | stages whose output crosses mid-rail at or before their input, which the stage figure leaves out | printed |
+| `glitched_path_edges` | path edges whose side input swung past mid-rail, which are not judged | printed |
+| `side_swing_worst_pct` | largest swing of a side input from its held level over the judged edges, in percent of the supply | printed |
 | `path_merged_worst_error_pct` | the same worst error timed with case analysis alone | recorded against 10 |
-| `step_ps` | largest step of the kept ngspice session | recorded |
+| `step_ps` | largest step of the kept ngspice sessions | recorded |
 | `step_move_pct` | largest move of a delay from the session at twice that step | below 1 |
 
-A path that misses is left out of the figure only where signoff/pending lists it as `design_path:PATH/CORNER` (for example `design_path:sel_0-flag/slow`) with its measured error in percent. You run one corner with
+A path that misses is left out of the figure only where signoff/pending lists it as `design_path:PATH/CORNER` (for example `design_path:sel_0-flag/slow`) with its measured error in percent. Two designs of one run may not give a path the same name. Each corner also leaves every stage in build/design/CORNER/stages.csv. You run one corner with
 
 ```
 cargo run --release -- bench design --corner slow --jobs 2
 ```
 
-and all three corners, which writes doc/results/design_paths.md, with
+another design with
+
+```
+cargo run --release -- bench design --corner typ --design my_adder.v --top my_adder
+```
+
+and all three corners of the project's designs, which writes doc/results/design_paths.md, with
 
 ```
 cargo run --release -- bench design --full --report doc/results/design_paths.md
 ```
+
+The benchmark `cargo bench --bench sensitise` maps the 16-bit ripple-carry adder of tests/cases/ripple_adder.v (top ripple_adder16) to the typ library, lists its paths in OpenSTA and sensitises them, and prints the time of each step. It simulates nothing.
 
 ## Results
 
@@ -107,6 +128,8 @@ The test `rising_input_gives_the_falling_driver_output` in tests/link_paths.rs c
 
 The wire delay that OpenSTA reports is the Elmore delay of the segmented RC from the driver's pin to the receiver's pin. For 1 mm the test `three_segment_spef_reads_cleanly_and_matches_elmore` reads 383 fs against 382.8 fs by hand. The driver's resistance does not enter that figure, because OpenSTA accounts for it in the driver's own delay through the effective capacitance.
 
-In the run named in doc/results/design_paths.md every path of the mapped design is within 7% of ngspice at every corner (worst 6.77% at typ, 6.94% at slow and 6.71% at fast), and OpenSTA printed no warning. Timed with case analysis alone, the same paths read up to 14.22%, 14.59% and 12.92% high. The kept ngspice sessions ran at a largest step of 8 ps at typ and slow and 4 ps at fast, where the session at 8 ps had moved 1% or more from the one at 16 ps.
+In the run named in doc/results/design_paths.md every judged path of both designs is within 6.6% of ngspice at every corner (worst 6.44% at typ, 6.52% at slow and 6.24% at fast), over 126 path edges at each corner, and OpenSTA printed no warning. Two paths of the adder are false at every corner: the latest paths from a[3] and from b[3] to cout run through the xnor2_1 of bit 3, whose input also reaches a side pin later on the same path, so the bench times the next path of each pair. No side input swung past mid-rail (at most 5.1% of the supply), and the kept sessions ran at a largest step of 4 ps. Timed with case analysis alone, the same paths read up to 12.12%, 12.29% and 10.35% high.
+
+Single stages read from -23.5% to +16.9% against ngspice while their paths agree within 6.6%, so the stage errors cancel along a path, and the goal of 5% for a stage is missed at every corner. The largest positive errors are at the xnor2_1 that drives parity, whose fanout is the inv_8 of parity_driver, driving only the 10 fF load, and A1 of flag_logic (a21oi_1). OpenSTA reads that stage up to 16.9% slow, and the inv_8 stage after it 9% to 20% fast. The largest negative errors are at flag_logic itself, entered through A1 from that xnor2_1 edge, up to 23.5% fast.
 
 The test `path_delay_is_the_sum_of_its_cells` in tests/design_paths.rs checks one mapped path against separate single-cell runs: sel[0] through idle_detect (nor3_1) and idle_driver (buf_1) to idle at typ. The nor3_1 runs drive the input capacitance of buf_1's A and a21oi_1's B1, measured by their own runs, and the buf_1 runs take the nor3_1's output transition as their input slew and drive the 10 fF load. In the last test run the mapped path read 135.1 ps and 241.8 ps for the rising and falling input, and the sums of the cells 138.4 ps and 251.8 ps. Each sum must be within 10% of the path, and each must fail against the path of the other input edge.
