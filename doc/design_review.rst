@@ -36,7 +36,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - Re-timed runs exceed the plan's costs, and the budget rows left almost no time to spare within the 60 minutes of CI, with no row for installing the toolchain.
      - medium
      - Output step T/50, eye sessions cut by the job count (first one session per cross-section, which left one core idle for most of the run), a reduced drivers sample at the slow and fast corners, a toolchain row, and at least 10 minutes to spare on 2 cores.
-     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 196 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count (``taskset -c 0,1 wulex bench eye --jobs 2`` in the run-reuse landing, 373.5 s of session time). The run named in doc/results/eye_sweep.md shared its machine with other runs, so its time is not a budget figure. The drivers bench's CI sample took 604 s on 2 cores (``taskset -c 0,1 wulex bench drivers --corner CORNER --jobs 2``, one corner after another: 347 s at typ, 131 s at slow and 126 s at fast), and build/drivers/CORNER/run_times.csv lists each run's time. With the pull-network sessions of the stacked-resistance landing it took 497 s on 2 cores (``taskset -c 2,3 wulex bench drivers --corner CORNER --jobs 2`` from an empty build folder: 295 s at typ, 93 s at slow and 109 s at fast), while a CI run held two other cores of the same machine. The paths bench, which times every link with both libraries, took 116 s on 2 cores for its three corners (``taskset -c 0,1 wulex bench paths --corner CORNER --jobs 2`` from an empty build folder in the landing of the design bench: 41 s at typ, 45 s at slow and 31 s at fast). In the same runs the design bench took 153 s (32 s at typ, 42 s at slow and 78 s at fast, where its step was halved once more) and the mapping bench 2 s.
+     - CI timing on 2 cores, given in the closing note of each landing. The ladder and eye benches are timed. The eye bench took 196 s on 2 cores at the CI setting of twice the segments and T/200, with its sessions cut by job count (``taskset -c 0,1 wulex bench eye --jobs 2`` in the run-reuse landing, 373.5 s of session time). The run named in doc/results/eye_sweep.md shared its machine with other runs, so its time is not a budget figure. The drivers bench's CI sample took 604 s on 2 cores (``taskset -c 0,1 wulex bench drivers --corner CORNER --jobs 2``, one corner after another: 347 s at typ, 131 s at slow and 126 s at fast), and build/drivers/CORNER/run_times.csv lists each run's time. With the pull-network sessions of the stacked-resistance landing it took 497 s on 2 cores (``taskset -c 2,3 wulex bench drivers --corner CORNER --jobs 2`` from an empty build folder: 295 s at typ, 93 s at slow and 109 s at fast), while a CI run held two other cores of the same machine. The paths bench, which times every link with both libraries, took 116 s on 2 cores for its three corners (``taskset -c 0,1 wulex bench paths --corner CORNER --jobs 2`` from an empty build folder in the landing of the design bench: 41 s at typ, 45 s at slow and 31 s at fast). In the same runs the design bench took 153 s (32 s at typ, 42 s at slow and 78 s at fast, where its step was halved once more) and the mapping bench 2 s. With the ripple-carry adder, the stage measurements and the side-input swings it took 374 s in the signoff part of a CI run on 2 cores of the change that added the SAT sensitisation, before its print lines were split (112 s at typ, 168 s at slow and 94 s at fast, from the times that the bench printed for each design), and that whole CI run took 2300 s.
    * - 6
      - sg13g2_nand2_1 driving 4 mm of 2 um TopMetal2 exceeds its max_capacitance, and OpenSTA extrapolates 21.5% high without a warning.
      - high

@@ -520,7 +520,7 @@ pub fn design_spec(
                 required.extend([high, low]);
             }
         }
-        writeln!(lines, "print {}", printed_names.join(" ")).unwrap();
+        lines.push_str(&print_lines(&printed_names));
         if number + 1 == stimuli.len() {
             writeln!(lines, "meas tran supply find v(vdd) at={last:e}").unwrap();
         }
@@ -545,6 +545,17 @@ pub fn design_spec(
     let deck = render(DESIGN_TEMPLATE, &values).map_err(|e| bad(e.to_string()))?;
     let required: Vec<&str> = required.iter().map(String::as_str).collect();
     Ok(kit_spec(dir, deck, &required, setup))
+}
+
+/// Most names of one `print` line, because ngspice refuses a longer one with "too many args".
+pub const PRINTED_PER_LINE: usize = 40;
+
+/// `print` lines that give every name once, at most `PRINTED_PER_LINE` to a line.
+pub fn print_lines(names: &[String]) -> String {
+    names
+        .chunks(PRINTED_PER_LINE)
+        .map(|chunk| format!("print {}\n", chunk.join(" ")))
+        .collect()
 }
 
 /// Fails unless a net crosses mid-rail once after each edge: the first crossing before the
@@ -1633,6 +1644,18 @@ mod tests {
 
         assert!(spec_with(&[2e-9], 200e-12).is_err());
         assert!(spec_with(&[], 8e-12).is_err());
+    }
+
+    #[test]
+    fn long_print_lists_are_split() {
+        let names: Vec<String> = (0..=PRINTED_PER_LINE).map(|n| format!("rise_{n}")).collect();
+        let text = print_lines(&names);
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines.len(), 2);
+        assert_eq!(lines[0].split_whitespace().count(), 1 + PRINTED_PER_LINE);
+        assert_eq!(lines[1], format!("print rise_{PRINTED_PER_LINE}"));
+        assert_eq!(print_lines(&names[..PRINTED_PER_LINE]).lines().count(), 1);
+        assert_eq!(print_lines(&[]), "");
     }
 
     #[test]
