@@ -70,7 +70,7 @@ cargo run --release -- bench paths --full --report doc/results/link_timing.md
 
 The design bench maps a combinational design to Wulex's library of the corner with Yosys (`synth -flatten`, then `abc -liberty`), and times its paths in OpenSTA with that library and in ngspice. Without `--design` it times the project's two designs, tests/cases/mapping_design.v (top mapping_design, the design of the mapping bench in doc/liberty.md) and tests/cases/ripple_adder.v (top ripple_adder, a 4-bit ripple-carry adder). You give another design with `--design PATH` and its top module with `--top NAME`, which defaults to mapping_design, and another folder of libraries with `--libraries DIR`. The input ramp and the load of every output are those of the timing set. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it. A syntax error in the design is reported with its file and line, and a top module that the file lacks is reported with both names.
 
-For each input and output pair, OpenSTA lists up to 20 paths through distinct pins, from the latest arrival down. The script asks for 200 path ends and keeps the latest arrival of each pin sequence, because `-unique_paths_to_endpoint` can keep the earlier edge of a sequence when the paths are unconstrained. A path is sensitised statically when, with its input low and then high, every net along it switches and every other input of each cell on it holds its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. One SAT query per path decides this, with the splr solver. The query holds two copies of the netlist that share every other input, one with the path's input low and one with it high, each cell tied to its inputs by its truth table. Each side input along the path must be equal in both copies and take one of its cell's Boolean-difference states. The query either gives levels of the other inputs, which the bench checks again by evaluating the netlist, or proves that none exist. There is no limit on the number of inputs. A side input that is held logically can still glitch where two switching signals reconverge in its fan-in cone, a static hazard. The first query of each path therefore also asks that no cell in the cones of the side inputs hold its output while two or more of its inputs switch, and only where no such levels exist does a second query drop that condition.
+For each input and output pair, OpenSTA lists up to 20 paths through distinct pins, from the latest arrival down. The script asks for 200 path ends and keeps the latest arrival of each pin sequence, because `-unique_paths_to_endpoint` can keep the earlier edge of a sequence when the paths are unconstrained. A path is sensitised statically when, with its input low and then high, every net along it switches and every other input of each cell on it holds its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. SAT queries decide this, with the splr solver. Each query holds two copies of the netlist that share every other input, one with the path's input low and one with it high, each cell tied to its inputs by its truth table. Each side input along the path must be equal in both copies and take one of its cell's Boolean-difference states. The query either gives levels of the other inputs, which the bench checks again by evaluating the netlist, or proves that none exist. There is no limit on the number of inputs. A side input that is held logically can still glitch where two switching signals reconverge in its fan-in cone, a static hazard. The first query of each path therefore also asks that no cell in the cones of the side inputs hold its output while two or more of its inputs switch, and only where no such levels exist does a second query drop that condition.
 
 The bench times the latest path of each pair that some levels sensitise. Every later path that it skips on the way is a false path. Such a path is named in the report and is never timed, and a pair with no sensitisable path among its 20 is reported as such. In a ripple-carry adder the latest path from a[3] to cout runs through the xnor2_1 of a[3] and b[3], but a[3] also reaches the side pin of a later cell on that path, so no levels hold that pin. The paths of one input are then grouped into as few stimuli as possible: each stimulus takes in turn every later path of the input that one query can sensitise together with those already taken.
 
