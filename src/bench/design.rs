@@ -11,7 +11,7 @@ use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{Corner, Kit};
 use crate::effort;
 use crate::error::Failure;
-use crate::mapping::netlist::{check_spice, Net, Netlist};
+use crate::mapping::netlist::{check_spice, spice_name, Net, Netlist};
 use crate::mapping::sensitise::{sat_levels, stimuli, DesignPath, Sensitised, Stimulus};
 use crate::mapping::timing::{
     list_paths, time_paths, Candidate, Conditions, MappedDesign, Pair, StaPath, MOST_PATHS,
@@ -82,13 +82,9 @@ pub struct Choice {
 }
 
 impl Choice {
+    /// Name of the pair, as `a_3-cout`.
     pub fn name(&self) -> String {
-        DesignPath {
-            input: self.input.clone(),
-            output: self.output.clone(),
-            stages: Vec::new(),
-        }
-        .name()
+        format!("{}-{}", spice_name(&self.input), spice_name(&self.output))
     }
 }
 
@@ -1336,7 +1332,6 @@ fn design_section(text: &mut String, design: &DesignResult) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::mapping::sensitise::read_paths;
     use crate::mapping::timing::{read_listing, stimuli_tcl};
 
     fn timed(path: &str, rising_input: bool, error_pct: f64) -> DesignTimed {
@@ -1561,7 +1556,11 @@ mod tests {
 
     fn small() -> (Netlist, Vec<DesignPath>, Vec<Stimulus>) {
         let netlist = Netlist::parse(JSON, TOP).unwrap();
-        let paths = read_paths("a y u1/A u2/A\n").unwrap();
+        let paths = vec![
+            read_listing("a y 0.1 u1/A u2/A\n").unwrap()[0].candidates[0]
+                .path
+                .clone(),
+        ];
         let stimuli = stimuli(&netlist, &paths).unwrap();
         (netlist, paths, stimuli)
     }
@@ -1648,7 +1647,9 @@ mod tests {
 
     #[test]
     fn long_print_lists_are_split() {
-        let names: Vec<String> = (0..=PRINTED_PER_LINE).map(|n| format!("rise_{n}")).collect();
+        let names: Vec<String> = (0..=PRINTED_PER_LINE)
+            .map(|n| format!("rise_{n}"))
+            .collect();
         let text = print_lines(&names);
         let lines: Vec<&str> = text.lines().collect();
         assert_eq!(lines.len(), 2);

@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
+use super::design::{DESIGN, TOP};
 use super::{clear_folder, finish};
 use crate::drivers::CORNERS;
 use crate::error::Failure;
@@ -15,10 +16,6 @@ use crate::report::run_line;
 /// Input transition (ns) on every input and load (pF) on every output of the OpenSTA read.
 pub const INPUT_SLEW_NS: f64 = 0.06;
 pub const OUTPUT_LOAD_PF: f64 = 0.01;
-
-/// The project's own design, which instantiates every library cell by name.
-pub const OWN_DESIGN: &str = "tests/cases/mapping_design.v";
-pub const OWN_TOP: &str = "mapping_design";
 
 /// What the mapping bench reads and where it writes.
 #[derive(Debug, Clone)]
@@ -124,7 +121,7 @@ impl LibraryMapping {
                     paths.log.display()
                 ));
             }
-            if paths.paths.is_empty() {
+            if paths.pairs.is_empty() {
                 reasons.push(format!("OpenSTA found no path ({})", paths.log.display()));
             }
         }
@@ -155,7 +152,7 @@ impl LibraryMapping {
             writeln!(text, "mapped_cells_{corner} = {}", mapped.instances()).unwrap();
         }
         if let Some(paths) = &self.paths {
-            writeln!(text, "design_paths_{corner} = {}", paths.paths.len()).unwrap();
+            writeln!(text, "design_paths_{corner} = {}", paths.pairs.len()).unwrap();
         }
         text
     }
@@ -222,8 +219,8 @@ pub fn map_library(
 
 /// Whether `design` and `top` are the project's own design, compared by canonical path.
 pub fn own_design(design: &Path, top: &str) -> bool {
-    let own = Path::new(OWN_DESIGN).canonicalize();
-    top == OWN_TOP && matches!((design.canonicalize(), own), (Ok(path), Ok(own)) if path == own)
+    let own = Path::new(DESIGN).canonicalize();
+    top == TOP && matches!((design.canonicalize(), own), (Ok(path), Ok(own)) if path == own)
 }
 
 /// `wulex bench mapping`: the design mapped to the library of each corner.
@@ -304,7 +301,7 @@ pub fn report(results: &[LibraryMapping], inputs: &MappingInputs) -> String {
         writeln!(
             text,
             "\nThe rule that every library cell must appear in the mapped netlist applies only to \
-             the project's own design ({OWN_DESIGN}, top {OWN_TOP}), so this design passes with \
+             the project's own design ({DESIGN}, top {TOP}), so this design passes with \
              the cells it uses."
         )
         .unwrap();
@@ -343,7 +340,7 @@ pub fn report(results: &[LibraryMapping], inputs: &MappingInputs) -> String {
             writeln!(
                 text,
                 "| input and output pairs with a path | {} ({} inputs, {} outputs) |",
-                paths.paths.len(),
+                paths.pairs.len(),
                 paths.inputs,
                 paths.outputs
             )
@@ -380,7 +377,7 @@ pub fn report(results: &[LibraryMapping], inputs: &MappingInputs) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::mapping::sensitise::read_paths;
+    use crate::mapping::timing::read_listing;
 
     fn cell(area: f64) -> LibraryCell {
         LibraryCell {
@@ -415,8 +412,7 @@ mod tests {
                 log: folder.join("prove_equivalent.log"),
             }),
             paths: Some(Listed {
-                paths: read_paths("a y u1/A\nb y u1/B\nc y u2/A u1/C\n").unwrap(),
-                pairs: Vec::new(),
+                pairs: read_listing("a y 0.1 u1/A\nb y 0.1 u1/B\nc y 0.2 u2/A u1/C\n").unwrap(),
                 inputs: 3,
                 outputs: 1,
                 warnings: Vec::new(),
@@ -489,7 +485,7 @@ mod tests {
         assert!(report(&[narrow], &inputs()).contains("each library cell must appear"));
 
         let mut pathless = passing();
-        pathless.paths.as_mut().unwrap().paths.clear();
+        pathless.paths.as_mut().unwrap().pairs.clear();
         assert!(pathless.fault().unwrap().contains("no path"));
     }
 
@@ -525,17 +521,14 @@ mod tests {
 
     #[test]
     fn own_design_is_the_committed_path_and_top() {
-        assert!(own_design(Path::new(OWN_DESIGN), OWN_TOP));
+        assert!(own_design(Path::new(DESIGN), TOP));
         assert!(own_design(
             Path::new("tests/../tests/cases/./mapping_design.v"),
-            OWN_TOP
+            TOP
         ));
-        assert!(!own_design(Path::new(OWN_DESIGN), "parity"));
-        assert!(!own_design(
-            Path::new("tests/cases/unused_cells.v"),
-            OWN_TOP
-        ));
-        assert!(!own_design(Path::new("tests/cases/nokit.v"), OWN_TOP));
+        assert!(!own_design(Path::new(DESIGN), "parity"));
+        assert!(!own_design(Path::new("tests/cases/unused_cells.v"), TOP));
+        assert!(!own_design(Path::new("tests/cases/nokit.v"), TOP));
     }
 
     #[test]

@@ -1,6 +1,6 @@
 // Side-input levels that sensitise a path
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 
 use splr::Certificate;
 
@@ -169,15 +169,17 @@ pub struct Stimulus {
     pub paths: Vec<(usize, Sensitised)>,
 }
 
-/// Puts the path's name in front of a failure's message.
-/// Cell outputs in the fan-in cones of the side inputs along a path, the side inputs among them.
-fn side_cones(netlist: &Netlist, path: &DesignPath) -> Result<BTreeSet<Net>, Failure> {
+/// Cells in the fan-in cones of the side inputs along a path, by the net that each drives.
+fn side_cones<'a>(
+    netlist: &'a Netlist,
+    path: &DesignPath,
+) -> Result<BTreeMap<Net, &'a Instance>, Failure> {
     let drivers: BTreeMap<Net, &Instance> = netlist
         .instances
         .iter()
         .map(|instance| (instance.output(), instance))
         .collect();
-    let mut cone = BTreeSet::new();
+    let mut cone = BTreeMap::new();
     let mut open: Vec<Net> = Vec::new();
     for stage in &path.stages {
         let instance = netlist.instance(&stage.instance)?;
@@ -188,10 +190,10 @@ fn side_cones(netlist: &Netlist, path: &DesignPath) -> Result<BTreeSet<Net>, Fai
         }
     }
     while let Some(net) = open.pop() {
-        let Some(driver) = drivers.get(&net) else {
+        let Some(&driver) = drivers.get(&net) else {
             continue;
         };
-        if cone.insert(net) {
+        if cone.insert(net, driver).is_none() {
             open.extend(
                 driver
                     .pins
@@ -218,10 +220,7 @@ pub fn hazard_free(
         netlist.evaluate(&all)
     };
     let (low, high) = (with_input(false)?, with_input(true)?);
-    for net in side_cones(netlist, path)? {
-        let Some(driver) = netlist.instances.iter().find(|i| i.output() == net) else {
-            continue;
-        };
+    for (net, driver) in side_cones(netlist, path)? {
         let switching = driver
             .pins
             .iter()
@@ -234,6 +233,7 @@ pub fn hazard_free(
     Ok(true)
 }
 
+/// Puts the path's name in front of a failure's message.
 fn on_path(path: &DesignPath, failure: Failure) -> Failure {
     match failure {
         Failure::Input(message) => Failure::Input(format!("path {}: {message}", path.name())),
@@ -380,10 +380,7 @@ impl Query {
     /// Forbids reconvergence in the side cones of a path: a cell there holds its output only
     /// while at most one of its inputs switches.
     fn hold_cones(&mut self, netlist: &Netlist, path: &DesignPath) -> Result<(), Failure> {
-        for net in side_cones(netlist, path)? {
-            let Some(driver) = netlist.instances.iter().find(|i| i.output() == net) else {
-                continue;
-            };
+        for (net, driver) in side_cones(netlist, path)? {
             let inputs: Vec<Net> = driver
                 .pins
                 .iter()
@@ -437,10 +434,21 @@ pub fn sat_levels(
     netlist: &Netlist,
     path: &DesignPath,
 ) -> Result<Option<BTreeMap<String, bool>>, Failure> {
-    match joint_levels(netlist, &[path], true)? {
-        Some(levels) => Ok(Some(levels)),
-        None => joint_levels(netlist, &[path], false),
+    Ok(levels_and_cones(netlist, path)?.map(|(levels, _)| levels))
+}
+
+/// Levels of the other inputs by name.
+type Levels = BTreeMap<String, bool>;
+
+/// The levels of `sat_levels`, and whether they keep the side cones free of reconvergence.
+fn levels_and_cones(
+    netlist: &Netlist,
+    path: &DesignPath,
+) -> Result<Option<(Levels, bool)>, Failure> {
+    if let Some(levels) = joint_levels(netlist, &[path], true)? {
+        return Ok(Some((levels, true)));
     }
+    Ok(joint_levels(netlist, &[path], false)?.map(|levels| (levels, false)))
 }
 
 /// Levels that sensitise every one of `paths` at once, all from the same input, by one SAT
@@ -557,13 +565,7 @@ pub fn stimuli(netlist: &Netlist, paths: &[DesignPath]) -> Result<Vec<Stimulus>,
             .collect();
         while let Some(&first) = left.first() {
             let path = &paths[first];
-            let held = joint_levels(netlist, &[path], true)?;
-            let held_cones = held.is_some();
-            let found = match held {
-                Some(levels) => Some(levels),
-                None => joint_levels(netlist, &[path], false)?,
-            };
-            let mut levels = found.ok_or_else(|| {
+            let (mut levels, held_cones) = levels_and_cones(netlist, path)?.ok_or_else(|| {
                 Failure::Input(format!(
                     "no levels of the other inputs of {} sensitise the path {}",
                     netlist.top,
@@ -616,46 +618,6 @@ pub fn read_stages(words: &[&str]) -> Option<Vec<Stage>> {
         })
         .collect::<Option<Vec<Stage>>>()
         .filter(|stages| !stages.is_empty())
-}
-
-/// Reads paths written one per line as `INPUT OUTPUT INSTANCE/PIN ...`, from the input to the
-/// output, each pair once.
-pub fn read_paths(text: &str) -> Result<Vec<DesignPath>, Failure> {
-    let mut paths = Vec::new();
-    for (number, line) in text.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.is_empty() {
-            continue;
-        }
-        let garbled = || {
-            Failure::Input(format!(
-                "line {} of the path list is garbled: '{line}'",
-                number + 1
-            ))
-        };
-        let [input, output, stages @ ..] = words.as_slice() else {
-            return Err(garbled());
-        };
-        let path = DesignPath {
-            input: input.to_string(),
-            output: output.to_string(),
-            stages: read_stages(stages).ok_or_else(garbled)?,
-        };
-        if paths
-            .iter()
-            .any(|known: &DesignPath| known.name() == path.name())
-        {
-            return Err(Failure::Input(format!(
-                "the path list gives {} twice",
-                path.name()
-            )));
-        }
-        paths.push(path);
-    }
-    if paths.is_empty() {
-        return Err(Failure::Input("the path list holds no path".into()));
-    }
-    Ok(paths)
 }
 
 #[cfg(test)]
@@ -750,17 +712,6 @@ mod tests {
         }
         let outside = vec![path("q", &[("u2", "A1")])];
         assert!(super::stimuli(&netlist, &outside).is_err());
-    }
-
-    #[test]
-    fn path_lists_read_and_garbled_ones_fail() {
-        let paths = read_paths("c y u1/A u2/B1\n\na y u2/A1\n").unwrap();
-        assert_eq!(paths.len(), 2);
-        assert_eq!(paths[0].stages[1].pin, "B1");
-        assert_eq!(paths[0].name(), "c-y");
-        for text in ["", "c y\n", "c y u1A\n", "a y u2/A1\na y u2/A1\n"] {
-            assert!(read_paths(text).is_err(), "{text:?}");
-        }
     }
 
     // a into nand2 u1 A and, inverted, into its B; b through nand2 u3 A then nand2 u5 A, with

@@ -58,10 +58,9 @@ impl Pair {
 }
 
 /// Paths of every input and output pair that OpenSTA reports, with the port counts and the
-/// session's warnings. `paths` holds the worst path of each pair.
+/// session's warnings.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Listed {
-    pub paths: Vec<DesignPath>,
     pub pairs: Vec<Pair>,
     pub inputs: usize,
     pub outputs: usize,
@@ -231,10 +230,6 @@ pub fn list_paths(
         )));
     }
     Ok(Listed {
-        paths: pairs
-            .iter()
-            .map(|pair| pair.candidates[0].path.clone())
-            .collect(),
         pairs,
         inputs: count(&session, "input_ports")?,
         outputs: count(&session, "output_ports")?,
