@@ -658,6 +658,7 @@ mod tests {
             area_pf_per_um2: 3.23e-6,
             edge_pf_per_um: 4.18e-5,
             min_width_um: 2.0,
+            max_width_um: None,
         };
         let sweep = Sweep::parse(CASES).unwrap();
         let link = Holdout::parse(HOLDOUT).unwrap().links().remove(0);

@@ -9,6 +9,9 @@ pub const KIT: &str = "ihp-sg13g2";
 /// Technology LEF of the kit, below $PDK_ROOT.
 pub const TECH_LEF: &str = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
 
+/// Top-metal layers of the kit, the only layers that a link may use.
+pub const TOP_METALS: [&str; 2] = ["TopMetal1", "TopMetal2"];
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct LineError(pub String);
 
@@ -36,6 +39,8 @@ pub struct Layer {
     pub edge_pf_per_um: f64,
     /// WIDTH, the layer's minimum width (um)
     pub min_width_um: f64,
+    /// MAXWIDTH, where the LEF states one (um)
+    pub max_width_um: Option<f64>,
 }
 
 /// Path of the kit's technology LEF for a kit name and $PDK_ROOT.
@@ -57,6 +62,7 @@ pub fn parse_layer(lef: &str, name: &str) -> Result<Layer, LineError> {
     let mut cpersqdist = None;
     let mut edge = None;
     let mut width = None;
+    let mut max_width = None;
 
     for raw in lef.lines() {
         let line = raw.split('#').next().unwrap_or("").trim();
@@ -90,6 +96,7 @@ pub fn parse_layer(lef: &str, name: &str) -> Result<Layer, LineError> {
             ("EDGECAPACITANCE", _) => edge = Some(value(1)?),
             // take only a whole one-value statement, because spacing-table rows also begin with WIDTH
             ("WIDTH", _) if line.ends_with(';') && words.len() == 3 => width = Some(value(1)?),
+            ("MAXWIDTH", _) => max_width = Some(value(1)?),
             _ => {}
         }
     }
@@ -106,12 +113,25 @@ pub fn parse_layer(lef: &str, name: &str) -> Result<Layer, LineError> {
             None => fail(format!("layer {name}: the LEF gives no {what}")),
         }
     };
+    let min_width_um = need(width, "WIDTH")?;
+    let max_width_um = match max_width {
+        Some(_) => Some(need(max_width, "MAXWIDTH")?),
+        None => None,
+    };
+    if let Some(max) = max_width_um {
+        if max < min_width_um {
+            return fail(format!(
+                "layer {name}: MAXWIDTH {max} is below WIDTH {min_width_um}"
+            ));
+        }
+    }
     Ok(Layer {
         name: name.to_string(),
         ohm_per_square: need(rpersq, "RESISTANCE RPERSQ")?,
         area_pf_per_um2: need(cpersqdist, "CAPACITANCE CPERSQDIST")?,
         edge_pf_per_um: need(edge, "EDGECAPACITANCE")?,
-        min_width_um: need(width, "WIDTH")?,
+        min_width_um,
+        max_width_um,
     })
 }
 
@@ -232,6 +252,23 @@ END TopMetal2
             "  WIDTH 1.5 2.0\n  WIDTH 0.00 2.0 2.0 ;",
         );
         assert_eq!(parse_layer(&text, "TopMetal2").unwrap().min_width_um, 2.0);
+    }
+
+    #[test]
+    fn maxwidth_is_read_where_stated() {
+        assert_eq!(parse_layer(LEF, "TopMetal2").unwrap().max_width_um, None);
+        let text = LEF.replace("  WIDTH 2 ;\n", "  WIDTH 2 ;\n  MAXWIDTH 30 ;\n");
+        assert_eq!(
+            parse_layer(&text, "TopMetal2").unwrap().max_width_um,
+            Some(30.0)
+        );
+
+        // a garbled MAXWIDTH or one below WIDTH fails
+        let garbled = LEF.replace("  WIDTH 2 ;\n", "  WIDTH 2 ;\n  MAXWIDTH 3x ;\n");
+        assert!(parse_layer(&garbled, "TopMetal2").is_err());
+        let narrow = LEF.replace("  WIDTH 2 ;\n", "  WIDTH 2 ;\n  MAXWIDTH 1.5 ;\n");
+        let error = parse_layer(&narrow, "TopMetal2").unwrap_err();
+        assert!(error.0.contains("MAXWIDTH 1.5 is below WIDTH 2"), "{error}");
     }
 
     #[test]
