@@ -7,6 +7,7 @@ use clap::Args;
 
 use crate::error::Failure;
 use crate::eye::{AttenuationFrequency, ShuntForm};
+use crate::limits;
 use crate::line;
 
 /// Where the technology LEF comes from.
@@ -35,33 +36,31 @@ impl KitArgs {
 /// The link of `wulex eye` and `wulex optimum`, without G' and R_t.
 #[derive(Args, Debug, Clone, PartialEq)]
 pub struct LinkArgs {
-    /// Top-metal layer of the kit's technology LEF
-    #[arg(long, value_name = "NAME", default_value = "TopMetal2")]
+    #[arg(long, value_name = "NAME", default_value = "TopMetal2", help = layer_help())]
     pub layer: String,
 
-    /// Line width in um
-    #[arg(long, value_name = "UM", default_value = "2")]
-    #[arg(value_parser = number, allow_negative_numbers = true)]
+    #[arg(long, value_name = "UM", default_value = "2", help = width_help())]
+    #[arg(value_parser = width, allow_negative_numbers = true)]
     pub width: f64,
 
-    /// Line length in mm
     #[arg(long, value_name = "MM", default_value = "6")]
-    #[arg(value_parser = number, allow_negative_numbers = true)]
+    #[arg(value_parser = limits::LENGTH, allow_negative_numbers = true)]
+    #[arg(help = limits::LENGTH.help("Line length"))]
     pub length: f64,
 
-    /// L' in nH/mm
     #[arg(long, value_name = "NH_MM", default_value = "0.5")]
-    #[arg(value_parser = number, allow_negative_numbers = true)]
+    #[arg(value_parser = limits::INDUCTANCE, allow_negative_numbers = true)]
+    #[arg(help = limits::INDUCTANCE.help("L'"))]
     pub inductance: f64,
 
-    /// Bit rate in Gb/s
     #[arg(long, value_name = "GBPS", default_value = "10")]
-    #[arg(value_parser = number, allow_negative_numbers = true)]
+    #[arg(value_parser = limits::RATE, allow_negative_numbers = true)]
+    #[arg(help = limits::RATE.help("Bit rate"))]
     pub rate: f64,
 
-    /// Input edge t_r as a share of the bit time
     #[arg(long, value_name = "SHARE", default_value = "0.2")]
-    #[arg(value_parser = number, allow_negative_numbers = true)]
+    #[arg(value_parser = limits::RISE, allow_negative_numbers = true)]
+    #[arg(help = limits::RISE.help("Input edge t_r as a share of the bit time T"))]
     pub rise: f64,
 
     /// Attenuation at 0.34/t_r, at half the bit rate, or its high-frequency limit
@@ -89,10 +88,27 @@ pub struct LinkArgs {
     pub kit: KitArgs,
 }
 
-/// A finite number, for a value parser.
-pub fn number(text: &str) -> Result<f64, String> {
-    match text.parse::<f64>() {
+fn layer_help() -> String {
+    format!(
+        "Top-metal layer of the kit's technology LEF ({})",
+        line::TOP_METALS.join(" or ")
+    )
+}
+
+fn width_help() -> String {
+    format!(
+        "Line width (the layer's minimum to its MAXWIDTH in the LEF, or to {} um)",
+        limits::WIDTH_MAX_UM
+    )
+}
+
+/// A finite width, for a value parser. Its range depends on the layer and is checked later.
+fn width(text: &str) -> Result<f64, String> {
+    match text.trim().parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
-        _ => Err("not a finite number".to_string()),
+        _ => Err(format!(
+            "not a number, give um from the layer's minimum to its MAXWIDTH, or to {} um",
+            limits::WIDTH_MAX_UM
+        )),
     }
 }

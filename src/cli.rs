@@ -6,12 +6,13 @@ use std::path::PathBuf;
 use clap::parser::ValueSource;
 use clap::{ArgMatches, Args, CommandFactory, FromArgMatches, Parser, Subcommand};
 
-use crate::args::{self, KitArgs, LinkArgs};
+use crate::args::{KitArgs, LinkArgs};
 use crate::bench;
 use crate::drivers;
 use crate::error::Failure;
 use crate::eye::{self, Link, ShuntForm};
 use crate::liberty;
+use crate::limits;
 use crate::optimum::{self, OptimumArgs};
 use crate::pending;
 use crate::spice;
@@ -267,19 +268,19 @@ struct EyeArgs {
     #[command(flatten)]
     link: LinkArgs,
 
-    /// Inserted shunt conductance G' in S/m
     #[arg(long, value_name = "S_M", default_value = "1")]
-    #[arg(value_parser = args::number, allow_negative_numbers = true)]
+    #[arg(value_parser = limits::CONDUCTANCE, allow_negative_numbers = true)]
+    #[arg(help = limits::CONDUCTANCE.help("Inserted shunt conductance G'"))]
     conductance: f64,
 
-    /// Termination R_t in ohm
     #[arg(long, value_name = "OHM", default_value = "100")]
-    #[arg(value_parser = args::number, allow_negative_numbers = true)]
+    #[arg(value_parser = limits::TERMINATION, allow_negative_numbers = true)]
+    #[arg(help = limits::TERMINATION.help("Termination R_t"))]
     termination: f64,
 
-    /// Source swing V_s in volts
     #[arg(long, value_name = "V", default_value = "1")]
-    #[arg(value_parser = args::number, allow_negative_numbers = true)]
+    #[arg(value_parser = limits::SWING, allow_negative_numbers = true)]
+    #[arg(help = limits::SWING.help("Source swing V_s"))]
     swing: f64,
 }
 
@@ -519,15 +520,12 @@ fn count(text: &str) -> Result<usize, String> {
 
 fn eye_command(options: &EyeArgs) -> Result<(), Failure> {
     let link_options = optimum::LinkOptions::read(&options.link)?;
-    let swing = options.swing;
-    if swing <= 0.0 {
-        return Err(Failure::Input(format!(
-            "--swing must be positive, got {swing}"
-        )));
-    }
+    let conductance = limits::CONDUCTANCE.check(options.conductance)?;
+    let termination = limits::TERMINATION.check(options.termination)?;
+    let swing = limits::SWING.check(options.swing)?;
 
     let lef = options.link.kit.lef()?;
-    let link = link_options.link(&lef, options.conductance, options.termination)?;
+    let link = link_options.link(&lef, conductance, termination)?;
     let eye = eye::evaluate(&link, link_options.at, link_options.form);
     print!(
         "{}",

@@ -9,6 +9,7 @@ pub mod error;
 pub mod eye;
 pub mod ladder;
 pub mod liberty;
+pub mod limits;
 pub mod line;
 pub mod mapping;
 pub mod measure;

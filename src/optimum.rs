@@ -9,6 +9,7 @@ use crate::args::LinkArgs;
 use crate::error::Failure;
 use crate::eye::{self, AttenuationFrequency, Link, ShuntForm};
 use crate::ladder;
+use crate::limits::{self, Range};
 use crate::line::{self, Line};
 
 /// Default G' grid (S/m).
@@ -23,18 +24,18 @@ pub struct OptimumArgs {
     #[command(flatten)]
     pub link: LinkArgs,
 
-    /// G' grid in S/m
     #[arg(
         long,
+        help = limits::CONDUCTANCE_GRID.help("G' grid"),
         value_name = "START:STOP:STEP",
         default_value = DEFAULT_CONDUCTANCES,
         allow_hyphen_values = true
     )]
     pub conductances: String,
 
-    /// R_t grid in ohm
     #[arg(
         long,
+        help = limits::TERMINATION_GRID.help("R_t grid"),
         value_name = "START:STOP:STEP",
         default_value = DEFAULT_TERMINATIONS,
         allow_hyphen_values = true
@@ -73,10 +74,12 @@ fn fail<T>(message: impl Into<String>) -> Result<T, OptimumError> {
     Err(OptimumError(message.into()))
 }
 
-/// Values START, START + STEP, ... up to STOP from `START:STOP:STEP`.
+/// Values START, START + STEP, ... up to STOP from `START:STOP:STEP`, START and STOP within the
+/// range of the option.
 ///
 /// STOP is included when it lies on the step within 1e-9 of a step.
-pub fn parse_range(text: &str, option: &str) -> Result<Vec<f64>, OptimumError> {
+pub fn parse_range(text: &str, range: &Range) -> Result<Vec<f64>, OptimumError> {
+    let option = range.option;
     let parts: Vec<&str> = text.split(':').collect();
     if parts.len() != 3 {
         return fail(format!("--{option} wants START:STOP:STEP, got '{text}'"));
@@ -85,10 +88,24 @@ pub fn parse_range(text: &str, option: &str) -> Result<Vec<f64>, OptimumError> {
     for (number, part) in numbers.iter_mut().zip(&parts) {
         *number = match part.trim().parse::<f64>() {
             Ok(value) if value.is_finite() => value,
-            _ => return fail(format!("--{option}: '{part}' in '{text}' is not a number")),
+            _ => {
+                return fail(format!(
+                    "--{option}: '{part}' in '{text}' is not a number, give {}",
+                    range.span()
+                ))
+            }
         };
     }
     let [start, stop, step] = numbers;
+    for (end, value) in [("starts", start), ("ends", stop)] {
+        if !range.contains(value) {
+            return fail(format!(
+                "--{option} {text} {end} at {}, outside {}",
+                limits::shown(value),
+                range.span()
+            ));
+        }
+    }
     if step <= 0.0 {
         return fail(format!(
             "--{option}: the step must be positive, got {step} in '{text}'"
@@ -456,25 +473,17 @@ impl LinkOptions {
 
     // Check each value in the unit that the user typed, before any conversion to SI.
     fn check(&self) -> Result<(), Failure> {
-        for (option, value, unit) in [
-            ("width", self.width_um, " um"),
-            ("length", self.length_mm, " mm"),
-            ("inductance", self.inductance_nh_per_mm, " nH/mm"),
-            ("rate", self.rate_gbps, " Gb/s"),
-            ("rise", self.rise_share, " of the bit time"),
-        ] {
-            if !(value.is_finite() && value > 0.0) {
-                return Err(Failure::Input(format!(
-                    "--{option} must be positive, got {value}{unit}"
-                )));
-            }
-        }
-        if self.rise_share >= 1.0 {
+        if !line::TOP_METALS.contains(&self.layer.as_str()) {
             return Err(Failure::Input(format!(
-                "--rise must be below 1, because t_r must be shorter than the bit time, got {}",
-                self.rise_share
+                "--layer {} is not a top-metal layer, give {}",
+                self.layer,
+                line::TOP_METALS.join(" or ")
             )));
         }
+        limits::LENGTH.check(self.length_mm)?;
+        limits::INDUCTANCE.check(self.inductance_nh_per_mm)?;
+        limits::RATE.check(self.rate_gbps)?;
+        limits::RISE.check(self.rise_share)?;
         Ok(())
     }
 
@@ -492,6 +501,9 @@ impl LinkOptions {
     /// The link with a stated G' and R_t, its line read from the technology LEF.
     pub fn link(&self, lef: &Path, conductance: f64, termination: f64) -> Result<Link, Failure> {
         let layer = line::read_layer(lef, &self.layer)?;
+        limits::width(&layer)
+            .check(self.width_um)
+            .map_err(|e| Failure::Input(format!("{e} on {}", layer.name)))?;
         let line = Line::from_layer(
             &layer,
             self.width_um,
@@ -513,8 +525,8 @@ impl LinkOptions {
 pub fn optimum_command(options: &OptimumArgs) -> Result<(), Failure> {
     let link_options = LinkOptions::read(&options.link)?;
     let grid = Grid::new(
-        parse_range(&options.conductances, "conductances")?,
-        parse_range(&options.terminations, "terminations")?,
+        parse_range(&options.conductances, &limits::CONDUCTANCE_GRID)?,
+        parse_range(&options.terminations, &limits::TERMINATION_GRID)?,
     )?;
 
     // model over the grid
@@ -865,6 +877,7 @@ pub fn write_contour_map(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::limits::{CONDUCTANCE_GRID as CONDUCTANCES, TERMINATION_GRID as TERMINATIONS};
 
     fn grid(conductances: &[f64], terminations: &[f64]) -> Grid {
         Grid::new(conductances.to_vec(), terminations.to_vec()).unwrap()
@@ -896,13 +909,13 @@ mod tests {
     #[test]
     fn ranges_include_both_ends() {
         assert_eq!(
-            parse_range("0:1:0.25", "conductances").unwrap(),
+            parse_range("0:1:0.25", &CONDUCTANCES).unwrap(),
             vec![0.0, 0.25, 0.5, 0.75, 1.0]
         );
-        assert_eq!(parse_range("25:100:25", "terminations").unwrap().len(), 4);
-        assert_eq!(parse_range("0:0.3:0.1", "conductances").unwrap().len(), 4);
-        assert_eq!(parse_range("5:5:1", "terminations").unwrap(), vec![5.0]);
-        assert_eq!(parse_range("10:24:5", "terminations").unwrap().len(), 3);
+        assert_eq!(parse_range("25:100:25", &TERMINATIONS).unwrap().len(), 4);
+        assert_eq!(parse_range("0:0.3:0.1", &CONDUCTANCES).unwrap().len(), 4);
+        assert_eq!(parse_range("5:5:1", &TERMINATIONS).unwrap(), vec![5.0]);
+        assert_eq!(parse_range("10:24:5", &TERMINATIONS).unwrap().len(), 3);
     }
 
     #[test]
@@ -920,23 +933,87 @@ mod tests {
             ("0:inf:1", "'inf'"),
         ];
         for (text, word) in cases {
-            let error = parse_range(text, "conductances").unwrap_err();
+            let error = parse_range(text, &CONDUCTANCES).unwrap_err();
             assert!(error.0.contains(word), "'{text}': {error}");
             assert!(error.0.contains("--conductances"), "'{text}': {error}");
         }
     }
 
     #[test]
+    fn grid_ends_stay_within_the_stated_ranges() {
+        // both ends of each grid, just inside and just past the range
+        for (text, count) in [("0:20:0.5", 41), ("1e-12:19.99999998:0.5", 40)] {
+            assert_eq!(
+                parse_range(text, &CONDUCTANCES).unwrap().len(),
+                count,
+                "{text}"
+            );
+        }
+        for (text, count) in [("5:4000:5", 800), ("5.000001:3999.99:5", 799)] {
+            assert_eq!(
+                parse_range(text, &TERMINATIONS).unwrap().len(),
+                count,
+                "{text}"
+            );
+        }
+        let cases = [
+            (
+                &CONDUCTANCES,
+                "-1e-12:4:0.25",
+                "--conductances -1e-12:4:0.25 starts at -1e-12",
+            ),
+            (
+                &CONDUCTANCES,
+                "0:20.00001:0.5",
+                "--conductances 0:20.00001:0.5 ends at 20.00001",
+            ),
+            (
+                &CONDUCTANCES,
+                "0:4000:250",
+                "--conductances 0:4000:250 ends at 4000",
+            ),
+            (
+                &TERMINATIONS,
+                "4.99999:400:25",
+                "--terminations 4.99999:400:25 starts at 4.99999",
+            ),
+            (
+                &TERMINATIONS,
+                "25:4000.001:25",
+                "--terminations 25:4000.001:25 ends at 4000.001",
+            ),
+            (
+                &TERMINATIONS,
+                "0.025:0.4:0.025",
+                "--terminations 0.025:0.4:0.025 starts at 0.025",
+            ),
+        ];
+        for (range, text, start) in cases {
+            let error = parse_range(text, range).unwrap_err();
+            assert!(error.0.starts_with(start), "{error}");
+            assert!(
+                error.0.ends_with(&format!(", outside {}", range.span())),
+                "{error}"
+            );
+        }
+        let error = parse_range("25:four:25", &TERMINATIONS).unwrap_err();
+        assert!(
+            error.0.ends_with("is not a number, give 5 to 4000 ohm"),
+            "{error}"
+        );
+    }
+
+    #[test]
     fn range_value_limit() {
-        let at_limit = format!("1:{}:1", MAX_RANGE_VALUES);
+        let at_limit = format!("5:{}:1", MAX_RANGE_VALUES + 4);
         assert_eq!(
-            parse_range(&at_limit, "terminations").unwrap().len(),
+            parse_range(&at_limit, &TERMINATIONS).unwrap().len(),
             MAX_RANGE_VALUES
         );
-        let past = format!("1:{}:1", MAX_RANGE_VALUES + 1);
-        let error = parse_range(&past, "terminations").unwrap_err();
+        let past = format!("5:{}:1", MAX_RANGE_VALUES + 5);
+        let error = parse_range(&past, &TERMINATIONS).unwrap_err();
         assert!(error.0.contains("more than"), "{error}");
-        assert!(parse_range("0:1:1e-300", "conductances").is_err());
+        assert!(parse_range("0:1:1e-300", &CONDUCTANCES).is_err());
     }
 
     #[test]

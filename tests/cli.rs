@@ -61,32 +61,38 @@ fn swing_scales_voltages_only() {
 #[test]
 fn bad_input_fails_with_a_message() {
     let cases: &[(&[&str], &str)] = &[
-        (&["--length", "-3"], "--length must be positive, got -3 mm"),
-        (&["--length", "0"], "--length must be positive, got 0 mm"),
-        (&["--width", "0"], "--width must be positive, got 0 um"),
-        (&["--width", "-2"], "--width must be positive, got -2 um"),
-        (&["--width", "1"], "below the minimum"),
+        (&["--length", "-3"], "--length -3 is outside 0.1 to 100 mm"),
+        (&["--length", "0"], "--length 0 is outside 0.1 to 100 mm"),
+        (
+            &["--width", "0"],
+            "--width 0 is outside 2 to 30 um on TopMetal2",
+        ),
+        (
+            &["--width", "-2"],
+            "--width -2 is outside 2 to 30 um on TopMetal2",
+        ),
+        (
+            &["--width", "1"],
+            "--width 1 is outside 2 to 30 um on TopMetal2",
+        ),
         (
             &["--inductance", "0"],
-            "--inductance must be positive, got 0 nH/mm",
+            "--inductance 0 is outside 0.05 to 5 nH/mm",
         ),
-        (&["--inductance", "-0.5"], "got -0.5 nH/mm"),
-        (&["--rate", "-10"], "--rate must be positive, got -10 Gb/s"),
+        (&["--inductance", "-0.5"], "--inductance -0.5 is outside"),
+        (&["--rate", "-10"], "--rate -10 is outside 0.1 to 100 Gb/s"),
+        (&["--rise", "0"], "--rise 0 is outside 0.05 to 0.5 T"),
         (
-            &["--rise", "0"],
-            "--rise must be positive, got 0 of the bit time",
+            &["--termination", "0"],
+            "--termination 0 is outside 5 to 4000 ohm",
         ),
-        (&["--termination", "0"], "R_t"),
-        (
-            &["--termination", "-50"],
-            "R_t must be positive, got -50 ohm",
-        ),
+        (&["--termination", "-50"], "--termination -50 is outside"),
         (
             &["--conductance", "-0.5"],
-            "G' must be zero or positive, got -0.5 S/m",
+            "--conductance -0.5 is outside 0 to 20 S/m",
         ),
-        (&["--rise", "1"], "--rise must be below 1"),
-        (&["--rise", "1.5"], "--rise must be below 1"),
+        (&["--rise", "1"], "--rise 1 is outside 0.05 to 0.5 T"),
+        (&["--rise", "1.5"], "--rise 1.5 is outside"),
         (&["--layer", "nokit_metal"], "nokit_metal"),
         (&["--lef", "tests/cases/no_such.lef"], "no_such.lef"),
         (&["--kit", "nokit"], "nokit"),
@@ -94,8 +100,8 @@ fn bad_input_fails_with_a_message() {
         (&["--length"], "--length"),
         (&["--length", "six"], "six"),
         (&["--at", "dc"], "dc"),
-        (&["--rate", "0"], "--rate must be positive, got 0 Gb/s"),
-        (&["--swing", "0"], "--swing"),
+        (&["--rate", "0"], "--rate 0 is outside 0.1 to 100 Gb/s"),
+        (&["--swing", "0"], "--swing 0 is outside 0.1 to 5 V"),
         (
             &["--length", "6", "--length", "3"],
             "cannot be used multiple times",
@@ -109,6 +115,163 @@ fn bad_input_fails_with_a_message() {
         assert_ne!(status, 0, "{args:?} passed:\n{out}");
         assert!(err.contains(word), "{args:?}: '{word}' is not in: {err}");
     }
+}
+
+/// Exit status 2, nothing on standard output, and each word in the message.
+fn refused(args: &[&str], words: &[&str]) {
+    println!("cli: wulex {}", args.join(" "));
+    let (status, out, err) = wulex(args);
+    assert_eq!(status, 2, "{args:?} passed:\n{out}");
+    assert!(out.is_empty(), "{args:?} printed:\n{out}");
+    for word in words {
+        assert!(err.contains(word), "{args:?}: '{word}' is not in: {err}");
+    }
+}
+
+#[test]
+fn rate_in_bit_per_second_or_typed_a_thousandfold_small_is_refused() {
+    for command in ["eye", "optimum"] {
+        refused(
+            &[command, "--rate", "10e9"],
+            &["--rate 1e10 is outside 0.1 to 100 Gb/s"],
+        );
+        refused(
+            &[command, "--rate", "1e-9"],
+            &["--rate 1e-9 is outside 0.1 to 100 Gb/s"],
+        );
+    }
+}
+
+#[test]
+fn layer_other_than_top_metal_is_refused() {
+    for command in ["eye", "optimum"] {
+        refused(
+            &[command, "--layer", "Metal1", "--width", "1"],
+            &["--layer Metal1 is not a top-metal layer, give TopMetal1 or TopMetal2"],
+        );
+    }
+}
+
+#[test]
+fn width_below_the_layer_minimum_is_refused() {
+    refused(
+        &["eye", "--width", "1.99"],
+        &["--width 1.99 is outside 2 to 30 um on TopMetal2"],
+    );
+    refused(
+        &["optimum", "--layer", "TopMetal1", "--width", "1.63"],
+        &["--width 1.63 is outside 1.64 to 30 um on TopMetal1"],
+    );
+    refused(
+        &["eye", "--width", "2000"],
+        &["--width 2000 is outside 2 to 30 um on TopMetal2"],
+    );
+}
+
+#[test]
+fn garbled_number_is_refused_with_its_range() {
+    refused(
+        &["eye", "--rate", "10Gb"],
+        &["'10Gb'", "--rate", "not a number, give 0.1 to 100 Gb/s"],
+    );
+    refused(
+        &["eye", "--swing", "1.2V"],
+        &["'1.2V'", "--swing", "not a number, give 0.1 to 5 V"],
+    );
+    refused(
+        &["optimum", "--terminations", "25:4OO:25"],
+        &[
+            "--terminations",
+            "'4OO'",
+            "not a number, give 5 to 4000 ohm",
+        ],
+    );
+}
+
+#[test]
+fn slips_of_a_thousand_in_each_unit_are_refused() {
+    let cases: &[(&[&str], &str)] = &[
+        (
+            &["eye", "--length", "6000"],
+            "--length 6000 is outside 0.1 to 100 mm",
+        ),
+        (
+            &["eye", "--inductance", "500"],
+            "--inductance 500 is outside 0.05 to 5 nH/mm",
+        ),
+        (
+            &["eye", "--rise", "20"],
+            "--rise 20 is outside 0.05 to 0.5 T",
+        ),
+        (
+            &["eye", "--conductance", "1000"],
+            "--conductance 1000 is outside 0 to 20 S/m",
+        ),
+        (
+            &["eye", "--termination", "0.1"],
+            "--termination 0.1 is outside 5 to 4000 ohm",
+        ),
+        (
+            &["eye", "--swing", "1200"],
+            "--swing 1200 is outside 0.1 to 5 V",
+        ),
+        (
+            &["optimum", "--conductances", "0:4000:250"],
+            "--conductances 0:4000:250 ends at 4000, outside 0 to 20 S/m",
+        ),
+        (
+            &["optimum", "--terminations", "0.025:0.4:0.025"],
+            "--terminations 0.025:0.4:0.025 starts at 0.025, outside 5 to 4000 ohm",
+        ),
+    ];
+    for (args, message) in cases {
+        refused(args, &[message]);
+    }
+}
+
+#[test]
+fn ends_of_each_range_are_taken() {
+    let cases: &[&[&str]] = &[
+        &["--rate", "0.1", "--length", "100"],
+        &["--rate", "100", "--length", "0.1"],
+        &["--width", "30", "--inductance", "0.05", "--rise", "0.5"],
+        &[
+            "--layer",
+            "TopMetal1",
+            "--width",
+            "1.64",
+            "--inductance",
+            "5",
+            "--rise",
+            "0.05",
+        ],
+        &["--conductance", "0", "--termination", "5", "--swing", "0.1"],
+        &[
+            "--conductance",
+            "20",
+            "--termination",
+            "4000",
+            "--swing",
+            "5",
+        ],
+    ];
+    for args in cases {
+        let mut full = vec!["eye"];
+        full.extend_from_slice(args);
+        println!("cli: wulex {}", full.join(" "));
+        let (status, out, err) = wulex(&full);
+        assert_eq!(status, 0, "{full:?}: {err}");
+        assert!(out.contains("eye_area_v = "), "{full:?}:\n{out}");
+    }
+    println!("cli: wulex optimum over the widest grid");
+    let (status, _, err) = wulex(&[
+        "optimum",
+        "--conductances",
+        "0:20:1",
+        "--terminations",
+        "5:4000:5",
+    ]);
+    assert_eq!(status, 0, "{err}");
 }
 
 #[test]
@@ -388,13 +551,19 @@ fn bad_grids_and_options_fail_with_a_message() {
         (&["--conductances", "0:4:0"], "step"),
         (&["--conductances", "4:0:0.25"], "above"),
         (&["--terminations", "25:four:25"], "four"),
-        (&["--terminations", "0:400:25"], "R_t must be positive"),
-        (&["--conductances", "-1:4:0.25"], "G'"),
+        (
+            &["--terminations", "0:400:25"],
+            "--terminations 0:400:25 starts at 0, outside 5 to 4000 ohm",
+        ),
+        (
+            &["--conductances", "-1:4:0.25"],
+            "--conductances -1:4:0.25 starts at -1, outside 0 to 20 S/m",
+        ),
         (&["--conductances", "0:4"], "START:STOP:STEP"),
         (&["--conductance", "1"], "--conductance"),
         (&["--termination", "100"], "--termination"),
         (&["--svg", ""], "--svg"),
-        (&["--rate", "0"], "--rate must be positive, got 0 Gb/s"),
+        (&["--rate", "0"], "--rate 0 is outside 0.1 to 100 Gb/s"),
         (&["--kit", "nokit"], "nokit"),
     ];
     for (args, word) in cases {
@@ -406,10 +575,10 @@ fn bad_grids_and_options_fail_with_a_message() {
 
 #[test]
 fn every_eye_closed_names_the_link() {
-    let (status, _, err) = topmetal1(&["--length", "500", "--rate", "20"]);
+    let (status, _, err) = topmetal1(&["--length", "50", "--rate", "20"]);
     assert_eq!(status, 2);
     assert!(
-        err.contains("every eye of 500 mm of 1.64 um TopMetal1 at 20 Gb/s is closed"),
+        err.contains("every eye of 50 mm of 1.64 um TopMetal1 at 20 Gb/s is closed"),
         "{err}"
     );
 }

@@ -11,6 +11,7 @@ use super::{write_result, BenchInputs};
 use crate::cases::{Configuration, Sweep};
 use crate::error::Failure;
 use crate::eye::{self, ShuntForm};
+use crate::limits;
 use crate::line;
 use crate::optimum;
 use crate::report;
@@ -850,8 +851,10 @@ pub fn optimum_check(inputs: &BenchInputs) -> Result<(), Failure> {
     let sweep = Sweep::read(&inputs.cases)?;
     let fail = |e: optimum::OptimumError| Failure::Input(e.0);
     let grid = optimum::Grid::new(
-        optimum::parse_range(optimum::DEFAULT_CONDUCTANCES, "conductances").map_err(fail)?,
-        optimum::parse_range(optimum::DEFAULT_TERMINATIONS, "terminations").map_err(fail)?,
+        optimum::parse_range(optimum::DEFAULT_CONDUCTANCES, &limits::CONDUCTANCE_GRID)
+            .map_err(fail)?,
+        optimum::parse_range(optimum::DEFAULT_TERMINATIONS, &limits::TERMINATION_GRID)
+            .map_err(fail)?,
     )
     .map_err(fail)?;
 

@@ -95,21 +95,34 @@ cargo run --release -- eye --layer TopMetal1 --width 1.64 --length 20 --conducta
 
 | option | meaning | unit | default |
 |---|---|---|---|
-| `--layer` | top-metal layer of the technology LEF | | TopMetal2 |
-| `--width` | line width, at least the layer's minimum | um | 2 |
+| `--layer` | top-metal layer of the technology LEF, TopMetal1 or TopMetal2 | | TopMetal2 |
+| `--width` | line width | um | 2 |
 | `--length` | line length l | mm | 6 |
 | `--inductance` | L' | nH/mm | 0.5 |
 | `--conductance` | inserted shunt conductance G' | S/m | 1 |
 | `--termination` | termination R_t | ohm | 100 |
 | `--rate` | bit rate 1/T | Gb/s | 10 |
-| `--rise` | input edge t_r (0 to 100%) as a share of T, below 1 | | 0.2 |
+| `--rise` | input edge t_r (0 to 100%) as a share of T | T | 0.2 |
 | `--swing` | source swing V_s | V | 1 |
 | `--at` | attenuation frequency: `edge` (0.34/t_r), `nyquist` or `limit` | | edge |
 | `--shunts` | rise-voltage form: `published` (G' spread along the line) or `lumped` (three lumped shunts) | | published |
 | `--lef` | technology LEF to read instead of the kit's | | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef` |
 | `--kit` | process kit | | ihp-sg13g2 |
 
-Each option may be given once. An unknown option, a value that is not a number or a value out of range (for example a width below the layer minimum or t_r not shorter than T) stops the program with a message and exit status 2.
+Each option may be given once. An unknown option, a value that is not a number, a layer other than the two top metals or a value outside its range below stops the program with a message and exit status 2. The message names the option, the range and its unit (for example `--rate 1e10 is outside 0.1 to 100 Gb/s` when the rate is typed in bit/s).
+
+Each range is checked in the unit that you type. It spans the test chip's links with room, and a value typed in a unit a thousand times larger or smaller than the stated one falls outside it. `wulex optimum` checks both ends of its G' and R_t grids against the same ranges.
+
+| input | options | unit | range | reason |
+|---|---|---|---|---|
+| bit rate | `--rate` | Gb/s | 0.1 to 100 | It reaches a tenth of the eye sweep's slowest 1 Gb/s and five times its fastest 20 Gb/s, so a rate in Mb/s or bit/s lies above it and one in Tb/s below. |
+| length | `--length` | mm | 0.1 to 100 | It reaches a thirtieth of the sweep's shortest 3 mm and over three times its longest 30 mm, so every length of the sweep typed in um lies above it and typed in m below. |
+| width | `--width` | um | the layer's WIDTH to its MAXWIDTH, or to 30 | The minimum is the layer's WIDTH in the technology LEF (1.64 um for TopMetal1 and 2 um for TopMetal2), and 30 um, the MAXWIDTH that the kit's LEF states for Metal1 and Metal2, applies because it states none for the top metals, so a width in nm lies above the range and one in mm below. |
+| edge share | `--rise` | T | 0.05 to 0.5 | It spans a quarter to 2.5 times the sweep's t_r = 0.2 T, so a share typed in per cent (20 for 0.2) lies above it. |
+| L' | `--inductance` | nH/mm | 0.05 to 5 | The eye sweep and its hold-out links state 0.3 to 0.8 nH/mm, and the range allows about six times either way, so a value in nH/m lies above it and one in H/m below. |
+| G' | `--conductance`, `--conductances` | S/m | 0 to 20 | It reaches five times the sweep's largest 4 S/m, so the sweep's values typed in mS/m lie above it, but because zero is allowed a G' typed in S/mm cannot be told from a small one. |
+| R_t | `--termination`, `--terminations` | ohm | 5 to 4000 | It reaches ten times beyond either end of the sweep's 50 to 400 ohm, so a termination in kohm lies below it and one in mohm above. |
+| swing | `--swing` | V | 0.1 to 5 | It spans a twelfth of the kit's 1.2 V core supply to above its 3.3 V I/O supply (3.6 V at the fast corner), so a swing in mV lies above it. |
 
 The program prints one `name = value` line per figure. It first repeats the link (`layer`, `width_um`, `length_mm`, `r_ohm_per_mm`, `c_ff_per_mm`, `l_nh_per_mm`, `g_s_per_m`, `termination_ohm`, `bit_time_ps`, `rise_time_ps`, `swing_v`) and then gives the model's figures. Voltages are scaled to the swing.
 
@@ -275,7 +288,7 @@ The command takes the link options of `wulex eye` except `--conductance`, `--ter
 | `--terminations` | R_t grid as START:STOP:STEP, both ends included | ohm | 25:400:25 |
 | `--svg` | also write a contour map of the eye area to this file | | no map |
 
-A range must have a positive step and a start no higher than its stop, and it holds at most 1000 values. The grid must hold at least two points. The command fails with exit status 2 on a bad grid, and also when every eye of the grid is closed, in which case the message names the link.
+A range must have a positive step and a start no higher than its stop, both within the range of G' or R_t in "Running wulex eye", and it holds at most 1000 values. The grid must hold at least two points. The command fails with exit status 2 on a bad grid, and also when every eye of the grid is closed, in which case the message names the link.
 
 The eye area is the eye height times the time opening divided by T, per volt of swing, as in the model steps above. An eye that the closure rule calls closed counts as area 0, so that an optimum never lands on a closed eye. The static current is the DC current that the source draws while it drives a 1, per volt of swing. Wulex takes it from the same solution of the three-shunt ladder that gives V_max, with Z0 as the source resistance. The shunts draw current that never reaches R_t, so the static current equals V_max/R_t only at G' = 0. The second figure is the eye area divided by the static current, in V per mA.
 
