@@ -109,4 +109,30 @@ fn paths_bench_reuses_its_run() {
     assert_eq!(figures(&fresh), figures(&first));
     assert_eq!(kept(&root.join("build")), folder);
     assert_eq!(tally(&paths_bench(&[])), "paths typ: reused 1 run, ran 0");
+
+    println!("bench_reuse: the kept manifest in the older format, without key and deck");
+    let manifest = folder.join("manifest.txt");
+    let lines = fs::read_to_string(&manifest).unwrap();
+    assert!(lines.starts_with(&format!("key {key}\ndeck ")), "{lines}");
+    let older: String = lines
+        .lines()
+        .filter(|line| !line.starts_with("key ") && !line.starts_with("deck "))
+        .map(|line| format!("{line}\n"))
+        .collect();
+    fs::write(&manifest, older).unwrap();
+    let fourth = paths_bench(&[]);
+    let message = fourth
+        .lines()
+        .find(|line| line.contains("is damaged"))
+        .unwrap_or_else(|| panic!("no message about the older manifest in:\n{fourth}"));
+    println!("  {message}");
+    assert!(message.contains(key.as_ref()) && message.contains("gives no key"));
+    assert_eq!(tally(&fourth), "paths typ: reused 0 runs, ran 1");
+    assert_eq!(figures(&fourth), figures(&first));
+    let again = fs::read_to_string(&manifest).unwrap();
+    assert_eq!(
+        again.lines().take(2).collect::<Vec<_>>(),
+        lines.lines().take(2).collect::<Vec<_>>(),
+        "the run kept again gives its key and deck"
+    );
 }

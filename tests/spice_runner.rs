@@ -6,8 +6,9 @@ use std::process::Command;
 
 use wulex::drivers::Kit;
 use wulex::spice::{
-    key, ladder_names, ladder_spec, run, run_all, run_all_kept, run_kept, run_with, CrossSection,
-    Failure, LadderConfiguration, Lookup, RunError, RunSpec, Store, LOG_FILE, MANIFEST_FILE,
+    deck_digest, key, ladder_names, ladder_spec, run, run_all, run_all_kept, run_kept, run_with,
+    CrossSection, Failure, Key, LadderConfiguration, Lookup, RunError, RunSpec, Store, LOG_FILE,
+    MANIFEST_FILE,
 };
 
 fn folder(name: &str) -> PathBuf {
@@ -596,4 +597,182 @@ fn versions_are_kept_apart_in_both_orders() {
             assert!(run_kept(program, &spec, Some(&store)).unwrap().reused);
         }
     }
+}
+
+// The manifest of the run kept for `spec`, as lines.
+fn manifest_lines(store: &Store, spec: &RunSpec) -> Vec<String> {
+    let path = store.path(&Key(key_of(spec))).join(MANIFEST_FILE);
+    fs::read_to_string(path)
+        .unwrap()
+        .lines()
+        .map(str::to_string)
+        .collect()
+}
+
+fn rewrite_manifest(store: &Store, spec: &RunSpec, lines: &[String]) {
+    let path = store.path(&Key(key_of(spec))).join(MANIFEST_FILE);
+    fs::write(path, lines.join("\n") + "\n").unwrap();
+}
+
+// The damage that the store finds in the run kept for `spec`.
+fn damage(store: &Store, spec: &RunSpec) -> String {
+    match store.read(&Key(key_of(spec)), spec) {
+        Lookup::Damaged(damage) => {
+            println!("  {damage}");
+            damage
+        }
+        other => panic!("the kept run must be damaged, got {other:?}"),
+    }
+}
+
+#[test]
+fn manifest_gives_key_and_deck() {
+    println!("spice_runner: the manifest of a kept run begins with its key and deck");
+    let (root, header) = reuse_case("reuse_manifest");
+    let store = Store::new(&root.join("build"), false);
+    let spec = kit_spec(root.join("run"), &header);
+    run_kept("ngspice", &spec, Some(&store)).unwrap();
+    let lines = manifest_lines(&store, &spec);
+    assert_eq!(lines[0], format!("key {}", key_of(&spec)));
+    assert_eq!(lines[1], format!("deck {}", deck_digest(&spec).unwrap()));
+    assert_eq!(lines.len(), 4, "{lines:?}");
+}
+
+#[test]
+fn run_copied_under_another_key_runs_again() {
+    println!("spice_runner: a kept run copied into the folder of another key");
+    let (root, header) = reuse_case("reuse_copied");
+    let store = Store::new(&root.join("build"), false);
+    let first = kit_spec(root.join("first"), &header);
+    let mut second = kit_spec(root.join("second"), &header);
+    second.deck = second.deck.replace("R1 a b 100", "R1 a b 200");
+    let first_value = run_kept("ngspice", &first, Some(&store)).unwrap().values["vout_1"];
+    let second_value = run_kept("ngspice", &second, Some(&store)).unwrap().values["vout_1"];
+    assert_ne!(first_value, second_value);
+
+    // copy the first run over the second
+    let from = store.path(&Key(key_of(&first)));
+    let to = store.path(&Key(key_of(&second)));
+    for name in listing(&to) {
+        fs::copy(from.join(&name), to.join(&name)).unwrap();
+    }
+    let found = damage(&store, &second);
+    assert!(
+        found.contains(&key_of(&first)) && found.contains("another key"),
+        "{found}"
+    );
+    let output = run_kept("ngspice", &second, Some(&store)).unwrap();
+    assert!(
+        !output.reused,
+        "a run kept under another key must run again"
+    );
+    assert_eq!(output.values["vout_1"], second_value);
+    assert!(run_kept("ngspice", &second, Some(&store)).unwrap().reused);
+}
+
+#[test]
+fn manifest_of_another_deck_runs_again() {
+    println!("spice_runner: a manifest whose deck SHA-256 differs in its last digit");
+    let (root, header) = reuse_case("reuse_deck_digest");
+    let store = Store::new(&root.join("build"), false);
+    let spec = kit_spec(root.join("run"), &header);
+    run_kept("ngspice", &spec, Some(&store)).unwrap();
+    let mut lines = manifest_lines(&store, &spec);
+    let last = if lines[1].ends_with('0') { '1' } else { '0' };
+    lines[1].pop();
+    lines[1].push(last);
+    rewrite_manifest(&store, &spec, &lines);
+    assert!(damage(&store, &spec).contains("another deck"));
+    assert!(!run_kept("ngspice", &spec, Some(&store)).unwrap().reused);
+    assert!(run_kept("ngspice", &spec, Some(&store)).unwrap().reused);
+}
+
+#[test]
+fn older_manifest_runs_again() {
+    println!("spice_runner: a manifest of the older format, without key and deck");
+    let (root, header) = reuse_case("reuse_older");
+    let store = Store::new(&root.join("build"), false);
+    let spec = kit_spec(root.join("run"), &header);
+    run_kept("ngspice", &spec, Some(&store)).unwrap();
+    let lines = manifest_lines(&store, &spec);
+
+    // without both lines, without the deck, and with the key twice
+    rewrite_manifest(&store, &spec, &lines[2..]);
+    assert!(damage(&store, &spec).contains("gives no key"));
+    let no_deck: Vec<String> = lines
+        .iter()
+        .filter(|l| !l.starts_with("deck "))
+        .cloned()
+        .collect();
+    rewrite_manifest(&store, &spec, &no_deck);
+    assert!(damage(&store, &spec).contains("no SHA-256 of the deck"));
+    let twice: Vec<String> = [&lines[..1], &lines[..]].concat();
+    rewrite_manifest(&store, &spec, &twice);
+    assert!(damage(&store, &spec).contains("garbled line: key "));
+
+    rewrite_manifest(&store, &spec, &lines[2..]);
+    assert!(!run_kept("ngspice", &spec, Some(&store)).unwrap().reused);
+    assert_eq!(manifest_lines(&store, &spec)[..2], lines[..2]);
+    assert!(run_kept("ngspice", &spec, Some(&store)).unwrap().reused);
+}
+
+#[test]
+fn store_that_is_a_file_fails_before_ngspice() {
+    // Tests run as root, whom permission bits don't stop, so the store is a file instead.
+    println!("spice_runner: a store whose folder is a file");
+    let (root, header) = reuse_case("reuse_unwritable");
+    let store = Store::new(&root.join("build"), false);
+    write(&store.folder, "not a folder\n");
+    let spec = kit_spec(root.join("run"), &header);
+    let error = run_kept("ngspice", &spec, Some(&store)).expect_err("the run must fail");
+    let message = error.to_string();
+    println!("  {message}");
+    assert!(matches!(error.failure, Failure::Keep { .. }));
+    assert!(
+        message.starts_with(&format!(
+            "can't keep the run in {}: ",
+            store.folder.display()
+        )),
+        "{message}"
+    );
+    assert!(message.ends_with("; make the folder writable or give another --build"));
+    assert!(!message.contains("ngspice run"), "{message}");
+    assert!(!spec.dir.join(LOG_FILE).exists(), "ngspice must not run");
+
+    println!("spice_runner: the same store made a folder");
+    fs::remove_file(&store.folder).unwrap();
+    assert!(!run_kept("ngspice", &spec, Some(&store)).unwrap().reused);
+    assert_eq!(listing(&store.folder).len(), 1, "no probe file is left");
+}
+
+#[test]
+fn failing_reused_run_names_the_store_and_fresh() {
+    println!("spice_runner: a kept run reused for a spec that requires one more value");
+    let (root, header) = reuse_case("reuse_failing");
+    let store = Store::new(&root.join("build"), false);
+    let spec = kit_spec(root.join("run"), &header);
+    run_kept("ngspice", &spec, Some(&store)).unwrap();
+
+    let mut more = kit_spec(root.join("more"), &header);
+    more.required.push("vout_2".to_string());
+    assert_eq!(key_of(&more), key_of(&spec), "required names are not keyed");
+    let error = run_kept("ngspice", &more, Some(&store)).expect_err("the run must fail");
+    let message = error.to_string();
+    println!("  {message}");
+    let folder = store.path(&Key(key_of(&spec))).display().to_string();
+    assert!(message.contains("not printed: vout_2"), "{message}");
+    assert!(
+        message.contains(&format!("reused from {folder}")) && message.contains("--fresh"),
+        "{message}"
+    );
+    match &error.failure {
+        Failure::Reused { failure, .. } => assert!(matches!(**failure, Failure::Missing(_))),
+        other => panic!("the failure must name the reuse, got {other:?}"),
+    }
+
+    println!("spice_runner: the same spec run afresh");
+    let fresh = Store::new(&root.join("build"), true);
+    let error = run_kept("ngspice", &more, Some(&fresh)).expect_err("the run must fail");
+    println!("  {error}");
+    assert!(matches!(error.failure, Failure::Missing(_)), "{error}");
 }

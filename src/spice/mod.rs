@@ -1,5 +1,6 @@
 // SPICE templates, runner, worker pool and run reuse
 
+mod children;
 mod drivers;
 mod eye;
 mod pool;
@@ -11,13 +12,16 @@ use std::collections::HashSet;
 use std::fmt::Write;
 use std::path::PathBuf;
 
+pub use children::end_children_on_signals;
 pub use drivers::{
     chain_spec, input_cap_spec, kit_spec, launch_names, launch_spec, pin_cap_spec, ring_spec,
     DeckSetup, Pulse, CHAIN_NAMES, CHAIN_STAGES, RING_DATA, RING_STAGES,
 };
 pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, Shunts, EYE_DATA_PREFIX};
 pub use pool::{run_all, run_all_kept, run_all_with};
-pub use reuse::{keep_runs, key, tally, Key, Lookup, Store, Tally, KEPT_FOLDER, MANIFEST_FILE};
+pub use reuse::{
+    deck_digest, keep_runs, key, tally, Key, Lookup, Store, Tally, KEPT_FOLDER, MANIFEST_FILE,
+};
 pub use runner::{
     find_error_line, parse_values, printed, run, run_kept, run_with, Failure, RunError, RunOutput,
     RunSpec, DECK_FILE, ERROR_PATTERNS, LOG_FILE,

@@ -1,24 +1,26 @@
 // Kept transistor-level runs
 
-use std::collections::HashMap;
+use std::collections::{HashMap, HashSet};
 use std::fmt::{self, Write as _};
 use std::fs;
 use std::io;
 use std::ops::Range;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Mutex, RwLock};
 use std::time::SystemTime;
 
 use sha2::{Digest, Sha256};
 
+use super::children;
 use super::runner::{Failure, RunSpec, LOG_FILE};
 use crate::drivers::Kit;
 
 /// Folder of the kept runs below a bench's build folder.
 pub const KEPT_FOLDER: &str = "runs/reuse";
-/// File of a kept run that lists the name, length and SHA-256 of each other file.
+/// File of a kept run that gives its key and the SHA-256 of its deck, and lists the name, length
+/// and SHA-256 of each other file.
 pub const MANIFEST_FILE: &str = "manifest.txt";
 
 /// Kept runs of one build folder.
@@ -115,7 +117,8 @@ impl Store {
     }
 
     /// The kept files of `key`: the log and the spec's data files, each as long as its manifest
-    /// says and with the same SHA-256.
+    /// says and with the same SHA-256, when the manifest gives this key and the SHA-256 of this
+    /// spec's deck.
     pub fn read(&self, key: &Key, spec: &RunSpec) -> Lookup {
         let folder = self.path(key);
         if !folder.exists() {
@@ -127,16 +130,58 @@ impl Store {
                 return Lookup::Damaged(format!("{MANIFEST_FILE} can't be read: {error}"))
             }
         };
+        let garbled =
+            |line: &str| Lookup::Damaged(format!("{MANIFEST_FILE} has a garbled line: {line}"));
+        let mut named = HashMap::new();
         let mut listed = HashMap::new();
         for line in manifest.lines() {
             let fields: Vec<&str> = line.split_whitespace().collect();
-            let [name, length, digest] = fields[..] else {
-                return Lookup::Damaged(format!("{MANIFEST_FILE} has a garbled line: {line}"));
-            };
-            let Ok(length) = length.parse::<u64>() else {
-                return Lookup::Damaged(format!("{MANIFEST_FILE} has a garbled line: {line}"));
-            };
-            listed.insert(name, (length, digest));
+            match fields[..] {
+                [field @ ("key" | "deck"), digest] => {
+                    if named.insert(field, digest).is_some() {
+                        return garbled(line);
+                    }
+                }
+                [name, length, digest] => {
+                    let Ok(length) = length.parse::<u64>() else {
+                        return garbled(line);
+                    };
+                    listed.insert(name, (length, digest));
+                }
+                _ => return garbled(line),
+            }
+        }
+
+        // the run's own key and deck
+        match named.get("key") {
+            None => {
+                return Lookup::Damaged(format!(
+                    "{MANIFEST_FILE} gives no key, as an older store's does"
+                ))
+            }
+            Some(&kept) if kept != key.0 => {
+                return Lookup::Damaged(format!(
+                    "{MANIFEST_FILE} gives key {kept}, so the run was kept under another key"
+                ))
+            }
+            Some(_) => {}
+        }
+        let deck = match deck_digest(spec) {
+            Ok(digest) => digest,
+            Err(error) => return Lookup::Damaged(format!("the deck can't be hashed: {error}")),
+        };
+        match named.get("deck") {
+            None => {
+                return Lookup::Damaged(format!(
+                    "{MANIFEST_FILE} gives no SHA-256 of the deck, as an older store's does"
+                ))
+            }
+            Some(&kept) if kept != deck => {
+                return Lookup::Damaged(format!(
+                    "{MANIFEST_FILE} gives the SHA-256 of another deck"
+                ))
+            }
+            Some(_) => {}
         }
 
         let mut files = Vec::new();
@@ -164,14 +209,48 @@ impl Store {
         Lookup::Kept(files)
     }
 
+    /// Fails unless a file can be written in the store's folder, which is created if needed.
+    ///
+    /// A folder found writable is not tried again by this process.
+    pub fn check_writable(&self) -> Result<(), Failure> {
+        static WRITABLE: Mutex<Option<HashSet<PathBuf>>> = Mutex::new(None);
+        if lock(&WRITABLE)
+            .as_ref()
+            .is_some_and(|folders| folders.contains(&self.folder))
+        {
+            return Ok(());
+        }
+        let failed = |error| Failure::Keep {
+            path: self.folder.clone(),
+            error,
+        };
+
+        // write and remove a probe file
+        if self.folder.exists() && !self.folder.is_dir() {
+            return Err(failed(io::Error::new(
+                io::ErrorKind::NotADirectory,
+                "it is a file, not a folder",
+            )));
+        }
+        fs::create_dir_all(&self.folder).map_err(failed)?;
+        let probe = self.folder.join(format!(".probe-{}", unique("store")));
+        fs::write(&probe, b"").map_err(failed)?;
+        fs::remove_file(&probe).map_err(failed)?;
+        lock(&WRITABLE)
+            .get_or_insert_with(HashSet::new)
+            .insert(self.folder.clone());
+        Ok(())
+    }
+
     /// Keeps the log and data files of the successful run in `spec.dir` under `key`.
     ///
     /// The files go to a folder of their own, with the manifest last, which is renamed to the
-    /// key once complete. When another worker has kept the same key first, its run stays and
-    /// this one is dropped; under `fresh` an older kept run is replaced.
+    /// key once complete. The manifest begins with the key and the SHA-256 of the deck. When
+    /// another worker has kept the same key first, its run stays and this one is dropped; under
+    /// `fresh` an older kept run is replaced.
     pub fn keep(&self, key: &Key, spec: &RunSpec) -> Result<(), Failure> {
         let target = self.path(key);
-        let partial = self.folder.join(format!(".partial-{}", unique(key)));
+        let partial = self.folder.join(format!(".partial-{}", unique(&key.0)));
         let failed = |path: &Path, error: io::Error| Failure::Keep {
             path: path.to_path_buf(),
             error,
@@ -179,11 +258,10 @@ impl Store {
 
         // copy the files, then the manifest
         fs::create_dir_all(&partial).map_err(|e| failed(&partial, e))?;
-        let mut manifest = String::new();
+        let mut manifest = format!("key {key}\ndeck {}\n", deck_digest(spec)?);
         for name in kept_names(spec) {
-            let bytes =
-                fs::read(spec.dir.join(&name)).map_err(|e| failed(&spec.dir.join(&name), e))?;
-            fs::write(partial.join(&name), &bytes).map_err(|e| failed(&partial.join(&name), e))?;
+            let bytes = fs::read(spec.dir.join(&name)).map_err(Failure::Folder)?;
+            fs::write(partial.join(&name), &bytes).map_err(|e| failed(&partial, e))?;
             writeln!(
                 manifest,
                 "{name} {} {}",
@@ -192,8 +270,7 @@ impl Store {
             )
             .unwrap();
         }
-        let manifest_path = partial.join(MANIFEST_FILE);
-        fs::write(&manifest_path, manifest).map_err(|e| failed(&manifest_path, e))?;
+        fs::write(partial.join(MANIFEST_FILE), manifest).map_err(|e| failed(&partial, e))?;
 
         // rename it into place
         if self.fresh {
@@ -216,7 +293,7 @@ impl Store {
     ///
     /// The folder is renamed away before it is removed, so no reader sees it half removed.
     pub fn discard(&self, key: &Key) {
-        let doomed = self.folder.join(format!(".discarded-{}", unique(key)));
+        let doomed = self.folder.join(format!(".discarded-{}", unique(&key.0)));
         if fs::rename(self.path(key), &doomed).is_ok() {
             let _ = fs::remove_dir_all(&doomed);
         }
@@ -224,10 +301,10 @@ impl Store {
 }
 
 // Name a temporary folder that no other worker or process uses.
-fn unique(key: &Key) -> String {
+fn unique(name: &str) -> String {
     static NEXT: AtomicUsize = AtomicUsize::new(0);
     format!(
-        "{key}-{}-{}",
+        "{name}-{}-{}",
         std::process::id(),
         NEXT.fetch_add(1, Ordering::SeqCst)
     )
@@ -258,9 +335,18 @@ pub fn key(program: &str, spec: &RunSpec) -> Result<Key, Failure> {
         field("start-up", startup_digest(kit, &spec.dir)?.as_bytes());
     }
     field("data", spec.data.join("\n").as_bytes());
-    let (deck, _) = replace_includes(spec.deck.as_bytes(), &spec.dir, &mut Vec::new())?;
-    field("deck", &deck);
+    field("deck", &hashed_deck(spec)?);
     Ok(Key(hex(&hasher.finalize())))
+}
+
+/// SHA-256 of the deck as the key hashes it, each included file replaced by its own hash.
+pub fn deck_digest(spec: &RunSpec) -> Result<String, Failure> {
+    Ok(hex(&Sha256::digest(hashed_deck(spec)?)))
+}
+
+fn hashed_deck(spec: &RunSpec) -> Result<Vec<u8>, Failure> {
+    let (deck, _) = replace_includes(spec.deck.as_bytes(), &spec.dir, &mut Vec::new())?;
+    Ok(deck)
 }
 
 /// The program's own `--version` output, read once per program.
@@ -269,14 +355,12 @@ pub fn version(program: &str) -> Result<String, Failure> {
     if let Some(text) = lock(&VERSIONS).as_ref().and_then(|map| map.get(program)) {
         return Ok(text.clone());
     }
-    let output = Command::new(program)
-        .arg("--version")
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|error| Failure::Start {
+    let output = children::output(Command::new(program).arg("--version")).map_err(|error| {
+        Failure::Start {
             program: program.to_string(),
             error,
-        })?;
+        }
+    })?;
     let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
     if !output.status.success() || text.is_empty() {
         return Err(Failure::Version {

@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
+use super::children;
 use super::reuse::{self, Lookup, Store};
 use crate::drivers::Kit;
 
@@ -74,6 +75,8 @@ pub enum Failure {
     Folder(io::Error),
     /// The program could not be started (for example, it is not installed).
     Start { program: String, error: io::Error },
+    /// The started program could not be waited for.
+    Wait(io::Error),
     /// ngspice exited with a non-zero status, or `None` when a signal stopped it.
     Exit(Option<i32>),
     /// ngspice printed an error; `line` counts from 1 in the log.
@@ -95,8 +98,13 @@ pub enum Failure {
     },
     /// A data file that the spec names was not written.
     NoData(String),
-    /// The run could not be kept.
+    /// The run could not be kept, or the store can't be written.
     Keep { path: PathBuf, error: io::Error },
+    /// A run reused from the store at `folder` whose log failed.
+    Reused {
+        folder: PathBuf,
+        failure: Box<Failure>,
+    },
 }
 
 impl fmt::Display for Failure {
@@ -106,6 +114,7 @@ impl fmt::Display for Failure {
             Failure::Start { program, error } => {
                 write!(formatter, "cannot start {program}: {error}")
             }
+            Failure::Wait(error) => write!(formatter, "cannot wait for ngspice: {error}"),
             Failure::Exit(Some(code)) => write!(formatter, "ngspice exited with status {code}"),
             Failure::Exit(None) => write!(formatter, "ngspice was stopped by a signal"),
             Failure::ErrorLine { line, text } => {
@@ -142,8 +151,15 @@ impl fmt::Display for Failure {
             Failure::Keep { path, error } => {
                 write!(
                     formatter,
-                    "cannot keep the run in {}: {error}",
+                    "can't keep the run in {}: {error}; make the folder writable or give another --build",
                     path.display()
+                )
+            }
+            Failure::Reused { folder, failure } => {
+                write!(
+                    formatter,
+                    "{failure} (the run was reused from {}, and --fresh runs it again)",
+                    folder.display()
                 )
             }
         }
@@ -152,6 +168,10 @@ impl fmt::Display for Failure {
 
 impl fmt::Display for RunError {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        // name the store alone when the run itself went well
+        if let Failure::Keep { .. } = self.failure {
+            return write!(formatter, "{}", self.failure);
+        }
         write!(
             formatter,
             "ngspice run in {} failed: {}",
@@ -184,9 +204,10 @@ pub fn run_with(program: &str, spec: &RunSpec) -> Result<RunOutput, RunError> {
 ///
 /// A transistor-level spec (one with a kit) is taken from `store` when a whole run of its key
 /// is kept there and the store is not fresh, and a successful run of one is kept. A kept run
-/// with a missing or changed file is discarded and run again, with a printed line. The folder
-/// is created if needed, and its deck, log and data files are overwritten. Other files in it
-/// are left alone.
+/// with a missing or changed file, or whose manifest names another key or deck, is discarded
+/// and run again, with a printed line. A store that can't be written fails before ngspice
+/// starts. The folder is created if needed, and its deck, log and data files are overwritten.
+/// Other files in it are left alone.
 pub fn run_kept(
     program: &str,
     spec: &RunSpec,
@@ -207,7 +228,14 @@ pub fn run_kept(
             let start = Instant::now();
             match store.read(key, spec) {
                 Lookup::Kept(files) => {
-                    let output = reuse_files(spec, files, start).map_err(fail)?;
+                    let output =
+                        reuse_files(spec, files, start).map_err(|failure| match failure {
+                            Failure::Folder(_) => fail(failure),
+                            judged => fail(Failure::Reused {
+                                folder: store.path(key),
+                                failure: Box::new(judged),
+                            }),
+                        })?;
                     reuse::count(true);
                     return Ok(output);
                 }
@@ -224,6 +252,9 @@ pub fn run_kept(
     }
 
     // simulate, and keep a transistor-level run
+    if let Some((store, _)) = &kept {
+        store.check_writable().map_err(fail)?;
+    }
     let output = simulate(program, spec).map_err(fail)?;
     if let Some((store, key)) = &kept {
         store.keep(key, spec).map_err(fail)?;
@@ -300,21 +331,21 @@ fn simulate(program: &str, spec: &RunSpec) -> Result<RunOutput, Failure> {
             .env("PDK", kit.name());
     }
 
-    // run ngspice
+    // run ngspice as a listed child, which a stop signal ends
     let start = Instant::now();
-    let status = command
+    command
         .arg("-b")
         .arg(DECK_FILE)
         .current_dir(&spec.dir)
         .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
         .stdout(log_file)
-        .stderr(error_file)
-        .status()
-        .map_err(|error| Failure::Start {
-            program: program.to_string(),
-            error,
-        })?;
+        .stderr(error_file);
+    let child = children::spawn(&mut command).map_err(|error| Failure::Start {
+        program: program.to_string(),
+        error,
+    })?;
+    let status = children::wait(child).map_err(Failure::Wait)?;
 
     // judge the output
     let bytes = fs::read(&log).map_err(Failure::Folder)?;
