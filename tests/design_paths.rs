@@ -349,3 +349,60 @@ fn stage_delays_match_a_hand_reading() {
         );
     }
 }
+
+// The design instantiates sg13g2_buf_1 by name, so Yosys stops in synth's hierarchy pass
+// before ABC runs, and the bench must say so.
+#[test]
+fn library_without_the_buffer_names_the_instance() {
+    let dir = common::fresh_folder("design_paths", "no_buffer");
+    let libraries = dir.join("libraries");
+    std::fs::create_dir_all(&libraries).unwrap();
+    let typ = std::fs::read_to_string("lib/wulex_typ.lib").unwrap();
+    let start = typ.find("  cell (sg13g2_buf_1) {").unwrap();
+    let mut depth = 0;
+    let mut end = start;
+    for (offset, c) in typ[start..].char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' if depth == 1 => {
+                end = start + offset + 1;
+                break;
+            }
+            '}' => depth -= 1,
+            _ => {}
+        }
+    }
+    assert!(end > start);
+    std::fs::write(
+        libraries.join("wulex_typ.lib"),
+        format!("{}{}", &typ[..start], &typ[end..]),
+    )
+    .unwrap();
+    let build = dir.join("build");
+    println!("design_paths: wulex bench design with the typ library without sg13g2_buf_1");
+    let (status, out, err) = common::wulex(&[
+        "bench",
+        "design",
+        "--corner",
+        "typ",
+        "--libraries",
+        libraries.to_str().unwrap(),
+        "--build",
+        build.to_str().unwrap(),
+    ]);
+    println!("  {}", err.trim());
+    assert_eq!(status, 2, "{out}\n{err}");
+    let log = build.join("design/typ/mapping_design/yosys/map_design.log");
+    assert_eq!(
+        err.trim(),
+        format!(
+            "wulex: the design {DESIGN} instantiates sg13g2_buf_1 (instance idle_driver of \
+             module mapping_design), which neither the design nor the library {} defines, so \
+             Yosys's `synth` in its `hierarchy` pass stopped (log {})",
+            libraries.join("wulex_typ.lib").display(),
+            log.display()
+        )
+    );
+    assert!(log.is_file());
+    assert!(!build.join("design/typ/mapping_design/sta").exists());
+}

@@ -129,12 +129,20 @@ fn library_without_the_buffer_fails() {
     let library = dir.join("wulex_typ.lib");
     std::fs::write(&library, without_cell("sg13g2_buf_1")).unwrap();
 
+    // The design instantiates the buffer by name, so Yosys stops before ABC runs.
     println!("mapping: the design to the typ library without sg13g2_buf_1");
     let error = map_design(&library, Path::new(DESIGN), TOP, &dir.join("design")).unwrap_err();
     let message = error.to_string();
-    assert!(matches!(error, Failure::Run(_)), "{message}");
-    assert!(message.contains("sg13g2_buf_1"), "{message}");
-    assert!(message.contains("holds no buffer cell"), "{message}");
+    println!("mapping: {message}");
+    assert!(matches!(error, Failure::Input(_)), "{message}");
+    let stop = format!(
+        "the design {DESIGN} instantiates sg13g2_buf_1 (instance idle_driver of module \
+         mapping_design), which neither the design nor the library {} defines, so Yosys's \
+         `synth` in its `hierarchy` pass stopped (log {})",
+        library.display(),
+        dir.join("design/map_design.log").display()
+    );
+    assert_eq!(message, stop);
 
     println!("mapping: the design with its buffer as a plain assignment, so that ABC meets it");
     let design = std::fs::read_to_string(DESIGN).unwrap();
@@ -146,9 +154,13 @@ fn library_without_the_buffer_fails() {
         .unwrap_err()
         .to_string();
     println!("mapping: {message}");
+    assert!(message.contains("`abc` stopped"), "{message}");
     assert!(message.contains("ABC failed"), "{message}");
     assert!(
-        message.contains("cannot detect the buffer gate"),
+        message.ends_with(&format!(
+            "{} holds no buffer cell, which `abc -liberty` needs",
+            library.display()
+        )),
         "{message}"
     );
 
@@ -168,7 +180,15 @@ fn library_without_the_buffer_fails() {
         build.to_str().unwrap(),
     ]);
     assert_eq!(status, 1, "{out}\n{err}");
-    assert!(err.contains("holds no buffer cell"), "{err}");
+    let stop = format!(
+        "instantiates sg13g2_buf_1 (instance idle_driver of module mapping_design), which \
+         neither the design nor the library {} defines, so Yosys's `synth` in its `hierarchy` \
+         pass stopped (log {})",
+        libraries.join("wulex_typ.lib").display(),
+        build.join("mapping/typ/map_design.log").display()
+    );
+    assert!(err.contains(&stop), "{err}");
+    assert!(!err.contains("`abc`") && !err.contains("ABC"), "{err}");
     assert_eq!(value(&out, "unmapped_cells_typ"), None, "{out}");
     assert_eq!(
         value(&out, "mapped_cell_kinds_slow").as_deref(),

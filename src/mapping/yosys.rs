@@ -82,24 +82,23 @@ pub fn map_design(library: &Path, rtl: &Path, top: &str, dir: &Path) -> Result<M
     }
 
     // ABC gives no reason of its own when the library lacks a buffer, so name it here
-    match run_yosys(YOSYS, dir, MAP_SCRIPT, &values, MAP_LOG, rtl) {
-        Ok(_) => {}
-        Err(Failure::Input(message)) => return Err(Failure::Input(message)),
-        Err(failure) => {
-            let mut message = format!(
-                "mapping {} to {}: {failure}",
-                rtl.display(),
+    if let Err(stopped) = run_yosys(YOSYS, dir, MAP_SCRIPT, &values, MAP_LOG, rtl, library) {
+        let Failure::Run(reason) = stopped.failure else {
+            return Err(stopped.failure);
+        };
+        let mut message = format!(
+            "mapping {} to {}: {reason}",
+            rtl.display(),
+            library.display()
+        );
+        let in_abc = stopped.step.is_some_and(|step| step.command == "abc");
+        if in_abc && !cells.values().any(|cell| cell.buffer) {
+            message.push_str(&format!(
+                ". {} holds no buffer cell, which `abc -liberty` needs",
                 library.display()
-            );
-            if !cells.values().any(|cell| cell.buffer) {
-                message.push_str(&format!(
-                    ". {} holds no buffer cell, and Yosys's ABC stops without one (\"cannot \
-                     detect the buffer gate\", \"ABC failed\")",
-                    library.display()
-                ));
-            }
-            return Err(Failure::Run(message));
+            ));
         }
+        return Err(Failure::Run(message));
     }
 
     let text = fs::read_to_string(&json)
@@ -145,7 +144,8 @@ pub fn prove_equivalent(
         ("mapped", script_path(mapped, "mapped netlist")?),
         ("top", module_name(top)?),
     ];
-    let text = run_yosys(YOSYS, dir, PROOF_SCRIPT, &values, PROOF_LOG, rtl)?;
+    let text = run_yosys(YOSYS, dir, PROOF_SCRIPT, &values, PROOF_LOG, rtl, library)
+        .map_err(|stopped| stopped.failure)?;
     let log = dir.join(PROOF_LOG);
     let (compared, unproven) =
         equivalence_summary(&text).map_err(|e| Failure::Run(format!("{}: {e}", log.display())))?;
@@ -172,10 +172,18 @@ pub fn yosys_version() -> String {
         .unwrap_or_else(|| "Yosys (version not read)".to_string())
 }
 
+/// A Yosys session that failed, with the step that it stopped in where its log names one.
+#[derive(Debug)]
+struct Stopped {
+    failure: Failure,
+    step: Option<Step>,
+}
+
 /// Runs a script with `program -q -l LOG` in `dir` and returns the log.
 ///
-/// A program that can't start, exits non-zero or logs an ERROR fails with that line. An ERROR at
-/// a line of a Verilog file, or a top module missing from `rtl`, fails as an input fault.
+/// A program that can't start, exits non-zero or logs an ERROR fails with that line and the
+/// step that logged it. An ERROR at a line of a Verilog file, a top module missing from `rtl`,
+/// or a module that neither `rtl` nor `library` defines fails as an input fault.
 fn run_yosys(
     program: &str,
     dir: &Path,
@@ -183,14 +191,16 @@ fn run_yosys(
     values: &[(&str, String)],
     log_name: &str,
     rtl: &Path,
-) -> Result<String, Failure> {
+    library: &Path,
+) -> Result<String, Stopped> {
     let (script_name, template) = script;
     let log = dir.join(log_name);
-    let fail = |reason: String| {
-        Failure::Run(format!(
+    let fail = |reason: String| Stopped {
+        failure: Failure::Run(format!(
             "Yosys script {script_name} in {} failed: {reason}",
             dir.display()
-        ))
+        )),
+        step: None,
     };
     let text = render(template, values).map_err(|e| fail(e.to_string()))?;
     let write = |error: std::io::Error| fail(format!("can't write the folder: {error}"));
@@ -210,14 +220,24 @@ fn run_yosys(
         .ok()
         .map(|bytes| String::from_utf8_lossy(&bytes).into_owned());
     let printed = String::from_utf8_lossy(&output.stderr);
+    let step = logged.as_deref().and_then(stopped_step);
     let error = logged
         .as_deref()
         .and_then(logged_error)
         .or_else(|| logged_error(&printed));
-    match error {
-        Some(error @ LoggedError::Other(_)) => return Err(fail(error.describe(rtl, &log))),
-        Some(error) => return Err(Failure::Input(error.describe(rtl, &log))),
-        None => {}
+    if let Some(error) = error {
+        let session = Session {
+            rtl,
+            library,
+            log: &log,
+            step: step.as_ref(),
+        };
+        let described = error.describe(&session);
+        let failure = match error {
+            LoggedError::Other(_) => fail(described).failure,
+            _ => Failure::Input(described),
+        };
+        return Err(Stopped { failure, step });
     }
     if !output.status.success() {
         return Err(fail(format!(
@@ -232,6 +252,80 @@ fn run_yosys(
     }
 }
 
+/// A command of a Yosys script and the pass inside it, as `synth` and its `hierarchy` pass.
+#[derive(Debug, Clone, PartialEq)]
+struct Step {
+    command: String,
+    pass: Option<String>,
+}
+
+impl Step {
+    fn words(&self) -> String {
+        match &self.pass {
+            Some(pass) => format!("`{}` in its `{pass}` pass", self.command),
+            None => format!("`{}`", self.command),
+        }
+    }
+}
+
+/// The step whose heading last precedes the first ERROR of a log.
+///
+/// Yosys heads each command with its number, as `3. Executing SYNTH pass.`, and each pass that
+/// a command runs with a longer number, as `3.1. Executing HIERARCHY pass (...)`.
+fn stopped_step(text: &str) -> Option<Step> {
+    let before = &text[..text.find("ERROR:")?];
+    let mut step: Option<Step> = None;
+    for line in before.lines() {
+        let Some((number, rest)) = line.trim().split_once(". Executing ") else {
+            continue;
+        };
+        if number.is_empty() || !number.chars().all(|c| c.is_ascii_digit() || c == '.') {
+            continue;
+        }
+        let name = if let Some((name, _)) = rest.split_once(" frontend") {
+            match name {
+                "Liberty" => "read_liberty".to_string(),
+                _ if name.starts_with("Verilog") => "read_verilog".to_string(),
+                _ => format!("read_{}", name.to_lowercase()),
+            }
+        } else if let Some((name, _)) = rest.split_once(" pass") {
+            name.to_lowercase()
+        } else {
+            continue;
+        };
+        if number.contains('.') {
+            if let Some(step) = step.as_mut() {
+                step.pass = Some(name);
+            }
+        } else {
+            step = Some(Step {
+                command: name,
+                pass: None,
+            });
+        }
+    }
+    step
+}
+
+/// What a failed session read and logged, for its message.
+struct Session<'a> {
+    rtl: &'a Path,
+    library: &'a Path,
+    log: &'a Path,
+    step: Option<&'a Step>,
+}
+
+impl Session<'_> {
+    /// Who stopped, as Yosys's `synth` in its `hierarchy` pass, or Yosys alone where the log
+    /// names no step.
+    fn stopper(&self) -> String {
+        match self.step {
+            Some(step) => format!("Yosys's {}", step.words()),
+            None => "Yosys".to_string(),
+        }
+    }
+}
+
 /// An ERROR that Yosys logged.
 #[derive(Debug, Clone, PartialEq)]
 enum LoggedError {
@@ -243,13 +337,20 @@ enum LoggedError {
     },
     /// The top module that the design lacks, with Yosys's message
     NoModule { module: String, message: String },
+    /// A module that an instance names and nothing defines, with the module and instance that
+    /// name it where Yosys gives them
+    Undefined {
+        module: String,
+        instance: Option<(String, String)>,
+    },
     /// Any other ERROR line, whole
     Other(String),
 }
 
 impl LoggedError {
-    /// The fault in Wulex's words, for a design read from `rtl` and a run logged in `log`.
-    fn describe(&self, rtl: &Path, log: &Path) -> String {
+    /// The fault in Wulex's words.
+    fn describe(&self, session: &Session) -> String {
+        let log = session.log.display();
         match self {
             LoggedError::Located {
                 file,
@@ -261,17 +362,26 @@ impl LoggedError {
                 } else {
                     "error"
                 };
-                format!(
-                    "{kind} in {file} line {line}: {message} (Yosys log {})",
-                    log.display()
-                )
+                format!("{kind} in {file} line {line}: {message} (Yosys log {log})")
             }
             LoggedError::NoModule { module, message } => format!(
-                "the design {} has no module {module}; give its top module with --top (Yosys: \"{message}\" in {})",
-                rtl.display(),
-                log.display()
+                "the design {} has no module {module}; give its top module with --top (Yosys: \"{message}\" in {log})",
+                session.rtl.display(),
             ),
-            LoggedError::Other(line) => format!("{line} (log {})", log.display()),
+            LoggedError::Undefined { module, instance } => {
+                let place = match instance {
+                    Some((parent, name)) => format!(" (instance {name} of module {parent})"),
+                    None => String::new(),
+                };
+                format!(
+                    "the design {} instantiates {module}{place}, which neither the design nor \
+                     the library {} defines, so {} stopped (log {log})",
+                    session.rtl.display(),
+                    session.library.display(),
+                    session.stopper()
+                )
+            }
+            LoggedError::Other(line) => format!("{} stopped: {line} (log {log})", session.stopper()),
         }
     }
 }
@@ -305,7 +415,34 @@ fn logged_error(text: &str) -> Option<LoggedError> {
             message: message.to_string(),
         });
     }
+    if let Some(undefined) = undefined_module(message) {
+        return Some(undefined);
+    }
     Some(LoggedError::Other(format!("ERROR: {message}")))
+}
+
+/// The module of Yosys's "Module `\X' referenced in module `\M' in cell `\C' is not part of
+/// the design.", or of its short form without the module and cell.
+fn undefined_module(message: &str) -> Option<LoggedError> {
+    let rest = message
+        .strip_prefix("Module `")?
+        .strip_suffix(" is not part of the design.")?;
+    let name = |quoted: &str| quoted.trim_start_matches('\\').to_string();
+    let (module, rest) = rest.split_once('\'')?;
+    if rest.is_empty() {
+        return Some(LoggedError::Undefined {
+            module: name(module),
+            instance: None,
+        });
+    }
+    let (parent, rest) = rest
+        .strip_prefix(" referenced in module `")?
+        .split_once('\'')?;
+    let instance = rest.strip_prefix(" in cell `")?.strip_suffix('\'')?;
+    Some(LoggedError::Undefined {
+        module: name(module),
+        instance: Some((name(parent), name(instance))),
+    })
 }
 
 /// File and line of a prefix such as `/path/design.v:8:` or `/path/design.v:8.3-8.9:`.
@@ -807,19 +944,112 @@ Found a total of 2 unproven $equiv cells.
         assert!(cell_counts(&text[..40], "top").is_err());
     }
 
+    // A session of the design in tests/cases that logged into map.log
+    fn session<'a>(rtl: &'a str, step: Option<&'a Step>) -> Session<'a> {
+        Session {
+            rtl: Path::new(rtl),
+            library: Path::new("lib/wulex_typ.lib"),
+            log: Path::new("map.log"),
+            step,
+        }
+    }
+
     #[test]
     fn error_line_stands_alone() {
-        let log = "3. Executing HIERARCHY pass.\nERROR: Module `\\sg13g2_buf_1' is not part of the design.ERROR: Module `\\sg13g2_buf_1' is not part of the design.\n";
+        let log = "3. Executing ABC pass.\nERROR: ABC failed with status B\nERROR: ABC failed with status B\n";
+        let error = logged_error(log).unwrap();
         assert_eq!(
-            logged_error(log).unwrap(),
-            LoggedError::Other(
-                "ERROR: Module `\\sg13g2_buf_1' is not part of the design.".to_string()
-            )
+            error,
+            LoggedError::Other("ERROR: ABC failed with status B".to_string())
+        );
+        let step = stopped_step(log).unwrap();
+        assert_eq!(
+            error.describe(&session("design.v", Some(&step))),
+            "Yosys's `abc` stopped: ERROR: ABC failed with status B (log map.log)"
+        );
+        assert_eq!(
+            error.describe(&session("design.v", None)),
+            "Yosys stopped: ERROR: ABC failed with status B (log map.log)"
         );
         assert_eq!(
             logged_error("ABC: Warning: The network is combinational.\n"),
             None
         );
+    }
+
+    const UNDEFINED_LOG: &str = "1. Executing Liberty frontend: /tmp/wulex_typ.lib.
+Imported 7 cell types from liberty file.
+
+2. Executing Verilog-2005 frontend: /work/tests/cases/mapping_design.v
+
+3. Executing SYNTH pass.
+
+3.1. Executing HIERARCHY pass (managing design hierarchy).
+
+ERROR: Module `\\sg13g2_buf_1' referenced in module `\\mapping_design' in cell `\\idle_driver' is not part of the design.
+";
+
+    #[test]
+    fn undefined_cell_names_the_instance_and_the_step() {
+        let step = stopped_step(UNDEFINED_LOG).unwrap();
+        assert_eq!(
+            step,
+            Step {
+                command: "synth".to_string(),
+                pass: Some("hierarchy".to_string()),
+            }
+        );
+        let error = logged_error(UNDEFINED_LOG).unwrap();
+        assert_eq!(
+            error,
+            LoggedError::Undefined {
+                module: "sg13g2_buf_1".to_string(),
+                instance: Some(("mapping_design".to_string(), "idle_driver".to_string())),
+            }
+        );
+        assert_eq!(
+            error.describe(&session("tests/cases/mapping_design.v", Some(&step))),
+            "the design tests/cases/mapping_design.v instantiates sg13g2_buf_1 (instance \
+             idle_driver of module mapping_design), which neither the design nor the library \
+             lib/wulex_typ.lib defines, so Yosys's `synth` in its `hierarchy` pass stopped (log \
+             map.log)"
+        );
+
+        println!("yosys: the short form of the message");
+        let short = "ERROR: Module `\\sg13g2_buf_1' is not part of the design.ERROR: Module `\\sg13g2_buf_1' is not part of the design.\n";
+        assert_eq!(
+            logged_error(short).unwrap(),
+            LoggedError::Undefined {
+                module: "sg13g2_buf_1".to_string(),
+                instance: None,
+            }
+        );
+        let garbled =
+            "ERROR: Module `\\sg13g2_buf_1' referenced somewhere is not part of the design.\n";
+        assert!(matches!(
+            logged_error(garbled).unwrap(),
+            LoggedError::Other(_)
+        ));
+    }
+
+    #[test]
+    fn step_is_the_last_heading_before_the_error() {
+        let step = |text: &str| stopped_step(text).map(|step| step.words());
+        let read = "1. Executing Liberty frontend: /tmp/x.lib.\nERROR: Failed to open\n";
+        assert_eq!(step(read).as_deref(), Some("`read_liberty`"));
+        let verilog = "1. Executing Verilog-2005 frontend: x.v\nERROR: x\n";
+        assert_eq!(step(verilog).as_deref(), Some("`read_verilog`"));
+        let later = "3. Executing SYNTH pass.\n3.1. Executing HIERARCHY pass (x).\n\
+                     4. Executing ABC pass (technology mapping using ABC).\nERROR: ABC failed\n";
+        assert_eq!(step(later).as_deref(), Some("`abc`"));
+        let inner = "3. Executing SYNTH pass.\n3.1. Executing HIERARCHY pass.\n\
+                     3.24. Executing ABC pass.\nERROR: ABC failed\n";
+        assert_eq!(step(inner).as_deref(), Some("`synth` in its `abc` pass"));
+        let after = "3. Executing SYNTH pass.\nERROR: x\n4. Executing ABC pass.\n";
+        assert_eq!(step(after).as_deref(), Some("`synth`"));
+        assert_eq!(step("ERROR: no heading\n"), None);
+        assert_eq!(step("3. Executing SYNTH pass.\n"), None);
+        assert_eq!(step("x. Executing SYNTH pass.\nERROR: x\n"), None);
     }
 
     const SYNTAX_LOG: &str = "2. Executing Verilog-2005 frontend: designs/bad_syntax.v
@@ -838,7 +1068,7 @@ designs/bad_syntax.v:8: ERROR: syntax error, unexpected TOK_ENDMODULE";
             }
         );
         assert_eq!(
-            error.describe(Path::new("tests/cases/bad_syntax.v"), Path::new("map.log")),
+            error.describe(&session("tests/cases/bad_syntax.v", None)),
             "syntax error in designs/bad_syntax.v line 8: syntax error, unexpected \
              TOK_ENDMODULE (Yosys log map.log)"
         );
@@ -856,7 +1086,7 @@ designs/bad_syntax.v:8: ERROR: syntax error, unexpected TOK_ENDMODULE";
                           declared and `default_nettype is set to none.\n";
         let message = logged_error(undeclared)
             .unwrap()
-            .describe(Path::new("undeclared.v"), Path::new("map.log"));
+            .describe(&session("undeclared.v", None));
         assert!(
             message.starts_with("error in designs/undeclared.v line 5: Identifier"),
             "{message}"
@@ -889,10 +1119,7 @@ ERROR: Module `nosuch' not found!ERROR: Module `nosuch' not found!
             }
         );
         assert_eq!(
-            error.describe(
-                Path::new("tests/cases/mapping_design.v"),
-                Path::new("map.log")
-            ),
+            error.describe(&session("tests/cases/mapping_design.v", None)),
             "the design tests/cases/mapping_design.v has no module nosuch; give its top module \
              with --top (Yosys: \"Module `nosuch' not found!\" in map.log)"
         );
@@ -914,8 +1141,10 @@ ERROR: Module `nosuch' not found!ERROR: Module `nosuch' not found!
             &[],
             "empty.log",
             Path::new("empty.v"),
+            Path::new("empty.lib"),
         )
-        .unwrap_err();
+        .unwrap_err()
+        .failure;
         assert!(
             error.to_string().contains("can't start nokit-yosys"),
             "{error}"
