@@ -946,7 +946,7 @@ pub fn design(
     }
     let own_libraries = corners
         .iter()
-        .map(|corner| own_library(libraries, corner))
+        .map(|corner| own_library(libraries, corner, "design"))
         .collect::<Result<Vec<_>, _>>()?;
 
     let mut results = Vec::new();

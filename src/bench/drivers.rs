@@ -229,20 +229,70 @@ pub fn delay_within_bound(point: &Point) -> bool {
     within_bound(point.error_pct()) || (point.model - point.measured).abs() <= UNSEEN_DELAY
 }
 
+/// The corner that SIGNOFF_CORNER names, if it is set. An empty value fails, because signoff
+/// always sets it to a corner.
+pub fn signoff_corner(value: Option<&str>) -> Result<Option<&'static Corner>, Failure> {
+    match value {
+        None => Ok(None),
+        Some("") => Err(Failure::Input(format!(
+            "SIGNOFF_CORNER is set but empty, and it must name one of the corners {}",
+            corner_names()
+        ))),
+        Some(name) => drivers::corner(name).map(Some).map_err(|_| {
+            Failure::Input(format!(
+                "SIGNOFF_CORNER '{name}' is not one of the corners {}",
+                corner_names()
+            ))
+        }),
+    }
+}
+
+/// The corner that `given` (`--corner`) or `signoff` (SIGNOFF_CORNER) names, typ where neither
+/// is given. Each must name a corner, and both the same one.
+pub fn resolve_corner(
+    given: Option<&str>,
+    signoff: Option<&str>,
+) -> Result<&'static Corner, Failure> {
+    let from_signoff = signoff_corner(signoff)?;
+    let from_option = match given {
+        Some(name) => Some(drivers::corner(name).map_err(|_| {
+            Failure::Input(format!(
+                "--corner '{name}' is not one of the corners {}",
+                corner_names()
+            ))
+        })?),
+        None => None,
+    };
+    match (from_option, from_signoff) {
+        (Some(given), Some(signoff)) if given.name != signoff.name => Err(Failure::Input(format!(
+            "--corner {} differs from SIGNOFF_CORNER {}",
+            given.name, signoff.name
+        ))),
+        (Some(corner), _) | (None, Some(corner)) => Ok(corner),
+        (None, None) => drivers::corner("typ"),
+    }
+}
+
+fn corner_names() -> String {
+    drivers::CORNERS.map(|corner| corner.name).join(", ")
+}
+
+/// The value of SIGNOFF_CORNER, if it is set.
+fn signoff_variable() -> Result<Option<String>, Failure> {
+    match std::env::var("SIGNOFF_CORNER") {
+        Ok(name) => Ok(Some(name)),
+        Err(std::env::VarError::NotPresent) => Ok(None),
+        Err(std::env::VarError::NotUnicode(name)) => Err(Failure::Input(format!(
+            "SIGNOFF_CORNER {name:?} is not one of the corners {}",
+            corner_names()
+        ))),
+    }
+}
+
 /// The corner of this run, from the option or from signoff, which must agree.
 pub fn run_corner(options: &DriverOptions) -> Result<&'static Corner, Failure> {
-    let from_signoff = std::env::var("SIGNOFF_CORNER").ok();
-    let name = match (&options.corner, &from_signoff) {
-        (Some(given), Some(signoff)) if given != signoff => {
-            return Err(Failure::Input(format!(
-                "--corner {given} differs from SIGNOFF_CORNER {signoff}"
-            )))
-        }
-        (Some(given), _) => given.clone(),
-        (None, Some(signoff)) => signoff.clone(),
-        (None, None) => "typ".to_string(),
-    };
-    let corner = drivers::corner(&name)?;
+    let signoff = signoff_variable()?;
+    let corner = resolve_corner(options.corner.as_deref(), signoff.as_deref())?;
     if let Ok(vdd) = std::env::var("SIGNOFF_VDD") {
         let value: f64 = vdd
             .parse()
@@ -585,6 +635,7 @@ pub const KIT_MEDIAN_PCT: f64 = 25.0;
 /// Corners of a run: all three for `--full` without `--corner`, else the one corner.
 pub fn run_corners(options: &DriverOptions) -> Result<Vec<&'static Corner>, Failure> {
     if options.full && options.corner.is_none() {
+        signoff_corner(signoff_variable()?.as_deref())?;
         Ok(drivers::CORNERS.iter().collect())
     } else {
         Ok(vec![run_corner(options)?])
@@ -1470,5 +1521,54 @@ mod tests {
         })
         .unwrap();
         assert!((result.figure.unwrap() - 6.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn corner_comes_from_the_option_or_signoff() {
+        let name = |given, signoff| resolve_corner(given, signoff).map(|corner| corner.name);
+        assert_eq!(name(None, None).unwrap(), "typ");
+        assert_eq!(name(Some("slow"), None).unwrap(), "slow");
+        assert_eq!(name(None, Some("fast")).unwrap(), "fast");
+        assert_eq!(name(Some("slow"), Some("slow")).unwrap(), "slow");
+        for (given, signoff) in [("slow", "fast"), ("fast", "slow")] {
+            let error = name(Some(given), Some(signoff)).unwrap_err().to_string();
+            assert_eq!(
+                error,
+                format!("--corner {given} differs from SIGNOFF_CORNER {signoff}")
+            );
+        }
+    }
+
+    #[test]
+    fn bad_corner_names_its_source() {
+        let message = |given, signoff| resolve_corner(given, signoff).unwrap_err().to_string();
+        assert_eq!(
+            message(None, Some("nokit")),
+            "SIGNOFF_CORNER 'nokit' is not one of the corners typ, slow, fast"
+        );
+        assert_eq!(
+            message(Some("typ"), Some("nokit")),
+            "SIGNOFF_CORNER 'nokit' is not one of the corners typ, slow, fast"
+        );
+        assert_eq!(
+            message(None, Some("")),
+            "SIGNOFF_CORNER is set but empty, and it must name one of the corners typ, slow, fast"
+        );
+        assert_eq!(
+            message(Some("typ"), Some("")),
+            "SIGNOFF_CORNER is set but empty, and it must name one of the corners typ, slow, fast"
+        );
+        assert_eq!(
+            message(Some("nokit"), None),
+            "--corner 'nokit' is not one of the corners typ, slow, fast"
+        );
+        assert_eq!(
+            message(Some("nokit"), Some("typ")),
+            "--corner 'nokit' is not one of the corners typ, slow, fast"
+        );
+        assert_eq!(
+            message(Some(""), None),
+            "--corner '' is not one of the corners typ, slow, fast"
+        );
     }
 }

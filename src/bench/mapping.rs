@@ -8,7 +8,7 @@ use super::design::{DESIGN, TOP};
 use super::{clear_folder, finish};
 use crate::drivers::CORNERS;
 use crate::error::Failure;
-use crate::liberty::run::library_file;
+use crate::liberty::{self, run::library_file};
 use crate::mapping::timing::{list_paths, Conditions, Listed, MappedDesign};
 use crate::mapping::yosys::{self, Equivalence, LibraryCell, Mapped};
 use crate::report::run_line;
@@ -231,6 +231,13 @@ pub fn mapping(inputs: &MappingInputs) -> Result<(), Failure> {
             inputs.design.display()
         )));
     }
+
+    // check each library's corner before the first run
+    for corner in &CORNERS {
+        let library = inputs.libraries.join(library_file(corner));
+        liberty::check_corner(&library, corner, "the mapping bench reads it as")?;
+    }
+
     let mut results = Vec::new();
     let mut faults = Vec::new();
     for corner in &CORNERS {

@@ -12,8 +12,9 @@ use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{self, Corner, DriverCell, Kit};
 use crate::effort;
 use crate::error::Failure;
-use crate::liberty::run::library_file;
+use crate::liberty::{self, run::library_file};
 use crate::line::{self, Line};
+use crate::mapping::yosys;
 use crate::pending;
 use crate::spice::{self, render, DeckSetup, RunOutput, RunSpec};
 use crate::sta;
@@ -28,6 +29,9 @@ pub const PATH_GOAL_PCT: f64 = 5.0;
 
 /// Share of the input ramp between 20% and 80%, the kit's slew thresholds.
 pub const SLEW_SHARE: f64 = 0.6;
+
+/// Cell at the far end of every link.
+pub const RECEIVER: &str = "sg13g2_inv_1";
 
 /// Net name of the wire in the Verilog, SPEF and SPICE of a link.
 pub const WIRE_NET: &str = "link_wire";
@@ -117,6 +121,18 @@ impl TimingSet {
         Ok(links)
     }
 
+    /// Cells that the set's links use: each driver, then the receiver.
+    pub fn cells(&self) -> Vec<&str> {
+        let mut cells: Vec<&str> = Vec::new();
+        let named = self.path.iter().map(|entry| entry.cell.as_str());
+        for cell in named.chain(std::iter::once(RECEIVER)) {
+            if !cells.contains(&cell) {
+                cells.push(cell);
+            }
+        }
+        cells
+    }
+
     /// The line of the set's layer and width, with L' and no conductance.
     pub fn line(&self, lef: &Path) -> Result<Line, Failure> {
         let layer = line::read_layer(lef, &self.layer)?;
@@ -143,7 +159,7 @@ pub fn verilog(cell: &DriverCell) -> String {
     connections.push(format!(".{}({WIRE_NET})", cell.output));
     format!(
         "module link (in, out);\n  input in;\n  output out;\n  wire {WIRE_NET};\n  \
-         {} driver ({});\n  sg13g2_inv_1 receiver (.A({WIRE_NET}), .Y(out));\nendmodule\n",
+         {} driver ({});\n  {RECEIVER} receiver (.A({WIRE_NET}), .Y(out));\nendmodule\n",
         cell.name,
         connections.join(", ")
     )
@@ -767,8 +783,9 @@ pub fn run_paths(
     })
 }
 
-/// Wulex's library of `corner` in the folder `libraries`, which must be readable.
-pub fn own_library(libraries: &Path, corner: &Corner) -> Result<PathBuf, Failure> {
+/// Wulex's library of `corner` in the folder `libraries`, which must be readable and hold the
+/// corner's operating conditions. `bench` names the bench that runs the corner, as `paths`.
+pub fn own_library(libraries: &Path, corner: &Corner, bench: &str) -> Result<PathBuf, Failure> {
     let path = libraries.join(library_file(corner));
     std::fs::File::open(&path).map_err(|e| {
         Failure::Input(format!(
@@ -777,7 +794,26 @@ pub fn own_library(libraries: &Path, corner: &Corner) -> Result<PathBuf, Failure
             path.display()
         ))
     })?;
+    liberty::check_corner(&path, corner, &format!("the {bench} bench runs"))?;
     Ok(path)
+}
+
+/// Fails unless the library holds every cell of `cells`, which `user` needs.
+pub fn check_cells(library: &Path, cells: &[&str], user: &str) -> Result<(), Failure> {
+    let held = yosys::library_cells(library)?;
+    let missing: Vec<&str> = cells
+        .iter()
+        .copied()
+        .filter(|cell| !held.contains_key(*cell))
+        .collect();
+    if missing.is_empty() {
+        return Ok(());
+    }
+    Err(Failure::Input(format!(
+        "{} has no cell {}, which {user} needs",
+        library.display(),
+        missing.join(", ")
+    )))
 }
 
 /// `wulex bench paths`: the timing set at one corner, or with `full` at all three, with the
@@ -793,11 +829,15 @@ pub fn paths(
     let corners = run_corners(options)?;
     let rows = pending::read(&inputs.pending)?;
 
-    // find every corner's library before the first run
+    // check every corner's library before the first run
     let own_libraries = corners
         .iter()
-        .map(|corner| own_library(libraries, corner))
+        .map(|corner| own_library(libraries, corner, "paths"))
         .collect::<Result<Vec<_>, _>>()?;
+    let user = format!("the timing set {}", set_path.display());
+    for library in &own_libraries {
+        check_cells(library, &set.cells(), &user)?;
+    }
 
     let mut results = Vec::new();
     let mut faults = Vec::new();
@@ -1325,9 +1365,58 @@ mod tests {
     #[test]
     fn missing_own_library_fails() {
         let typ = drivers::corner("typ").unwrap();
-        assert!(own_library(Path::new("lib"), typ).is_ok());
-        let error = own_library(Path::new("tests/cases"), typ).unwrap_err();
+        assert!(own_library(Path::new("lib"), typ, "paths").is_ok());
+        let error = own_library(Path::new("tests/cases"), typ, "paths").unwrap_err();
         assert!(error.to_string().contains("wulex_typ.lib"), "{error}");
+    }
+
+    #[test]
+    fn set_needs_its_drivers_and_the_receiver() {
+        let set = TimingSet::read(Path::new("tests/cases/timing_set.toml")).unwrap();
+        let cells = set.cells();
+        assert_eq!(cells.len(), 7, "{cells:?}");
+        assert!(cells.contains(&RECEIVER), "{cells:?}");
+        assert!(cells.contains(&"sg13g2_inv_8"), "{cells:?}");
+        let mut drivers_only = set.clone();
+        drivers_only
+            .path
+            .retain(|entry| entry.cell == "sg13g2_inv_8");
+        assert_eq!(drivers_only.cells(), ["sg13g2_inv_8", RECEIVER]);
+        let unique: std::collections::BTreeSet<&str> = cells.iter().copied().collect();
+        assert_eq!(unique.len(), cells.len(), "{cells:?}");
+        assert!(!unique.is_empty());
+
+        let typ = Path::new("lib/wulex_typ.lib");
+        assert!(check_cells(typ, &cells, "the set").is_ok());
+        let error = check_cells(
+            typ,
+            &["sg13g2_inv_1", "nokit_inv_8", "nokit_buf_1"],
+            "the set",
+        )
+        .unwrap_err();
+        assert_eq!(
+            error.to_string(),
+            "lib/wulex_typ.lib has no cell nokit_inv_8, nokit_buf_1, which the set needs"
+        );
+        assert!(check_cells(Path::new("lib/nokit.lib"), &cells, "the set").is_err());
+    }
+
+    #[test]
+    fn library_of_another_corner_is_refused() {
+        for (file, run) in [("slow", "typ"), ("typ", "slow")] {
+            let dir = std::env::temp_dir()
+                .join(format!("wulex_own_library_{}_{file}", std::process::id()));
+            std::fs::create_dir_all(&dir).unwrap();
+            let corner = drivers::corner(run).unwrap();
+            let copy = dir.join(library_file(corner));
+            std::fs::copy(format!("lib/wulex_{file}.lib"), &copy).unwrap();
+            let error = own_library(&dir, corner, "paths").unwrap_err().to_string();
+            assert!(
+                error.contains(&format!("but the paths bench runs {run} (")),
+                "{error}"
+            );
+            std::fs::remove_dir_all(&dir).unwrap();
+        }
     }
 
     #[test]

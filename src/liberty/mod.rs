@@ -14,6 +14,12 @@ pub use grid::{CellGrid, CornerScale, Grid};
 pub use table::Table;
 pub use writer::{liberty_text, write_library};
 
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::drivers::Corner;
+use crate::error::Failure;
+
 /// Sense of an arc, as Liberty's timing_sense names it.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Sense {
@@ -128,4 +134,453 @@ pub struct Library {
     pub comment: Vec<String>,
     pub conditions: Conditions,
     pub cells: Vec<CellModel>,
+}
+
+/// Largest difference between a library's voltage (V) or temperature (C) and its corner's.
+pub const CONDITION_TOLERANCE: f64 = 1e-6;
+
+/// A simple attribute of a Liberty header and the line that gives it.
+#[derive(Debug, Clone)]
+struct Attribute {
+    value: String,
+    line: usize,
+}
+
+/// The library group's attributes before its first cell, and each operating_conditions group.
+#[derive(Debug, Default)]
+struct Header {
+    attributes: BTreeMap<String, Attribute>,
+    groups: BTreeMap<String, BTreeMap<String, Attribute>>,
+}
+
+impl Header {
+    /// Reads the header of a Liberty text, up to its first cell group or its end.
+    fn scan(text: &str) -> Result<Header, String> {
+        let mut header = Header::default();
+        let mut library = false;
+        let mut open: Vec<(String, usize)> = Vec::new();
+        let mut conditions: Option<String> = None;
+        let mut statement = String::new();
+        let mut line = 1;
+        let mut characters = text.chars().peekable();
+        while let Some(c) = characters.next() {
+            match c {
+                '\n' => {
+                    line += 1;
+                    statement.push(' ');
+                }
+                '\\' => statement.push(' '),
+
+                // skip a comment
+                '/' if characters.peek() == Some(&'*') => {
+                    let opened = line;
+                    characters.next();
+                    let mut last = ' ';
+                    loop {
+                        let next = characters
+                            .next()
+                            .ok_or_else(|| format!("line {opened}: the comment never closes"))?;
+                        if next == '\n' {
+                            line += 1;
+                        }
+                        if last == '*' && next == '/' {
+                            break;
+                        }
+                        last = next;
+                    }
+                    statement.push(' ');
+                }
+
+                // keep a string whole
+                '"' => {
+                    let opened = line;
+                    statement.push('"');
+                    loop {
+                        let next = characters
+                            .next()
+                            .ok_or_else(|| format!("line {opened}: the string never closes"))?;
+                        if next == '\n' {
+                            line += 1;
+                        }
+                        statement.push(next);
+                        if next == '"' {
+                            break;
+                        }
+                    }
+                }
+
+                // open a group, and stop at the first cell
+                '{' => {
+                    let (kind, name) = group_of(&statement).ok_or_else(|| {
+                        format!("line {line}: '{}' opens no group", statement.trim())
+                    })?;
+                    match (open.len(), kind.as_str()) {
+                        (0, "library") if library => {
+                            return Err(format!("line {line}: a second library group opens"))
+                        }
+                        (0, "library") => library = true,
+                        (0, _) => {
+                            return Err(format!("line {line}: {kind} lies outside a library"))
+                        }
+                        (1, "cell") => return Ok(header),
+                        (1, "operating_conditions") => {
+                            if header
+                                .groups
+                                .insert(name.clone(), Default::default())
+                                .is_some()
+                            {
+                                return Err(format!(
+                                    "line {line}: operating_conditions ({name}) is given twice"
+                                ));
+                            }
+                            conditions = Some(name);
+                        }
+                        _ => {}
+                    }
+                    open.push((kind, line));
+                    statement.clear();
+                }
+
+                // end an attribute
+                ';' => {
+                    header.attribute(&statement, line, open.len(), conditions.as_deref())?;
+                    statement.clear();
+                }
+
+                // close a group
+                '}' => {
+                    header.attribute(&statement, line, open.len(), conditions.as_deref())?;
+                    statement.clear();
+                    if open.pop().is_none() {
+                        return Err(format!("line {line} closes a group that is not open"));
+                    }
+                    if open.len() == 1 {
+                        conditions = None;
+                    }
+                }
+                _ => statement.push(c),
+            }
+        }
+        match open.last() {
+            Some((kind, opened)) => Err(format!("line {opened}: the {kind} group never closes")),
+            None if library => Ok(header),
+            None => Err("holds no library group".to_string()),
+        }
+    }
+
+    /// Keeps a simple attribute of the library group or of an operating_conditions group.
+    fn attribute(
+        &mut self,
+        statement: &str,
+        line: usize,
+        depth: usize,
+        conditions: Option<&str>,
+    ) -> Result<(), String> {
+        let Some((name, value)) = statement.split_once(':') else {
+            return Ok(());
+        };
+        let name = name.trim().to_string();
+        let place = match (depth, conditions) {
+            (1, _) => &mut self.attributes,
+            (2, Some(group)) => self.groups.get_mut(group).expect("the group was inserted"),
+            _ => return Ok(()),
+        };
+        let value = value.trim().trim_matches('"').to_string();
+        if place
+            .insert(name.clone(), Attribute { value, line })
+            .is_some()
+        {
+            return Err(format!("line {line}: {name} is given twice"));
+        }
+        Ok(())
+    }
+}
+
+/// Kind and first name of a group header such as `operating_conditions (wulex_typ)`.
+fn group_of(statement: &str) -> Option<(String, String)> {
+    let header = statement.trim().strip_suffix(')')?;
+    let (kind, names) = header.split_once('(')?;
+    let kind = kind.trim();
+    if kind.is_empty() || !kind.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return None;
+    }
+    let name = names
+        .split(',')
+        .next()
+        .unwrap_or("")
+        .trim()
+        .trim_matches('"');
+    Some((kind.to_string(), name.to_string()))
+}
+
+/// Operating conditions of a Liberty text: the operating_conditions group that
+/// default_operating_conditions names, whose voltage and temperature must equal nom_voltage and
+/// nom_temperature.
+///
+/// A missing group or attribute, a value that is no number or a disagreement fails, with the
+/// line where there is one.
+pub fn read_conditions(text: &str) -> Result<Conditions, String> {
+    let header = Header::scan(text)?;
+    let library = |name: &str| {
+        header
+            .attributes
+            .get(name)
+            .ok_or_else(|| format!("has no {name} in its library group"))
+    };
+    let default = library("default_operating_conditions")?;
+    if header.groups.is_empty() {
+        return Err("has no operating_conditions group".to_string());
+    }
+    let group = header.groups.get(&default.value).ok_or_else(|| {
+        format!(
+            "line {}: default_operating_conditions names {}, which no operating_conditions \
+             group is",
+            default.line, default.value
+        )
+    })?;
+    let number = |attribute: &Attribute, name: &str| {
+        attribute
+            .value
+            .parse::<f64>()
+            .ok()
+            .filter(|value| value.is_finite())
+            .ok_or_else(|| {
+                format!(
+                    "line {}: {name} '{}' is not a number",
+                    attribute.line, attribute.value
+                )
+            })
+    };
+    let inside = |name: &str| {
+        group
+            .get(name)
+            .ok_or_else(|| format!("has no {name} in operating_conditions ({})", default.value))
+    };
+    let process = inside("process_label")?;
+    if process.value.is_empty() {
+        return Err(format!("line {}: process_label is empty", process.line));
+    }
+    let conditions = Conditions {
+        name: default.value.clone(),
+        process: process.value.clone(),
+        voltage: number(inside("voltage")?, "voltage")?,
+        temperature: number(inside("temperature")?, "temperature")?,
+    };
+
+    // the nominal values must name the same corner
+    for (name, own) in [
+        ("nom_voltage", conditions.voltage),
+        ("nom_temperature", conditions.temperature),
+    ] {
+        let attribute = library(name)?;
+        let nominal = number(attribute, name)?;
+        if (nominal - own).abs() > CONDITION_TOLERANCE {
+            return Err(format!(
+                "line {}: {name} {nominal} differs from the {} of operating_conditions ({}), {own}",
+                attribute.line,
+                name.trim_start_matches("nom_"),
+                conditions.name
+            ));
+        }
+    }
+    Ok(conditions)
+}
+
+/// Fails unless the Liberty file `path` holds the operating conditions of `corner`.
+///
+/// `reader` says who takes the file for the corner, as `the paths bench runs`.
+pub fn check_corner(path: &Path, corner: &Corner, reader: &str) -> Result<(), Failure> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| Failure::Input(format!("can't read Liberty {}: {e}", path.display())))?;
+    let held = read_conditions(&text).map_err(|e| {
+        Failure::Input(format!(
+            "{} {e}, so the corner it holds can't be read",
+            path.display()
+        ))
+    })?;
+    let agrees = held.process == corner.process
+        && (held.voltage - corner.vdd).abs() <= CONDITION_TOLERANCE
+        && (held.temperature - corner.temp).abs() <= CONDITION_TOLERANCE;
+    if !agrees {
+        return Err(Failure::Input(format!(
+            "{} holds corner {}, {} V, {} C, but {reader} {} ({}, {} V, {} C)",
+            path.display(),
+            held.process,
+            held.voltage,
+            held.temperature,
+            corner.name,
+            corner.process,
+            corner.vdd,
+            corner.temp
+        )));
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::drivers::{corner, CORNERS};
+
+    const HEADER: &str = "/* a library */
+library (small) {
+  voltage_unit : \"1V\";
+  capacitive_load_unit (1,pf);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  operating_conditions (small_typ) {
+    process : 1;
+    process_label : \"tt\";
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : small_typ;
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    index_1 (\"1, 2\");
+  }
+  cell (sg13g2_inv_1) {
+    voltage : 3.3;
+  }
+}
+";
+
+    #[test]
+    fn header_gives_the_default_conditions() {
+        let conditions = read_conditions(HEADER).unwrap();
+        assert_eq!(
+            conditions,
+            Conditions {
+                name: "small_typ".to_string(),
+                process: "tt".to_string(),
+                voltage: 1.2,
+                temperature: 25.0,
+            }
+        );
+
+        // a second group that the default does not name is left alone
+        let other = "  operating_conditions (small_slow) {\n    process_label : \"ss\";\n  }\n";
+        let two = HEADER.replace(
+            "  default_operating",
+            &format!("{other}  default_operating"),
+        );
+        assert_eq!(read_conditions(&two).unwrap().process, "tt");
+    }
+
+    #[test]
+    fn committed_libraries_hold_their_own_corner_alone() {
+        for held in &CORNERS {
+            let path = Path::new("lib").join(format!("wulex_{}.lib", held.name));
+            for run in &CORNERS {
+                let result = check_corner(&path, run, "the bench runs");
+                println!(
+                    "liberty: {} read as {}: {result:?}",
+                    path.display(),
+                    run.name
+                );
+                assert_eq!(result.is_ok(), held.name == run.name);
+            }
+        }
+        let error = check_corner(
+            Path::new("lib/wulex_slow.lib"),
+            corner("typ").unwrap(),
+            "the bench runs",
+        )
+        .unwrap_err();
+        assert_eq!(
+            error.to_string(),
+            "lib/wulex_slow.lib holds corner ss, 1.08 V, 125 C, but the bench runs typ \
+             (tt, 1.2 V, 25 C)"
+        );
+        assert!(check_corner(Path::new("lib/nokit.lib"), &CORNERS[0], "x").is_err());
+    }
+
+    #[test]
+    fn conditions_just_past_the_tolerance_differ() {
+        let dir = std::env::temp_dir().join(format!("wulex_conditions_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("small.lib");
+        let typ = corner("typ").unwrap();
+        let with = |voltage: f64, temperature: f64| {
+            let text = HEADER
+                .replace(": 1.2;", &format!(": {voltage};"))
+                .replace(": 25;", &format!(": {temperature};"));
+            std::fs::write(&path, text).unwrap();
+            check_corner(&path, typ, "the bench runs").is_ok()
+        };
+        assert!(with(1.2, 25.0));
+        for offset in [1.0, -1.0] {
+            assert!(with(1.2 + offset * 0.5e-6, 25.0));
+            assert!(!with(1.2 + offset * 2e-6, 25.0));
+            assert!(with(1.2, 25.0 + offset * 0.5e-6));
+            assert!(!with(1.2, 25.0 + offset * 2e-6));
+        }
+        std::fs::write(&path, HEADER.replace("\"tt\"", "\"ff\"")).unwrap();
+        assert!(check_corner(&path, typ, "the bench runs").is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn unreadable_conditions_fail() {
+        let group_start = HEADER.find("  operating_conditions").unwrap();
+        let group_end = HEADER.find("  default_operating").unwrap();
+        let without_group = format!("{}{}", &HEADER[..group_start], &HEADER[group_end..]);
+        let cases = [
+            (without_group, "has no operating_conditions group"),
+            (
+                HEADER.replace("  default_operating_conditions : small_typ;\n", ""),
+                "has no default_operating_conditions",
+            ),
+            (
+                HEADER.replace(": small_typ;", ": small_slow;"),
+                "line 14: default_operating_conditions names small_slow",
+            ),
+            (
+                HEADER.replace("    voltage : 1.2;", "    voltage : high;"),
+                "line 12: voltage 'high' is not a number",
+            ),
+            (
+                HEADER.replace("    temperature : 25;\n", ""),
+                "has no temperature in operating_conditions (small_typ)",
+            ),
+            (
+                HEADER.replace("    process_label : \"tt\";\n", ""),
+                "has no process_label",
+            ),
+            (
+                HEADER.replace("\"tt\"", "\"\""),
+                "line 10: process_label is empty",
+            ),
+            (
+                HEADER.replace("nom_voltage : 1.2", "nom_voltage : 1.08"),
+                "line 7: nom_voltage 1.08 differs from the voltage",
+            ),
+            (
+                HEADER.replace("  nom_temperature : 25;\n", ""),
+                "has no nom_temperature",
+            ),
+            (
+                HEADER.replace("nom_process : 1;", "nom_voltage : 1.2;"),
+                "line 7: nom_voltage is given twice",
+            ),
+            (
+                HEADER.replace("/* a library */", "/* a library"),
+                "line 1: the comment never closes",
+            ),
+            (
+                HEADER[..HEADER.find("  default_operating").unwrap()].to_string(),
+                "the library group never closes",
+            ),
+            (
+                HEADER.replace("library (small)", "libra ry (small)"),
+                "opens no group",
+            ),
+            (String::new(), "holds no library group"),
+        ];
+        for (text, words) in cases {
+            let error = read_conditions(&text).unwrap_err();
+            assert!(error.contains(words), "'{words}' is not in: {error}");
+        }
+    }
 }

@@ -160,6 +160,10 @@ pub fn liberty_report(
     command: &str,
     out: &Path,
 ) -> Result<(), Failure> {
+    for corner in &CORNERS {
+        let path = libraries.join(library_file(corner));
+        super::check_corner(&path, corner, "the Liberty report reads it as")?;
+    }
     let worst = centres(&read(centres_csv)?, centres_csv)?;
     let report_path = signoff.join("report.json");
     let report: serde_json::Value = serde_json::from_str(&read(&report_path)?)

@@ -98,6 +98,8 @@ The design bench maps the same design and a 4-bit ripple-carry adder (tests/case
 cargo run --release -- bench design --full --report doc/results/design_paths.md
 ```
 
+The paths, design and mapping benches and the Liberty report read each library's operating conditions before their first run, and stop when a file holds a corner other than the one in its name, or when its conditions can't be read. The paths bench also stops when the library lacks a cell of the timing set.
+
 `wulex optimum` searches the eye area over a grid of G' and R_t for one link and can draw it as an SVG contour map with `--svg FILE`.
 
 The full sign-off runs every bench that is built, the planted faults and the spec rows.

@@ -20,7 +20,7 @@ Wulex characterises seven driver cells of the kit with logical effort. For each 
 | slow | mos_ss | 1.08 V | 125 C | sg13g2_stdcell_slow_1p08V_125C |
 | fast | mos_ff | 1.32 V | -40 C | sg13g2_stdcell_fast_1p32V_m40C |
 
-Under `signoff`, every deck includes the header that `signoff` writes for its corner (`$SIGNOFF_HEADER`), and the bench takes the corner from `$SIGNOFF_CORNER`. Outside `signoff` you name the corner with `--corner`, and Wulex writes a header with the same model sections. Each deck prints the supply it ran at, which must equal the corner's VDD.
+Under `signoff`, every deck includes the header that `signoff` writes for its corner (`$SIGNOFF_HEADER`), and the bench takes the corner from `$SIGNOFF_CORNER`. A `$SIGNOFF_CORNER` that is empty or names no corner stops the bench with a message that names the variable, its value and the three corners, and so does a `--corner` that differs from it. Outside `signoff` you name the corner with `--corner`, and Wulex writes a header with the same model sections. Each deck prints the supply it ran at, which must equal the corner's VDD.
 
 ## Fit
 

@@ -64,7 +64,7 @@ Each pin and side state at a corner is one ngspice session (decks/arc.sp) that l
 
 Because `signoff` compares energy, leakage and capacitance only within a factor of 1.35, Wulex checks each of them against a second measurement within 5% at one point at typ. The internal energy of nand2_1's A pin is compared with the integral of the supply's power over a longer window (tests/liberty_arcs.rs), the leakage of nand2_1 at A = 1, B = 0 with the mean power of a 100 ns transient, and the capacitance of xnor2_1's A pin with the charge into a fixed 20 fF load (tests/cell_power.rs).
 
-A cell, arc or corner that misses a check of `signoff` is left out of the written library and stands in signoff/pending by the key that `signoff` gives, `wulex:liberty:CELL/CORNER/present` for a cell and `wulex:liberty:CORNER/present` for a corner, with its measured error. `wulex liberty` reads the pending list and leaves out exactly the listed parts. doc/results/liberty.md gives, for each cell and corner, the timing groups written, the kit median and the grid study's worst centre, and names the runs.
+A cell, arc or corner that misses a check of `signoff` is left out of the written library and stands in signoff/pending by the key that `signoff` gives, `wulex:liberty:CELL/CORNER/present` for a cell and `wulex:liberty:CORNER/present` for a corner, with its measured error. `wulex liberty` reads the pending list and leaves out exactly the listed parts. doc/results/liberty.md gives, for each cell and corner, the timing groups written, the kit median and the grid study's worst centre, and names the runs. `wulex study liberty-report`, which writes it, first checks that each library holds the operating conditions of the corner in its file name.
 
 ## Mapping a design
 
@@ -85,7 +85,7 @@ It maps the design to lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.l
 | mapped_cells_CORNER | instances in the mapped netlist | recorded |
 | design_paths_CORNER | input and output pairs joined by a path | recorded |
 
-The bench simulates nothing, so `signoff` runs it once as a `no_corners` bench and judges the counts of all three libraries at typ. A tool that fails, or a count past its bound, makes the bench exit non-zero once it has printed the counts of every library that it could read. A library without a buffer cannot be mapped, and Yosys 0.69 logs only "ABC failed with status B" for it, so the bench adds that the library holds no buffer cell (ABC's own warning is "cannot detect the buffer gate").
+The bench simulates nothing, so `signoff` runs it once as a `no_corners` bench and judges the counts of all three libraries at typ. Before the first Yosys run the bench checks that each library holds the operating conditions of the corner in its file name (process label, voltage and temperature), and a library of another corner, or one whose conditions can't be read, stops it with the file and both corners named. A tool that fails, or a count past its bound, makes the bench exit non-zero once it has printed the counts of every library that it could read. Each failure names the Yosys command that stopped and its log. A cell that the design instantiates by name and the library lacks, such as buf_1 in the project's design, stops `synth` in its `hierarchy` pass, before ABC runs, and the bench names the cell and its instance. A design that needs a buffer only through ABC stops in `abc`, and Yosys 0.69 logs only "ABC failed with status B" for it, so the bench adds that the library holds no buffer cell.
 
 The run `cargo run --release --locked -- bench mapping` on 2026-12-20 at 16:53 UTC gave the same netlist for all three libraries, with no unmapped cell, 22 nets proved equal out of 22, no OpenSTA warning and 30 input and output pairs with a path (12 inputs, 4 outputs).
 

@@ -36,7 +36,7 @@ The X1 cells take their longest legal length in steps of 0.25 mm, and sg13g2_inv
 
 ## OpenSTA and ngspice
 
-sta/time_link.tcl reads one Liberty of the corner, the link's Verilog (side inputs tied to constants, as in the drivers bench) and its SPEF. It sets the input transition to 0.6 t_ramp, the 20% to 80% time of the linear ngspice ramp, which matches the slew thresholds of both libraries, and the output load. It prints the path delay for each input edge, the driver's and the wire's delay and any max_capacitance or max_transition violation, and writes SDF. A second session of the same script then reads that SDF instead of the SPEF and prints the same delays again. The bench runs the script with the kit's Liberty in LINK/sta and with Wulex's library of the corner, lib/wulex_CORNER.lib, in LINK/sta_wulex. You give another folder of Wulex's libraries with `--libraries DIR`. A corner whose library is missing from that folder stops the bench before its first run.
+sta/time_link.tcl reads one Liberty of the corner, the link's Verilog (side inputs tied to constants, as in the drivers bench) and its SPEF. It sets the input transition to 0.6 t_ramp, the 20% to 80% time of the linear ngspice ramp, which matches the slew thresholds of both libraries, and the output load. It prints the path delay for each input edge, the driver's and the wire's delay and any max_capacitance or max_transition violation, and writes SDF. A second session of the same script then reads that SDF instead of the SPEF and prints the same delays again. The bench runs the script with the kit's Liberty in LINK/sta and with Wulex's library of the corner, lib/wulex_CORNER.lib, in LINK/sta_wulex. You give another folder of Wulex's libraries with `--libraries DIR`. Before its first run the bench reads the operating conditions of each corner's library (the process label, voltage and temperature of the group that `default_operating_conditions` names, which must equal `nom_voltage` and `nom_temperature`) and checks that the library holds every cell of the timing set and the receiver. A library that is missing, that holds another corner, whose conditions can't be read or that lacks a cell stops the bench with a message that names the file and the corner or the cell, for example `lib/wulex_typ.lib holds corner ss, 1.08 V, 125 C, but the paths bench runs typ (tt, 1.2 V, 25 C)`.
 
 decks/link_path.sp runs the same path in ngspice with the input ramp linear from 0 to 100% in t_ramp, at a largest step of 1 ps. There is one ngspice run for each link, which both libraries are compared with. The window of each edge is 1 ns plus four times the longer delay from the kit's library, and the receiver's output must have settled to within 1% of its rail before the next edge. The deck also records when the driver's output crosses 50% after the rising input, which must come before the receiver's output.
 
@@ -68,7 +68,7 @@ cargo run --release -- bench paths --full --report doc/results/link_timing.md
 
 ## Paths of a mapped design
 
-The design bench maps a combinational design to Wulex's library of the corner with Yosys (`synth -flatten`, then `abc -liberty`), and times its paths in OpenSTA with that library and in ngspice. Without `--design` it times the project's two designs, tests/cases/mapping_design.v (top mapping_design, the design of the mapping bench in doc/liberty.md) and tests/cases/ripple_adder.v (top ripple_adder, a 4-bit ripple-carry adder). You give another design with `--design PATH` and its top module with `--top NAME`, which defaults to mapping_design, and another folder of libraries with `--libraries DIR`. The input ramp and the load of every output are those of the timing set. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it. A syntax error in the design is reported with its file and line, and a top module that the file lacks is reported with both names.
+The design bench maps a combinational design to Wulex's library of the corner with Yosys (`synth -flatten`, then `abc -liberty`), and times its paths in OpenSTA with that library and in ngspice. Without `--design` it times the project's two designs, tests/cases/mapping_design.v (top mapping_design, the design of the mapping bench in doc/liberty.md) and tests/cases/ripple_adder.v (top ripple_adder, a 4-bit ripple-carry adder). You give another design with `--design PATH` and its top module with `--top NAME`, which defaults to mapping_design, and another folder of libraries with `--libraries DIR`. Each library must hold the operating conditions of its corner, which the bench checks before its first run as the paths bench does. The input ramp and the load of every output are those of the timing set. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it. A syntax error in the design is reported with its file and line, and a top module that the file lacks is reported with both names. A cell that the design instantiates by name and the library lacks stops Yosys in the `hierarchy` pass of `synth`, and the bench names the cell, its instance, the library and the Yosys log.
 
 For each input and output pair, OpenSTA lists up to 20 paths through distinct pins, from the latest arrival down. The script asks for 200 path ends and keeps the latest arrival of each pin sequence, because `-unique_paths_to_endpoint` can keep the earlier edge of a sequence when the paths are unconstrained. A path is sensitised statically when, with its input low and then high, every net along it switches and every other input of each cell on it holds its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. SAT queries decide this, with the splr solver. Each query holds two copies of the netlist that share every other input, one with the path's input low and one with it high, each cell tied to its inputs by its truth table. Each side input along the path must be equal in both copies and take one of its cell's Boolean-difference states. The query either gives levels of the other inputs, which the bench checks again by evaluating the netlist, or proves that none exist. There is no limit on the number of inputs. A side input that is held logically can still glitch where two switching signals reconverge in its fan-in cone, a static hazard. The first query of each path therefore also asks that no cell in the cones of the side inputs hold its output while two or more of its inputs switch, and only where no such levels exist does a second query drop that condition.
 
