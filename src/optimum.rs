@@ -77,7 +77,7 @@ fn fail<T>(message: impl Into<String>) -> Result<T, OptimumError> {
 /// Values START, START + STEP, ... up to STOP from `START:STOP:STEP`, START and STOP within the
 /// range of the option.
 ///
-/// STOP is included when it lies on the step within 1e-9 of a step.
+/// STOP must lie on the step within 1e-9 of a step, and is included.
 pub fn parse_range(text: &str, range: &Range) -> Result<Vec<f64>, OptimumError> {
     let option = range.option;
     let parts: Vec<&str> = text.split(':').collect();
@@ -123,6 +123,13 @@ pub fn parse_range(text: &str, range: &Range) -> Result<Vec<f64>, OptimumError> 
         return fail(format!(
             "--{option}: '{text}' gives {} values, more than {MAX_RANGE_VALUES}",
             steps + 1.0
+        ));
+    }
+    let last = start + steps * step;
+    if (stop - last).abs() > 1e-9 * step.max(stop.abs()) {
+        return fail(format!(
+            "--{option}: the stop {stop} in '{text}' is not the start plus whole steps; the last step falls on {}",
+            limits::shown((last * 1e9).round() / 1e9)
         ));
     }
     Ok((0..=steps as usize)
@@ -915,13 +922,14 @@ mod tests {
         assert_eq!(parse_range("25:100:25", &TERMINATIONS).unwrap().len(), 4);
         assert_eq!(parse_range("0:0.3:0.1", &CONDUCTANCES).unwrap().len(), 4);
         assert_eq!(parse_range("5:5:1", &TERMINATIONS).unwrap(), vec![5.0]);
-        assert_eq!(parse_range("10:24:5", &TERMINATIONS).unwrap().len(), 3);
+        assert_eq!(parse_range("10:25:5", &TERMINATIONS).unwrap().len(), 4);
     }
 
     #[test]
     fn garbled_ranges_fail() {
         let cases = [
             ("0:4:0", "step"),
+            ("0:4:0.3", "falls on 3.9"),
             ("0:4:-0.25", "step"),
             ("4:0:0.25", "above"),
             ("0:four:0.25", "'four'"),
@@ -937,19 +945,29 @@ mod tests {
             assert!(error.0.contains(word), "'{text}': {error}");
             assert!(error.0.contains("--conductances"), "'{text}': {error}");
         }
+        let error = parse_range("10:24:5", &TERMINATIONS).unwrap_err();
+        assert!(error.0.contains("falls on 20"), "{error}");
     }
 
     #[test]
     fn grid_ends_stay_within_the_stated_ranges() {
         // both ends of each grid, just inside and just past the range
-        for (text, count) in [("0:20:0.5", 41), ("1e-12:19.99999998:0.5", 40)] {
+        for (text, count) in [
+            ("0:20:0.5", 41),
+            ("1e-12:1e-12:0.5", 1),
+            ("19.99999998:19.99999998:0.5", 1),
+        ] {
             assert_eq!(
                 parse_range(text, &CONDUCTANCES).unwrap().len(),
                 count,
                 "{text}"
             );
         }
-        for (text, count) in [("5:4000:5", 800), ("5.000001:3999.99:5", 799)] {
+        for (text, count) in [
+            ("5:4000:5", 800),
+            ("5.000001:5.000001:5", 1),
+            ("3999.99:3999.99:5", 1),
+        ] {
             assert_eq!(
                 parse_range(text, &TERMINATIONS).unwrap().len(),
                 count,

@@ -284,8 +284,8 @@ The command takes the link options of `wulex eye` except `--conductance`, `--ter
 
 | option | meaning | unit | default |
 |---|---|---|---|
-| `--conductances` | G' grid as START:STOP:STEP, both ends included | S/m | 0:4:0.25 |
-| `--terminations` | R_t grid as START:STOP:STEP, both ends included | ohm | 25:400:25 |
+| `--conductances` | G' grid as START:STOP:STEP, both ends included, STOP on a step | S/m | 0:4:0.25 |
+| `--terminations` | R_t grid as START:STOP:STEP, both ends included, STOP on a step | ohm | 25:400:25 |
 | `--svg` | also write a contour map of the eye area to this file | | no map |
 
 A range must have a positive step and a start no higher than its stop, both within the range of G' or R_t in "Running wulex eye", and it holds at most 1000 values. The grid must hold at least two points. The command fails with exit status 2 on a bad grid, and also when every eye of the grid is closed, in which case the message names the link.
