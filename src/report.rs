@@ -70,9 +70,10 @@ pub fn utc_text(seconds: i64) -> String {
 
 /// First line of `ngspice --version` that names the release.
 pub fn ngspice_version() -> String {
-    let output = std::process::Command::new("ngspice")
-        .arg("--version")
-        .output();
+    let output = crate::spice::child_output(
+        std::process::Command::new("ngspice").arg("--version"),
+        "ngspice",
+    );
     let text = match output {
         Ok(output) => String::from_utf8_lossy(&output.stdout).into_owned(),
         Err(_) => return "ngspice (version not read)".to_string(),

@@ -169,14 +169,16 @@ pub fn run_session(
     let log_file = File::create(&log).map_err(write)?;
     let error_file = log_file.try_clone().map_err(write)?;
 
-    let status = Command::new(program)
-        .args(["-no_init", "-no_splash", "-exit", script_name])
-        .current_dir(dir)
-        .stdin(Stdio::null())
-        .stdout(log_file)
-        .stderr(error_file)
-        .status()
-        .map_err(|error| fail(format!("can't start {program}: {error}")))?;
+    let status = crate::spice::child_status(
+        Command::new(program)
+            .args(["-no_init", "-no_splash", "-exit", script_name])
+            .current_dir(dir)
+            .stdin(Stdio::null())
+            .stdout(log_file)
+            .stderr(error_file),
+        "sta",
+    )
+    .map_err(|error| fail(format!("can't start {program}: {error}")))?;
 
     let bytes = fs::read(&log).map_err(write)?;
     let text = String::from_utf8_lossy(&bytes);

@@ -1,4 +1,4 @@
-// Stop signals and an unwritable store through wulex liberty
+// Stop signals and an unwritable store through wulex liberty and the mapping bench
 
 use std::collections::BTreeMap;
 use std::fs::{self, File};
@@ -33,6 +33,34 @@ fn start_liberty(dir: &Path, extra: &[&str]) -> Child {
         .arg(dir.join("build"))
         .arg("--out")
         .arg(dir.join("lib"))
+        .stdin(Stdio::null())
+        .stdout(Stdio::null())
+        .stderr(File::create(dir.join("stderr.txt")).unwrap())
+        .spawn()
+        .expect("wulex starts")
+}
+
+// Start the mapping bench with a stand-in Yosys on PATH that answers -V and then sleeps in its
+// session folder, with the bench's stderr in a file.
+fn start_mapping(dir: &Path) -> Child {
+    let bin = dir.join("bin");
+    fs::create_dir_all(&bin).unwrap();
+    let yosys = bin.join("yosys");
+    fs::write(
+        &yosys,
+        "#!/bin/sh\ncase \"$1\" in -V) echo 'Yosys 0.0 (stand-in)'; exit 0;; esac\nexec sleep 600\n",
+    )
+    .unwrap();
+    Command::new("chmod")
+        .arg("755")
+        .arg(&yosys)
+        .status()
+        .unwrap();
+    let path = format!("{}:{}", bin.display(), std::env::var("PATH").unwrap());
+    Command::new(env!("CARGO_BIN_EXE_wulex"))
+        .args(["bench", "mapping", "--build"])
+        .arg(dir.join("build"))
+        .env("PATH", path)
         .stdin(Stdio::null())
         .stdout(Stdio::null())
         .stderr(File::create(dir.join("stderr.txt")).unwrap())
@@ -113,12 +141,16 @@ fn clean_up(wulex: &mut Child, build: &Path) {
     }
 }
 
-// Send `signal` to wulex while its first ngspice session runs, and check that wulex ends it.
+// Send `signal` to wulex while its first session of `program` runs, and check that wulex ends it.
 fn stop_with(name: &str, signal: i32, signal_name: &str) {
     println!("spice_stop: {signal_name} to wulex liberty while ngspice runs");
     let dir = folder(name);
+    let wulex = start_liberty(&dir, &["--fresh"]);
+    stop_session(&dir, wulex, signal, signal_name, "ngspice");
+}
+
+fn stop_session(dir: &Path, mut wulex: Child, signal: i32, signal_name: &str, program: &str) {
     let build = dir.join("build");
-    let mut wulex = start_liberty(&dir, &["--fresh"]);
     let id = wulex.id();
 
     // wait for an ngspice session in the build folder
@@ -134,7 +166,7 @@ fn stop_with(name: &str, signal: i32, signal_name: &str) {
     }
     let Some((child, _, child_name)) = session else {
         clean_up(&mut wulex, &build);
-        panic!("no ngspice session of wulex started");
+        panic!("no {program} session of wulex started");
     };
     println!("  {child_name} {child} runs for wulex {id}");
 
@@ -164,7 +196,10 @@ fn stop_with(name: &str, signal: i32, signal_name: &str) {
     assert_eq!(before, after, "a run folder changed after wulex exited");
     assert_eq!(
         stderr.lines().last(),
-        Some(format!("wulex: stopped by {signal_name} after ending 1 ngspice run").as_str()),
+        Some(
+            format!("wulex: stopped by {signal_name} after ending 1 child process ({program})")
+                .as_str()
+        ),
         "{stderr}"
     );
 }
@@ -182,6 +217,14 @@ fn sigint_ends_the_ngspice_session() {
 #[test]
 fn sighup_ends_the_ngspice_session() {
     stop_with("sighup", libc::SIGHUP, "SIGHUP");
+}
+
+#[test]
+fn sigterm_ends_the_yosys_session_of_the_mapping_bench() {
+    println!("spice_stop: SIGTERM to wulex bench mapping while Yosys runs");
+    let dir = folder("yosys");
+    let wulex = start_mapping(&dir);
+    stop_session(&dir, wulex, libc::SIGTERM, "SIGTERM", "yosys");
 }
 
 #[test]

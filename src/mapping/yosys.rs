@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::Command;
 
 use serde_json::Value;
 
@@ -158,9 +158,7 @@ pub fn prove_equivalent(
 
 /// First line of `yosys -V`.
 pub fn yosys_version() -> String {
-    Command::new(YOSYS)
-        .arg("-V")
-        .output()
+    crate::spice::child_output(Command::new(YOSYS).arg("-V"), "yosys")
         .ok()
         .and_then(|output| {
             String::from_utf8_lossy(&output.stdout)
@@ -210,12 +208,13 @@ fn run_yosys(
         fs::remove_file(&log).map_err(write)?;
     }
 
-    let output = Command::new(program)
-        .args(["-q", "-l", log_name, "-s", script_name])
-        .current_dir(dir)
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|error| fail(format!("can't start {program}: {error}")))?;
+    let output = crate::spice::child_error_output(
+        Command::new(program)
+            .args(["-q", "-l", log_name, "-s", script_name])
+            .current_dir(dir),
+        "yosys",
+    )
+    .map_err(|error| fail(format!("can't start {program}: {error}")))?;
     let logged = fs::read(&log)
         .ok()
         .map(|bytes| String::from_utf8_lossy(&bytes).into_owned());

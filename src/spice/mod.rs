@@ -13,6 +13,9 @@ use std::fmt::Write;
 use std::path::PathBuf;
 
 pub use children::end_children_on_signals;
+pub(crate) use children::{
+    error_output as child_error_output, output as child_output, status as child_status,
+};
 pub use drivers::{
     chain_spec, input_cap_spec, kit_spec, launch_names, launch_spec, pin_cap_spec, ring_spec,
     DeckSetup, Pulse, CHAIN_NAMES, CHAIN_STAGES, RING_DATA, RING_STAGES,

@@ -355,12 +355,13 @@ pub fn version(program: &str) -> Result<String, Failure> {
     if let Some(text) = lock(&VERSIONS).as_ref().and_then(|map| map.get(program)) {
         return Ok(text.clone());
     }
-    let output = children::output(Command::new(program).arg("--version")).map_err(|error| {
-        Failure::Start {
-            program: program.to_string(),
-            error,
-        }
-    })?;
+    let output =
+        children::output(Command::new(program).arg("--version"), "ngspice").map_err(|error| {
+            Failure::Start {
+                program: program.to_string(),
+                error,
+            }
+        })?;
     let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
     if !output.status.success() || text.is_empty() {
         return Err(Failure::Version {

@@ -341,7 +341,7 @@ fn simulate(program: &str, spec: &RunSpec) -> Result<RunOutput, Failure> {
         .stdin(Stdio::null())
         .stdout(log_file)
         .stderr(error_file);
-    let child = children::spawn(&mut command).map_err(|error| Failure::Start {
+    let child = children::spawn(&mut command, "ngspice").map_err(|error| Failure::Start {
         program: program.to_string(),
         error,
     })?;

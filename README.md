@@ -69,7 +69,7 @@ cargo run --release -- bench paths --full --report doc/results/link_timing.md
 
 The drivers and paths benches keep each successful run of the kit's cells in build/runs/reuse/KEY/, with its ngspice log and the waveform that a measurement reads (ring.txt of a ring), and a later run with the same key copies those files into its own folder instead of simulating. The key is the SHA-256 of the rendered deck with each included file replaced by the hash of its contents, of the kit's .spiceinit and the OSDI models that it loads, and of the output of `ngspice --version`. A header or model that changes by one character, or another ngspice, therefore runs again, while the same header at another path is reused. Each bench prints how many runs it reused and how many it ran. Each kept run has a manifest.txt that gives its key, the SHA-256 of its deck (with its included files hashed as for the key) and the length and SHA-256 of each kept file. A kept run with a missing or truncated file, or whose manifest gives another key or deck, is discarded and run again, and the bench prints a line that names its key and the cause. A store written before the manifest gave the key and deck is therefore run again once. You ignore the kept runs with `--fresh`, which every bench and study takes, and the runs that it makes are kept in their place. When a reused run fails, for example because it lacks a value that the bench now requires, the error names its folder in build/runs/reuse, and `--fresh` runs it again. A store that can't be written (a folder without write access, or a file in its place) stops the command before its first simulation, with an error that names the folder and the cause, and you make the folder writable or give another `--build`.
 
-SIGTERM, SIGINT (Ctrl-C) or SIGHUP to a wulex command kills each ngspice session that it has started and waits for it to exit, so no session goes on writing into build/ after wulex has exited. wulex then prints one line that names the signal and the number of sessions ended, and it exits with status 128 plus the signal number (143 for SIGTERM, 130 for SIGINT). The runs ended that way are not kept.
+SIGTERM, SIGINT (Ctrl-C) or SIGHUP to a wulex command kills each ngspice, OpenSTA and Yosys session that it has started and waits for it to exit, so no session goes on writing into build/ after wulex has exited. wulex then prints one line that names the signal and the number of sessions ended with their programs, and it exits with status 128 plus the signal number (143 for SIGTERM, 130 for SIGINT). The runs ended that way are not kept.
 
 Three eye studies are not part of CI. Each is started with the commands below and writes its report with `--report`. The convergence study refines each configuration's ngspice run until it settles and rewrites tests/cases/eye_reference.csv. The distributed-shunt study spreads G' over every segment of the grid's links, and the optimum study simulates the optima of `wulex optimum` with their neighbours.
 
