@@ -11,9 +11,9 @@ use crate::cells::leakage::{leakage_figures, leakage_spec, StateLeakage};
 use crate::cells::logic::{input_states, side_states, SideState};
 use crate::cells::pin_cap::{pin_cap_spec, pin_capacitance};
 use crate::cells::{run_specs, short};
-use crate::drivers::{Corner, DriverCell, REFERENCE};
+use crate::drivers::{Corner, DriverCell};
 use crate::error::Failure;
-use crate::spice::{DeckSetup, RunSpec};
+use crate::spice::{self, DeckSetup, RunSpec, Tally};
 
 const NS: f64 = 1e9;
 const PF: f64 = 1e12;
@@ -49,17 +49,10 @@ pub fn state_plans(cell: &'static DriverCell) -> Result<Vec<StatePlan>, Failure>
     Ok(plans)
 }
 
-/// Delay resistance of a cell for its windows: its own k, or the reference inverter's for the
-/// buffer, which has no logical-effort fit (its settling is checked like every run's).
+/// Delay resistance of a cell for its windows: its k at the corner, which the buffer takes from
+/// the reference inverter through k_from (its settling is checked like every run's).
 pub fn window_k(grid: &Grid, cell: &DriverCell, corner: &Corner) -> Result<f64, Failure> {
     grid.k(cell.name, corner.name)
-        .or_else(|| grid.k(REFERENCE, corner.name))
-        .ok_or_else(|| {
-            Failure::Input(format!(
-                "the grid has no k of {} or {REFERENCE} at {}",
-                cell.name, corner.name
-            ))
-        })
 }
 
 /// Every (slew, load) of two indices in ns and pF, as seconds and farads, slew first.
@@ -96,13 +89,31 @@ pub struct CellRuns {
 }
 
 enum Job {
-    Arc(usize, usize),
     Cap(usize, &'static str, bool),
     Leak(usize, Vec<bool>),
 }
 
+/// Progress line of an arc session once it is measured, with the runs of the corner so far.
+pub fn progress_line(
+    corner: &str,
+    done: usize,
+    total: usize,
+    cell: &DriverCell,
+    state: &SideState,
+    tally: Tally,
+) -> String {
+    let mut arc = format!("{} {}", cell.name, state.pin);
+    for (pin, high) in &state.levels {
+        arc.push_str(&format!(" {pin}={}", u8::from(*high)));
+    }
+    format!("liberty {corner}: {done}/{total} sessions, {arc}, {tally}")
+}
+
 /// Arc, capacitance and leakage runs of each cell on the grid of the corner, `jobs` at a time
 /// in folders under `folder`.
+///
+/// The arc sessions run in batches of `jobs`, each measured and printed as its batch ends, so
+/// that a long corner shows its progress and a garbled session stops it early.
 pub fn simulate(
     setup: &DeckSetup,
     cells: &[&'static DriverCell],
@@ -113,9 +124,10 @@ pub fn simulate(
     folder: &Path,
 ) -> Result<Vec<CellRuns>, Failure> {
     let mut runs = Vec::new();
+    let mut arc_specs: Vec<RunSpec> = Vec::new();
+    let mut arcs = Vec::new();
     let mut specs: Vec<RunSpec> = Vec::new();
     let mut list = Vec::new();
-    let mut sessions = Vec::new();
     for (index, &cell) in cells.iter().enumerate() {
         let slews = grid.slew_index(cell.name)?;
         let loads = grid.load_index(cell.name, corner.name)?;
@@ -123,9 +135,8 @@ pub fn simulate(
         let plans = state_plans(cell)?;
         for (state_index, plan) in plans.iter().enumerate() {
             let arc = session(plan, grid_points(&slews, &loads), k);
-            specs.push(arc_spec(&folder.join(plan.folder()), setup, &arc, steps)?);
-            list.push(Job::Arc(index, state_index));
-            sessions.push(arc);
+            arc_specs.push(arc_spec(&folder.join(plan.folder()), setup, &arc, steps)?);
+            arcs.push((index, state_index, arc));
         }
 
         // capacitance of each input in its first side state
@@ -170,14 +181,35 @@ pub fn simulate(
         });
     }
 
+    // Run the arc sessions batch by batch
+    let before = spice::tally();
+    let total = arcs.len();
+    let mut done = 0;
+    let mut queue = arc_specs.into_iter();
+    for batch in arcs.chunks(jobs.max(1)) {
+        let outputs = run_specs(queue.by_ref().take(batch.len()).collect(), jobs)?;
+        for ((index, state, arc), output) in batch.iter().zip(&outputs) {
+            let cell_runs = &mut runs[*index];
+            cell_runs.arcs[*state].1 = arc_figures(output, arc, setup.vdd, steps)?;
+            done += 1;
+            println!(
+                "{}",
+                progress_line(
+                    corner.name,
+                    done,
+                    total,
+                    cell_runs.cell,
+                    &cell_runs.arcs[*state].0,
+                    spice::tally().since(before)
+                )
+            );
+        }
+    }
+
+    // Run the capacitance and leakage runs
     let outputs = run_specs(specs, jobs)?;
-    let mut arcs = sessions.iter();
     for (job, output) in list.iter().zip(&outputs) {
         match job {
-            Job::Arc(index, state) => {
-                let arc = arcs.next().expect("one session for each arc job");
-                runs[*index].arcs[*state].1 = arc_figures(output, arc, setup.vdd, steps)?;
-            }
             Job::Cap(index, pin, positive) => {
                 let (rise, fall) = pin_capacitance(output, setup.vdd, !positive)?;
                 runs[*index].capacitance.push((pin, rise, fall));
@@ -559,6 +591,24 @@ mod tests {
         assert!(
             (power.fall_power.values[0][0] - fall).abs() < 1e-12,
             "{power:?}"
+        );
+    }
+
+    #[test]
+    fn progress_line_names_the_session_and_its_runs() {
+        let nand = cell("sg13g2_nand2_1").unwrap();
+        let plans = state_plans(nand).unwrap();
+        let tally = Tally { reused: 40, ran: 0 };
+        assert_eq!(
+            progress_line("typ", 5, 23, nand, &plans[0].state, tally),
+            "liberty typ: 5/23 sessions, sg13g2_nand2_1 A B=1, reused 40 runs, ran 0"
+        );
+        let inv = cell("sg13g2_inv_1").unwrap();
+        let plans = state_plans(inv).unwrap();
+        let tally = Tally { reused: 1, ran: 2 };
+        assert_eq!(
+            progress_line("slow", 1, 1, inv, &plans[0].state, tally),
+            "liberty slow: 1/1 sessions, sg13g2_inv_1 A, reused 1 run, ran 2"
         );
     }
 

@@ -3,7 +3,7 @@
 use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::drivers::REFERENCE;
 use crate::error::Failure;
@@ -14,24 +14,37 @@ use crate::liberty::table::check_index;
 const HALF_BOUND_SHARE: f64 = 0.025;
 const HALF_BOUND_NS: f64 = 0.001;
 
+/// Accepted values of a grid file: slews in ns, X1 loads in pF and k in ohm.
+///
+/// The kit's X1 index runs from 0.0186 to 2.5074 ns and from 0.001 to 0.3 pF, and k runs from
+/// 372 ohm (inv_8 at fast) to 13.9 kohm (nor3_1 at slow). Each range leaves a decade or more
+/// around these, and refuses a file written in ps, fF or kohm by its largest or smallest value.
+pub const SLEW_RANGE_NS: (f64, f64) = (0.001, 10.0);
+pub const LOAD_RANGE_PF: (f64, f64) = (0.0001, 10.0);
+pub const K_RANGE_OHM: (f64, f64) = (50.0, 100_000.0);
+
 /// The committed index grid: one index pair per cell and the drivers fit's k at each corner.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
+    /// The file that the grid was read from, for messages
+    pub path: PathBuf,
     /// Leading comment lines of the file, without their "# "
     pub comment: Vec<String>,
     pub cells: Vec<CellGrid>,
     pub corners: Vec<CornerScale>,
 }
 
-/// Index values of one cell: input slew in ns and the load of an X1 cell in pF.
+/// Index values of one cell: input slew in ns and the load of an X1 cell in pF. A cell with
+/// no drivers fit names the cell whose k it takes in `k_from`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellGrid {
     pub name: String,
     pub slew: Vec<f64>,
     pub load_x1: Vec<f64>,
+    pub k_from: Option<String>,
 }
 
-/// k in ohm of each driver cell at one corner. A cell with no drivers fit has no entry.
+/// k in ohm of each cell at one corner, except the cells that take k_from another.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CornerScale {
     pub name: String,
@@ -51,6 +64,7 @@ struct CellEntry {
     name: String,
     slew_ns: Vec<f64>,
     load_x1_pf: Vec<f64>,
+    k_from: Option<String>,
 }
 
 #[derive(Deserialize)]
@@ -60,16 +74,30 @@ struct CornerEntry {
     k_ohm: BTreeMap<String, f64>,
 }
 
+/// Checks that every value lies in `range`, naming the value, the range and its unit.
+fn check_range(name: &str, values: &[f64], range: (f64, f64), unit: &str) -> Result<(), String> {
+    match values
+        .iter()
+        .find(|value| !(range.0..=range.1).contains(*value))
+    {
+        Some(value) => Err(format!(
+            "{name} holds {value}, outside {} to {} {unit}",
+            range.0, range.1
+        )),
+        None => Ok(()),
+    }
+}
+
 impl Grid {
     /// Reads and checks a grid file. Every failure names the path.
     pub fn read(path: &Path) -> Result<Grid, Failure> {
         let text = std::fs::read_to_string(path)
             .map_err(|e| Failure::Input(format!("index grid {}: {e}", path.display())))?;
-        Grid::parse(&text)
+        Grid::parse(path, &text)
             .map_err(|message| Failure::Input(format!("index grid {}: {message}", path.display())))
     }
 
-    fn parse(text: &str) -> Result<Grid, String> {
+    fn parse(path: &Path, text: &str) -> Result<Grid, String> {
         let comment = text
             .lines()
             .map_while(|line| line.strip_prefix('#'))
@@ -80,16 +108,42 @@ impl Grid {
         // Check the cells
         let mut cells: Vec<CellGrid> = Vec::new();
         for entry in file.cell {
-            if cells.iter().any(|cell| cell.name == entry.name) {
-                return Err(format!("cell {} is named twice", entry.name));
+            let name = entry.name;
+            if cells.iter().any(|cell| cell.name == name) {
+                return Err(format!("cell {name} is named twice"));
             }
-            check_index(&format!("slew_ns of {}", entry.name), &entry.slew_ns)?;
-            check_index(&format!("load_x1_pf of {}", entry.name), &entry.load_x1_pf)?;
+            let slew_name = format!("slew_ns of {name}");
+            check_index(&slew_name, &entry.slew_ns)?;
+            check_range(&slew_name, &entry.slew_ns, SLEW_RANGE_NS, "ns")?;
+            let load_name = format!("load_x1_pf of {name}");
+            check_index(&load_name, &entry.load_x1_pf)?;
+            check_range(&load_name, &entry.load_x1_pf, LOAD_RANGE_PF, "pF")?;
             cells.push(CellGrid {
-                name: entry.name,
+                name,
                 slew: entry.slew_ns,
                 load_x1: entry.load_x1_pf,
+                k_from: entry.k_from,
             });
+        }
+
+        // Check that k_from names a cell with k of its own
+        for cell in &cells {
+            let Some(from) = &cell.k_from else { continue };
+            match cells.iter().find(|other| other.name == *from) {
+                None => {
+                    return Err(format!(
+                        "k_from of {} names {from}, which has no [[cell]]",
+                        cell.name
+                    ))
+                }
+                Some(other) if other.k_from.is_some() => {
+                    return Err(format!(
+                        "k_from of {} names {from}, which takes its own k from a cell",
+                        cell.name
+                    ))
+                }
+                Some(_) => {}
+            }
         }
 
         // Check the corners
@@ -99,22 +153,37 @@ impl Grid {
             if corners.iter().any(|corner| corner.name == name) {
                 return Err(format!("corner {name} is named twice"));
             }
+            for (cell, k) in &entry.k_ohm {
+                let Some(known) = cells.iter().find(|known| known.name == *cell) else {
+                    return Err(format!(
+                        "corner {name} gives k_ohm of {cell}, which has no [[cell]]"
+                    ));
+                };
+                if let Some(from) = &known.k_from {
+                    return Err(format!(
+                        "corner {name} gives k_ohm of {cell}, which takes its k from {from}"
+                    ));
+                }
+                check_range(
+                    &format!("k_ohm of {cell} at corner {name}"),
+                    &[*k],
+                    K_RANGE_OHM,
+                    "ohm",
+                )?;
+            }
             if !entry.k_ohm.contains_key(REFERENCE) {
                 return Err(format!(
                     "corner {name} has no k_ohm of the reference {REFERENCE}"
                 ));
             }
-            for (cell, k) in &entry.k_ohm {
-                if !cells.iter().any(|known| known.name == *cell) {
-                    return Err(format!(
-                        "corner {name} gives k_ohm of {cell}, which has no [[cell]]"
-                    ));
-                }
-                if !k.is_finite() || *k <= 0.0 {
-                    return Err(format!(
-                        "k_ohm of {cell} at corner {name} is {k}, it must be finite and above zero"
-                    ));
-                }
+            if let Some(cell) = cells
+                .iter()
+                .find(|cell| cell.k_from.is_none() && !entry.k_ohm.contains_key(&cell.name))
+            {
+                return Err(format!(
+                    "corner {name} has no k_ohm of {}, and the cell has no k_from",
+                    cell.name
+                ));
             }
             corners.push(CornerScale {
                 name,
@@ -123,6 +192,7 @@ impl Grid {
         }
 
         Ok(Grid {
+            path: path.to_path_buf(),
             comment,
             cells,
             corners,
@@ -135,35 +205,25 @@ impl Grid {
     }
 
     /// The load index of a cell at a corner in pF: the X1 index scaled by k of the reference
-    /// inverter over k of the cell, and never below the X1 index. A cell with no k at the corner
-    /// keeps the X1 index.
+    /// inverter over k of the cell, and never below the X1 index.
     ///
     /// The floor keeps the weaker X1 cells on the kit's range: scaled down, nand2_1 would end at
     /// 0.23 pF and a21oi_1 and xnor2_1 at 0.18 pF, below the 3 mm and 2 mm links of the timing
     /// set that the kit's tables allow.
     pub fn load_index(&self, cell: &str, corner: &str) -> Result<Vec<f64>, Failure> {
         let grid = self.cell(cell)?;
-        let scale = self.corner(corner)?;
-        let Some(k) = scale.k.get(cell) else {
-            return Ok(grid.load_x1.clone());
-        };
-        let reference = scale.k.get(REFERENCE).ok_or_else(|| {
-            Failure::Input(format!(
-                "corner {corner} of the index grid has no k of {REFERENCE}"
-            ))
-        })?;
-        let scale = (reference / k).max(1.0);
+        let scale = (self.k(REFERENCE, corner)? / self.k(cell, corner)?).max(1.0);
         Ok(grid.load_x1.iter().map(|load| load * scale).collect())
     }
 
-    /// k in ohm of a cell at a corner, if the grid has one.
-    pub fn k(&self, cell: &str, corner: &str) -> Option<f64> {
-        self.corners
-            .iter()
-            .find(|scale| scale.name == corner)?
+    /// k in ohm of a cell at a corner, its own or that of the cell that its k_from names.
+    pub fn k(&self, cell: &str, corner: &str) -> Result<f64, Failure> {
+        let from = self.cell(cell)?.k_from.as_deref().unwrap_or(cell);
+        self.corner(corner)?
             .k
-            .get(cell)
+            .get(from)
             .copied()
+            .ok_or_else(|| self.fail(format!("corner {corner} has no k_ohm of {from}")))
     }
 
     /// The grid in the file format that `read` takes.
@@ -181,6 +241,9 @@ impl Grid {
             writeln!(text, "name = {}", quoted(&cell.name)).unwrap();
             writeln!(text, "slew_ns = [{}]", numbers(&cell.slew)).unwrap();
             writeln!(text, "load_x1_pf = [{}]", numbers(&cell.load_x1)).unwrap();
+            if let Some(from) = &cell.k_from {
+                writeln!(text, "k_from = {}", quoted(from)).unwrap();
+            }
         }
         for corner in &self.corners {
             let k: Vec<String> = corner
@@ -195,18 +258,22 @@ impl Grid {
         text
     }
 
+    fn fail(&self, message: String) -> Failure {
+        Failure::Input(format!("index grid {}: {message}", self.path.display()))
+    }
+
     fn cell(&self, name: &str) -> Result<&CellGrid, Failure> {
         self.cells
             .iter()
             .find(|cell| cell.name == name)
-            .ok_or_else(|| Failure::Input(format!("the index grid has no cell {name}")))
+            .ok_or_else(|| self.fail(format!("there is no cell {name}")))
     }
 
     fn corner(&self, name: &str) -> Result<&CornerScale, Failure> {
         self.corners
             .iter()
             .find(|corner| corner.name == name)
-            .ok_or_else(|| Failure::Input(format!("the index grid has no corner {name}")))
+            .ok_or_else(|| self.fail(format!("there is no corner {name}")))
     }
 }
 
@@ -301,12 +368,18 @@ mod tests {
         format!("[[cell]]\nname = \"{name}\"\nslew_ns = {SLEW:?}\nload_x1_pf = {LOAD:?}\n\n")
     }
 
+    const BUFFER: &str = "k_from = \"sg13g2_inv_1\"\n\n";
+
     fn small_grid(corner: &str) -> String {
-        let cells: String = ["sg13g2_inv_1", "sg13g2_inv_8", "sg13g2_buf_1"]
+        let cells: String = ["sg13g2_inv_1", "sg13g2_inv_8"]
             .iter()
             .map(|name| cell_text(name))
             .collect();
-        format!("# Small grid\n\n{cells}{corner}")
+        let buffer = cell_text("sg13g2_buf_1");
+        format!(
+            "# Small grid\n\n{cells}{}\n{BUFFER}{corner}",
+            buffer.trim_end()
+        )
     }
 
     const TYP: &str = "[[corner]]\nname = \"typ\"\n\
@@ -334,37 +407,49 @@ mod tests {
                 CellGrid {
                     name: "sg13g2_inv_1".into(),
                     slew: SLEW.to_vec(),
-                    load_x1: vec![1e-7, 0.1 + 0.2, 1.0 / 3.0, 4.0, 1e17],
+                    load_x1: vec![1e-4, 0.1 + 0.2, 1.0 / 3.0, 4.0, 10.0],
+                    k_from: None,
+                },
+                CellGrid {
+                    name: "sg13g2_inv_8".into(),
+                    slew: vec![0.0186, 2.0 / 3.0],
+                    load_x1: LOAD.to_vec(),
+                    k_from: None,
                 },
                 CellGrid {
                     name: "sg13g2_buf_1".into(),
-                    slew: vec![0.0186, 2.0 / 3.0],
+                    slew: vec![0.001, 10.0],
                     load_x1: LOAD.to_vec(),
+                    k_from: Some("sg13g2_inv_1".into()),
                 },
             ],
             corners: vec![CornerScale {
                 name: "slow".into(),
                 k: BTreeMap::from([
                     ("sg13g2_inv_1".to_string(), 7477.9),
-                    ("sg13g2_buf_1".to_string(), 4620.0),
+                    ("sg13g2_inv_8".to_string(), 938.2),
                 ]),
             }],
+            path: PathBuf::new(),
         };
         let text = grid.render();
         println!("{text}");
         assert!(text.starts_with("# Index grid\n#\n# second line\n"));
-        assert_eq!(read_text("round_trip", &text).unwrap(), grid);
+        assert!(text.contains("k_from = \"sg13g2_inv_1\"\n"));
+        let mut read = read_text("round_trip", &text).unwrap();
+        read.path = PathBuf::new();
+        assert_eq!(read, grid);
     }
 
     #[test]
     fn load_index_scales_by_k() {
         let grid = read_text("scaled", &small_grid(TYP)).unwrap();
         assert_eq!(grid.slew_index("sg13g2_inv_8").unwrap(), SLEW);
-        assert_eq!(grid.k("sg13g2_inv_8", "typ"), Some(580.0));
-        assert_eq!(grid.k("sg13g2_buf_1", "typ"), None);
-        assert_eq!(grid.k("sg13g2_inv_8", "slow"), None);
+        assert_eq!(grid.k("sg13g2_inv_8", "typ").unwrap(), 580.0);
+        assert!(grid.k("sg13g2_inv_8", "slow").is_err());
 
-        // inv_8 reaches about 2.39 pF, and the reference and the buffer keep the X1 index
+        // inv_8 reaches about 2.39 pF, and the reference and the buffer, with its k, keep the X1
+        // index
         let inv_8 = grid.load_index("sg13g2_inv_8", "typ").unwrap();
         println!("inv_8 load index {inv_8:?}");
         assert!((inv_8[6] - 2.3897).abs() < 1e-4, "{inv_8:?}");
@@ -373,6 +458,7 @@ mod tests {
         }
         assert_eq!(grid.load_index("sg13g2_inv_1", "typ").unwrap(), LOAD);
         assert_eq!(grid.load_index("sg13g2_buf_1", "typ").unwrap(), LOAD);
+        assert_eq!(grid.k("sg13g2_buf_1", "typ").unwrap(), 4620.0);
 
         // a cell weaker than the reference keeps the X1 index, one just stronger grows
         let weaker = small_grid(
@@ -396,7 +482,13 @@ mod tests {
         assert!(grid.slew_index("nokit_inv_1").is_err());
         assert!(grid.load_index("nokit_inv_1", "typ").is_err());
         assert!(grid.load_index("sg13g2_inv_8", "nokit").is_err());
-        assert_eq!(grid.k("nokit_inv_1", "typ"), None);
+        assert!(grid.k("nokit_inv_1", "typ").is_err());
+        let missing = grid
+            .load_index("sg13g2_buf_1", "slow")
+            .unwrap_err()
+            .to_string();
+        println!("{missing}");
+        assert!(missing.contains("corner slow") && missing.contains("wulex_grid_"));
     }
 
     #[test]
@@ -413,12 +505,28 @@ mod tests {
                 small_grid("[[corner]]\nname = \"typ\"\nk_ohm = { sg13g2_inv_1 = 4620.0, sg13g2_inv_8 = 0.0 }\n"),
             ),
             (
+                "nan_k",
+                small_grid("[[corner]]\nname = \"typ\"\nk_ohm = { sg13g2_inv_1 = 4620.0, sg13g2_inv_8 = nan }\n"),
+            ),
+            (
                 "infinite_k",
                 small_grid("[[corner]]\nname = \"typ\"\nk_ohm = { sg13g2_inv_1 = 4620.0, sg13g2_inv_8 = inf }\n"),
             ),
             (
                 "no_reference",
                 small_grid("[[corner]]\nname = \"typ\"\nk_ohm = { sg13g2_inv_8 = 580.0 }\n"),
+            ),
+            (
+                "k_of_a_cell_with_k_from",
+                small_grid("[[corner]]\nname = \"typ\"\nk_ohm = { sg13g2_inv_1 = 4620.0, sg13g2_inv_8 = 580.0, sg13g2_buf_1 = 4620.0 }\n"),
+            ),
+            (
+                "k_from_an_unlisted_cell",
+                small_grid(TYP).replace(BUFFER, "k_from = \"nokit_inv_1\"\n\n"),
+            ),
+            (
+                "k_from_a_cell_with_k_from",
+                small_grid(TYP).replace(BUFFER, "k_from = \"sg13g2_buf_1\"\n\n"),
             ),
             (
                 "k_of_unlisted_cell",
@@ -453,6 +561,113 @@ mod tests {
             assert!(read_text(case, &text).is_err(), "{case} was read");
         }
         assert!(Grid::read(Path::new("tests/cases/no_such_grid.toml")).is_err());
+    }
+
+    #[test]
+    fn missing_k_names_cell_corner_and_file() {
+        let slow = "[[corner]]\nname = \"slow\"\nk_ohm = { sg13g2_inv_1 = 7477.9 }\n";
+        let failure = read_text("missing_k", &small_grid(&format!("{TYP}\n{slow}"))).unwrap_err();
+        let message = failure.to_string();
+        assert!(
+            message.contains("corner slow has no k_ohm of sg13g2_inv_8"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn buffer_states_whose_k_it_takes() {
+        // without k_from and without k of its own, the buffer is refused
+        let bare = small_grid(TYP).replace(BUFFER, "\n");
+        let message = read_text("bare_buffer", &bare).unwrap_err().to_string();
+        assert!(
+            message.contains("corner typ has no k_ohm of sg13g2_buf_1"),
+            "{message}"
+        );
+
+        // with k_from it takes inv_1's k for its windows and keeps the X1 index
+        let grid = read_text("buffer", &small_grid(TYP)).unwrap();
+        assert_eq!(
+            grid.k("sg13g2_buf_1", "typ").unwrap(),
+            grid.k("sg13g2_inv_1", "typ").unwrap()
+        );
+        assert_eq!(grid.load_index("sg13g2_buf_1", "typ").unwrap(), LOAD);
+    }
+
+    #[test]
+    fn grid_in_ps_is_refused() {
+        let ps = [18.6, 96.6, 174.0, 329.4, 640.8, 1263.0, 2507.4];
+        let text = format!(
+            "[[cell]]\nname = \"sg13g2_nand2_1\"\nslew_ns = {ps:?}\nload_x1_pf = {LOAD:?}\n\n{}",
+            small_grid(TYP)
+        );
+        let message = read_text("ps", &text).unwrap_err().to_string();
+        assert!(
+            message.contains("slew_ns of sg13g2_nand2_1 holds 18.6, outside 0.001 to 10 ns"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn values_at_each_range_limit() {
+        // each limit just inside, then just outside
+        let slews = |low: f64, high: f64| format!("slew_ns = [{low:?}, 0.1, {high:?}]");
+        let loads = |low: f64, high: f64| format!("load_x1_pf = [{low:?}, 0.1, {high:?}]");
+        let k = |value: f64| {
+            format!("[[corner]]\nname = \"typ\"\nk_ohm = {{ sg13g2_inv_1 = 4620.0, sg13g2_inv_8 = {value:?} }}\n")
+        };
+        let cell = |slew: String, load: String| {
+            format!("[[cell]]\nname = \"sg13g2_nand2_1\"\n{slew}\n{load}\nk_from = \"sg13g2_inv_1\"\n\n")
+        };
+        let cases = [
+            (
+                "slew_low",
+                cell(slews(0.001, 2.5), loads(0.001, 0.3)),
+                cell(slews(0.00099, 2.5), loads(0.001, 0.3)),
+                "0.001 to 10 ns",
+            ),
+            (
+                "slew_high",
+                cell(slews(0.0186, 10.0), loads(0.001, 0.3)),
+                cell(slews(0.0186, 10.01), loads(0.001, 0.3)),
+                "0.001 to 10 ns",
+            ),
+            (
+                "load_low",
+                cell(slews(0.0186, 2.5), loads(0.0001, 0.3)),
+                cell(slews(0.0186, 2.5), loads(0.000099, 0.3)),
+                "0.0001 to 10 pF",
+            ),
+            (
+                "load_high",
+                cell(slews(0.0186, 2.5), loads(0.001, 10.0)),
+                cell(slews(0.0186, 2.5), loads(0.001, 10.01)),
+                "0.0001 to 10 pF",
+            ),
+        ];
+        for (case, inside, outside, range) in cases {
+            assert!(
+                read_text(case, &format!("{inside}{}", small_grid(TYP))).is_ok(),
+                "{case}"
+            );
+            let message = read_text(case, &format!("{outside}{}", small_grid(TYP)))
+                .unwrap_err()
+                .to_string();
+            assert!(
+                message.contains("of sg13g2_nand2_1 holds") && message.contains(range),
+                "{message}"
+            );
+        }
+        for (case, inside, outside) in [("k_low", 50.0, 49.9), ("k_high", 100_000.0, 100_001.0)] {
+            assert!(read_text(case, &small_grid(&k(inside))).is_ok(), "{case}");
+            let message = read_text(case, &small_grid(&k(outside)))
+                .unwrap_err()
+                .to_string();
+            assert!(
+                message.contains("k_ohm of sg13g2_inv_8 at corner typ holds")
+                    && message.contains("outside 50 to 100000 ohm"),
+                "{message}"
+            );
+        }
     }
 
     #[test]
@@ -513,13 +728,20 @@ mod tests {
             );
         }
         for corner in CORNERS {
-            for cell in CELLS {
-                assert!(
-                    grid.k(cell.name, corner.name).is_some(),
-                    "{} has no k at {}",
-                    cell.name,
-                    corner.name
-                );
+            for cell in library_cells() {
+                let k = grid.k(cell.name, corner.name).unwrap();
+                let own = CELLS.iter().any(|driver| driver.name == cell.name);
+                let from = &grid
+                    .cells
+                    .iter()
+                    .find(|c| c.name == cell.name)
+                    .unwrap()
+                    .k_from;
+                // the buffer alone has no drivers fit, and takes the reference's k
+                assert_eq!(from.is_none(), own, "{}", cell.name);
+                if !own {
+                    assert_eq!(k, grid.k(REFERENCE, corner.name).unwrap());
+                }
                 let load = grid.load_index(cell.name, corner.name).unwrap();
                 println!(
                     "{} {}: loads up to {:.4} pF",
