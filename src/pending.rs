@@ -5,6 +5,7 @@ use std::path::Path;
 
 use crate::drivers;
 use crate::error::Failure;
+use crate::liberty::run::SIGNOFF_NAME;
 
 /// Deepest chain of included files, which also stops an include cycle.
 const INCLUDE_DEPTH: usize = 8;
@@ -90,6 +91,38 @@ pub fn parse_cell_key(
         _ => Err(format!("{key} is not {CELL_PREFIX}CELL/CORNER/ROW")),
     };
     Some(parsed.map_err(|e| format!("pending key {key}: {e}")))
+}
+
+/// Part of the Liberty library that a pending row leaves out.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum LibertyPart {
+    /// A cell at a corner
+    Cell(&'static str, &'static str),
+    Corner(&'static str),
+}
+
+/// The part that a key `wulex:liberty:CELL/CORNER/present` or `wulex:liberty:CORNER/present`
+/// names, or `None` for another key.
+pub fn parse_liberty_key(key: &str) -> Option<Result<LibertyPart, String>> {
+    let item = key.strip_prefix(SIGNOFF_NAME)?.strip_prefix(":liberty:")?;
+    let parts: Vec<&str> = item.split('/').collect();
+    let parsed = match parts.as_slice() {
+        [cell, corner, "present"] => drivers::library_cell(cell).and_then(|cell| {
+            drivers::corner(corner).map(|corner| LibertyPart::Cell(cell.name, corner.name))
+        }),
+        [corner, "present"] => drivers::corner(corner).map(|corner| LibertyPart::Corner(corner.name)),
+        _ => {
+            return Some(Err(format!(
+                "it names no cell or corner of the library, as {SIGNOFF_NAME}:liberty:CELL/CORNER/present or {SIGNOFF_NAME}:liberty:CORNER/present"
+            )))
+        }
+    };
+    Some(parsed.map_err(|e| e.to_string()))
+}
+
+/// A refused row, as `LIST line N: KEY (reason)`.
+pub fn refusal(list: &Path, row: &Row, why: &str) -> String {
+    format!("{} line {}: {} ({why})", list.display(), row.line, row.key)
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -197,7 +230,8 @@ fn read_configuration(
     Ok((config.name, spec))
 }
 
-/// Rows that stand for an unmet accuracy figure, each with the reason for refusing it.
+/// Rows that stand for an unmet accuracy figure, or whose key names a cell, corner or row that
+/// does not exist, each with the reason for refusing it.
 ///
 /// An unbuilt row may name an accuracy figure only while the configuration, with the files
 /// that it includes from `root`, has no spec row for it, and a row of the configuration's own
@@ -226,7 +260,10 @@ pub fn refused(
         let word = accuracy_word(&row.key);
 
         let cell_row = parse_cell_key(&row.key);
-        let why = if let Some(parsed) = cell_row {
+        let liberty_row = parse_liberty_key(&row.key);
+        let why = if let Some(parsed) = liberty_row {
+            parsed.err()
+        } else if let Some(parsed) = cell_row {
             // a cell left out of a row is listed, while the row itself still gates
             match parsed {
                 Ok(_) if has_percent(&row.reason) => None,
@@ -274,10 +311,14 @@ pub fn check(list: &Path, config: &Path) -> Result<Vec<Row>, String> {
     if refused.is_empty() {
         Ok(rows)
     } else {
+        let lines: Vec<String> = refused
+            .iter()
+            .map(|line| format!("{} {line}", list.display()))
+            .collect();
         Err(format!(
-            "{} lists accuracy figures as open, which is not accepted:\n  {}",
+            "{} has rows that are not accepted:\n  {}",
             list.display(),
-            refused.join("\n  ")
+            lines.join("\n  ")
         ))
     }
 }
@@ -353,6 +394,40 @@ max = 1
             "cell:sg13g2_nor3_1/resistance  misses by 17%\n",
         ] {
             assert_eq!(refused_keys(bad).len(), 1, "{bad}");
+        }
+    }
+
+    #[test]
+    fn liberty_rows_name_a_cell_or_corner_of_the_library() {
+        assert_eq!(
+            parse_liberty_key("wulex:liberty:sg13g2_buf_1/slow/present"),
+            Some(Ok(LibertyPart::Cell("sg13g2_buf_1", "slow")))
+        );
+        assert_eq!(
+            parse_liberty_key("wulex:liberty:fast/present"),
+            Some(Ok(LibertyPart::Corner("fast")))
+        );
+        assert_eq!(parse_liberty_key("cell:sg13g2_nor3_1/typ/resistance"), None);
+        let text = "wulex:liberty:sg13g2_buf_1/slow/present  misses by 6.1%\n\
+                    wulex:liberty:fast/present  misses by 7.0%\n";
+        assert!(refused_keys(text).is_empty());
+        for (bad, word) in [
+            ("wulex:liberty:nokit_inv_1/typ/present", "nokit_inv_1"),
+            ("wulex:liberty:sg13g2_inv_1/nokit/present", "nokit"),
+            ("wulex:liberty:nokit/present", "nokit"),
+            ("wulex:liberty:sg13g2_inv_1/typ", "names no cell or corner"),
+            (
+                "wulex:liberty:sg13g2_inv_1/typ/absent",
+                "names no cell or corner",
+            ),
+        ] {
+            let refused = refused_keys(&format!("# open items\n{bad}  misses by 6%\n"));
+            assert_eq!(refused.len(), 1, "{bad}");
+            assert!(
+                refused[0].starts_with(&format!("line 2: {bad} (")),
+                "{refused:?}"
+            );
+            assert!(refused[0].contains(word), "{refused:?}");
         }
     }
 

@@ -1,5 +1,6 @@
 // wulex liberty: characterise and write the library of each corner
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use super::area::cell_area;
@@ -11,7 +12,7 @@ use crate::cells::arc::STEPS;
 use crate::cells::deck_setup;
 use crate::drivers::{self, library_cells, Corner, DriverCell, Kit};
 use crate::error::Failure;
-use crate::pending;
+use crate::pending::{self, LibertyPart};
 use crate::report::ngspice_version;
 use crate::spice;
 
@@ -38,33 +39,18 @@ pub struct LeftOut {
 }
 
 impl LeftOut {
-    /// Keys `wulex:liberty:CELL/CORNER/present` and `wulex:liberty:CORNER/present` of the list.
+    /// Keys `wulex:liberty:CELL/CORNER/present` and `wulex:liberty:CORNER/present` of the list,
+    /// read as `wulex pending` reads them.
     pub fn read(list: &Path) -> Result<LeftOut, Failure> {
-        let prefix = format!("{SIGNOFF_NAME}:liberty:");
         let mut left_out = LeftOut::default();
         for row in pending::read(list)? {
-            let Some(item) = row.key.strip_prefix(&prefix) else {
-                continue;
-            };
-            let parts: Vec<&str> = item.split('/').collect();
-            match parts.as_slice() {
-                [cell, corner, "present"] => {
-                    drivers::library_cell(cell)?;
-                    drivers::corner(corner)?;
-                    left_out.cells.push((cell.to_string(), corner.to_string()));
+            match pending::parse_liberty_key(&row.key) {
+                None => {}
+                Some(Ok(LibertyPart::Cell(cell, corner))) => {
+                    left_out.cells.push((cell.to_string(), corner.to_string()))
                 }
-                [corner, "present"] => {
-                    drivers::corner(corner)?;
-                    left_out.corners.push(corner.to_string());
-                }
-                _ => {
-                    return Err(Failure::Input(format!(
-                        "{} line {}: {} names no cell or corner of the library",
-                        list.display(),
-                        row.line,
-                        row.key
-                    )))
-                }
+                Some(Ok(LibertyPart::Corner(corner))) => left_out.corners.push(corner.to_string()),
+                Some(Err(why)) => return Err(Failure::Input(pending::refusal(list, &row, &why))),
             }
         }
         Ok(left_out)
@@ -98,24 +84,76 @@ pub fn library_file(corner: &Corner) -> String {
     format!("wulex_{}.lib", corner.name)
 }
 
-/// Characterises and writes the library of each corner, or fails and writes none for it.
+/// What one corner of a run does: leave its library out, or write these cells.
+enum Plan {
+    LeftOut,
+    Cells(Vec<&'static DriverCell>),
+}
+
+/// Checks that `out` is a folder that takes a new file, by creating it and a probe file.
+pub fn check_out(out: &Path) -> Result<(), Failure> {
+    let fail = |what: &str, e: std::io::Error| {
+        Failure::Input(format!("--out {}: can't {what}: {e}", out.display()))
+    };
+    std::fs::create_dir_all(out).map_err(|e| fail("create the folder", e))?;
+    let probe = out.join(format!(".wulex_probe_{}", std::process::id()));
+    std::fs::write(&probe, "probe\n").map_err(|e| fail("write a file in it", e))?;
+    std::fs::remove_file(&probe).map_err(|e| fail("remove its probe file", e))
+}
+
+/// Characterises and writes the library of each corner.
+///
+/// Every corner's grid, the pending list, the cells' areas and `out` are checked before the
+/// first run. A library is written whole beside its target and then renamed over it, so that a
+/// failed or stopped run leaves the earlier library as it was.
 pub fn liberty(inputs: &GridInputs, corner: &str, out: &Path) -> Result<(), Failure> {
     let corners = corners_of(corner)?;
     let grid = Grid::read(&inputs.grid)?;
     let left_out = LeftOut::read(&inputs.list)?;
     let lef = inputs.kit.cell_lef();
 
+    // Check every corner's inputs
+    let mut plans = Vec::new();
+    let mut areas = BTreeMap::new();
     for corner in corners {
-        let path = out.join(library_file(corner));
-        remove_old(&path)?;
         if left_out.corners.iter().any(|name| name == corner.name) {
-            println!(
-                "liberty {}: left out by the pending list, no library written",
-                corner.name
-            );
+            plans.push((corner, Plan::LeftOut));
             continue;
         }
         let cells = left_out.cells_at(corner.name);
+        if cells.is_empty() {
+            return Err(Failure::Input(format!(
+                "{} leaves out every cell at {}, so list the corner as {SIGNOFF_NAME}:liberty:{}/present",
+                inputs.list.display(),
+                corner.name,
+                corner.name
+            )));
+        }
+        for cell in &cells {
+            grid.slew_index(cell.name)?;
+            grid.load_index(cell.name, corner.name)?;
+            if !areas.contains_key(cell.name) {
+                areas.insert(cell.name, cell_area(&lef, cell.name)?);
+            }
+        }
+        plans.push((corner, Plan::Cells(cells)));
+    }
+    check_out(out)?;
+
+    for (corner, plan) in plans {
+        let path = out.join(library_file(corner));
+        let cells = match plan {
+            Plan::LeftOut => {
+                println!(
+                    "liberty {}: left out by {}, {}",
+                    corner.name,
+                    inputs.list.display(),
+                    remove_old(&path)?
+                );
+                continue;
+            }
+            Plan::Cells(cells) => cells,
+        };
         let folder = inputs.build.join("runs/liberty").join(corner.name);
         std::fs::create_dir_all(&folder)
             .map_err(|e| Failure::Run(format!("can't create {}: {e}", folder.display())))?;
@@ -126,10 +164,7 @@ pub fn liberty(inputs: &GridInputs, corner: &str, out: &Path) -> Result<(), Fail
 
         let mut models = Vec::new();
         for cell_runs in &runs {
-            models.push(cell_model(
-                cell_runs,
-                cell_area(&lef, cell_runs.cell.name)?,
-            )?);
+            models.push(cell_model(cell_runs, areas[cell_runs.cell.name])?);
         }
         let sessions: usize = runs.iter().map(|r| r.arcs.len()).sum();
         let points: usize = runs
@@ -175,10 +210,12 @@ pub fn liberty(inputs: &GridInputs, corner: &str, out: &Path) -> Result<(), Fail
     Ok(())
 }
 
-fn remove_old(path: &Path) -> Result<(), Failure> {
+/// Removes the library of a corner that the pending list leaves out, so that no stale library
+/// stands beside the new ones, and says what it did.
+fn remove_old(path: &Path) -> Result<String, Failure> {
     match std::fs::remove_file(path) {
-        Ok(()) => Ok(()),
-        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok(()),
+        Ok(()) => Ok(format!("removed the earlier {}", path.display())),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Ok("no library written".to_string()),
         Err(e) => Err(Failure::Run(format!(
             "can't remove {}: {e}",
             path.display()
@@ -190,6 +227,7 @@ fn remove_old(path: &Path) -> Result<(), Failure> {
 mod tests {
     use super::*;
 
+    // Reads a list of its own, and checks that a refusal names it, its line and the key
     fn left_out(text: &str) -> Result<LeftOut, Failure> {
         let path = std::env::temp_dir().join(format!(
             "wulex_left_out_{}_{}.txt",
@@ -199,6 +237,10 @@ mod tests {
         std::fs::write(&path, text).unwrap();
         let read = LeftOut::read(&path);
         std::fs::remove_file(&path).unwrap();
+        if let Err(failure) = &read {
+            println!("{failure}");
+            assert!(failure.to_string().starts_with(&path.display().to_string()));
+        }
         read
     }
 
@@ -233,12 +275,29 @@ mod tests {
             "wulex:liberty:sg13g2_inv_1/typ/absent",
             "wulex:liberty:nokit/present",
         ] {
+            let failure = left_out(&format!("# open items\n{key}  misses by 6%\n")).unwrap_err();
             assert!(
-                left_out(&format!("{key}  misses by 6%\n")).is_err(),
-                "{key}"
+                failure.to_string().contains(&format!(" line 2: {key} (")),
+                "{failure}"
             );
         }
         assert!(left_out("wulex:liberty:typ/present\n").is_err());
+    }
+
+    #[test]
+    fn out_below_a_file_is_refused() {
+        // a folder below a regular file, which root can't write either
+        let file = std::env::temp_dir().join(format!("wulex_out_{}", std::process::id()));
+        std::fs::write(&file, "a file\n").unwrap();
+        let message = check_out(&file.join("lib")).unwrap_err().to_string();
+        println!("{message}");
+        assert!(message.starts_with(&format!("--out {}/lib: can't create", file.display())));
+        std::fs::remove_file(&file).unwrap();
+
+        let folder = std::env::temp_dir().join(format!("wulex_out_folder_{}", std::process::id()));
+        check_out(&folder.join("lib")).unwrap();
+        assert_eq!(std::fs::read_dir(folder.join("lib")).unwrap().count(), 0);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

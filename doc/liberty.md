@@ -9,7 +9,9 @@ cargo run --release -- liberty --corner typ --out build/liberty
 cargo run --release -- liberty --corner all --out lib
 ```
 
-The first command writes build/liberty/wulex_typ.lib, and the second writes the committed lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.lib. Each library begins with a comment that names its generator and the command that wrote it. Transistor-level runs are kept in build/runs/reuse and reused while the deck, the models and ngspice are unchanged, and `--fresh` simulates every run again. A run that fails, or a measurement that is missing or garbled, stops the command, and it writes no library for that corner.
+The first command writes build/liberty/wulex_typ.lib, and the second writes the committed lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.lib. Each library begins with a comment that names its generator and the command that wrote it. Transistor-level runs are kept in build/runs/reuse and reused while the deck, the models and ngspice are unchanged, and `--fresh` simulates every run again.
+
+Before the first simulation the command checks the inputs of every corner that it will write: the grid must cover the corner with an index and a k for each cell, the pending list's liberty rows must name cells and corners of the library, every cell must have its SIZE in the kit's LEF, and `--out` must take a new file (the command creates the folder and a probe file and removes the probe). A fault in any of them stops the command before anything runs. While it runs, the command prints a line as each arc session is measured, for example `liberty typ: 5/23 sessions, sg13g2_nand2_1 A B=1, reused 40 runs, ran 0`, and the sessions run in batches of `--jobs`. A run that fails, or a measurement that is missing or garbled, stops the command and leaves the library of that corner as it was, because each library is written under a temporary name beside its target and renamed over it only once complete.
 
 | corner | process | vdd | temp | library |
 |---|---|---|---|---|
@@ -46,7 +48,16 @@ The slowest group takes each table from whichever state is slower at each point,
 
 ## Index grid
 
-The index grid is input_net_transition by total_output_net_capacitance and is committed in tests/cases/liberty_grid.toml, which `wulex study liberty-grid` writes. It started from the kit's 7 by 7 index of an X1 cell (0.0186 to 2.5074 ns, 0.001 to 0.3 pF). Each cell's load index is its X1 load index scaled by k of sg13g2_inv_1 over the cell's own k from the drivers fit of the corner, and never below the X1 index. sg13g2_inv_8 therefore reaches about 2.39 pF and can drive the 4 mm and 8 mm links of the timing set. Scaled without that floor, the weaker X1 cells would end below the kit's 0.3 pF, and nand2_1 on 3 mm, a21oi_1 on 2 mm and xnor2_1 on 2 mm would exceed their max_capacitance. sg13g2_buf_1 has no drivers fit and keeps the X1 index. The k values in the grid file come from the drivers runs that its comment names.
+The index grid is input_net_transition by total_output_net_capacitance and is committed in tests/cases/liberty_grid.toml, which `wulex study liberty-grid` writes. It started from the kit's 7 by 7 index of an X1 cell (0.0186 to 2.5074 ns, 0.001 to 0.3 pF). Each cell's load index is its X1 load index scaled by k of sg13g2_inv_1 over the cell's own k from the drivers fit of the corner, and never below the X1 index. sg13g2_inv_8 therefore reaches about 2.39 pF and can drive the 4 mm and 8 mm links of the timing set. Scaled without that floor, the weaker X1 cells would end below the kit's 0.3 pF, and nand2_1 on 3 mm, a21oi_1 on 2 mm and xnor2_1 on 2 mm would exceed their max_capacitance. The k values in the grid file come from the drivers runs that its comment names.
+
+The grid file holds one `[[cell]]` entry for each cell and one `[[corner]]` entry for each corner, whose `k_ohm` table gives the k of every cell at that corner. A cell without k at a corner that the file holds is an error that names the cell, the corner and the file. sg13g2_buf_1 has no drivers fit, so its entry names sg13g2_inv_1 in `k_from` and it takes that cell's k at every corner. That keeps the X1 index for the buffer and sets the windows of its runs. The values are checked against these ranges, which refuse a file written in ps, fF or kohm.
+
+| field | unit | accepted values |
+|---|---|---|
+| slew_ns | ns | 0.001 to 10, strictly increasing |
+| load_x1_pf | pF | 0.0001 to 10, strictly increasing |
+| k_ohm | ohm | 50 to 100000 |
+| k_from | | a cell of the file with k_ohm of its own |
 
 `signoff` checks each table at a grid point and between points to 5% or 2 ps. A delay bends sharply at small load and large slew, and on the kit's 7 by 7 grid the bilinear value at the centre of the 1 to 23.4 fF interval reads 12% to 15% low for several cells. The grid study therefore simulates, at typ, every pin and side state at the centre of every grid cell and at the midpoint of every edge, and compares the bilinear value of the four corners with the simulated centre, for the four timing tables and for the slowest-state tables. Where the error exceeds 2.5% and 1 ps, half the bound, it adds the midpoint of the axis whose edges bend most, or of both, and runs again. Once every centre is within half the bound, it runs every session again with half the largest step and half the truncation-error tolerance and requires every table entry to move less than 1% or 0.1 ps. In the run that doc/results/liberty_grid.md names, the grid settled after five rounds with 7 to 13 slew values and 10 or 11 load values per cell, most of them added below 23.4 fF and below 1.3 ns, and the largest move at the finer steps was 0.74%.
 
@@ -64,7 +75,7 @@ Each pin and side state at a corner is one ngspice session (decks/arc.sp) that l
 
 Because `signoff` compares energy, leakage and capacitance only within a factor of 1.35, Wulex checks each of them against a second measurement within 5% at one point at typ. The internal energy of nand2_1's A pin is compared with the integral of the supply's power over a longer window (tests/liberty_arcs.rs), the leakage of nand2_1 at A = 1, B = 0 with the mean power of a 100 ns transient, and the capacitance of xnor2_1's A pin with the charge into a fixed 20 fF load (tests/cell_power.rs).
 
-A cell, arc or corner that misses a check of `signoff` is left out of the written library and stands in signoff/pending by the key that `signoff` gives, `wulex:liberty:CELL/CORNER/present` for a cell and `wulex:liberty:CORNER/present` for a corner, with its measured error. `wulex liberty` reads the pending list and leaves out exactly the listed parts. doc/results/liberty.md gives, for each cell and corner, the timing groups written, the kit median and the grid study's worst centre, and names the runs.
+A cell, arc or corner that misses a check of `signoff` is left out of the written library and stands in signoff/pending by the key that `signoff` gives, `wulex:liberty:CELL/CORNER/present` for a cell and `wulex:liberty:CORNER/present` for a corner, with its measured error. `wulex liberty` reads the pending list and leaves out exactly the listed parts. It reads these keys as `wulex pending` does, and both refuse a row that names no cell or corner of the library, with the list's name, the line and the key. The library of a corner that the list leaves out is removed from `--out` once every input has passed its checks, so that no earlier library stands beside the new ones, and the printed line says whether one was removed. doc/results/liberty.md gives, for each cell and corner, the timing groups written, the kit median and the grid study's worst centre, and names the runs.
 
 ## Mapping a design
 
