@@ -6,9 +6,9 @@ use std::process::Command;
 
 use wulex::drivers::Kit;
 use wulex::spice::{
-    deck_digest, key, ladder_names, ladder_spec, run, run_all, run_all_kept, run_kept, run_with,
-    CrossSection, Failure, Key, LadderConfiguration, Lookup, RunError, RunSpec, Store, LOG_FILE,
-    MANIFEST_FILE,
+    deck_digest, key, ladder_names, ladder_spec, run, run_all, run_all_kept, run_each, run_kept,
+    run_with, CrossSection, Failure, Key, LadderConfiguration, Lookup, RunError, RunSpec, Store,
+    LOG_FILE, MANIFEST_FILE,
 };
 
 fn folder(name: &str) -> PathBuf {
@@ -256,6 +256,41 @@ fn pool_names_the_failed_folder() {
     ];
     let error = expect_failure(run_all(specs, 2), "pool_shared");
     assert!(matches!(error.failure, Failure::SharedFolder));
+}
+
+#[test]
+fn pool_notes_each_run_as_it_finishes() {
+    println!("spice_runner: pool noting three runs and a failing fourth");
+    let good = DIVIDER.replace("$[second]", "");
+    let bad = DIVIDER.replace("$[second]", "print v(nowhere)");
+    let specs: Vec<RunSpec> = (0..3)
+        .map(|index| spec(&format!("noted_{index}"), &good, &["vout_1"]))
+        .collect();
+    let mut noted = Vec::new();
+    let outputs = run_each(specs, 2, &mut |index, output| {
+        noted.push((index, output.log.clone()))
+    })
+    .unwrap();
+    noted.sort();
+    assert_eq!(noted.len(), 3);
+    for ((index, log), output) in noted.iter().zip(&outputs) {
+        assert!(
+            log.starts_with(folder(&format!("noted_{index}"))),
+            "{log:?}"
+        );
+        assert_eq!(log, &output.log);
+    }
+
+    let specs = vec![
+        spec("noted_bad", &bad, &["vout_1"]),
+        spec("noted_good", &good, &["vout_1"]),
+    ];
+    let mut noted = Vec::new();
+    expect_failure(
+        run_each(specs, 1, &mut |index, _| noted.push(index)),
+        "noted_bad",
+    );
+    assert!(noted.is_empty(), "a failed run was noted: {noted:?}");
 }
 
 // Run reuse

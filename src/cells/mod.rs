@@ -121,8 +121,18 @@ pub fn check_settled(output: &RunOutput, name: &str, high: bool, vdd: f64) -> Re
 
 /// Runs a batch `jobs` at a time and leaves each run's time in its folder, for `run_times`.
 pub fn run_specs(specs: Vec<RunSpec>, jobs: usize) -> Result<Vec<RunOutput>, Failure> {
+    run_specs_each(specs, jobs, &mut |_| {})
+}
+
+/// Runs a batch as `run_specs` does, and calls `done` with the index of each run as it finishes.
+pub fn run_specs_each(
+    specs: Vec<RunSpec>,
+    jobs: usize,
+    done: &mut dyn FnMut(usize),
+) -> Result<Vec<RunOutput>, Failure> {
     let folders: Vec<PathBuf> = specs.iter().map(|spec| spec.dir.clone()).collect();
-    let outputs = spice::run_all(specs, jobs).map_err(|e| Failure::Run(e.to_string()))?;
+    let outputs = spice::run_each(specs, jobs, &mut |index, _| done(index))
+        .map_err(|e| Failure::Run(e.to_string()))?;
     for (folder, output) in folders.iter().zip(&outputs) {
         let seconds = format!("{:.3}\n", output.elapsed.as_secs_f64());
         write_result(&folder.join(ELAPSED_FILE), &seconds)?;

@@ -10,7 +10,7 @@ use crate::cells::arc::{arc_figures, arc_spec, ArcPoint, ArcSession, Steps};
 use crate::cells::leakage::{leakage_figures, leakage_spec, StateLeakage};
 use crate::cells::logic::{input_states, side_states, SideState};
 use crate::cells::pin_cap::{pin_cap_spec, pin_capacitance};
-use crate::cells::{run_specs, short};
+use crate::cells::{run_specs, run_specs_each, short};
 use crate::drivers::{Corner, DriverCell};
 use crate::error::Failure;
 use crate::spice::{self, DeckSetup, RunSpec, Tally};
@@ -112,8 +112,7 @@ pub fn progress_line(
 /// Arc, capacitance and leakage runs of each cell on the grid of the corner, `jobs` at a time
 /// in folders under `folder`.
 ///
-/// The arc sessions run in batches of `jobs`, each measured and printed as its batch ends, so
-/// that a long corner shows its progress and a garbled session stops it early.
+/// A line is printed as each arc session finishes, so that a long corner shows its progress.
 pub fn simulate(
     setup: &DeckSetup,
     cells: &[&'static DriverCell],
@@ -181,29 +180,28 @@ pub fn simulate(
         });
     }
 
-    // Run the arc sessions batch by batch
+    // run the arc sessions, noting each as it finishes
     let before = spice::tally();
     let total = arcs.len();
     let mut done = 0;
-    let mut queue = arc_specs.into_iter();
-    for batch in arcs.chunks(jobs.max(1)) {
-        let outputs = run_specs(queue.by_ref().take(batch.len()).collect(), jobs)?;
-        for ((index, state, arc), output) in batch.iter().zip(&outputs) {
-            let cell_runs = &mut runs[*index];
-            cell_runs.arcs[*state].1 = arc_figures(output, arc, setup.vdd, steps)?;
-            done += 1;
-            println!(
-                "{}",
-                progress_line(
-                    corner.name,
-                    done,
-                    total,
-                    cell_runs.cell,
-                    &cell_runs.arcs[*state].0,
-                    spice::tally().since(before)
-                )
-            );
-        }
+    let outputs = run_specs_each(arc_specs, jobs, &mut |finished| {
+        let (index, state, _) = &arcs[finished];
+        let cell_runs = &runs[*index];
+        done += 1;
+        println!(
+            "{}",
+            progress_line(
+                corner.name,
+                done,
+                total,
+                cell_runs.cell,
+                &cell_runs.arcs[*state].0,
+                spice::tally().since(before)
+            )
+        );
+    })?;
+    for ((index, state, arc), output) in arcs.iter().zip(&outputs) {
+        runs[*index].arcs[*state].1 = arc_figures(output, arc, setup.vdd, steps)?;
     }
 
     // Run the capacitance and leakage runs

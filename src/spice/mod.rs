@@ -21,7 +21,7 @@ pub use drivers::{
     DeckSetup, Pulse, CHAIN_NAMES, CHAIN_STAGES, RING_DATA, RING_STAGES,
 };
 pub use eye::{eye_deck, eye_names, eye_spec, EyeConfiguration, EyeNames, Shunts, EYE_DATA_PREFIX};
-pub use pool::{run_all, run_all_kept, run_all_with};
+pub use pool::{run_all, run_all_kept, run_all_with, run_each};
 pub use reuse::{
     deck_digest, keep_runs, key, tally, Key, Lookup, Store, Tally, KEPT_FOLDER, MANIFEST_FILE,
 };

@@ -23,17 +23,39 @@ pub fn run_all_with(
     run_all_kept(program, specs, jobs, reuse::current().as_ref())
 }
 
+/// Runs every spec with `ngspice`, `jobs` at a time, like `run_all`, and calls `done` with the
+/// index and output of each successful run as it finishes.
+pub fn run_each(
+    specs: Vec<RunSpec>,
+    jobs: usize,
+    done: &mut dyn FnMut(usize, &RunOutput),
+) -> Result<Vec<RunOutput>, RunError> {
+    run_all_noting("ngspice", specs, jobs, reuse::current().as_ref(), done)
+}
+
 /// Runs every spec with `program`, `jobs` at a time (at least one), and returns the outputs in
 /// spec order, each transistor-level spec taken from or kept in `store`.
-///
-/// After the first failure no further job is started, and the jobs already running are allowed
-/// to finish. The error returned is that of the earliest failed job in spec order. Two specs
-/// with the same folder fail the batch before anything runs.
 pub fn run_all_kept(
     program: &str,
     specs: Vec<RunSpec>,
     jobs: usize,
     store: Option<&Store>,
+) -> Result<Vec<RunOutput>, RunError> {
+    run_all_noting(program, specs, jobs, store, &mut |_, _| {})
+}
+
+/// Runs every spec as `run_all_kept` does, and calls `done` with the index and output of each
+/// successful run, in the order in which the runs finish.
+///
+/// After the first failure no further job is started, and the jobs already running are allowed
+/// to finish. The error returned is that of the earliest failed job in spec order. Two specs
+/// with the same folder fail the batch before anything runs.
+fn run_all_noting(
+    program: &str,
+    specs: Vec<RunSpec>,
+    jobs: usize,
+    store: Option<&Store>,
+    done: &mut dyn FnMut(usize, &RunOutput),
 ) -> Result<Vec<RunOutput>, RunError> {
     let mut folders = HashSet::new();
     for spec in &specs {
@@ -49,6 +71,7 @@ pub fn run_all_kept(
     let next = AtomicUsize::new(0);
     let failed = AtomicBool::new(false);
     let (sender, receiver) = mpsc::channel();
+    let mut slots: Vec<Option<Result<RunOutput, RunError>>> = specs.iter().map(|_| None).collect();
     thread::scope(|scope| {
         for _ in 0..jobs.clamp(1, specs.len().max(1)) {
             let sender = sender.clone();
@@ -67,14 +90,18 @@ pub fn run_all_kept(
                 }
             });
         }
-    });
-    drop(sender);
+        drop(sender);
 
-    // gather in spec order
-    let mut slots: Vec<Option<Result<RunOutput, RunError>>> = specs.iter().map(|_| None).collect();
-    for (index, result) in receiver {
-        slots[index] = Some(result);
-    }
+        // gather as the runs finish
+        for (index, result) in receiver {
+            if let Ok(output) = &result {
+                done(index, output);
+            }
+            slots[index] = Some(result);
+        }
+    });
+
+    // return in spec order
     let mut outputs = Vec::with_capacity(specs.len());
     for slot in slots.iter_mut() {
         match slot.take() {
