@@ -11,7 +11,7 @@ cargo run --release -- liberty --corner all --out lib
 
 The first command writes build/liberty/wulex_typ.lib, and the second writes the committed lib/wulex_typ.lib, lib/wulex_slow.lib and lib/wulex_fast.lib. Each library begins with a comment that names its generator and the command that wrote it. Transistor-level runs are kept in build/runs/reuse and reused while the deck, the models and ngspice are unchanged, and `--fresh` simulates every run again.
 
-Before the first simulation the command checks the inputs of every corner that it will write: the grid must cover the corner with an index and a k for each cell, the pending list's liberty rows must name cells and corners of the library, every cell must have its SIZE in the kit's LEF, and `--out` must take a new file (the command creates the folder and a probe file and removes the probe). A fault in any of them stops the command before anything runs. While it runs, the command prints a line as each arc session is measured, for example `liberty typ: 5/23 sessions, sg13g2_nand2_1 A B=1, reused 40 runs, ran 0`, and the sessions run in batches of `--jobs`. A run that fails, or a measurement that is missing or garbled, stops the command and leaves the library of that corner as it was, because each library is written under a temporary name beside its target and renamed over it only once complete.
+Before the first simulation the command checks the inputs of every corner that it will write: the grid must cover the corner with an index and a k for each cell, the pending list's liberty rows must name cells and corners of the library, every cell must have its SIZE in the kit's LEF, and `--out` must take a new file (the command creates the folder and a probe file and removes the probe). A fault in any of them stops the command before anything runs. While it runs, the command prints a line as each arc session finishes, for example `liberty typ: 5/23 sessions, sg13g2_nand2_1 A B=1, reused 40 runs, ran 0`. A run that fails, or a measurement that is missing or garbled, stops the command and leaves the library of that corner as it was, because each library is written under a temporary name beside its target and renamed over it only once complete.
 
 | corner | process | vdd | temp | library |
 |---|---|---|---|---|
