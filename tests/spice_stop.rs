@@ -256,5 +256,10 @@ fn store_that_is_a_file_stops_liberty_before_ngspice() {
         .filter(|path| path.ends_with("ngspice.log"))
         .collect();
     assert!(logs.is_empty(), "ngspice ran: {logs:?}");
-    assert!(!dir.join("lib").exists());
+    // the writability check of --out may leave its folder, but no library
+    let written: Vec<PathBuf> = match fs::read_dir(dir.join("lib")) {
+        Ok(entries) => entries.flatten().map(|entry| entry.path()).collect(),
+        Err(_) => Vec::new(),
+    };
+    assert!(written.is_empty(), "written to --out: {written:?}");
 }
