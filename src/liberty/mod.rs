@@ -4,6 +4,7 @@ pub mod area;
 pub mod characterise;
 pub mod grid;
 pub mod run;
+pub mod scan;
 pub mod study;
 pub mod summary;
 pub mod table;
@@ -19,6 +20,7 @@ use std::path::Path;
 
 use crate::drivers::Corner;
 use crate::error::Failure;
+use scan::Statement;
 
 /// Sense of an arc, as Liberty's timing_sense names it.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -157,115 +159,39 @@ impl Header {
     /// Reads the header of a Liberty text, up to its first cell group or its end.
     fn scan(text: &str) -> Result<Header, String> {
         let mut header = Header::default();
-        let mut library = false;
-        let mut open: Vec<(String, usize)> = Vec::new();
         let mut conditions: Option<String> = None;
-        let mut statement = String::new();
-        let mut line = 1;
-        let mut characters = text.chars().peekable();
-        while let Some(c) = characters.next() {
-            match c {
-                '\n' => {
-                    line += 1;
-                    statement.push(' ');
-                }
-                '\\' => statement.push(' '),
-
-                // skip a comment
-                '/' if characters.peek() == Some(&'*') => {
-                    let opened = line;
-                    characters.next();
-                    let mut last = ' ';
-                    loop {
-                        let next = characters
-                            .next()
-                            .ok_or_else(|| format!("line {opened}: the comment never closes"))?;
-                        if next == '\n' {
-                            line += 1;
+        for statement in scan::statements(text) {
+            match statement? {
+                Statement::Open {
+                    kind,
+                    names,
+                    depth: 1,
+                    line,
+                } => match kind.as_str() {
+                    "cell" => break,
+                    "operating_conditions" => {
+                        let name = names.into_iter().next().unwrap_or_default();
+                        if header
+                            .groups
+                            .insert(name.clone(), Default::default())
+                            .is_some()
+                        {
+                            return Err(format!(
+                                "line {line}: operating_conditions ({name}) is given twice"
+                            ));
                         }
-                        if last == '*' && next == '/' {
-                            break;
-                        }
-                        last = next;
+                        conditions = Some(name);
                     }
-                    statement.push(' ');
+                    _ => {}
+                },
+                Statement::Attribute { text, depth, line } => {
+                    header.attribute(&text, line, depth, conditions.as_deref())?
                 }
-
-                // keep a string whole
-                '"' => {
-                    let opened = line;
-                    statement.push('"');
-                    loop {
-                        let next = characters
-                            .next()
-                            .ok_or_else(|| format!("line {opened}: the string never closes"))?;
-                        if next == '\n' {
-                            line += 1;
-                        }
-                        statement.push(next);
-                        if next == '"' {
-                            break;
-                        }
-                    }
-                }
-
-                // open a group, and stop at the first cell
-                '{' => {
-                    let (kind, name) = group_of(&statement).ok_or_else(|| {
-                        format!("line {line}: '{}' opens no group", statement.trim())
-                    })?;
-                    match (open.len(), kind.as_str()) {
-                        (0, "library") if library => {
-                            return Err(format!("line {line}: a second library group opens"))
-                        }
-                        (0, "library") => library = true,
-                        (0, _) => {
-                            return Err(format!("line {line}: {kind} lies outside a library"))
-                        }
-                        (1, "cell") => return Ok(header),
-                        (1, "operating_conditions") => {
-                            if header
-                                .groups
-                                .insert(name.clone(), Default::default())
-                                .is_some()
-                            {
-                                return Err(format!(
-                                    "line {line}: operating_conditions ({name}) is given twice"
-                                ));
-                            }
-                            conditions = Some(name);
-                        }
-                        _ => {}
-                    }
-                    open.push((kind, line));
-                    statement.clear();
-                }
-
-                // end an attribute
-                ';' => {
-                    header.attribute(&statement, line, open.len(), conditions.as_deref())?;
-                    statement.clear();
-                }
-
-                // close a group
-                '}' => {
-                    header.attribute(&statement, line, open.len(), conditions.as_deref())?;
-                    statement.clear();
-                    if open.pop().is_none() {
-                        return Err(format!("line {line} closes a group that is not open"));
-                    }
-                    if open.len() == 1 {
-                        conditions = None;
-                    }
-                }
-                _ => statement.push(c),
+                Statement::Close { depth: 1, .. } => conditions = None,
+                _ => {}
             }
         }
-        match open.last() {
-            Some((kind, opened)) => Err(format!("line {opened}: the {kind} group never closes")),
-            None if library => Ok(header),
-            None => Err("holds no library group".to_string()),
-        }
+        Ok(header)
     }
 
     /// Keeps a simple attribute of the library group or of an operating_conditions group.
@@ -276,41 +202,23 @@ impl Header {
         depth: usize,
         conditions: Option<&str>,
     ) -> Result<(), String> {
-        let Some((name, value)) = statement.split_once(':') else {
+        let Some((name, value)) = scan::simple_attribute(statement) else {
             return Ok(());
         };
-        let name = name.trim().to_string();
         let place = match (depth, conditions) {
             (1, _) => &mut self.attributes,
             (2, Some(group)) => self.groups.get_mut(group).expect("the group was inserted"),
             _ => return Ok(()),
         };
-        let value = value.trim().trim_matches('"').to_string();
+        let value = value.to_string();
         if place
-            .insert(name.clone(), Attribute { value, line })
+            .insert(name.to_string(), Attribute { value, line })
             .is_some()
         {
             return Err(format!("line {line}: {name} is given twice"));
         }
         Ok(())
     }
-}
-
-/// Kind and first name of a group header such as `operating_conditions (wulex_typ)`.
-fn group_of(statement: &str) -> Option<(String, String)> {
-    let header = statement.trim().strip_suffix(')')?;
-    let (kind, names) = header.split_once('(')?;
-    let kind = kind.trim();
-    if kind.is_empty() || !kind.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-        return None;
-    }
-    let name = names
-        .split(',')
-        .next()
-        .unwrap_or("")
-        .trim()
-        .trim_matches('"');
-    Some((kind.to_string(), name.to_string()))
 }
 
 /// Operating conditions of a Liberty text: the operating_conditions group that

@@ -8,6 +8,7 @@ use std::process::Command;
 use serde_json::Value;
 
 use crate::error::Failure;
+use crate::liberty::scan::{self, Statement};
 use crate::spice::render;
 
 const MAP_SCRIPT: (&str, &str) = ("map_design.ys", include_str!("../../yosys/map_design.ys"));
@@ -592,69 +593,20 @@ fn bare(function: &str) -> String {
 /// Cell groups of a Liberty text: the groups directly inside the library group.
 fn scan_cells(text: &str) -> Result<BTreeMap<String, LibraryCell>, String> {
     let mut cells = BTreeMap::new();
-    let mut groups: Vec<(String, usize)> = Vec::new();
     let mut cell: Option<CellScan> = None;
     let mut pin: Option<PinScan> = None;
-    let mut libraries = 0;
-    let mut statement = String::new();
-    let mut line = 1;
-    let mut characters = text.chars().peekable();
-
-    while let Some(c) = characters.next() {
-        match c {
-            '\n' => {
-                line += 1;
-                statement.push(' ');
-            }
-            '\\' => statement.push(' '),
-
-            // skip a comment
-            '/' if characters.peek() == Some(&'*') => {
-                let opened = line;
-                characters.next();
-                let mut last = ' ';
-                loop {
-                    let Some(next) = characters.next() else {
-                        return Err(format!("the comment opened on line {opened} never closes"));
-                    };
-                    if next == '\n' {
-                        line += 1;
-                    }
-                    if last == '*' && next == '/' {
-                        break;
-                    }
-                    last = next;
-                }
-                statement.push(' ');
-            }
-
-            // keep a string whole, with its quotes
-            '"' => {
-                let opened = line;
-                statement.push('"');
-                loop {
-                    let Some(next) = characters.next() else {
-                        return Err(format!("the string opened on line {opened} never closes"));
-                    };
-                    if next == '\n' {
-                        line += 1;
-                    }
-                    statement.push(next);
-                    if next == '"' {
-                        break;
-                    }
-                }
-            }
-
-            // open a group
-            '{' => {
-                let (kind, names) = group_header(&statement)
-                    .ok_or_else(|| format!("line {line}: '{}' opens no group", statement.trim()))?;
-                let path: Vec<&str> = groups.iter().map(|(kind, _)| kind.as_str()).collect();
-                match (path.as_slice(), kind.as_str()) {
-                    ([], "library") => libraries += 1,
-                    ([], _) => return Err(format!("line {line}: {kind} lies outside a library")),
-                    (["library"], "cell") => {
+    for statement in scan::statements(text) {
+        match statement? {
+            Statement::Open {
+                kind,
+                names,
+                depth,
+                line,
+            } => {
+                let names: Vec<String> =
+                    names.into_iter().filter(|name| !name.is_empty()).collect();
+                match (depth, kind.as_str()) {
+                    (1, "cell") => {
                         let [name] = names.as_slice() else {
                             return Err(format!("line {line}: a cell group names one cell"));
                         };
@@ -663,7 +615,9 @@ fn scan_cells(text: &str) -> Result<BTreeMap<String, LibraryCell>, String> {
                             ..CellScan::default()
                         });
                     }
-                    (["library", "cell"], "pin") => {
+
+                    // a pin directly inside the cell
+                    (2, "pin") if cell.is_some() => {
                         pin = Some(PinScan {
                             names,
                             ..PinScan::default()
@@ -671,76 +625,32 @@ fn scan_cells(text: &str) -> Result<BTreeMap<String, LibraryCell>, String> {
                     }
                     _ => {}
                 }
-                groups.push((kind, line));
-                statement.clear();
             }
-
-            // end an attribute
-            ';' => {
-                attribute(&statement, line, cell.as_mut(), pin.as_mut())?;
-                statement.clear();
+            Statement::Attribute { text, line, .. } => {
+                attribute(&text, line, cell.as_mut(), pin.as_mut())?
             }
-
-            // close a group
-            '}' => {
-                attribute(&statement, line, cell.as_mut(), pin.as_mut())?;
-                statement.clear();
-                let depth = groups.len();
-                let Some((kind, _)) = groups.pop() else {
-                    return Err(format!("line {line} closes a group that is not open"));
-                };
-                match (depth, kind.as_str()) {
-                    (3, "pin") => {
-                        if let (Some(cell), Some(pin)) = (cell.as_mut(), pin.take()) {
-                            cell.pins.push(pin);
-                        }
+            Statement::Close { kind, depth, .. } => match (depth, kind.as_str()) {
+                (2, "pin") => {
+                    if let (Some(cell), Some(pin)) = (cell.as_mut(), pin.take()) {
+                        cell.pins.push(pin);
                     }
-                    (2, "cell") => {
-                        if let Some(scan) = cell.take() {
-                            let (name, found) = scan.finish();
-                            if cells.insert(name.clone(), found).is_some() {
-                                return Err(format!("cell {name} is given twice"));
-                            }
-                        }
-                    }
-                    _ => {}
                 }
-            }
-            _ => statement.push(c),
+                (1, "cell") => {
+                    if let Some(scan) = cell.take() {
+                        let (name, found) = scan.finish();
+                        if cells.insert(name.clone(), found).is_some() {
+                            return Err(format!("cell {name} is given twice"));
+                        }
+                    }
+                }
+                _ => {}
+            },
         }
-    }
-
-    if let Some((kind, opened)) = groups.last() {
-        return Err(format!(
-            "the {kind} group opened on line {opened} never closes"
-        ));
-    }
-    if !statement.trim().is_empty() {
-        return Err(format!("'{}' follows the last group", statement.trim()));
-    }
-    if libraries != 1 {
-        return Err(format!("{libraries} library groups, not 1"));
     }
     if cells.is_empty() {
         return Err("the library holds no cell".to_string());
     }
     Ok(cells)
-}
-
-/// Kind and names of a group header such as `cell (sg13g2_inv_1)`.
-fn group_header(statement: &str) -> Option<(String, Vec<String>)> {
-    let header = statement.trim().strip_suffix(')')?;
-    let (kind, names) = header.split_once('(')?;
-    let kind = kind.trim();
-    if kind.is_empty() || !kind.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-        return None;
-    }
-    let names = names
-        .split(',')
-        .map(|name| name.trim().trim_matches('"').to_string())
-        .filter(|name| !name.is_empty())
-        .collect();
-    Some((kind.to_string(), names))
 }
 
 /// Takes the area of a cell and the direction and function of a pin from a simple attribute.
@@ -750,11 +660,11 @@ fn attribute(
     cell: Option<&mut CellScan>,
     pin: Option<&mut PinScan>,
 ) -> Result<(), String> {
-    let Some((name, value)) = statement.split_once(':') else {
+    let Some((name, value)) = scan::simple_attribute(statement) else {
         return Ok(());
     };
-    let value = value.trim().trim_matches('"').to_string();
-    match (name.trim(), pin, cell) {
+    let value = value.to_string();
+    match (name, pin, cell) {
         ("direction", Some(pin), _) => pin.direction = Some(value),
         ("function", Some(pin), _) => pin.function = Some(value),
         ("area", None, Some(cell)) => {
@@ -837,7 +747,10 @@ library (small) {
         let cases = [
             (cut.to_string(), "never closes"),
             (format!("{LIBRARY}}}\n"), "not open"),
-            (LIBRARY.replace("*/", ""), "comment opened on line 1"),
+            (
+                LIBRARY.replace("*/", ""),
+                "line 1: the comment never closes",
+            ),
             (LIBRARY.replace("\"!(A&B)\";", "\"!(A&B);"), "never closes"),
             (
                 LIBRARY.replace("area : 7.2576;\n    pin (X)", "area : big;\n    pin (X)"),
@@ -851,11 +764,11 @@ library (small) {
                 "library (empty) {\n  time_unit : \"1ns\";\n}\n".to_string(),
                 "no cell",
             ),
-            (String::new(), "0 library groups"),
+            (String::new(), "holds no library group"),
             ("cell (lost) {\n}\n".to_string(), "outside a library"),
             (
                 format!("{LIBRARY}library (second) {{\n}}\n"),
-                "2 library groups",
+                "a second library group opens",
             ),
             (format!("{LIBRARY}trailing"), "follows the last group"),
         ];
