@@ -74,7 +74,8 @@ fn earlier_library(dir: &Path, corner: &str) -> (PathBuf, String) {
 
 fn assert_unchanged(libraries: &[(PathBuf, String)]) {
     for (path, text) in libraries {
-        let now = fs::read_to_string(path).unwrap_or_default();
+        let now = fs::read_to_string(path)
+            .unwrap_or_else(|e| panic!("{} is gone or unreadable: {e}", path.display()));
         assert_eq!(&now, text, "{} changed", path.display());
     }
 }

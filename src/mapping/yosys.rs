@@ -892,7 +892,7 @@ Found a total of 2 unproven $equiv cells.
     const UNDEFINED_LOG: &str = "1. Executing Liberty frontend: /tmp/wulex_typ.lib.
 Imported 7 cell types from liberty file.
 
-2. Executing Verilog-2005 frontend: /work/tests/cases/mapping_design.v
+2. Executing Verilog-2005 frontend: tests/cases/mapping_design.v
 
 3. Executing SYNTH pass.
 
