@@ -170,7 +170,11 @@ impl Header {
                 } => match kind.as_str() {
                     "cell" => break,
                     "operating_conditions" => {
-                        let name = names.into_iter().next().unwrap_or_default();
+                        let Some(name) = names.into_iter().next().filter(|n| !n.is_empty()) else {
+                            return Err(format!(
+                                "line {line}: operating_conditions names no group"
+                            ));
+                        };
                         if header
                             .groups
                             .insert(name.clone(), Default::default())
@@ -485,6 +489,20 @@ library (small) {
                 "opens no group",
             ),
             (String::new(), "holds no library group"),
+            (
+                HEADER.replace(
+                    "operating_conditions (small_typ)",
+                    "operating_conditions ()",
+                ),
+                "line 8: operating_conditions names no group",
+            ),
+            (
+                HEADER.replace(
+                    "  default_operating_conditions",
+                    "  operating_conditions (small_typ) {\n  }\n  default_operating_conditions",
+                ),
+                "line 14: operating_conditions (small_typ) is given twice",
+            ),
         ];
         for (text, words) in cases {
             let error = read_conditions(&text).unwrap_err();
