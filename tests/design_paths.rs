@@ -358,24 +358,9 @@ fn library_without_the_buffer_names_the_instance() {
     let libraries = dir.join("libraries");
     std::fs::create_dir_all(&libraries).unwrap();
     let typ = std::fs::read_to_string("lib/wulex_typ.lib").unwrap();
-    let start = typ.find("  cell (sg13g2_buf_1) {").unwrap();
-    let mut depth = 0;
-    let mut end = start;
-    for (offset, c) in typ[start..].char_indices() {
-        match c {
-            '{' => depth += 1,
-            '}' if depth == 1 => {
-                end = start + offset + 1;
-                break;
-            }
-            '}' => depth -= 1,
-            _ => {}
-        }
-    }
-    assert!(end > start);
     std::fs::write(
         libraries.join("wulex_typ.lib"),
-        format!("{}{}", &typ[..start], &typ[end..]),
+        common::without_group(&typ, "  cell (sg13g2_buf_1) {"),
     )
     .unwrap();
     let build = dir.join("build");

@@ -95,26 +95,6 @@ fn committed(corner: &str) -> String {
     fs::read_to_string(format!("lib/wulex_{corner}.lib")).unwrap()
 }
 
-/// A library with the group that opens with `opening` removed.
-fn without_group(text: &str, opening: &str) -> String {
-    let start = text.find(opening).unwrap();
-    let mut depth = 0;
-    for (offset, c) in text[start..].char_indices() {
-        match c {
-            '{' => depth += 1,
-            '}' => {
-                depth -= 1;
-                if depth == 0 {
-                    let end = start + offset + 1;
-                    return format!("{}{}", &text[..start], &text[end..]);
-                }
-            }
-            _ => {}
-        }
-    }
-    panic!("{opening} never closes");
-}
-
 fn folder_of(path: &Path) -> &str {
     path.to_str().unwrap()
 }
@@ -207,7 +187,7 @@ fn library_without_conditions_is_refused() {
     let sandbox = Sandbox::new("no_conditions");
     let build = sandbox.build();
     let bare = sandbox.libraries("bare", |corner| {
-        without_group(
+        common::without_group(
             &committed(corner),
             &format!("  operating_conditions (wulex_{corner}) {{"),
         )
@@ -254,7 +234,7 @@ fn library_without_a_timed_cell_is_refused() {
     let sandbox = Sandbox::new("no_inv_8");
     let build = sandbox.build();
     let short = sandbox.libraries("short", |corner| {
-        without_group(&committed(corner), "  cell (sg13g2_inv_8) {")
+        common::without_group(&committed(corner), "  cell (sg13g2_inv_8) {")
     });
     sandbox.refused(
         &[
@@ -274,8 +254,8 @@ fn library_without_a_timed_cell_is_refused() {
 
     println!("library_checks: the receiver sg13g2_inv_1 missing too");
     let shorter = sandbox.libraries("shorter", |corner| {
-        let text = without_group(&committed(corner), "  cell (sg13g2_inv_8) {");
-        without_group(&text, "  cell (sg13g2_inv_1) {")
+        let text = common::without_group(&committed(corner), "  cell (sg13g2_inv_8) {");
+        common::without_group(&text, "  cell (sg13g2_inv_1) {")
     });
     let (status, _, err) = sandbox.wulex(
         &[

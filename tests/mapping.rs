@@ -32,23 +32,7 @@ fn value(out: &str, name: &str) -> Option<String> {
 /// The typ library without the group of `cell`.
 fn without_cell(cell: &str) -> String {
     let text = std::fs::read_to_string(TYP).unwrap();
-    let start = text.find(&format!("  cell ({cell}) {{")).unwrap();
-    let mut depth = 0;
-    let mut end = start;
-    for (offset, c) in text[start..].char_indices() {
-        match c {
-            '{' => depth += 1,
-            '}' => {
-                depth -= 1;
-                if depth == 0 {
-                    end = start + offset + 1;
-                    break;
-                }
-            }
-            _ => {}
-        }
-    }
-    format!("{}{}", &text[..start], &text[end..])
+    common::without_group(&text, &format!("  cell ({cell}) {{"))
 }
 
 #[test]

@@ -51,3 +51,25 @@ pub fn typ_setup(dir: &Path) -> DeckSetup {
     std::fs::create_dir_all(dir).unwrap();
     cells::deck_setup(corner("typ").unwrap(), &kit(), dir).unwrap()
 }
+
+/// A Liberty text with the group that opens with `opening` removed, as far as its closing brace.
+pub fn without_group(text: &str, opening: &str) -> String {
+    let start = text
+        .find(opening)
+        .unwrap_or_else(|| panic!("{opening} is not in the text"));
+    let mut depth = 0;
+    for (offset, c) in text[start..].char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    let end = start + offset + 1;
+                    return format!("{}{}", &text[..start], &text[end..]);
+                }
+            }
+            _ => {}
+        }
+    }
+    panic!("{opening} never closes");
+}
