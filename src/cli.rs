@@ -148,14 +148,16 @@ pub struct PathsArgs {
 }
 
 /// Options of the design bench: those of the paths bench, whose timing set gives the input ramp
-/// and the load of every output, and the design.
+/// and the load of every output unless the design is a project design with its own, and the
+/// design.
 #[derive(Args, Debug, Clone, PartialEq)]
 pub struct DesignArgs {
     #[command(flatten)]
     pub paths: PathsArgs,
 
     /// RTL of a combinational design that Yosys maps to Wulex's library of each corner
-    /// [default: the project's designs, tests/cases/mapping_design.v and tests/cases/ripple_adder.v]
+    /// [default: the project's designs, tests/cases/mapping_design.v, tests/cases/ripple_adder.v
+    /// and tests/cases/pin_loaded_paths.v]
     #[arg(long, value_name = "PATH")]
     pub design: Option<PathBuf>,
 

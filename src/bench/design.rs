@@ -5,14 +5,16 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 use super::drivers::{run_corners, DriverOptions};
-use super::paths::{judge_errors, listed_items, own_library, TimingSet, Verdict};
+use super::paths::{judge_errors, listed_items, own_library, TimingSet, Verdict, SLEW_SHARE};
 use super::{clear_folder, finish, write_result, BenchInputs};
 use crate::cells::{check_settled, check_supply, deck_setup};
 use crate::drivers::{Corner, Kit};
 use crate::effort;
 use crate::error::Failure;
 use crate::mapping::netlist::{check_spice, spice_name, Net, Netlist};
-use crate::mapping::sensitise::{sat_levels, stimuli, DesignPath, Sensitised, Stimulus};
+use crate::mapping::sensitise::{
+    sat_levels, side_ports, stimuli, DesignPath, Sensitised, Stimulus,
+};
 use crate::mapping::timing::{
     list_paths, time_paths, Candidate, Conditions, MappedDesign, Pair, StaPath, MOST_PATHS,
 };
@@ -26,11 +28,32 @@ const DESIGN_TEMPLATE: &str = include_str!("../../decks/design_path.sp");
 pub const DESIGN: &str = "tests/cases/mapping_design.v";
 pub const TOP: &str = "mapping_design";
 
+/// Input slew and output load of a design that the bench times apart from the timing set's.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DesignLoad {
+    /// OpenSTA's input transition, 20% to 80%; ngspice ramps linearly over it divided by 0.6
+    pub slew_ps: f64,
+    pub load_ff: f64,
+}
+
+/// Short pin-loaded paths: each input pin of each cell in each state that lets it switch, driven
+/// by sg13g2_inv_1 and loaded by one inv_1 and 1 fF, with an input transition of 0.05 ns.
+pub const PIN_LOADED: (&str, &str, Option<DesignLoad>) = (
+    "tests/cases/pin_loaded_paths.v",
+    "pin_loaded_paths",
+    Some(DesignLoad {
+        slew_ps: 50.0,
+        load_ff: 1.0,
+    }),
+);
+
 /// The designs that the bench times when none is given: the mapping design and a ripple-carry
-/// adder, some of whose worst paths are false.
-pub const OWN_DESIGNS: [(&str, &str); 2] = [
-    (DESIGN, TOP),
-    ("tests/cases/ripple_adder.v", "ripple_adder"),
+/// adder, some of whose worst paths are false, at the timing set's ramp and load, and the short
+/// pin-loaded paths at their own.
+pub const OWN_DESIGNS: [(&str, &str, Option<DesignLoad>); 3] = [
+    (DESIGN, TOP, None),
+    ("tests/cases/ripple_adder.v", "ripple_adder", None),
+    PIN_LOADED,
 ];
 
 /// Prefix of a pending key that leaves one design path out at one corner:
@@ -45,28 +68,47 @@ pub const MOST_HALVINGS: usize = 4;
 /// Start of the rising edge of each stimulus.
 const EDGE_AT: f64 = 100e-12;
 
-/// A design's RTL and its top module.
+/// A design's RTL and its top module, and its input slew and output load where they are not the
+/// timing set's.
 #[derive(Debug, Clone, PartialEq)]
 pub struct DesignSource {
     pub rtl: PathBuf,
     pub top: String,
+    pub load: Option<DesignLoad>,
+}
+
+impl DesignSource {
+    /// The timing set with the design's own input ramp and output load.
+    pub fn set(&self, set: &TimingSet) -> TimingSet {
+        let mut set = set.clone();
+        if let Some(load) = self.load {
+            set.ramp_ps = load.slew_ps / SLEW_SHARE;
+            set.load_ff = load.load_ff;
+        }
+        set
+    }
 }
 
 /// The designs to time: the one given, with its top or the project's top by default, or else
-/// the project's own designs.
+/// the project's own designs. A project design given by its file and top keeps its own slew and
+/// load.
 pub fn design_sources(rtl: Option<&Path>, top: Option<&str>) -> Vec<DesignSource> {
+    let source = |(rtl, top, load): &(&str, &str, Option<DesignLoad>)| DesignSource {
+        rtl: PathBuf::from(rtl),
+        top: top.to_string(),
+        load: *load,
+    };
     match (rtl, top) {
-        (None, None) => OWN_DESIGNS
-            .iter()
-            .map(|(rtl, top)| DesignSource {
-                rtl: PathBuf::from(rtl),
-                top: top.to_string(),
-            })
-            .collect(),
-        (rtl, top) => vec![DesignSource {
-            rtl: rtl.map_or_else(|| PathBuf::from(DESIGN), Path::to_path_buf),
-            top: top.unwrap_or(TOP).to_string(),
-        }],
+        (None, None) => OWN_DESIGNS.iter().map(source).collect(),
+        (rtl, top) => {
+            let rtl = rtl.map_or_else(|| PathBuf::from(DESIGN), Path::to_path_buf);
+            let top = top.unwrap_or(TOP).to_string();
+            let load = OWN_DESIGNS
+                .iter()
+                .find(|own| Path::new(own.0) == rtl && own.1 == top)
+                .and_then(|own| own.2);
+            vec![DesignSource { rtl, top, load }]
+        }
     }
 }
 
@@ -816,13 +858,17 @@ pub fn run_design(
     let mut timed = Vec::new();
     let mut stages = Vec::new();
     for stimulus in &stimuli {
-        let levels: Vec<String> = stimulus
-            .levels
-            .iter()
-            .map(|(port, level)| format!("{port}={}", u8::from(*level)))
-            .collect();
         for (index, states) in &stimulus.paths {
             let path = &paths[*index];
+
+            // the levels of the inputs that reach a side input of the path
+            let reaching = side_ports(&netlist, path)?;
+            let levels: Vec<String> = stimulus
+                .levels
+                .iter()
+                .filter(|(port, _)| reaching.contains(*port))
+                .map(|(port, level)| format!("{port}={}", u8::from(*level)))
+                .collect();
             let sta_path = &sta_paths[index];
             let spice_path = &fine[index];
 
@@ -850,7 +896,11 @@ pub fn run_design(
                     path: path.name(),
                     rising_input,
                     output_rises: rising_input == states.positive,
-                    levels: levels.join(" "),
+                    levels: if levels.is_empty() {
+                        "none".to_string()
+                    } else {
+                        levels.join(" ")
+                    },
                     sta: sta_delay,
                     merged,
                     ngspice: spice_delay,
@@ -966,7 +1016,7 @@ pub fn design(
                 &options.kit,
                 liberty,
                 source,
-                &set,
+                &source.set(&set),
                 inputs.jobs,
                 &folder,
             )?;
@@ -1143,9 +1193,10 @@ pub fn design_report(
          inputs held at those levels, by case analysis in OpenSTA and by sources in ngspice. SAT \
          queries (the splr solver) find the levels, first with the cones of the side inputs free \
          of reconvergence, or prove that none exist. Each path of later arrival that no levels \
-         sensitise is a false path, named below and never timed. Each \
-         input ramps linearly over {} ps (an input slew of {} ps), and each output drives {} fF. \
-         Errors are (OpenSTA - ngspice)/ngspice, from the input's 50% to the output's 50%.\n\n\
+         sensitise is a false path, named below and never timed. The tables name the levels of \
+         the inputs that reach a side input of the path, the others being held too. Each \
+         design's section gives its input ramp and output load. Errors are \
+         (OpenSTA - ngspice)/ngspice, from the input's 50% to the output's 50%.\n\n\
          OpenSTA's delay calculation merges into each pin the slews of the conditional arcs that \
          case analysis disables, so the timing script disables those arcs with \
          `set_disable_timing` and times each path again. The judged delay is the second. The \
@@ -1156,10 +1207,7 @@ pub fn design_report(
          edge. The side swing is the largest excursion of a side input along the path from its \
          held level, in percent of the supply. A side input that swings past mid-rail is a static \
          hazard, and that path edge is reported and not judged.",
-        named.join(" and "),
-        set.ramp_ps,
-        set.slew_ns() * 1e3,
-        set.load_ff
+        named.join(", ")
     )
     .unwrap();
     for result in results {
@@ -1202,7 +1250,7 @@ pub fn design_report(
             .unwrap();
         }
         for design in &result.designs {
-            design_section(&mut text, design);
+            design_section(&mut text, design, &design.source.set(set));
         }
 
         // stage errors by cell
@@ -1223,7 +1271,7 @@ pub fn design_report(
 }
 
 /// The section of one design at one corner.
-fn design_section(text: &mut String, design: &DesignResult) {
+fn design_section(text: &mut String, design: &DesignResult, set: &TimingSet) {
     let cells: Vec<String> = design
         .cells
         .iter()
@@ -1231,12 +1279,16 @@ fn design_section(text: &mut String, design: &DesignResult) {
         .collect();
     writeln!(
         text,
-        "### {} ({})\n\nThe mapped netlist holds {}. {} input and output pairs, {} paths timed, {} \
+        "### {} ({})\n\nEach input ramps linearly over {:.1} ps (an input slew of {:.1} ps), and \
+         each output drives {} fF. The mapped netlist holds {}. {} input and output pairs, {} paths timed, {} \
          edges in {:.0} s, {} false paths and {} pairs without a sensitised path. OpenSTA printed \
          {} warnings. The kept ngspice session has a largest step of {:.1} ps, and no delay moved \
          more than {:.3}% from the session at twice that step.\n",
         design.source.top,
         design.source.rtl.display(),
+        set.ramp_ps,
+        set.slew_ns() * 1e3,
+        set.load_ff,
         cells.join(", "),
         design.choices.len(),
         design.paths.len(),
@@ -1305,7 +1357,7 @@ fn design_section(text: &mut String, design: &DesignResult) {
         .unwrap();
     }
     text.push_str(
-        "| path | input edge | output edge | other inputs | OpenSTA (ps) | ngspice (ps) | error \
+        "| path | input edge | output edge | side levels | OpenSTA (ps) | ngspice (ps) | error \
          | OpenSTA, merged slews (ps) | error | side swing |\n\
          |---|---|---|---|---|---|---|---|---|---|\n",
     );
@@ -1521,16 +1573,52 @@ mod tests {
     }
 
     #[test]
-    fn default_designs_are_the_project_pair() {
+    fn own_slew_and_load_replace_the_timing_sets() {
+        let set = set();
         let own = design_sources(None, None);
-        assert_eq!(own.len(), 2);
+
+        // the pin-loaded paths: 50 ps of slew is a ramp of 83.3 ps, and 1 fF on every output
+        let pin_loaded = own[2].set(&set);
+        assert!(
+            (pin_loaded.ramp_ps - 50.0 / 0.6).abs() < 1e-9,
+            "{}",
+            pin_loaded.ramp_ps
+        );
+        assert!((pin_loaded.slew_ns() - 0.05).abs() < 1e-12);
+        assert_eq!(pin_loaded.load_ff, 1.0);
+
+        // the other designs keep the timing set's 100 ps ramp and 10 fF
+        let mapping = own[0].set(&set);
+        assert_eq!(
+            (mapping.ramp_ps, mapping.load_ff),
+            (set.ramp_ps, set.load_ff)
+        );
+        assert_eq!((set.ramp_ps, set.load_ff), (100.0, 10.0));
+
+        // the project design given by name keeps its own; the same top in another file does not
+        let given = design_sources(Some(Path::new(PIN_LOADED.0)), Some(PIN_LOADED.1));
+        assert_eq!(given[0].load, PIN_LOADED.2);
+        let copied = design_sources(
+            Some(Path::new("copy/pin_loaded_paths.v")),
+            Some(PIN_LOADED.1),
+        );
+        assert_eq!(copied[0].load, None);
+    }
+
+    #[test]
+    fn default_designs_are_the_project_three() {
+        let own = design_sources(None, None);
+        assert_eq!(own.len(), 3);
         assert_eq!(own[1].top, "ripple_adder");
+        assert_eq!((own[0].load, own[1].load), (None, None));
+        assert_eq!(own[2].load, PIN_LOADED.2);
         let given = design_sources(Some(Path::new("adder.v")), Some("adder"));
         assert_eq!(
             given,
             vec![DesignSource {
                 rtl: PathBuf::from("adder.v"),
-                top: "adder".to_string()
+                top: "adder".to_string(),
+                load: None,
             }]
         );
         assert_eq!(design_sources(Some(Path::new("adder.v")), None)[0].top, TOP);

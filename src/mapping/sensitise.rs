@@ -1,6 +1,6 @@
 // Side-input levels that sensitise a path
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use splr::Certificate;
 
@@ -180,15 +180,7 @@ fn side_cones<'a>(
         .map(|instance| (instance.output(), instance))
         .collect();
     let mut cone = BTreeMap::new();
-    let mut open: Vec<Net> = Vec::new();
-    for stage in &path.stages {
-        let instance = netlist.instance(&stage.instance)?;
-        for &(pin, net) in &instance.pins {
-            if pin != instance.cell.output && pin != stage.pin {
-                open.push(net);
-            }
-        }
-    }
+    let mut open = side_nets(netlist, path)?;
     while let Some(net) = open.pop() {
         let Some(&driver) = drivers.get(&net) else {
             continue;
@@ -204,6 +196,35 @@ fn side_cones<'a>(
         }
     }
     Ok(cone)
+}
+
+/// Nets on the side inputs of each stage along a path.
+fn side_nets(netlist: &Netlist, path: &DesignPath) -> Result<Vec<Net>, Failure> {
+    let mut nets = Vec::new();
+    for stage in &path.stages {
+        let instance = netlist.instance(&stage.instance)?;
+        for &(pin, net) in &instance.pins {
+            if pin != instance.cell.output && pin != stage.pin {
+                nets.push(net);
+            }
+        }
+    }
+    Ok(nets)
+}
+
+/// Input ports that reach a side input along `path`, directly or through the side cones: the
+/// only inputs whose levels the path's delay depends on.
+pub fn side_ports(netlist: &Netlist, path: &DesignPath) -> Result<BTreeSet<String>, Failure> {
+    let mut nets: BTreeSet<Net> = side_nets(netlist, path)?.into_iter().collect();
+    for instance in side_cones(netlist, path)?.values() {
+        nets.extend(instance.pins.iter().map(|(_, net)| *net));
+    }
+    Ok(netlist
+        .inputs
+        .iter()
+        .filter(|(_, net)| nets.contains(net))
+        .map(|(port, _)| port.clone())
+        .collect())
 }
 
 /// Whether the side cones of `path` are free of reconvergence at `levels`: no cell in them
@@ -665,6 +686,44 @@ mod tests {
     fn levels(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
         pairs.iter().map(|(n, l)| (n.to_string(), *l)).collect()
     }
+
+    #[test]
+    fn side_ports_reach_the_side_inputs_directly_or_through_cones() {
+        let netlist = netlist();
+        let names = |ports: BTreeSet<String>| ports.into_iter().collect::<Vec<_>>();
+
+        // a into A1: b on A2 directly, c on B1 through the inverter
+        let through_a = path("a", &[("u2", "A1")]);
+        assert_eq!(names(side_ports(&netlist, &through_a).unwrap()), ["b", "c"]);
+
+        // c through the inverter into B1: a and b on A1 and A2, and c is not its own side
+        let through_c = path("c", &[("u1", "A"), ("u2", "B1")]);
+        assert_eq!(names(side_ports(&netlist, &through_c).unwrap()), ["a", "b"]);
+
+        // an input that reaches no side input is left out
+        let apart = Netlist::parse(APART, "apart").unwrap();
+        let through_a = path("a", &[("u1", "A")]);
+        assert_eq!(names(side_ports(&apart, &through_a).unwrap()), ["b"]);
+
+        // a stage off the netlist fails
+        assert!(side_ports(&netlist, &path("a", &[("u9", "A")])).is_err());
+    }
+
+    // a nand2 of a and b to y, and an inverter of c to z that no path of a touches
+    const APART: &str = r#"{"modules": {"apart": {
+        "ports": {
+            "a": {"direction": "input", "bits": [2]},
+            "b": {"direction": "input", "bits": [3]},
+            "c": {"direction": "input", "bits": [4]},
+            "y": {"direction": "output", "bits": [5]},
+            "z": {"direction": "output", "bits": [6]}
+        },
+        "cells": {
+            "u1": {"type": "sg13g2_nand2_1", "connections": {"A": [2], "B": [3], "Y": [5]}},
+            "u2": {"type": "sg13g2_inv_1", "connections": {"A": [4], "Y": [6]}}
+        },
+        "netnames": {}
+    }}}"#;
 
     #[test]
     fn states_follow_the_boolean_difference() {

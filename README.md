@@ -94,7 +94,7 @@ The mapping bench maps tests/cases/mapping_design.v, or the design and top modul
 cargo run --release -- bench mapping
 ```
 
-The design bench maps the same design and a 4-bit ripple-carry adder (tests/cases/ripple_adder.v), or one design of yours given with `--design` and `--top`, to Wulex's library of one corner, or of all three with `--full`. For each input and output pair it times the latest path that some levels of the other inputs sensitise, found by a SAT query, in OpenSTA with that library and in ngspice with the kit's transistor netlists, and it names the later paths that it skips as false. It also sets each stage of a timed path against OpenSTA's arc delay (doc/link_timing.md).
+The design bench maps the same design, a 4-bit ripple-carry adder (tests/cases/ripple_adder.v) and short pin-loaded paths (tests/cases/pin_loaded_paths.v: each input pin of each cell driven by sg13g2_inv_1 and loaded by one inv_1 and 1 fF), or one design of yours given with `--design` and `--top`, to Wulex's library of one corner, or of all three with `--full`. For each input and output pair it times the latest path that some levels of the other inputs sensitise, found by a SAT query, in OpenSTA with that library and in ngspice with the kit's transistor netlists, and it names the later paths that it skips as false. It also sets each stage of a timed path against OpenSTA's arc delay (doc/link_timing.md).
 
 ```
 cargo run --release -- bench design --full --report doc/results/design_paths.md
