@@ -147,7 +147,7 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - The design bench timed only OpenSTA's worst path of each input and output pair and searched every level of the other inputs. It stopped on a ripple-carry adder, whose worst path from a[3] to cout is false because a[3] also reaches a side pin of that path, and it refused designs of more than 16 inputs. Its report named the project's design whatever ``--design`` gave, it had no ``--top``, and the mapping bench failed every design that left a library cell unused.
      - high
      - OpenSTA lists up to 20 paths of each pair. SAT queries (the splr solver) over two copies of the netlist find levels that sensitise each path statically or prove that none exist, the latest sensitisable path is timed, and each later one skipped is named as a false path. ``--top`` names the module, the report names the file and module, and only the project's own design must use every library cell. CI's design bench times a 4-bit ripple-carry adder beside the mapping design.
-     - Unit tests ``contradicting_side_conditions_are_proved_false``, ``side_inputs_get_both_levels``, ``broken_paths_and_netlists_fail`` and ``stimuli_have_no_cap_on_inputs`` in src/mapping/sensitise.rs, ``false_worst_path_gives_way_to_the_next``, ``pair_without_a_sensitised_path_is_kept_with_its_false_paths`` and ``latest_sensitised_path_is_timed_in_either_order`` in src/bench/design.rs, ``design_bench_refuses_a_missing_library_design_or_top`` in tests/cli.rs, ``design_with_unused_cells_passes`` and ``syntax_error_names_its_file_and_line`` in tests/mapping.rs. The spec row ``design_paths_judged_both`` asks for all 126 path edges of both designs at every corner, and ``design_false_paths`` records the false paths. ``cargo bench --bench sensitise`` mapped, listed and sensitised the 16-bit adder (33 inputs, 109 cells, 321 pairs) in 10.2 s on one core.
+     - Unit tests ``contradicting_side_conditions_are_proved_false``, ``side_inputs_get_both_levels``, ``broken_paths_and_netlists_fail`` and ``stimuli_have_no_cap_on_inputs`` in src/mapping/sensitise.rs, ``false_worst_path_gives_way_to_the_next``, ``pair_without_a_sensitised_path_is_kept_with_its_false_paths`` and ``latest_sensitised_path_is_timed_in_either_order`` in src/bench/design.rs, ``design_bench_refuses_a_missing_library_design_or_top`` in tests/cli.rs, ``design_with_unused_cells_passes`` and ``syntax_error_names_its_file_and_line`` in tests/mapping.rs. The spec row ``design_paths_judged_own`` asks for all 218 path edges of the three project designs at every corner, and ``design_false_paths`` records the false paths. ``cargo bench --bench sensitise`` mapped, listed and sensitised the 16-bit adder (33 inputs, 109 cells, 321 pairs) in 10.2 s on one core.
    * - L8
      - A side input that is held logically can still glitch where two switching signals reconverge in its fan-in cone. On a 4-bit comparator that is not in the project, ngspice then read a stage at -15.8 ps and the path 72% away from OpenSTA, because the glitch and not the path switched the output.
      - high
@@ -158,5 +158,10 @@ Before any design work, the plan of Wulex went to reviewers who had no part in i
      - medium
      - The runner starts ngspice under ``stdbuf -oL``, so every printed line reaches the log whole.
      - Unit test ``programs_are_found_on_the_path_or_by_their_own_path`` in src/spice/runner.rs and ``missing_program_fails`` in tests/spice_runner.rs. The adder's session at typ, which had failed with three values cut, passed in the run named in doc/results/design_paths.md.
+   * - L10
+     - Pin capacitance as charge over the whole swing read short pin-loaded paths up to 15.6% slow.
+     - high
+     - The half swing up to mid-rail counts twice.
+     - Design bench, tests/cases/pin_loaded_paths.v; tests/cell_power.rs.
 
 The parts that are not built yet stand in signoff/pending, which CI prints on every run.

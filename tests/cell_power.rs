@@ -5,7 +5,8 @@ mod common;
 use std::path::PathBuf;
 use std::sync::Mutex;
 
-use wulex::cells::{leakage_figures, leakage_spec, pin_cap_spec, pin_capacitance};
+use wulex::cells::pin_cap::pin_charges;
+use wulex::cells::{leakage_figures, leakage_spec, pin_cap_spec};
 use wulex::drivers::cell;
 use wulex::spice::{self, DeckSetup, RunOutput, RunSpec};
 
@@ -112,26 +113,15 @@ fn output_at_the_wrong_rail_fails() {
 
 // The charge through the pin over a settled edge depends only on the node voltages before and
 // after it, so a fixed 20 fF, near the fanout of four (about 23 fF), should give the same
-// capacitance.
+// capacitance over the whole swing.
 #[test]
 fn pin_capacitance_matches_a_fixed_load() {
     println!("cell_power: xnor2_1 pin A at B=0, typ, fanout of 4 against 20 fF");
     let setup = typ_setup("pin_cap");
-    let xnor = cell("sg13g2_xnor2_1").unwrap();
-    let fanout = pin_cap_spec(
-        &folder("pin_cap/fanout"),
-        &setup,
-        xnor,
-        "A",
-        &[("B", false)],
-    )
-    .unwrap();
+    let fanout = xnor_a_spec(&setup, "pin_cap/fanout");
     let mut lines: Vec<String> = fanout.deck.lines().map(str::to_string).collect();
-    let load: Vec<usize> = (0..lines.len())
-        .filter(|&index| lines[index].starts_with("Xload "))
-        .collect();
-    assert_eq!(load.len(), 1, "{}", fanout.deck);
-    lines[load[0]] = "Cload out 0 20f".to_string();
+    let load = only_line(&lines, "Xload ");
+    lines[load] = "Cload out 0 20f".to_string();
     let fixed = RunSpec {
         dir: folder("pin_cap/fixed"),
         deck: lines.join("\n") + "\n",
@@ -143,9 +133,12 @@ fn pin_capacitance_matches_a_fixed_load() {
         "cell_power: capacitance run in {:.3} s",
         outputs[0].elapsed.as_secs_f64()
     );
-    let (rise, fall) = pin_capacitance(&outputs[0], setup.vdd, true).unwrap();
-    let (fixed_rise, fixed_fall) = pin_capacitance(&outputs[1], setup.vdd, true).unwrap();
-    for (edge, four, twenty) in [("rise", rise, fixed_rise), ("fall", fall, fixed_fall)] {
+    let four = pin_charges(&outputs[0], setup.vdd, true).unwrap();
+    let twenty = pin_charges(&outputs[1], setup.vdd, true).unwrap();
+    for (edge, four, twenty) in [
+        ("rise", four.rise_swing, twenty.rise_swing),
+        ("fall", four.fall_swing, twenty.fall_swing),
+    ] {
         let moved = relative(twenty, four);
         println!(
             "cell_power: {edge} {:.5} fF at fanout 4, {:.5} fF at 20 fF, apart {:.4}%",
@@ -155,4 +148,91 @@ fn pin_capacitance_matches_a_fixed_load() {
         );
         assert!(moved < 0.05, "{edge} apart by {:.3}%", 100.0 * moved);
     }
+}
+
+/// Resistance through which the second run drives the pin.
+const DRIVE_OHM: f64 = 10e3;
+
+// The capacitance up to mid-rail against a second simulation: the same pin and load driven by a
+// 1 ps step through 10 kohm reach mid-rail after R C ln 2 for a linear C. The two weight the
+// voltages below mid-rail differently (the step through the resistor weighs those near mid-rail
+// more), so they agree to a few per cent and not closely; 10% still catches a factor of 2 or the
+// half swing taken as the whole. The two edges of this pin read within 1% of each other, so a
+// swap of the edges is left to the hand-worked unit test in src/cells/pin_cap.rs.
+#[test]
+fn capacitance_up_to_mid_rail_matches_the_time_through_a_resistor() {
+    println!("cell_power: xnor2_1 pin A at B=0, typ, charge up to mid-rail against a step through 10 kohm");
+    let setup = typ_setup("pin_half");
+    let ramp = xnor_a_spec(&setup, "pin_half/ramp");
+    let mut lines: Vec<String> = ramp.deck.lines().map(str::to_string).collect();
+
+    // a step of 1 ps at the same times, through the resistor, and the crossings of mid-rail
+    let source = only_line(&lines, "Vin source 0 pwl(");
+    let times: Vec<String> = lines[source]
+        .trim_start_matches("Vin source 0 pwl(")
+        .trim_end_matches(')')
+        .split_whitespace()
+        .map(str::to_string)
+        .collect();
+    assert_eq!(times.len(), 10, "{}", lines[source]);
+    let at = |index: usize| -> f64 { times[index].parse().unwrap() };
+    let (rise_at, fall_at) = (at(2), at(6));
+    lines[source] = format!(
+        "Vin source 0 pwl(0 0 {rise_at:e} 0 {:e} {{vdd}} {fall_at:e} {{vdd}} {:e} 0)",
+        rise_at + 1e-12,
+        fall_at + 1e-12
+    );
+    let sense = only_line(&lines, "Vsense source in 0");
+    lines[sense] = format!("Vsense source drive 0\nRdrive drive in {DRIVE_OHM:e}");
+    let end = only_line(&lines, ".endc");
+    lines.insert(
+        end,
+        format!(
+            "meas tran mid_rise when v(in)={0:e} rise=1\nmeas tran mid_fall when v(in)={0:e} fall=1\n\
+             let time_rise = mid_rise - {1:e}\nlet time_fall = mid_fall - {2:e}\nprint time_rise time_fall",
+            setup.vdd / 2.0,
+            rise_at + 0.5e-12,
+            fall_at + 0.5e-12
+        ),
+    );
+    let mut required = ramp.required.clone();
+    required.extend(["time_rise".to_string(), "time_fall".to_string()]);
+    let step = RunSpec {
+        dir: folder("pin_half/step"),
+        deck: lines.join("\n") + "\n",
+        required,
+        ..ramp.clone()
+    };
+
+    let outputs = simulate(vec![ramp, step]);
+    let parts = pin_charges(&outputs[0], setup.vdd, true).unwrap();
+    let printed = |name: &str| outputs[1].values[name];
+    for (edge, half, time) in [
+        ("rise", parts.rise_half, printed("time_rise")),
+        ("fall", parts.fall_half, printed("time_fall")),
+    ] {
+        let through = time / (DRIVE_OHM * std::f64::consts::LN_2);
+        let apart = relative(half, through);
+        println!(
+            "cell_power: {edge} {:.4} fF up to mid-rail, {:.4} fF from {:.2} ps through 10 kohm, apart {:.2}%",
+            half * 1e15,
+            through * 1e15,
+            time * 1e12,
+            100.0 * apart
+        );
+        assert!(apart < 0.10, "{edge} apart by {:.2}%", 100.0 * apart);
+    }
+}
+
+fn xnor_a_spec(setup: &DeckSetup, name: &str) -> RunSpec {
+    let xnor = cell("sg13g2_xnor2_1").unwrap();
+    pin_cap_spec(&folder(name), setup, xnor, "A", &[("B", false)]).unwrap()
+}
+
+fn only_line(lines: &[String], start: &str) -> usize {
+    let found: Vec<usize> = (0..lines.len())
+        .filter(|&index| lines[index].starts_with(start))
+        .collect();
+    assert_eq!(found.len(), 1, "{start}: {}", lines.join("\n"));
+    found[0]
 }

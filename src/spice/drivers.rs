@@ -119,8 +119,9 @@ fn dummy(lines: &mut String, cell: &DriverCell, name: &str, net: &str, h: usize)
 /// Input capacitance: the switching input driven by `pulse` and the output loaded by h copies.
 ///
 /// The deck prints `charge_rise` and `charge_fall`, the charge through the input (C) over each
-/// edge, `supply`, and `settled_rise` and `settled_fall`, the output at the end of each edge's
-/// window.
+/// edge, `charge_rise_half` and `charge_fall_half`, the same charges up to the input's crossing
+/// of mid-rail, `supply`, and `settled_rise` and `settled_fall`, the output at the end of each
+/// edge's window.
 pub fn input_cap_spec(
     dir: &Path,
     setup: &DeckSetup,
@@ -171,6 +172,7 @@ pub fn pin_cap_spec(
     values.extend([
         ("start", "0".to_string()),
         ("end", format!("{:e}", setup.vdd)),
+        ("half", format!("{:e}", setup.vdd / 2.0)),
         ("cell", instance("dut", "out", "in", 1)),
         ("load", instance("load", "load_out", "out", h)),
     ]);
@@ -181,6 +183,8 @@ pub fn pin_cap_spec(
         &[
             "charge_rise",
             "charge_fall",
+            "charge_rise_half",
+            "charge_fall_half",
             "supply",
             "settled_rise",
             "settled_fall",

@@ -28,7 +28,7 @@ The library takes the kit's thresholds, delay at 50% and transition from 20% to 
 | cell_rise, cell_fall | 50% of the input ramp to 50% of the output |
 | rise_transition, fall_transition | 20% to 80% of the output |
 | internal_power | energy drawn from VDD over the edge's window, less the leakage of the state that the edge ends in over the same window, less C_L VDD^2 when the output rises |
-| rise_capacitance, fall_capacitance | charge drawn through the input over each edge divided by VDD, with the output loaded by a fanout of 4 |
+| rise_capacitance, fall_capacitance | for each edge, the charge drawn through the input up to its crossing of mid-rail plus the charge over the whole edge, divided by 1.5 VDD, with the output loaded by a fanout of 4 (see Pin capacitance) |
 | leakage_power | power that VDD and the input sources deliver at `op`, for every input state, and their mean as cell_leakage_power |
 | area | SIZE of the cell in the kit's LEF |
 | max_transition of an input | the largest slew index |
@@ -67,13 +67,27 @@ cargo run --release -- study liberty-grid --report doc/results/liberty_grid.md
 
 ## Runs
 
-Each pin and side state at a corner is one ngspice session (decks/arc.sp) that loops over the grid with `alterparam` and one `reset` for each point, with both input edges in one transient. The window of each edge is twice the ramp plus ten times k (C_L + 5 fF) plus 100 ps, from the cell's k at the corner, and the largest step is 1/500 of the window. The kit's PSP devices give ngspice no truncation error, so the step would stay at its largest through a fast output edge (a 25 ps edge of mux2_1 read 20% slow inside a 9 ns window). The session therefore sets a charge tolerance of 1e-18 C and a truncation-error tolerance of 0.2, which lets the load capacitor shorten the step on each edge. The output must lie within 1% of its rail before each edge and at the end of each window, or the run fails with its folder. decks/leakage.sp runs `op` at every input state, and each input's capacitance comes from decks/input_cap.sp with four copies of the cell as its load, in the input's first side state.
+Each pin and side state at a corner is one ngspice session (decks/arc.sp) that loops over the grid with `alterparam` and one `reset` for each point, with both input edges in one transient. The window of each edge is twice the ramp plus ten times k (C_L + 5 fF) plus 100 ps, from the cell's k at the corner, and the largest step is 1/500 of the window. The kit's PSP devices give ngspice no truncation error, so the step would stay at its largest through a fast output edge (a 25 ps edge of mux2_1 read 20% slow inside a 9 ns window). The session therefore sets a charge tolerance of 1e-18 C and a truncation-error tolerance of 0.2, which lets the load capacitor shorten the step on each edge. The output must lie within 1% of its rail before each edge and at the end of each window, or the run fails with its folder. decks/leakage.sp runs `op` at every input state, and each input's capacitance comes from decks/input_cap.sp with four copies of the cell as its load, in the input's first side state. That session ramps the input over 50 ps and measures two charges of each edge: up to the input's crossing of mid-rail, and over the whole edge until the output has settled.
+
+## Pin capacitance
+
+A stage that drives a pin meets the pin's charge in two parts. The charge that the pin draws up to mid-rail delays the driving stage to its delay threshold. The charge that arrives after that, much of it the Miller charge of the cell's own output swing and the channel charge once the input is past threshold, only slows the tail of the driving stage's edge, and through that edge the stages that it drives. A Liberty pin has one capacitance for each edge, which OpenSTA uses for both the driving stage's delay and its transition, so no single figure is right for both. Wulex writes (Q_half + Q_swing)/(1.5 VDD) for each edge: the charge up to the input's crossing of mid-rail plus the charge over the whole edge, over half the swing plus the whole swing, which is a charge over the swing in which the half up to the delay threshold counts twice. It is 1.05 to 1.14 times below the charge over the whole swing at every pin and corner, and `signoff` compares it with that charge within a factor of 1.35. In the run that wrote lib/ (`wulex liberty --corner all --jobs 8 --out lib`, 2026-12-21), sg13g2_inv_8's A draws 18.0 fF up to mid-rail and 24.5 fF over the whole rising edge at typ, so its rise_capacitance is 22.4 fF.
+
+The weighting is a compromise between two kinds of path, and the design bench judges both at every corner. On the short pin-loaded paths of tests/cases/pin_loaded_paths.v the driving stage reads slow when the capacitance holds the late charge. On the mapping design's parity paths an xnor2_1 drives inv_8's A and a21oi_1's A1, and the late charge of inv_8 slows the upper half of that edge, so the stages after it read fast when the capacitance leaves that charge out. Worst path errors at typ, slow and fast:
+
+| pin capacitance | short pin-loaded paths | mapping design and adder |
+|---|---|---|
+| charge over the whole swing (the libraries before this measurement) | 14.00%, 15.62%, 12.38% | 6.44%, 6.52%, 6.24% |
+| mean of the capacitance up to mid-rail and over the swing | 5.84%, not measured, 5.93% | 10.22%, not measured, 10.12% |
+| the half up to mid-rail counted twice (lib/) | 7.92%, 8.33%, 8.12% | 8.11%, 7.68%, 8.08% |
+
+The first row's pin-loaded figures come from `wulex bench design --design tests/cases/pin_loaded_paths.v --top pin_loaded_paths --corner CORNER --libraries DIR` on those libraries, and its other figures from the run then named in doc/results/design_paths.md (2026-12-21 00:18 UTC). The second row comes from `wulex bench design --corner CORNER --jobs 2` on libraries that `wulex liberty --corner all` wrote with the mean; its slow session stopped on a singular operating point before decks/design_path.sp had its shunt to ground, and was not run again. The last row is the run named in doc/results/design_paths.md. The pin-loaded runs of the first row and the runs of the other two rows were made on 2026-12-21.
 
 ## How it is checked
 
 `signoff run` judges the three committed libraries on every landing. OpenSTA and Yosys must read each with no warning, the pins, area, conditions and senses must agree with the kit's views, and each cell's outputs must follow its function in ngspice. Each delay and slew table is simulated again at one grid point and one point between grid points, each within 5% or 2 ps. Pin capacitance, three leakage states and the energy of each pin are compared within a factor of 1.35. The median error of the delays and slews against the kit's tables of the corner must be at most 25%. .ci/run rebuilds the typ library with `wulex liberty --corner typ` before `signoff run`, and `signoff` compares the rebuild with lib/wulex_typ.lib within 1% or 0.5 ps.
 
-Because `signoff` compares energy, leakage and capacitance only within a factor of 1.35, Wulex checks each of them against a second measurement within 5% at one point at typ. The internal energy of nand2_1's A pin is compared with the integral of the supply's power over a longer window (tests/liberty_arcs.rs), the leakage of nand2_1 at A = 1, B = 0 with the mean power of a 100 ns transient, and the capacitance of xnor2_1's A pin with the charge into a fixed 20 fF load (tests/cell_power.rs).
+Because `signoff` compares energy, leakage and capacitance only within a factor of 1.35, and compares the capacitance as the charge over the whole swing, Wulex checks each of them against a second measurement at one point at typ. The internal energy of nand2_1's A pin is compared with the integral of the supply's power over a longer window (tests/liberty_arcs.rs), and the leakage of nand2_1 at A = 1, B = 0 with the mean power of a 100 ns transient, each within 5%. For xnor2_1's A pin, the charge over the swing is compared with the same run into a fixed 20 fF load within 5%, and the charge up to mid-rail with the time that a 1 ps step through 10 kohm takes to bring the pin to mid-rail, R C ln 2, within 10%, because the two weigh the voltages below mid-rail differently (tests/cell_power.rs; 2.5% and 3.1% apart for the two edges in the last test run). The weighting of the two charges is checked by hand-worked values in a unit test.
 
 A cell, arc or corner that misses a check of `signoff` is left out of the written library and stands in signoff/pending by the key that `signoff` gives, `wulex:liberty:CELL/CORNER/present` for a cell and `wulex:liberty:CORNER/present` for a corner, with its measured error. `wulex liberty` reads the pending list and leaves out exactly the listed parts. It reads these keys as `wulex pending` does, and both refuse a row that names no cell or corner of the library, with the list's name, the line and the key. The library of a corner that the list leaves out is removed from `--out` once every input has passed its checks, so that no earlier library stands beside the new ones, and the printed line says whether one was removed. doc/results/liberty.md gives, for each cell and corner, the timing groups written, the kit median and the grid study's worst centre, and names the runs. `wulex study liberty-report`, which writes it, first checks that each library holds the operating conditions of the corner in its file name.
 

@@ -68,7 +68,7 @@ cargo run --release -- bench paths --full --report doc/results/link_timing.md
 
 ## Paths of a mapped design
 
-The design bench maps a combinational design to Wulex's library of the corner with Yosys (`synth -flatten`, then `abc -liberty`), and times its paths in OpenSTA with that library and in ngspice. Without `--design` it times the project's two designs, tests/cases/mapping_design.v (top mapping_design, the design of the mapping bench in doc/liberty.md) and tests/cases/ripple_adder.v (top ripple_adder, a 4-bit ripple-carry adder). You give another design with `--design PATH` and its top module with `--top NAME`, which defaults to mapping_design, and another folder of libraries with `--libraries DIR`. Each library must hold the operating conditions of its corner, which the bench checks before its first run as the paths bench does. The input ramp and the load of every output are those of the timing set. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it. A syntax error in the design is reported with its file and line, and a top module that the file lacks is reported with both names. A cell that the design instantiates by name and the library lacks stops Yosys in the `hierarchy` pass of `synth`, and the bench names the cell, its instance, the library and the Yosys log.
+The design bench maps a combinational design to Wulex's library of the corner with Yosys (`synth -flatten`, then `abc -liberty`), and times its paths in OpenSTA with that library and in ngspice. Without `--design` it times the project's three designs: tests/cases/mapping_design.v (top mapping_design, the design of the mapping bench in doc/liberty.md), tests/cases/ripple_adder.v (top ripple_adder, a 4-bit ripple-carry adder) and tests/cases/pin_loaded_paths.v (top pin_loaded_paths). The last holds one short path for each input pin of each library cell in each level of its other inputs that lets the pin switch the output (23 in all): an input port drives sg13g2_inv_1, which drives only that pin, and the cell's output drives A of one sg13g2_inv_1 and an output port. Its load is therefore mostly input pins, so the library's pin capacitance sets the error of the stage that drives the pin. You give another design with `--design PATH` and its top module with `--top NAME`, which defaults to mapping_design, and another folder of libraries with `--libraries DIR`. Each library must hold the operating conditions of its corner, which the bench checks before its first run as the paths bench does. The input ramp and the load of every output are those of the timing set, except for the pin-loaded paths, which take an input transition of 0.05 ns (a linear ramp of 83.3 ps in ngspice) and 1 fF on every output, also when that design is given with `--design` and `--top`. The bench reads the netlist that Yosys writes as JSON, refuses a cell that is not in the library, a net with no driver or with two, and a net that nothing reads, and writes the netlist as a SPICE subcircuit of the kit's cells. That subcircuit is checked again for a net that reaches only one pin before ngspice reads it. A syntax error in the design is reported with its file and line, and a top module that the file lacks is reported with both names. A cell that the design instantiates by name and the library lacks stops Yosys in the `hierarchy` pass of `synth`, and the bench names the cell, its instance, the library and the Yosys log.
 
 For each input and output pair, OpenSTA lists up to 20 paths through distinct pins, from the latest arrival down. The script asks for 200 path ends and keeps the latest arrival of each pin sequence, because `-unique_paths_to_endpoint` can keep the earlier edge of a sequence when the paths are unconstrained. A path is sensitised statically when, with its input low and then high, every net along it switches and every other input of each cell on it holds its level, so each cell sees one of the Boolean-difference states that its arcs in the library were characterised in. SAT queries decide this, with the splr solver. Each query holds two copies of the netlist that share every other input, one with the path's input low and one with it high, each cell tied to its inputs by its truth table. Each side input along the path must be equal in both copies and take one of its cell's Boolean-difference states. The query either gives levels of the other inputs, which the bench checks again by evaluating the netlist, or proves that none exist. There is no limit on the number of inputs. A side input that is held logically can still glitch where two switching signals reconverge in its fan-in cone, a static hazard. The first query of each path therefore also asks that no cell in the cones of the side inputs hold its output while two or more of its inputs switch, and only where no such levels exist does a second query drop that condition.
 
@@ -80,14 +80,14 @@ decks/design_path.sp plays every stimulus back in one ngspice session, with `alt
 
 ### Stage errors
 
-The same session gives the 50% crossing of every net along a timed path, so each stage's delay, from the 50% crossing of its input net to that of its output net, is set against OpenSTA's arc delay of that stage on the path. A stage error is therefore the error of one cell's arc within the path, with the slew and load that the path gives it. It differs from the cell's error in the library's own comparisons in two ways. The stage's input is the previous cell's output edge, whose shape is not the ramp that the library was characterised with, so where one stage's 50% point falls between the stages moves with that shape, and neighbouring stages then read errors of opposite sign that cancel over the path. The load of the stage is the sum of the input capacitances of its fanout pins, and a Liberty pin carries a single input capacitance, measured in the pin's first Boolean-difference state with the cell's output loaded by a fanout of four. The charge that a fanout pin draws in the design depends on whether its own output swings and how fast, because the gate-to-drain capacitance of its transistors sees the output's swing as well as the input's. A fanout gate whose side inputs hold its output, or one that drives a much lighter load than four copies of itself and swings early, therefore presents another capacitance than the pin's single figure. That is the likely cause of the largest stage errors, which sit at cells whose fanout is an inv_8 or a gate held by its side inputs. The stage errors are recorded with the goal of 5%, and the path errors are judged.
+The same session gives the 50% crossing of every net along a timed path, so each stage's delay, from the 50% crossing of its input net to that of its output net, is set against OpenSTA's arc delay of that stage on the path. A stage error is therefore the error of one cell's arc within the path, with the slew and load that the path gives it. It differs from the cell's error in the library's own comparisons in two ways. The stage's input is the previous cell's output edge, whose shape is not the ramp that the library was characterised with, so where one stage's 50% point falls between the stages moves with that shape, and neighbouring stages then read errors of opposite sign that cancel over the path. The load of the stage is the sum of the input capacitances of its fanout pins, and a Liberty pin carries one capacitance for each edge, measured in the pin's first Boolean-difference state with the cell's output loaded by a fanout of four and weighted between the charge up to mid-rail and the charge over the whole swing (Pin capacitance in doc/liberty.md). The charge that a fanout pin draws after mid-rail, much of it the Miller charge of its own output swing, slows the upper half of the edge that drives it, and the stages after it then see a slower edge than the ramp that the library gives. Where the fanout is an inv_8, whose Miller charge is large, those stages read fast. The stage errors are recorded with the goal of 5%, and the path errors are judged.
 
 | name | figure | bound |
 |---|---|---|
-| `path_worst_error_pct` | worst (OpenSTA - ngspice)/ngspice over the judged paths of both designs and both input edges | at most 10 |
-| `paths_judged` | path edges judged | at least 60 (the mapping design), and 126 (both designs) |
+| `path_worst_error_pct` | worst (OpenSTA - ngspice)/ngspice over the judged paths of the designs and both input edges | at most 10 |
+| `paths_judged` | path edges judged | at least 60 (the mapping design), and 218 (the three project designs) |
 | `sta_warnings` | warning lines in the OpenSTA logs of the designs | 0 |
-| `false_paths` | paths skipped as false, over both designs | recorded |
+| `false_paths` | paths skipped as false, over the designs | recorded |
 | `unsensitised_pairs` | pairs with no sensitisable path among those listed | printed |
 | `stage_worst_error_pct` | worst single-stage error over every stage of every timed path | recorded against 5 |
 | `stages_timed` | stages timed, both input edges | printed |
@@ -120,16 +120,16 @@ The benchmark `cargo bench --bench sensitise` maps the 16-bit ripple-carry adder
 
 ## Results
 
-In the run named in doc/results/link_timing.md every path of the set is within 4.7% of ngspice at every corner with the kit's library (worst 3.74% at typ, 3.87% at slow and 4.63% at fast), and within 6.1% with Wulex's library (worst 4.74% at typ, 6.05% at slow and 1.87% at fast). OpenSTA reported no warning or violation with either library. The delays read back from SDF differ from those written by at most 1.3 fs, within the rounding of the SDF's six decimals in ns over the path's three arcs. OpenSTA's delay is shorter than ngspice's on 109 of the 126 paths with the kit's library and on 56 with Wulex's.
+In the run named in doc/results/link_timing.md every path of the set is within 4.7% of ngspice at every corner with the kit's library (worst 3.74% at typ, 3.87% at slow and 4.63% at fast), and within 6.3% with Wulex's library (worst 4.90% at typ, 6.21% at slow and 2.03% at fast). OpenSTA reported no warning or violation with either library. The delays read back from SDF differ from those written by at most 1.3 fs, within the rounding of the SDF's six decimals in ns over the path's three arcs. OpenSTA's delay is shorter than ngspice's on 109 of the 126 paths with the kit's library and on 73 with Wulex's.
 
-With Wulex's library every path except those of sg13g2_inv_8 is within 1.1%. The worst is sg13g2_inv_8 on 1 mm with a falling input, -4.74% at typ and -6.05% at slow, which misses the goal of 5% at slow. For the rising input of that link, OpenSTA's driver delay with Wulex's library is within 1% of the ngspice driver output (58.9 ps against 59.1 ps at typ, 80.8 ps against 80.2 ps at slow), so the shortfall lies in the wire and receiver after it (54.5 ps against 57.4 ps at typ, 87.0 ps against 94.3 ps at slow).
+With Wulex's library every path except those of sg13g2_inv_8 is within 1.6%. The worst is sg13g2_inv_8 on 1 mm with a falling input, -4.90% at typ and -6.21% at slow, which misses the goal of 5% at slow. For the rising input of that link, OpenSTA's driver delay with Wulex's library is within 1% of the ngspice driver output (58.8 ps against 59.1 ps at typ, 80.6 ps against 80.2 ps at slow), so the shortfall lies in the wire and receiver after it (54.5 ps against 57.4 ps at typ, 86.9 ps against 94.3 ps at slow).
 
 The test `rising_input_gives_the_falling_driver_output` in tests/link_paths.rs checks one point of the timing with Wulex's library: sg13g2_nand2_1 on 0.5 mm at typ. OpenSTA's delay of the driver arc alone must be within 0.5% of the bilinear value of the library's cell_fall table, read from lib/wulex_typ.lib, at the run's input slew and the wire's and receiver's capacitance, and within 3% of the ngspice driver output in the same path run. In the last test run OpenSTA read 241.58 ps, the table 241.59 ps and ngspice 237.44 ps. The library's cell_rise at the same point is 173.2 ps, so a swapped edge or a factor of 2 in the library or in the way OpenSTA reads it fails the test.
 
 The wire delay that OpenSTA reports is the Elmore delay of the segmented RC from the driver's pin to the receiver's pin. For 1 mm the test `three_segment_spef_reads_cleanly_and_matches_elmore` reads 383 fs against 382.8 fs by hand. The driver's resistance does not enter that figure, because OpenSTA accounts for it in the driver's own delay through the effective capacitance.
 
-In the run named in doc/results/design_paths.md every judged path of both designs is within 6.6% of ngspice at every corner (worst 6.44% at typ, 6.52% at slow and 6.24% at fast), over 126 path edges at each corner, and OpenSTA printed no warning. Two paths of the adder are false at every corner: the latest paths from a[3] and from b[3] to cout run through the xnor2_1 of bit 3, whose input also reaches a side pin later on the same path, so the bench times the next path of each pair. No side input swung past mid-rail (at most 5.1% of the supply), and the kept sessions ran at a largest step of 4 ps. Timed with case analysis alone, the same paths read up to 12.12%, 12.29% and 10.35% high.
+In the run named in doc/results/design_paths.md every judged path of the three designs is within 8.4% of ngspice at every corner (worst 8.11% at typ, 8.33% at slow and 8.12% at fast), over 218 path edges at each corner, and OpenSTA printed no warning. The short pin-loaded paths are within 7.92%, 8.33% and 8.12%, the mapping design within 8.11%, 7.68% and 8.08%, and the adder within 5.33%, 5.78% and 4.58%. Two paths of the adder are false at every corner: the latest paths from a[3] and from b[3] to cout run through the xnor2_1 of bit 3, whose input also reaches a side pin later on the same path, so the bench times the next path of each pair. No side input swung past mid-rail (at most 5.1% of the supply), and the kept sessions ran at a largest step of 4 ps. Timed with case analysis alone, the same paths read up to 10.96%, 10.75% and 9.65% high.
 
-Single stages read from -23.5% to +16.9% against ngspice while their paths agree within 6.6%, so the stage errors cancel along a path, and the goal of 5% for a stage is missed at every corner. The largest positive errors are at the xnor2_1 that drives parity, whose fanout is the inv_8 of parity_driver, driving only the 10 fF load, and A1 of flag_logic (a21oi_1). OpenSTA reads that stage up to 16.9% slow, and the inv_8 stage after it 9% to 20% fast. The largest negative errors are at flag_logic itself, entered through A1 from that xnor2_1 edge, up to 23.5% fast.
+Single stages read from -26.4% to +16.2% against ngspice while every path is within 8.4%, so the goal of 5% for a stage is missed at every corner, and the stage errors do not all cancel along a path. On the mapping design's parity paths the xnor2_1 that drives parity reads 2.6% to 7.1% slow, while the two stages that it drives read fast: the inv_8 of parity_driver by 13.7% to 22.2%, and flag_logic (a21oi_1) entered through A1 by up to 26.4%. Those paths read up to 8.11%, 7.68% and 8.08% fast at typ, slow and fast, the worst of the mapping design. On the pin-loaded paths the inv_1 that drives a pin reads slow and the cell after it fast: for inv_8's A at typ the inv_1 reads 13.7% slow and the inv_8 7.6% fast on the rising input, and the path 7.39% slow.
 
-The test `path_delay_is_the_sum_of_its_cells` in tests/design_paths.rs checks one mapped path against separate single-cell runs: sel[0] through idle_detect (nor3_1) and idle_driver (buf_1) to idle at typ. The nor3_1 runs drive the input capacitance of buf_1's A and a21oi_1's B1, measured by their own runs, and the buf_1 runs take the nor3_1's output transition as their input slew and drive the 10 fF load. In the last test run the mapped path read 135.1 ps and 241.8 ps for the rising and falling input, and the sums of the cells 138.4 ps and 251.8 ps. Each sum must be within 10% of the path, and each must fail against the path of the other input edge.
+The test `path_delay_is_the_sum_of_its_cells` in tests/design_paths.rs checks one mapped path against separate single-cell runs: sel[0] through idle_detect (nor3_1) and idle_driver (buf_1) to idle at typ. The nor3_1 runs drive the input capacitance of buf_1's A and a21oi_1's B1, measured by their own runs, and the buf_1 runs take the nor3_1's output transition as their input slew and drive the 10 fF load. In the last test run the mapped path read 135.0 ps and 241.7 ps for the rising and falling input, and the sums of the cells 136.1 ps and 243.4 ps. Each sum must be within 10% of the path, and each must fail against the path of the other input edge.
