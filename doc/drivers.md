@@ -52,7 +52,7 @@ The driver behaves as a saturated current source with a small output conductance
 
 R(Z0) = k - (1 - e) Z0,
 
-with k from the fit and 1 - e the slope of sg13g2_inv_1's resistance between 25 and 150 ohm. Nothing else is taken from a launched step, so every cell is judged at every Z0 of the sample, and sg13g2_inv_1 at 50, 75 and 100 ohm. A factor fitted on a cell's own launched step would cancel k, g and tau out of the prediction, and a wrong fit would then pass. The report also gives k/ln 2, the textbook reading of a driver resistance, which is about 50% above the launched step.
+with k from the fit and 1 - e the slope of sg13g2_inv_1's resistance between 25 and 150 ohm. Nothing else is taken from a launched step, so every cell is judged at every Z0 of the sample, and sg13g2_inv_1 at 50, 75 and 100 ohm. A factor fitted on a cell's own launched step would cancel k, g and tau out of the prediction, and a wrong fit would then pass. The report also gives k/ln 2, the textbook reading of a driver resistance. In the run named under Results, it is 1.46 to 1.47 times the mean launched step over 25 to 150 ohm for sg13g2_inv_1 and 1.56 to 1.72 times for sg13g2_inv_8 (1.72 at fast). For sg13g2_nand2_1, sg13g2_nor3_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1, whose k itself reads 8% to 22% below the launched step, it is only 1.15 to 1.34 times the mean launched step at the three corners.
 
 ## Resistance of the stacked cells
 
@@ -125,7 +125,7 @@ sg13g2_nor3_1 and sg13g2_mux2_1 miss it at every corner and stand in signoff/pen
 
 ### Which resistance to use
 
-For a link driven by one of these cells, you take R(Z0) = s k - (1 - e) Z0 for sg13g2_inv_1, sg13g2_inv_8, sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_xnor2_1. It is within 5% of the launched step at 25 to 150 ohm at every corner in the runs above, and within 2.1% for the inverters, sg13g2_nand2_1 and sg13g2_a21oi_1, apart from sg13g2_inv_8 at fast (-3.5%). Note that sg13g2_xnor2_1 comes within 0.3 points of the bound at slow. For sg13g2_nor3_1 and sg13g2_mux2_1 no model from the fit passes, so you use the launched resistance that the bench measures (build/drivers/CORNER/launches.csv, and the Driver resistance tables of doc/results/drivers.md), which is an ngspice run and not a prediction. k - (1 - e) Z0 reads 12% to 16% low for them, and s k - (1 - e) Z0 reads 12% to 16% high for sg13g2_nor3_1. The edges differ much more than the cells do: sg13g2_nor3_1 pulls up about four times more weakly than it pulls down, so a link that depends on one edge should take that edge's launched resistance, which only the measurement gives. k/ln 2 is never the resistance to use, because it reads about 50% high.
+For a link driven by one of these cells, you take R(Z0) = s k - (1 - e) Z0 for sg13g2_inv_1, sg13g2_inv_8, sg13g2_nand2_1, sg13g2_a21oi_1 and sg13g2_xnor2_1. It is within 5% of the launched step at 25 to 150 ohm at every corner in the runs above, and within 2.1% for the inverters, sg13g2_nand2_1 and sg13g2_a21oi_1, apart from sg13g2_inv_8 at fast (-3.5%). Note that sg13g2_xnor2_1 comes within 0.3 points of the bound at slow. For sg13g2_nor3_1 and sg13g2_mux2_1 no model from the fit passes, so you use the launched resistance that the bench measures (build/drivers/CORNER/launches.csv, and the Driver resistance tables of doc/results/drivers.md), which is an ngspice run and not a prediction. k - (1 - e) Z0 reads 12% to 16% low for them, and s k - (1 - e) Z0 reads 12% to 16% high for sg13g2_nor3_1. The edges differ much more than the cells do: sg13g2_nor3_1 pulls up about four times more weakly than it pulls down, so a link that depends on one edge should take that edge's launched resistance, which only the measurement gives. k/ln 2 is never the resistance to use: in the runs above it reads 46% to 72% high for the inverters and 15% to 34% high for the other five cells.
 
 ## Kit delays
 

@@ -201,7 +201,7 @@ The error of a figure is |model - ngspice| / ngspice, with the closure rule abov
 | `reference_error_max_pct` | worst height or opening error of the CI reference against the converged reference, over the configurations that signoff/pending does not name | at most 2 |
 | `reference_configurations` | configurations judged, which excludes those named in signoff/pending | |
 
-The branch and region figures are recorded because half of the grid settles within a bit and agrees by construction, and because the time opening hides a jitter error of several times when the jitter is small. Every configuration goes to build/eye/configurations.csv. Each configuration and model form whose height or opening error exceeds 20% is a miss and goes to build/eye/misses.csv and to the report build/eye/report.md, by cross-section, G', R_t, length, bit rate and form. doc/results/eye_sweep.md is the report of the run named in its first lines.
+The branch and region figures are recorded because half of the grid settles within a bit, where the model gives the whole V_max (see Limits of the model for where that reads high), and because the time opening hides a jitter error of several times when the jitter is small. Every configuration goes to build/eye/configurations.csv. Each configuration and model form whose height or opening error exceeds 20% is a miss and goes to build/eye/misses.csv and to the report build/eye/report.md, by cross-section, G', R_t, length, bit rate and form. doc/results/eye_sweep.md is the report of the run named in its first lines.
 
 ## Reference convergence
 
@@ -264,7 +264,9 @@ On the circuit that it describes, the lumped form misses at 36 configurations ag
 
 ## Limits of the model
 
-Terminated and shunt-inserted links are covered by the eye model alone, because SPEF cannot carry a resistor to ground. Timing of links in OpenSTA is a later part and is not built yet.
+Terminated and shunt-inserted links are covered by the eye model alone, because SPEF cannot carry a resistor to ground.
+
+The branch T - t_r >= 2 t_tof gives the whole V_max, because it takes the far end as settled by 2 t_tof. A line whose R'l is several times Z0 settles far more slowly, so on such RC-like lines the settled branch can read the eye high, on the unsafe side. 20 mm of 1.64 um TopMetal1 with G' = 0 and R_t = 400 ohm at 2.5 Gb/s is such a link: `wulex eye` gives T - t_r = 320 ps against 2 t_tof = 298 ps, R'l = 256 ohm against Z0 = 67 ohm, and the whole V_max of 0.553 V as the eye height, while ngspice on the same three-shunt circuit reads the eye well below that, so the model fails on that link.
 
 Frequency-dependent R and L are not modelled. A later part will extract them at one representative frequency per segment for branching nets, following "Interconnect RL Extraction at a Single Representative Frequency".
 
