@@ -105,10 +105,18 @@ pub fn design_sources(rtl: Option<&Path>, top: Option<&str>) -> Vec<DesignSource
             let top = top.unwrap_or(TOP).to_string();
             let load = OWN_DESIGNS
                 .iter()
-                .find(|own| Path::new(own.0) == rtl && own.1 == top)
+                .find(|own| same_file(Path::new(own.0), &rtl) && own.1 == top)
                 .and_then(|own| own.2);
             vec![DesignSource { rtl, top, load }]
         }
+    }
+}
+
+/// Whether two paths name one file, as `./tests/cases/x.v` and `tests/cases/x.v` do.
+fn same_file(a: &Path, b: &Path) -> bool {
+    match (a.canonicalize(), b.canonicalize()) {
+        (Ok(a), Ok(b)) => a == b,
+        _ => a == b,
     }
 }
 
@@ -1598,6 +1606,11 @@ mod tests {
         // the project design given by name keeps its own; the same top in another file does not
         let given = design_sources(Some(Path::new(PIN_LOADED.0)), Some(PIN_LOADED.1));
         assert_eq!(given[0].load, PIN_LOADED.2);
+        let dotted = format!("./{}", PIN_LOADED.0);
+        let given = design_sources(Some(Path::new(&dotted)), Some(PIN_LOADED.1));
+        assert_eq!(given[0].load, PIN_LOADED.2);
+        let given = design_sources(Some(Path::new(PIN_LOADED.0)), Some("other_top"));
+        assert_eq!(given[0].load, None);
         let copied = design_sources(
             Some(Path::new("copy/pin_loaded_paths.v")),
             Some(PIN_LOADED.1),
