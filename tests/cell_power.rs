@@ -161,7 +161,10 @@ const DRIVE_OHM: f64 = 10e3;
 // swap of the edges is left to the hand-worked unit test in src/cells/pin_cap.rs.
 #[test]
 fn capacitance_up_to_mid_rail_matches_the_time_through_a_resistor() {
-    println!("cell_power: xnor2_1 pin A at B=0, typ, charge up to mid-rail against a step through 10 kohm");
+    println!(
+        "cell_power: xnor2_1 pin A at B=0, typ, charge up to mid-rail against a step through \
+         10 kohm"
+    );
     let setup = typ_setup("pin_half");
     let ramp = xnor_a_spec(&setup, "pin_half/ramp");
     let mut lines: Vec<String> = ramp.deck.lines().map(str::to_string).collect();
@@ -188,8 +191,11 @@ fn capacitance_up_to_mid_rail_matches_the_time_through_a_resistor() {
     lines.insert(
         end,
         format!(
-            "meas tran mid_rise when v(in)={0:e} rise=1\nmeas tran mid_fall when v(in)={0:e} fall=1\n\
-             let time_rise = mid_rise - {1:e}\nlet time_fall = mid_fall - {2:e}\nprint time_rise time_fall",
+            "meas tran mid_rise when v(in)={0:e} rise=1\n\
+             meas tran mid_fall when v(in)={0:e} fall=1\n\
+             let time_rise = mid_rise - {1:e}\n\
+             let time_fall = mid_fall - {2:e}\n\
+             print time_rise time_fall",
             setup.vdd / 2.0,
             rise_at + 0.5e-12,
             fall_at + 0.5e-12
@@ -214,7 +220,8 @@ fn capacitance_up_to_mid_rail_matches_the_time_through_a_resistor() {
         let through = time / (DRIVE_OHM * std::f64::consts::LN_2);
         let apart = relative(half, through);
         println!(
-            "cell_power: {edge} {:.4} fF up to mid-rail, {:.4} fF from {:.2} ps through 10 kohm, apart {:.2}%",
+            "cell_power: {edge} {:.4} fF up to mid-rail, {:.4} fF from {:.2} ps through 10 kohm, \
+             apart {:.2}%",
             half * 1e15,
             through * 1e15,
             time * 1e12,

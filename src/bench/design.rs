@@ -1288,8 +1288,8 @@ fn design_section(text: &mut String, design: &DesignResult, set: &TimingSet) {
     writeln!(
         text,
         "### {} ({})\n\nEach input ramps linearly over {:.1} ps (an input slew of {:.1} ps), and \
-         each output drives {} fF. The mapped netlist holds {}. {} input and output pairs, {} paths timed, {} \
-         edges in {:.0} s, {} false paths and {} pairs without a sensitised path. OpenSTA printed \
+         each output drives {} fF. The mapped netlist holds {}. {} input and output pairs, {} \
+         paths timed, {} edges in {:.0} s, {} false paths and {} pairs without a sensitised path. OpenSTA printed \
          {} warnings. The kept ngspice session has a largest step of {:.1} ps, and no delay moved \
          more than {:.3}% from the session at twice that step.\n",
         design.source.top,
