@@ -73,15 +73,7 @@ Each pin and side state at a corner is one ngspice session (decks/arc.sp) that l
 
 A stage that drives a pin meets the pin's charge in two parts. The charge that the pin draws up to mid-rail delays the driving stage to its delay threshold. The charge that arrives after that, much of it the Miller charge of the cell's own output swing and the channel charge once the input is past threshold, only slows the tail of the driving stage's edge, and through that edge the stages that it drives. A Liberty pin has one capacitance for each edge, which OpenSTA uses for both the driving stage's delay and its transition, so no single figure is right for both. Wulex writes (Q_half + Q_swing)/(1.5 VDD) for each edge: the charge up to the input's crossing of mid-rail plus the charge over the whole edge, over half the swing plus the whole swing, which is a charge over the swing in which the half up to the delay threshold counts twice. It is 1.05 to 1.14 times below the charge over the whole swing at every pin and corner, and `signoff` compares it with that charge within a factor of 1.35. In the run that wrote lib/ (`wulex liberty --corner all --jobs 8 --out lib`, 2026-12-21), sg13g2_inv_8's A draws 18.0 fF up to mid-rail and 24.5 fF over the whole rising edge at typ, so its rise_capacitance is 22.4 fF.
 
-The weighting is a compromise between two kinds of path, and the design bench judges both at every corner. On the short pin-loaded paths of tests/cases/pin_loaded_paths.v the driving stage reads slow when the capacitance holds the late charge. On the mapping design's parity paths an xnor2_1 drives inv_8's A and a21oi_1's A1, and the late charge of inv_8 slows the upper half of that edge, so the stages after it read fast when the capacitance leaves that charge out. Worst path errors at typ, slow and fast:
-
-| pin capacitance | short pin-loaded paths | mapping design and adder |
-|---|---|---|
-| charge over the whole swing (the libraries before this measurement) | 14.00%, 15.62%, 12.38% | 6.44%, 6.52%, 6.24% |
-| mean of the capacitance up to mid-rail and over the swing | 5.84%, not measured, 5.93% | 10.22%, not measured, 10.12% |
-| the half up to mid-rail counted twice (lib/) | 7.92%, 8.33%, 8.12% | 8.11%, 7.68%, 8.08% |
-
-The first row's pin-loaded figures come from `wulex bench design --design tests/cases/pin_loaded_paths.v --top pin_loaded_paths --corner CORNER --libraries DIR` on those libraries, and its other figures from the run then named in doc/results/design_paths.md (2026-12-21 00:18 UTC). The second row comes from `wulex bench design --corner CORNER --jobs 2` on libraries that `wulex liberty --corner all` wrote with the mean; its slow session stopped on a singular operating point before decks/design_path.sp had its shunt to ground, and was not run again. The last row is the run named in doc/results/design_paths.md. The pin-loaded runs of the first row and the runs of the other two rows were made on 2026-12-21.
+The weighting is a compromise between two kinds of path, and the design bench judges both at every corner. On the short pin-loaded paths of tests/cases/pin_loaded_paths.v the stage that drives a pin reads slow when the capacitance holds the late charge. On the mapping design's parity paths an xnor2_1 drives inv_8's A and a21oi_1's A1, the late charge of inv_8 slows the upper half of that edge, and the stages after it read fast when the capacitance leaves that charge out. In the run named in doc/results/design_paths.md the pin-loaded paths are within 7.92%, 8.33% and 8.12% at typ, slow and fast, and the mapping design within 8.11%, 7.68% and 8.08%. Taken alone, the charge over the whole swing reads the pin-loaded paths up to 15.6% slow (at slow), and the mean of the two capacitances reads the parity paths up to 10.2% fast (at typ), so either change of the weighting fails the design bench's path row. Those two figures come from design bench runs of 2026-12-21 on libraries that differ from lib/ only in their pin capacitances.
 
 ## How it is checked
 
